@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""Divider, PFD and refbuf checks at the corner in $DITRA_CORNER."""
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import sim  # noqa: E402
+
+RATIOS = (13, 16, 20)
+PFD_ERRORS = (1e-9, -1e-9, 50e-12, -50e-12, 0.0)
+RESET_WINDOW = (200e-12, 500e-12)
+DEAD_ZONE_GAIN = (0.7, 1.3)
+MIN_HYSTERESIS = 0.1
+REF_PERIOD = 20e-9
+REF_CYCLES = 3
+
+failures = []
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def check(name, value, low=None, high=None):
+    report(name, value)
+    if not numpy.isfinite(value) or (low is not None and value < low) or (high is not None and value > high):
+        failures.append(f"{name} = {value:.6g} outside [{low}, {high}]")
+
+
+def program(ratio):
+    """ext and P[3:0] for a ratio, both encodings of the divider."""
+    if 8 <= ratio <= 15:
+        return 1, ratio - 8
+    if 16 <= ratio <= 31:
+        return 0, ratio - 16
+    raise ValueError(f"ratio {ratio} is outside 8 to 31")
+
+
+def deck(folder, body, stop, step):
+    """A transient deck with step as the largest time step."""
+    header = sim.header_path(folder)
+    netlist = sim.netlist_path(folder)
+    return "\n".join(["* divpfd bench", f".include {header}", f".include {netlist}", body,
+                      f".tran {step} {stop} 0 {step}", ".option method=trap", ".end", ""])
+
+
+def waves(text, folder, name, names):
+    wrdata = folder / f"{name}.txt"
+    control = "\n".join([".control", "run",
+                         f"wrdata {wrdata.name} {' '.join(names)}", ".endc"])
+    sim.run(text.replace(".end\n", control + "\n.end\n"), folder, name)
+    return sim.read_wrdata(wrdata, names)
+
+
+def pin_charge(data, pin, current, vdd):
+    """Input capacitance from the charge a pin draws on its rising edges."""
+    edges = measure.crossings(data["time"], data[pin], vdd / 2, "rise")
+    edges = edges[(edges > data["time"][0] + 1e-9) & (edges < data["time"][-1] - 1e-9)]
+    if edges.size < 1:
+        raise ValueError(f"{pin}: no whole rising edge")
+    times, amps = data["time"], data[current]
+    charges = []
+    for edge in edges:
+        inside = (times > edge - 200e-12) & (times < edge + 300e-12)
+        charges.append(numpy.trapezoid(amps[inside], times[inside]))
+    return float(numpy.mean(charges)) / vdd
+
+
+def clock_source(name, node, frequency, delay=0.0):
+    """A 100 ps pulse through 50 ohm and two kit inverters, with a current probe at node."""
+    period = 1 / frequency
+    return "\n".join([
+        f"V{name} {name}_gen 0 pulse(0 {{vdd}} {delay} 100p 100p {period / 2 - 100e-12} {period})",
+        f"R{name} {name}_gen {name}_src 50",
+        f"X{name}1 {name}_src 0 0 vdd vdd {name}_mid sky130_fd_sc_hd__inv_2",
+        f"X{name}2 {name}_mid 0 0 vdd vdd {name}_drv sky130_fd_sc_hd__inv_4",
+        f"Vsense_{name} {name}_drv {node} 0"])
+
+
+def divider_run(folder, ratio, frequency, vdd):
+    ext, code = program(ratio)
+    bits = [(code >> index) & 1 for index in range(4)]
+    cycles = ratio * 6 + 8
+    stop = cycles / frequency
+    body = "\n".join([
+        f".include {sim.ROOT / 'spice/divider.spice'}",
+        "Vdd vdd 0 {vdd}",
+        "Vdiv vdiv 0 {vdd}",
+        clock_source("ck", "ckd", frequency),
+        "CWckd ckd 0 10f",
+        "Xdut ckd p0 p1 p2 p3 ext fb_clk vdiv 0 divider",
+        *[f"Vp{index} p{index} 0 {bit * vdd}" for index, bit in enumerate(bits)],
+        f"Vext ext 0 {ext * vdd}",
+        "Xload_pfd 0 fb_clk up upb dn dnb vdd 0 pfd",
+        "Xload_count fb_clk 0 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1",
+        "CWfb fb_clk 0 8f",
+        "Cup up 0 10f", "Cupb upb 0 10f", "Cdn dn 0 10f", "Cdnb dnb 0 10f"])
+    text = deck(folder, body, stop, 6e-12)
+    return waves(text, folder, f"divider_{ratio}_{frequency / 1e9:.1f}g", ["v(ckd)", "v(fb_clk)", "i(vsense_ck)", "i(vdiv)"])
+
+
+def count_division(data, vdd):
+    """ckd rising edges between successive fb_clk rising edges, after start-up."""
+    ck = measure.crossings(data["time"], data["v(ckd)"], vdd / 2, "rise")
+    fb = measure.crossings(data["time"], data["v(fb_clk)"], vdd / 2, "rise")[2:]
+    if fb.size < 3:
+        raise ValueError(f"{fb.size} fb_clk edges after start-up, need three")
+    counts = numpy.diff(numpy.searchsorted(ck, fb))
+    earlier = ck[numpy.searchsorted(ck, fb) - 1]
+    return counts, fb - earlier, (fb[0], fb[-1])
+
+
+def check_divider(folder, vdd, corner):
+    frequencies = [1.0e9] + ([1.4e9] if corner == "ss_hot" else [])
+    for frequency in frequencies:
+        tag = f"{frequency / 1e9:.1f}g".replace(".", "p")
+        for ratio in RATIOS:
+            try:
+                data = divider_run(folder, ratio, frequency, vdd)
+                counts, delays, (start, stop) = count_division(data, vdd)
+                capacitance = pin_charge(data, "v(ckd)", "i(vsense_ck)", vdd)
+            except (sim.SimulationError, ValueError) as error:
+                failures.append(f"divider N = {ratio} at {tag}: {error}")
+                continue
+            wrong = int(numpy.count_nonzero(counts != ratio))
+            check(f"div_n{ratio}_{tag}_periods", counts.size, low=3)
+            check(f"div_n{ratio}_{tag}_wrong_counts", wrong, high=0)
+            report(f"div_n{ratio}_{tag}_delay_ps", delays.mean() * 1e12)
+            report(f"div_n{ratio}_{tag}_delay_spread_ps", (delays.max() - delays.min()) * 1e12)
+            inside = (data["time"] >= start) & (data["time"] <= stop)
+            current = -numpy.trapezoid(data["i(vdiv)"][inside], data["time"][inside]) / (stop - start)
+            report(f"div_n{ratio}_{tag}_supply_ua", current * 1e6)
+            report(f"div_n{ratio}_{tag}_ckd_cap_ff", capacitance * 1e15)
+
+
+def tspc_run(folder, swallow, frequency, vdd):
+    stop = 40 / frequency
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}",
+        clock_source("ck", "ckd", frequency),
+        "CWckd ckd 0 10f",
+        "Xdut ckd p 0 ck2 mod_out vdd 0 div23_tspc",
+        f"Vp p 0 {swallow * vdd}",
+        "Xload_next ck2 0 0 0 vdd vdd next_q sky130_fd_sc_hd__dfxtp_2",
+        "Xload_pfd 0 mod_out up upb dn dnb vdd 0 pfd",
+        "CWfb mod_out 0 8f"])
+    text = deck(folder, body, stop, 4e-12)
+    return waves(text, folder, f"tspc_{swallow}_{frequency / 1e9:.1f}g", ["v(ckd)", "v(ck2)", "v(mod_out)"])
+
+
+def check_tspc(folder, vdd):
+    frequency = 1.4e9
+    for swallow, ratio in ((0, 2), (1, 3)):
+        try:
+            data = tspc_run(folder, swallow, frequency, vdd)
+            ck = measure.crossings(data["time"], data["v(ckd)"], vdd / 2, "rise")
+            wrong = 0
+            for node in ("v(ck2)", "v(mod_out)"):
+                out = measure.crossings(data["time"], data[node], vdd / 2, "rise")[2:]
+                counts = numpy.diff(numpy.searchsorted(ck, out))
+                wrong += int(counts.size < 8) + int(numpy.count_nonzero(counts != ratio))
+        except (sim.SimulationError, ValueError) as error:
+            failures.append(f"tspc divide by {ratio}: {error}")
+            continue
+        check(f"tspc_div{ratio}_1p4g_wrong_counts", wrong, high=0)
+
+
+def pfd_run(folder, error, vdd):
+    """ref_clk leads fb_clk by error seconds (negative when it lags)."""
+    start = 2e-9
+    stop = start + REF_CYCLES * REF_PERIOD
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Vpfd vpfd 0 {vdd}",
+        clock_source("ref", "ref_clk", 1 / REF_PERIOD, start + max(-error, 0)),
+        clock_source("fb", "fb_clk", 1 / REF_PERIOD, start + max(error, 0)),
+        "Xdut ref_clk fb_clk up upb dn dnb vpfd 0 pfd",
+        "Cup up 0 10f", "Cupb upb 0 10f", "Cdn dn 0 10f", "Cdnb dnb 0 10f"])
+    text = deck(folder, body, stop, 20e-12)
+    return waves(text, folder, f"pfd_{error * 1e12:+.0f}ps",
+                 ["v(ref_clk)", "v(fb_clk)", "v(up)", "v(dn)", "i(vsense_ref)", "i(vsense_fb)"])
+
+
+def pulse_widths(data, node, vdd):
+    rise = measure.crossings(data["time"], data[node], vdd / 2, "rise")[1:]
+    fall = measure.crossings(data["time"], data[node], vdd / 2, "fall")
+    if rise.size < 2:
+        raise ValueError(f"{node}: {rise.size} whole pulses, need two")
+    fall = fall[numpy.searchsorted(fall, rise[0]):][:rise.size]
+    if fall.size != rise.size:
+        raise ValueError(f"{node}: {rise.size} pulses with {fall.size} ends")
+    return fall - rise, rise, fall
+
+
+def check_pfd(folder, vdd):
+    resets = []
+    for error in PFD_ERRORS:
+        tag = f"{'lead' if error > 0 else 'lag'}_{abs(error) * 1e12:.0f}ps" if error else "aligned"
+        try:
+            data = pfd_run(folder, error, vdd)
+            up, up_rise, up_fall = pulse_widths(data, "v(up)", vdd)
+            dn, dn_rise, dn_fall = pulse_widths(data, "v(dn)", vdd)
+            if not error:
+                report("pfd_ref_clk_cap_ff", pin_charge(data, "v(ref_clk)", "i(vsense_ref)", vdd) * 1e15)
+                report("pfd_fb_clk_cap_ff", pin_charge(data, "v(fb_clk)", "i(vsense_fb)", vdd) * 1e15)
+        except (sim.SimulationError, ValueError) as error_text:
+            failures.append(f"pfd {tag}: {error_text}")
+            continue
+        count = min(up.size, dn.size)
+        overlap = numpy.minimum(up_fall[:count], dn_fall[:count]) - numpy.maximum(up_rise[:count], dn_rise[:count])
+        resets.extend(overlap)
+        report(f"pfd_{tag}_up_ps", up.mean() * 1e12)
+        report(f"pfd_{tag}_dn_ps", dn.mean() * 1e12)
+        check(f"pfd_{tag}_reset_ps", overlap.mean() * 1e12, RESET_WINDOW[0] * 1e12, RESET_WINDOW[1] * 1e12)
+        if error:
+            check(f"pfd_{tag}_gain", (up[:count] - dn[:count]).mean() / error, *DEAD_ZONE_GAIN)
+    if resets:
+        report("pfd_reset_min_ps", min(resets) * 1e12)
+        report("pfd_reset_max_ps", max(resets) * 1e12)
+
+
+def check_refbuf(folder, vdd):
+    stop = 2e-9 + REF_CYCLES * REF_PERIOD
+    source = f"Vref gen 0 pulse(0 {{vdd}} 2n 1n 1n {REF_PERIOD / 2 - 1e-9} {REF_PERIOD})"
+    load = "\n".join([
+        "Xload_pfd ref_clk 0 up upb dn dnb vdd 0 pfd",
+        "Xload_count ref_clk 0 0 vdd vdd count_q sky130_fd_sc_hd__clkbuf_1",
+        "CWref ref_clk 0 15f"])
+    body = "\n".join(["Vdd vdd 0 {vdd}", source, "Rsource gen pin 50", "Cpin pin 0 1p",
+                      "Vsense pin ref_in 0", "Xdut ref_in ref_clk vdd 0 refbuf", load])
+    try:
+        data = waves(deck(folder, body, stop, 20e-12), folder, "refbuf", ["v(ref_in)", "v(ref_clk)", "i(vsense)"])
+        edges = [measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2, edge).size for edge in ("rise", "fall")]
+        check("refbuf_rising_edges", edges[0], REF_CYCLES, REF_CYCLES)
+        check("refbuf_falling_edges", edges[1], REF_CYCLES, REF_CYCLES)
+        report("refbuf_ref_in_cap_ff", pin_charge(data, "v(ref_in)", "i(vsense)", vdd) * 1e15)
+    except (sim.SimulationError, ValueError) as error:
+        failures.append(f"refbuf edges: {error}")
+
+    # thresholds from a slow triangle on the input
+    body = "\n".join(["Vdd vdd 0 {vdd}", "Vin ref_in 0 pwl(0 0 100n {vdd} 200n 0)",
+                      "Xdut ref_in ref_clk vdd 0 refbuf", load])
+    try:
+        data = waves(deck(folder, body, 200e-9, 50e-12), folder, "refbuf_sweep", ["v(ref_in)", "v(ref_clk)"])
+        rise = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rise")
+        fall = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "fall")
+        if rise.size != 1 or fall.size != 1:
+            raise ValueError(f"{rise.size} rising and {fall.size} falling edges on a single triangle")
+        upper = numpy.interp(rise[0], data["time"], data["v(ref_in)"])
+        lower = numpy.interp(fall[0], data["time"], data["v(ref_in)"])
+        report("refbuf_upper_threshold_v", upper)
+        report("refbuf_lower_threshold_v", lower)
+        check("refbuf_hysteresis_v", upper - lower, low=MIN_HYSTERESIS)
+    except (sim.SimulationError, ValueError) as error:
+        failures.append(f"refbuf thresholds: {error}")
+
+
+def main():
+    begin = time.process_time()
+    corner = sim.corner_name()
+    vdd = sim.corner_value("vdd")
+    folder = sim.work_folder("divpfd")
+    only = set(sys.argv[1:]) or {"divider", "tspc", "pfd", "refbuf"}
+
+    if "refbuf" in only:
+        check_refbuf(folder, vdd)
+    if "pfd" in only:
+        check_pfd(folder, vdd)
+    if "tspc" in only:
+        check_tspc(folder, vdd)
+    if "divider" in only:
+        check_divider(folder, vdd, corner)
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_s", time.process_time() - begin + children.ru_utime + children.ru_stime)
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

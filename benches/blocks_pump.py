@@ -1,0 +1,504 @@
+#!/usr/bin/env python3
+"""Pump, loop filter and window comparator at one corner (DITRA_CORNER), run by hand."""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sim  # noqa: E402
+
+VCTRL_POINTS = (0.45, 0.9, 1.35)
+PULSE_POINTS = (0.65, 0.9, 1.15)
+CODES = (0, 1, 2, 3)
+VMID = 0.9
+VWL = 0.65
+VWH = 1.15
+
+# rows checked here
+LIMITS = {
+    "mismatch_pct": 5.0,
+    "current_error_pct": 3.0,
+    "leakage_na": 10.0,
+    "preset_us": 0.6,
+    "trip_offset_mv": 15.0,
+    "hysteresis_min_mv": 10.0,
+    "hysteresis_max_mv": 40.0,
+    "response_ns": 100.0,
+    "node_error_pct": 15.0,
+    "pulse_error_pct": 25.0,
+    "net_overlap_fc": 5.0,
+}
+
+# pulse widths as the PFD gives them, 50 MHz reference
+PULSE_WIDTH = 1e-9
+OVERLAP_WIDTH = 0.4e-9
+PULSE_PERIOD = 20e-9
+SETTLE_CYCLES = 2
+COUNTED_CYCLES = 3
+ICP_NOMINAL = 72e-6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, values, level, direction=0):
+    """Times where values cross level, by linear interpolation; direction +1 rising, -1 falling, 0 both."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size:
+        raise MeasureError("need two or more samples of equal length")
+    above = values > level
+    found = []
+    for index in numpy.nonzero(above[1:] != above[:-1])[0]:
+        rising = above[index + 1]
+        if direction and (1 if rising else -1) != direction:
+            continue
+        step = values[index + 1] - values[index]
+        fraction = (level - values[index]) / step
+        found.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return found
+
+
+def first_crossing(time, values, level, direction, after=-math.inf, before=math.inf):
+    """The first crossing inside (after, before); raises when there is none."""
+    found = [t for t in crossings(time, values, level, direction) if after < t < before]
+    if not found:
+        raise MeasureError(f"no crossing of {level} between {after} and {before}")
+    return found[0]
+
+
+def value_at(time, values, when):
+    time = numpy.asarray(time, dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when} is outside the run")
+    return float(numpy.interp(when, time, values))
+
+
+def settling_time(time, values, target, tolerance, start):
+    """Time from start until values stay within target +- tolerance to the end of the run."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or tolerance <= 0:
+        raise MeasureError("need samples of equal length and a positive tolerance")
+    window = time >= start
+    if not window.any():
+        raise MeasureError("start is after the run")
+    outside = numpy.abs(values - target) > tolerance
+    if outside[-1]:
+        raise MeasureError("never settled")
+    indices = numpy.nonzero(outside & window)[0]
+    if indices.size == 0:
+        return 0.0
+    last = indices[-1]
+
+    # interpolate the exit from the band between the last outside and the first inside sample
+    edge = target + math.copysign(tolerance, values[last] - target)
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def filter_parts(low, high):
+    """R, C1 and the shunt C2 of a node C2 || (R + C1) from its admittance at two frequencies.
+
+    low and high are (frequency in Hz, complex admittance) pairs, low well below the filter zero.
+    """
+    (f_low, y_low), (f_high, y_high) = low, high
+    if not 0 < f_low < f_high:
+        raise MeasureError("frequencies must be positive and increasing")
+    w_low, w_high = 2 * math.pi * f_low, 2 * math.pi * f_high
+    c2 = y_high.imag / w_high
+    resistance = c1 = math.nan
+    for _ in range(50):
+        branch_low = 1 / (y_low - 1j * w_low * c2)
+        c1 = -1 / (w_low * branch_low.imag)
+        branch_high = 1 / (y_high - 1j * w_high * c2)
+        resistance = branch_high.real
+        series = 1 / (resistance + 1 / (1j * w_high * c1))
+        updated = (y_high.imag - series.imag) / w_high
+        if abs(updated - c2) < 1e-6 * abs(updated):
+            c2 = updated
+            break
+        c2 = updated
+    else:
+        raise MeasureError("filter fit did not converge")
+    if not (resistance > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError("filter fit gave a non-physical part")
+    return resistance, c1, c2
+
+
+def charge_per_cycle(time, current, start, cycles, period):
+    """Mean charge per cycle of current over whole cycles from start, by trapezoids."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.size < 2 or time.size != current.size:
+        raise MeasureError("need two or more samples of equal length")
+    if cycles < 1 or period <= 0:
+        raise MeasureError("need at least one cycle of positive length")
+    stop = start + cycles * period
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"cycles from {start} to {stop} are outside the run")
+    inside = (time > start) & (time < stop)
+    edges = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.interp(edges, time, current)
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(edges)) / 2 / cycles)
+
+
+def includes(folder):
+    return f".include {sim.header_path(folder)}\n.include {sim.netlist_path(folder)}\n"
+
+
+DRIVER = """
+.subckt driver in out outb vdd vss
+X1 in vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
+X2 outb vss vss vdd vdd out sky130_fd_sc_hd__inv_2
+.ends
+"""
+
+
+def pump_instance(name, up, dn, enable, code, supply="vdd"):
+    icp0, icp1 = code & 1, code >> 1
+    level = "{vdd}"
+    off = "0"
+    return f"""
+v{name}u {name}_ui 0 {level if up else off}
+v{name}d {name}_di 0 {level if dn else off}
+x{name}u {name}_ui {name}_up {name}_upb vdd 0 driver
+x{name}d {name}_di {name}_dn {name}_dnb vdd 0 driver
+v{name}e {name}_en 0 {level if enable else off}
+v{name}0 {name}_b0 0 {level if icp0 else off}
+v{name}1 {name}_b1 0 {level if icp1 else off}
+i{name}b {name}_ib 0 10u
+x{name} {name}_up {name}_upb {name}_dn {name}_dnb {name}_en {name}_b0 {name}_b1 {name}_ib {name}_v {supply} 0 cp
+v{name}m {name}_v vctrl 0
+"""
+
+
+def measure_pump(folder):
+    lines = [f"* charge pump currents and leakage", includes(folder), DRIVER, "vdd vdd 0 {vdd}",
+             "vcp vddcp 0 {vdd}", "vboth vddboth 0 {vdd}", f"vctrl vctrl 0 {VMID}"]
+    names = []
+    for code in CODES:
+        lines.append(pump_instance(f"u{code}", True, False, True, code))
+        lines.append(pump_instance(f"d{code}", False, True, True, code))
+        names += [f"u{code}", f"d{code}"]
+    lines.append(pump_instance("loff", False, False, False, 3))
+    lines.append(pump_instance("lon", True, True, False, 3))
+    lines.append(pump_instance("idle", False, False, True, 1, supply="vddcp"))
+    lines.append(pump_instance("both", True, True, True, 1, supply="vddboth"))
+    names += ["loff", "lon"]
+    vectors = " ".join(f"i(v{name}m)" for name in names)
+    lines.append(f"""
+.control
+dc vctrl 0.45 1.35 0.05
+wrdata pump_dc.txt {vectors} i(vcp) i(vboth)
+.endc
+.end
+""")
+    sim.run("\n".join(lines), folder, "pump_dc")
+    data = sim.read_wrdata(folder / "pump_dc.txt", names + ["idle", "both"])
+    sweep = data["time"]
+    figures, failures = {}, []
+
+    # up current leaves the pump through the ammeter into the vctrl source
+    for code in CODES:
+        up = data[f"u{code}"]
+        down = -data[f"d{code}"]
+        nominal = 54e-6 + 18e-6 * code
+        for point in VCTRL_POINTS:
+            label = f"{point:.2f}".replace(".", "p")
+            figures[f"cp_up_ua_code{code}_{label}"] = numpy.interp(point, sweep, up) * 1e6
+            figures[f"cp_dn_ua_code{code}_{label}"] = numpy.interp(point, sweep, down) * 1e6
+        mismatch = 200 * (up - down) / (up + down)
+        figures[f"cp_mismatch_pct_code{code}"] = float(mismatch[numpy.argmax(numpy.abs(mismatch))])
+        error = 100 * (numpy.interp(VMID, sweep, up) - nominal) / nominal
+        figures[f"cp_up_error_pct_code{code}"] = error
+        if abs(figures[f"cp_mismatch_pct_code{code}"]) > LIMITS["mismatch_pct"]:
+            failures.append(f"code {code} mismatch")
+        if abs(error) > LIMITS["current_error_pct"]:
+            failures.append(f"code {code} current")
+    leakage = max(numpy.max(numpy.abs(data["loff"])), numpy.max(numpy.abs(data["lon"])))
+    figures["cp_leakage_na"] = leakage * 1e9
+    if not figures["cp_leakage_na"] < LIMITS["leakage_na"]:
+        failures.append("leakage")
+
+    # supply at code 1, idle and with up and down both on
+    figures["cp_supply_idle_ua"] = -numpy.interp(VMID, sweep, data["idle"]) * 1e6
+    figures["cp_supply_both_ua"] = -numpy.interp(VMID, sweep, data["both"]) * 1e6
+    return figures, failures
+
+
+PULSE_DRIVER = """
+.subckt pulse_driver in out outb vdd vss
+X1 in vss vss vdd vdd mid sky130_fd_sc_hd__inv_1
+X2 mid vss vss vdd vdd out sky130_fd_sc_hd__inv_2
+X3 out vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
+.ends
+"""
+
+
+def pulse_instance(name, up, dn, width, vctrl):
+    """cp at code 1 with up and/or dn pulsed, each complement one inverter late as from the pfd."""
+    pulse = f"pulse(0 {{vdd}} 2n 50p 50p {width * 1e9:g}n {PULSE_PERIOD * 1e9:g}n)"
+    return f"""
+v{name}u {name}_ui 0 {pulse if up else 0}
+v{name}d {name}_di 0 {pulse if dn else 0}
+x{name}u {name}_ui {name}_up {name}_upb vdd 0 pulse_driver
+x{name}d {name}_di {name}_dn {name}_dnb vdd 0 pulse_driver
+i{name}b {name}_ib 0 10u
+x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd vdd 0 {name}_ib {name}_v vdd 0 cp
+v{name}m {name}_v 0 {vctrl}
+"""
+
+
+def measure_pulses(folder):
+    """Charge per cycle for a 1 ns up pulse, a 1 ns down pulse and 0.4 ns of both, at code 1."""
+    lines = ["* charge pump pulse charge", includes(folder), PULSE_DRIVER, "vdd vdd 0 {vdd}"]
+    names = []
+    for index, point in enumerate(PULSE_POINTS):
+        for kind, up, dn, width in (("up", 1, 0, PULSE_WIDTH), ("down", 0, 1, PULSE_WIDTH),
+                                    ("both", 1, 1, OVERLAP_WIDTH)):
+            names.append(f"{kind}{index}")
+            lines.append(pulse_instance(names[-1], up, dn, width, point))
+    stop = (SETTLE_CYCLES + COUNTED_CYCLES) * PULSE_PERIOD + 2e-9
+    vectors = " ".join(f"i(v{name}m)" for name in names)
+    lines.append(f"""
+.control
+tran 5p {stop * 1e9:g}n 0 10p
+wrdata pulse.txt {vectors}
+.endc
+.end
+""")
+    sim.run("\n".join(lines), folder, "pulse")
+    data = sim.read_wrdata(folder / "pulse.txt", names)
+    start = SETTLE_CYCLES * PULSE_PERIOD + 2e-9 - 0.5e-9
+    figures, failures = {}, []
+
+    # ammeter current is positive into vctrl
+    ideal = ICP_NOMINAL * PULSE_WIDTH * 1e15
+    worst = {"pulse_up_fc": ideal, "pulse_down_fc": ideal, "net_overlap_fc": 0.0}
+    for index, point in enumerate(PULSE_POINTS):
+        label = f"{point:.2f}".replace(".", "p")
+        charge = {kind: charge_per_cycle(data["time"], data[f"{kind}{index}"], start, COUNTED_CYCLES,
+                                         PULSE_PERIOD) * 1e15 for kind in ("up", "down", "both")}
+        found = {"pulse_up_fc": charge["up"], "pulse_down_fc": -charge["down"], "net_overlap_fc": charge["both"]}
+        for name, value in found.items():
+            figures[f"{name}_{label}"] = value
+            reference = 0.0 if name == "net_overlap_fc" else ideal
+            if abs(value - reference) > abs(worst[name] - reference):
+                worst[name] = value
+    for name, value in worst.items():
+        figures[f"{name}_worst"] = value
+    for name in ("pulse_up_fc", "pulse_down_fc"):
+        if not abs(worst[name] - ideal) <= ideal * LIMITS["pulse_error_pct"] / 100:
+            failures.append(f"{name} {worst[name]:.1f} fC")
+    if not abs(worst["net_overlap_fc"]) <= LIMITS["net_overlap_fc"]:
+        failures.append(f"net overlap charge {worst['net_overlap_fc']:.1f} fC")
+    return figures, failures
+
+
+def vctrl_loads(prefix, pump_enable="{vdd}", vco=True):
+    """cp at code 1 with up and dn low, winc, and the vco input as a 0.1 pF MIM, all on PREFIX_v."""
+    text = f"""
+x{prefix}pu {prefix}_ui {prefix}_up {prefix}_upb vdd 0 driver
+x{prefix}pd {prefix}_ui {prefix}_dn {prefix}_dnb vdd 0 driver
+v{prefix}ui {prefix}_ui 0 0
+v{prefix}en {prefix}_en 0 {pump_enable}
+i{prefix}cp {prefix}_icp 0 10u
+x{prefix}cp {prefix}_up {prefix}_upb {prefix}_dn {prefix}_dnb {prefix}_en vdd 0 {prefix}_icp {prefix}_v vdd 0 cp
+i{prefix}wc {prefix}_iwc 0 10u
+x{prefix}wc {prefix}_v vwl vwh {prefix}_iwc 0 {prefix}_lo {prefix}_hi vdd 0 winc
+"""
+    if vco:
+        text += f"x{prefix}vco {prefix}_v 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1\n"
+    return text
+
+
+def measure_node(folder):
+    low, high = 1e4, 1e7
+    deck = f"""* vctrl node by ac
+{includes(folder)}
+{DRIVER}
+vdd vdd 0 {{vdd}}
+vwl vwl 0 {VWL}
+vwh vwh 0 {VWH}
+vmid vmid 0 {VMID}
+
+* filter alone
+vf f_v 0 dc {VMID} ac 1
+xf f_v vmid 0 vdd 0 lf
+
+* pump and comparators alone, with the vco input
+vb b_v 0 dc {VMID} ac 1
+{vctrl_loads("b", vco=False)}
+
+* whole node
+vn n_v 0 dc {VMID} ac 1
+{vctrl_loads("n")}
+xnf n_v vmid 0 vdd 0 lf
+
+.control
+ac lin 1 {low} {low}
+let yf = -i(vf)
+let yb = -i(vb)
+let yn = -i(vn)
+wrdata node_low.txt real(yf) imag(yf) real(yb) imag(yb) real(yn) imag(yn)
+ac lin 1 {high} {high}
+let yf = -i(vf)
+let yb = -i(vb)
+let yn = -i(vn)
+wrdata node_high.txt real(yf) imag(yf) real(yb) imag(yb) real(yn) imag(yn)
+.endc
+.end
+"""
+    sim.run(deck, folder, "node_ac")
+    columns = ["f_re", "f_im", "b_re", "b_im", "n_re", "n_im"]
+    admittance = {}
+    for band, frequency in (("low", low), ("high", high)):
+        data = sim.read_wrdata(folder / f"node_{band}.txt", columns)
+        admittance[band] = {key: complex(data[f"{key}_re"][0], data[f"{key}_im"][0]) for key in "fbn"}
+    figures, failures = {}, []
+    resistance, c1, c2_filter = filter_parts((low, admittance["low"]["f"]), (high, admittance["high"]["f"]))
+    _, _, c2_node = filter_parts((low, admittance["low"]["n"]), (high, admittance["high"]["n"]))
+    figures["lf_r_kohm"] = resistance / 1e3
+    figures["lf_c1_pf"] = c1 * 1e12
+    figures["lf_c2_own_pf"] = c2_filter * 1e12
+    figures["cp_winc_node_pf"] = admittance["high"]["b"].imag / (2 * math.pi * high) * 1e12
+    figures["vctrl_node_pf"] = c2_node * 1e12
+    if abs(c2_node - 1.5e-12) / 1.5e-12 * 100 > LIMITS["node_error_pct"]:
+        failures.append("vctrl node capacitance")
+    return figures, failures
+
+
+def measure_preset(folder):
+    deck = f"""* preset from 0 V
+{includes(folder)}
+{DRIVER}
+vdd vdd 0 {{vdd}}
+vwl vwl 0 {VWL}
+vwh vwh 0 {VWH}
+vbuffer vbuf 0 {VMID}
+rbuffer vbuf vmid 1k
+vpi preset_in 0 pulse(0 {{vdd}} 20n 100p 100p 10u 20u)
+xpd preset_in preset presetb vdd 0 driver
+{vctrl_loads("p", pump_enable="0")}
+xpf p_v vmid preset vdd 0 lf
+.ic v(p_v)=0 v(xpf.c1top)=0
+.control
+tran 1n 1.2u
+wrdata preset.txt v(preset) v(p_v)
+.endc
+.end
+"""
+    sim.run(deck, folder, "preset")
+    data = sim.read_wrdata(folder / "preset.txt", ["preset", "vctrl"])
+    start = first_crossing(data["time"], data["preset"], sim.corner_value("vdd") / 2, +1)
+    settle = settling_time(data["time"], data["vctrl"], VMID, 0.01, start)
+    figures = {"preset_settle_us": settle * 1e6}
+    failures = [] if settle * 1e6 < LIMITS["preset_us"] else ["preset settling"]
+    return figures, failures
+
+
+def comparator_stimulus():
+    """vctrl as (time in us, volts): slow ramps across each threshold, then 50 mV steps."""
+    return [(0, VMID), (2, VMID), (3, VWL + 0.05), (23, VWL - 0.05), (43, VWL + 0.05),
+            (45, VWH - 0.05), (65, VWH + 0.05), (85, VWH - 0.05), (87, VWL + 0.05),
+            (88, VWL + 0.05), (88.001, VWL - 0.05), (89, VWL - 0.05), (89.001, VWL + 0.05),
+            (90, VWL + 0.05), (91, VWH - 0.05), (92, VWH - 0.05), (92.001, VWH + 0.05),
+            (93, VWH + 0.05), (93.001, VWH - 0.05), (94, VWH - 0.05)]
+
+
+def measure_comparators(folder):
+    points = " ".join(f"{t}u {v:.4f}" for t, v in comparator_stimulus())
+    deck = f"""* window comparator trips and response
+{includes(folder)}
+vdd vdd 0 {{vdd}}
+vwc vddwc 0 {{vdd}}
+vwl vwl 0 {VWL}
+vwh vwh 0 {VWH}
+vctrl vctrl 0 pwl({points})
+vpd pd 0 {{vdd}}
+iwc iwc 0 10u
+xwc vctrl vwl vwh iwc 0 lo hi vddwc 0 winc
+iwd iwd 0 10u
+xwd vctrl vwl vwh iwd pd lo_pd hi_pd vdd 0 winc
+clo lo 0 5f
+chi hi 0 5f
+.control
+tran 2n 94u 0 10n
+wrdata winc.txt v(vctrl) v(lo) v(hi) v(lo_pd) v(hi_pd) i(vwc)
+.endc
+.end
+"""
+    sim.run(deck, folder, "winc")
+    data = sim.read_wrdata(folder / "winc.txt", ["vctrl", "lo", "hi", "lo_pd", "hi_pd", "supply"])
+    time, vctrl = data["time"], data["vctrl"]
+    half = sim.corner_value("vdd") / 2
+    us = 1e-6
+    figures, failures = {}, []
+
+    # trip points on the slow ramps
+    lo_fall = value_at(time, vctrl, first_crossing(time, data["lo"], half, +1, 3 * us, 23 * us))
+    lo_rise = value_at(time, vctrl, first_crossing(time, data["lo"], half, -1, 23 * us, 43 * us))
+    hi_rise = value_at(time, vctrl, first_crossing(time, data["hi"], half, +1, 45 * us, 65 * us))
+    hi_fall = value_at(time, vctrl, first_crossing(time, data["hi"], half, -1, 65 * us, 85 * us))
+    figures.update(winc_lo_trip_falling_v=lo_fall, winc_lo_trip_rising_v=lo_rise,
+                   winc_hi_trip_rising_v=hi_rise, winc_hi_trip_falling_v=hi_fall)
+    for name, rising, falling, centre in (("lo", lo_rise, lo_fall, VWL), ("hi", hi_rise, hi_fall, VWH)):
+        hysteresis = (rising - falling) * 1e3
+        offset = ((rising + falling) / 2 - centre) * 1e3
+        figures[f"winc_{name}_hysteresis_mv"] = hysteresis
+        figures[f"winc_{name}_offset_mv"] = offset
+        if not LIMITS["hysteresis_min_mv"] <= hysteresis <= LIMITS["hysteresis_max_mv"]:
+            failures.append(f"{name} hysteresis")
+        if abs(offset) > LIMITS["trip_offset_mv"]:
+            failures.append(f"{name} offset")
+
+    # response to 50 mV steps
+    delays = []
+    for output, level, direction, start in (("lo", VWL, -1, 88), ("lo", VWL, +1, 89),
+                                            ("hi", VWH, +1, 92), ("hi", VWH, -1, 93)):
+        edge = first_crossing(time, vctrl, level, direction, (start - 0.01) * us, (start + 0.01) * us)
+        answer = first_crossing(time, data[output], half, 0, edge, edge + 0.5 * us)
+        delays.append(answer - edge)
+    figures["winc_response_ns"] = max(delays) * 1e9
+    if not figures["winc_response_ns"] < LIMITS["response_ns"]:
+        failures.append("response")
+
+    # power-down keeps both outputs low
+    figures["winc_pd_output_max_v"] = float(max(numpy.max(data["lo_pd"]), numpy.max(data["hi_pd"])))
+    if not figures["winc_pd_output_max_v"] < 0.1 * sim.corner_value("vdd"):
+        failures.append("power-down outputs")
+    figures["winc_supply_ua"] = -value_at(time, data["supply"], 1.5 * us) * 1e6
+    return figures, failures
+
+
+def main():
+    folder = sim.work_folder("pump")
+    figures, failures = {}, []
+    for step in (measure_pump, measure_pulses, measure_node, measure_preset, measure_comparators):
+        try:
+            found, failed = step(folder)
+        except (sim.SimulationError, MeasureError) as error:
+            failures.append(f"{step.__name__}: {error}")
+            continue
+        figures.update(found)
+        failures += failed
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            failures.append(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import clockmeasure  # noqa: E402
+
+PERIOD = 2e-9
+VDD = 1.8
+LEVEL = VDD / 2
+
+
+def square(time, delay=0.0, duty=0.5, edge=100e-12):
+    """Clock with linear edges, crossing mid-rail at delay and high for duty of the period."""
+    starts = numpy.arange(delay - PERIOD, time[-1] + PERIOD, PERIOD)
+    corners = numpy.column_stack([starts - edge / 2, starts + edge / 2,
+                                  starts + duty * PERIOD - edge / 2, starts + duty * PERIOD + edge / 2]).ravel()
+    levels = numpy.tile([0.0, VDD, VDD, 0.0], len(starts))
+    return numpy.interp(time, corners, levels)
+
+
+@pytest.fixture
+def time():
+    return numpy.arange(0, 15 * PERIOD, 1e-12)
+
+
+def test_quarter_cycle_spacing(time):
+    first = square(time, delay=200e-12)
+    second = square(time, delay=200e-12 + PERIOD / 4)
+    assert clockmeasure.spacing_deg(time, first, second, LEVEL, "rise") == pytest.approx(90, abs=0.05)
+    assert clockmeasure.spacing_deg(time, first, second, LEVEL, "fall") == pytest.approx(90, abs=0.05)
+
+
+def test_spacing_order_and_sign(time):
+    first = square(time, delay=200e-12)
+    second = square(time, delay=200e-12 + PERIOD / 4)
+    assert clockmeasure.spacing_deg(time, second, first, LEVEL, "rise") == pytest.approx(270, abs=0.05)
+
+
+def test_spacing_separates_edges(time):
+    # the second clock is 45% high, so its falling edge comes 18 degrees early
+    first = square(time, delay=200e-12)
+    second = square(time, delay=200e-12 + PERIOD / 4, duty=0.45)
+    assert clockmeasure.spacing_deg(time, first, second, LEVEL, "rise") == pytest.approx(90, abs=0.05)
+    assert clockmeasure.spacing_deg(time, first, second, LEVEL, "fall") == pytest.approx(72, abs=0.05)
+
+
+def test_duty_cycle(time):
+    assert clockmeasure.duty_cycle_pct(time, square(time, delay=300e-12, duty=0.45), LEVEL) == pytest.approx(45, abs=0.02)
+    assert clockmeasure.duty_cycle_pct(time, square(time, delay=300e-12), LEVEL) == pytest.approx(50, abs=0.02)
+
+
+def test_period(time):
+    assert clockmeasure.period(time, square(time, delay=300e-12), LEVEL) == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_edge_times(time):
+    # linear 100 ps edges, so 20 to 80% takes 60 ps
+    rise, fall = clockmeasure.edge_times(time, square(time, delay=300e-12), 0.2 * VDD, 0.8 * VDD)
+    assert rise == pytest.approx(60e-12, rel=0.02)
+    assert fall == pytest.approx(60e-12, rel=0.02)
+    slow = square(time, delay=300e-12, edge=200e-12)
+    assert clockmeasure.edge_times(time, slow, 0.2 * VDD, 0.8 * VDD)[0] == pytest.approx(120e-12, rel=0.02)
+
+
+def test_worst_deviation_either_order():
+    assert clockmeasure.worst_deviation([45, 51], 50) == 5
+    assert clockmeasure.worst_deviation([51, 45], 50) == 5
+    assert clockmeasure.worst_deviation([92.5, 88], 90) == 2.5
+    assert clockmeasure.worst_deviation([88, 92.5], 90) == 2.5
+
+
+def test_crossings_direction(time):
+    wave = square(time, delay=300e-12)
+    rising = clockmeasure.crossings(time, wave, LEVEL, "rise")
+    falling = clockmeasure.crossings(time, wave, LEVEL, "fall")
+    assert rising[0] == pytest.approx(300e-12, abs=1e-13)
+    assert falling[0] == pytest.approx(300e-12 + PERIOD / 2, abs=1e-13)
+
+
+def test_too_few_cycles(time):
+    wave = square(time)
+    with pytest.raises(ValueError):
+        clockmeasure.duty_cycle_pct(time[: len(time) // 3], wave[: len(time) // 3], LEVEL, cycles=10)
+
+
+def test_flat_signal(time):
+    with pytest.raises(ValueError):
+        clockmeasure.spacing_deg(time, numpy.zeros_like(time), square(time), LEVEL)
+
+
+def test_garbled_inputs(time):
+    wave = square(time)
+    broken = wave.copy()
+    broken[500] = numpy.nan
+    with pytest.raises(ValueError):
+        clockmeasure.duty_cycle_pct(time, broken, LEVEL)
+    with pytest.raises(ValueError):
+        clockmeasure.duty_cycle_pct(time[:-1], wave, LEVEL)
+    with pytest.raises(ValueError):
+        clockmeasure.duty_cycle_pct(time[::-1], wave, LEVEL)
+    with pytest.raises(ValueError):
+        clockmeasure.crossings(time, wave, LEVEL, "up")
+    with pytest.raises(ValueError):
+        clockmeasure.worst_deviation([], 50)
+    with pytest.raises(ValueError):
+        clockmeasure.worst_deviation([49, float("nan")], 50)
+    with pytest.raises(ValueError):
+        clockmeasure.edge_times(time, wave, 0.8 * VDD, 0.2 * VDD)
+
+
+def test_runt_pulse_breaks_duty(time):
+    # a glitch back across mid-rail inside one high phase gives two falling edges in a cycle
+    wave = square(time, delay=300e-12)
+    middle = (time > 300e-12 + 3 * PERIOD + 400e-12) & (time < 300e-12 + 3 * PERIOD + 500e-12)
+    wave[middle] = 0.0
+    with pytest.raises(ValueError):
+        clockmeasure.duty_cycle_pct(time, wave, LEVEL)

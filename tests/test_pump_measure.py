@@ -1,0 +1,110 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks_pump as pump  # noqa: E402
+
+
+def ramp():
+    time = numpy.linspace(0, 10e-6, 1001)
+    return time, 0.5 + 0.1 * time / 1e-6
+
+
+def test_crossing_of_a_ramp():
+    time, values = ramp()
+    assert pump.crossings(time, values, 0.75) == pytest.approx([2.5e-6])
+    assert pump.crossings(time, values, 0.75, -1) == []
+
+
+def test_crossing_direction_on_a_triangle():
+    time = numpy.linspace(0, 2, 201)
+    values = 1 - abs(time - 1)
+    assert pump.first_crossing(time, values, 0.5, +1) == pytest.approx(0.5)
+    assert pump.first_crossing(time, values, 0.5, -1) == pytest.approx(1.5)
+    with pytest.raises(pump.MeasureError):
+        pump.first_crossing(time, values, 2.0, +1)
+
+
+def test_settling_of_an_exponential():
+    time = numpy.linspace(0, 2e-6, 20001)
+    for tau in (50e-9, 100e-9):
+        values = 0.9 * (1 - numpy.exp(-time / tau))
+        expected = tau * math.log(0.9 / 0.01)
+        assert pump.settling_time(time, values, 0.9, 0.01, 0.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_counts_from_start():
+    time = numpy.linspace(0, 2e-6, 20001)
+    values = numpy.where(time < 0.5e-6, 0.0, 0.9 * (1 - numpy.exp(-(time - 0.5e-6) / 100e-9)))
+    assert pump.settling_time(time, values, 0.9, 0.01, 0.5e-6) == pytest.approx(100e-9 * math.log(90), rel=1e-3)
+
+
+def test_settling_fails_without_settling_or_samples():
+    time = numpy.linspace(0, 1e-6, 101)
+    with pytest.raises(pump.MeasureError):
+        pump.settling_time(time, time, 0.9, 0.01, 0.0)
+    with pytest.raises(pump.MeasureError):
+        pump.settling_time([], [], 0.9, 0.01, 0.0)
+
+
+def admittance(frequency, resistance, c1, c2):
+    omega = 2 * math.pi * frequency
+    return 1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1))
+
+
+@pytest.mark.parametrize("scale", (1.0, 2.0))
+def test_filter_parts_known_answer(scale):
+    parts = (16e3 * scale, 36e-12, 1.5e-12 * scale)
+    low, high = 1e4, 1e7
+    found = pump.filter_parts((low, admittance(low, *parts)), (high, admittance(high, *parts)))
+    assert found == pytest.approx(parts, rel=1e-6)
+
+
+def test_filter_parts_rejects_bad_input():
+    y = admittance(1e4, 16e3, 36e-12, 1.5e-12)
+    with pytest.raises(pump.MeasureError):
+        pump.filter_parts((1e7, y), (1e4, y))
+    with pytest.raises(pump.MeasureError):
+        pump.filter_parts((1e4, -y), (1e7, -admittance(1e7, 16e3, 36e-12, 1.5e-12)))
+
+
+def test_value_at_inside_and_outside():
+    time, values = ramp()
+    assert pump.value_at(time, values, 5e-6) == pytest.approx(1.0)
+    with pytest.raises(pump.MeasureError):
+        pump.value_at(time, values, 11e-6)
+
+
+def pulse_train(height, width=1e-9, period=20e-9, cycles=4):
+    time = numpy.linspace(0, cycles * period, cycles * 4000 + 1)
+    return time, numpy.where(numpy.mod(time - 2e-9, period) < width, height, 0.0)
+
+
+def test_charge_per_cycle_of_a_pulse_train():
+    time, current = pulse_train(72e-6)
+    assert pump.charge_per_cycle(time, current, 1e-9, 3, 20e-9) == pytest.approx(72e-15, rel=1e-3)
+
+
+def test_charge_per_cycle_scales_and_keeps_sign():
+    time, current = pulse_train(72e-6)
+    single = pump.charge_per_cycle(time, current, 1e-9, 3, 20e-9)
+    assert pump.charge_per_cycle(time, 2 * current, 1e-9, 3, 20e-9) == pytest.approx(2 * single)
+    assert pump.charge_per_cycle(time, -current, 1e-9, 3, 20e-9) == pytest.approx(-single)
+    wide_time, wide = pulse_train(72e-6, width=2e-9)
+    assert pump.charge_per_cycle(wide_time, wide, 1e-9, 3, 20e-9) == pytest.approx(2 * single, rel=1e-3)
+
+
+def test_charge_per_cycle_rejects_missing_input():
+    time, current = pulse_train(72e-6)
+    with pytest.raises(pump.MeasureError):
+        pump.charge_per_cycle([], [], 0.0, 1, 20e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.charge_per_cycle(time, current[:-1], 0.0, 1, 20e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.charge_per_cycle(time, current, 1e-9, 4, 20e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.charge_per_cycle(time, current, 1e-9, 0, 20e-9)

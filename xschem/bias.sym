@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 160 {}
+L 4 -80 0 -100 0 {}
+T {pd} -75 -6 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+T {ibias_vco} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+T {ibias_cp} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+T {ibias_winc} 75 34 0 1 0.2 0.2 {}
+L 4 80 60 100 60 {}
+T {vmid} 75 54 0 1 0.2 0.2 {}
+L 4 80 80 100 80 {}
+T {vwl} 75 74 0 1 0.2 0.2 {}
+L 4 80 100 100 100 {}
+T {vwh} 75 94 0 1 0.2 0.2 {}
+L 4 80 120 100 120 {}
+T {vdd} 75 114 0 1 0.2 0.2 {}
+L 4 80 140 100 140 {}
+T {vss} 75 134 0 1 0.2 0.2 {}
+T {@symname} 0 165 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -35 0 0 0.25 0.25 {hcenter=true}
+B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=ibias_vco dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=ibias_cp dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=ibias_winc dir=inout}
+B 5 97.5 57.5 102.5 62.5 {name=vmid dir=out}
+B 5 97.5 77.5 102.5 82.5 {name=vwl dir=out}
+B 5 97.5 97.5 102.5 102.5 {name=vwh dir=out}
+B 5 97.5 117.5 102.5 122.5 {name=vdd dir=inout}
+B 5 97.5 137.5 102.5 142.5 {name=vss dir=inout}

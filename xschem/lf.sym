@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 60 {}
+L 4 -80 0 -100 0 {}
+T {vmid} -75 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -100 20 {}
+T {preset} -75 14 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+T {vctrl} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+T {vdd} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+T {vss} 75 34 0 1 0.2 0.2 {}
+T {@symname} 0 65 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -35 0 0 0.25 0.25 {hcenter=true}
+B 5 97.5 -2.5 102.5 2.5 {name=vctrl dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vmid dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=preset dir=in}
+B 5 97.5 17.5 102.5 22.5 {name=vdd dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
