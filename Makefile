@@ -17,7 +17,7 @@ venv: .venv/bin/python
 
 # schematics are generated from xschem/src and committed
 schematics: $(SCHEMATICS)
-xschem/%.sch: xschem/src/%.cir tools/schgen.py
+xschem/%.sch xschem/%.sym: xschem/src/%.cir tools/schgen.py
 	python3 tools/schgen.py $< --out xschem
 
 netlists: $(NETLISTS)
@@ -34,3 +34,14 @@ clean:
 
 behavioural: venv
 	$(PYTHON) benches/behavioural_loop.py
+
+loop: venv netlists
+	DITRA_CORNER=tt $(PYTHON) benches/loop.py
+	$(PYTHON) benches/loop_plot.py loop/tt doc/plots/lock_tt.png
+
+bank-step: venv netlists
+	DITRA_CORNER=tt $(PYTHON) benches/loop.py --bank-step | tee doc/bank_step_tt.txt
+	$(PYTHON) benches/loop_plot.py bank_step/tt doc/plots/bank_step_tt.png --title "One-unit bank step in lock, tt"
+
+osc-plot: venv netlists
+	$(PYTHON) benches/osc_plot.py --rerun

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Divider, PFD and refbuf checks at the corner in $DITRA_CORNER."""
 
+import re
 import resource
 import sys
 import time
@@ -12,7 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import sim  # noqa: E402
 
-RATIOS = (13, 16, 20)
+RATIOS = range(13, 21)
+DIVIDER = sim.ROOT / "spice/divider.spice"
+MAX_TRANSISTORS = 130
+SLOW_FREQUENCY = 0.4e9
+SLOW_RATIOS = (20,)
+START_RATIO = 19
 PFD_ERRORS = (1e-9, -1e-9, 50e-12, -50e-12, 0.0)
 RESET_WINDOW = (200e-12, 500e-12)
 DEAD_ZONE_GAIN = (0.7, 1.3)
@@ -83,13 +89,13 @@ def clock_source(name, node, frequency, delay=0.0):
         f"Vsense_{name} {name}_drv {node} 0"])
 
 
-def divider_run(folder, ratio, frequency, vdd):
+def divider_run(folder, ratio, frequency, vdd, start=None, tag=""):
     ext, code = program(ratio)
     bits = [(code >> index) & 1 for index in range(4)]
     cycles = ratio * 6 + 8
     stop = cycles / frequency
     body = "\n".join([
-        f".include {sim.ROOT / 'spice/divider.spice'}",
+        f".include {DIVIDER}",
         "Vdd vdd 0 {vdd}",
         "Vdiv vdiv 0 {vdd}",
         clock_source("ck", "ckd", frequency),
@@ -100,15 +106,18 @@ def divider_run(folder, ratio, frequency, vdd):
         "Xload_pfd 0 fb_clk up upb dn dnb vdd 0 pfd",
         "Xload_count fb_clk 0 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1",
         "CWfb fb_clk 0 8f",
-        "Cup up 0 10f", "Cupb upb 0 10f", "Cdn dn 0 10f", "Cdnb dnb 0 10f"])
-    text = deck(folder, body, stop, 6e-12)
-    return waves(text, folder, f"divider_{ratio}_{frequency / 1e9:.1f}g", ["v(ckd)", "v(fb_clk)", "i(vsense_ck)", "i(vdiv)"])
+        "Cup up 0 10f", "Cupb upb 0 10f", "Cdn dn 0 10f", "Cdnb dnb 0 10f",
+        *[f".ic v(xdut.{node})={level * vdd:.4g}" for node, level in (start or {}).items()]])
+    text = deck(folder, body, stop, min(6e-12, 1 / (frequency * 160)))
+    return waves(text, folder, f"divider_{ratio}_{frequency / 1e9:.1f}g{tag}",
+                 ["v(ckd)", "v(fb_clk)", "i(vsense_ck)", "i(vdiv)"])
 
 
-def count_division(data, vdd):
+def count_division(data, vdd, settle=0.0):
     """ckd rising edges between successive fb_clk rising edges, after start-up."""
     ck = measure.crossings(data["time"], data["v(ckd)"], vdd / 2, "rise")
     fb = measure.crossings(data["time"], data["v(fb_clk)"], vdd / 2, "rise")[2:]
+    fb = fb[fb > settle]
     if fb.size < 3:
         raise ValueError(f"{fb.size} fb_clk edges after start-up, need three")
     counts = numpy.diff(numpy.searchsorted(ck, fb))
@@ -116,27 +125,92 @@ def count_division(data, vdd):
     return counts, fb - earlier, (fb[0], fb[-1])
 
 
+def mos_count(text, cell, cells=None):
+    """MOS devices under a subckt, kit gates included."""
+    if cells is None:
+        cells, name = {}, None
+        for line in text.replace("\n+", " ").splitlines():
+            words = re.sub(r"'[^']*'", "0", line).lower().split()
+            if not words:
+                continue
+            if words[0] == ".subckt":
+                name = words[1]
+                cells[name] = []
+            elif words[0] == ".ends":
+                name = None
+            elif name and words[0].startswith("x"):
+                cells[name].append([word for word in words[1:] if "=" not in word][-1])
+    count = 0
+    for model in cells.get(cell.lower(), []):
+        if re.match(r"sky130_fd_pr__(special_)?[np]fet", model):
+            count += 1
+        elif model in cells:
+            count += mos_count(text, model, cells)
+    return count
+
+
+def netlist_text(path, depth=0):
+    """A netlist with its .include files read in."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if depth < 4 and len(words) == 2 and words[0].lower() == ".include":
+            lines.append(netlist_text(words[1].strip("'\""), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def divider_point(folder, vdd, ratio, frequency, name, start=None, tag=""):
+    """One divider run: count every fb_clk period, report delay, current and ckd load."""
+    try:
+        data = divider_run(folder, ratio, frequency, vdd, start, tag)
+        # a start from an arbitrary state may take up to two output periods to settle
+        settle = 2 * ratio / frequency if start is not None else 0.0
+        counts, delays, (begin, end) = count_division(data, vdd, settle)
+        capacitance = pin_charge(data, "v(ckd)", "i(vsense_ck)", vdd)
+    except (sim.SimulationError, ValueError) as error:
+        failures.append(f"{name}: {error}")
+        return
+    check(f"{name}_periods", counts.size, low=3)
+    check(f"{name}_wrong_counts", int(numpy.count_nonzero(counts != ratio)), high=0)
+    if start is not None:
+        return
+    report(f"{name}_delay_ps", delays.mean() * 1e12)
+    check(f"{name}_delay_spread_ps", (delays.max() - delays.min()) * 1e12, high=20)
+    inside = (data["time"] >= begin) & (data["time"] <= end)
+    current = -numpy.trapezoid(data["i(vdiv)"][inside], data["time"][inside]) / (end - begin)
+    report(f"{name}_supply_ua", current * 1e6)
+    report(f"{name}_ckd_cap_ff", capacitance * 1e15)
+
+
+def start_states():
+    """Storage node levels for the start-up runs, as fractions of vdd."""
+    nodes = ["xcell1.q", "xcell1.m"] + [node for index in (2, 3, 4) for node in (f"xcell{index}.q", f"mod{index}b")]
+    patterns = {"low": [0] * 8, "high": [1] * 8, "alternate": [1, 0] * 4, "mid": [0.5] * 8}
+    return {name: dict(zip(nodes, levels)) for name, levels in patterns.items()}
+
+
 def check_divider(folder, vdd, corner):
+    try:
+        count = mos_count(netlist_text(sim.netlist_path(folder)) + "\n" + DIVIDER.read_text(), "divider")
+    except (OSError, IndexError, sim.SimulationError) as error:
+        failures.append(f"divider transistor count: {error}")
+    else:
+        check("div_transistors", count, low=1, high=MAX_TRANSISTORS)
+
     frequencies = [1.0e9] + ([1.4e9] if corner == "ss_hot" else [])
     for frequency in frequencies:
         tag = f"{frequency / 1e9:.1f}g".replace(".", "p")
         for ratio in RATIOS:
-            try:
-                data = divider_run(folder, ratio, frequency, vdd)
-                counts, delays, (start, stop) = count_division(data, vdd)
-                capacitance = pin_charge(data, "v(ckd)", "i(vsense_ck)", vdd)
-            except (sim.SimulationError, ValueError) as error:
-                failures.append(f"divider N = {ratio} at {tag}: {error}")
-                continue
-            wrong = int(numpy.count_nonzero(counts != ratio))
-            check(f"div_n{ratio}_{tag}_periods", counts.size, low=3)
-            check(f"div_n{ratio}_{tag}_wrong_counts", wrong, high=0)
-            report(f"div_n{ratio}_{tag}_delay_ps", delays.mean() * 1e12)
-            report(f"div_n{ratio}_{tag}_delay_spread_ps", (delays.max() - delays.min()) * 1e12)
-            inside = (data["time"] >= start) & (data["time"] <= stop)
-            current = -numpy.trapezoid(data["i(vdiv)"][inside], data["time"][inside]) / (stop - start)
-            report(f"div_n{ratio}_{tag}_supply_ua", current * 1e6)
-            report(f"div_n{ratio}_{tag}_ckd_cap_ff", capacitance * 1e15)
+            divider_point(folder, vdd, ratio, frequency, f"div_n{ratio}_{tag}")
+
+    # the later cells hold their dynamic nodes for up to half a period of their own clock
+    for ratio in SLOW_RATIOS:
+        divider_point(folder, vdd, ratio, SLOW_FREQUENCY, f"div_n{ratio}_slow")
+
+    for name, start in start_states().items():
+        divider_point(folder, vdd, START_RATIO, frequencies[-1], f"div_start_{name}", start, f"_{name}")
 
 
 def tspc_run(folder, swallow, frequency, vdd):
@@ -147,7 +221,7 @@ def tspc_run(folder, swallow, frequency, vdd):
         "CWckd ckd 0 10f",
         "Xdut ckd p 0 ck2 mod_out vdd 0 div23_tspc",
         f"Vp p 0 {swallow * vdd}",
-        "Xload_next ck2 0 0 0 vdd vdd next_q sky130_fd_sc_hd__dfxtp_2",
+        "Xload_next ck2 0 vdd 0 next_out next_mod next_modb vdd 0 div23",
         "Xload_pfd 0 mod_out up upb dn dnb vdd 0 pfd",
         "CWfb mod_out 0 8f"])
     text = deck(folder, body, stop, 4e-12)

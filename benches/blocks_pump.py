@@ -29,13 +29,16 @@ LIMITS = {
     "hysteresis_max_mv": 40.0,
     "response_ns": 100.0,
     "node_error_pct": 15.0,
-    "pulse_error_pct": 25.0,
+    "pulse_gain_error_pct": 15.0,
     "net_overlap_fc": 5.0,
+    "net_overlap_trim_fc": 8.0,
 }
 
 # pulse widths as the PFD gives them, 50 MHz reference
 PULSE_WIDTH = 1e-9
+LONG_PULSE_WIDTH = 2e-9
 OVERLAP_WIDTH = 0.4e-9
+OVERLAP_CODES = (0, 3)
 PULSE_PERIOD = 20e-9
 SETTLE_CYCLES = 2
 COUNTED_CYCLES = 3
@@ -148,6 +151,15 @@ def charge_per_cycle(time, current, start, cycles, period):
     return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(edges)) / 2 / cycles)
 
 
+def incremental_current(short_charge, long_charge, short_width, long_width):
+    """Charge added per second of extra pulse width, the pump gain seen by the loop."""
+    if not long_width > short_width > 0:
+        raise MeasureError("need two positive, increasing pulse widths")
+    if not (math.isfinite(short_charge) and math.isfinite(long_charge)):
+        raise MeasureError("charges must be finite")
+    return (long_charge - short_charge) / (long_width - short_width)
+
+
 def includes(folder):
     return f".include {sim.header_path(folder)}\n.include {sim.netlist_path(folder)}\n"
 
@@ -241,29 +253,35 @@ X3 out vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
 """
 
 
-def pulse_instance(name, up, dn, width, vctrl):
-    """cp at code 1 with up and/or dn pulsed, each complement one inverter late as from the pfd."""
+def pulse_instance(name, up, dn, width, vctrl, code=1):
+    """cp with up and/or dn pulsed, each complement one inverter late as from the pfd."""
     pulse = f"pulse(0 {{vdd}} 2n 50p 50p {width * 1e9:g}n {PULSE_PERIOD * 1e9:g}n)"
+    icp0 = "vdd" if code & 1 else "0"
+    icp1 = "vdd" if code >> 1 else "0"
     return f"""
 v{name}u {name}_ui 0 {pulse if up else 0}
 v{name}d {name}_di 0 {pulse if dn else 0}
 x{name}u {name}_ui {name}_up {name}_upb vdd 0 pulse_driver
 x{name}d {name}_di {name}_dn {name}_dnb vdd 0 pulse_driver
 i{name}b {name}_ib 0 10u
-x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd vdd 0 {name}_ib {name}_v vdd 0 cp
+x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd {icp0} {icp1} {name}_ib {name}_v vdd 0 cp
 v{name}m {name}_v 0 {vctrl}
 """
 
 
 def measure_pulses(folder):
-    """Charge per cycle for a 1 ns up pulse, a 1 ns down pulse and 0.4 ns of both, at code 1."""
+    """Pump gain from 1 and 2 ns pulses, and the net charge of 0.4 ns of up and down together."""
     lines = ["* charge pump pulse charge", includes(folder), PULSE_DRIVER, "vdd vdd 0 {vdd}"]
+    kinds = (("up", 1, 0, PULSE_WIDTH), ("up_long", 1, 0, LONG_PULSE_WIDTH), ("down", 0, 1, PULSE_WIDTH),
+             ("down_long", 0, 1, LONG_PULSE_WIDTH), ("both", 1, 1, OVERLAP_WIDTH))
     names = []
     for index, point in enumerate(PULSE_POINTS):
-        for kind, up, dn, width in (("up", 1, 0, PULSE_WIDTH), ("down", 0, 1, PULSE_WIDTH),
-                                    ("both", 1, 1, OVERLAP_WIDTH)):
+        for kind, up, dn, width in kinds:
             names.append(f"{kind}{index}")
             lines.append(pulse_instance(names[-1], up, dn, width, point))
+    for code in OVERLAP_CODES:
+        names.append(f"code{code}")
+        lines.append(pulse_instance(names[-1], 1, 1, OVERLAP_WIDTH, VMID, code))
     stop = (SETTLE_CYCLES + COUNTED_CYCLES) * PULSE_PERIOD + 2e-9
     vectors = " ".join(f"i(v{name}m)" for name in names)
     lines.append(f"""
@@ -276,28 +294,43 @@ wrdata pulse.txt {vectors}
     sim.run("\n".join(lines), folder, "pulse")
     data = sim.read_wrdata(folder / "pulse.txt", names)
     start = SETTLE_CYCLES * PULSE_PERIOD + 2e-9 - 0.5e-9
-    figures, failures = {}, []
 
-    # ammeter current is positive into vctrl
-    ideal = ICP_NOMINAL * PULSE_WIDTH * 1e15
-    worst = {"pulse_up_fc": ideal, "pulse_down_fc": ideal, "net_overlap_fc": 0.0}
+    def charge(name):
+        return charge_per_cycle(data["time"], data[name], start, COUNTED_CYCLES, PULSE_PERIOD)
+
+    # ammeter current is positive into vctrl, so down charges are negated
+    figures, failures = {}, []
+    worst_gain = {"up": ICP_NOMINAL, "down": ICP_NOMINAL}
+    worst_net = 0.0
     for index, point in enumerate(PULSE_POINTS):
         label = f"{point:.2f}".replace(".", "p")
-        charge = {kind: charge_per_cycle(data["time"], data[f"{kind}{index}"], start, COUNTED_CYCLES,
-                                         PULSE_PERIOD) * 1e15 for kind in ("up", "down", "both")}
-        found = {"pulse_up_fc": charge["up"], "pulse_down_fc": -charge["down"], "net_overlap_fc": charge["both"]}
-        for name, value in found.items():
-            figures[f"{name}_{label}"] = value
-            reference = 0.0 if name == "net_overlap_fc" else ideal
-            if abs(value - reference) > abs(worst[name] - reference):
-                worst[name] = value
-    for name, value in worst.items():
-        figures[f"{name}_worst"] = value
-    for name in ("pulse_up_fc", "pulse_down_fc"):
-        if not abs(worst[name] - ideal) <= ideal * LIMITS["pulse_error_pct"] / 100:
-            failures.append(f"{name} {worst[name]:.1f} fC")
-    if not abs(worst["net_overlap_fc"]) <= LIMITS["net_overlap_fc"]:
-        failures.append(f"net overlap charge {worst['net_overlap_fc']:.1f} fC")
+        for side, sign in (("up", 1), ("down", -1)):
+            short = sign * charge(f"{side}{index}")
+            long = sign * charge(f"{side}_long{index}")
+            gain = incremental_current(short, long, PULSE_WIDTH, LONG_PULSE_WIDTH)
+            figures[f"pulse_{side}_fc_{label}"] = short * 1e15
+            figures[f"pulse_{side}_long_fc_{label}"] = long * 1e15
+            figures[f"gain_{side}_fc_per_ns_{label}"] = gain * 1e6
+            if abs(gain - ICP_NOMINAL) > abs(worst_gain[side] - ICP_NOMINAL):
+                worst_gain[side] = gain
+        net = charge(f"both{index}") * 1e15
+        figures[f"net_overlap_fc_{label}"] = net
+        if abs(net) > abs(worst_net):
+            worst_net = net
+    for side, gain in worst_gain.items():
+        figures[f"gain_{side}_fc_per_ns_worst"] = gain * 1e6
+        if not abs(gain - ICP_NOMINAL) <= ICP_NOMINAL * LIMITS["pulse_gain_error_pct"] / 100:
+            failures.append(f"{side} gain {gain * 1e6:.1f} fC/ns")
+    figures["net_overlap_fc_worst"] = worst_net
+    if not abs(worst_net) <= LIMITS["net_overlap_fc"]:
+        failures.append(f"net overlap charge {worst_net:.1f} fC")
+
+    # other trim codes at mid-rail
+    for code in OVERLAP_CODES:
+        net = charge(f"code{code}") * 1e15
+        figures[f"net_overlap_fc_code{code}"] = net
+        if not abs(net) <= LIMITS["net_overlap_trim_fc"]:
+            failures.append(f"code {code} net overlap charge {net:.1f} fC")
     return figures, failures
 
 

@@ -5,7 +5,6 @@ import argparse
 import json
 import sys
 import time as clock
-from pathlib import Path
 
 import numpy
 
@@ -15,9 +14,9 @@ import sim
 
 N = 20
 F_REF = 50e6
-STEP_TIME = 1.0e-6
 STEP = 2e-9
-STOP = 2.5e-6
+RUN_AFTER_STEP = 1.5e-6
+BANK_STEP_RUN = 1.0e-6
 WINDOW = 100e-12
 UNITS_ON = 23
 LEVELS = sim.ROOT / "spice"
@@ -62,8 +61,8 @@ xbias pd ibias_vco ibias_cp ibias_winc vmid vwl vwh vdd 0 bias
 xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd bank_on bank_step bank_off ck ckb ckd vdd 0 vco_loop units_on={UNITS_ON}
 xdiv ckd 0 0 0 0 vdd fb_clk vdd 0 divider
 xqdiv ck ckb pd i ib q qb vdd 0 qdiv
-.options method=trap
-.tran 10p 40n
+.options method=trap klu
+.tran 20p 25n
 .control
 run
 wrdata osc.txt v(ckd)
@@ -77,7 +76,7 @@ def oscillator_mhz(folder, header, netlist, band, vctrl):
     sim.run(deck, folder, "osc")
     columns = sim.read_wrdata(folder / "osc.txt", ["ckd"])
     vdd = sim.corner_value("vdd")
-    return measure.frequency(columns["time"], columns["ckd"], vdd / 2, skip=8) / 1e6
+    return measure.frequency(columns["time"], columns["ckd"], vdd / 2, skip=6) / 1e6
 
 
 def preset_point(folder, header, netlist, target_mhz):
@@ -111,30 +110,36 @@ def preset_point(folder, header, netlist, target_mhz):
     return band, vctrl, seen
 
 
-# reference with a phase step
-def reference_pwl(vdd, period, stop, step_time, step, rise=1e-9, first=2e-9):
+# reference, held low until its first edge
+def reference_pwl(vdd, period, stop, first, rise=1e-9):
     points = [(0.0, 0.0)]
     edge = first
-    while edge + period / 2 + rise < stop:
-        shift = step if edge >= step_time else 0.0
-        start = edge + shift
-        points += [(start, 0.0), (start + rise, vdd), (start + period / 2, vdd), (start + period / 2 + rise, 0.0)]
+    while edge < stop:
+        points += [(edge, 0.0), (edge + rise, vdd), (edge + period / 2, vdd), (edge + period / 2 + rise, 0.0)]
         edge += period
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def loop_deck(header, netlist, band, vctrl, vdd, stop):
+def loop_deck(header, netlist, band, vctrl, vdd, first, enable, stop, bank_step=None):
     pattern, ext = divider_code(N)
     codes = ties(["b0", "b1", "b2", "b3", "b4"], code_bits(band, 5))
     codes += "\n" + ties(["p0", "p1", "p2", "p3", "ext"], pattern + [ext])
-    codes += "\n" + ties(["cp_en", "icp0", "icp1", "preset", "pd"], [1, 1, 0, 0, 0])
-    codes += "\n" + ties(["bank_on", "bank_step", "bank_off"], [1, 0, 0])
+    codes += "\n" + ties(["icp0", "icp1", "preset", "pd"], [1, 0, 0, 0])
+    codes += "\n" + ties(["bank_on", "bank_off"], [1, 0])
+    if bank_step is None:
+        codes += "\n" + ties(["bank_step"], [0])
+    else:
+        # one unit switched by a kit gate, as the drift tracker drives it
+        codes += (f"\nvbank_step bank_step_src 0 pwl(0 0 {bank_step:.6e} 0 {bank_step + 100e-12:.6e} {vdd})"
+                  "\nxbank_step bank_step_src 0 0 vdd vdd bank_step sky130_fd_sc_hd__buf_2")
     return f"""* Ditra loop bench, closed loop
 {includes(header, netlist)}
 vsupply vdd 0 {{vdd}}
-vref ref_src 0 pwl({reference_pwl(vdd, 1 / F_REF, stop, STEP_TIME, STEP)})
+vref ref_src 0 pwl({reference_pwl(vdd, 1 / F_REF, stop, first)})
 rref ref_src ref_in 50
 cref ref_in 0 1p
+vcp_en cp_en_src 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})
+xcp_en cp_en_src 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
 {codes}
 xpll ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 b4 bank_on bank_step bank_off
 + p0 p1 p2 p3 ext cp_en icp0 icp1 preset pd vctrl ref_clk fb_clk win_lo win_hi vdd 0 pll_loop units_on={UNITS_ON}
@@ -143,8 +148,8 @@ cl_ib clk_ib 0 200f
 cl_q clk_q 0 200f
 cl_qb clk_qb 0 200f
 .ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1top)={vctrl:.4f}
-.options method=trap
-.tran 10p {stop:g}
+.options method=trap klu
+.tran 20p {stop:g}
 .control
 run
 wrdata loop.txt v(ref_clk) v(fb_clk) v(clk_i) i(vsupply) v(vctrl) v(win_lo) v(win_hi)
@@ -153,35 +158,68 @@ wrdata loop.txt v(ref_clk) v(fb_clk) v(clk_i) i(vsupply) v(vctrl) v(win_lo) v(wi
 """
 
 
+def start_times(folder, header, netlist, band, vctrl, vdd):
+    """First reference edge and pump enable for a clean 2 ns phase step at the PFD.
+
+    The divider leaves its power-up state within a few cycles, so a run with the pump off shows the
+    steady feedback edges. Shifting the reference then puts each ref_clk edge STEP ahead of a feedback
+    edge, and the pump is enabled just after a PFD reset, so the first pumped cycle sees exactly the step.
+    """
+    probe, first = 80e-9, 2e-9
+    sim.run(loop_deck(header, netlist, band, vctrl, vdd, first, 1.0, probe), folder, "align")
+    columns = sim.read_wrdata(folder / "loop.txt", ["ref_clk", "fb_clk", "clk_i", "supply", "vctrl", "win_lo", "win_hi"])
+    feedback = measure.crossings(columns["time"], columns["fb_clk"], vdd / 2, "rise")
+    reference = measure.crossings(columns["time"], columns["ref_clk"], vdd / 2, "rise")
+    feedback = feedback[feedback > probe - 2.5 / F_REF]
+    if feedback.size < 2 or reference.size < 2:
+        raise ValueError("the alignment run shows too few feedback or reference edges")
+    period = numpy.diff(feedback).mean()
+    if abs(period * F_REF - 1) > 0.01:
+        raise ValueError(f"feedback period {period * 1e9:.2f} ns at the preset, not 20 ns")
+    delay = reference[0] - first
+    shift = (feedback[-1] - STEP - delay - first) % (1 / F_REF)
+    enable = feedback[-1] + 5e-9
+    return first + shift, enable, delay
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=STOP)
+    parser.add_argument("--bank-step", action="store_true", help="step one bank unit on once the loop is locked")
     args = parser.parse_args()
-
-    folder = sim.work_folder("loop")
+    folder = sim.work_folder("bank_step" if args.bank_step else "loop")
     header, netlist = sim.header_path(folder), sim.netlist_path(folder)
     vdd = sim.corner_value("vdd")
-    started = clock.process_time()
 
     band, vctrl, seen = preset_point(folder, header, netlist, N * F_REF / 1e6)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
+    first, enable, delay = start_times(folder, header, netlist, band, vctrl, vdd)
+    print(f"refbuf_delay_ps = {delay * 1e12:.1f}")
 
     began = clock.time()
-    sim.run(loop_deck(header, netlist, band, vctrl, vdd, args.stop), folder, "loop", minutes=45)
+    stop = enable + RUN_AFTER_STEP
+    step_at = None
+    if args.bank_step:
+        step_at, stop = stop, stop + BANK_STEP_RUN
+    sim.run(loop_deck(header, netlist, band, vctrl, vdd, first, enable, stop, step_at), folder, "loop", minutes=120)
     names = ["ref_clk", "fb_clk", "clk_i", "supply", "vctrl", "win_lo", "win_hi"]
     columns = sim.read_wrdata(folder / "loop.txt", names)
     ordered = [columns[key] for key in ("time", "ref_clk", "fb_clk", "clk_i", "supply", "vctrl")]
-    result = loopmeasure.analyse(ordered, F_REF, N, vdd, STEP_TIME, WINDOW)
+    result = loopmeasure.analyse(ordered, F_REF, N, vdd, enable, WINDOW)
 
     for key in ("locked", "settle_us", "spur_dbc", "power_mw", "peak_error_ns", "vctrl_v"):
         print(f"{key} = {result[key]:.6g}")
+    if step_at is not None:
+        after = result["edge_times"] > step_at
+        print(f"bank_step_peak_ns = {numpy.max(numpy.abs(result['errors'][after])) * 1e9:.4g}")
+        print(f"bank_step_win_lo = {int(numpy.max(columns['win_lo']) > vdd / 2)}")
+        print(f"bank_step_win_hi = {int(numpy.max(columns['win_hi']) > vdd / 2)}")
     print(f"loop_minutes = {(clock.time() - began) / 60:.3g}")
     numpy.savez(folder / "loop_result.npz", edge_times=result["edge_times"], errors=result["errors"],
                 time=columns["time"], vctrl=columns["vctrl"], win_lo=columns["win_lo"], win_hi=columns["win_hi"])
     (folder / "loop_result.json").write_text(json.dumps(
         {key: value for key, value in result.items() if not isinstance(value, numpy.ndarray)}
-        | {"band": band, "vctrl_preset": vctrl, "corner": sim.corner_name()}, default=float, indent=1))
+        | {"band": band, "vctrl_preset": vctrl, "first_edge": first, "enable": enable, "bank_step": step_at, "corner": sim.corner_name()}, default=float, indent=1))
 
 
 if __name__ == "__main__":

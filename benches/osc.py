@@ -20,7 +20,6 @@ VMID = 0.9
 MID_CODE = 24
 TARGETS = {13: 650e6, 20: 1000e6}
 BANK_CODES = (0, 24, 48)
-HALF = 24
 SKIP = 1
 CYCLES = 10
 STEPS_PER_CYCLE = 50
@@ -28,7 +27,7 @@ ATTEMPTS = 3
 SIGNALS = ("v(xvco.p3)", "v(xvco.n3)", "v(xvco.vtop)", "v(ck)", "v(ckb)", "v(ckd)", "i(vdd)")
 
 # typical-corner guess, used only to size the first runs
-GUESS = (340e6, 0.74, 0.15)
+GUESS = (446e6, 0.63, 0.15)
 
 
 class Point:
@@ -44,7 +43,7 @@ class Point:
 
     def times(self):
         """Transient stop and largest step from the guessed frequency and its margin."""
-        stop = (SKIP + CYCLES + 1.5) / (self.guess * (1 - self.margin))
+        stop = (SKIP + CYCLES + 0.7) / (self.guess * (1 - self.margin))
         step = 1 / (STEPS_PER_CYCLE * self.guess * (1 + self.margin))
         return stop, step
 
@@ -94,7 +93,8 @@ def deck(points, units_on, header, netlist, vdd, folder, tag, merged=True):
         controls = ["bank_on"] * units_on + ["bank_step"] + ["bank_off"] * (47 - units_on)
         lines.append(f"xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd {' '.join(controls)} ck ckb ckd vdd 0 vco")
 
-    # next stages: pump and comparator mirror diodes, quadrature divider and divider clock inputs
+    # next stages: pump and comparator mirror diodes, then the clock inputs as MIM dummies. The quadrature
+    # divider takes about 34 fF at ck and the divider about 11 fF at ckd (tt, by .ac), routes added.
     lines += ["vload vload 0 {vdd}",
               "xcp ibias_cp ibias_cp vload vload sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
               "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1",
@@ -128,11 +128,15 @@ def measure_point(path, vdd):
     frequency, (first, last) = ring_frequency(time, columns["v(xvco.p3)"], columns["v(xvco.n3)"])
     kept = (time >= first) & (time <= last)
     window = time[kept]
+
+    # the buffer's coupling bias settles more slowly than the ring, so skew takes the second half
+    settled = window >= (first + last) / 2
     swings = [(columns[f"v({net})"][kept].min(), columns[f"v({net})"][kept].max()) for net in ("ck", "ckd")]
     return {"f": frequency, "step_ratio": 1 / (frequency * numpy.max(numpy.diff(time))),
             "vtop": float(numpy.trapezoid(columns["v(xvco.vtop)"][kept], window) / (last - first)),
             "supply_ma": float(-numpy.trapezoid(columns["i(vdd)"][kept], window) / (last - first) * 1e3),
-            "skew_ps": skew(window, columns["v(ck)"][kept], columns["v(ckb)"][kept], vdd / 2) * 1e12,
+            "skew_ps": skew(window[settled], columns["v(ck)"][kept][settled], columns["v(ckb)"][kept][settled],
+                            vdd / 2) * 1e12,
             "ck_full": bool(swings[0][0] < 0.1 * vdd and swings[0][1] > 0.9 * vdd),
             "ckd_full": bool(swings[1][0] < 0.1 * vdd and swings[1][1] > 0.9 * vdd)}
 
@@ -187,7 +191,7 @@ def interpolated_guess(known, band, vctrl):
 
 def sweep(context):
     """The 32 bands at each vctrl with the bank at mid-code: a few anchor bands first, then the rest."""
-    ends = [Point(band, VMID, MID_CODE, typical_guess(band, VMID), 0.4) for band in (BANDS[0], BANDS[-1])]
+    ends = [Point(band, VMID, MID_CODE, typical_guess(band, VMID), 0.3) for band in (BANDS[0], BANDS[-1])]
     results = run_points(ends, context, "ends")
     low, high = (results[(point.band, VMID, MID_CODE)]["f"] / point.guess for point in ends)
 
@@ -197,11 +201,11 @@ def sweep(context):
         return typical_guess(band, vctrl) * low ** (1 - share) * high ** share
 
     anchors = (0, 8, 16, 24, 31)
-    points = [Point(band, vctrl, MID_CODE, scaled(band, vctrl), 0.12)
+    points = [Point(band, vctrl, MID_CODE, scaled(band, vctrl), 0.06)
               for band in anchors for vctrl in VCTRL if (band, vctrl) not in ((0, VMID), (31, VMID))]
     results.update(run_points(points, context, "anchor"))
     known = {(band, vctrl): results[(band, vctrl, MID_CODE)]["f"] for band in anchors for vctrl in VCTRL}
-    points = [Point(band, vctrl, MID_CODE, interpolated_guess(known, band, vctrl), 0.04)
+    points = [Point(band, vctrl, MID_CODE, interpolated_guess(known, band, vctrl), 0.02)
               for band in BANDS if band not in anchors for vctrl in VCTRL]
     results.update(run_points(points, context, "bands"))
     return {(band, vctrl): result for (band, vctrl, _), result in results.items()}
@@ -216,8 +220,8 @@ def figures(table_results, bank, band_for):
     kvco = numpy.diff(log_table, axis=1) / numpy.diff(VCTRL)
     slope = numpy.diff(log_table, axis=0) / numpy.diff(numpy.log(OFFSET_WEIGHT + numpy.array(BANDS)))[:, None]
     # mean unit step over each half of the bank
-    steps = [(math.exp(math.log(bank[(band, low)]["f"] / bank[(band, high)]["f"]) / HALF) - 1) * 100
-             for band in band_for.values() for low, high in zip(BANK_CODES, BANK_CODES[1:])]
+    steps = [(math.exp(math.log(bank[(band, fewer)]["f"] / bank[(band, more)]["f"]) / (more - fewer)) - 1) * 100
+             for band in band_for.values() for fewer, more in zip(BANK_CODES, BANK_CODES[1:])]
     band0 = [table_results[(0, vctrl)] for vctrl in VCTRL]
     values = {
         "f_low_mhz": low.min() / 1e6,

@@ -108,3 +108,21 @@ def test_charge_per_cycle_rejects_missing_input():
         pump.charge_per_cycle(time, current, 1e-9, 4, 20e-9)
     with pytest.raises(pump.MeasureError):
         pump.charge_per_cycle(time, current, 1e-9, 0, 20e-9)
+
+
+def test_incremental_current_of_two_pulse_trains():
+    time, short = pulse_train(72e-6)
+    _, long = pulse_train(72e-6, width=2e-9)
+    short_charge = pump.charge_per_cycle(time, short + 30e-15 / 20e-9, 1e-9, 3, 20e-9)
+    long_charge = pump.charge_per_cycle(time, long + 30e-15 / 20e-9, 1e-9, 3, 20e-9)
+    gain = pump.incremental_current(short_charge, long_charge, 1e-9, 2e-9)
+    assert gain == pytest.approx(72e-6, rel=5e-3)
+
+
+def test_incremental_current_rejects_bad_widths():
+    with pytest.raises(pump.MeasureError):
+        pump.incremental_current(72e-15, 144e-15, 2e-9, 1e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.incremental_current(72e-15, 144e-15, 0.0, 1e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.incremental_current(math.nan, 144e-15, 1e-9, 2e-9)

@@ -4,7 +4,7 @@
 XMI1 pdb pd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=1 $ power-down inverter
 XMI2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 mult=1 $ power-down inverter
 XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=1 $ takes the 20 uA reference from the bias
-XMF gk ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=6 $ fixed share, 120 uA
+XMF gk ibias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 mult=5 $ fixed share, 100 uA
 XMVN nd vctrl sn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 mult=1 $ V-to-I, carries the upper half of vctrl
 XRN sn snx vss sky130_fd_pr__res_high_po_0p35 L=49.5 mult=1 $ 47 kohm degeneration, 18 uA/V
 XSN snx pdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 mult=1 $ power-down switch
@@ -13,7 +13,7 @@ XMNM gk nd vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 mult=1 $ adds the up
 XMVP pq vctrl sp sp sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 mult=1 $ V-to-I, carries the lower half of vctrl
 XRP spx sp vss sky130_fd_pr__res_high_po_0p35 L=49.5 mult=1 $ 47 kohm degeneration
 XSP spx pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 mult=1 $ power-down switch
-XMQ pq pq vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 $ V-to-I mirror, lvt for headroom under the input at 1.35 V
+XMQ pq pq vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 $ V-to-I mirror
 XMQM gk pq vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 $ subtracts the lower V-to-I current from gk
 XMKD gk gk vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 mult=1 $ unit current sum
 XMKM gu gk vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 mult=1 $ unit current to the DAC diode
