@@ -162,8 +162,10 @@ def start_times(folder, header, netlist, band, vctrl, vdd):
     """First reference edge and pump enable for a clean 2 ns phase step at the PFD.
 
     The divider leaves its power-up state within a few cycles, so a run with the pump off shows the
-    steady feedback edges. Shifting the reference then puts each ref_clk edge STEP ahead of a feedback
-    edge, and the pump is enabled just after a PFD reset, so the first pumped cycle sees exactly the step.
+    steady feedback edges. The reference is then shifted so that each ref_clk edge comes STEP after a
+    feedback edge, and the pump is enabled just after a PFD reset. The reference lags on purpose: the
+    divider's first, irregular edges leave the PFD with dn set, and a lagging reference keeps that
+    pairing, where a leading one would be read as an 18 ns lag.
     """
     probe, first = 80e-9, 2e-9
     sim.run(loop_deck(header, netlist, band, vctrl, vdd, first, 1.0, probe), folder, "align")
@@ -177,7 +179,7 @@ def start_times(folder, header, netlist, band, vctrl, vdd):
     if abs(period * F_REF - 1) > 0.01:
         raise ValueError(f"feedback period {period * 1e9:.2f} ns at the preset, not 20 ns")
     delay = reference[0] - first
-    shift = (feedback[-1] - STEP - delay - first) % (1 / F_REF)
+    shift = (feedback[-1] + STEP - delay - first) % (1 / F_REF)
     enable = feedback[-1] + 5e-9
     return first + shift, enable, delay
 
