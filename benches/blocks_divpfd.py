@@ -16,6 +16,7 @@ import sim  # noqa: E402
 RATIOS = range(13, 21)
 DIVIDER = sim.ROOT / "spice/divider.spice"
 MAX_TRANSISTORS = 130
+MAX_DELAY_SPREAD_PS = 20
 SLOW_FREQUENCY = 0.4e9
 SLOW_RATIOS = (20,)
 START_RATIO = 19
@@ -177,7 +178,7 @@ def divider_point(folder, vdd, ratio, frequency, name, start=None, tag=""):
     if start is not None:
         return
     report(f"{name}_delay_ps", delays.mean() * 1e12)
-    check(f"{name}_delay_spread_ps", (delays.max() - delays.min()) * 1e12, high=20)
+    check(f"{name}_delay_spread_ps", (delays.max() - delays.min()) * 1e12, high=MAX_DELAY_SPREAD_PS)
     inside = (data["time"] >= begin) & (data["time"] <= end)
     current = -numpy.trapezoid(data["i(vdiv)"][inside], data["time"][inside]) / (end - begin)
     report(f"{name}_supply_ua", current * 1e6)

@@ -13,12 +13,12 @@ import sim
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="run folder under build/run, for example loop/tt")
+    parser.add_argument("run", help="run folder, or one under build/run such as loop/tt")
     parser.add_argument("output", type=Path)
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
-    folder = sim.ROOT / "build/run" / args.run
+    folder = Path(args.run) if Path(args.run).is_dir() else sim.ROOT / "build/run" / args.run
     try:
         data = numpy.load(folder / "loop_result.npz")
         facts = json.loads((folder / "loop_result.json").read_text())

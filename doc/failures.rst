@@ -3,22 +3,63 @@ Design failures
 
 Each entry is a block that did not work when first simulated, with the cause and the fix. Figures are from schematic simulation unless an entry says otherwise.
 
-Spur read 10 dB high on sharp clock edges
------------------------------------------
+Ring NMOS at L = 0.3 um too slow for the top band
+-------------------------------------------------
+With 0.3 um NMOS the ring reached only 1.04 GHz at 2 mA and ss_hot with its supply node at 1.42 V,
+against the 1.1 GHz and VDD - 0.3 V that band 31 needs. The ring NMOS are at 0.15 um, and the
+PMOS at the lvt minimum of 0.35 um.
 
-The first spur_dbc point-sampled the simulator trace at 64 samples per output cycle. On a
-500 MHz square with 1 ps edges and a -40 dBc phase tone it read -30 dBc, because the sidebands
-of the 63rd and 65th harmonics alias onto f_out +- f_ref at full strength. Each uniform sample is
-now the exact average of the piecewise-linear trace over its cell, which reads -40.0 dBc, and
-tests/test_measure.py keeps the 1 ps case.
+Varactor step too small at the minimum device
+----------------------------------------------
+A minimum pfet_01v8_lvt (0.42 x 0.35 um) on each node gave a unit step of 0.7 to 0.77%, because the
+bank wiring (22.6 fF) and the ring itself load every node. The channel was lengthened to 1.2 um,
+which gives 0.91 to 1.59% over corners as the mean over each half of the bank.
 
-Behavioural loop not settled before its step
---------------------------------------------
+Varactor switched at its well tracked the ring swing
+----------------------------------------------------
+Switching the well with the diffusions, or the well alone with the diffusions at ground, leaves a
+C-V curve that moves with the ring's swing (accumulation sets in only above about 0.6 V). The well
+is held at vdd and only the diffusions are switched: high inverts the channel for node voltages up
+to about VDD - 0.45 V, low leaves it depleted at any swing.
 
-With the divider count starting at 0 the first feedback edge came 4.5 ns ahead of the reference,
-so the behavioural loop was still pulling in at 1 us and the step read 2.21 ns instead of 2 ns.
-The d_fdiv count now starts at 16, which puts the first feedback edge on the first reference
-edge at 4.5 ns, and the error before the step is 2.5 ps.
+.if in the loop subckt broke the model parameters
+-------------------------------------------------
+An .if / .elseif block in vco_loop for units_on = 0 and 47 made ngspice evaluate the kit's
+capacitor and resistor models before their parameters, and the run stopped with "Undefined
+parameter". The merged groups now use m = max(count, 0.001), which leaves a thousandth of a unit in
+an empty group.
+
+V-to-I input out of headroom at 1.35 V
+--------------------------------------
+The NMOS V-to-I device fed a regular-Vt PMOS diode that sat at 0.6 V, so above 1.15 V the input
+device went into triode and the upper third of vctrl added no current. The diode and its mirror
+are pfet_01v8_lvt now, which holds about 0.3 V across the input device at 1.35 V.
+
+Band DAC compressed at the top bands at ss_hot
+----------------------------------------------
+With 10 um unit sources the DAC ran out of headroom with the ring supply at 1.37 V and 1.71 V, which
+cut the current-to-frequency slope to 0.40 and Kvco/f to 0.08 per V at band 31. Unit sources of
+14 um and switches of 7 um per unit removed it. The DAC pole is 79 MHz at ss_hot.
+
+Clock buffer duty error of 75 ps
+--------------------------------
+Each side of the AC-coupled buffer switched at the mean of its own ring node, not where p3 and n3
+cross, so ck and ckb were 6 ps apart on one edge pair and 75 ps apart on the other at ff_cold. A
+latch at 0.8 of the input stage between the two input inverters makes both sides switch at the
+differential crossing, and the pairs now agree within 1 ps.
+
+Clock buffer drew 1 mA in power-down
+------------------------------------
+Both input stages were pulled high in power-down, so the latches fought, and a shared foot and
+head then left a path from one side to the other (48 uA). One side is pulled high and the other
+low, and each side has its own foot and head, which leaves 22 nA.
+
+Oscillator bench over its CPU budget
+------------------------------------
+The full 48-unit bank cost 90 s of CPU a point. The sweep uses the merged bank of vco_loop, with the
+full bank run once as a check, and each transient is sized from a guessed frequency (end bands
+first, then five anchor bands, then interpolation), with a rerun for any point that ends short or
+coarse.
 
 TSPC cell divided by four instead of three
 ------------------------------------------
@@ -65,6 +106,21 @@ Clamping the source nodes moved the error into the bias gates
 
 Transmission gates that hold each source node at a copy of vctrl while its switch is off remove the tail, but each source device then builds and removes its whole channel on every pulse. Through the 3.6 pF bypass MIMs that kicked ibias by 35 mV and nbias by 54 mV, and a 1 ns pulse gave only 23 fC up and 46 fC down (schematic, tt, 0.9 V, run v2i, with an ideal follower as the vctrl copy). Per-group dummies on ibias and nbias driven by the complementary phase (a nand2 of up and the group enable, a nor2 of dnb and the inverted enable), switches widened to 1.5 um (pmos) and 1 um (nmos), and source devices with a quarter of the gate area (1 x 1 um pmos, 0.5 x 2 um nmos) brought it to 46 fC up, 73 fC down and -8.8 fC net (run v5d). These are not in cp.cir yet, because the follower still has to be built from transistors and the DC rows rechecked with the shorter sources.
 
+Pump source-node tails left a net charge in lock
+------------------------------------------------
+
+After an up or down switch opens, its source node keeps draining through the source device into vctrl for the rest of the cycle, and with up and down both on for 0.4 ns the down tail won by 35 fC per cycle at tt (schematic, run build/run/pump2/v1). We balanced the two tails instead of removing them. The pmos sources went to L = 1.0 um, W = 1.8 um and the nmos sources to L = 2.25 um, W = 0.56 um, with the references following, so the down tail is sized against the up one. The pump bench now gives a worst net of +2.1 fC at tt and -4.6 fC at ss_hot over vctrl 0.65 to 1.15 V (schematic, code 1, build/run/pump/tt and ss_hot). Because the sources are shorter, the DC up/down mismatch over 0.45 to 1.35 V rose from 2.6% to 4.1% at both corners.
+
+Extra source-node capacitance did not balance a short pulse
+-----------------------------------------------------------
+
+A pmos capacitor from each up source node to ibias raised the 1 ns up charge by 25 to 60 fC, but the net overlap charge stalled near -15 fC (schematic, tt, 0.9 V, runs build/run/pump3/c0.6 to c3.0). The 0.5 um up switch and enable cannot recharge the larger node within 0.4 ns, so the up side lost at turn-on what it gained in the tail. The capacitors were dropped and the hvt enables were widened to 3 um, which cut the up short-pulse deficit from 28 fC to about 8 fC at tt (runs p15, p30). Widening the up switch itself to 1 um swallowed the 0.4 ns pulse in the bench driver (run s10), so the switch stays at 0.5 um.
+
+Bias kick lowered the pump gain to 55 uA
+----------------------------------------
+
+With the original cell the charge added between 1 ns and 2 ns pulses was 59.6 fC/ns up and 54.9 fC/ns down against 72 (schematic, tt, 0.9 V, run build/run/pump3/base), because the source nodes kick ibias up by 25 mV and nbias down by 33 mV through Cgs for the whole pulse. Each branch group now has a MOS dummy on its bias line, driven in antiphase by a nand2 of up and the group enable (pmos side) or a nor2 of dnb and the inverted enable (nmos side). This brought the gain to 71.7 and 71.7 fC/ns at tt, 71.8 and 71.2 at ss_hot (run q2).
+
 qdiv output duty cycle 4% off at 500 MHz
 ----------------------------------------
 
@@ -74,4 +130,45 @@ qdiv I/Q spacing near the limit under mismatch
 ----------------------------------------------
 
 With 1 um NMOS in the output NORs and a 2/4 um first stage in obuf, 10 mismatch samples at tt gave up to 2.2 degrees of I/Q error, close to the 3 degree limit before any layout or ring skew is added. Doubling the latch devices changed almost nothing, while the output drivers and the first obuf stage set most of the spread. Those were widened (NOR 1.5/11.25 um, obuf first stage 6/12 um), which brought the spread with ideal clocks down to 0.44 degrees rms over 6 seeds.
+
+Spur read 10 dB high on sharp clock edges
+-----------------------------------------
+
+The first spur_dbc point-sampled the simulator trace at 64 samples per output cycle. On a
+500 MHz square with 1 ps edges and a -40 dBc phase tone it read -30 dBc, because the sidebands
+of the 63rd and 65th harmonics alias onto f_out +- f_ref at full strength. Each uniform sample is
+now the exact average of the piecewise-linear trace over its cell, which reads -40.0 dBc, and
+tests/test_measure.py keeps the 1 ps case.
+
+Behavioural loop not settled before its step
+--------------------------------------------
+
+With the divider count starting at 0 the first feedback edge came 4.5 ns ahead of the reference,
+so the behavioural loop was still pulling in at 1 us and the step read 2.21 ns instead of 2 ns.
+The d_fdiv count now starts at 16, which puts the first feedback edge on the first reference
+edge at 4.5 ns, and the error before the step is 2.5 ps.
+
+Loop started with vctrl at 0.14 V
+---------------------------------
+
+The first closed-loop run set its initial control voltage with ``.ic v(xpll.vctrl)``, but vctrl is a port of the pll subcircuit, so the node is the top-level ``vctrl`` and the line set nothing. The loop started from the operating point's 0.14 V with C1 at the preset, and spent its first 0.3 us pulling in (loop bench, tt, run build/run/loop/tt, 0.4 us). The bench now sets ``v(vctrl)`` and the C1 plate ``v(xpll.xlf.c1top)``.
+
+PFD read a 2 ns lead as an 18 ns lag
+------------------------------------
+
+With the reference placed 2 ns ahead of the feedback edges, the loop's control voltage fell from 0.91 V to 0.23 V in 60 ns after the pump was enabled, and the phase error reached 10.7 ns before the loop recovered (loop bench, tt, 1.5 us). The divider gives a few irregular edges as it leaves its power-up state, and one of them set the PFD's dn flop before any reference edge. From then on every feedback edge set dn and the reference edge 18 ns later reset it, which is a legal state of a tri-state PFD for that phase. The bench now places each reference edge 2 ns after a feedback edge, the pairing that the power-up edges leave behind, and enables the pump just after a PFD reset.
+
+Transistor loop too slow at 10 ps steps
+---------------------------------------
+
+With a 10 ps time step the transistor loop ran at 2.5 s of CPU per ns of simulated time (tt, 653 transistors), so 2.5 us would have taken over 100 minutes. The run now uses ngspice's KLU solver and a 20 ps step, still 50 steps per oscillator cycle, which gives about 1.2 s per ns, and starts from the preset with an aligned 2 ns step, so 1.3 us after the pump is enabled suffices. The divider built from kit flip-flops was 244 of the 653 transistors, so its three later cells were redrawn as single-phase clock cells, which brings the divider to 121.
+Transistor count missed the kit's special nfet
+----------------------------------------------
+
+The first count of the old divider gave 220 transistors, not the 244 expected. The kit's dfxbp_1 uses sky130_fd_pr__special_nfet_01v8 for four of its devices, and the count matched only plain nfet and pfet models. The bench now counts every sky130_fd_pr MOS model, which gives 244 for the old divider (34 + 3 x 70) and 121 for the new one.
+
+Start from an alternating state looked like a wrong division
+-------------------------------------------------------------
+
+With q and the modulus node of the four cells set alternately high and low, the first fb_clk periods were 3, 7 and 11 ckd cycles, and the bench counted one wrong period at N = 19. The divider was right after about one output period, because a stored state has to pass through the last cell before the modulus chain is consistent. Start runs are now judged only after two output periods, and every start state then divides exactly.
 

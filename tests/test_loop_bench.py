@@ -1,0 +1,40 @@
+"""Codes and stimulus of the closed-loop bench."""
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+
+
+@pytest.mark.parametrize("n, pattern, ext", [(13, [1, 0, 1, 0], 1), (15, [1, 1, 1, 0], 1),
+                                             (16, [0, 0, 0, 0], 0), (20, [0, 0, 1, 0], 0)])
+def test_divider_code(n, pattern, ext):
+    assert loop.divider_code(n) == (pattern, ext)
+    bits, extension = loop.divider_code(n)
+    base = 8 if extension else 16
+    assert base + sum(bit << index for index, bit in enumerate(bits)) == n
+
+
+@pytest.mark.parametrize("n", [12, 21, 0])
+def test_divider_code_refuses_n_outside_the_range(n):
+    with pytest.raises(ValueError):
+        loop.divider_code(n)
+
+
+def test_reference_edges_keep_the_period_and_start():
+    text = loop.reference_pwl(1.8, 20e-9, 100e-9, 7e-9)
+    values = numpy.array(text.split(), dtype=float).reshape(-1, 2)
+    rising = [time for (time, volts), (_, after) in zip(values[:-1], values[1:]) if volts == 0 and after == 1.8]
+    assert numpy.allclose(rising, 7e-9 + 20e-9 * numpy.arange(len(rising)))
+    assert len(rising) == 5
+    assert numpy.all(numpy.diff(values[:, 0]) >= 0)
+
+
+def test_code_bits_are_little_endian():
+    assert loop.code_bits(16, 5) == [0, 0, 0, 0, 1]
+    assert loop.code_bits(5, 4) == [1, 0, 1, 0]

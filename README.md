@@ -13,7 +13,47 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models. The oscillator and loop figures come from `signoff run signoff/ditra.toml` on this machine, run 2026-12-20 on the kit-gate divider (build/signoff/ditra, benches osc and loop); the loop was locked on transistors at tt and ss_hot in that run, and its ff_cold run passed the bench's 45-minute limit then. The quadrature, pump and divider figures come from the block checks named in the last column, which run by hand and are not sign-off rows.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|
+| Oscillator low end, bank at 24, vctrl 0.45 V (osc_low) | at most 650 MHz | 455 | 377 | 559 | schematic, osc bench |
+| Oscillator high end, vctrl 1.35 V (osc_high) | at least 1000 MHz | 1410 | 1127 | 1728 | schematic, osc bench |
+| Least band overlap (band_overlap) | at least 30% | 44.6 | 45.4 | 44.2 | schematic, osc bench |
+| Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | not shown | schematic, loop bench |
+| Settling after the 2 ns step to 100 ps | | 0.58 us | 0.72 us | not shown | schematic, loop bench |
+| Reference spur at I (ref_spur) | at most -33 dBc | -64.7 | -67.6 | not shown | schematic, loop bench |
+| Supply power in lock (power) | at most 14 mW at tt | 8.45 | 8.30 | | schematic, loop bench |
+| I/Q spacing error, 500 MHz, no mismatch | 3 deg on the extracted bench | 0.0 | 0.0 | 0.0 | schematic, benches/blocks_quad.py |
+| I/Q spacing error, worst of 10 mismatch seeds | | 1.17 deg | | | schematic, benches/blocks_quad.py |
+| Duty error, 500 MHz | 2% on the extracted bench | 0.10 | 0.88 | 0.42 | schematic, benches/blocks_quad.py |
+
+Figures of the blocks beside the rows, from the same runs:
+
+| Figure | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| Band for N = 20 at vmid, Kvco there | 16, 146 MHz/V | 26, 129 MHz/V | 9, 152 MHz/V | osc bench |
+| Band for N = 13 at vmid, Kvco there | 4, 105 MHz/V | 8, 99 MHz/V | 1, 111 MHz/V | osc bench |
+| Bank unit step, mean over each half of the bank | 1.03 to 1.48% | 0.91 to 1.33% | 1.10 to 1.59% | osc bench |
+| Ring supply node at band 31, vctrl 1.35 V | 1.396 V | 1.393 V | 1.382 V | osc bench |
+| Pump up/down mismatch, 0.45 to 1.35 V | 4.1% | 4.1% | | benches/blocks_pump.py |
+| Pump net charge, up and down on for 0.4 ns | within 2.1 fC | within 4.6 fC | | benches/blocks_pump.py |
+| PFD reset pulse | 315 to 336 ps | 447 to 474 ps | 225 to 240 ps | benches/blocks_divpfd.py |
+| Divider, N = 13 to 20 | exact | exact, also at 1.4 GHz | exact | benches/blocks_divpfd.py |
+
+## CPU time per corner
+
+Measured once at ss_hot on one core each, with other runs sharing the machine, by `signoff run signoff/ditra.toml` (osc and loop) and by the block check commands.
+
+| Bench | Minutes at ss_hot | Note |
+|---|---|---|
+| osc | 3.2 | 32 bands at three control voltages and the bank codes, merged bank |
+| loop | 37 | band search and alignment 4 minutes, then 1.5 us of closed loop in 33 minutes, kit-gate divider |
+| benches/blocks_divpfd.py | 34 | every N at 1.0 and 1.4 GHz, start states |
+| benches/blocks_pump.py | 14 | DC, pulse charge, node capacitance, comparators |
+| benches/blocks_quad.py | 1.3 | no mismatch |
+
+The plan's budget for the loop bench was 20 minutes a corner, and the loop misses it. The run has since been cut to 1.3 us after the pump is enabled and the divider to 121 transistors (from 244), and the next cut is the loop's own device count.
 
 Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
