@@ -13,22 +13,25 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models. The oscillator and loop figures come from `signoff run signoff/ditra.toml` on this machine, run 2026-12-20 on the kit-gate divider (build/signoff/ditra, benches osc and loop); the loop was locked on transistors at tt and ss_hot in that run, and its ff_cold run passed the bench's 45-minute limit then. The quadrature, pump and divider figures come from the block checks named in the last column, which run by hand and are not sign-off rows.
+Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models. The oscillator and loop figures come from `bash .ci/run` on a clean clone on 2026-12-20, which ran `signoff run signoff/ditra.toml` (benches osc and loop, results under build/signoff/ditra) and ended SIGNOFF OPEN with every open item on `signoff/pending`. The quadrature, pump and divider figures come from the block checks named in the last column, which run by hand and are not sign-off rows.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Oscillator low end, bank at 24, vctrl 0.45 V (osc_low) | at most 650 MHz | 455 | 377 | 559 | schematic, osc bench |
 | Oscillator high end, vctrl 1.35 V (osc_high) | at least 1000 MHz | 1410 | 1127 | 1728 | schematic, osc bench |
 | Least band overlap (band_overlap) | at least 30% | 44.6 | 45.4 | 44.2 | schematic, osc bench |
-| Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | not shown | schematic, loop bench |
-| Settling after the 2 ns step to 100 ps | | 0.58 us | 0.72 us | not shown | schematic, loop bench |
-| Reference spur at I (ref_spur) | at most -33 dBc | -64.7 | -67.6 | not shown | schematic, loop bench |
-| Supply power in lock (power) | at most 14 mW at tt | 8.45 | 8.30 | | schematic, loop bench |
+| Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | 1 | schematic, loop bench |
+| Settling after the 2 ns step to 100 ps | | 0.58 us | 0.74 us | 0.48 us | schematic, loop bench |
+| Reference spur at I (ref_spur) | at most -33 dBc | -65.2 | -64.4 | -61.3 | schematic, loop bench |
+| Supply power in lock (power) | at most 14 mW at tt | 8.44 | 8.30 | 8.77 | schematic, loop bench |
+| One-unit bank step in lock, peak PFD error (bank_step, stretch) | 2 ns on the model | 1.03 ns | | | schematic, make bank-step on the kit-gate divider (doc/bank_step_tt.txt) |
 | I/Q spacing error, 500 MHz, no mismatch | 3 deg on the extracted bench | 0.0 | 0.0 | 0.0 | schematic, benches/blocks_quad.py |
 | I/Q spacing error, worst of 10 mismatch seeds | | 1.17 deg | | | schematic, benches/blocks_quad.py |
 | Duty error, 500 MHz | 2% on the extracted bench | 0.10 | 0.88 | 0.42 | schematic, benches/blocks_quad.py |
 
-Figures of the blocks beside the rows, from the same runs:
+Through the one-unit bank step at tt, applied through the unit's own control inverter, neither win_lo nor win_hi was asserted, no reference cycle slipped, and the phase error stayed inside the logic's 1.5 ns lock window (peak 1.03 ns, 0.13 ns and falling 1 us after the step). The plot is doc/plots/bank_step_tt.png and the lock transient at tt is doc/plots/lock_tt.png.
+
+Figures of the blocks beside the rows, from the osc bench of the same run and from the block checks:
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
@@ -43,19 +46,17 @@ Figures of the blocks beside the rows, from the same runs:
 
 ## CPU time per corner
 
-Measured once at ss_hot on one core each, with other runs sharing the machine, by `signoff run signoff/ditra.toml` (osc and loop) and by the block check commands.
+Measured at ss_hot on one core each, with the other corners and benches sharing the eight cores, by `bash .ci/run` (osc and loop, which took 31 minutes in all) and by the block check commands.
 
 | Bench | Minutes at ss_hot | Note |
 |---|---|---|
-| osc | 3.2 | 32 bands at three control voltages and the bank codes, merged bank |
-| loop | 37 | band search and alignment 4 minutes, then 1.5 us of closed loop in 33 minutes, kit-gate divider |
+| osc | 4.2 | 32 bands at three control voltages and the bank codes, merged bank |
+| loop | 26 | band search and alignment 5 minutes, then 1.3 us of closed loop in 21 minutes |
 | benches/blocks_divpfd.py | 34 | every N at 1.0 and 1.4 GHz, start states |
 | benches/blocks_pump.py | 14 | DC, pulse charge, node capacitance, comparators |
 | benches/blocks_quad.py | 1.3 | no mismatch |
 
-The plan's budget for the loop bench was 20 minutes a corner, and the loop misses it. The run has since been cut to 1.3 us after the pump is enabled and the divider to 121 transistors (from 244), and the next cut is the loop's own device count.
-
-Rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
+The plan's budget for the loop bench was 20 minutes a corner, and the loop still misses it by about a quarter. It was cut from 2.5 us to 1.3 us after the pump is enabled, and the divider from 244 to 121 transistors. The loop deck now holds about 530 transistors.
 
 ## Using the repository
 
