@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import sim  # noqa: E402
 
 VCTRL_POINTS = (0.45, 0.9, 1.35)
@@ -50,21 +51,13 @@ class MeasureError(ValueError):
 
 
 def crossings(time, values, level, direction=0):
-    """Times where values cross level, by linear interpolation; direction +1 rising, -1 falling, 0 both."""
-    time = numpy.asarray(time, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if time.size < 2 or time.size != values.size:
-        raise MeasureError("need two or more samples of equal length")
-    above = values > level
-    found = []
-    for index in numpy.nonzero(above[1:] != above[:-1])[0]:
-        rising = above[index + 1]
-        if direction and (1 if rising else -1) != direction:
-            continue
-        step = values[index + 1] - values[index]
-        fraction = (level - values[index]) / step
-        found.append(time[index] + fraction * (time[index + 1] - time[index]))
-    return found
+    """Crossing times of level; direction +1 rising, -1 falling, 0 both."""
+    edges = {1: ["rise"], -1: ["fall"], 0: ["rise", "fall"]}[direction]
+    try:
+        found = numpy.concatenate([measure.crossings(time, values, level, edge) for edge in edges])
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    return sorted(found.tolist())
 
 
 def first_crossing(time, values, level, direction, after=-math.inf, before=math.inf):

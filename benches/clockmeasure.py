@@ -2,6 +2,8 @@
 
 import numpy
 
+import measure
+
 
 def _checked(time, signal):
     time = numpy.asarray(time, dtype=float)
@@ -19,16 +21,8 @@ def _checked(time, signal):
 
 def crossings(time, signal, level, edge):
     """Interpolated times where the signal crosses level, rising or falling."""
-    if edge not in ("rise", "fall"):
-        raise ValueError(f"edge must be rise or fall, not {edge!r}")
     time, signal = _checked(time, signal)
-    above = signal >= level
-    if edge == "rise":
-        index = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return measure.crossings(time, signal, level, edge)
 
 
 def _enough(times, cycles, what):

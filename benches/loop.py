@@ -107,7 +107,7 @@ def preset_point(folder, header, netlist, target_mhz):
         if abs(f1 - target_mhz) < 0.002 * target_mhz:
             vctrl = v1
             break
-    return band, vctrl, seen
+    return band, vctrl
 
 
 # reference, held low until its first edge
@@ -192,7 +192,7 @@ def main():
     header, netlist = sim.header_path(folder), sim.netlist_path(folder)
     vdd = sim.corner_value("vdd")
 
-    band, vctrl, seen = preset_point(folder, header, netlist, N * F_REF / 1e6)
+    band, vctrl = preset_point(folder, header, netlist, N * F_REF / 1e6)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     first, enable, delay = start_times(folder, header, netlist, band, vctrl, vdd)

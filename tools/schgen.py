@@ -70,7 +70,7 @@ def parse(text):
     return cell, ports, directions, devices
 
 
-def place(words, comment):
+def place(words):
     """Map one device line to a symbol, its attributes and its pin nets."""
     name = words[0]
     params = [word for word in words[1:] if "=" in word]
@@ -121,7 +121,7 @@ def schematic(cell, ports, directions, devices, source):
         out.append(f"C {{{PIN_SYMBOLS[directions[port]]}}} 0 {index * 40} 0 0 {{name=p{index} lab={port}}}")
 
     for index, (words, comment) in enumerate(devices):
-        symbol, attributes, nets = place(words, comment)
+        symbol, attributes, nets = place(words)
         order, offsets = symbol_pins(symbol_file(symbol))
         column, row = divmod(index, 12)
         x, y = 400 + column * 700, row * 160
