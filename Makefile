@@ -1,12 +1,11 @@
 # Ditra build
 PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-SOURCES := $(wildcard xschem/src/*.cir)
-CELLS := $(notdir $(basename $(SOURCES)))
-SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(CELLS)))
+SCHEMATICS := $(wildcard xschem/*.sch)
+CELLS := $(notdir $(basename $(SCHEMATICS)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv schematics netlists test loop osc-plot bank-step behavioural clean
+.PHONY: all venv netlists test loop osc-plot bank-step behavioural clean
 
 all: netlists
 
@@ -14,11 +13,6 @@ venv: .venv/bin/python
 .venv/bin/python:
 	python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
-
-# schematics are generated from xschem/src and committed
-schematics: $(SCHEMATICS)
-xschem/%.sch xschem/%.sym: xschem/src/%.cir tools/schgen.py
-	python3 tools/schgen.py $< --out xschem
 
 netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

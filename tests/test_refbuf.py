@@ -12,9 +12,9 @@ def subckt_ports(text, cell):
     return match[1].split()
 
 
-def test_refbuf_source_has_no_power_down():
-    ports = subckt_ports((ROOT / "xschem/src/refbuf.cir").read_text(), "refbuf")
-    assert ports == ["ref_in", "ref_clk", "vdd", "vss"]
+def test_refbuf_symbol_has_no_power_down():
+    pins = re.findall(r"^B 5 .*\{name=(\w+)", (ROOT / "xschem/refbuf.sym").read_text(), re.M)
+    assert sorted(pins) == sorted(["ref_in", "ref_clk", "vdd", "vss"])
 
 
 def test_refbuf_netlist_has_no_power_down():

@@ -78,8 +78,7 @@ CI runs `bash .ci/run`, which builds the netlists, runs `make test` and then `si
 
 | Folder | Holds |
 |---|---|
-| xschem/src | leaf cells as device lists, one per cell |
-| xschem | the leaf schematics and symbols, generated from xschem/src by tools/schgen.py |
+| xschem | the leaf schematics and symbols, drawn, with the reason for each size beside its device |
 | spice | the hand-written levels vco, divider and pll |
 | benches | the signoff benches (osc, loop), the block checks and the measurement code |
 | tests | pytest tests, with cases, fixtures and planted faults |
