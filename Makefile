@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(basename $(SCHEMATICS)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test loop osc-plot bank-step behavioural clean
+.PHONY: all venv netlists test loop osc-plot bank-step behavioural clean rtl reset-test rtl-smoke rtl-gates
 
 all: netlists
 
@@ -40,3 +40,74 @@ bank-step: venv netlists
 
 osc-plot: venv netlists
 	$(PYTHON) benches/osc_plot.py --rerun
+
+# logic
+RTL_DIR ?= rtl
+RTL_BUILD ?= build/rtl
+RTL := $(sort $(wildcard $(RTL_DIR)/*.sv))
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+SMOKE_CASES := main refclk_stop enable_toggle ndiv_forced
+GATE_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_SOURCES = $(GATE_MODELS)/primitives.v $(GATE_MODELS)/sky130_fd_sc_hd.v $(RTL_BUILD)/ditra_ctrl_gates.v
+
+# Drivers are checked before synth as well, because synth settles a
+# conflict between two drivers by itself. The lpflow and probe cells are
+# kept out, as the stock flow's sky130hd platform lists them as don't-use.
+RTL_SYNTH = read_liberty -lib $(HD_LIB); \
+  read_slang $(RTL) --top ditra_ctrl; \
+  hierarchy -check -top ditra_ctrl; \
+  proc; flatten; check -assert; \
+  synth -top ditra_ctrl -flatten; \
+  select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; \
+  dfflibmap -dont_use *lpflow* -dont_use *probe* -liberty $(HD_LIB); \
+  abc -dont_use *lpflow* -dont_use *probe* -liberty $(HD_LIB); \
+  opt_clean; \
+  check -assert; \
+  select -assert-none t:$$*; \
+  tee -q -o $(RTL_BUILD)/stat.json stat -json -liberty $(HD_LIB); \
+  write_verilog -noattr $(RTL_BUILD)/ditra_ctrl_gates.v
+
+rtl:
+	@test -n "$(RTL)" || { echo "no SystemVerilog in $(RTL_DIR)"; exit 1; }
+	@test -f "$(HD_LIB)" || { echo "missing liberty $(HD_LIB)"; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s ditra_ctrl -o $(RTL_BUILD)/ditra_ctrl.vvp $(RTL) 2> $(RTL_BUILD)/lint.log; \
+	  status=$$?; cat $(RTL_BUILD)/lint.log; test $$status -eq 0 && test ! -s $(RTL_BUILD)/lint.log
+	$(YOSYS) -q -l $(RTL_BUILD)/synth.log -p '$(RTL_SYNTH)'
+	@awk '/"num_cells":/ { gsub(/[^0-9]/, "", $$2); print "rtl_cells = " $$2; found = 1; exit } \
+	  END { if (!found) { print "no cell count in $(RTL_BUILD)/stat.json"; exit 1 } }' $(RTL_BUILD)/stat.json
+
+reset-test:
+	@test -n "$(RTL)" || { echo "no SystemVerilog in $(RTL_DIR)"; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s reset_tb -o $(RTL_BUILD)/reset_tb.vvp $(RTL) tests/rtl/reset_tb.sv
+	$(VVP) -n $(RTL_BUILD)/reset_tb.vvp > $(RTL_BUILD)/reset_test.log; \
+	  status=$$?; cat $(RTL_BUILD)/reset_test.log; test $$status -eq 0
+	@grep -qx 'reset_unknown_outputs = 0' $(RTL_BUILD)/reset_test.log || \
+	  { echo "outputs unknown after reset, or no count printed"; exit 1; }
+
+rtl-smoke:
+	@test -n "$(RTL)" || { echo "no SystemVerilog in $(RTL_DIR)"; exit 1; }
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s smoke_tb -o $(RTL_BUILD)/smoke_tb.vvp $(RTL) tests/rtl/smoke_tb.sv
+	@for name in $(SMOKE_CASES); do \
+	  echo "== $$name"; $(VVP) -n $(RTL_BUILD)/smoke_tb.vvp +case=$$name || exit 1; \
+	done
+
+# The synthesised netlist on the kit's cell models. ndiv_forced is left out
+# because it forces a net that synthesis renames.
+rtl-gates: rtl
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s reset_tb -o $(RTL_BUILD)/reset_gates.vvp \
+	  $(GATE_SOURCES) tests/rtl/reset_tb.sv
+	$(VVP) -n $(RTL_BUILD)/reset_gates.vvp > $(RTL_BUILD)/reset_gates.log; \
+	  status=$$?; cat $(RTL_BUILD)/reset_gates.log; test $$status -eq 0
+	@grep -qx 'reset_unknown_outputs = 0' $(RTL_BUILD)/reset_gates.log || \
+	  { echo "netlist outputs unknown after reset, or no count printed"; exit 1; }
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s smoke_tb -o $(RTL_BUILD)/smoke_gates.vvp \
+	  $(GATE_SOURCES) tests/rtl/smoke_tb.sv
+	@for name in $(filter-out ndiv_forced,$(SMOKE_CASES)); do \
+	  echo "== $$name"; $(VVP) -n $(RTL_BUILD)/smoke_gates.vvp +case=$$name || exit 1; \
+	done

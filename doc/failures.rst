@@ -172,3 +172,18 @@ Start from an alternating state looked like a wrong division
 
 With q and the modulus node of the four cells set alternately high and low, the first fb_clk periods were 3, 7 and 11 ckd cycles, and the bench counted one wrong period at N = 19. The divider was right after about one output period, because a stored state has to pass through the last cell before the modulus chain is consistent. Start runs are now judged only after two output periods, and every start state then divides exactly.
 
+
+Reference watchdog one fb_clk cycle late
+----------------------------------------
+The first watchdog counted fb_clk cycles from the edge after the synchronised ref_clk count changed,
+so it fired when that count was 9 cycles old. In the smoke case refclk_stop (RTL in Icarus, fb_clk
+at 50 MHz) lol rose 211 ns after the last ref_clk rise, past the 0.2 us that the lost-reference case
+allows. The counter now loads 1 on a change, so it holds the age of the count and fires at 8, and lol
+rises after 191 ns.
+
+Driver check passed two drivers on one net
+------------------------------------------
+Yosys's synth reports two drivers on one net as a warning and settles the conflict itself, so the
+check -assert placed after synthesis passed a copy of the logic with two assignments to one wire.
+make rtl now also runs check -assert after proc and flatten, before synth, and tests/test_rtl.py
+keeps that copy as a case.

@@ -1,0 +1,211 @@
+Control logic
+=============
+
+The logic (module ditra_ctrl in rtl/) starts the loop, picks the oscillator band, declares lock and loss of lock, steps the varactor bank while the temperature moves, and holds the registers. It is synthesisable SystemVerilog for sky130_fd_sc_hd. Everything runs on ref_clk except a counter of fb_clk edges and the reference watchdog, which run on fb_clk.
+
+Start-up sequence
+-----------------
+
+Reset, an accepted ndiv write and a rise of enable all send the sequencer back to its first state. There the pump is off (cp_en low), pfd_rst, preset and filt_byp are high, the band is 16 and the bank code is 24, unless the band or bank register overrides them. The bank therefore returns to 24 before every search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - State
+     - Reference cycles
+     - What happens
+   * - settle
+     - 32
+     - Bias, oscillator and the preset filter settle. N is checked at the end, and a value outside 13 to 20 ends in cal_fail.
+   * - search
+     - 5 x (8 + 64)
+     - One trial per band bit, from bit 4 down. After a band change we wait 8 cycles and then count fb_clk over 64 cycles.
+   * - band 0 count
+     - 8 + 64, if needed
+     - Only when every trial was too fast, so band 0 was never counted.
+   * - pick
+     - 1
+     - The nearer of the result and its upper neighbour is kept, and the end band is accepted or refused.
+   * - filter
+     - 16
+     - filt_byp falls and the fixed-share DAC filter settles.
+   * - run
+     - until the next restart
+     - preset and pfd_rst fall and cp_en rises. The lock detector and the tracker work here.
+
+With band_override set the search is skipped and the sequence goes from settle straight to filter with the band register. A refused end band or a bad N leaves the sequencer in a failed state with cal_fail set and the pump off until the next restart, so lock is never declared.
+
+Band search
+-----------
+
+A higher band code means more tail current and a higher frequency, and the target is 64 fb_clk edges in 64 reference cycles. Each trial sets the next bit; a count below 64 keeps it. At the end, every trial that was too fast is exactly one above the result, so the result and its upper neighbour have both been counted unless the result is 0 (band 0 is then counted once more) or 31 (which has no upper neighbour). The band whose count is nearer 64 is kept, and a tie keeps the lower band.
+
+The count is the difference of two samples of the synchronised fb_clk total taken 64 cycles apart. Each sample can include or miss the edge nearest to it, so a true ratio c reads as the integer just below or just above it, and as c - 1, c or c + 1 when c is an integer.
+
+An end band is accepted when its count is within 2 of 64. For example, a band 2% short has c = 62.7 and reads 62 or 63, so it is accepted, while one 6% short has c = 60.2 and reads 60 or 61, so it is refused. In general a band within 3.1% of the target is accepted at every sampling phase, and one more than 4.7% away is refused at every phase. Between the two the result depends on the phase.
+
+Lock and loss of lock
+---------------------
+
+In run, fb_clk is counted over back-to-back windows of 32 reference cycles. Lock is declared at the end of a window in which the synchronised ph_in was high on all 32 cycles and the count was 31, 32 or 33. Since ph_in reaches the logic through two flops, the first window after the pump starts can never pass, so lock comes at the earliest 64 cycles after cp_en rises.
+
+Once locked, any one of these raises lol and clears lock:
+
+- ph_out high on 4 consecutive cycles,
+- a window count of 30 or less, or 34 or more,
+- the watchdog below.
+
+lol is sticky until a 1 is written to its status bit. With auto_relock set (the reset value) a loss restarts the sequence. Without it, a loss found by the lock detector leaves the pump running and the detector keeps looking, so lock can be declared again while lol stays set.
+
+Lost reference
+--------------
+
+With ref_clk stopped, nothing on ref_clk can act, so the watchdog runs on fb_clk. A 2-bit Gray count of ref_clk edges crosses into the fb_clk domain through two flops, and while the pump runs, ref_lost is raised when that count has stood for 8 fb_clk cycles. In lock the two clocks share one frequency, which is why a sampled ref_clk or a toggle bit would not do (DR-25). ref_lost turns cp_en off, clears the lock pin and sets the lol pin through gates, without a ref_clk edge.
+
+With fb_clk at 50 MHz, lol rises 180 to 200 ns after the last ref_clk rise (191 ns in the smoke case refclk_stop). When ref_clk returns, ref_lost is brought into the reference domain through two flops, where it sets the sticky lol and ref_lost status bits. It then either restarts the sequence (auto_relock) or leaves the loop stopped with the pump off until the next restart. The fb_clk side holds ref_lost until the reference domain acknowledges it.
+
+Drift tracking
+--------------
+
+While locked with track_en set and no bank override, a window comparator output held for 16 cycles (after its two-flop synchroniser) moves the bank code by one, then the tracker waits 128 cycles. Code k turns units 0 to k - 1 on, and more units lower the frequency, so win_hi steps the code down and win_lo steps it up. A step asked for below 0 or above 48 is not taken and sets track_limit.
+
+Power-down
+----------
+
+pd is the inverse of enable and reaches every analog block except refbuf, so ref_clk and the logic keep running. While enable is low the sequencer stays in its first state with lock clear, and the lock detector, tracker, watchdog and relock are idle. Writing enable 0 and then 1 therefore gives no lol and no cal_fail, and the loop locks again after a new search.
+
+Registers
+---------
+
+The port is synchronous to ref_clk. A write takes effect on the rising edge with reg_we high. Read data is registered, so reg_rdata shows the register that reg_addr selected at the previous rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 50 14 16
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Refused write
+   * - 0
+     - ctrl
+     - 0 enable, 1 auto_relock, 2 track_en, 3 band_override, 4 bank_override, 6:5 icp_trim, 7 reads 0
+     - 0x27
+     - never
+   * - 1
+     - ndiv
+     - 4:0 N. An accepted write restarts the sequence.
+     - 16
+     - value outside 13 to 20
+   * - 2
+     - band
+     - 4:0 override value on write, band in use on read
+     - 16
+     - value above 31
+   * - 3
+     - bank
+     - 5:0 override code on write, code in use on read
+     - 24
+     - value above 48
+   * - 4
+     - status
+     - 0 lock, 1 lol, 2 cal_fail, 3 track_limit, 4 win_hi, 5 win_lo, 6 write_refused, 7 ref_lost
+     - 0
+     - never
+   * - 5 to 7
+     - none
+     - read 0
+     -
+     - every write
+
+The reset value of ctrl sets enable, auto_relock and track_en, with icp_trim = 1, so the PLL locks and tracks after reset with no register access. In status, lol, track_limit, write_refused and ref_lost are sticky and are cleared by writing 1 to their bit. An event in the same cycle wins over the clear. lock, win_hi and win_lo show the current state, and cal_fail holds until the next restart. A refused write sets write_refused and changes nothing else. The band and bank override values take effect at once when their override bit is set.
+
+The divider code follows N: div_ext = 1 and div_p = N - 8 for N = 13 to 15, div_ext = 0 and div_p = N - 16 for N = 16 to 20.
+
+Clock domains
+-------------
+
+Every crossing is a plain two-flop synchroniser (ditra_sync), and each domain has its own reset synchroniser with asynchronous assert.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 16 52
+
+   * - Synchroniser
+     - Direction
+     - Signal
+   * - u_fb_gray_sync
+     - fb to ref
+     - u_fb_domain.fb_gray, 9-bit Gray count of fb_clk edges
+   * - u_ref_lost_sync
+     - fb to ref
+     - u_fb_domain.ref_lost
+   * - u_fb_domain.u_ref_gray_sync
+     - ref to fb
+     - ref_gray, 2-bit Gray count of ref_clk edges
+   * - u_fb_domain.u_arm_sync
+     - ref to fb
+     - running (the sequencer's cp_en flop)
+   * - u_fb_domain.u_lost_ack_sync
+     - ref to fb
+     - lost_ack
+   * - u_flag_sync
+     - pins to ref
+     - win_hi, win_lo, ph_in, ph_out
+   * - u_rst_ref, u_rst_fb
+     - reset
+     - rst_n
+
+The bits of fb_gray must arrive within one fb_clk period of each other (7.5 ns at 133 MHz), so the flow should give that bus a maximum delay rather than a plain false path. The pins cp_en, lock and lol are gated by u_fb_domain.ref_lost, an fb_clk flop.
+
+Nets for a testbench
+--------------------
+
+A bench that must produce a case the closed loop cannot can force these nets:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Net
+     - Use
+   * - ditra_ctrl.u_lock_detect.window_count
+     - the 32-cycle count that the lock detector judges, for 31, 33 (lock holds) and 30, 34 (loss)
+   * - ditra_ctrl.ndiv
+     - N as the sequencer and divider see it, for a value outside 13 to 20
+   * - ditra_ctrl.u_sequencer.band_count
+     - the 64-cycle count of the band under trial
+   * - ditra_ctrl.fb_total
+     - the synchronised fb_clk edge total in the reference domain
+
+Checks
+------
+
+``make rtl`` compiles the logic in Icarus with warnings as failures, synthesises it in Yosys against the typical sky130_fd_sc_hd library, and fails on a latch, a net with two drivers or an unmapped cell. ``make reset-test`` runs tests/rtl/reset_tb.sv in Icarus: it asserts rst_n with both clocks stopped and every input driven, releases it with both clocks running, and prints reset_unknown_outputs, the number of the 75 output bits that are X or Z 10 reference cycles later. ``make rtl-smoke`` runs the directed cases of tests/rtl/smoke_tb.sv, and ``make rtl-gates`` repeats the reset test and the smoke cases on the synthesised netlist with the kit's cell models. tests/test_rtl.py runs all of them, checks that the rtl check refuses a latch and two drivers, checks that the reset test counts an undriven output, and runs the end-band acceptance cases at three phases of fb_clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 40
+
+   * - Figure
+     - Value
+     - Run
+   * - Cells after synthesis, typical library
+     - 991
+     - make rtl (Yosys 0.69), synthesised netlist
+   * - Output bits unknown after reset
+     - 0 of 75
+     - make reset-test (Icarus 13), RTL; make rtl-gates, netlist
+   * - Reset release to lock, band 20, fb_clk on target
+     - 477 cycles (9.5 us)
+     - make rtl-smoke, case main, RTL and netlist
+   * - Same with the band 0 count
+     - 549 cycles (11.0 us)
+     - smoke_tb with +target_band=-0.6667, RTL
+   * - lol after the last ref_clk rise, fb_clk at 50 MHz
+     - 191 ns
+     - make rtl-smoke, case refclk_stop, RTL
+
+These are logic simulations only. The smoke bench's oscillator is a delay that follows the band (3% a band), and its phase detector reads ph_in whenever the pump runs, so the lock times above leave out acquisition. The self-checking bench that closes the loop around the model, the crossing checks and the timing of the OpenROAD flow are not part of these checks.

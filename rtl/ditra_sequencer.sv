@@ -1,0 +1,241 @@
+// Start-up sequencer and band search
+//
+// From reset, an ndiv write, a rise of enable or a relock, the loop is held
+// with the pump off and the filter preset, then a five-step binary search
+// counts fb_clk over 64 reference cycles per band and keeps the band whose
+// count is nearest 64. The filter bypass is then released and the pump
+// started, and the loop runs until the next restart. A refused end band or
+// an N outside 13 to 20 stops here with cal_fail set.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module ditra_sequencer #(
+  parameter int COUNT_BITS = 9
+) (
+  input  wire                  clk,
+  input  wire                  rst_n,
+  input  wire                  enable,
+  input  wire                  restart,
+  input  wire                  lost,
+  input  wire                  ref_lost,
+  input  wire                  auto_relock,
+  input  wire                  band_override,
+  input  wire [4:0]            ndiv,
+  input  wire [COUNT_BITS-1:0] fb_total,
+  output logic [4:0]           band_search,
+  output logic                 running,
+  output logic                 cp_en,
+  output logic                 pfd_rst,
+  output logic                 preset,
+  output logic                 filt_byp,
+  output logic                 cal_fail
+);
+
+  localparam int SETTLE_CYCLES    = 32;
+  localparam int BAND_WAIT_CYCLES = 8;
+  localparam int COUNT_CYCLES     = 64;
+  localparam int FILTER_CYCLES    = 16;
+  localparam int TARGET           = 64;
+  localparam int ACCEPT_ERROR     = 2;
+  localparam logic [4:0] MID_BAND = 5'd16;
+
+  typedef enum logic [3:0] {
+    IDLE,
+    SETTLE,
+    BAND_WAIT,
+    BAND_COUNT,
+    PICK,
+    FILTER,
+    RUN,
+    FAILED,
+    STOPPED
+  } state_t;
+
+  state_t state, state_next;
+
+  logic [5:0]            timer;
+  logic [2:0]            trial_bit;
+  logic [4:0]            result;
+  logic                  recount;
+  logic [COUNT_BITS-1:0] count_mark;
+  logic [COUNT_BITS-1:0] count_low;
+  logic [COUNT_BITS-1:0] count_high;
+  logic                  low_valid;
+  logic                  high_valid;
+
+  // band count and its distance from the target
+  logic [COUNT_BITS-1:0] band_count;
+  logic [COUNT_BITS-1:0] error_low;
+  logic [COUNT_BITS-1:0] error_high;
+  logic                  band_slow;
+  logic                  take_high;
+  logic [COUNT_BITS-1:0] error_pick;
+
+  function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] count);
+    distance = count >= COUNT_BITS'(TARGET) ? count - COUNT_BITS'(TARGET)
+                                            : COUNT_BITS'(TARGET) - count;
+  endfunction
+
+  logic [4:0] result_next;
+
+  assign band_count  = fb_total - count_mark;
+  assign band_slow   = band_count < COUNT_BITS'(TARGET);
+  assign result_next = band_slow ? band_search : result;
+  assign error_low   = distance(count_low);
+  assign error_high  = distance(count_high);
+  assign take_high   = high_valid && error_high < error_low;
+  assign error_pick  = take_high ? error_high : error_low;
+
+  logic timer_done;
+  always_comb
+    case (state)
+      SETTLE:     timer_done = timer == 6'(SETTLE_CYCLES - 1);
+      BAND_WAIT:  timer_done = timer == 6'(BAND_WAIT_CYCLES - 1);
+      BAND_COUNT: timer_done = timer == 6'(COUNT_CYCLES - 1);
+      FILTER:     timer_done = timer == 6'(FILTER_CYCLES - 1);
+      default:    timer_done = 1'b0;
+    endcase
+
+  logic ndiv_valid;
+  assign ndiv_valid = ndiv >= 5'd13 && ndiv <= 5'd20;
+
+  // next state
+  always_comb begin
+    state_next = state;
+
+    case (state)
+      IDLE:
+        state_next = SETTLE;
+
+      SETTLE:
+        if (timer_done) begin
+          if (!ndiv_valid)
+            state_next = FAILED;
+          else if (band_override)
+            state_next = FILTER;
+          else
+            state_next = BAND_WAIT;
+        end
+
+      BAND_WAIT:
+        if (timer_done)
+          state_next = BAND_COUNT;
+
+      BAND_COUNT:
+        if (timer_done) begin
+          if (recount || (trial_bit == 3'd0 && (low_valid || band_slow)))
+            state_next = PICK;
+          else
+            state_next = BAND_WAIT;
+        end
+
+      PICK:
+        if (error_pick <= COUNT_BITS'(ACCEPT_ERROR))
+          state_next = FILTER;
+        else
+          state_next = FAILED;
+
+      FILTER:
+        if (timer_done)
+          state_next = RUN;
+
+      default: ;
+    endcase
+
+    // restarts and stops override the steps above
+    if (state == RUN && ref_lost && !auto_relock)
+      state_next = STOPPED;
+    if ((lost || ref_lost) && auto_relock)
+      state_next = IDLE;
+    if (restart || !enable)
+      state_next = IDLE;
+  end
+
+  // search registers
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= IDLE;
+      timer       <= '0;
+      trial_bit   <= 3'd4;
+      result      <= '0;
+      recount     <= 1'b0;
+      band_search <= MID_BAND;
+      count_mark  <= '0;
+      count_low   <= '0;
+      count_high  <= '0;
+      low_valid   <= 1'b0;
+      high_valid  <= 1'b0;
+      cal_fail    <= 1'b0;
+    end else begin
+      state <= state_next;
+      timer <= state_next != state ? '0 : timer + 1'b1;
+
+      if (state_next == BAND_COUNT && state != BAND_COUNT)
+        count_mark <= fb_total;
+
+      case (state_next)
+        IDLE: begin
+          trial_bit   <= 3'd4;
+          result      <= '0;
+          recount     <= 1'b0;
+          band_search <= MID_BAND;
+          low_valid   <= 1'b0;
+          high_valid  <= 1'b0;
+          cal_fail    <= 1'b0;
+        end
+        FAILED:
+          cal_fail <= 1'b1;
+        default: ;
+      endcase
+
+      // One trial per pass, from bit 4 down. A slow band keeps its bit and
+      // becomes the lower candidate, a fast one is the upper candidate. Every
+      // refused trial is result + 1 by the end, so only band 0 can be left
+      // uncounted, and it is counted once more below.
+      if (state == BAND_COUNT && timer_done && state_next != IDLE) begin
+        if (recount) begin
+          count_low <= band_count;
+          low_valid <= 1'b1;
+        end else begin
+          if (band_slow) begin
+            count_low <= band_count;
+            low_valid <= 1'b1;
+          end else begin
+            count_high <= band_count;
+            high_valid <= 1'b1;
+          end
+
+          result <= result_next;
+          if (trial_bit != 3'd0) begin
+            trial_bit   <= trial_bit - 1'b1;
+            band_search <= result_next | (5'd1 << (trial_bit - 1'b1));
+          end else if (!low_valid && !band_slow) begin
+            recount     <= 1'b1;
+            band_search <= 5'd0;
+          end
+        end
+      end
+
+      if (state == PICK && state_next != IDLE)
+        band_search <= take_high ? result + 1'b1 : result;
+    end
+
+  assign running = cp_en;
+
+  // analog controls, registered so they never glitch
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cp_en    <= 1'b0;
+      pfd_rst  <= 1'b1;
+      preset   <= 1'b1;
+      filt_byp <= 1'b1;
+    end else begin
+      cp_en    <= state_next == RUN;
+      pfd_rst  <= state_next != RUN;
+      preset   <= state_next != RUN;
+      filt_byp <= !(state_next == FILTER || state_next == RUN);
+    end
+
+endmodule
+
+`default_nettype wire

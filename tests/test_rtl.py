@@ -1,0 +1,151 @@
+"""Logic checks: lint and synthesis, the Icarus reset test and the smoke cases."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+
+
+def run_make(target, *settings):
+    for tool in ("make", "iverilog", "vvp", "yosys"):
+        assert shutil.which(tool), f"missing tool: {tool}"
+    return subprocess.run(["make", "--no-print-directory", target, *settings], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+
+
+def figure(text, name):
+    """The one integer that a log prints as 'name = value'."""
+    values = re.findall(rf"^{name} = (\d+)$", text, re.M)
+    assert len(values) == 1, f"expected one '{name} = N' line, found {len(values)}"
+    return int(values[0])
+
+
+def rtl_copy(tmp_path, file_name, old, new):
+    """rtl/ copied to a temporary folder with one edit, which must apply."""
+    copy = tmp_path / "rtl"
+    shutil.copytree(RTL, copy)
+    path = copy / file_name
+    text = path.read_text()
+    assert text.count(old) == 1, f"edit target not found once in {file_name}"
+    path.write_text(text.replace(old, new))
+    return copy
+
+
+# log parsing
+
+def test_figure_reads_its_line():
+    assert figure("x\nreset_unknown_outputs = 3\n", "reset_unknown_outputs") == 3
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = \n", "reset_unknown_outputs = x1\n",
+                                  "reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n"])
+def test_figure_refuses_a_missing_or_garbled_line(text):
+    with pytest.raises(AssertionError):
+        figure(text, "reset_unknown_outputs")
+
+
+# lint and synthesis
+
+def test_rtl_lints_and_synthesises():
+    result = run_make("rtl")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "rtl_cells") > 100
+
+
+def test_rtl_check_refuses_a_latch(tmp_path):
+    copy = rtl_copy(tmp_path, "ditra_ctrl.sv", "  assign pd    = !enable;\n",
+                    "  logic held;\n  always_latch if (reg_we) held = win_hi;\n"
+                    "  assign pd    = !enable || held;\n")
+    build = tmp_path / "build"
+    result = run_make("rtl", f"RTL_DIR={copy}", f"RTL_BUILD={build}")
+    assert result.returncode != 0
+    assert "rtl_cells" not in result.stdout
+    assert "Assertion failed: selection is not empty: t:$dlatch" in (build / "synth.log").read_text()
+
+
+def test_rtl_check_refuses_two_drivers(tmp_path):
+    copy = rtl_copy(tmp_path, "ditra_ctrl.sv", "  assign pd    = !enable;\n",
+                    "  wire clash;\n  assign clash = ref_gray[0];\n  assign clash = ref_gray[1];\n"
+                    "  assign pd    = !enable || clash;\n")
+    build = tmp_path / "build"
+    result = run_make("rtl", f"RTL_DIR={copy}", f"RTL_BUILD={build}")
+    assert result.returncode != 0
+    assert "rtl_cells" not in result.stdout
+    assert "multiple conflicting drivers for ditra_ctrl.\\clash" in (build / "synth.log").read_text()
+
+
+# reset test
+
+def test_reset_leaves_no_output_unknown():
+    result = run_make("reset-test")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "reset_output_bits") == 75
+    assert figure(result.stdout, "unknown_outputs_in_reset") == 0
+    assert figure(result.stdout, "reset_unknown_outputs") == 0
+
+
+def test_reset_test_counts_an_undriven_output(tmp_path):
+    copy = rtl_copy(tmp_path, "ditra_ctrl.sv", "  assign pd    = !enable;\n", "")
+    build = tmp_path / "build"
+    result = run_make("reset-test", f"RTL_DIR={copy}", f"RTL_BUILD={build}")
+    assert result.returncode != 0
+    assert figure((build / "reset_test.log").read_text(), "reset_unknown_outputs") == 1
+
+
+def test_reset_test_fails_without_the_design(tmp_path):
+    empty = tmp_path / "rtl"
+    empty.mkdir()
+    result = run_make("reset-test", f"RTL_DIR={empty}", f"RTL_BUILD={tmp_path / 'build'}")
+    assert result.returncode != 0
+
+
+# smoke cases
+
+def test_smoke_cases():
+    result = run_make("rtl-smoke")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 4
+
+
+def test_netlist_passes_reset_and_smoke():
+    result = run_make("rtl-gates")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "reset_unknown_outputs") == 0
+    assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 3
+
+
+# End band 2% and 6% off the target at either end of the band range, at
+# several phases of fb_clk against ref_clk. Band 31 is the end band when the
+# target sits above it, band 0 when it sits below.
+END_BANDS = [
+    ("accept", 31 + 2 / 3, 31),
+    ("accept", -2 / 3, 0),
+    ("refuse", 33.0, 31),
+    ("refuse", -2.0, 0),
+]
+
+
+@pytest.fixture(scope="module")
+def smoke_build(tmp_path_factory):
+    build = tmp_path_factory.mktemp("smoke")
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    assert sources, "no SystemVerilog in rtl/"
+    subprocess.run(["iverilog", "-g2012", "-s", "smoke_tb", "-o", str(build / "smoke_tb.vvp"),
+                    *sources, str(ROOT / "tests/rtl/smoke_tb.sv")], check=True)
+    return build / "smoke_tb.vvp"
+
+
+@pytest.mark.parametrize("phase_ns", [0.5, 7.3, 19.5])
+@pytest.mark.parametrize("case, target_band, end_band", END_BANDS)
+def test_end_band_acceptance(smoke_build, case, target_band, end_band, phase_ns):
+    result = subprocess.run(["vvp", "-n", str(smoke_build), f"+case={case}",
+                             f"+target_band={target_band}", f"+phase_ns={phase_ns}"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout
+    assert figure(result.stdout, "smoke_failures") == 0
+    assert re.search(rf"band {end_band}$", result.stdout, re.M)
