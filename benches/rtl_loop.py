@@ -1,0 +1,109 @@
+"""Model runs with the logic in the loop, through cocotb on Icarus, for the model bench."""
+
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT, ROOT / "benches" / "cosim"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import simulate  # noqa: E402
+from measures import worst  # noqa: E402
+
+COLD_C = -40.0
+HOT_C = 125.0
+RAMP_RATE_C_PER_S = 1e4
+LOCK_PHASES = 16
+BANK_STEP_UNITS = (1, -1)
+NS = (13, 20)
+
+
+def jobs(lock_phases=LOCK_PHASES):
+    """The runs, grouped into simulations that can go side by side; each ramp is one simulation."""
+    short = [{"kind": "lock", "n": n, "phases": lock_phases} for n in NS]
+    short += [{"kind": "bank_step", "n": n, "units": units} for n in NS for units in BANK_STEP_UNITS]
+    grouped = {"lock_and_step": short}
+    for n in NS:
+        for name, start, stop in (("rising", COLD_C, HOT_C), ("falling", HOT_C, COLD_C)):
+            grouped[f"ramp_{n}_{name}"] = [{"kind": "ramp", "n": n, "start_c": start, "stop_c": stop,
+                                            "rate_c_per_s": RAMP_RATE_C_PER_S}]
+    return grouped
+
+
+def run_jobs(params, folder, grouped, workers=1):
+    """Run each group in its own simulation, at most workers at once; returns every run's result."""
+    from model.parameters import save
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters = folder / "parameters.json"
+    save(params, parameters)
+    simulate.build(folder / "sim")
+
+    def one(name):
+        job = {"parameters": str(parameters.resolve()), "runs": grouped[name]}
+        began = time.time()
+        icarus = simulate.build(folder / "sim", fresh=False)
+        result = simulate.run(icarus, "loop_runs", folder / "sim", folder / name, job)
+        for run in result["runs"]:
+            run["simulation"] = name
+            run["wall_s"] = round(time.time() - began, 1)
+        return result["runs"]
+
+    if workers <= 1:
+        outcome = [one(name) for name in grouped]
+    else:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            outcome = list(pool.map(one, grouped))
+    return [run for runs in outcome for run in runs]
+
+
+def figures(runs):
+    """The model bench's rows from the runs; lock_time_us is inf if some phase never locked."""
+    kinds = {kind: [run for run in runs if run["kind"] == kind] for kind in ("lock", "ramp", "bank_step")}
+    for kind, found in kinds.items():
+        if not found:
+            raise ValueError(f"no {kind} run in the results")
+    lock, _ = worst([value for run in kinds["lock"] for value in run["times_us"]])
+    ramps = kinds["ramp"]
+    steps = [abs(run["peak_ns"]) for run in kinds["bank_step"]]
+    return {"lock_time_us": math.inf if lock is None else lock,
+            "ramp_lol_flags": sum(run["lol_flags"] for run in ramps),
+            "ramp_vctrl_min_v": min(run["vctrl_min_v"] for run in ramps),
+            "ramp_vctrl_max_v": max(run["vctrl_max_v"] for run in ramps),
+            "bank_step_peak_ns": max(steps)}
+
+
+def rtl_loop_figures(params, folder, workers=1, lock_phases=LOCK_PHASES):
+    """Lock time, ramps and bank step with the logic in the loop; figures and every run with its CPU time."""
+    runs = run_jobs(params, folder, jobs(lock_phases), workers=workers)
+    return {**figures(runs), "runs": runs}
+
+
+if __name__ == "__main__":
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", help="loop parameter file (JSON), nominal parameters if left out")
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--only", nargs="*", help="run only these simulations")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "cosim" / "rtl_loop"))
+    args = parser.parse_args()
+
+    from model.parameters import load, nominal_parameters
+
+    chosen = load(args.parameters) if args.parameters else nominal_parameters()
+    grouped = jobs()
+    if args.only:
+        grouped = {name: grouped[name] for name in args.only}
+    results = run_jobs(chosen, args.folder, grouped, workers=args.workers)
+    for run in results:
+        print(json.dumps({key: value for key, value in run.items() if key not in ("residuals_v", "times_us")}))
+    if not args.only:
+        for name, value in figures(results).items():
+            print(f"{name} = {value:.4g}")

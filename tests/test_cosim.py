@@ -1,0 +1,313 @@
+"""The coupling of the logic and the loop model: packing, measures, harness edges and the benches."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT, ROOT / "benches", ROOT / "benches" / "cosim", ROOT / "tests" / "cosim"):
+    sys.path.insert(0, str(folder))
+
+import logic_bench  # noqa: E402
+import rtl_loop  # noqa: E402
+import simulate  # noqa: E402
+from coupling import (BATCH_MAX, ENTRY_BITS, Controls, TemperatureRamp, pack_entry,  # noqa: E402
+                      pack_plan, unpack_entry)
+from measures import Extremes, interval_us, rises, signed_peak, toward, worst  # noqa: E402
+
+PYTHON = sys.executable
+
+
+# measures
+
+def test_interval_us_known_answer():
+    assert interval_us(1_000_000, 11_219_000) == pytest.approx(10.219)
+    assert interval_us(5, 5) == 0
+
+
+@pytest.mark.parametrize("start, end", [(10, 5), (None, 5), (0, math.nan), ("0", 7)])
+def test_interval_us_refuses_reversed_or_garbled_times(start, end):
+    with pytest.raises(ValueError):
+        interval_us(start, end)
+
+
+def test_worst_picks_the_largest_in_both_orders():
+    assert worst([3.0, 7.5, 1.0]) == (7.5, 1)
+    assert worst([1.0, 7.5, 3.0][::-1]) == (7.5, 1)
+    assert worst([9.9, 1.0]) == (9.9, 0)
+    assert worst([1.0, 9.9]) == (9.9, 1)
+
+
+def test_worst_counts_a_run_that_never_ended_as_worst():
+    assert worst([3.0, None, 9.0]) == (None, 1)
+    assert worst([None, 3.0]) == (None, 0)
+
+
+@pytest.mark.parametrize("values", [[], ["x"], [math.nan], [1.0, math.inf], [True]])
+def test_worst_refuses_empty_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        worst(values)
+
+
+def test_toward_picks_the_side_of_the_drift_in_both_orders():
+    values = [0.85, 0.97, 0.80]
+    assert toward(values, 0.9, 1) == 1
+    assert toward(values, 0.9, -1) == 2
+    assert toward(values[::-1], 0.9, 1) == 1
+    assert toward(values[::-1], 0.9, -1) == 0
+
+
+@pytest.mark.parametrize("values, direction", [([0.9], 0), ([0.9], 2), ([], 1), ([None], 1), (["a"], -1)])
+def test_toward_refuses_a_bad_direction_or_values(values, direction):
+    with pytest.raises(ValueError):
+        toward(values, 0.9, direction)
+
+
+def test_signed_peak_keeps_the_sign_in_both_orders():
+    assert signed_peak([0.1, -0.5, 0.3]) == -0.5
+    assert signed_peak([0.3, -0.5, 0.1]) == -0.5
+    assert signed_peak([0.1, 0.6, -0.5]) == 0.6
+    assert signed_peak([0.1, -0.5, 0.3], offset=0.2) == pytest.approx(-0.7)
+
+
+@pytest.mark.parametrize("values", [[], ["a"], [math.nan]])
+def test_signed_peak_refuses_empty_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        signed_peak(values)
+
+
+def test_rises_counts_false_to_true_steps():
+    assert rises([False, True, True, False, True]) == 2
+    assert rises([True]) == 1
+    assert rises([False, False]) == 0
+    with pytest.raises(ValueError):
+        rises([False, 1])
+
+
+def test_extremes_in_both_orders():
+    for values in ([0.7, 1.2, 0.5], [0.5, 1.2, 0.7]):
+        extremes = Extremes()
+        for value in values:
+            extremes.add(value)
+        assert extremes.result() == (0.5, 1.2)
+    with pytest.raises(ValueError):
+        Extremes().result()
+    with pytest.raises(ValueError):
+        Extremes().add(math.nan)
+
+
+# plan and control words
+
+def test_pack_entry_one_edge_with_skew():
+    word = pack_entry([1.234e-9], 20e-9, (True, False, False, True), True, 20e-9, 2e-9)
+    assert unpack_entry(word) == {"reference": True, "flags": (True, False, False, True),
+                                  "interval_ps": 20000, "rises_ps": [3234], "falls_ps": [8234]}
+
+
+def test_pack_entry_two_edges_keep_their_order_and_spacing():
+    word = pack_entry([0.5e-9, 8.1e-9], 7.6e-9, (False, True, True, False), False, 27.5e-9, 0.0)
+    assert unpack_entry(word) == {"reference": False, "flags": (False, True, True, False),
+                                  "interval_ps": 27500, "rises_ps": [500, 8100], "falls_ps": [4300, 11900]}
+
+
+def test_pack_entry_without_edges():
+    assert unpack_entry(pack_entry([], 0.0, (False,) * 4, True, 20e-9, 0.0))["rises_ps"] == []
+
+
+@pytest.mark.parametrize("edges, spacing, interval, skew", [
+    ([1e-9, 2e-9, 3e-9, 4e-9], 1e-9, 20e-9, 0.0),
+    ([1e-9], 20e-9, 70e-9, 0.0),
+    ([1e-9], 20e-9, 10e-9, 0.0),
+    ([1e-9], 20e-9, 20e-9, -2e-9),
+    ([1e-9], 0.0, 20e-9, 0.0),
+    ([62e-9], 20e-9, 20e-9, 0.0),
+])
+def test_pack_entry_refuses_what_the_plan_cannot_hold(edges, spacing, interval, skew):
+    with pytest.raises(ValueError):
+        pack_entry(edges, spacing, (True,) * 4, True, interval, skew)
+
+
+def test_pack_plan_places_entries_length_and_sequence():
+    first = pack_entry([1e-9], 20e-9, (True,) * 4, True, 20e-9, 0.0)
+    second = pack_entry([], 0.0, (False,) * 4, False, 30e-9, 0.0)
+    word = pack_plan([first, second], 261)
+    mask = (1 << ENTRY_BITS) - 1
+    assert word & mask == first
+    assert (word >> ENTRY_BITS) & mask == second
+    assert (word >> (BATCH_MAX * ENTRY_BITS)) & 0xFF == 2
+    assert (word >> (BATCH_MAX * ENTRY_BITS + 8)) & 0xFF == 5
+    with pytest.raises(ValueError):
+        pack_plan([], 1)
+    with pytest.raises(ValueError):
+        pack_plan([first] * (BATCH_MAX + 1), 1)
+
+
+def control_word(band=0, bank=0, bank_ok=1, div_p=0, div_ext=0, cp_en=0, pfd_rst=0, preset=0,
+                 filt_byp=0, icp_trim=0, pd=0, lock=0, lol=0, reg_rdata=0):
+    return (band | bank << 5 | bank_ok << 11 | div_p << 12 | div_ext << 16 | cp_en << 17 | pfd_rst << 18
+            | preset << 19 | filt_byp << 20 | icp_trim << 21 | pd << 23 | lock << 24 | lol << 25
+            | reg_rdata << 26)
+
+
+def test_controls_unpack_fields_and_divider_ratio():
+    controls = Controls.unpack(control_word(band=9, bank=23, div_p=5, div_ext=1, cp_en=1, icp_trim=2,
+                                            lol=1, reg_rdata=0xA5))
+    assert (controls.band, controls.bank, controls.n, controls.icp_trim) == (9, 23, 13, 2)
+    assert controls.cp_en and controls.lol and controls.bank_ok
+    assert not (controls.lock or controls.pd or controls.pfd_rst)
+    assert controls.reg_rdata == 0xA5
+    assert Controls.unpack(control_word(div_p=4)).n == 20
+    assert not Controls.unpack(control_word(bank_ok=0)).bank_ok
+    with pytest.raises(ValueError):
+        Controls.unpack(1 << 34)
+
+
+def test_temperature_ramp_at_ten_degrees_per_millisecond():
+    ramp = TemperatureRamp.at_rate(-40.0, 125.0, 1e4, 20e-9)
+    assert ramp.cycles == 825_000
+    assert TemperatureRamp.at_rate(125.0, -40.0, 1e4, 20e-9).cycles == 825_000
+
+    class Holder:
+        temperature_c = None
+
+    holder = Holder()
+    short = TemperatureRamp(-40.0, 125.0, 4)
+    seen = []
+    for _ in range(5):
+        short(holder)
+        seen.append(holder.temperature_c)
+    assert seen == [1.25, 42.5, 83.75, 125.0, 125.0]
+    assert short.done
+    with pytest.raises(ValueError):
+        TemperatureRamp(0.0, 1.0, 0)
+
+
+# figures for the model bench
+
+def runs(lock_times, ramps, peaks):
+    return ([{"kind": "lock", "times_us": times} for times in lock_times]
+            + [{"kind": "ramp", "lol_flags": flags, "vctrl_min_v": low, "vctrl_max_v": high}
+               for flags, low, high in ramps]
+            + [{"kind": "bank_step", "peak_ns": peak} for peak in peaks])
+
+
+def test_figures_take_the_worst_of_every_run_in_both_orders():
+    ramps = [(0, 0.61, 1.15), (2, 0.66, 1.21)]
+    for order in (1, -1):
+        result = rtl_loop.figures(runs([[10.2, 11.7][::order], [9.9, 10.4]], ramps[::order], [1.2, -1.3][::order]))
+        assert result == {"lock_time_us": 11.7, "ramp_lol_flags": 2, "ramp_vctrl_min_v": 0.61,
+                          "ramp_vctrl_max_v": 1.21, "bank_step_peak_ns": 1.3}
+
+
+def test_figures_give_infinite_lock_time_when_a_phase_never_locked():
+    assert rtl_loop.figures(runs([[10.2, None]], [(0, 0.6, 1.2)], [1.0]))["lock_time_us"] == math.inf
+
+
+@pytest.mark.parametrize("broken", [runs([], [(0, 0.6, 1.2)], [1.0]), runs([[10.0]], [], [1.0]),
+                                    runs([[10.0]], [(0, 0.6, 1.2)], []), [{"kind": "lock"}]])
+def test_figures_refuse_missing_runs_or_fields(broken):
+    with pytest.raises((ValueError, KeyError)):
+        rtl_loop.figures(broken)
+
+
+def test_jobs_cover_both_ratios_and_both_ramp_directions():
+    grouped = rtl_loop.jobs()
+    ramps = [run for runs in grouped.values() for run in runs if run["kind"] == "ramp"]
+    assert sorted((run["n"], run["start_c"], run["stop_c"]) for run in ramps) == [
+        (13, -40.0, 125.0), (13, 125.0, -40.0), (20, -40.0, 125.0), (20, 125.0, -40.0)]
+    assert all(run["rate_c_per_s"] == 1e4 for run in ramps)
+
+
+# reset test count
+
+def test_reset_count_reads_its_one_line():
+    assert logic_bench.reset_count("x\nreset_unknown_outputs = 3\n") == 3
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = \n", "reset_unknown_outputs = x\n",
+                                  "reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n"])
+def test_reset_count_refuses_a_missing_or_garbled_line(text):
+    with pytest.raises(simulate.SimulationError):
+        logic_bench.reset_count(text)
+
+
+# harness, in Icarus
+
+WINDOW = {"edges_s": [], "spacing_s": 0.0, "flags": [False] * 4, "reference": True,
+          "interval_s": 20e-9, "skew_s": 0.0}
+
+
+def harness_run(tmp_path, job):
+    icarus = simulate.build(tmp_path / "sim")
+    return simulate.run(icarus, "harness_checks", tmp_path / "sim", tmp_path / "run", job)
+
+
+def test_harness_places_edges_and_flags_where_the_plan_says(tmp_path):
+    windows = [dict(WINDOW) for _ in range(4)]
+    windows[1] = dict(WINDOW, edges_s=[3e-9, 11e-9], spacing_s=8e-9, flags=[True, False, False, False],
+                      interval_s=30e-9, skew_s=1.5e-9)
+    windows[2] = dict(WINDOW, reference=False, flags=[False, False, False, True])
+    result = harness_run(tmp_path, {"windows": windows})
+    moments = result["moments"]
+    starts = [wake + 100 for wake in moments["wake"]]
+    assert [later - earlier for earlier, later in zip(starts, starts[1:])] == [20000, 30000, 20000, 20000]
+    assert moments["ref_clk"] == [starts[0], starts[1], starts[3]]
+    assert moments["fb_clk"] == [starts[1] + 4500, starts[1] + 12500]
+    assert moments["ph_in"] == [starts[1] + 10000]
+    assert moments["win_lo"] == [starts[2] + 10000]
+
+    # reset values, as the logic holds them during reset
+    controls = result["controls"][-1]
+    assert (controls["band"], controls["bank"], controls["bank_ok"]) == (16, 24, True)
+    assert (controls["div_p"], controls["div_ext"], controls["icp_trim"]) == (0, False, 1)
+    assert controls["pfd_rst"] and controls["preset"] and controls["filt_byp"]
+    assert not (controls["cp_en"] or controls["pd"] or controls["lock"] or controls["lol"])
+
+
+def test_harness_stops_when_a_wake_goes_unanswered(tmp_path):
+    with pytest.raises(simulate.SimulationError):
+        harness_run(tmp_path, {"windows": [dict(WINDOW)] * 4, "stall": 2})
+
+
+# benches end to end
+
+def bench(*arguments):
+    return subprocess.run([PYTHON, str(ROOT / "benches" / "logic_bench.py"), *arguments], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_logic_bench_prints_its_figures():
+    result = bench("--cases", "cold_start_n20", "forced_count_two")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert "failures = 0" in lines
+    assert "cases = 2" in lines
+    assert "reset_unknown_outputs = 0" in lines
+
+
+def test_logic_bench_fails_when_it_cannot_run(tmp_path):
+    assert bench("--rtl", str(tmp_path)).returncode != 0
+    result = bench("--cases", "nokit_case")
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_bank_step_with_the_logic_matches_the_model_alone(tmp_path):
+    from model.parameters import nominal_parameters
+    from model.runs import bank_step
+
+    params = nominal_parameters()
+    grouped = {"steps": [{"kind": "bank_step", "n": 20, "units": units} for units in (1, -1)],
+               "lock": [{"kind": "lock", "n": 20, "phases": 2}]}
+    results = rtl_loop.run_jobs(params, tmp_path, grouped)
+    steps = {run["units"]: run for run in results if run["kind"] == "bank_step"}
+    for units in (1, -1):
+        alone = 1e9 * bank_step(params, 20, units=units)["peak_s"]
+        assert steps[units]["peak_ns"] == pytest.approx(alone, rel=0.05)
+        assert not steps[units]["lol"]
+    assert steps[1]["peak_ns"] > 0 > steps[-1]["peak_ns"]
+    lock = next(run for run in results if run["kind"] == "lock")
+    assert 9.4 < lock["lock_time_us"] < 20.0
