@@ -187,3 +187,31 @@ Yosys's synth reports two drivers on one net as a warning and settles the confli
 check -assert placed after synthesis passed a copy of the logic with two assignments to one wire.
 make rtl now also runs check -assert after proc and flatten, before synth, and tests/test_rtl.py
 keeps that copy as a case.
+
+Band search keeps the farther band on a count tie
+-------------------------------------------------
+With N = 13 placed three quarters of the way from band 0 (2.37% slow at vmid) to band 1 (0.80% fast),
+the logic picked band 0 from one of eight starting phases of the oscillator. Each 64-cycle count reads
+the edge nearest either end of its window or not, so band 0 (true count 62.5) read 63 and band 1
+(64.5) read 65, and the tie kept the lower band. The count resolves 1.6%, half a band, so a tie can
+happen for any target between two bands. This is not fixed in the logic yet, and the case
+between_bands_nearer_1 of the logic bench stays as a listed miss (RTL in Icarus around the model's
+nominal parameters).
+
+Logic bench cases depended on the case before
+---------------------------------------------
+The same case gave different bands and lock times depending on which case ran before it. The wake
+that asserted rst_n still read the old run's controls (N, band, a running pump), and a fresh model
+took them for its first window. The fresh model now starts one window after rst_n falls, and every
+case gives the same result alone and in the sequence.
+
+Co-simulation spent most of its CPU outside the model
+-----------------------------------------------------
+A locked window cost 157 us of CPU, of which the model step took about 10 us, so the four
+temperature ramps of 825,000 windows would take over 8 minutes. Three causes were found: the model's
+numpy calls started BLAS threads that kept spinning (3 cores for one run), fixed by one thread in the
+simulator's environment; the harness did its delay arithmetic in Icarus at 12 us a window, cut to 4 us
+by taking ready-made edge times from Python; and two loops in ditra_ctrl (the bank thermometer and
+the Gray decode of the fb_clk count) cost Icarus about 100 us a reference cycle between them. With
+those two written without loops in a scratch copy, a locked window took 48 us. The loops are still
+in the logic.
