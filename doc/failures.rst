@@ -172,3 +172,13 @@ Start from an alternating state looked like a wrong division
 
 With q and the modulus node of the four cells set alternately high and low, the first fb_clk periods were 3, 7 and 11 ckd cycles, and the bench counted one wrong period at N = 19. The divider was right after about one output period, because a stored state has to pass through the last cell before the modulus chain is consistent. Start runs are now judged only after two output periods, and every start state then divides exactly.
 
+
+Sampled loop answered a leading feedback edge one cycle late
+------------------------------------------------------------
+
+In the first cut of the sampled model, a 20 ps step with the feedback leading left the error unchanged for one cycle and then differed from the linearised loop by 9% of the step, while a lagging step agreed within 1%. The down pulse's charge lands at the start of the window, but the feedback edges of that window were placed from the phase without it, and the edge that pairs with the next reference edge comes late in the same window. The down charge is now settled before the edges are placed, and both signs agree with the linearisation within 0.3% (tests/test_model_loop.py, model).
+
+Preset time constant read two ways
+----------------------------------
+
+The preset fit first took the time to 1/e of the first gap, while the model sized the preset conductance from the slow root of the C1, R, C2 network. From both capacitors at 0 V the fast share through R and C2 left 47% of the gap after one time constant instead of 37%. The fit now takes the slow time constant from the tail of the settling (between 30% and 1% of the first gap), which is the quantity the model uses.

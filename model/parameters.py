@@ -1,0 +1,245 @@
+"""Loop parameters, their JSON form and the plan's nominal set."""
+
+import dataclasses
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+BANDS = 32
+
+
+@dataclass
+class LoopParameters:
+    corner: str
+    temperature_c: float
+    f_ref_hz: float
+    vdd_v: float
+
+    # pump and PFD
+    icp_a: float
+    icp_trim_ratio: list
+    icp_trim_reset: int
+    pump_width_s: list
+    pump_charge_c: list
+    pump_gain_a: float
+    pump_offset_c: float
+    leakage_enabled_a: float
+    leakage_disabled_a: float
+    pfd_reset_s: float
+
+    # filter and preset
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    vmid_v: float
+    preset_tau_s: float
+
+    # oscillator
+    temperatures_c: list
+    band_f_hz: list
+    tuning_band: list
+    kvco_over_f_per_v: list
+    tuning_curvature_per_v2: list
+    unit_step_below: list
+    unit_step_above: list
+    bank_units: int
+    bank_mid: int
+    tuning_low_v: float
+    tuning_high_v: float
+    pole_hz: float
+    fixed_share: float
+    fixed_filter_tau_s: float
+
+    # delays and detectors
+    refbuf_delay_s: float
+    divider_delay_s: float
+    phwin_in_s: float
+    phwin_out_s: float
+    vwl_v: float
+    vwh_v: float
+    window_hysteresis_v: float
+
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        validate(self)
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+    @property
+    def period_s(self):
+        return 1.0 / self.f_ref_hz
+
+    def icp_ratio(self, code):
+        return self.icp_trim_ratio[code] / self.icp_trim_ratio[self.icp_trim_reset]
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, got {value!r}")
+
+
+def _positive(params, *names):
+    for name in names:
+        if getattr(params, name) <= 0:
+            raise ValueError(f"{name} must be positive, got {getattr(params, name)}")
+
+
+def _table(name, value, rows, columns=None):
+    if not isinstance(value, (list, tuple)) or len(value) != rows:
+        raise ValueError(f"{name} needs {rows} rows")
+    for row in value:
+        if columns is None:
+            _finite(name, row)
+            continue
+        if not isinstance(row, (list, tuple)) or len(row) != columns:
+            raise ValueError(f"{name} needs {columns} values in every row")
+        for item in row:
+            _finite(name, item)
+
+
+def validate(params):
+    """Raise ValueError on any missing, non-finite or inconsistent field."""
+    for item in dataclasses.fields(params):
+        if item.type in (list, dict, str):
+            continue
+        _finite(item.name, getattr(params, item.name))
+    if not isinstance(params.corner, str):
+        raise ValueError("corner must be a name")
+    _positive(params, "f_ref_hz", "vdd_v", "icp_a", "pump_gain_a", "pfd_reset_s", "r_ohm", "c1_f",
+              "c2_f", "vmid_v", "preset_tau_s", "pole_hz", "fixed_filter_tau_s", "phwin_in_s",
+              "bank_units")
+    if not 0 <= params.fixed_share <= 1:
+        raise ValueError("fixed_share must be within 0 and 1")
+    if params.divider_delay_s < 0 or params.divider_delay_s >= params.period_s:
+        raise ValueError("divider_delay_s must be within 0 and one reference period")
+    if params.phwin_out_s <= params.phwin_in_s:
+        raise ValueError("phwin_out_s must exceed phwin_in_s")
+    if not params.tuning_low_v < params.vmid_v < params.tuning_high_v:
+        raise ValueError("vmid_v must lie inside the tuning range")
+    if not params.vwl_v < params.vmid_v < params.vwh_v:
+        raise ValueError("vmid_v must lie between vwl_v and vwh_v")
+    if params.window_hysteresis_v < 0:
+        raise ValueError("window_hysteresis_v must not be negative")
+    if not 0 <= params.bank_mid <= params.bank_units:
+        raise ValueError("bank_mid must lie inside the bank")
+
+    _table("icp_trim_ratio", params.icp_trim_ratio, 4)
+    if not 0 <= params.icp_trim_reset < 4 or min(params.icp_trim_ratio) <= 0:
+        raise ValueError("icp_trim_ratio must be positive with the reset code among its four")
+
+    widths, charges = params.pump_width_s, params.pump_charge_c
+    _table("pump_width_s", widths, len(widths))
+    _table("pump_charge_c", charges, len(widths))
+    if len(widths) < 2 or any(b <= a for a, b in zip(widths, widths[1:])):
+        raise ValueError("pump_width_s needs at least two strictly increasing widths")
+
+    temperatures = params.temperatures_c
+    count = len(temperatures)
+    if not 1 <= count <= 3:
+        raise ValueError("temperatures_c needs one to three temperatures")
+    _table("temperatures_c", temperatures, count)
+    if any(b <= a for a, b in zip(temperatures, temperatures[1:])):
+        raise ValueError("temperatures_c must increase")
+    _table("band_f_hz", params.band_f_hz, count, BANDS)
+    if min(min(row) for row in params.band_f_hz) <= 0:
+        raise ValueError("band_f_hz must be positive")
+    points = len(params.tuning_band[0]) if params.tuning_band else 0
+    if points < 1:
+        raise ValueError("tuning_band needs at least one band per temperature")
+    for name in ("tuning_band", "kvco_over_f_per_v", "tuning_curvature_per_v2", "unit_step_below",
+                 "unit_step_above"):
+        _table(name, getattr(params, name), count, points)
+    for row in params.tuning_band:
+        if any(not 0 <= band < BANDS or band != int(band) for band in row):
+            raise ValueError("tuning_band holds band numbers 0 to 31")
+        if any(b <= a for a, b in zip(row, row[1:])):
+            raise ValueError("tuning_band must increase")
+    for name in ("unit_step_below", "unit_step_above"):
+        if any(not -1 < step < 1 for row in getattr(params, name) for step in row):
+            raise ValueError(f"{name} must lie within -1 and 1")
+
+
+def to_dict(params):
+    return dataclasses.asdict(params)
+
+
+def from_dict(data):
+    names = {item.name for item in dataclasses.fields(LoopParameters)}
+    required = {item.name for item in dataclasses.fields(LoopParameters)
+                if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING}
+    unknown = set(data) - names
+    missing = required - set(data)
+    if unknown or missing:
+        raise ValueError(f"parameter set: unknown {sorted(unknown)}, missing {sorted(missing)}")
+    return LoopParameters(**data)
+
+
+def save(params, path):
+    validate(params)
+    Path(path).write_text(json.dumps(to_dict(params), indent=1, allow_nan=False) + "\n")
+
+
+def load(path):
+    return from_dict(json.loads(Path(path).read_text()))
+
+
+def nominal_parameters(drift=-0.084, unit_step=0.012):
+    """The plan's loop on an ideal band table, for tests and first estimates.
+
+    Bands step by 3.2% from 490 MHz at vmid, which spans about 455 MHz to 1.4 GHz over the
+    tuning range at 27 C. drift is the frequency change at fixed codes from -40 to 125 C,
+    linear in temperature.
+    """
+    temperatures = [-40.0, 27.0, 125.0]
+    ratio = (1320e6 / 490e6) ** (1 / (BANDS - 1))
+    base = [490e6 * ratio**band for band in range(BANDS)]
+
+    def scale(temperature):
+        return 1 + drift * (temperature - 27.0) / 165.0
+
+    width = [-1e-9, 1e-9]
+    return LoopParameters(
+        corner="nominal",
+        temperature_c=27.0,
+        f_ref_hz=50e6,
+        vdd_v=1.8,
+        icp_a=72e-6,
+        icp_trim_ratio=[0.75, 1.0, 1.25, 1.5],
+        icp_trim_reset=1,
+        pump_width_s=width,
+        pump_charge_c=[72e-6 * w for w in width],
+        pump_gain_a=72e-6,
+        pump_offset_c=0.0,
+        leakage_enabled_a=0.2e-9,
+        leakage_disabled_a=0.1e-9,
+        pfd_reset_s=336e-12,
+        r_ohm=16e3,
+        c1_f=36e-12,
+        c2_f=1.5e-12,
+        vmid_v=0.9,
+        preset_tau_s=0.1e-6,
+        temperatures_c=temperatures,
+        band_f_hz=[[f * scale(t) for f in base] for t in temperatures],
+        tuning_band=[[4, 16] for _ in temperatures],
+        kvco_over_f_per_v=[[0.15, 0.15] for _ in temperatures],
+        tuning_curvature_per_v2=[[0.0, 0.0] for _ in temperatures],
+        unit_step_below=[[unit_step, unit_step] for _ in temperatures],
+        unit_step_above=[[unit_step, unit_step] for _ in temperatures],
+        bank_units=48,
+        bank_mid=24,
+        tuning_low_v=0.45,
+        tuning_high_v=1.35,
+        pole_hz=80e6,
+        fixed_share=0.89,
+        fixed_filter_tau_s=16e-6,
+        refbuf_delay_s=0.3e-9,
+        divider_delay_s=1.0e-9,
+        phwin_in_s=1.5e-9,
+        phwin_out_s=6e-9,
+        vwl_v=0.65,
+        vwh_v=1.15,
+        window_hysteresis_v=0.02,
+    )

@@ -1,0 +1,174 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.linear import LinearLoop, loop_figures, minus_3db_hz, phase_margin_deg  # noqa: E402
+from model.oscillator import Oscillator  # noqa: E402
+from model.parameters import nominal_parameters  # noqa: E402
+
+FN = 100e3
+
+
+def textbook(zeta, frequency):
+    """Type-2 second-order loop: open loop and closed loop at natural frequency FN."""
+    s = 2j * math.pi * frequency
+    wn = 2 * math.pi * FN
+    open_loop = wn**2 * (1 + 2 * zeta * s / wn) / s**2
+    return open_loop, open_loop / (1 + open_loop)
+
+
+def closed_form_bandwidth(zeta):
+    a = 1 + 2 * zeta**2
+    return FN * math.sqrt(a + math.sqrt(a**2 + 1))
+
+
+GRID = numpy.geomspace(1e3, 10e6, 3000)
+
+
+# textbook second-order loop
+
+def test_textbook_bandwidth_is_2_06_fn():
+    _, closed = textbook(1 / math.sqrt(2), GRID)
+    assert minus_3db_hz(GRID, closed) / FN == pytest.approx(2.058, abs=0.005)
+
+
+@pytest.mark.parametrize("zeta", [0.5, 1.0, 2.0])
+def test_textbook_bandwidth_closed_form(zeta):
+    _, closed = textbook(zeta, GRID)
+    assert minus_3db_hz(GRID, closed) == pytest.approx(closed_form_bandwidth(zeta), rel=2e-3)
+
+
+def test_textbook_margin_and_crossover():
+    zeta = 1 / math.sqrt(2)
+    open_loop, _ = textbook(zeta, GRID)
+    margin, crossover = phase_margin_deg(GRID, open_loop)
+    x = math.sqrt(2 * zeta**2 + math.sqrt(4 * zeta**4 + 1))
+    assert crossover / FN == pytest.approx(x, rel=2e-3)
+    assert margin == pytest.approx(math.degrees(math.atan(2 * zeta * x)), abs=0.1)
+    # the crossover is not the bandwidth
+    assert crossover < 0.8 * closed_form_bandwidth(zeta)
+
+
+def test_margin_reads_negative_past_minus_180():
+    open_loop, _ = textbook(1 / math.sqrt(2), GRID)
+    delayed = open_loop * numpy.exp(-2j * math.pi * GRID * 2.5e-6)
+    margin, _ = phase_margin_deg(GRID, delayed)
+    assert margin < 0
+
+
+def test_bandwidth_and_margin_reject_bad_input():
+    _, closed = textbook(0.7, GRID)
+    with pytest.raises(ValueError):
+        minus_3db_hz(GRID[::-1], closed[::-1])
+    with pytest.raises(ValueError):
+        minus_3db_hz(GRID, numpy.where(GRID > 1e5, numpy.nan, closed))
+    with pytest.raises(ValueError):
+        minus_3db_hz(GRID[:1000], closed[:1001])
+    with pytest.raises(ValueError, match="no -3 dB"):
+        minus_3db_hz(GRID[GRID < 50e3], closed[GRID < 50e3])
+    with pytest.raises(ValueError, match="unity-gain"):
+        phase_margin_deg(GRID[GRID < 50e3], textbook(0.7, GRID[GRID < 50e3])[0])
+
+
+# the model's own linear loop
+
+def second_order_parameters(zeta, natural_hz):
+    """The plan's pump and Kvco/f with R and C1 set for natural_hz and zeta, C2 and the pole negligible.
+
+    natural_hz is kept far below f_ref, because the sampled loop's proportional path lags by half
+    a reference period once C2 no longer smooths it, which moves the bandwidth by 1% at 100 kHz.
+    """
+    p = nominal_parameters()
+    gain = p.pump_gain_a * p.f_ref_hz * 0.15
+    wn = 2 * math.pi * natural_hz
+    c1 = gain / wn**2
+    return p.replace(c1_f=c1, r_ohm=2 * zeta * wn / gain, c2_f=c1 * 1e-5, pole_hz=1e12,
+                     divider_delay_s=1e-15, preset_tau_s=1e-3)
+
+
+def test_model_reads_textbook_bandwidth():
+    natural = 20e3
+    linear = LinearLoop(second_order_parameters(1 / math.sqrt(2), natural), 20, vctrl_v=0.9)
+    assert linear.kvco_over_f == pytest.approx(0.15)
+    figures = linear.figures(low_hz=100.0)
+    assert figures["bandwidth_hz"] / natural == pytest.approx(2.058, rel=0.004)
+    assert figures["margin_deg"] == pytest.approx(65.5, abs=0.2)
+
+
+def continuous_open_loop(p, frequency, kvco_over_f):
+    """The plan's loop in continuous time, with the pole and the divider delay."""
+    s = 2j * math.pi * frequency
+    node = 1 / (s * p.c2_f + 1 / (p.r_ohm + 1 / (s * p.c1_f)))
+    return (p.pump_gain_a * p.f_ref_hz * kvco_over_f * node / (1 + s / (2 * math.pi * p.pole_hz))
+            * numpy.exp(-s * p.divider_delay_s) / s)
+
+
+def test_model_matches_continuous_loop_below_crossover():
+    p = nominal_parameters()
+    linear = LinearLoop(p, 20, vctrl_v=0.9)
+    frequency = numpy.geomspace(1e4, 2e6, 50)
+    ratio = linear.open_loop(frequency) / continuous_open_loop(p, frequency, 0.15)
+    assert numpy.abs(ratio) == pytest.approx(1, abs=0.01)
+    assert numpy.degrees(numpy.angle(ratio)) == pytest.approx(0, abs=0.5)
+
+
+def test_plan_loop_bandwidth_and_margin():
+    p = nominal_parameters()
+    figures = LinearLoop(p, 20, vctrl_v=0.9).figures()
+    reference_gain = continuous_open_loop(p, GRID, 0.15)
+    margin, crossover = phase_margin_deg(GRID, reference_gain)
+    bandwidth = minus_3db_hz(GRID, reference_gain / (1 + reference_gain))
+
+    # against the continuous loop
+    assert figures["bandwidth_hz"] == pytest.approx(bandwidth, rel=0.02)
+    assert figures["margin_deg"] == pytest.approx(margin, abs=1.0)
+
+    # against the plan's figures: crossover 1.3 MHz, bandwidth 2.1 MHz, margin about 60 deg
+    assert figures["crossover_hz"] == pytest.approx(1.3e6, rel=0.05)
+    assert figures["bandwidth_hz"] == pytest.approx(2.1e6, rel=0.1)
+    assert 55 <= figures["margin_deg"] <= 70
+
+
+def test_gain_and_delay_move_the_figures_the_right_way():
+    p = nominal_parameters()
+    base = LinearLoop(p, 20).figures()
+    doubled = LinearLoop(p.replace(pump_gain_a=2 * p.pump_gain_a), 20).figures()
+    delayed = LinearLoop(p.replace(divider_delay_s=10e-9), 20).figures()
+    slow_pole = LinearLoop(p.replace(pole_hz=p.pole_hz / (2 * math.pi)), 20).figures()
+    assert doubled["bandwidth_hz"] > 1.5 * base["bandwidth_hz"]
+    assert delayed["margin_deg"] < base["margin_deg"] - 3
+    assert slow_pole["margin_deg"] < base["margin_deg"] - 3
+
+
+def test_loop_figures_pick_the_worst_in_both_orders():
+    p = nominal_parameters()
+    oscillator = Oscillator(p)
+    bands = [oscillator.search_band(n, p.temperature_c) for n in (13, 20)]
+    high, low = [0.18, 0.12], [0.12, 0.18]
+    rows = {}
+    for name, order in (("low20", high), ("low13", low)):
+        q = p.replace(tuning_band=[list(bands) for _ in p.temperatures_c],
+                      kvco_over_f_per_v=[list(order) for _ in p.temperatures_c])
+        rows[name] = loop_figures(q, n_values=(13, 20))
+    for name, figures in rows.items():
+        bandwidths = [row["bandwidth_hz"] for row in figures["rows"]]
+        margins = [row["margin_deg"] for row in figures["rows"]]
+        assert figures["bw_min_mhz"] == pytest.approx(min(bandwidths) / 1e6)
+        assert figures["bw_max_mhz"] == pytest.approx(max(bandwidths) / 1e6)
+        assert figures["pm_min_deg"] == pytest.approx(min(margins))
+        assert figures["bw_max_mhz"] > 1.3 * figures["bw_min_mhz"]
+        widest = max(figures["rows"], key=lambda row: row["bandwidth_hz"])
+        assert widest["n"] == (20 if name == "low13" else 13)
+    assert rows["low13"]["bw_max_mhz"] == pytest.approx(rows["low20"]["bw_max_mhz"], rel=0.02)
+
+
+def test_step_response_settles_with_the_right_sign():
+    linear = LinearLoop(nominal_parameters(), 20)
+    errors = linear.step_response(1e-9, 400)
+    assert errors[0] == 1e-9
+    assert 0 < errors[1] < errors[0]
+    assert abs(errors[-1]) < 1e-13

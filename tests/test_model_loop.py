@@ -1,0 +1,232 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import runs  # noqa: E402
+from model.linear import LinearLoop  # noqa: E402
+from model.loop import SampledLoop  # noqa: E402
+from model.oscillator import Oscillator  # noqa: E402
+from model.parameters import nominal_parameters  # noqa: E402
+
+P = nominal_parameters()
+PERIOD = P.period_s
+
+
+def close(expected, rel):
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def open_loop(params=P, n=20, **where):
+    """Pump off and PFD held, as during the band search."""
+    loop = SampledLoop(params, n=n, **where)
+    loop.cp_en = False
+    loop.pfd_rst = True
+    return loop
+
+
+# against the linearisation
+
+@pytest.mark.parametrize("start", [-20e-12, 20e-12])
+def test_small_step_follows_the_linear_loop(start):
+    sampled = runs.phase_step(P, 20, start, 150)
+    loop = runs.locked_loop(P, 20)
+    linear = LinearLoop(P, 20, vctrl_v=loop.vctrl_v).step_response(start, 150)
+    assert sampled[0] == close(start, 1e-3)
+    assert numpy.max(numpy.abs(sampled - linear)) < 0.01 * abs(start)
+
+
+@pytest.mark.parametrize("start", [-8e-9, -2e-9, 2e-9, 8e-9])
+def test_lock_from_a_large_step(start):
+    sampled = runs.phase_step(P, 20, start, 400)
+    assert numpy.all(numpy.abs(sampled[200:]) < 5e-12)
+    if abs(start) <= 2e-9:
+        loop = runs.locked_loop(P, 20)
+        linear = LinearLoop(P, 20, vctrl_v=loop.vctrl_v).step_response(start, 400)
+        assert numpy.max(numpy.abs(sampled - linear)) < 0.02 * abs(start)
+
+
+def test_trim_code_scales_the_first_correction():
+    corrections = []
+    for code in (1, 3):
+        loop = runs.locked_loop(P, 20)
+        loop.icp_trim = code
+        loop.shift_reference(-1e-9)
+        loop.step()
+        errors = []
+        for _ in range(2):
+            loop.step()
+            errors.append(loop.error_s)
+        corrections.append(errors[0] - errors[1])
+    assert corrections[1] / corrections[0] == close(1.5, 0.02)
+
+
+def test_lock_from_every_start_phase():
+    for n in (13, 20):
+        result = runs.worst_start_phase(P, n, phases=16)
+        assert None not in result["cycles"]
+        assert result["worst_cycles"] <= 150
+
+
+def test_static_error_balances_offset_and_leakage():
+    offset = 7.2e-15
+    leakage = 50e-9
+    params = P.replace(pump_charge_c=[q + offset for q in P.pump_charge_c], pump_offset_c=offset,
+                       leakage_enabled_a=leakage)
+    loop = runs.locked_loop(params, 20, settle_cycles=2000)
+    expected = -(offset + leakage * PERIOD) / P.pump_gain_a
+    assert loop.error_s == close(expected, 0.02)
+
+
+# bank step
+
+def test_bank_step_sign_and_size():
+    up = runs.bank_step(P, 20, units=1)
+    down = runs.bank_step(P, 20, units=-1)
+    assert 0.5e-9 < up["peak_s"] < 2e-9
+    assert -2e-9 < down["peak_s"] < -0.5e-9
+    assert not (up["win_hi"] or up["win_lo"] or up["ph_out"])
+    small = runs.bank_step(nominal_parameters(unit_step=0.009), 20)
+    large = runs.bank_step(nominal_parameters(unit_step=0.016), 20)
+    assert large["peak_s"] / small["peak_s"] == close(0.016 / 0.009, 0.05)
+
+
+# reference stopped, preset, power-down
+
+def test_reference_stopped_with_pump_off_leaves_leakage_only():
+    params = P.replace(leakage_disabled_a=10e-9)
+    loop = runs.locked_loop(params, 20)
+    loop.cp_en = False
+    start = P.c1_f * loop.v1 + P.c2_f * loop.vctrl_v
+    counts = 0
+    for _ in range(100):
+        loop.step(reference=False)
+        counts += loop.fb_count
+    charge = P.c1_f * loop.v1 + P.c2_f * loop.vctrl_v - start
+    assert charge == close(10e-9 * 100 * PERIOD, 1e-3)
+    assert counts == pytest.approx(100, abs=1)
+
+
+def test_reference_stopped_with_pump_on_pulls_vctrl_down():
+    loop = runs.locked_loop(P, 20)
+    start = loop.vctrl_v
+    for _ in range(20):
+        loop.step(reference=False)
+    assert loop.vctrl_v < start - 0.1
+    assert loop.error_s < -100e-9
+    assert loop.ph_out and not loop.ph_in
+
+
+def test_preset_time_constant():
+    loop = open_loop(vctrl_v=0.0)
+    loop.preset = True
+    cycles = round(P.preset_tau_s / PERIOD)
+    gaps = []
+    for _ in range(4):
+        for _ in range(cycles):
+            loop.step()
+        gaps.append(P.vmid_v - loop.vctrl_v)
+    assert gaps[3] / gaps[2] == close(math.exp(-1), 0.01)
+    assert 0 < gaps[0] < P.vmid_v
+    for _ in range(20 * cycles):
+        loop.step()
+    assert loop.vctrl_v == pytest.approx(P.vmid_v, abs=1e-5)
+
+
+def test_power_down():
+    loop = runs.locked_loop(P, 20)
+    loop.pd = True
+    loop.step()
+    assert loop.frequency_hz == 0 and loop.fb_count == 0
+    assert not (loop.win_hi or loop.win_lo or loop.ph_in or loop.ph_out)
+
+
+# what the logic reads
+
+@pytest.mark.parametrize("band", [0, 12, 31])
+def test_count_over_64_cycles_in_search(band):
+    loop = open_loop(n=16, band=band)
+    loop.preset = True
+    count = 0
+    for _ in range(64):
+        loop.step()
+        count += loop.fb_count
+    expected = Oscillator(P).base_hz(band, 24, 27.0) * 64 * PERIOD / 16
+    assert abs(count - expected) <= 1
+    assert all(0 <= edge < PERIOD for edge in loop.fb_edges)
+
+
+def test_feedback_edge_times_follow_the_phase():
+    loop = open_loop(n=20)
+    loop.set_state(error_s=3e-9)
+    loop.step()
+    assert loop.fb_count == 1
+    assert loop.fb_edges[0] == close(3e-9, 1e-6)
+
+
+@pytest.mark.parametrize("error, ph_in, ph_out", [(1e-9, True, False), (3e-9, False, False),
+                                                  (7e-9, False, True), (-1e-9, True, False),
+                                                  (-7e-9, False, True)])
+def test_phase_window(error, ph_in, ph_out):
+    loop = SampledLoop(P, n=20)
+    loop.cp_en = False
+    loop.set_state(error_s=error)
+    loop.step()
+    assert loop.error_s == close(error, 1e-6)
+    assert (loop.ph_in, loop.ph_out) == (ph_in, ph_out)
+
+
+def test_window_comparators_with_hysteresis():
+    loop = open_loop()
+    states = []
+    for vctrl in (0.9, 1.16, 1.14, 1.12, 0.64, 0.66, 0.68):
+        loop.set_state(vctrl_v=vctrl)
+        loop.step()
+        states.append((loop.win_hi, loop.win_lo))
+    assert states == [(False, False), (True, False), (True, False), (False, False),
+                      (False, True), (False, True), (False, False)]
+
+
+@pytest.mark.parametrize("bypass", [True, False])
+def test_fixed_share_follows_a_band_change(bypass):
+    loop = open_loop(band=10)
+    loop.filt_byp = bypass
+    loop.step()
+    before = loop.frequency_hz
+    loop.band = 11
+    loop.step()
+    ratio = Oscillator(P).base_hz(11, 24, 27.0) / Oscillator(P).base_hz(10, 24, 27.0)
+    share = 0.0 if bypass else P.fixed_share
+    assert math.log(loop.frequency_hz / before) == close((1 - share) * math.log(ratio), 1e-3)
+    for _ in range(round(5 * P.fixed_filter_tau_s / PERIOD)):
+        loop.step()
+    assert loop.frequency_hz / before == close(ratio, 0.01 * (ratio - 1))
+
+
+# oscillator tables
+
+def test_temperature_interpolation_is_exact_on_a_quadratic():
+    temperatures = [-40.0, 27.0, 125.0]
+
+    def quadratic(t):
+        return 1 - 4e-4 * (t - 27) + 2e-6 * (t - 27) ** 2
+
+    base = P.band_f_hz[1]
+    params = P.replace(band_f_hz=[[f * quadratic(t) for f in base] for t in temperatures])
+    oscillator = Oscillator(params)
+    for temperature in (-40.0, 0.0, 27.0, 80.0, 125.0):
+        expected = base[7] * quadratic(temperature)
+        assert oscillator.base_hz(7, 24, temperature) == close(expected, 2e-4)
+    assert oscillator.base_hz(7, 24, 150.0) == oscillator.base_hz(7, 24, 125.0)
+
+
+def test_bank_codes_scale_by_the_unit_steps():
+    params = P.replace(unit_step_below=[[0.011, 0.011]] * 3, unit_step_above=[[0.009, 0.009]] * 3)
+    oscillator = Oscillator(params)
+    mid = oscillator.base_hz(16, 24, 27.0)
+    assert oscillator.base_hz(16, 48, 27.0) / mid == close(0.991**24, 1e-9)
+    assert oscillator.base_hz(16, 0, 27.0) / mid == close(0.989**-24, 1e-9)
+    assert oscillator.base_hz(16, 25, 27.0) < mid < oscillator.base_hz(16, 23, 27.0)

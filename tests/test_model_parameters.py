@@ -1,0 +1,66 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import parameters  # noqa: E402
+from model.parameters import load, nominal_parameters, save  # noqa: E402
+
+
+def test_round_trip(tmp_path):
+    original = nominal_parameters()
+    path = tmp_path / "tt.json"
+    save(original, path)
+    assert load(path) == original
+
+
+def test_plan_values():
+    p = nominal_parameters()
+    assert (p.icp_a, p.r_ohm, p.c1_f, p.c2_f) == (72e-6, 16e3, 36e-12, 1.5e-12)
+    assert p.kvco_over_f_per_v[1] == [0.15, 0.15]
+    assert (p.bank_units, p.bank_mid) == (48, 24)
+    assert p.icp_ratio(3) == 1.5 and p.icp_ratio(0) == 0.75
+
+
+def write(tmp_path, data):
+    path = tmp_path / "set.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d.pop("c2_f"),
+    lambda d: d.update(extra_f=1.0),
+    lambda d: d.update(r_ohm=-16e3),
+    lambda d: d.update(c1_f="36p"),
+    lambda d: d.update(pole_hz=None),
+    lambda d: d.update(band_f_hz=d["band_f_hz"][:2]),
+    lambda d: d.update(tuning_band=[[16, 4]] * 3),
+    lambda d: d.update(pump_width_s=[1e-9, -1e-9]),
+    lambda d: d.update(vwh_v=0.8),
+    lambda d: d.update(divider_delay_s=25e-9),
+])
+def test_garbled_sets_fail(tmp_path, change):
+    data = parameters.to_dict(nominal_parameters())
+    change(data)
+    with pytest.raises(ValueError):
+        load(write(tmp_path, data))
+
+
+def test_non_finite_values_fail(tmp_path):
+    data = parameters.to_dict(nominal_parameters())
+    data["band_f_hz"][0][3] = math.inf
+    with pytest.raises(ValueError):
+        parameters.from_dict(data)
+    path = tmp_path / "nan.json"
+    path.write_text(json.dumps(parameters.to_dict(nominal_parameters())).replace("1.5e-12", "NaN"))
+    with pytest.raises(ValueError):
+        load(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        load(tmp_path / "none.json")

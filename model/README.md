@@ -1,0 +1,99 @@
+# Loop model
+
+The loop model is a sampled z-domain description of the Ditra PLL in Python. It steps once per
+50 MHz reference cycle, takes every parameter from block simulations, and is what the model bench
+uses for bandwidth, phase margin, jitter, lock time, the temperature ramps and the bank step. The
+logic's cocotb bench drives it cycle by cycle in place of the analog blocks.
+
+## How a cycle is computed
+
+We work in the oscillator's time. A window starts at the ref_clk edge less the divider delay, so
+a feedback edge placed at time t inside the window reaches the PFD t after ref_clk, and the pump
+charge that the PFD releases at ref_clk lands `divider_delay_s` into the window.
+
+1. Oscillator. The frequency at the window start is
+   f = f_mid(band, T) (1 - s)^(bank - 24) (1 + k dv + c dv^2), with dv = vf - vmid held inside
+   the V-to-I range. f_mid comes from the band table at vmid, k (Kvco/f) and c from the tuning
+   bands, s is the unit step on the side of mid-code that the code is on. Between the tuning
+   bands k, c and s are interpolated in band, and every quantity is interpolated in temperature by
+   the polynomial through the measured temperatures (quadratic for -40, 27 and 125 C).
+2. Network. The states are v1 (C1), v2 (vctrl, the whole node C2) and vf, the frequency-setting
+   voltage behind the V-to-I and tail pole. A fourth row integrates vf over the window. With the
+   pump charge q landing at D, the end of the window is exactly
+   x' = e^(AT) x + (integral of e^(As) B) (i_leak, vmid) + e^(A(T - D)) b q,
+   with the matrices computed once by matrix exponential.
+3. PFD. It is a tri-state detector with the pulse bookkeeping of the real one. A down pulse
+   ends at the reference edge, so its charge is known before the window's phase is worked out.
+   An up pulse starts at the reference edge and ends at the first feedback edge, which is placed
+   from the phase without the pulse's own charge. Each pulse is charged Q(width) from the measured
+   table once in total, continued with the measured Icp beyond its ends, and edges that arrive
+   while the flops are still in reset are lost.
+4. Divider. Edges fall where the accumulated phase passes multiples of N, spread over the window
+   at its mean frequency.
+
+The preset is a conductance from vmid to C1, sized so that the network's slow root matches the
+measured preset time constant. A band change with filt_byp low leaves `fixed_share` of the log
+frequency step behind, and that part follows with `fixed_filter_tau_s`.
+
+The linear model (`model.linear`) uses the same matrices with the pump's gain near zero, so
+L(z) = Kq (Kvco/f) (c (zI - Phi)^-1 g + d) / (z - 1) in seconds of edge timing, where N drops out.
+Bandwidth is always the -3 dB point of H = L / (1 + L) on z = exp(j 2 pi f T). The phase margin is
+read at the first unity crossing of L, and it includes the sampling, the pole and the delay.
+
+## Using it
+
+| Call | Gives |
+|---|---|
+| `SampledLoop(params, n, band, bank, temperature_c)` | the per-cycle model with its controls as attributes |
+| `loop.step()`, `loop.step(reference=False)` | one reference cycle, with or without a reference edge |
+| `loop.shift_reference(seconds)` | moves the reference edge that ends the next window, and all later ones |
+| `loop.set_state(vctrl_v, v1_v, error_s)` | places the filter and the next feedback edge |
+| `loop_figures(params)` | bw_min_mhz, bw_max_mhz, pm_min_deg over N = 13 to 20 and vctrl at vwl, vmid and vwh |
+| `jitter_by_source(params, n, sources)` | rms jitter at I from 10 kHz to 25 MHz by source, and the total |
+| `runs.phase_step`, `runs.worst_start_phase`, `runs.bank_step`, `runs.temperature_ramp` | the model bench's runs |
+| `python -m model [set.json]` | the figures below for a parameter set |
+
+After each step the loop holds fb_count and fb_edges (times after ref_clk), error_s (fb minus ref,
+positive when the feedback lags), ph_in, ph_out, win_hi, win_lo, vctrl_v and frequency_hz. While the
+PFD is held clear, error_s is the nearest feedback edge and ph_in and ph_out are low. The bank is a
+code from 0 to 48 (the number of units on), which the cocotb bench counts from the thermometer
+bus.
+
+The noise inputs are one-sided spectra on an increasing grid that covers 10 kHz to 25 MHz:
+
+| Path | Unit | Transfer to the output edge |
+|---|---|---|
+| oscillator | dBc/Hz on the oscillator, or s^2/Hz | 1 - H |
+| input (reference, refbuf, divider, PFD) | dBc/Hz on f_ref, or s^2/Hz | H, which is N H in radians |
+| pump | A^2/Hz, averaged over the cycle | node impedance, pole, Kvco/f / s, then 1 / (1 + L) |
+| resistor | V^2/Hz in series with R (4kTR by default) | divider onto vctrl, then as the pump |
+| output (qdiv, obuf) | dBc/Hz on I, or s^2/Hz | 1 |
+
+## Figures at the plan's values
+
+From `.venv/bin/python -m model` on the nominal set (model only, no corner; record in
+doc/records/model_nominal.txt). The nominal set has the plan's loop (Icp 72 uA, R 16 kohm,
+C1 36 pF, C2 1.5 pF, Kvco/f 0.15 per V at vmid), an 80 MHz pole and a 1 ns divider delay.
+
+| Figure | Value |
+|---|---|
+| Bandwidth, N = 13 to 20, vctrl 0.65 to 1.15 V | 1.90 to 2.06 MHz |
+| Crossover | 1.28 to 1.38 MHz |
+| Phase margin | 65.7 deg |
+| Acquisition from the worst of 32 start phases, vctrl at vmid | 84 cycles (1.7 us) |
+| One-unit bank step (1.2%), peak error | 1.2 ns |
+| Python time per cycle in lock | about 4.6 us (5.9 us with the temperature moving) |
+
+The plan quotes about 2.1 MHz and 60 deg for the same loop. Its figures match a model that
+delays the pump charge by half a reference period. Our sampled loop does not have that delay,
+because the charge arrives as a short pulse at the reference edge, and with C2 at 1.5 pF it agrees
+with the continuous-time loop within 1 deg and 2% below crossover. Adding 10 ns to the loop delay in
+our model gives 2.17 MHz and 61.4 deg.
+
+## Tests
+
+tests/test_model_linear.py, test_model_jitter.py, test_model_fits.py, test_model_loop.py,
+test_model_parameters.py and test_model_ramps.py hold the known-answer tests: the textbook
+second-order loop, the jitter integrator on 1/f^2 noise through a known high-pass, the fits on
+synthetic records, the sampled loop against its own linearisation and in a large step, the plan's
+loop, and the ramps with a stand-in tracker in Python. The ramps take about 45 s.
