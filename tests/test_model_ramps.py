@@ -86,3 +86,39 @@ def test_wrong_way_tracker_loses_vctrl():
     loop = worst_start(params, 13, COLD, upward=True)
     result = runs.temperature_ramp(loop, HOT, logic=Tracker(direction=-1))
     assert result["vctrl_max_v"] > 1.35
+
+
+class Scripted:
+    """Stands in for the loop with given vctrl and error sequences."""
+
+    period_s = 20e-9
+
+    def __init__(self, vctrl, errors):
+        self.vctrl = list(vctrl)
+        self.errors = list(errors)
+        self.temperature_c = 27.0
+        self.vctrl_v = 0.9
+        self.error_s = 0.0
+        self.bank = 24
+        self.ph_in, self.ph_out = True, False
+
+    def step(self):
+        self.vctrl_v = self.vctrl.pop(0)
+        self.error_s = self.errors.pop(0)
+        self.ph_out = abs(self.error_s) > 6e-9
+        self.ph_in = abs(self.error_s) < 1.5e-9
+
+
+@pytest.mark.parametrize("vctrl, errors, expected", [
+    ([0.8, 1.2, 0.6, 1.0], [1e-9, -2e-9, 7e-9, 0.0], (0.6, 1.2, 7e-9, 1, 2)),
+    ([1.0, 0.6, 1.2, 0.8], [0.0, -7e-9, 2e-9, 1e-9], (0.6, 1.2, -7e-9, 1, 2)),
+])
+def test_ramp_extremes_in_both_orders(vctrl, errors, expected):
+    loop = Scripted(vctrl, errors)
+    result = runs.temperature_ramp(loop, 27.0 + 4 * 1e4 * 20e-9)
+    assert result["cycles"] == 4
+    low, high, peak, out_cycles, missing = expected
+    assert (result["vctrl_min_v"], result["vctrl_max_v"]) == (low, high)
+    assert result["peak_error_s"] == peak
+    assert (result["ph_out_cycles"], result["ph_in_missing_cycles"]) == (out_cycles, missing)
+    assert loop.temperature_c == pytest.approx(27.0 + 4 * 1e4 * 20e-9, rel=1e-12)
