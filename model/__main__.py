@@ -19,7 +19,8 @@ def main():
     figures = loop_figures(params)
     for row in figures["rows"]:
         print(f"n {row['n']:2d} band {row['band']:2d} vctrl {row['vctrl_v']:.2f} V "
-              f"kvco/f {row['kvco_over_f_per_v']:.4f}/V bw {row['bandwidth_hz'] / 1e6:.3f} MHz "
+              f"kvco/f {row['kvco_over_f_per_v']:.4f}/V kq {row['pump_gain_a'] * 1e6:.2f} uA "
+              f"bw {row['bandwidth_hz'] / 1e6:.3f} MHz "
               f"crossover {row['crossover_hz'] / 1e6:.3f} MHz pm {row['margin_deg']:.2f} deg")
     print(f"bw_min_mhz = {figures['bw_min_mhz']:.4g}")
     print(f"bw_max_mhz = {figures['bw_max_mhz']:.4g}")

@@ -31,31 +31,46 @@ def _pair(first_name, first, second_name, second, complex_second=False):
     return first, second
 
 
-def fit_pump(width_s, charge_c, span_s=0.3e-9):
-    """Gain near zero and offset of the pump's charge per cycle against up - dn width.
-
-    The table is kept as measured (sorted) for the large-signal model. Gain and offset come
-    from a straight line through the points with |width| <= span_s.
-    """
-    width, charge = _pair("width_s", width_s, "charge_c", charge_c)
+def _pump_table(width, charge, span_s, where):
     order = numpy.argsort(width)
     width, charge = width[order], charge[order]
     if width.size < 5:
-        raise FitError("pump table: need at least 5 widths")
+        raise FitError(f"pump table{where}: need at least 5 widths")
     if numpy.any(numpy.diff(width) <= 0):
-        raise FitError("pump table: repeated widths")
+        raise FitError(f"pump table{where}: repeated widths")
     if not width[0] < 0 < width[-1]:
-        raise FitError("pump table: widths must span zero")
+        raise FitError(f"pump table{where}: widths must span zero")
     near = numpy.abs(width) <= span_s
     if near.sum() < 3 or width[near].min() >= 0 or width[near].max() <= 0:
-        raise FitError(f"pump table: need 3 or more widths within {span_s:g} s on both sides of zero")
+        raise FitError(f"pump table{where}: need 3 or more widths within {span_s:g} s on both sides of zero")
     gain, offset = numpy.polyfit(width[near], charge[near], 1)
-    return {
-        "pump_width_s": width.tolist(),
-        "pump_charge_c": charge.tolist(),
-        "pump_gain_a": float(gain),
-        "pump_offset_c": float(offset),
-    }
+    if gain <= 0:
+        raise FitError(f"pump table{where}: charge falls with up - dn width")
+    return width.tolist(), charge.tolist(), float(gain), float(offset)
+
+
+def fit_pump(vctrl_v, width_s, charge_c, span_s=0.3e-9):
+    """Pump tables by vctrl with the gain and offset of each near zero width.
+
+    Each row is one measured point: vctrl, up - dn width and the charge per cycle into vctrl. A
+    scalar vctrl_v stands for one table. Points within 1 uV of each other in vctrl form one
+    table, kept as measured (sorted) for the large-signal model. Gain and offset come from a
+    straight line through its points with |width| <= span_s.
+    """
+    width, charge = _pair("width_s", width_s, "charge_c", charge_c)
+    if numpy.ndim(vctrl_v) == 0:
+        vctrl_v = numpy.full(width.size, vctrl_v, dtype=float)
+    vctrl, width = _pair("vctrl_v", vctrl_v, "width_s", width)
+    levels = numpy.unique(numpy.round(vctrl, 6))
+    result = {name: [] for name in ("pump_vctrl_v", "pump_width_s", "pump_charge_c", "pump_gain_a",
+                                    "pump_offset_c")}
+    for level in levels:
+        here = numpy.abs(vctrl - level) < 1e-6
+        table = _pump_table(width[here], charge[here], span_s, f" at {level:g} V")
+        result["pump_vctrl_v"].append(float(numpy.median(vctrl[here])))
+        for name, value in zip(("pump_width_s", "pump_charge_c", "pump_gain_a", "pump_offset_c"), table):
+            result[name].append(value)
+    return result
 
 
 def _node_admittance(parameters, omega):
@@ -197,13 +212,137 @@ def fit_preset(time_s, vctrl_v, vmid_v, upper=0.3, lower=0.01):
     return {"preset_tau_s": float(-1 / slope)}
 
 
-def fit_pole(frequency_hz, transfer):
-    """V-to-I and tail pole: the -3 dB point of the vctrl-to-frequency transfer."""
+def fit_pole(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.2):
+    """V-to-I pole and its excess delay from the .ac transfer of tail current (or frequency).
+
+    The pole is the -3 dB point, and the delay is the least-squares fit of the phase left after
+    that pole over the points up to band_hz, a few times the loop's crossover, where the delay
+    costs the loop its margin. The sign of the DC gain is taken out. A phase that a pole and a
+    delay miss by more than tolerance_deg raises, and so does one that leads the pole alone by
+    more than that at band_hz. A smaller lead reads as no delay.
+    """
     frequency, transfer = _pair("frequency_hz", frequency_hz, "transfer", transfer, complex_second=True)
     try:
-        return {"pole_hz": minus_3db_hz(frequency, transfer)}
+        pole = minus_3db_hz(frequency, transfer)
     except ValueError as error:
         raise FitError(f"pole: {error}") from None
+
+    # phase against the pole alone
+    sign = 1.0 if transfer[0].real >= 0 else -1.0
+    phase = numpy.unwrap(numpy.angle(sign * transfer))
+    if abs(phase[0]) > math.radians(10):
+        raise FitError(f"pole: the phase at {frequency[0]:g} Hz is {math.degrees(phase[0]):.3g} deg, "
+                       "not near zero")
+    band = frequency <= band_hz
+    if band.sum() < 3:
+        raise FitError(f"pole: need 3 or more points up to {band_hz:g} Hz")
+    excess = phase[band] + numpy.arctan(frequency[band] / pole)
+    omega = 2 * math.pi * frequency[band]
+    delay = float(-numpy.dot(omega, excess) / numpy.dot(omega, omega))
+    miss = math.degrees(float(numpy.max(numpy.abs(excess + omega * delay))))
+    if miss > tolerance_deg:
+        raise FitError(f"pole: a pole and a delay miss the phase by {miss:.3g} deg below {band_hz:g} Hz")
+    if delay < 0:
+        if math.degrees(-delay * omega[-1]) > tolerance_deg:
+            raise FitError(f"pole: the phase leads a pole at {pole:.4g} Hz by {-delay * 1e12:.3g} ps of delay")
+        delay = 0.0
+    return {"pole_hz": pole, "vtoi_delay_s": delay}
+
+
+def fit_tuning_range(vctrl_v, value, vmid_v, fraction=0.5):
+    """tuning_low_v and tuning_high_v from a DC curve of tail current (or frequency) against vctrl.
+
+    Each edge is where the slope, walking out from vmid, first falls to fraction of its value
+    at vmid, interpolated between the sweep points. The sweep must reach past both edges.
+    """
+    vctrl, value = _pair("vctrl_v", vctrl_v, "value", value)
+    order = numpy.argsort(vctrl)
+    vctrl, value = vctrl[order], value[order]
+    if vctrl.size < 5 or numpy.any(numpy.diff(vctrl) <= 0):
+        raise FitError("tuning range: need 5 or more distinct vctrl points")
+    if not vctrl[0] < vmid_v < vctrl[-1]:
+        raise FitError("tuning range: the sweep must hold vmid")
+    slope = numpy.gradient(value, vctrl)
+    middle = float(numpy.interp(vmid_v, vctrl, slope))
+    if middle <= 0:
+        raise FitError("tuning range: the curve must rise with vctrl at vmid")
+    ratio = slope / middle
+    edges = []
+    for side in (-1, 1):
+        points = numpy.nonzero(vctrl < vmid_v)[0][::-1] if side < 0 else numpy.nonzero(vctrl > vmid_v)[0]
+        inner_v, inner_r = vmid_v, 1.0
+        for index in points:
+            if ratio[index] <= fraction:
+                share = (inner_r - fraction) / (inner_r - ratio[index])
+                edges.append(inner_v + (vctrl[index] - inner_v) * share)
+                break
+            inner_v, inner_r = vctrl[index], ratio[index]
+        else:
+            end = "bottom" if side < 0 else "top"
+            raise FitError(f"tuning range: the curve does not flatten before the {end} of the sweep")
+    return {"tuning_low_v": float(edges[0]), "tuning_high_v": float(edges[1])}
+
+
+def fit_fixed_share(tail_vmid_a, tail_floor_a):
+    """Share of the tail current that the filtered fixed DAC carries at vmid.
+
+    tail_vmid_a is the tail current with vctrl at vmid. tail_floor_a is the tail current in the
+    same band with the V-to-I share's DAC copy at its floor (vctrl held below the tuning range).
+    Whatever floor current the copy keeps is counted in the fixed share.
+    """
+    values = []
+    for name, value in (("tail_vmid_a", tail_vmid_a), ("tail_floor_a", tail_floor_a)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"fixed share: {name} must be a finite number, got {value!r}")
+        if value <= 0:
+            raise FitError(f"fixed share: {name} must be positive (current into the ring)")
+        values.append(float(value))
+    middle, floor = values
+    if floor >= middle:
+        raise FitError("fixed share: the tail current at the floor must be below the one at vmid")
+    return {"fixed_share": floor / middle}
+
+
+def fit_fixed_filter(time_s, tail_a, change_s, skip_s=100e-9, tolerance=0.01):
+    """Time constant of the fixed share's gate filter from the tail current after a band change.
+
+    The band changes at change_s with filt_byp low. The fast step of the unfiltered share is left
+    out for skip_s, and the rest is fitted by a final value plus one exponential. The record
+    must run for three time constants after the change, and the fit must follow it within
+    tolerance of the slow step.
+    """
+    time, tail = _pair("time_s", time_s, "tail_a", tail_a)
+    if numpy.any(numpy.diff(time) <= 0):
+        raise FitError("fixed filter: time must increase")
+    if not time[0] <= change_s < time[-1]:
+        raise FitError("fixed filter: the band change lies outside the record")
+    chosen = time >= change_s + skip_s
+    if chosen.sum() < 10:
+        raise FitError("fixed filter: need 10 or more points after the fast step")
+    since = time[chosen] - change_s
+    values = tail[chosen]
+    span = since[-1]
+    scale = float(numpy.max(numpy.abs(values - values[-1])))
+    if scale == 0:
+        raise FitError("fixed filter: the tail current does not move after the fast step")
+
+    def residual(parameters):
+        final, step, log_tau = parameters
+        return (final + step * numpy.exp(-since / (span * math.exp(log_tau))) - values) / scale
+
+    start = (values[-1], values[0] - values[-1], math.log(1 / 3))
+    solution = least_squares(residual, start, method="lm", max_nfev=2000)
+    final, step, log_tau = solution.x
+    tau = span * math.exp(log_tau)
+    if not solution.success or not math.isfinite(tau):
+        raise FitError("fixed filter: the exponential fit did not converge")
+    miss = float(numpy.max(numpy.abs(residual(solution.x)))) * scale / max(abs(step), 1e-30)
+    if miss > tolerance:
+        raise FitError(f"fixed filter: one exponential misses the record by {miss:.3g} of its step")
+    if span < 3 * tau:
+        raise FitError(f"fixed filter: the record ends {span:.3g} s after the change, under three "
+                       f"time constants of {tau:.3g} s")
+    return {"fixed_filter_tau_s": float(tau)}
 
 
 def fit_leakage(vctrl_v, current_a):

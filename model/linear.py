@@ -4,7 +4,7 @@ import math
 
 import numpy
 
-from model.network import INTEGRAL, CycleMatrices
+from model.network import INTEGRAL, LATE, CycleMatrices
 from model.oscillator import Oscillator
 
 N_RANGE = range(13, 21)
@@ -72,8 +72,11 @@ class LinearLoop:
     """The sampled loop about lock, in seconds of edge timing (so N drops out of H).
 
     Per reference cycle the state x = (v1, v2, vf) moves as x' = phi x + g q with the charge
-    q = Kq e landing divider_delay_s into the cycle, the output edge advances by
-    (Kvco/f) times the integral of vf over the cycle, and e = reference - output.
+    q = Kq e landing divider_delay_s into the cycle, the output edge advances by (Kvco/f) times
+    the integral of vf over the cycle, and e = reference - output. The oscillator sees vf
+    vtoi_delay_s late, so the integral's last part (row LATE) counts one cycle later:
+    L(z) = Kq (Kvco/f) ((c + c' / z) (zI - phi)^-1 g + d + d' / z) / (z - 1).
+    Kq is the pump's gain near zero at this vctrl.
     """
 
     def __init__(self, params, n, vctrl_v=None, temperature_c=None, band=None, icp_trim=None):
@@ -85,7 +88,7 @@ class LinearLoop:
         self.vctrl_v = params.vmid_v if vctrl_v is None else vctrl_v
         self.kvco_over_f = oscillator.kvco_over_f(self.band, self.temperature_c, self.vctrl_v)
         trim = params.icp_trim_reset if icp_trim is None else icp_trim
-        self.pump_gain_a = params.pump_gain_a * params.icp_ratio(trim)
+        self.pump_gain_a = params.pump_gain_at(self.vctrl_v) * params.icp_ratio(trim)
         self.f_osc_hz = n * params.f_ref_hz
 
         matrices = CycleMatrices(params, params.period_s, params.divider_delay_s)
@@ -93,6 +96,8 @@ class LinearLoop:
         self.kick = matrices.charge[:3]
         self.integral_row = matrices.phi[INTEGRAL, :3]
         self.integral_kick = matrices.charge[INTEGRAL]
+        self.late_row = matrices.phi[LATE, :3]
+        self.late_kick = matrices.charge[LATE]
 
     def _unit_z(self, frequency):
         return numpy.exp(2j * math.pi * numpy.asarray(frequency, dtype=float) * self.params.period_s)
@@ -103,7 +108,8 @@ class LinearLoop:
         identity = numpy.eye(3)
         resolvent = numpy.linalg.solve(z[:, None, None] * identity - self.phi,
                                        numpy.broadcast_to(self.kick, (z.size, 3))[..., None])[..., 0]
-        integral = resolvent @ self.integral_row + self.integral_kick
+        integral = (resolvent @ self.integral_row + self.integral_kick
+                    + (resolvent @ self.late_row + self.late_kick) / z)
         return self.pump_gain_a * self.kvco_over_f * integral / (z - 1)
 
     def closed_loop(self, frequency):
@@ -115,22 +121,25 @@ class LinearLoop:
         """1 - H, which the oscillator's own phase noise sees."""
         return 1 / (1 + self.open_loop(frequency))
 
+    def _lag(self, s):
+        """vctrl to vf: the V-to-I pole and its excess delay."""
+        p = self.params
+        return numpy.exp(-s * p.vtoi_delay_s) / (1 + s / (2 * math.pi * p.pole_hz))
+
     def current_to_output(self, frequency):
         """Output timing per ampere of noise current into vctrl, loop closed (s/A)."""
         p = self.params
         omega = 2 * math.pi * numpy.asarray(frequency, dtype=float)
         s = 1j * omega
         node = 1 / (s * p.c2_f + 1 / (p.r_ohm + 1 / (s * p.c1_f)))
-        lag = 1 / (1 + s / (2 * math.pi * p.pole_hz))
-        return node * lag * self.kvco_over_f / s * self.error_transfer(frequency)
+        return node * self._lag(s) * self.kvco_over_f / s * self.error_transfer(frequency)
 
     def resistor_to_output(self, frequency):
         """Output timing per volt of noise in series with R, loop closed (s/V)."""
         p = self.params
         s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
         divider = (1 / (s * p.c2_f)) / (p.r_ohm + 1 / (s * p.c1_f) + 1 / (s * p.c2_f))
-        lag = 1 / (1 + s / (2 * math.pi * p.pole_hz))
-        return divider * lag * self.kvco_over_f / s * self.error_transfer(frequency)
+        return divider * self._lag(s) * self.kvco_over_f / s * self.error_transfer(frequency)
 
     def figures(self, points=4000, low_hz=1e3):
         """Closed-loop -3 dB bandwidth and phase margin on a log grid up to half f_ref."""
@@ -143,12 +152,13 @@ class LinearLoop:
     def step_response(self, step_s, cycles):
         """PFD error per cycle after the reference moves by step_s from lock (linear recursion)."""
         x = numpy.zeros(3)
-        output = 0.0
+        output = carry = 0.0
         errors = numpy.empty(cycles)
         for k in range(cycles):
             error = step_s - output
             charge = self.pump_gain_a * error
-            output += self.kvco_over_f * (self.integral_row @ x + self.integral_kick * charge)
+            output += self.kvco_over_f * (carry + self.integral_row @ x + self.integral_kick * charge)
+            carry = self.late_row @ x + self.late_kick * charge
             x = self.phi @ x + self.kick * charge
             errors[k] = error
         return errors
@@ -161,8 +171,8 @@ def loop_figures(params, n_values=N_RANGE, temperature_c=None):
         for vctrl in (params.vwl_v, params.vmid_v, params.vwh_v):
             linear = LinearLoop(params, n, vctrl_v=vctrl, temperature_c=temperature_c)
             figures = linear.figures()
-            rows.append({"n": n, "band": linear.band, "vctrl_v": vctrl,
-                         "kvco_over_f_per_v": linear.kvco_over_f, **figures})
+            rows.append({"n": n, "band": linear.band, "vctrl_v": vctrl, "kvco_over_f_per_v": linear.kvco_over_f,
+                         "pump_gain_a": linear.pump_gain_a, **figures})
     return {
         "bw_min_mhz": min(row["bandwidth_hz"] for row in rows) / 1e6,
         "bw_max_mhz": max(row["bandwidth_hz"] for row in rows) / 1e6,

@@ -7,6 +7,17 @@ from model.network import CycleMatrices
 from model.oscillator import Oscillator
 
 
+def _continued(widths, charges, current, width):
+    """A measured table at width, straight between its points and at the current beyond them."""
+    if width <= widths[0]:
+        return charges[0] + current * (width - widths[0])
+    if width >= widths[-1]:
+        return charges[-1] + current * (width - widths[-1])
+    index = bisect.bisect_right(widths, width) - 1
+    return charges[index] + (charges[index + 1] - charges[index]) * (width - widths[index]) / (
+        widths[index + 1] - widths[index])
+
+
 class SampledLoop:
     """Large-signal loop stepped once per reference cycle.
 
@@ -19,7 +30,11 @@ class SampledLoop:
     the next, when the reference edge ends it, so its charge shapes the phase of the window it
     lands in. An up pulse starts at the reference edge and is charged in the same window, with
     its end taken from the phase before its own charge. Each pulse is charged Q(width) from the
-    measured table in total, so the table's offset and gain near zero count once per pulse.
+    measured tables at the present vctrl in total, so the table's offset and gain near zero
+    count once per pulse.
+
+    The oscillator follows vf vtoi_delay_s late, so the last part of each window's integral of vf
+    is carried into the next window's phase.
     """
 
     def __init__(self, params, n=20, band=None, bank=None, temperature_c=None, vctrl_v=None):
@@ -39,11 +54,15 @@ class SampledLoop:
         self.icp_trim = params.icp_trim_reset
         self.pd = False
 
-        # pump table with its slopes; the measured current continues it at both ends
-        self._widths = list(params.pump_width_s)
-        self._charges = list(params.pump_charge_c)
-        self._slopes = [(q1 - q0) / (w1 - w0) for w0, w1, q0, q1 in
-                        zip(self._widths, self._widths[1:], self._charges, self._charges[1:])]
+        # pump tables on one width grid; the measured current continues each past its own ends
+        self._widths = sorted({width for table in params.pump_width_s for width in table})
+        self._tables = []
+        for widths, charges in zip(params.pump_width_s, params.pump_charge_c):
+            values = [_continued(widths, charges, params.icp_a, width) for width in self._widths]
+            slopes = [(q1 - q0) / (w1 - w0) for w0, w1, q0, q1 in
+                      zip(self._widths, self._widths[1:], values, values[1:])] + [params.icp_a]
+            self._tables.append((values, slopes))
+        self._single_table = len(self._tables) == 1
 
         self._matrices = {}
         self._window_key = None
@@ -63,6 +82,7 @@ class SampledLoop:
 
         vctrl = params.vmid_v if vctrl_v is None else vctrl_v
         self.v1 = self.vctrl_v = self.vf = vctrl
+        self._carry = vctrl * params.vtoi_delay_s
         self._remaining = float(n)
 
         self.fb_count = 0
@@ -97,6 +117,7 @@ class SampledLoop:
         if vctrl_v is not None:
             self.vctrl_v = self.vf = vctrl_v
             self.v1 = vctrl_v if v1_v is None else v1_v
+            self._carry = vctrl_v * self.params.vtoi_delay_s
         elif v1_v is not None:
             self.v1 = v1_v
         if error_s is not None:
@@ -113,20 +134,51 @@ class SampledLoop:
 
     def shift_reference(self, seconds):
         """Move the reference edge that ends the next window, and every one after it."""
-        if not -self.period_s < self._pending_shift + seconds < self.period_s:
+        shift = self._pending_shift + seconds
+        if not -self.period_s < shift < self.period_s:
             raise ValueError("a reference shift must stay within one period")
-        self._pending_shift += seconds
+        if self.period_s + shift < max(self.params.divider_delay_s, self.params.vtoi_delay_s):
+            raise ValueError("the shortened window must still hold the divider and V-to-I delays")
+        self._pending_shift = shift
+
+    @property
+    def pending_shift_s(self):
+        """Reference shift that the next step will apply."""
+        return self._pending_shift
 
     def charge(self, width):
-        """Pump charge for a pulse of signed up - dn width at the present trim code."""
+        """Pump charge for a pulse of signed up - dn width at the present vctrl and trim code."""
         widths = self._widths
-        ratio = self.params.icp_ratio(self.icp_trim)
-        if width <= widths[0]:
-            return ratio * (self._charges[0] + self.params.icp_a * (width - widths[0]))
-        if width >= widths[-1]:
-            return ratio * (self._charges[-1] + self.params.icp_a * (width - widths[-1]))
-        index = bisect.bisect_right(widths, width) - 1
-        return ratio * (self._charges[index] + self._slopes[index] * (width - widths[index]))
+        position = bisect.bisect_right(widths, width) - 1
+        below = position < 0
+        if below:
+            position = 0
+        offset = width - widths[position]
+
+        # neighbouring tables in vctrl, held beyond the outer ones
+        tables = self._tables
+        weight = 0.0
+        if self._single_table:
+            lower = tables[0]
+        else:
+            points = self.params.pump_vctrl_v
+            vctrl = self.vctrl_v
+            if vctrl <= points[0]:
+                lower = tables[0]
+            elif vctrl >= points[-1]:
+                lower = tables[-1]
+            else:
+                index = bisect.bisect_right(points, vctrl)
+                lower, upper = tables[index - 1], tables[index]
+                weight = (vctrl - points[index - 1]) / (points[index] - points[index - 1])
+
+        current = self.params.icp_a
+        values, slopes = lower
+        charge = values[position] + (current if below else slopes[position]) * offset
+        if weight:
+            values, slopes = upper
+            charge += weight * (values[position] + (current if below else slopes[position]) * offset - charge)
+        return self.params.icp_ratio(self.icp_trim) * charge
 
     def _frequency(self, vf):
         """Oscillator frequency and its slope against vf."""
@@ -161,7 +213,7 @@ class SampledLoop:
         return found
 
     def _window(self, length, leakage):
-        """Flat tuple of the window's update: 4 x 3 matrix, constant column, charge column."""
+        """Flat tuple of the window's update: 5 x 3 matrix, constant column, charge column."""
         key = (length, self.preset, leakage)
         if key != self._window_key:
             matrices = self.matrices(length, self.preset)
@@ -177,8 +229,8 @@ class SampledLoop:
         self._pending_shift = 0.0
         pumping = self.cp_en and not self.pd
         leakage = p.leakage_enabled_a if pumping else p.leakage_disabled_a
-        (a00, a01, a02, a10, a11, a12, a20, a21, a22, a30, a31, a32,
-         c0, c1, c2, c3, k0, k1, k2, k3) = self._window(length, leakage)
+        (a00, a01, a02, a10, a11, a12, a20, a21, a22, a30, a31, a32, a40, a41, a42,
+         c0, c1, c2, c3, c4, k0, k1, k2, k3, k4) = self._window(length, leakage)
         v1, v2, vf = self.v1, self.vctrl_v, self.vf
 
         # oscillator at the window start, then the free evolution
@@ -187,7 +239,7 @@ class SampledLoop:
         else:
             frequency, slope = self._frequency(vf)
         self.frequency_hz = frequency
-        integral = a30 * v1 + a31 * v2 + a32 * vf + c3
+        integral = self._carry + a30 * v1 + a31 * v2 + a32 * vf + c3
         cycles = frequency * length + slope * (integral - vf * length)
 
         # reference edge: it ends a down pulse, whose charge then shapes this window's phase
@@ -216,9 +268,12 @@ class SampledLoop:
             if pumping and extra:
                 charge += extra
                 cycles += slope * k3 * extra
-            magnitude = error if error >= 0.0 else -error
-            self.ph_in = magnitude < p.phwin_in_s
-            self.ph_out = magnitude > p.phwin_out_s
+            if error >= 0.0:
+                self.ph_in = error < p.phwin_in_lag_s
+                self.ph_out = error > p.phwin_out_lag_s
+            else:
+                self.ph_in = -error < p.phwin_in_lead_s
+                self.ph_out = -error > p.phwin_out_lead_s
         else:
             self._pfd, self._width, self._charged, self._reset_end = 0, 0.0, 0.0, 0.0
             if edges:
@@ -232,6 +287,7 @@ class SampledLoop:
         new_v1 = a00 * v1 + a01 * v2 + a02 * vf + c0 + k0 * charge
         new_v2 = a10 * v1 + a11 * v2 + a12 * vf + c1 + k1 * charge
         new_vf = a20 * v1 + a21 * v2 + a22 * vf + c2 + k2 * charge
+        self._carry = a40 * v1 + a41 * v2 + a42 * vf + c4 + k4 * charge
         if new_v2 < 0.0:
             new_v2 = 0.0
         elif new_v2 > p.vdd_v:

@@ -5,8 +5,8 @@ import math
 import numpy
 from scipy.linalg import expm
 
-# state order
-V1, V2, VF, INTEGRAL = range(4)
+# state order, then the late part of the integral
+V1, V2, VF, INTEGRAL, LATE = range(5)
 
 
 def preset_conductance(params):
@@ -42,26 +42,47 @@ def system(params, preset=False):
     return a, b
 
 
+def _propagate(a, b, length_s):
+    """State transition and input integral of x' = a x + b u over length_s, u held."""
+    size, inputs = b.shape
+    augmented = numpy.zeros((size + inputs, size + inputs))
+    augmented[:size, :size] = a
+    augmented[:size, size:] = b
+    whole = expm(augmented * length_s)
+    return whole[:size, :size], whole[:size, size:]
+
+
 class CycleMatrices:
     """One window of length_s with the pump charge landing charge_at_s after its start.
 
-    state(end) = phi @ state(start) + inputs @ (leakage, vmid) + charge * q, where the integral
-    row starts every window from zero, so only v1, v2 and vf carry over.
+    state(end) = phi @ state(start) + inputs @ (leakage, vmid) + charge * q. The oscillator sees
+    vf vtoi_delay_s late, so its phase over the window is the integral of vf from -delay to
+    length - delay. Row INTEGRAL gives the part from 0 to length - delay, and row LATE the part
+    from length - delay to length, which the next window carries in. Both start from zero in
+    every window, so only v1, v2 and vf carry over.
     """
 
     def __init__(self, params, length_s, charge_at_s, preset=False):
         if not 0 <= charge_at_s <= length_s:
             raise ValueError("the charge must land inside the window")
+        split = length_s - params.vtoi_delay_s
+        if split < 0:
+            raise ValueError("the window is shorter than the V-to-I delay")
         a, b = system(params, preset)
-        augmented = numpy.zeros((6, 6))
-        augmented[:4, :4] = a
-        augmented[:4, 4:] = b
-        whole = expm(augmented * length_s)
-        self.phi = whole[:4, :3]
-        self.inputs = whole[:4, 4:]
+        transition, inputs = _propagate(a, b, length_s)
+        early_transition, early_inputs = _propagate(a, b, split)
+
+        self.phi = numpy.vstack((transition[:INTEGRAL, :INTEGRAL], early_transition[INTEGRAL, :INTEGRAL],
+                                 transition[INTEGRAL, :INTEGRAL] - early_transition[INTEGRAL, :INTEGRAL]))
+        self.inputs = numpy.vstack((inputs[:INTEGRAL], early_inputs[INTEGRAL],
+                                    inputs[INTEGRAL] - early_inputs[INTEGRAL]))
+
         kick = numpy.zeros(4)
         kick[V2] = 1 / params.c2_f
-        self.charge = expm(a * (length_s - charge_at_s)) @ kick
+        response = expm(a * (length_s - charge_at_s)) @ kick
+        early = expm(a * (split - charge_at_s)) @ kick if charge_at_s < split else numpy.zeros(4)
+        self.charge = numpy.concatenate((response[:INTEGRAL], [early[INTEGRAL],
+                                                               response[INTEGRAL] - early[INTEGRAL]]))
         self.length_s = length_s
 
         # plain floats for the per-cycle update

@@ -1,5 +1,6 @@
 """Loop parameters, their JSON form and the plan's nominal set."""
 
+import bisect
 import dataclasses
 import json
 import math
@@ -20,12 +21,15 @@ class LoopParameters:
     icp_a: float
     icp_trim_ratio: list
     icp_trim_reset: int
+    pump_vctrl_v: list
     pump_width_s: list
     pump_charge_c: list
-    pump_gain_a: float
-    pump_offset_c: float
+    pump_gain_a: list
+    pump_offset_c: list
     leakage_enabled_a: float
     leakage_disabled_a: float
+    # The flops' own reset time (their internal reset held low), in which an edge is lost. The
+    # overlap of up and dn that the pump sees is already in the charge tables.
     pfd_reset_s: float
 
     # filter and preset
@@ -48,14 +52,20 @@ class LoopParameters:
     tuning_low_v: float
     tuning_high_v: float
     pole_hz: float
+    # excess delay from vctrl to the tail current beyond the pole
+    vtoi_delay_s: float
     fixed_share: float
     fixed_filter_tau_s: float
 
     # delays and detectors
     refbuf_delay_s: float
     divider_delay_s: float
-    phwin_in_s: float
-    phwin_out_s: float
+
+    # lag is feedback after reference (error_s >= 0), lead the other side
+    phwin_in_lag_s: float
+    phwin_in_lead_s: float
+    phwin_out_lag_s: float
+    phwin_out_lead_s: float
     vwl_v: float
     vwh_v: float
     window_hysteresis_v: float
@@ -74,6 +84,22 @@ class LoopParameters:
 
     def icp_ratio(self, code):
         return self.icp_trim_ratio[code] / self.icp_trim_ratio[self.icp_trim_reset]
+
+    def pump_weights(self, vctrl_v):
+        """Neighbouring pump tables and the weight of the upper one, held beyond the outer ones."""
+        points = self.pump_vctrl_v
+        if vctrl_v <= points[0]:
+            return 0, 0, 0.0
+        if vctrl_v >= points[-1]:
+            last = len(points) - 1
+            return last, last, 0.0
+        upper = bisect.bisect_right(points, vctrl_v)
+        return upper - 1, upper, (vctrl_v - points[upper - 1]) / (points[upper] - points[upper - 1])
+
+    def pump_gain_at(self, vctrl_v):
+        """Pump gain near zero width at vctrl, at the reset trim code."""
+        lower, upper, weight = self.pump_weights(vctrl_v)
+        return (1 - weight) * self.pump_gain_a[lower] + weight * self.pump_gain_a[upper]
 
 
 def _finite(name, value):
@@ -100,6 +126,31 @@ def _table(name, value, rows, columns=None):
             _finite(name, item)
 
 
+def _pump_tables(params):
+    points = params.pump_vctrl_v
+    if not isinstance(points, (list, tuple)) or not points:
+        raise ValueError("pump_vctrl_v needs at least one vctrl")
+    count = len(points)
+    _table("pump_vctrl_v", points, count)
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise ValueError("pump_vctrl_v must increase")
+    _table("pump_gain_a", params.pump_gain_a, count)
+    _table("pump_offset_c", params.pump_offset_c, count)
+    if min(params.pump_gain_a) <= 0:
+        raise ValueError("pump_gain_a must be positive at every vctrl")
+    for name in ("pump_width_s", "pump_charge_c"):
+        value = getattr(params, name)
+        if not isinstance(value, (list, tuple)) or len(value) != count:
+            raise ValueError(f"{name} needs one table per pump vctrl")
+    for widths, charges in zip(params.pump_width_s, params.pump_charge_c):
+        if not isinstance(widths, (list, tuple)):
+            raise ValueError("pump_width_s holds one list of widths per pump vctrl")
+        _table("pump_width_s", widths, len(widths))
+        _table("pump_charge_c", charges, len(widths))
+        if len(widths) < 2 or any(b <= a for a, b in zip(widths, widths[1:])):
+            raise ValueError("pump_width_s needs at least two strictly increasing widths in every table")
+
+
 def validate(params):
     """Raise ValueError on any missing, non-finite or inconsistent field."""
     for item in dataclasses.fields(params):
@@ -108,15 +159,18 @@ def validate(params):
         _finite(item.name, getattr(params, item.name))
     if not isinstance(params.corner, str):
         raise ValueError("corner must be a name")
-    _positive(params, "f_ref_hz", "vdd_v", "icp_a", "pump_gain_a", "pfd_reset_s", "r_ohm", "c1_f",
-              "c2_f", "vmid_v", "preset_tau_s", "pole_hz", "fixed_filter_tau_s", "phwin_in_s",
+    _positive(params, "f_ref_hz", "vdd_v", "icp_a", "pfd_reset_s", "r_ohm", "c1_f", "c2_f", "vmid_v",
+              "preset_tau_s", "pole_hz", "fixed_filter_tau_s", "phwin_in_lag_s", "phwin_in_lead_s",
               "bank_units")
     if not 0 <= params.fixed_share <= 1:
         raise ValueError("fixed_share must be within 0 and 1")
     if params.divider_delay_s < 0 or params.divider_delay_s >= params.period_s:
         raise ValueError("divider_delay_s must be within 0 and one reference period")
-    if params.phwin_out_s <= params.phwin_in_s:
-        raise ValueError("phwin_out_s must exceed phwin_in_s")
+    if not 0 <= params.vtoi_delay_s < params.period_s:
+        raise ValueError("vtoi_delay_s must be within 0 and one reference period")
+    for side in ("lag", "lead"):
+        if getattr(params, f"phwin_out_{side}_s") <= getattr(params, f"phwin_in_{side}_s"):
+            raise ValueError(f"phwin_out_{side}_s must exceed phwin_in_{side}_s")
     if not params.tuning_low_v < params.vmid_v < params.tuning_high_v:
         raise ValueError("vmid_v must lie inside the tuning range")
     if not params.vwl_v < params.vmid_v < params.vwh_v:
@@ -130,11 +184,7 @@ def validate(params):
     if not 0 <= params.icp_trim_reset < 4 or min(params.icp_trim_ratio) <= 0:
         raise ValueError("icp_trim_ratio must be positive with the reset code among its four")
 
-    widths, charges = params.pump_width_s, params.pump_charge_c
-    _table("pump_width_s", widths, len(widths))
-    _table("pump_charge_c", charges, len(widths))
-    if len(widths) < 2 or any(b <= a for a, b in zip(widths, widths[1:])):
-        raise ValueError("pump_width_s needs at least two strictly increasing widths")
+    _pump_tables(params)
 
     temperatures = params.temperatures_c
     count = len(temperatures)
@@ -209,10 +259,11 @@ def nominal_parameters(drift=-0.084, unit_step=0.012):
         icp_a=72e-6,
         icp_trim_ratio=[0.75, 1.0, 1.25, 1.5],
         icp_trim_reset=1,
-        pump_width_s=width,
-        pump_charge_c=[72e-6 * w for w in width],
-        pump_gain_a=72e-6,
-        pump_offset_c=0.0,
+        pump_vctrl_v=[0.9],
+        pump_width_s=[width],
+        pump_charge_c=[[72e-6 * w for w in width]],
+        pump_gain_a=[72e-6],
+        pump_offset_c=[0.0],
         leakage_enabled_a=0.2e-9,
         leakage_disabled_a=0.1e-9,
         pfd_reset_s=336e-12,
@@ -233,12 +284,15 @@ def nominal_parameters(drift=-0.084, unit_step=0.012):
         tuning_low_v=0.45,
         tuning_high_v=1.35,
         pole_hz=80e6,
+        vtoi_delay_s=0.0,
         fixed_share=0.89,
         fixed_filter_tau_s=16e-6,
         refbuf_delay_s=0.3e-9,
         divider_delay_s=1.0e-9,
-        phwin_in_s=1.5e-9,
-        phwin_out_s=6e-9,
+        phwin_in_lag_s=1.5e-9,
+        phwin_in_lead_s=1.5e-9,
+        phwin_out_lag_s=6e-9,
+        phwin_out_lead_s=6e-9,
         vwl_v=0.65,
         vwh_v=1.15,
         window_hysteresis_v=0.02,

@@ -25,7 +25,7 @@ def phase_step(params, n, start_error_s, cycles, **where):
     """PFD error per cycle from lock with the feedback placed start_error_s from the reference.
 
     A negative start_error_s has the feedback lead, as when ref_clk comes that long after an fb
-    edge. The first entry is the starting error.
+    edge. The first entry is the starting error, less the static error in lock.
     """
     loop = locked_loop(params, n, **where)
     offset = loop.error_s
@@ -36,6 +36,40 @@ def phase_step(params, n, start_error_s, cycles, **where):
         loop.step()
         errors[index] = loop.error_s - offset
     return errors
+
+
+def trajectory(params, n, band, bank, vctrl_v, cycles, reference_step_s=0.0, step_cycle=1,
+               temperature_c=None, v1_v=None, start_error_s=0.0):
+    """PFD error per cycle from a given state, with a reference phase step at step_cycle.
+
+    The loop starts with its filter at vctrl_v (C1 at v1_v, vctrl_v unless given), the pump
+    running and the first feedback edge start_error_s after the first reference edge. A positive
+    reference_step_s moves the reference edge of cycle step_cycle and every later one that much
+    later, so the reference lags and the error (feedback minus reference at the PFD inputs, as
+    measure.phase_errors reads the transistor loop) goes negative. Returns the errors, the edge
+    times from the first reference edge and vctrl after each cycle.
+    """
+    if not 1 <= step_cycle < cycles:
+        raise ValueError("the step must come after the first cycle and inside the run")
+    loop = SampledLoop(params, n=n, band=band, bank=bank, temperature_c=temperature_c, vctrl_v=vctrl_v)
+    loop.set_state(vctrl_v=vctrl_v, v1_v=v1_v, error_s=start_error_s)
+    errors = numpy.empty(cycles)
+    vctrl = numpy.empty(cycles)
+    reference = numpy.empty(cycles)
+    feedback = []
+    moment = 0.0
+    for index in range(cycles):
+        if index == step_cycle - 1 and reference_step_s:
+            loop.shift_reference(reference_step_s)
+        length = loop.period_s + loop.pending_shift_s
+        loop.step()
+        reference[index] = moment
+        feedback.extend(moment + edge for edge in loop.fb_edges)
+        errors[index] = loop.error_s
+        vctrl[index] = loop.vctrl_v
+        moment += length
+    return {"errors_s": errors, "ref_times_s": reference, "fb_times_s": numpy.array(feedback),
+            "vctrl_v": vctrl}
 
 
 def cycles_to_lock(loop, limit):

@@ -26,32 +26,73 @@ def pump_table(gain=70e-6, offset=3e-15, outer_gain=78e-6):
 
 def test_pump_gain_and_offset():
     width, charge = pump_table()
-    result = fits.fit_pump(width, charge)
-    assert result["pump_gain_a"] == close(70e-6, 1e-6)
-    assert result["pump_offset_c"] == pytest.approx(3e-15, rel=0, abs=1e-20)
-    assert result["pump_width_s"] == list(width)
+    result = fits.fit_pump(0.9, width, charge)
+    assert result["pump_vctrl_v"] == [0.9]
+    assert result["pump_gain_a"] == [close(70e-6, 1e-6)]
+    assert result["pump_offset_c"] == [pytest.approx(3e-15, rel=0, abs=1e-20)]
+    assert result["pump_width_s"] == [list(width)]
+    assert nominal_parameters().replace(**result).pump_gain_at(1.2) == close(70e-6, 1e-6)
 
 
-def test_pump_order_does_not_matter_and_swapped_edges_show():
+def tables_by_vctrl(gains):
+    """Columns of three tables, 5 widths at the ends and 21 at 0.9 V as the model bench takes them."""
+    rows = []
+    for vctrl, gain in zip((0.45, 0.9, 1.35), gains):
+        width, charge = pump_table(gain=gain, outer_gain=gain * 1.1)
+        if vctrl != 0.9:
+            keep = numpy.isin(numpy.round(width * 1e10), (-10, -2, 0, 2, 10))
+            width, charge = width[keep], charge[keep]
+        rows += [(vctrl, w, q) for w, q in zip(width, charge)]
+    order = numpy.random.default_rng(5).permutation(len(rows))
+    return numpy.array(rows)[order].T
+
+
+@pytest.mark.parametrize("gains", [(60e-6, 70e-6, 84e-6), (84e-6, 70e-6, 60e-6)])
+def test_pump_tables_by_vctrl(gains):
+    result = fits.fit_pump(*tables_by_vctrl(gains))
+    assert result["pump_vctrl_v"] == [0.45, 0.9, 1.35]
+    assert result["pump_gain_a"] == [close(gain, 1e-6) for gain in gains]
+    assert [len(table) for table in result["pump_width_s"]] == [5, 21, 5]
+    params = nominal_parameters().replace(**result)
+    assert params.pump_gain_at(0.675) == close(0.5 * (gains[0] + gains[1]), 1e-6)
+    assert params.pump_gain_at(0.3) == close(gains[0], 1e-6)
+    assert params.pump_gain_at(1.5) == close(gains[2], 1e-6)
+
+
+def test_pump_two_tables():
+    vctrl, width, charge = tables_by_vctrl((60e-6, 70e-6, 84e-6))
+    ends = vctrl != 0.9
+    result = fits.fit_pump(vctrl[ends], width[ends], charge[ends])
+    assert result["pump_vctrl_v"] == [0.45, 1.35]
+    assert result["pump_gain_a"] == [close(60e-6, 1e-6), close(84e-6, 1e-6)]
+
+
+def test_pump_order_does_not_matter_and_swapped_edges_fail():
     width, charge = pump_table()
     shuffled = numpy.random.default_rng(3).permutation(width.size)
-    assert fits.fit_pump(width[shuffled], charge[shuffled])["pump_gain_a"] == close(70e-6, 1e-6)
-    swapped = fits.fit_pump(-width, charge)
-    assert swapped["pump_gain_a"] == close(-70e-6, 1e-6)
+    assert fits.fit_pump(0.9, width[shuffled], charge[shuffled])["pump_gain_a"] == [close(70e-6, 1e-6)]
+    with pytest.raises(FitError, match="falls"):
+        fits.fit_pump(0.9, -width, charge)
 
 
 def test_pump_rejects_garbled_tables():
     width, charge = pump_table()
     with pytest.raises(FitError):
-        fits.fit_pump(width, charge[:-1])
+        fits.fit_pump(0.9, width, charge[:-1])
     with pytest.raises(FitError):
-        fits.fit_pump(width, numpy.where(width == 0, numpy.nan, charge))
+        fits.fit_pump(0.9, width, numpy.where(width == 0, numpy.nan, charge))
     with pytest.raises(FitError):
-        fits.fit_pump(width[width > 0], charge[width > 0])
+        fits.fit_pump(0.9, width[width > 0], charge[width > 0])
     with pytest.raises(FitError):
-        fits.fit_pump(numpy.concatenate((width, width[:1])), numpy.concatenate((charge, charge[:1])))
+        fits.fit_pump(0.9, numpy.concatenate((width, width[:1])), numpy.concatenate((charge, charge[:1])))
     with pytest.raises(FitError):
-        fits.fit_pump([], [])
+        fits.fit_pump(0.9, [], [])
+    with pytest.raises(FitError):
+        fits.fit_pump(numpy.full(width.size - 1, 0.9), width, charge)
+    vctrl, width, charge = tables_by_vctrl((60e-6, 70e-6, 84e-6))
+    short = ~((vctrl == 1.35) & (numpy.abs(width) > 0.5e-9))
+    with pytest.raises(FitError, match="at 1.35 V"):
+        fits.fit_pump(vctrl[short], width[short], charge[short])
 
 
 # vctrl node
@@ -183,9 +224,151 @@ def test_preset_fails_when_it_never_settles():
 def test_pole_of_first_order_lag():
     frequency = numpy.geomspace(1e6, 1e9, 300)
     transfer = 2.5e8 / (1 + 1j * frequency / 80e6)
-    assert fits.fit_pole(frequency, transfer)["pole_hz"] == close(80e6, 2e-3)
+    result = fits.fit_pole(frequency, transfer)
+    assert result["pole_hz"] == close(80e6, 2e-3)
+    assert result["vtoi_delay_s"] == pytest.approx(0, abs=2e-12)
     with pytest.raises(FitError):
         fits.fit_pole(frequency[:50], transfer[:50])
+
+
+# the model bench's grid: 10 points a decade from 1 MHz to 3 GHz
+BENCH_GRID = numpy.geomspace(1e6, 3e9, round(10 * math.log10(3e3)) + 1)
+
+
+def lag_with_delay(frequency, pole, delay, gain=2.4e-5):
+    s = 2j * math.pi * frequency
+    return gain * numpy.exp(-s * delay) / (1 + s / (2 * math.pi * pole))
+
+
+@pytest.mark.parametrize("grid", [BENCH_GRID, numpy.geomspace(1e5, 3e9, 400)])
+@pytest.mark.parametrize("pole, delay", [(87e6, 0.8e-9), (87e6, 0.4e-9), (150e6, 1.6e-9)])
+def test_pole_and_excess_delay(grid, pole, delay):
+    result = fits.fit_pole(grid, lag_with_delay(grid, pole, delay))
+    assert result["pole_hz"] == close(pole, 0.01)
+    assert result["vtoi_delay_s"] == close(delay, 0.03)
+
+
+def test_measured_phase_at_1p27_mhz():
+    # -1.2 deg at 1.27 MHz with the -3 dB point at 87 MHz is about 0.8 ns beyond the pole
+    transfer = lag_with_delay(BENCH_GRID, 87e6, 0.8e-9)
+    index = numpy.argmin(numpy.abs(BENCH_GRID - 1.27e6))
+    assert math.degrees(numpy.angle(transfer[index])) == pytest.approx(-1.2, abs=0.05)
+    assert fits.fit_pole(BENCH_GRID, transfer)["vtoi_delay_s"] == close(0.8e-9, 0.03)
+
+
+def test_pole_sign_of_gain_and_phase():
+    transfer = lag_with_delay(BENCH_GRID, 87e6, 0.8e-9)
+    inverted = fits.fit_pole(BENCH_GRID, -transfer)
+    assert inverted["vtoi_delay_s"] == close(0.8e-9, 0.03)
+    with pytest.raises(FitError, match="leads"):
+        fits.fit_pole(BENCH_GRID, numpy.conj(transfer))
+
+
+def test_pole_rejects_other_shapes_and_garbled_input():
+    s = 2j * math.pi * BENCH_GRID
+    notch = lag_with_delay(BENCH_GRID, 87e6, 0) * (1 + s / (2 * math.pi * 3e6)) / (1 + s / (2 * math.pi * 2e6))
+    with pytest.raises(FitError, match="miss"):
+        fits.fit_pole(BENCH_GRID, notch)
+    transfer = lag_with_delay(BENCH_GRID, 87e6, 0.8e-9)
+    with pytest.raises(FitError, match="not near zero"):
+        fits.fit_pole(BENCH_GRID, 1j * transfer)
+    with pytest.raises(FitError):
+        fits.fit_pole(BENCH_GRID, numpy.where(BENCH_GRID > 1e8, numpy.nan, transfer))
+    with pytest.raises(FitError):
+        fits.fit_pole(BENCH_GRID[:-1], transfer)
+    with pytest.raises(FitError, match="3 or more"):
+        fits.fit_pole(BENCH_GRID[BENCH_GRID > 4e6], transfer[BENCH_GRID > 4e6])
+
+
+# tuning range, fixed share and its filter
+
+def softplus(x):
+    return numpy.logaddexp(0, x)
+
+
+def tail_curve(vctrl, low=0.40, high=1.42, width=0.03, gain=18e-6, base=1.9e-3):
+    """Tail current whose slope is gain between two logistic edges, half of it at each."""
+    return base + gain * width * (softplus((vctrl - low) / width) - softplus((vctrl - high) / width))
+
+
+WIDE = numpy.arange(0.0, 1.8001, 0.005)
+
+
+@pytest.mark.parametrize("low, high", [(0.40, 1.42), (0.52, 1.30)])
+def test_tuning_range_from_the_tail_current(low, high):
+    result = fits.fit_tuning_range(WIDE, tail_curve(WIDE, low, high), 0.9)
+    assert result["tuning_low_v"] == pytest.approx(low, abs=0.005)
+    assert result["tuning_high_v"] == pytest.approx(high, abs=0.005)
+    reversed_order = fits.fit_tuning_range(WIDE[::-1], tail_curve(WIDE, low, high)[::-1], 0.9)
+    assert reversed_order == result
+    frequency = fits.fit_tuning_range(WIDE, 5e5 * tail_curve(WIDE, low, high), 0.9)
+    assert frequency["tuning_low_v"] == pytest.approx(result["tuning_low_v"], abs=1e-9)
+    assert nominal_parameters().replace(**result).tuning_high_v == result["tuning_high_v"]
+
+
+def test_tuning_range_fails_on_a_falling_or_unflattened_curve():
+    curve = tail_curve(WIDE)
+    with pytest.raises(FitError, match="rise"):
+        fits.fit_tuning_range(WIDE, -curve, 0.9)
+    with pytest.raises(FitError, match="flatten"):
+        fits.fit_tuning_range(WIDE, 1e-3 + 18e-6 * WIDE, 0.9)
+    narrow = (WIDE >= 0.45) & (WIDE <= 1.35)
+    with pytest.raises(FitError, match="flatten"):
+        fits.fit_tuning_range(WIDE[narrow], curve[narrow], 0.9)
+    with pytest.raises(FitError, match="vmid"):
+        fits.fit_tuning_range(WIDE[WIDE < 0.8], curve[WIDE < 0.8], 0.9)
+    with pytest.raises(FitError):
+        fits.fit_tuning_range(WIDE, numpy.where(WIDE > 1.0, numpy.nan, curve), 0.9)
+    with pytest.raises(FitError):
+        fits.fit_tuning_range(WIDE, curve[:-1], 0.9)
+
+
+def test_fixed_share():
+    assert fits.fit_fixed_share(2.0e-3, 1.78e-3)["fixed_share"] == close(0.89, 1e-12)
+    assert fits.fit_fixed_share(2.0e-3, 1.0e-3)["fixed_share"] == close(0.5, 1e-12)
+    with pytest.raises(FitError, match="below"):
+        fits.fit_fixed_share(1.78e-3, 2.0e-3)
+    with pytest.raises(FitError, match="positive"):
+        fits.fit_fixed_share(-2.0e-3, -1.78e-3)
+    for garbled in (math.nan, None, "1.78m", True):
+        with pytest.raises(FitError):
+            fits.fit_fixed_share(2.0e-3, garbled)
+
+
+def band_change(tau, share=0.89, ratio=1.032, change=1e-6, stop=None, points=4000):
+    """Tail current through a band change at change: the V-to-I share at once, the fixed share with tau."""
+    stop = change + 4 * tau if stop is None else stop
+    time = numpy.linspace(0, stop, points)
+    before = 2.0e-3
+    after = before * ratio
+    since = numpy.clip(time - change, 0, None)
+    slow = share * (after - before) * (1 - numpy.exp(-since / tau))
+    fast = (1 - share) * (after - before) * (1 - numpy.exp(-since / 3e-9))
+    return time, before + fast + slow
+
+
+@pytest.mark.parametrize("ratio", [1.032, 1 / 1.032])
+@pytest.mark.parametrize("tau", [16e-6, 8e-6])
+def test_fixed_filter_time_constant(tau, ratio):
+    time, tail = band_change(tau, ratio=ratio)
+    assert fits.fit_fixed_filter(time, tail, 1e-6)["fixed_filter_tau_s"] == close(tau, 1e-3)
+
+
+def test_fixed_filter_fails_on_short_or_garbled_records():
+    time, tail = band_change(16e-6, stop=1e-6 + 20e-6)
+    with pytest.raises(FitError, match="three"):
+        fits.fit_fixed_filter(time, tail, 1e-6)
+    time, tail = band_change(16e-6)
+    with pytest.raises(FitError, match="outside"):
+        fits.fit_fixed_filter(time, tail, 2 * time[-1])
+    with pytest.raises(FitError):
+        fits.fit_fixed_filter(time, numpy.where(time > 5e-6, numpy.nan, tail), 1e-6)
+    with pytest.raises(FitError):
+        fits.fit_fixed_filter(time, tail[:-1], 1e-6)
+    with pytest.raises(FitError, match="does not move"):
+        fits.fit_fixed_filter(time, numpy.full_like(time, 2e-3), 1e-6)
+    with pytest.raises(FitError):
+        fits.fit_fixed_filter(time, 2e-3 + 1e-6 * numpy.sin(time / 5e-6), 1e-6)
 
 
 def test_leakage_picks_the_largest_in_both_orders():

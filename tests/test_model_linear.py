@@ -83,7 +83,7 @@ def second_order_parameters(zeta, natural_hz):
     a reference period once C2 no longer smooths it, which moves the bandwidth by 1% at 100 kHz.
     """
     p = nominal_parameters()
-    gain = p.pump_gain_a * p.f_ref_hz * 0.15
+    gain = p.pump_gain_a[0] * p.f_ref_hz * 0.15
     wn = 2 * math.pi * natural_hz
     c1 = gain / wn**2
     return p.replace(c1_f=c1, r_ohm=2 * zeta * wn / gain, c2_f=c1 * 1e-5, pole_hz=1e12,
@@ -100,20 +100,58 @@ def test_model_reads_textbook_bandwidth():
 
 
 def continuous_open_loop(p, frequency, kvco_over_f):
-    """The plan's loop in continuous time, with the pole and the divider delay."""
+    """The plan's loop in continuous time, with the pole, the V-to-I delay and the divider delay."""
     s = 2j * math.pi * frequency
     node = 1 / (s * p.c2_f + 1 / (p.r_ohm + 1 / (s * p.c1_f)))
-    return (p.pump_gain_a * p.f_ref_hz * kvco_over_f * node / (1 + s / (2 * math.pi * p.pole_hz))
-            * numpy.exp(-s * p.divider_delay_s) / s)
+    return (p.pump_gain_a[0] * p.f_ref_hz * kvco_over_f * node / (1 + s / (2 * math.pi * p.pole_hz))
+            * numpy.exp(-s * (p.divider_delay_s + p.vtoi_delay_s)) / s)
 
 
-def test_model_matches_continuous_loop_below_crossover():
-    p = nominal_parameters()
+@pytest.mark.parametrize("delay", [0.0, 0.8e-9, 5e-9])
+def test_model_matches_continuous_loop_below_crossover(delay):
+    p = nominal_parameters().replace(vtoi_delay_s=delay)
     linear = LinearLoop(p, 20, vctrl_v=0.9)
     frequency = numpy.geomspace(1e4, 2e6, 50)
     ratio = linear.open_loop(frequency) / continuous_open_loop(p, frequency, 0.15)
     assert numpy.abs(ratio) == pytest.approx(1, abs=0.01)
     assert numpy.degrees(numpy.angle(ratio)) == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.8e-9, 5e-9])
+def test_sampled_loop_is_the_alias_sum_of_the_continuous_one(delay):
+    """Charge impulses sampled at the reference edges: L(z) = Kq f_ref sum over m of G(s + j m w_ref)."""
+    p = nominal_parameters().replace(vtoi_delay_s=delay)
+    linear = LinearLoop(p, 20, vctrl_v=0.9)
+    frequency = numpy.array([1e5, 1.3e6, 5e6, 20e6])
+    images = numpy.arange(-4000, 4001)
+    s = 2j * math.pi * (frequency[:, None] + images[None, :] * p.f_ref_hz)
+    node = 1 / (s * p.c2_f + 1 / (p.r_ohm + 1 / (s * p.c1_f)))
+    each = (node / (1 + s / (2 * math.pi * p.pole_hz)) * numpy.exp(-s * (p.divider_delay_s + delay))
+            * linear.kvco_over_f / s)
+    expected = linear.pump_gain_a * p.f_ref_hz * each.sum(axis=1)
+    assert linear.open_loop(frequency) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("delay", [2e-9, 5e-9])
+def test_vtoi_delay_costs_margin(delay):
+    # the delay's phase at crossover, less a little that the images give back
+    p = nominal_parameters()
+    base = LinearLoop(p, 20).figures()
+    delayed = LinearLoop(p.replace(vtoi_delay_s=delay), 20).figures()
+    share = (base["margin_deg"] - delayed["margin_deg"]) / (360 * base["crossover_hz"] * delay)
+    assert 0.7 < share < 1.05
+
+
+def test_noise_transfers_carry_the_vtoi_delay():
+    p = nominal_parameters()
+    frequency = numpy.array([20e6])
+    for name in ("current_to_output", "resistor_to_output"):
+        base = getattr(LinearLoop(p, 20), name)(frequency)
+        delayed_loop = LinearLoop(p.replace(vtoi_delay_s=5e-9), 20)
+        delayed = getattr(delayed_loop, name)(frequency)
+        own = numpy.exp(-2j * math.pi * frequency * 5e-9) * delayed_loop.error_transfer(frequency)
+        expected = base / LinearLoop(p, 20).error_transfer(frequency) * own
+        assert delayed == pytest.approx(expected, rel=1e-9)
 
 
 def test_plan_loop_bandwidth_and_margin():
@@ -136,7 +174,7 @@ def test_plan_loop_bandwidth_and_margin():
 def test_gain_and_delay_move_the_figures_the_right_way():
     p = nominal_parameters()
     base = LinearLoop(p, 20).figures()
-    doubled = LinearLoop(p.replace(pump_gain_a=2 * p.pump_gain_a), 20).figures()
+    doubled = LinearLoop(p.replace(pump_gain_a=[2 * p.pump_gain_a[0]]), 20).figures()
     delayed = LinearLoop(p.replace(divider_delay_s=10e-9), 20).figures()
     slow_pole = LinearLoop(p.replace(pole_hz=p.pole_hz / (2 * math.pi)), 20).figures()
     assert doubled["bandwidth_hz"] > 1.5 * base["bandwidth_hz"]
@@ -164,6 +202,32 @@ def test_loop_figures_pick_the_worst_in_both_orders():
         widest = max(figures["rows"], key=lambda row: row["bandwidth_hz"])
         assert widest["n"] == (20 if name == "low13" else 13)
     assert rows["low13"]["bw_max_mhz"] == pytest.approx(rows["low20"]["bw_max_mhz"], rel=0.02)
+
+
+def pump_by_vctrl(p, gains):
+    widths = [-1e-9, -0.2e-9, 0.0, 0.2e-9, 1e-9]
+    return p.replace(pump_vctrl_v=[0.45, 0.9, 1.35], pump_width_s=[widths] * 3,
+                     pump_charge_c=[[gain * w for w in widths] for gain in gains],
+                     pump_gain_a=list(gains), pump_offset_c=[0.0] * 3)
+
+
+@pytest.mark.parametrize("gains", [(50e-6, 72e-6, 100e-6), (100e-6, 72e-6, 50e-6)])
+def test_rows_take_the_pump_gain_at_their_vctrl(gains):
+    p = pump_by_vctrl(nominal_parameters(), gains)
+    figures = loop_figures(p, n_values=(20,))
+    by_vctrl = {row["vctrl_v"]: row for row in figures["rows"]}
+    low, high = gains[0] + (gains[1] - gains[0]) * 0.2 / 0.45, gains[1] + (gains[2] - gains[1]) * 0.25 / 0.45
+    assert by_vctrl[0.65]["pump_gain_a"] == pytest.approx(low, rel=1e-9)
+    assert by_vctrl[0.9]["pump_gain_a"] == pytest.approx(72e-6, rel=1e-9)
+    assert by_vctrl[1.15]["pump_gain_a"] == pytest.approx(high, rel=1e-9)
+
+    # the gain against vctrl outweighs Kvco/f's own slope, so the widest row follows the gain
+    widest = max(figures["rows"], key=lambda row: row["bandwidth_hz"])
+    narrowest = min(figures["rows"], key=lambda row: row["bandwidth_hz"])
+    assert (widest["vctrl_v"], narrowest["vctrl_v"]) == ((1.15, 0.65) if gains[2] > gains[0] else (0.65, 1.15))
+    assert figures["bw_max_mhz"] == pytest.approx(widest["bandwidth_hz"] / 1e6)
+    flat = loop_figures(nominal_parameters(), n_values=(20,))
+    assert figures["bw_max_mhz"] > 1.08 * flat["bw_max_mhz"]
 
 
 def test_step_response_settles_with_the_right_sign():

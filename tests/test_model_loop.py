@@ -28,15 +28,54 @@ def open_loop(params=P, n=20, **where):
     return loop
 
 
+def pump_tables(gains, vctrl=(0.45, 0.9, 1.35)):
+    """Straight pump tables of the given gains near zero, on unequal width grids."""
+    widths = [[-1e-9, -0.2e-9, 0.0, 0.2e-9, 1e-9], [w * 1e-10 for w in range(-10, 11)],
+              [-1e-9, -0.3e-9, 0.0, 0.3e-9, 1e-9]][:len(gains)]
+    return {"pump_vctrl_v": list(vctrl[:len(gains)]), "pump_width_s": widths,
+            "pump_charge_c": [[gain * w for w in table] for gain, table in zip(gains, widths)],
+            "pump_gain_a": list(gains), "pump_offset_c": [0.0] * len(gains)}
+
+
 # against the linearisation
 
+VARIANTS = {
+    "plan": P,
+    "pump by vctrl": P.replace(**pump_tables((50e-6, 60e-6, 90e-6))),
+    "delay": P.replace(vtoi_delay_s=8e-9),
+}
+
+
+@pytest.mark.parametrize("name", VARIANTS)
 @pytest.mark.parametrize("start", [-20e-12, 20e-12])
-def test_small_step_follows_the_linear_loop(start):
-    sampled = runs.phase_step(P, 20, start, 150)
-    loop = runs.locked_loop(P, 20)
-    linear = LinearLoop(P, 20, vctrl_v=loop.vctrl_v).step_response(start, 150)
+def test_small_step_follows_the_linear_loop(start, name):
+    params = VARIANTS[name]
+    sampled = runs.phase_step(params, 20, start, 150)
+    loop = runs.locked_loop(params, 20)
+    linear = LinearLoop(params, 20, vctrl_v=loop.vctrl_v).step_response(start, 150)
     assert sampled[0] == close(start, 1e-3)
     assert numpy.max(numpy.abs(sampled - linear)) < 0.01 * abs(start)
+
+    # the variant moves the response by more than the tolerance
+    if name != "plan":
+        plan = LinearLoop(P, 20, vctrl_v=loop.vctrl_v).step_response(start, 150)
+        assert numpy.max(numpy.abs(sampled - plan)) > 0.03 * abs(start)
+
+
+def test_charge_follows_vctrl_between_tables():
+    params = P.replace(**pump_tables((60e-6, 72e-6)))
+    loop = SampledLoop(params, n=20)
+    expected = {0.3: 60e-6, 0.45: 60e-6, 0.675: 66e-6, 0.9: 72e-6, 1.2: 72e-6}
+    for vctrl, gain in expected.items():
+        loop.set_state(vctrl_v=vctrl)
+        for width in (-0.5e-9, -0.1e-9, 0.15e-9, 0.7e-9):
+            assert loop.charge(width) == close(gain * width, 1e-9)
+
+    # past every table the measured current continues it
+    loop.set_state(vctrl_v=0.675)
+    assert loop.charge(1.5e-9) == close(66e-6 * 1e-9 + P.icp_a * 0.5e-9, 1e-9)
+    loop.icp_trim = 3
+    assert loop.charge(0.15e-9) == close(1.5 * 66e-6 * 0.15e-9, 1e-9)
 
 
 @pytest.mark.parametrize("start", [-8e-9, -2e-9, 2e-9, 8e-9])
@@ -74,10 +113,10 @@ def test_lock_from_every_start_phase():
 def test_static_error_balances_offset_and_leakage():
     offset = 7.2e-15
     leakage = 50e-9
-    params = P.replace(pump_charge_c=[q + offset for q in P.pump_charge_c], pump_offset_c=offset,
+    params = P.replace(pump_charge_c=[[q + offset for q in P.pump_charge_c[0]]], pump_offset_c=[offset],
                        leakage_enabled_a=leakage)
     loop = runs.locked_loop(params, 20, settle_cycles=2000)
-    expected = -(offset + leakage * PERIOD) / P.pump_gain_a
+    expected = -(offset + leakage * PERIOD) / P.pump_gain_a[0]
     assert loop.error_s == close(expected, 0.02)
 
 
@@ -177,6 +216,32 @@ def test_phase_window(error, ph_in, ph_out):
     loop.step()
     assert loop.error_s == close(error, 1e-6)
     assert (loop.ph_in, loop.ph_out) == (ph_in, ph_out)
+
+
+NARROW_LEAD = {"phwin_in_lag_s": 1.6e-9, "phwin_in_lead_s": 1.1e-9, "phwin_out_lag_s": 6.5e-9,
+               "phwin_out_lead_s": 5.0e-9}
+NARROW_LAG = {"phwin_in_lag_s": 1.1e-9, "phwin_in_lead_s": 1.6e-9, "phwin_out_lag_s": 5.0e-9,
+              "phwin_out_lead_s": 6.5e-9}
+
+
+@pytest.mark.parametrize("thresholds, lagging, leading", [
+    (NARROW_LEAD, (True, False), (False, True)),
+    (NARROW_LAG, (False, True), (True, False)),
+])
+def test_phase_window_per_sign(thresholds, lagging, leading):
+    params = P.replace(**thresholds)
+    flags = {}
+    for sign in (1, -1):
+        found = []
+        for magnitude in (1.3e-9, 5.5e-9):
+            loop = SampledLoop(params, n=20)
+            loop.cp_en = False
+            loop.set_state(error_s=sign * magnitude)
+            loop.step()
+            found.append(loop.ph_in if magnitude < 2e-9 else loop.ph_out)
+        flags[sign] = tuple(found)
+    assert flags[1] == lagging
+    assert flags[-1] == leading
 
 
 def test_window_comparators_with_hysteresis():
