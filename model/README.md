@@ -18,27 +18,41 @@ charge that the PFD releases at ref_clk lands `divider_delay_s` into the window.
    bands k, c and s are interpolated in band, and every quantity is interpolated in temperature by
    the polynomial through the measured temperatures (quadratic for -40, 27 and 125 C).
 2. Network. The states are v1 (C1), v2 (vctrl, the whole node C2) and vf, the frequency-setting
-   voltage behind the V-to-I and tail pole. A fourth row integrates vf over the window. With the
-   pump charge q landing at D, the end of the window is exactly
+   voltage behind the V-to-I and tail pole. With the pump charge q landing at D, the end of the
+   window is exactly
    x' = e^(AT) x + (integral of e^(As) B) (i_leak, vmid) + e^(A(T - D)) b q,
-   with the matrices computed once by matrix exponential.
+   with the matrices computed once by matrix exponential. The oscillator follows vf
+   `vtoi_delay_s` late (the V-to-I's excess delay, tau), so the window's phase is the integral of
+   vf from -tau to T - tau. Two more rows give the integral from 0 to T - tau and from T - tau to
+   T, and the second is carried into the next window. The integral is exact for any delay
+   shorter than the window.
 3. PFD. It is a tri-state detector with the pulse bookkeeping of the real one. A down pulse
    ends at the reference edge, so its charge is known before the window's phase is worked out.
    An up pulse starts at the reference edge and ends at the first feedback edge, which is placed
-   from the phase without the pulse's own charge. Each pulse is charged Q(width) from the measured
-   table once in total, continued with the measured Icp beyond its ends, and edges that arrive
-   while the flops are still in reset are lost.
+   from the phase without the pulse's own charge. Each pulse is charged Q(width) once in total.
+   Q comes from the measured tables at the vctrl that the window starts at, interpolated linearly
+   between the two nearest tables (held beyond the outer ones) and continued with the measured
+   Icp beyond each table's ends. The table already holds whatever the pump does while up and dn
+   overlap. `pfd_reset_s` is the flops' own reset time (their internal reset held low), and a
+   feedback or reference edge that arrives inside it is lost.
 4. Divider. Edges fall where the accumulated phase passes multiples of N, spread over the window
    at its mean frequency.
+5. Phase window. ph_in and ph_out compare error_s with their own thresholds on each side:
+   `phwin_in_lag_s` and `phwin_out_lag_s` when the feedback lags (error_s >= 0),
+   `phwin_in_lead_s` and `phwin_out_lead_s` when it leads.
 
 The preset is a conductance from vmid to C1, sized so that the network's slow root matches the
 measured preset time constant. A band change with filt_byp low leaves `fixed_share` of the log
 frequency step behind, and that part follows with `fixed_filter_tau_s`.
 
-The linear model (`model.linear`) uses the same matrices with the pump's gain near zero, so
-L(z) = Kq (Kvco/f) (c (zI - Phi)^-1 g + d) / (z - 1) in seconds of edge timing, where N drops out.
-Bandwidth is always the -3 dB point of H = L / (1 + L) on z = exp(j 2 pi f T). The phase margin is
-read at the first unity crossing of L, and it includes the sampling, the pole and the delay.
+The linear model (`model.linear`) uses the same matrices with the pump's gain near zero at its
+vctrl (Kq, interpolated between the tables' fitted gains), so
+L(z) = Kq (Kvco/f) ((c + c'/z) (zI - Phi)^-1 g + d + d'/z) / (z - 1) in seconds of edge timing,
+where N drops out and the primed terms are the integral's late part. This L(z) is exactly the alias
+sum Kq f_ref sum over m of G(s + j m 2 pi f_ref) of the continuous loop G with its charge impulses,
+which a test checks. Bandwidth is always the -3 dB point of H = L / (1 + L) on z = exp(j 2 pi f T).
+The phase margin is read at the first unity crossing of L, and it includes the sampling, the pole,
+the V-to-I delay and the divider delay. The rows take Kq and Kvco/f at each of vwl, vmid and vwh.
 
 ## Using it
 
@@ -51,10 +65,14 @@ read at the first unity crossing of L, and it includes the sampling, the pole an
 | `loop_figures(params)` | bw_min_mhz, bw_max_mhz, pm_min_deg over N = 13 to 20 and vctrl at vwl, vmid and vwh |
 | `jitter_by_source(params, n, sources)` | rms jitter at I from 10 kHz to 25 MHz by source, and the total |
 | `runs.phase_step`, `runs.worst_start_phase`, `runs.bank_step`, `runs.temperature_ramp` | the model bench's runs |
+| `runs.trajectory(params, n, band, bank, vctrl_v, cycles, reference_step_s, step_cycle)` | error_s per cycle from a given state with a reference step, for the comparison with the transistor loop |
 | `python -m model [set.json]` | the figures below for a parameter set |
 
 After each step the loop holds fb_count and fb_edges (times after ref_clk), error_s (fb minus ref,
-positive when the feedback lags), ph_in, ph_out, win_hi, win_lo, vctrl_v and frequency_hz. While the
+positive when the feedback lags), ph_in, ph_out, win_hi, win_lo, vctrl_v and frequency_hz.
+error_s has the sign of the transistor loop bench's phase error (`phase_errors` in
+benches/measure.py, the nearest fb_clk edge less the ref_clk edge at the PFD inputs), so a
+reference that lags, with ref_clk after the feedback edge, reads negative in both. While the
 PFD is held clear, error_s is the nearest feedback edge and ph_in and ph_out are low. The bank is a
 code from 0 to 48 (the number of units on), which the cocotb bench counts from the thermometer
 bus.
@@ -69,11 +87,37 @@ The noise inputs are one-sided spectra on an increasing grid that covers 10 kHz 
 | resistor | V^2/Hz in series with R (4kTR by default) | divider onto vctrl, then as the pump |
 | output (qdiv, obuf) | dBc/Hz on I, or s^2/Hz | 1 |
 
+## Fits
+
+Every fit in `model.fits` takes the raw measurement and returns parameter fields:
+
+| Fit | From | Gives |
+|---|---|---|
+| `fit_pump` | charge per cycle against up - dn width, at one or more vctrl | the tables, and the gain and offset near zero at each vctrl |
+| `fit_vctrl_node` | .ac impedance of vctrl with its loads | R, C1, C2 |
+| `fit_oscillator` | frequency points over band, bank, vctrl and temperature | the band table, Kvco/f, curvature, unit steps |
+| `fit_preset` | vctrl settling through the preset | preset_tau_s |
+| `fit_pole` | .ac of tail current against vctrl | the -3 dB pole and the excess delay beyond it |
+| `fit_tuning_range` | DC tail current (or frequency) against vctrl, swept past both knees | tuning_low_v, tuning_high_v |
+| `fit_fixed_share` | tail current at vmid, and with the V-to-I copy at its floor | fixed_share |
+| `fit_fixed_filter` | tail current after a band change with filt_byp low | fixed_filter_tau_s |
+| `fit_leakage` | net current into vctrl at several vctrl | the signed worst |
+
+The excess delay is fitted on the phase up to 5 MHz, about four times the crossover, because
+that is where it costs the margin. For example, a transfer that falls 3 dB at 87 MHz but shows
+-1.2 deg at 1.27 MHz, where the pole alone gives -0.8 deg, fits about 0.8 ns. Each knee of the
+tuning range is where the slope has fallen to half its value at vmid, and the model holds the
+frequency flat beyond it. The model treats the whole fixed share as lagging a band change, so
+`fit_fixed_share` counts any floor current of the V-to-I copy as fixed.
+
 ## Figures at the plan's values
 
 From `.venv/bin/python -m model` on the nominal set (model only, no corner; record in
-doc/records/model_nominal.txt). The nominal set has the plan's loop (Icp 72 uA, R 16 kohm,
-C1 36 pF, C2 1.5 pF, Kvco/f 0.15 per V at vmid), an 80 MHz pole and a 1 ns divider delay.
+doc/records/model_nominal.txt). The cycle times were taken with the 8 cores shared and moved by
+about 1 us from run to run. The nominal set has the plan's loop (Icp 72 uA, R 16 kohm,
+C1 36 pF, C2 1.5 pF, Kvco/f 0.15 per V at vmid), one pump table at vmid, an 80 MHz pole with no
+excess delay, a 1 ns divider delay and the plan's tuning range (0.45 to 1.35 V), fixed share
+(0.89) and filter (16 us).
 
 | Figure | Value |
 |---|---|
@@ -82,18 +126,22 @@ C1 36 pF, C2 1.5 pF, Kvco/f 0.15 per V at vmid), an 80 MHz pole and a 1 ns divid
 | Phase margin | 65.7 deg |
 | Acquisition from the worst of 32 start phases, vctrl at vmid | 84 cycles (1.7 us) |
 | One-unit bank step (1.2%), peak error | 1.2 ns |
-| Python time per cycle in lock | about 4.6 us (5.9 us with the temperature moving) |
+| Python time per cycle in lock | 4.2 to 5.3 us, about 0.5 us more with three pump tables and a V-to-I delay, and about 1.3 us more with the temperature moving |
 
 The plan quotes about 2.1 MHz and 60 deg for the same loop. Its figures match a model that
 delays the pump charge by half a reference period. Our sampled loop does not have that delay,
 because the charge arrives as a short pulse at the reference edge, and with C2 at 1.5 pF it agrees
 with the continuous-time loop within 1 deg and 2% below crossover. Adding 10 ns to the loop delay in
-our model gives 2.17 MHz and 61.4 deg.
+our model gives 2.17 MHz and 61.4 deg. A V-to-I delay costs the margin about three quarters of its
+phase at crossover (0.29 deg for 0.8 ns), because the sampled loop's images give some of it back.
 
 ## Tests
 
 tests/test_model_linear.py, test_model_jitter.py, test_model_fits.py, test_model_loop.py,
-test_model_parameters.py and test_model_ramps.py hold the known-answer tests: the textbook
-second-order loop, the jitter integrator on 1/f^2 noise through a known high-pass, the fits on
-synthetic records, the sampled loop against its own linearisation and in a large step, the plan's
-loop, and the ramps with a stand-in tracker in Python. The ramps take about 45 s.
+test_model_parameters.py, test_model_runs.py and test_model_ramps.py hold the known-answer tests:
+the textbook second-order loop, the linear loop against the alias sum of the continuous one with
+and without a V-to-I delay, the jitter integrator on 1/f^2 noise through a known high-pass, the
+fits on synthetic records, the sampled loop against its own linearisation (with pump tables by
+vctrl and with a delay) and in a large step, the plan's loop, the trajectory's sign through the
+transistor bench's own `phase_errors`, and the ramps with a stand-in tracker in Python. The ramps
+take about 45 s.
