@@ -133,7 +133,9 @@ delays the pump charge by half a reference period. Our sampled loop does not hav
 because the charge arrives as a short pulse at the reference edge, and with C2 at 1.5 pF it agrees
 with the continuous-time loop within 1 deg and 2% below crossover. Adding 10 ns to the loop delay in
 our model gives 2.17 MHz and 61.4 deg. A V-to-I delay costs the margin about three quarters of its
-phase at crossover (0.29 deg for 0.8 ns), because the sampled loop's images give some of it back.
+phase at crossover, because the sampled loop's images give some of it back. At N = 20 and vmid,
+`LinearLoop(...).figures()` on the nominal set (model only) gives 65.43, 64.99 and 63.78 deg with
+0.8, 2 and 5 ns against 65.72 deg with none.
 
 ## Tests
 
