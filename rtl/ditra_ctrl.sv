@@ -85,16 +85,19 @@ module ditra_ctrl (
   ditra_sync #(.WIDTH(COUNT_BITS)) u_fb_gray_sync (
     .clk(ref_clk), .rst_n(rst_ref_n), .d(fb_gray), .q(fb_gray_sync));
 
-  function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
-    for (int i = COUNT_BITS - 1; i >= 0; i--)
-      gray_to_binary[i] = i == COUNT_BITS - 1 ? gray[i] : gray[i] ^ gray_to_binary[i + 1];
-  endfunction
+  // Gray decode, bit i the XOR of every Gray bit from i up. Written as
+  // per-bit reductions, not a procedural loop, which Icarus runs far slower.
+  logic [COUNT_BITS-1:0] fb_binary;
+
+  for (genvar i = 0; i < COUNT_BITS; i++) begin : g_gray_decode
+    assign fb_binary[i] = ^fb_gray_sync[COUNT_BITS-1:i];
+  end
 
   always_ff @(posedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n)
       fb_total <= '0;
     else
-      fb_total <= gray_to_binary(fb_gray_sync);
+      fb_total <= fb_binary;
 
   // Watchdog handshake. lost_ack follows the synchronised ref_lost, so its
   // rise marks the one cycle in which the loss is taken, and the fb_clk side
@@ -186,8 +189,8 @@ module ditra_ctrl (
       div_ext <= 1'b0;
     end else begin
       band <= band_next;
-      for (int i = 0; i < 48; i++)
-        bank[i] <= 6'(i) < bank_next;
+      // thermometer, units 0 to code - 1 on
+      bank <= ~({48{1'b1}} << bank_next);
       div_ext <= ndiv < 5'd16;
       div_p   <= ndiv < 5'd16 ? 4'(ndiv - 5'd8) : 4'(ndiv - 5'd16);
     end
