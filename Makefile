@@ -49,7 +49,7 @@ HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
-SMOKE_CASES := main refclk_stop enable_toggle ndiv_forced
+SMOKE_CASES := main refclk_stop enable_toggle ndiv_forced tie
 GATE_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATE_SOURCES = $(GATE_MODELS)/primitives.v $(GATE_MODELS)/sky130_fd_sc_hd.v $(RTL_BUILD)/ditra_ctrl_gates.v
 
@@ -97,8 +97,8 @@ rtl-smoke:
 	  echo "== $$name"; $(VVP) -n $(RTL_BUILD)/smoke_tb.vvp +case=$$name || exit 1; \
 	done
 
-# The synthesised netlist on the kit's cell models. ndiv_forced is left out
-# because it forces a net that synthesis renames.
+# The synthesised netlist on the kit's cell models. ndiv_forced and tie are
+# left out because they force nets that synthesis renames or removes.
 rtl-gates: rtl
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s reset_tb -o $(RTL_BUILD)/reset_gates.vvp \
 	  $(GATE_SOURCES) tests/rtl/reset_tb.sv
@@ -106,8 +106,8 @@ rtl-gates: rtl
 	  status=$$?; cat $(RTL_BUILD)/reset_gates.log; test $$status -eq 0
 	@grep -qx 'reset_unknown_outputs = 0' $(RTL_BUILD)/reset_gates.log || \
 	  { echo "netlist outputs unknown after reset, or no count printed"; exit 1; }
-	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s smoke_tb -o $(RTL_BUILD)/smoke_gates.vvp \
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -DNETLIST -s smoke_tb -o $(RTL_BUILD)/smoke_gates.vvp \
 	  $(GATE_SOURCES) tests/rtl/smoke_tb.sv
-	@for name in $(filter-out ndiv_forced,$(SMOKE_CASES)); do \
+	@for name in $(filter-out ndiv_forced tie,$(SMOKE_CASES)); do \
 	  echo "== $$name"; $(VVP) -n $(RTL_BUILD)/smoke_gates.vvp +case=$$name || exit 1; \
 	done

@@ -27,6 +27,9 @@ Reset, an accepted ndiv write and a rise of enable all send the sequencer back t
    * - pick
      - 1
      - The nearer of the result and its upper neighbour is kept, and the end band is accepted or refused.
+   * - tie-break
+     - 63 + 8 + 128 + 1, if needed
+     - Only when both candidates read equally far from the target. Both are counted over 128 cycles and pick runs again.
    * - filter
      - 16
      - filt_byp falls and the fixed-share DAC filter settles.
@@ -39,11 +42,26 @@ With band_override set the search is skipped and the sequence goes from settle s
 Band search
 -----------
 
-A higher band code means more tail current and a higher frequency, and the target is 64 fb_clk edges in 64 reference cycles. Each trial sets the next bit; a count below 64 keeps it. At the end, every trial that was too fast is exactly one above the result, so the result and its upper neighbour have both been counted unless the result is 0 (band 0 is then counted once more) or 31 (which has no upper neighbour). The band whose count is nearer 64 is kept, and a tie keeps the lower band.
+A higher band code means more tail current and a higher frequency, and the target is 64 fb_clk edges in 64 reference cycles. Each trial sets the next bit; a count below 64 keeps it. At the end, every trial that was too fast is exactly one above the result, so the result and its upper neighbour have both been counted unless the result is 0 (band 0 is then counted once more) or 31 (which has no upper neighbour). The band whose count is nearer 64 is kept.
 
 The count is the difference of two samples of the synchronised fb_clk total taken 64 cycles apart. Each sample can include or miss the edge nearest to it, so a true ratio c reads as the integer just below or just above it, and as c - 1, c or c + 1 when c is an integer.
 
 An end band is accepted when its count is within 2 of 64. For example, a band 2% short has c = 62.7 and reads 62 or 63, so it is accepted, while one 6% short has c = 60.2 and reads 60 or 61, so it is refused. In general a band within 3.1% of the target is accepted at every sampling phase, and one more than 4.7% away is refused at every phase. Between the two the result depends on the phase.
+
+Tie-break
+~~~~~~~~~
+
+Because each count can be one edge off, two candidates that read equally far from 64 may differ by up to 3.1% in their true distance, which is about a band. We therefore count both again over 128 cycles, which resolves 0.78%, and keep the nearer. For example, with N = 13 placed 2.37% above band 0 and 0.80% below band 1, the true counts are 62.5 and 64.5. From some phases they read 63 and 65, a tie. Over 128 cycles they read 124 or 125 and 129 or 130, so band 1 is kept from every phase.
+
+The band in use at the end of the search is always one of the two candidates, so its count runs on from the same mark until it covers 128 cycles. The pick cycle belongs to that window, which is why the extension (EXTEND) lasts 63 cycles. The other candidate is then set, left 8 cycles and counted over 128, and pick compares both counts with 128. A second tie keeps the lower band. Both bands are then within 1.6% of the same distance from the target, so either serves.
+
+After a tie-break the kept band is accepted when its 128-cycle count is within 4 of 128. A band within 3.1% of the target still reads within the limit at every phase, and a band more than 3.9% away is refused at every phase, so the acceptance rule above holds with a narrower zone in between. When the two candidates lie on either side of the target, the band kept is at most half the band spacing plus 0.8% from it, which is inside 3.1% for any band spacing under 4.6%, so a tie-break never refuses it. The only end-band tie is band 0 against band 1 with both too fast and reading the same count.
+
+With the tie-break, the band kept is never more than 1.6% farther from the target than the other candidate. Without a tie the two errors differ by at least one count, and over 64 cycles that already bounds a wrong choice to 1.6%. A target 0.6 of the way from band 0 to band 1 (1.95% and 1.30% away) can therefore still end in band 0 from some phases.
+
+The tie-break adds 200 cycles (4.0 us). The longest search is the band 0 count followed by a tie-break, which is 665 cycles from the start of settle to the end of pick (32 + 5 x 72 + 72 + 1 + 63 + 8 + 128 + 1), against 465 without it. With the filter wait the pump then starts 681 cycles (13.6 us) after the sequence begins.
+
+In the loop model with the logic in Icarus, at N = 13 between bands 0 and 1 over 16 phases, lock came 15.64 us after reset release on that path and 11.0 us with the band 0 count alone (the one-off tie-break lock run in doc/records, nominal loop parameters). The specification allows 20 us.
 
 Lock and loss of lock
 ---------------------
@@ -176,14 +194,14 @@ A bench that must produce a case the closed loop cannot can force these nets:
    * - ditra_ctrl.ndiv
      - N as the sequencer and divider see it, for a value outside 13 to 20
    * - ditra_ctrl.u_sequencer.band_count
-     - the 64-cycle count of the band under trial
+     - the count of the band under trial, over 64 cycles or 128 in a tie-break
    * - ditra_ctrl.fb_total
      - the synchronised fb_clk edge total in the reference domain
 
 Checks
 ------
 
-``make rtl`` compiles the logic in Icarus with warnings as failures, synthesises it in Yosys against the typical sky130_fd_sc_hd library, and fails on a latch, a net with two drivers or an unmapped cell. ``make reset-test`` runs tests/rtl/reset_tb.sv in Icarus: it asserts rst_n with both clocks stopped and every input driven, releases it with both clocks running, and prints reset_unknown_outputs, the number of the 75 output bits that are X or Z 10 reference cycles later. ``make rtl-smoke`` runs the directed cases of tests/rtl/smoke_tb.sv, and ``make rtl-gates`` repeats the reset test and the smoke cases on the synthesised netlist with the kit's cell models. tests/test_rtl.py runs all of them, checks that the rtl check refuses a latch and two drivers, checks that the reset test counts an undriven output, and runs the end-band acceptance cases at three phases of fb_clk.
+``make rtl`` compiles the logic in Icarus with warnings as failures, synthesises it in Yosys against the typical sky130_fd_sc_hd library, and fails on a latch, a net with two drivers or an unmapped cell. ``make reset-test`` runs tests/rtl/reset_tb.sv in Icarus: it asserts rst_n with both clocks stopped and every input driven, releases it with both clocks running, and prints reset_unknown_outputs, the number of the 75 output bits that are X or Z 10 reference cycles later. ``make rtl-smoke`` runs the directed cases of tests/rtl/smoke_tb.sv, and ``make rtl-gates`` repeats the reset test and the smoke cases on the synthesised netlist with the kit's cell models. tests/test_rtl.py runs all of them, checks that the rtl check refuses a latch and two drivers, checks that the reset test counts an undriven output, and runs the end-band acceptance cases at three phases of fb_clk. It also runs the smoke case tie with six pairs of forced 128-cycle counts (both orders of a nearer band, a second tie, and the limit of 4 met and missed), and the case nearer at twenty phases of fb_clk for targets 20.25, 20.75 and 0.75 bands, each a quarter band from the nearer band. The case nearer checks that the nearest band is kept from every phase, that a tie-break ran from one phase at least, and that each 128-cycle count lies within one edge of its true value.
 
 .. list-table::
    :header-rows: 1
@@ -193,7 +211,7 @@ Checks
      - Value
      - Run
    * - Cells after synthesis, typical library
-     - 991
+     - 1070
      - make rtl (Yosys 0.69), synthesised netlist
    * - Output bits unknown after reset
      - 0 of 75
@@ -204,6 +222,12 @@ Checks
    * - Same with the band 0 count
      - 549 cycles (11.0 us)
      - smoke_tb with +target_band=-0.6667, RTL
+   * - Same with a tie-break, band 20
+     - 677 cycles (13.5 us)
+     - make rtl-smoke, case tie, RTL
+   * - Same with the band 0 count and a tie-break
+     - 749 cycles (15.0 us)
+     - smoke_tb with +case=nearer +target_band=0.75 +phase_ns=19.5, RTL
    * - lol after the last ref_clk rise, fb_clk at 50 MHz
      - 191 ns
      - make rtl-smoke, case refclk_stop, RTL

@@ -3,9 +3,11 @@
 // From reset, an ndiv write, a rise of enable or a relock, the loop is held
 // with the pump off and the filter preset, then a five-step binary search
 // counts fb_clk over 64 reference cycles per band and keeps the band whose
-// count is nearest 64. The filter bypass is then released and the pump
-// started, and the loop runs until the next restart. A refused end band or
-// an N outside 13 to 20 stops here with cal_fail set.
+// count is nearest 64. When the two candidates tie, both are counted again
+// over 128 cycles and the nearer is kept, or the lower one on a second tie.
+// The filter bypass is then released and the pump started, and the loop runs
+// until the next restart. A refused end band or an N outside 13 to 20 stops
+// here with cal_fail set.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -34,6 +36,7 @@ module ditra_sequencer #(
   localparam int SETTLE_CYCLES    = 32;
   localparam int BAND_WAIT_CYCLES = 8;
   localparam int COUNT_CYCLES     = 64;
+  localparam int LONG_CYCLES      = 128;
   localparam int FILTER_CYCLES    = 16;
   localparam int TARGET           = 64;
   localparam int ACCEPT_ERROR     = 2;
@@ -45,6 +48,7 @@ module ditra_sequencer #(
     BAND_WAIT,
     BAND_COUNT,
     PICK,
+    EXTEND,
     FILTER,
     RUN,
     FAILED,
@@ -53,10 +57,11 @@ module ditra_sequencer #(
 
   state_t state, state_next;
 
-  logic [5:0]            timer;
+  logic [6:0]            timer;
   logic [2:0]            trial_bit;
   logic [4:0]            result;
   logic                  recount;
+  logic                  tie_break;
   logic [COUNT_BITS-1:0] count_mark;
   logic [COUNT_BITS-1:0] count_low;
   logic [COUNT_BITS-1:0] count_high;
@@ -65,34 +70,45 @@ module ditra_sequencer #(
 
   // band count and its distance from the target
   logic [COUNT_BITS-1:0] band_count;
+  logic [COUNT_BITS-1:0] target;
+  logic [COUNT_BITS-1:0] accept_error;
   logic [COUNT_BITS-1:0] error_low;
   logic [COUNT_BITS-1:0] error_high;
   logic                  band_slow;
+  logic                  tie;
   logic                  take_high;
+  logic                  on_low;
   logic [COUNT_BITS-1:0] error_pick;
 
-  function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] count);
-    distance = count >= COUNT_BITS'(TARGET) ? count - COUNT_BITS'(TARGET)
-                                            : COUNT_BITS'(TARGET) - count;
+  function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] count,
+                                                     input logic [COUNT_BITS-1:0] aim);
+    distance = count >= aim ? count - aim : aim - count;
   endfunction
 
   logic [4:0] result_next;
 
+  // the tie-break counts run twice as long, so the target and limit double
+  assign target       = tie_break ? COUNT_BITS'(2 * TARGET) : COUNT_BITS'(TARGET);
+  assign accept_error = tie_break ? COUNT_BITS'(2 * ACCEPT_ERROR) : COUNT_BITS'(ACCEPT_ERROR);
+
   assign band_count  = fb_total - count_mark;
   assign band_slow   = band_count < COUNT_BITS'(TARGET);
   assign result_next = band_slow ? band_search : result;
-  assign error_low   = distance(count_low);
-  assign error_high  = distance(count_high);
+  assign error_low   = distance(count_low, target);
+  assign error_high  = distance(count_high, target);
+  assign tie         = high_valid && error_high == error_low;
   assign take_high   = high_valid && error_high < error_low;
   assign error_pick  = take_high ? error_high : error_low;
+  assign on_low      = band_search == result;
 
   logic timer_done;
   always_comb
     case (state)
-      SETTLE:     timer_done = timer == 6'(SETTLE_CYCLES - 1);
-      BAND_WAIT:  timer_done = timer == 6'(BAND_WAIT_CYCLES - 1);
-      BAND_COUNT: timer_done = timer == 6'(COUNT_CYCLES - 1);
-      FILTER:     timer_done = timer == 6'(FILTER_CYCLES - 1);
+      SETTLE:     timer_done = timer == 7'(SETTLE_CYCLES - 1);
+      BAND_WAIT:  timer_done = timer == 7'(BAND_WAIT_CYCLES - 1);
+      BAND_COUNT: timer_done = timer == (tie_break ? 7'(LONG_CYCLES - 1) : 7'(COUNT_CYCLES - 1));
+      EXTEND:     timer_done = timer == 7'(LONG_CYCLES - COUNT_CYCLES - 2);
+      FILTER:     timer_done = timer == 7'(FILTER_CYCLES - 1);
       default:    timer_done = 1'b0;
     endcase
 
@@ -123,17 +139,23 @@ module ditra_sequencer #(
 
       BAND_COUNT:
         if (timer_done) begin
-          if (recount || (trial_bit == 3'd0 && (low_valid || band_slow)))
+          if (tie_break || recount || (trial_bit == 3'd0 && (low_valid || band_slow)))
             state_next = PICK;
           else
             state_next = BAND_WAIT;
         end
 
       PICK:
-        if (error_pick <= COUNT_BITS'(ACCEPT_ERROR))
+        if (tie && !tie_break)
+          state_next = EXTEND;
+        else if (error_pick <= accept_error)
           state_next = FILTER;
         else
           state_next = FAILED;
+
+      EXTEND:
+        if (timer_done)
+          state_next = BAND_WAIT;
 
       FILTER:
         if (timer_done)
@@ -159,6 +181,7 @@ module ditra_sequencer #(
       trial_bit   <= 3'd4;
       result      <= '0;
       recount     <= 1'b0;
+      tie_break   <= 1'b0;
       band_search <= MID_BAND;
       count_mark  <= '0;
       count_low   <= '0;
@@ -178,6 +201,7 @@ module ditra_sequencer #(
           trial_bit   <= 3'd4;
           result      <= '0;
           recount     <= 1'b0;
+          tie_break   <= 1'b0;
           band_search <= MID_BAND;
           low_valid   <= 1'b0;
           high_valid  <= 1'b0;
@@ -192,7 +216,7 @@ module ditra_sequencer #(
       // becomes the lower candidate, a fast one is the upper candidate. Every
       // refused trial is result + 1 by the end, so only band 0 can be left
       // uncounted, and it is counted once more below.
-      if (state == BAND_COUNT && timer_done && state_next != IDLE) begin
+      if (state == BAND_COUNT && timer_done && state_next != IDLE && !tie_break) begin
         if (recount) begin
           count_low <= band_count;
           low_valid <= 1'b1;
@@ -216,7 +240,24 @@ module ditra_sequencer #(
         end
       end
 
-      if (state == PICK && state_next != IDLE)
+      // Tie-break. The band in use at the end of the search is always one of
+      // the two candidates, and its count goes on from the same mark, so
+      // PICK's cycle belongs to the window and EXTEND is one cycle short of
+      // 64. The other candidate is then counted over 128 cycles as well.
+      if (state == PICK && state_next == EXTEND)
+        tie_break <= 1'b1;
+
+      if (tie_break && timer_done && (state == EXTEND || state == BAND_COUNT)
+          && state_next != IDLE) begin
+        if (on_low)
+          count_low <= band_count;
+        else
+          count_high <= band_count;
+        if (state == EXTEND)
+          band_search <= on_low ? result + 1'b1 : result;
+      end
+
+      if (state == PICK && state_next != IDLE && state_next != EXTEND)
         band_search <= take_high ? result + 1'b1 : result;
     end
 

@@ -109,7 +109,7 @@ def test_reset_test_fails_without_the_design(tmp_path):
 def test_smoke_cases():
     result = run_make("rtl-smoke")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 4
+    assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 5
 
 
 def test_netlist_passes_reset_and_smoke():
@@ -149,3 +149,50 @@ def test_end_band_acceptance(smoke_build, case, target_band, end_band, phase_ns)
     assert result.returncode == 0, result.stdout
     assert figure(result.stdout, "smoke_failures") == 0
     assert re.search(rf"band {end_band}$", result.stdout, re.M)
+
+
+# Band choice when the two candidates tie over 64 cycles. The forced cases
+# read 63 and 65 for bands 20 and 21, then the given 128-cycle counts; the
+# limit after a tie-break is 4 of 128, and a second tie keeps the lower band.
+FORCED_TIES = [
+    (126, 130, 20),
+    (127, 130, 20),
+    (126, 129, 21),
+    (124, 132, 20),
+    (123, 132, 21),
+    (123, 133, None),
+]
+
+
+def smoke(build, *arguments):
+    result = subprocess.run(["vvp", "-n", str(build), *arguments], capture_output=True, text=True,
+                            timeout=120)
+    return result.returncode, result.stdout
+
+
+@pytest.mark.parametrize("low, high, band", FORCED_TIES)
+def test_tie_break_choice(smoke_build, low, high, band):
+    status, text = smoke(smoke_build, "+case=tie", f"+tie_low={low}", f"+tie_high={high}",
+                         f"+expect_band={-1 if band is None else band}")
+    assert status == 0, text
+    assert figure(text, "smoke_failures") == 0
+    if band is None:
+        assert re.search(r"^no lock .* band 20$", text, re.M), text
+    else:
+        assert re.search(rf"^lock 677 reference cycles after reset, band {band}$", text, re.M), text
+
+
+# Targets a quarter band from the nearer band, where some phases of fb_clk
+# give a 64-cycle tie. Every phase must keep the nearer band, and the
+# tie-break must run at one phase at least. At 0.75 the search also counts
+# band 0 again, so this is the longest search.
+@pytest.mark.parametrize("target_band", [20.75, 20.25, 0.75])
+def test_nearer_band_from_every_phase(smoke_build, target_band):
+    tie_breaks = 0
+    for index in range(20):
+        status, text = smoke(smoke_build, "+case=nearer", f"+target_band={target_band}",
+                             f"+phase_ns={0.5 + index}")
+        assert status == 0, text
+        assert figure(text, "smoke_failures") == 0
+        tie_breaks += "tie-break counts" in text
+    assert tie_breaks > 0

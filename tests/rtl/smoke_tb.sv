@@ -54,6 +54,35 @@ module smoke_tb;
     end
   end
 
+  // Case tie: bands 20 and 21 read 63 and 65 over 64 cycles, and the
+  // 128-cycle counts of the tie-break come from tie_low and tie_high. The
+  // synthesised netlist has no band_count net, so it leaves this case out.
+  int tie_low = 126;
+  int tie_high = 130;
+  int expect_band = 20;
+
+`ifndef NETLIST
+  logic [8:0] forced_count;
+
+  initial begin
+    void'($value$plusargs("tie_low=%d", tie_low));
+    void'($value$plusargs("tie_high=%d", tie_high));
+    void'($value$plusargs("expect_band=%d", expect_band));
+  end
+
+  always_comb
+    if (!dut.u_sequencer.tie_break)
+      forced_count = dut.u_sequencer.band_search >= 5'd21 ? 9'd65 : 9'd63;
+    else
+      forced_count = dut.u_sequencer.band_search == 5'd20 ? 9'(tie_low) : 9'(tie_high);
+
+  // Icarus evaluates a forced expression once, so the force is made again
+  // on every change of its value
+  always @(forced_count)
+    if (test_case == "tie")
+      force dut.u_sequencer.band_count = forced_count;
+`endif
+
   // checks
   int failures = 0;
 
@@ -93,6 +122,8 @@ module smoke_tb;
   int         cycles;
   logic [7:0] value;
   realtime    stop_time;
+  real        low_true;
+  real        high_true;
 
   initial begin
     #2 rst_n = 1'b0;
@@ -147,6 +178,29 @@ module smoke_tb;
       check(!lock && !cp_en, "end band beyond 3% refused, pump off");
       read_reg(3'd4, value);
       check(value[2], "cal_fail set");
+    end else if (test_case == "tie") begin
+      read_reg(3'd4, value);
+      if (expect_band < 0) begin
+        check(!lock && !cp_en && value[2], "tie-break count beyond 4 of 128 refused, cal_fail set");
+      end else begin
+        check(lock && !value[2], "tie-break count within 4 of 128 accepted and locked");
+        check(band == 5'(expect_band), $sformatf("band %0d kept after the tie-break", expect_band));
+      end
+`ifndef NETLIST
+    end else if (test_case == "nearer") begin
+      check(lock && !lol, "locked");
+      check(band == 5'($rtoi(target_band + 0.5)), "nearest band kept");
+      if (dut.u_sequencer.tie_break) begin
+        low_true  = 128.0 * (1.0 + 0.03 * (real'(dut.u_sequencer.result) - target_band));
+        high_true = low_true + 128.0 * 0.03;
+        $display("tie-break counts %0d (true %0.2f) and %0d (true %0.2f)",
+                 dut.u_sequencer.count_low, low_true, dut.u_sequencer.count_high, high_true);
+        check(real'(dut.u_sequencer.count_low) > low_true - 1.0
+              && real'(dut.u_sequencer.count_low) < low_true + 1.0, "lower band counted over 128 cycles");
+        check(real'(dut.u_sequencer.count_high) > high_true - 1.0
+              && real'(dut.u_sequencer.count_high) < high_true + 1.0, "upper band counted over 128 cycles");
+      end
+`endif
     end else if (test_case == "refclk_stop") begin
       check(lock, "locked before the reference stops");
       @(posedge ref_clk);
