@@ -225,3 +225,11 @@ by taking ready-made edge times from Python; and two loops in ditra_ctrl (the ba
 the Gray decode of the fb_clk count) cost Icarus about 100 us a reference cycle between them. With
 those two written without loops in a scratch copy, a locked window took 48 us. The loops are still
 in the logic.
+
+Count tie fixed by a 128-cycle recount
+--------------------------------------
+The logic bench's case between_bands_nearer_1 kept band 0 from one of eight phases (see "Band search keeps the farther band on a count tie"). When the two candidates now read equally far from 64, the band in use counts on to 128 cycles, the other band is counted over 128, and the nearer is kept, with a second tie keeping the lower band. The case picks band 1 from all eight phases, and the N = 13 ramp from -40 C starts in band 8 from all eight phases where it started in band 7 (logic RTL in Icarus 13 around the model's nominal parameters). The tie-break adds 200 cycles to the search when it runs.
+
+Procedural loops in ditra_ctrl slowed Icarus
+--------------------------------------------
+The bank thermometer (a for loop over 48 bits) and the Gray decode of the fb_clk total (a loop in a function) ran on every reference cycle and cost Icarus about 100 us of CPU a cycle (see "Co-simulation spent most of its CPU outside the model"). The thermometer is now a shifted mask and the decode a per-bit reduction XOR, and a one-off Icarus run compared both with the loop forms over all 64 bank codes and all 512 Gray values without a difference. The ramp at N = 13 from -40 C went from 128.1 s to 45.3 s of CPU for about 838,000 reference cycles, 153 us to 54 us a cycle (benches/rtl_loop.py --only ramp_13_rising). No other procedural loop is left in rtl/.
