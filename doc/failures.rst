@@ -204,9 +204,7 @@ With N = 13 placed three quarters of the way from band 0 (2.37% slow at vmid) to
 the logic picked band 0 from one of eight starting phases of the oscillator. Each 64-cycle count reads
 the edge nearest either end of its window or not, so band 0 (true count 62.5) read 63 and band 1
 (64.5) read 65, and the tie kept the lower band. The count resolves 1.6%, half a band, so a tie can
-happen for any target between two bands. This is not fixed in the logic yet, and the case
-between_bands_nearer_1 of the logic bench stays as a listed miss (RTL in Icarus around the model's
-nominal parameters).
+happen for any target between two bands. The fix is the recount below.
 
 Logic bench cases depended on the case before
 ---------------------------------------------
@@ -223,8 +221,8 @@ numpy calls started BLAS threads that kept spinning (3 cores for one run), fixed
 simulator's environment; the harness did its delay arithmetic in Icarus at 12 us a window, cut to 4 us
 by taking ready-made edge times from Python; and two loops in ditra_ctrl (the bank thermometer and
 the Gray decode of the fb_clk count) cost Icarus about 100 us a reference cycle between them. With
-those two written without loops in a scratch copy, a locked window took 48 us. The loops are still
-in the logic.
+those two written without loops in a scratch copy, a locked window took 48 us, and the logic now
+has them so (see "Procedural loops in ditra_ctrl slowed Icarus").
 
 Count tie fixed by a 128-cycle recount
 --------------------------------------
