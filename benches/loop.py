@@ -58,7 +58,7 @@ r_on bank_on vdd 1
 r_step bank_step 0 1
 r_off bank_off 0 1
 xbias pd ibias_vco ibias_cp ibias_winc vmid vwl vwh vdd 0 bias
-xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd bank_on bank_step bank_off ck ckb ckd vdd 0 vco_loop units_on={UNITS_ON}
+xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd 0 bank_on bank_step bank_off ck ckb ckd vdd 0 vco_loop units_on={UNITS_ON}
 xdiv ckd 0 0 0 0 vdd fb_clk vdd 0 divider
 xqdiv ck ckb pd i ib q qb vdd 0 qdiv
 .options method=trap klu

@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks_chain  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
-OFFSET_WEIGHT = 8
+OFFSET_WEIGHT = 10
 BANDS = tuple(range(32))
 VCTRL = (0.45, 0.9, 1.35)
 VMID = 0.9
@@ -27,13 +28,24 @@ ATTEMPTS = 3
 SIGNALS = ("v(xvco.p3)", "v(xvco.n3)", "v(xvco.vtop)", "v(ck)", "v(ckb)", "v(ckd)", "i(vdd)")
 
 # typical-corner guess, used only to size the first runs
-GUESS = (446e6, 0.63, 0.15)
+GUESS = (440e6, 0.6, 0.15)
+
+# the supply and temperature ends for pushing and drift at fixed codes
+SUPPLY_ENDS = blocks_chain.SUPPLY_RANGE
+TEMPERATURE_ENDS = (-40.0, 125.0)
 
 
 class Point:
-    def __init__(self, band, vctrl, code, guess, margin):
+    def __init__(self, band, vctrl, code, guess, margin, supply=None, temp=None):
         self.band, self.vctrl, self.code = band, vctrl, code
         self.guess, self.margin = guess, margin
+        self.supply, self.temp = supply, temp
+
+    @property
+    def key(self):
+        """Band, vctrl and code, with supply and temperature where they differ from the corner's."""
+        base = (self.band, self.vctrl, self.code)
+        return base if self.supply is None and self.temp is None else base + (self.supply, self.temp)
 
     @property
     def units_on(self):
@@ -80,22 +92,23 @@ def skew(time, clock, complement, level):
 
 def deck(points, units_on, header, netlist, vdd, folder, tag, merged=True):
     """One ngspice session that runs the points in turn, all with the same static bank."""
+    temp = sim.corner_value("temp")
     lines = [f"* oscillator bench, {tag}",
              f".include {header}", f".include {netlist}", f".include {sim.ROOT / 'spice/vco.spice'}",
-             "vdd vdd 0 {vdd}", "vpd pd 0 0", "vctrl vctrl 0 0.9", "von bank_on 0 {vdd}", "vstep bank_step 0 0",
-             "voff bank_off 0 0"]
+             f"vdd vdd 0 {vdd}", "vpd pd 0 0", "vfb filt_byp 0 0", "vctrl vctrl 0 0.9", f"von bank_on 0 {vdd}",
+             "vstep bank_step 0 0", "voff bank_off 0 0"]
     lines += [f"vb{bit} b{bit} 0 0" for bit in range(5)]
     lines.append("xbias pd ibias_vco ibias_cp ibias_winc vmid vwl vwh vdd 0 bias")
     if merged:
-        lines.append("xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd bank_on bank_step bank_off ck ckb ckd vdd 0 vco_loop "
-                     f"units_on={units_on}")
+        lines.append("xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd filt_byp bank_on bank_step bank_off ck ckb ckd vdd 0 "
+                     f"vco_loop units_on={units_on}")
     else:
         controls = ["bank_on"] * units_on + ["bank_step"] + ["bank_off"] * (47 - units_on)
-        lines.append(f"xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd {' '.join(controls)} ck ckb ckd vdd 0 vco")
+        lines.append(f"xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd filt_byp {' '.join(controls)} ck ckb ckd vdd 0 vco")
 
     # next stages: pump and comparator mirror diodes, then the clock inputs as MIM dummies. The quadrature
     # divider takes about 34 fF at ck and the divider about 11 fF at ckd (tt, by .ac), routes added.
-    lines += ["vload vload 0 {vdd}",
+    lines += [f"vload vload 0 {vdd}",
               "xcp ibias_cp ibias_cp vload vload sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
               "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1",
               "xwinc ibias_winc ibias_winc vload vload sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 "
@@ -106,13 +119,17 @@ def deck(points, units_on, header, netlist, vdd, folder, tag, merged=True):
     lines += ["cw_ck ck 0 17.5f", "cw_ckb ckb 0 17.5f", "cw_ckd ckd 0 13f", "cw_ibias_vco ibias_vco 0 31f",
               "cw_vctrl vctrl 0 31f", "cw_vmid vmid 0 24f", "cw_vwl vwl 0 25f", "cw_vwh vwh 0 25f"]
 
-    # each run starts from the operating point with one ring stage held apart
+    # each run starts from the operating point with one ring stage held apart; the supply, the logic levels
+    # and the temperature are set again for every point, since a pushing or drift point changes them
     lines += [".ic v(xvco.p1)=0 v(xvco.n1)=0.8", ".option method=trap", ".control", "set wr_singlescale",
               "save " + " ".join(SIGNALS)]
     for index, point in enumerate(points):
         stop, step = point.times()
-        lines += [f"alter vb{bit} dc={vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
-        lines += [f"alter vstep dc={vdd if point.units_on[1] else 0}", f"alter vctrl dc={point.vctrl}",
+        supply = vdd if point.supply is None else point.supply
+        lines += [f"option temp={temp if point.temp is None else point.temp}"]
+        lines += [f"alter {source} dc={supply}" for source in ("vdd", "vload", "von")]
+        lines += [f"alter vb{bit} dc={supply if point.band >> bit & 1 else 0}" for bit in range(5)]
+        lines += [f"alter vstep dc={supply if point.units_on[1] else 0}", f"alter vctrl dc={point.vctrl}",
                   f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                   f"wrdata {folder / f'{tag}_{index}.txt'} " + " ".join(SIGNALS)]
     lines += [".endc", ".end"]
@@ -154,7 +171,7 @@ def run_points(points, context, tag, merged=True):
             sim.run(deck(group, units_on, header, netlist, vdd, folder, name, merged), folder, name)
             for index, point in enumerate(group):
                 try:
-                    result = measure_point(folder / f"{name}_{index}.txt", vdd)
+                    result = measure_point(folder / f"{name}_{index}.txt", vdd if point.supply is None else point.supply)
                 except ValueError as short:
                     failed.append((point, str(short)))
                     point.margin = min(2 * point.margin + 0.2, 0.6)
@@ -163,7 +180,7 @@ def run_points(points, context, tag, merged=True):
                     failed.append((point, f"{result['step_ratio']:.0f} steps a cycle"))
                     point.guess, point.margin = result["f"], 0.05
                     continue
-                results[(point.band, point.vctrl, point.code)] = result
+                results[point.key] = result
         pending = [point for point, _ in failed]
         if not pending:
             return results
@@ -245,9 +262,70 @@ def figures(table_results, bank, band_for):
     return values
 
 
+def fixed_code_points(table, band_for, vdd, temp):
+    """Pushing and drift points in the bands for N = 13 and 20, bank at mid-code, vctrl at vmid."""
+    points = []
+    for band in sorted(set(band_for.values())):
+        nominal = table[(band, VMID)]["f"]
+        points += [Point(band, VMID, MID_CODE, nominal, 0.2, supply=supply)
+                   for supply in SUPPLY_ENDS if not math.isclose(supply, vdd)]
+        points += [Point(band, VMID, MID_CODE, nominal, 0.3, temp=end)
+                   for end in TEMPERATURE_ENDS if not math.isclose(end, temp)]
+    return points
+
+
+def fixed_code_figures(table, fixed, band_for, vdd, temp):
+    """Supply pushing and drift at fixed codes, each band's and the one of largest magnitude."""
+    def frequency(band, supply=None, end=None):
+        if supply is not None and math.isclose(supply, vdd):
+            supply = None
+        if end is not None and math.isclose(end, temp):
+            end = None
+        if supply is None and end is None:
+            return table[(band, VMID)]["f"]
+        key = (band, VMID, MID_CODE, supply, end)
+        if key not in fixed:
+            raise ValueError(f"no fixed-code run for band {band} at supply {supply} and {end} C")
+        return fixed[key]["f"]
+
+    values, pushing, drift = {}, {}, {}
+    for n, band in band_for.items():
+        pushing[n] = blocks_chain.pushing_pct_per_v(frequency(band, supply=SUPPLY_ENDS[0]),
+                                                    frequency(band, supply=SUPPLY_ENDS[1]), frequency(band),
+                                                    *SUPPLY_ENDS)
+        drift[n] = blocks_chain.drift_pct(frequency(band, end=TEMPERATURE_ENDS[0]),
+                                          frequency(band, end=TEMPERATURE_ENDS[1]))
+        values[f"supply_pushing_n{n}_pct_per_v"] = pushing[n]
+        values[f"drift_n{n}_pct"] = drift[n]
+    values["supply_pushing_pct_per_v"] = blocks_chain.largest_magnitude(pushing)[1]
+    values["drift_pct"] = blocks_chain.largest_magnitude(drift)[1]
+    return values
+
+
+def chain_figures(context, table, band_for):
+    """What a reviewer asks of the current chain first, from short runs of bias and vco_dac with the ring."""
+    values = {}
+    reference = blocks_chain.reference(context, band_for[20])
+    values["ref_ua"], values["ref_supply_pct"] = reference["ref_ua"], reference["ref_supply_pct"]
+    poles = []
+    for n, band in band_for.items():
+        noise = blocks_chain.tail_noise(context, band, f"n{n}")
+        values[f"tail_n{n}_ma"] = noise["tail_ma"]
+        values[f"tail_noise_n{n}_pa"] = noise["noise_pa"]
+        if n == 20:
+            values["chain_power_n20_mw"] = noise["chain_power_mw"]
+        poles += blocks_chain.vtoi_pole(context, band).values()
+        values[f"kvco_over_f_n{n}"] = ((table[(band, VCTRL[-1])]["f"] - table[(band, VCTRL[0])]["f"])
+                                       / (VCTRL[-1] - VCTRL[0]) / table[(band, VMID)]["f"])
+    values["vtoi_pole_min_mhz"] = min(poles) / 1e6
+    values["bias_startup_us"] = blocks_chain.startup(context, band_for[20], "ramp_1us")["reference_us"]
+    return values
+
+
 def main():
     folder = sim.work_folder("osc")
-    context = (sim.header_path(folder), sim.netlist_path(folder), sim.corner_value("vdd"), folder)
+    vdd, temp = sim.corner_value("vdd"), sim.corner_value("temp")
+    context = (sim.header_path(folder), sim.netlist_path(folder), vdd, folder)
 
     table = sweep(context)
     band_for = {n: min(BANDS, key=lambda band: abs(table[(band, VMID)]["f"] - target))
@@ -264,8 +342,12 @@ def main():
     check = Point(band_for[20], VMID, MID_CODE, table[(band_for[20], VMID)]["f"], 0.05)
     full = run_points([check], context, "full", merged=False)[(check.band, VMID, MID_CODE)]
 
+    fixed = run_points(fixed_code_points(table, band_for, vdd, temp), context, "fixed")
+
     values = figures(table, bank, band_for)
     values["merged_bank_error_pct"] = (table[(check.band, VMID)]["f"] / full["f"] - 1) * 100
+    values.update(fixed_code_figures(table, fixed, band_for, vdd, temp))
+    values.update(chain_figures(context, table, band_for))
     saved = {"corner": sim.corner_name(), "vctrl": VCTRL, "bands": BANDS,
              "frequency_hz": [[table[(band, vctrl)]["f"] for vctrl in VCTRL] for band in BANDS],
              "figures": values}

@@ -4,11 +4,11 @@
 * the bank, 48 units of about 3 um. The bias block sits outside the oscillator
 * and is wired at the pll level.
 
-.subckt vco b0 b1 b2 b3 b4 vctrl ibias pd
+.subckt vco b0 b1 b2 b3 b4 vctrl ibias pd filt_byp
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
 + t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
 + ck ckb ckd vdd vss
-xdac b0 b1 b2 b3 b4 vctrl ibias pd vtop vdd vss vco_dac
+xdac b0 b1 b2 b3 b4 vctrl ibias pd filt_byp vtop vdd vss vco_dac
 xring vtop p1 n1 p2 n2 p3 n3 vss ring
 xbuf p3 n3 pd ck ckb ckd vdd vss vcobuf
 
@@ -74,9 +74,9 @@ cw_n3 n3 vss 25.9f
 
 * Loop version: the static bank as merged units. units_on units follow bank_on,
 * one unit follows bank_step and the other 47 - units_on follow bank_off.
-.subckt vco_loop b0 b1 b2 b3 b4 vctrl ibias pd bank_on bank_step bank_off
+.subckt vco_loop b0 b1 b2 b3 b4 vctrl ibias pd filt_byp bank_on bank_step bank_off
 + ck ckb ckd vdd vss units_on=24
-xdac b0 b1 b2 b3 b4 vctrl ibias pd vtop vdd vss vco_dac
+xdac b0 b1 b2 b3 b4 vctrl ibias pd filt_byp vtop vdd vss vco_dac
 xring vtop p1 n1 p2 n2 p3 n3 vss ring
 xbuf p3 n3 pd ck ckb ckd vdd vss vcobuf
 

@@ -113,7 +113,7 @@ def test_figures_of_an_ideal_oscillator():
     low, high = math.exp(gain * 0.45), math.exp(gain * 1.35)
     overlap = (weights[:-1] ** slope * high - weights[1:] ** slope * low) / (weights[1:] ** slope * (high - low))
     assert values["overlap_min_pct"] == pytest.approx(100 * overlap.min())
-    assert values["f_low_mhz"] == pytest.approx(340 * 8 ** slope * low)
+    assert values["f_low_mhz"] == pytest.approx(340 * osc.OFFSET_WEIGHT ** slope * low)
 
 
 def test_figures_pick_the_worst_band():

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 160 {}
 L 4 -80 0 -100 0 {}
 T {b0} -75 -6 0 0 0.2 0.2 {}
 L 4 -80 20 -100 20 {}
@@ -22,6 +22,8 @@ L 4 -80 100 -100 100 {}
 T {vctrl} -75 94 0 0 0.2 0.2 {}
 L 4 -80 120 -100 120 {}
 T {pd} -75 114 0 0 0.2 0.2 {}
+L 4 -80 140 -100 140 {}
+T {filt_byp} -75 134 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 T {ibias} 75 -6 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
@@ -30,7 +32,7 @@ L 4 80 40 100 40 {}
 T {vdd} 75 34 0 1 0.2 0.2 {}
 L 4 80 60 100 60 {}
 T {vss} 75 54 0 1 0.2 0.2 {}
-T {@symname} 0 145 0 0 0.25 0.25 {hcenter=true}
+T {@symname} 0 165 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -35 0 0 0.25 0.25 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=b0 dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=b1 dir=in}
@@ -40,6 +42,7 @@ B 5 -102.5 77.5 -97.5 82.5 {name=b4 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=vctrl dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=ibias dir=inout}
 B 5 -102.5 117.5 -97.5 122.5 {name=pd dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=filt_byp dir=in}
 B 5 97.5 17.5 102.5 22.5 {name=itail dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=vdd dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
