@@ -172,3 +172,28 @@ Start from an alternating state looked like a wrong division
 
 With q and the modulus node of the four cells set alternately high and low, the first fb_clk periods were 3, 7 and 11 ckd cycles, and the bench counted one wrong period at N = 19. The divider was right after about one output period, because a stored state has to pass through the last cell before the modulus chain is consistent. Start runs are now judged only after two output periods, and every start state then divides exactly.
 
+
+Low-threshold DAC units made the tail follow the supply
+-------------------------------------------------------
+
+The first supply-independent chain used pfet_01v8_lvt unit sources and mirrors at L = 1 um. Their output conductance is about 13%/V at 0.6 V against 5%/V for pfet_01v8, so with the reference itself moving under 1% the tail still rose 6% from 1.71 to 1.89 V at a fixed 1.15 V ring node, and the oscillator pushed +12.5%/V in the N = 20 band and +14.6%/V in the N = 13 band (schematic netlist of the chain alone, tt). The units and every mirror off the filtered gate are now regular-Vt pfets, the fixed-share units at L = 2 um, the core mirrors of the bias at L = 8 um, and the bias's sink to the DAC has a wide lvt cascode on its own gate. The osc bench now gives 4.3 and -0.3%/V at tt and 6.3 and 4.8%/V at ff_cold.
+
+A short clamp leaked through the filter resistor
+-------------------------------------------------
+
+A 0.15 um pfet held the filtered gate at vdd in power-down. At ff and 125 C its off-current of about 45 nA dropped 90 mV across the 2 Mohm filter resistor and cut the fixed share by a fifth, so the drift at fixed codes read -22% at ff_cold against -4% and -9% at tt. The clamp was removed. In power-down the diode's node is clamped to vdd, and the filter resistor takes the filtered gate there too, through the bypass within tens of ns while filt_byp is high, so the chain draws 20 nA at tt. The drift at ff_cold is now +2.0% and -1.8%.
+
+V-to-I pole fell to 69 MHz where the upper half turns on
+---------------------------------------------------------
+
+The upper half of the V-to-I feeds its output through an lvt diode (na). Near vctrl = 0.65 V that diode carries only the few uA of the input device as it turns on, so its node pole dropped and the tail's -3 dB point fell to 69 MHz (schematic, tt, benches/blocks_chain.py with the ring attached), although it was 100 MHz and more elsewhere. A 5 uA sink on na keeps the diode conducting, and the lowest pole over 0.45 to 1.35 V is now 91 MHz at tt and 75 MHz at ss_hot.
+
+Filter resistor in res_xhigh_po read noiseless
+-----------------------------------------------
+
+The kit's res_xhigh_po body is a behavioural resistor, so .noise gives it no thermal noise. With the fixed-share filter resistor in that device the chain's noise at 1 MHz left the resistor out (0.1 pA against 14 pA for the same resistance in res_high_po). Resistors whose noise matters are drawn in res_high_po.
+
+Tail settled 3.4 us after power-down
+------------------------------------
+
+Filters on the NMOS tail bias (280 kohm, 3.5 pF) and on the V-to-I reference string (100 kohm, 7 pF) left the tail 6% short 1 us after pd fell, and it took 3.4 us to come within 1% (schematic, tt, band 16). The tail bias filter was dropped for a diode at twice the current, and the string runs at 40 uA with a quarter of the resistance. The tail now settles in 1.5 to 1.7 us, limited by the bias current slewing the unit gates.
