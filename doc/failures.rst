@@ -256,3 +256,13 @@ Tail settled 3.4 us after power-down
 ------------------------------------
 
 Filters on the NMOS tail bias (280 kohm, 3.5 pF) and on the V-to-I reference string (100 kohm, 7 pF) left the tail 6% short 1 us after pd fell, and it took 3.4 us to come within 1% (schematic, tt, band 16). The tail bias filter was dropped for a diode at twice the current, and the string runs at 40 uA with a quarter of the resistance. The tail now settles in 1.5 to 1.7 us, limited by the bias current slewing the unit gates.
+
+Current chain outlasted the settle wait
+---------------------------------------
+
+The bias start-up record (schematic, tt, ss_hot and ff_cold) shows the oscillator's tail current within 1% of its final value only 1.48 to 1.66 us after pd falls, because the bias current slews the 35 pF of the fixed-share DAC's unit gates. The sequencer waited 32 reference cycles in settle and 8 in band wait, so the first count of band 16 began 0.82 us after a rise of enable, read low, and could keep bit 4 of the band wrongly. The first settle after reset or a rise of enable now lasts 128 cycles, which starts that count 2.74 us after pd falls, and restarts with the chain running keep 32. The worst lock from reset release in the loop model with the logic went from 15.64 to 17.56 us (the long-settle lock record).
+
+Watchdog raised lol late once fb_clk slowed
+-------------------------------------------
+
+With the long settle the logic bench case reference_stop failed, with lol 214.7 ns after the last ref_clk rise against 0.2 us. Once the reference stops the pump's down current pulls fb_clk 6 to 8% low, and the watchdog's 8 cycles then took 190 to 215 ns depending on where fb_clk fell against ref_clk at the logic. The earlier logic passed only because its lock left fb_clk just behind ref_clk, and it missed the limit for half of the skews too (the reference-stop skew record, model with the logic in Icarus). The watchdog now fires after 6 cycles, which gives 147 to 171 ns, and the smoke bench slows fb_clk by 8% once the reference stops and checks twenty phases.

@@ -16,7 +16,7 @@ Reset, an accepted ndiv write and a rise of enable all send the sequencer back t
      - Reference cycles
      - What happens
    * - settle
-     - 32
+     - 128 after reset or a rise of enable, otherwise 32
      - Bias, oscillator and the preset filter settle. N is checked at the end, and a value outside 13 to 20 ends in cal_fail.
    * - search
      - 5 x (8 + 64)
@@ -39,6 +39,15 @@ Reset, an accepted ndiv write and a rise of enable all send the sequencer back t
 
 With band_override set the search is skipped and the sequence goes from settle straight to filter with the band register. A refused end band or a bad N leaves the sequencer in a failed state with cal_fail set and the pump off until the next restart, so lock is never declared.
 
+Settle after power-up
+~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator's current chain takes 1.48 to 1.66 us after pd falls before its tail current is within 1% of its final value (the bias start-up record in doc/records, schematic, tt, ss_hot and ff_cold), because the bias current slews the 35 pF of the fixed-share DAC's unit gates. With a 32-cycle settle, band 16 would be counted from 0.82 us on, read low, and the search could keep bit 4 when it should clear it. So the first settle after a rise of enable lasts 128 cycles (2.56 us), and the first count then begins 2.74 us after pd falls, over 1 us after the slowest corner has settled. A restart with the chain running (an ndiv write, a relock after lol or a lost reference) keeps the 32-cycle settle, since nothing in the chain has moved.
+
+The first settle after reset is the long one too. enable resets to 1, so pd is low for the whole of reset, but the logic cannot tell a reset given with the chain running from a power-on reset, and the latter is the usual start. On a 1 us supply ramp the tail settles 2.34 us after the ramp begins (tt), which is 1.39 us after the supply passes 1.71 V. A reset released as the supply enters its range would therefore meet a tail that is still moving, and the long settle covers it with 1.3 us to spare. The integration must hold rst_n until the supply is within its range. We accept the cost, which is 96 cycles (1.92 us) on every start from reset.
+
+The sequencer keeps a flag (waking) that is set in reset and while enable is low, and cleared when a long settle runs to its end. A restart during the long settle, such as software writing N just after reset, therefore starts the long settle again rather than a short one.
+
 Band search
 -----------
 
@@ -59,9 +68,9 @@ After a tie-break the kept band is accepted when its 128-cycle count is within 4
 
 With the tie-break, the band kept is never more than 1.6% farther from the target than the other candidate. Without a tie the two errors differ by at least one count, and over 64 cycles that already bounds a wrong choice to 1.6%. A target 0.6 of the way from band 0 to band 1 (1.95% and 1.30% away) can therefore still end in band 0 from some phases.
 
-The tie-break adds 200 cycles (4.0 us). The longest search is the band 0 count followed by a tie-break, which is 665 cycles from the start of settle to the end of pick (32 + 5 x 72 + 72 + 1 + 63 + 8 + 128 + 1), against 465 without it. With the filter wait the pump then starts 681 cycles (13.6 us) after the sequence begins.
+The tie-break adds 200 cycles (4.0 us). The longest search is the band 0 count followed by a tie-break after a long settle, which is 761 cycles from the start of settle to the end of pick (128 + 5 x 72 + 72 + 1 + 63 + 8 + 128 + 1), against 561 without the tie-break. With the filter wait the pump then starts 777 cycles (15.5 us) after the sequence begins. After a short settle every figure is 96 cycles less.
 
-In the loop model with the logic in Icarus, at N = 13 between bands 0 and 1 over 16 phases, lock came 15.64 us after reset release on that path and 11.0 us with the band 0 count alone (the one-off tie-break lock run in doc/records, nominal loop parameters). The specification allows 20 us.
+In the loop model with the logic in Icarus, at N = 13 between bands 0 and 1 over 16 phases, lock came at worst 17.56 us (878 cycles) after reset release on that path and 12.92 us with the band 0 count alone (the long-settle lock record in doc/records, nominal loop parameters). These runs start from reset and write N inside the long settle, and a start after a rise of enable runs the same sequence, so it locks the same time after the enable write. A restart with the chain running is 1.92 us shorter, 15.64 us at worst in the same runs with the short settle. The specification allows 20 us from reset release.
 
 Lock and loss of lock
 ---------------------
@@ -79,9 +88,9 @@ lol is sticky until a 1 is written to its status bit. With auto_relock set (the 
 Lost reference
 --------------
 
-With ref_clk stopped, nothing on ref_clk can act, so the watchdog runs on fb_clk. A 2-bit Gray count of ref_clk edges crosses into the fb_clk domain through two flops, and while the pump runs, ref_lost is raised when that count has stood for 8 fb_clk cycles. In lock the two clocks share one frequency, which is why a sampled ref_clk or a toggle bit would not do (DR-25). ref_lost turns cp_en off, clears the lock pin and sets the lol pin through gates, without a ref_clk edge.
+With ref_clk stopped, nothing on ref_clk can act, so the watchdog runs on fb_clk. A 2-bit Gray count of ref_clk edges crosses into the fb_clk domain through two flops, and while the pump runs, ref_lost is raised when that count has stood for 6 fb_clk cycles. In lock the two clocks share one frequency, which is why a sampled ref_clk or a toggle bit would not do (DR-25). In lock the synchronised count never stands for more than 2 cycles, and during acquisition fb_clk is far from the 5 times ref_clk that would make it stand for 6. ref_lost turns cp_en off, clears the lock pin and sets the lol pin through gates, without a ref_clk edge.
 
-With fb_clk at 50 MHz, lol rises 180 to 200 ns after the last ref_clk rise (191 ns in the smoke case refclk_stop). When ref_clk returns, ref_lost is brought into the reference domain through two flops, where it sets the sticky lol and ref_lost status bits. It then either restarts the sequence (auto_relock) or leaves the loop stopped with the pump off until the next restart. The fb_clk side holds ref_lost until the reference domain acknowledges it.
+lol rises on the 8th fb_clk edge after the last ref_clk rise, 7 to 8 fb_clk periods after it. Once the reference stops, the pump's down current pulls vctrl to its floor and fb_clk falls 6 to 8% below 50 MHz in the loop model, which gives 147 to 171 ns for any skew of fb_clk at the logic (the reference-stop skew record in doc/records). The plan's 8 cycles gave 190 to 215 ns, past the 0.2 us that the lost-reference case allows for half the skews. When ref_clk returns, ref_lost is brought into the reference domain through two flops, where it sets the sticky lol and ref_lost status bits. It then either restarts the sequence (auto_relock) or leaves the loop stopped with the pump off until the next restart. The fb_clk side holds ref_lost until the reference domain acknowledges it.
 
 Drift tracking
 --------------
@@ -91,7 +100,7 @@ While locked with track_en set and no bank override, a window comparator output 
 Power-down
 ----------
 
-pd is the inverse of enable and reaches every analog block except refbuf, so ref_clk and the logic keep running. While enable is low the sequencer stays in its first state with lock clear, and the lock detector, tracker, watchdog and relock are idle. Writing enable 0 and then 1 therefore gives no lol and no cal_fail, and the loop locks again after a new search.
+pd is the inverse of enable and reaches every analog block except refbuf, so ref_clk and the logic keep running. While enable is low the sequencer stays in its first state with lock clear, and the lock detector, tracker, watchdog and relock are idle. Writing enable 0 and then 1 therefore gives no lol and no cal_fail, and the loop locks again after the long settle and a new search.
 
 Registers
 ---------
@@ -203,6 +212,8 @@ Checks
 
 ``make rtl`` compiles the logic in Icarus with warnings as failures, synthesises it in Yosys against the typical sky130_fd_sc_hd library, and fails on a latch, a net with two drivers or an unmapped cell. ``make reset-test`` runs tests/rtl/reset_tb.sv in Icarus: it asserts rst_n with both clocks stopped and every input driven, releases it with both clocks running, and prints reset_unknown_outputs, the number of the 75 output bits that are X or Z 10 reference cycles later. ``make rtl-smoke`` runs the directed cases of tests/rtl/smoke_tb.sv, and ``make rtl-gates`` repeats the reset test and the smoke cases on the synthesised netlist with the kit's cell models. tests/test_rtl.py runs all of them, checks that the rtl check refuses a latch and two drivers, checks that the reset test counts an undriven output, and runs the end-band acceptance cases at three phases of fb_clk. It also runs the smoke case tie with six pairs of forced 128-cycle counts (both orders of a nearer band, a second tie, and the limit of 4 met and missed), and the case nearer at twenty phases of fb_clk for targets 20.25, 20.75 and 0.75 bands, each a quarter band from the nearer band. The case nearer checks that the nearest band is kept from every phase, that a tie-break ran from one phase at least, and that each 128-cycle count lies within one edge of its true value.
 
+The smoke cases' lock and pump-on counts are checked to the cycle, so a change of any wait shows up. The case refclk_stop runs at twenty phases of fb_clk, each of which must raise lol within 200 ns. Two edited copies of the logic must fail: one whose settle after power-up is 32 cycles (the case enable_toggle catches it), and one whose watchdog waits 8 cycles (late at 15 of the 20 phases).
+
 .. list-table::
    :header-rows: 1
    :widths: 44 16 40
@@ -211,25 +222,31 @@ Checks
      - Value
      - Run
    * - Cells after synthesis, typical library
-     - 1070
+     - 1119
      - make rtl (Yosys 0.69), synthesised netlist
    * - Output bits unknown after reset
      - 0 of 75
      - make reset-test (Icarus 13), RTL; make rtl-gates, netlist
    * - Reset release to lock, band 20, fb_clk on target
-     - 477 cycles (9.5 us)
+     - 573 cycles (11.5 us)
      - make rtl-smoke, case main, RTL and netlist
    * - Same with the band 0 count
-     - 549 cycles (11.0 us)
-     - smoke_tb with +target_band=-0.6667, RTL
+     - 645 cycles (12.9 us)
+     - smoke_tb with +case=accept +target_band=-0.6667, RTL
    * - Same with a tie-break, band 20
-     - 677 cycles (13.5 us)
+     - 773 cycles (15.5 us)
      - make rtl-smoke, case tie, RTL
    * - Same with the band 0 count and a tie-break
-     - 749 cycles (15.0 us)
-     - smoke_tb with +case=nearer +target_band=0.75 +phase_ns=19.5, RTL
-   * - lol after the last ref_clk rise, fb_clk at 50 MHz
-     - 191 ns
-     - make rtl-smoke, case refclk_stop, RTL
+     - 845 cycles (16.9 us)
+     - smoke_tb with +case=nearer +target_band=0.75 +phase_ns=1.5, RTL
+   * - Write of enable 1 to pump on, band 20
+     - 506 cycles
+     - make rtl-smoke, case enable_toggle, RTL and netlist
+   * - ndiv write in lock to pump on, band 20
+     - 410 cycles
+     - make rtl-smoke, case enable_toggle, RTL and netlist
+   * - lol after the last ref_clk rise, fb_clk 8% slow once stopped
+     - 152 ns (152 to 169 ns over 20 phases)
+     - make rtl-smoke, case refclk_stop, RTL; tests/test_rtl.py for the phases
 
-These are logic simulations only. The smoke bench's oscillator is a delay that follows the band (3% a band), and its phase detector reads ph_in whenever the pump runs, so the lock times above leave out acquisition. The self-checking bench that closes the loop around the model, the crossing checks and the timing of the OpenROAD flow are not part of these checks.
+These are logic simulations only. The smoke bench's oscillator is a delay that follows the band (3% a band) and runs 8% slow while the reference is stopped, and its phase detector reads ph_in whenever the pump runs, so the lock times above leave out acquisition. The self-checking bench that closes the loop around the model, the crossing checks and the timing of the OpenROAD flow are not part of these checks.

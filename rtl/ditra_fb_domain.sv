@@ -3,7 +3,7 @@
 // Everything here runs on fb_clk. A free-running count of fb_clk edges is
 // kept in Gray code so the reference domain can sample it through two flops.
 // The watchdog takes a 2-bit Gray count of ref_clk through two flops and
-// raises ref_lost when that count has stood still for 8 fb_clk cycles while
+// raises ref_lost when that count has stood still for 6 fb_clk cycles while
 // armed. ref_lost holds until the reference domain acknowledges it, because
 // that domain can only see it once ref_clk runs again.
 `timescale 1ns / 1ps
@@ -11,7 +11,10 @@
 
 module ditra_fb_domain #(
   parameter int COUNT_BITS = 9,
-  parameter int STALL_CYCLES = 8
+  // The pump's down current pulls fb_clk 6 to 8% low once the reference
+  // stops, and 8 cycles then took lol past 0.2 us for fb_clk lagging at the
+  // logic. In lock the synchronised count never stands for more than 2.
+  parameter int STALL_CYCLES = 6
 ) (
   input  wire                   fb_clk,
   input  wire                   rst_n,
@@ -67,7 +70,7 @@ module ditra_fb_domain #(
       ref_gray_last <= ref_gray_sync;
 
       // stall_count is the age of the synchronised count in fb_clk cycles,
-      // and ref_lost rises when that age reaches 8
+      // and ref_lost rises when that age reaches STALL_CYCLES
       if (!arm_sync || ref_lost)
         stall_count <= '0;
       else if (ref_moved)

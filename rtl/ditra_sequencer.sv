@@ -7,7 +7,9 @@
 // over 128 cycles and the nearer is kept, or the lower one on a second tie.
 // The filter bypass is then released and the pump started, and the loop runs
 // until the next restart. A refused end band or an N outside 13 to 20 stops
-// here with cal_fail set.
+// here with cal_fail set. The first settle after reset or a rise of enable is
+// four times the usual length, since the oscillator's current chain has only
+// just been powered.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -34,6 +36,7 @@ module ditra_sequencer #(
 );
 
   localparam int SETTLE_CYCLES    = 32;
+  localparam int WAKE_CYCLES      = 128;
   localparam int BAND_WAIT_CYCLES = 8;
   localparam int COUNT_CYCLES     = 64;
   localparam int LONG_CYCLES      = 128;
@@ -58,6 +61,7 @@ module ditra_sequencer #(
   state_t state, state_next;
 
   logic [6:0]            timer;
+  logic                  waking;
   logic [2:0]            trial_bit;
   logic [4:0]            result;
   logic                  recount;
@@ -104,7 +108,7 @@ module ditra_sequencer #(
   logic timer_done;
   always_comb
     case (state)
-      SETTLE:     timer_done = timer == 7'(SETTLE_CYCLES - 1);
+      SETTLE:     timer_done = timer == (waking ? 7'(WAKE_CYCLES - 1) : 7'(SETTLE_CYCLES - 1));
       BAND_WAIT:  timer_done = timer == 7'(BAND_WAIT_CYCLES - 1);
       BAND_COUNT: timer_done = timer == (tie_break ? 7'(LONG_CYCLES - 1) : 7'(COUNT_CYCLES - 1));
       EXTEND:     timer_done = timer == 7'(LONG_CYCLES - COUNT_CYCLES - 2);
@@ -178,6 +182,7 @@ module ditra_sequencer #(
     if (!rst_n) begin
       state       <= IDLE;
       timer       <= '0;
+      waking      <= 1'b1;
       trial_bit   <= 3'd4;
       result      <= '0;
       recount     <= 1'b0;
@@ -192,6 +197,14 @@ module ditra_sequencer #(
     end else begin
       state <= state_next;
       timer <= state_next != state ? '0 : timer + 1'b1;
+
+      // The tail current settles 1.5 to 1.7 us after pd falls, so the long
+      // settle covers every start that may follow a power-down. It holds
+      // through a restart until one long settle has run to its end.
+      if (!enable)
+        waking <= 1'b1;
+      else if (state == SETTLE && timer_done)
+        waking <= 1'b0;
 
       if (state_next == BAND_COUNT && state != BAND_COUNT)
         count_mark <= fb_total;

@@ -106,10 +106,22 @@ def test_reset_test_fails_without_the_design(tmp_path):
 
 # smoke cases
 
+def lock_cycles(text):
+    return re.findall(r"^lock (\d+) reference cycles after reset, band 20$", text, re.M)
+
+
+def pump_cycles(text):
+    return re.findall(r"^pump on (\d+) reference cycles after ", text, re.M)
+
+
+# Every start in the smoke cases follows reset, so the first settle is the
+# long one (128 cycles). The tie case adds the 200-cycle tie-break.
 def test_smoke_cases():
     result = run_make("rtl-smoke")
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 5
+    assert lock_cycles(result.stdout) == ["573"] * 4 + ["773"]
+    assert pump_cycles(result.stdout) == ["506", "410", "506"]
 
 
 def test_netlist_passes_reset_and_smoke():
@@ -117,6 +129,25 @@ def test_netlist_passes_reset_and_smoke():
     assert result.returncode == 0, result.stdout + result.stderr
     assert figure(result.stdout, "reset_unknown_outputs") == 0
     assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 3
+    assert lock_cycles(result.stdout) == ["573"] * 3
+    assert pump_cycles(result.stdout) == ["506", "410", "506"]
+
+
+def test_lock_cycles_read_only_their_lines():
+    text = ("lock 573 reference cycles after reset, band 20\n"
+            "no lock 1040 reference cycles after reset, band 20\n"
+            "lock 645 reference cycles after reset, band 0\n"
+            "pump on 410 reference cycles after an ndiv write in lock\n")
+    assert lock_cycles(text) == ["573"]
+    assert pump_cycles(text) == ["410"]
+    assert lock_cycles("") == [] and pump_cycles("lock 573") == []
+
+
+def test_smoke_catches_a_short_settle_after_power_down(tmp_path):
+    copy = rtl_copy(tmp_path, "ditra_sequencer.sv", "WAKE_CYCLES      = 128;", "WAKE_CYCLES      = 32;")
+    result = run_make("rtl-smoke", f"RTL_DIR={copy}", f"RTL_BUILD={tmp_path / 'build'}")
+    assert result.returncode != 0
+    assert "FAIL  pump on 506 cycles after enable 1 (settle 128)" in result.stdout
 
 
 # End band 2% and 6% off the target at either end of the band range, at
@@ -130,14 +161,17 @@ END_BANDS = [
 ]
 
 
-@pytest.fixture(scope="module")
-def smoke_build(tmp_path_factory):
-    build = tmp_path_factory.mktemp("smoke")
-    sources = sorted(str(path) for path in RTL.glob("*.sv"))
-    assert sources, "no SystemVerilog in rtl/"
+def compile_smoke(rtl_dir, build):
+    sources = sorted(str(path) for path in Path(rtl_dir).glob("*.sv"))
+    assert sources, f"no SystemVerilog in {rtl_dir}"
     subprocess.run(["iverilog", "-g2012", "-s", "smoke_tb", "-o", str(build / "smoke_tb.vvp"),
                     *sources, str(ROOT / "tests/rtl/smoke_tb.sv")], check=True)
     return build / "smoke_tb.vvp"
+
+
+@pytest.fixture(scope="module")
+def smoke_build(tmp_path_factory):
+    return compile_smoke(RTL, tmp_path_factory.mktemp("smoke"))
 
 
 @pytest.mark.parametrize("phase_ns", [0.5, 7.3, 19.5])
@@ -179,7 +213,7 @@ def test_tie_break_choice(smoke_build, low, high, band):
     if band is None:
         assert re.search(r"^no lock .* band 20$", text, re.M), text
     else:
-        assert re.search(rf"^lock 677 reference cycles after reset, band {band}$", text, re.M), text
+        assert re.search(rf"^lock 773 reference cycles after reset, band {band}$", text, re.M), text
 
 
 # Targets a quarter band from the nearer band, where some phases of fb_clk
@@ -196,3 +230,32 @@ def test_nearer_band_from_every_phase(smoke_build, target_band):
         assert figure(text, "smoke_failures") == 0
         tie_breaks += "tie-break counts" in text
     assert tie_breaks > 0
+
+
+# The reference stops at twenty phases of fb_clk, which slows by 8% once it
+# has. lol must rise within 0.2 us of the last ref_clk rise from each of them.
+STOP_PHASES = [0.5 + index for index in range(20)]
+
+
+def stop_delays(build):
+    delays = []
+    for phase_ns in STOP_PHASES:
+        status, text = smoke(build, "+case=refclk_stop", f"+phase_ns={phase_ns}")
+        found = re.findall(r"^lol ([0-9.]+) ns after the last ref_clk rise$", text, re.M)
+        assert len(found) == 1, text
+        delays.append((float(found[0]), status, text))
+    return delays
+
+
+def test_lost_reference_from_every_phase(smoke_build):
+    for delay, status, text in stop_delays(smoke_build):
+        assert status == 0, text
+        assert figure(text, "smoke_failures") == 0
+        assert 140.0 < delay <= 200.0, text
+
+
+def test_lost_reference_catches_an_eight_cycle_watchdog(tmp_path):
+    copy = rtl_copy(tmp_path, "ditra_fb_domain.sv", "parameter int STALL_CYCLES = 6",
+                    "parameter int STALL_CYCLES = 8")
+    late = [delay for delay, status, _ in stop_delays(compile_smoke(copy, tmp_path)) if status != 0]
+    assert late and min(late) > 200.0

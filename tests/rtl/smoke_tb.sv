@@ -34,7 +34,9 @@ module smoke_tb;
     .icp_trim, .pd, .lock, .lol);
 
   // Oscillator over N: each band is 3% faster than the one below, and the
-  // band named by target_band gives exactly 50 MHz at fb_clk.
+  // band named by target_band gives exactly 50 MHz at fb_clk. With the
+  // reference stopped the pump's down current pulls it 8% low, a little more
+  // than the loop model's 6 to 8%.
   string test_case = "main";
   real   target_band = 20.0;
   real   phase_ns = 3.0;
@@ -49,7 +51,7 @@ module smoke_tb;
     forever begin
       if (pd)
         @(negedge pd);
-      #(10.0 / (1.0 + 0.03 * (real'(band) - target_band)));
+      #((ref_running ? 10.0 : 10.8) / (1.0 + 0.03 * (real'(band) - target_band)));
       fb_clk = ~fb_clk;
     end
   end
@@ -116,6 +118,16 @@ module smoke_tb;
     while (!lock && cycles < max_cycles) begin
       @(posedge ref_clk);
       cycles++;
+    end
+  endtask
+
+  // Counts to the edge that sets cp_en. wait_lock samples before its edge's
+  // updates, so its count includes one edge more.
+  task automatic wait_pump(input int max_cycles, output int cycles);
+    cycles = 0;
+    while (!cp_en && cycles < max_cycles) begin
+      @(posedge ref_clk);
+      #1 cycles++;
     end
   endtask
 
@@ -226,16 +238,41 @@ module smoke_tb;
       repeat (4) @(posedge ref_clk);
       check(pd && !lock && !cp_en && pfd_rst, "enable 0 powers down and holds the loop");
       repeat (200) @(posedge ref_clk);
+
+      // the settle after a rise of enable is 128 cycles, after a restart in lock 32
       write_reg(3'd0, 8'h27);
+      wait_pump(1000, cycles);
+      $display("pump on %0d reference cycles after enable 1", cycles);
+      check(cycles == 506, "pump on 506 cycles after enable 1 (settle 128)");
       wait_lock(1000, cycles);
       check(lock && !lol, "locked again after enable 1, no lol");
       read_reg(3'd4, value);
       check(!value[1] && !value[2], "status shows no lol and no cal_fail");
+      write_reg(3'd1, 8'd16);
+      wait_pump(1000, cycles);
+      $display("pump on %0d reference cycles after an ndiv write in lock", cycles);
+      check(cycles == 410, "pump on 410 cycles after an ndiv write in lock (settle 32)");
+      wait_lock(1000, cycles);
+      check(lock && !lol, "locked again after the ndiv write, no lol");
+
+      // a restart inside the long settle starts the long settle again
+      write_reg(3'd0, 8'h26);
+      repeat (20) @(posedge ref_clk);
+      write_reg(3'd0, 8'h27);
+      repeat (100) @(posedge ref_clk);
+      write_reg(3'd1, 8'd16);
+      wait_pump(1000, cycles);
+      $display("pump on %0d reference cycles after an ndiv write in the long settle", cycles);
+      check(cycles == 506, "pump on 506 cycles after an ndiv write in the long settle");
+      wait_lock(1000, cycles);
+      check(lock && !lol, "locked again, no lol");
     end else if (test_case == "ndiv_forced") begin
       force dut.ndiv = 5'd12;
       write_reg(3'd0, 8'h26);
       write_reg(3'd0, 8'h27);
-      repeat (40) @(posedge ref_clk);
+      repeat (128) @(posedge ref_clk);
+      check(!dut.cal_fail, "N not judged before the 128-cycle settle ends");
+      repeat (2) @(posedge ref_clk);
       check(dut.cal_fail && !cp_en, "N of 12 at the search start sets cal_fail");
       release dut.ndiv;
     end else
