@@ -1,0 +1,830 @@
+#!/usr/bin/env python3
+"""Model bench: block measurements at the corner on transistors, then the loop model's fits."""
+
+import json
+import math
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockmeasure  # noqa: E402
+import blocks_divpfd  # noqa: E402
+import blocks_pump  # noqa: E402
+import osc  # noqa: E402
+import sim  # noqa: E402
+
+LEVELS = (sim.ROOT / "spice/vco.spice", sim.ROOT / "spice/divider.spice")
+
+F_REF = 50e6
+PERIOD = 1 / F_REF
+VMID = 0.9
+ICP_CODE = 1
+ICP_CODES = (0, 1, 2, 3)
+
+# pump charge: up - dn widths at the PFD inputs, the full table at vmid and a few at the ends
+PUMP_WIDTHS = (-1e-9, -0.5e-9, -0.2e-9, -0.1e-9, -0.05e-9, 0.0, 0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9)
+PUMP_ENDS = (0.45, 1.35)
+PUMP_END_WIDTHS = (-1e-9, -0.2e-9, 0.0, 0.2e-9, 1e-9)
+GUARD = 5e-9
+PUMP_MAX_STEP = 0.2e-9
+
+# phase window: error magnitudes over 30% either side of the 1.5 ns and 6 ns thresholds, both signs
+WINDOW_ERRORS = (1.05e-9, 1.2e-9, 1.35e-9, 1.5e-9, 1.65e-9, 1.8e-9, 1.95e-9,
+                 4.2e-9, 4.8e-9, 5.4e-9, 6.0e-9, 6.6e-9, 7.2e-9, 7.8e-9)
+
+# reference and feedback drive
+REF_RISE = 1e-9
+FB_RISE = 100e-12
+FIRST_EDGE = 10e-9
+WARM_UP_CYCLES = 1
+
+# divider delay at N = 20
+DIVIDER_RATIO = 20
+DIVIDER_CLOCK = 1.0e9
+DIVIDER_SETTLE = 6e-9
+
+# leakage and trim by .dc
+LEAK_SWEEP = (0.45, 1.35, 0.05)
+
+# vctrl node by .ac, log sweep
+NODE_SWEEP = (10, 1e4, 3e8)
+
+# window comparators: slow ramps either side of each measured threshold
+RAMP_SPAN = 0.04
+RAMP_RATE = 10e3
+
+# preset from 0 V after the bias comes out of power-down
+PRESET_RUN = 3e-6
+PRESET_TOLERANCE = 0.01
+
+# oscillator: anchor bands at vmid, then the bands for N = 13 and N = 20
+TEMPERATURES = (-40, 27, 125)
+ANCHOR_BANDS = (0, 8, 16, 24, 31)
+TUNING_VCTRL = (0.45, 0.65, 1.15, 1.35)
+TARGETS = {13: 650e6, 20: 1000e6}
+MID_CODE = 24
+BANK_UNITS = 48
+BANK_CODES = (0, MID_CODE, BANK_UNITS)
+ANCHOR_MARGIN = 0.35
+TUNING_MARGIN = 0.08
+ATTEMPTS = 3
+POLE_SWEEP = (10, 1e6, 3e9)
+
+
+class Bench:
+    """The corner's models, the cell netlists and the ports the decks wire by name."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.header = sim.header_path(self.folder)
+        self.netlist = sim.netlist_path(self.folder)
+        self.vdd = sim.corner_value("vdd")
+        self.temperature = sim.corner_value("temp")
+        text = "\n".join(netlist_text(path) for path in (self.netlist, *LEVELS))
+        self.ports = blockmeasure.subckt_ports(text)
+        self.decks = 0
+
+    def x(self, name, cell, parameters="", **nets):
+        return blockmeasure.instance(name, cell, nets, self.ports, parameters)
+
+    def includes(self, temperature=None):
+        lines = [f".include {self.header}", f".include {self.netlist}"] + [f".include {path}" for path in LEVELS]
+        if temperature is not None and temperature != self.temperature:
+            lines.append(f".temp {temperature:g}")
+        return "\n".join(lines)
+
+    def run(self, title, body, control, name):
+        """One batch ngspice run; the wrdata files it names are read by the caller."""
+        text = "\n".join([f"* model bench, {title}", self.includes(), body, ".control", control, ".endc", ".end", ""])
+        self.decks += 1
+        return sim.run(text, self.folder, name)
+
+
+def netlist_text(path, depth=0):
+    """A netlist with its includes read in, except the kit's own files."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            target = Path(words[1].strip("'\""))
+            if depth < 4 and sim.PDK_ROOT not in target.parents:
+                lines.append(netlist_text(target, depth + 1))
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+# kit gates, positional, A VGND VNB VPB VPWR Y
+
+def gate(name, cell, a, y):
+    return f"x{name} {a} 0 0 vdd vdd {y} sky130_fd_sc_hd__{cell}"
+
+
+def tie(net, high):
+    return f"r_{net} {net} {'vdd' if high else '0'} 1"
+
+
+def pin_load(name, net):
+    """A kit flop's clock or data pin (1.7 to 1.8 fF) as a kit clkbuf_1 input (2.1 fF), at a fifth of its devices."""
+    return gate(name, "clkbuf_1", net, f"{name}_nc")
+
+
+def pfet_diode(name, net):
+    """A bias output's next stage when its block is not in the deck: the mirror diode it feeds."""
+    return (f"x{name} {net} {net} vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
+            "nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1")
+
+
+def label(value):
+    return f"{value:.2f}".replace(".", "p").replace("-", "m")
+
+
+def clock_pwl(edges, high_time, rise, vdd):
+    """PWL points of a clock that starts low and rises at each edge time (start of the ramp)."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        if edge <= points[-1][0]:
+            raise ValueError("clock edges overlap")
+        points += [(edge, 0.0), (edge + rise, vdd), (edge + high_time, vdd), (edge + high_time + rise, 0.0)]
+    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def step_pwl(steps, ramp):
+    """PWL points of a level that starts at steps[0][1] and moves to each (time, value) over ramp."""
+    points = [(0.0, steps[0][1])]
+    for moment, value in steps[1:]:
+        points += [(moment, points[-1][1]), (moment + ramp, value)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def reference_path(bench, suffix, source):
+    """ref_in through 50 ohm and the 1 pF pin to refbuf, ref_clk loaded as in the loop."""
+    return "\n".join([
+        f"rref{suffix} {source} ref_in{suffix} 50", f"cref{suffix} ref_in{suffix} 0 1p",
+        bench.x(f"ref{suffix}", "refbuf", ref_in=f"ref_in{suffix}", ref_clk=f"ref_clk{suffix}", vdd="vdd", vss="0"),
+        f"cw_ref_clk{suffix} ref_clk{suffix} 0 24f",
+        gate(f"logic_clock{suffix}", "clkbuf_1", f"ref_clk{suffix}", f"logic_clk{suffix}")])
+
+
+def feedback_path(suffix, source):
+    """fb_clk from a kit driver through 50 ohm, with the lock counter's flop on it."""
+    return "\n".join([
+        f"rfb{suffix} {source} fb_a{suffix} 50", gate(f"fb1{suffix}", "inv_2", f"fb_a{suffix}", f"fb_b{suffix}"),
+        gate(f"fb2{suffix}", "inv_4", f"fb_b{suffix}", f"fb_clk{suffix}"), f"cw_fb_clk{suffix} fb_clk{suffix} 0 16f",
+        pin_load(f"count{suffix}", f"fb_clk{suffix}")])
+
+
+def bias_block(bench, suffix, pd="0"):
+    return bench.x(f"bias{suffix}", "bias", pd=pd, ibias_vco=f"ibias_vco{suffix}", ibias_cp=f"ibias_cp{suffix}",
+                   ibias_winc=f"ibias_winc{suffix}", vmid=f"vmid{suffix}", vwl=f"vwl{suffix}", vwh=f"vwh{suffix}",
+                   vdd="vdd", vss="0")
+
+
+def pump_front(bench, suffix, vctrl, enable="1"):
+    """pfd, phwin and cp at the reset trim code, with the bias block that feeds the pump."""
+    return "\n".join([
+        tie(f"pfd_rst{suffix}", False),
+        bench.x(f"pfd{suffix}", "pfd", ref_clk=f"ref_clk{suffix}", fb_clk=f"fb_clk{suffix}", pfd_rst=f"pfd_rst{suffix}",
+                up=f"up{suffix}", upb=f"upb{suffix}", dn=f"dn{suffix}", dnb=f"dnb{suffix}", vdd="vdd", vss="0"),
+        *[f"cw_{net}{suffix} {net}{suffix} 0 5.5f" for net in ("up", "upb", "dn", "dnb")],
+        bench.x(f"phwin{suffix}", "phwin", up=f"up{suffix}", dn=f"dn{suffix}", ph_in=f"ph_in{suffix}",
+                ph_out=f"ph_out{suffix}", vdd="vdd", vss="0"),
+        pin_load(f"sync_in{suffix}", f"ph_in{suffix}"), pin_load(f"sync_out{suffix}", f"ph_out{suffix}"),
+        bias_block(bench, suffix),
+        pfet_diode(f"load_vco{suffix}", f"ibias_vco{suffix}"), pfet_diode(f"load_winc{suffix}", f"ibias_winc{suffix}"),
+        tie(f"cp_en{suffix}", enable == "1"), tie(f"icp0{suffix}", ICP_CODE & 1), tie(f"icp1{suffix}", ICP_CODE >> 1),
+        bench.x(f"cp{suffix}", "cp", up=f"up{suffix}", upb=f"upb{suffix}", dn=f"dn{suffix}", dnb=f"dnb{suffix}",
+                cp_en=f"cp_en{suffix}", icp0=f"icp0{suffix}", icp1=f"icp1{suffix}", ibias=f"ibias_cp{suffix}",
+                vctrl=vctrl, vdd="vdd", vss="0")])
+
+
+# delays: refbuf, feedback driver, divider
+
+def measure_delays(bench):
+    """refbuf (ref_in pin to ref_clk), the feedback driver, and the divider (ckd to fb_clk) at N = 20."""
+    vdd = bench.vdd
+    ref_edges = [FIRST_EDGE, FIRST_EDGE + PERIOD]
+    pattern, ext = divider_code(DIVIDER_RATIO)
+    lines = ["vsupply vdd 0 {vdd}",
+             f"vref ref_src 0 pwl({clock_pwl(ref_edges, PERIOD / 2, REF_RISE, vdd)})",
+             f"vfb fb_src 0 pwl({clock_pwl(ref_edges, PERIOD / 4, FB_RISE, vdd)})",
+             reference_path(bench, "", "ref_src"), pin_load("pfd_ref", "ref_clk"),
+             feedback_path("", "fb_src"), pin_load("pfd_fb", "fb_clk"),
+             blocks_divpfd.clock_source("ck", "ckd", DIVIDER_CLOCK), "cw_ckd ckd 0 10f",
+             *[tie(f"p{bit}", level) for bit, level in enumerate(pattern)], tie("ext", ext),
+             bench.x("div", "divider", ckd="ckd", p0="p0", p1="p1", p2="p2", p3="p3", ext="ext", fb_clk="div_fb",
+                     vdd="vdd", vss="0"),
+             "cw_div_fb div_fb 0 16f", pin_load("div_pfd", "div_fb"), pin_load("div_count", "div_fb")]
+    names = ["ref_src", "ref_in", "ref_clk", "fb_src", "fb_clk", "ckd", "div_fb"]
+    stop = ref_edges[-1] + REF_RISE + 1e-9
+    control = [f"tran 10p {stop:.4e} 0 20p", f"wrdata delays.txt {' '.join(f'v({name})' for name in names)}"]
+    bench.run("refbuf, feedback driver and divider delays", "\n".join(lines), "\n".join(control), "delays")
+    data = sim.read_wrdata(bench.folder / "delays.txt", names)
+    time, level = data["time"], vdd / 2
+
+    results = {"refbuf_delay_s": float(numpy.mean(blockmeasure.delays(time, data["ref_in"], data["ref_clk"], level))),
+               "reference_path_s": float(numpy.mean(blockmeasure.delays(time, data["ref_src"], data["ref_clk"], level))),
+               "feedback_path_s": float(numpy.mean(blockmeasure.delays(time, data["fb_src"], data["fb_clk"], level)))}
+
+    # the divider starts from its operating point, so its first few ckd cycles are left out
+    settled = time >= DIVIDER_SETTLE
+    found = blockmeasure.delays(time[settled], data["ckd"][settled], data["div_fb"][settled], level)
+    if found.max() > 0.8 / DIVIDER_CLOCK:
+        raise ValueError(f"divider: {found.max() * 1e12:.0f} ps from ckd, too close to a period to tell which edge "
+                         "caused it")
+    results["divider_delay_s"] = float(numpy.mean(found))
+    return results
+
+
+def divider_code(n):
+    """P[3:0] and ext: N = 8 + P with ext high for 13 to 15, N = 16 + P with ext low for 16 to 20."""
+    if 13 <= n <= 15:
+        return [(n - 8) >> bit & 1 for bit in range(4)], 1
+    if 16 <= n <= 20:
+        return [(n - 16) >> bit & 1 for bit in range(4)], 0
+    raise ValueError(f"N = {n} is outside 13 to 20")
+
+
+# pump charge, PFD reset and phase window, one transient
+
+def pump_schedule():
+    """Holds of one reference cycle each, as (kind, vctrl, error).
+
+    The widths are swept in order so that every cycle follows a similar one, and a settle cycle
+    takes the charge that moves the pump's output node to a new vctrl.
+    """
+    holds = [("pump", VMID, width) for width in PUMP_WIDTHS]
+    for vctrl in PUMP_ENDS:
+        holds += [("settle", vctrl, 0.0)] + [("pump", vctrl, width) for width in PUMP_END_WIDTHS]
+    holds += [("window", VMID, sign * magnitude) for sign in (1, -1) for magnitude in WINDOW_ERRORS]
+    return holds
+
+
+def feedback_lead(delays):
+    """How much earlier the feedback source must start its ramp than the reference for both to
+    reach the PFD inputs together."""
+    return (delays["feedback_path_s"] + FB_RISE / 2) - (delays["reference_path_s"] + REF_RISE / 2)
+
+
+def pump_stimulus(holds, lead):
+    """Reference edges, feedback edges, vhold steps and the start of every hold.
+
+    vhold moves 8 ns into the first cycle at a new vctrl, after that cycle's pulse.
+    """
+    cycles = [(VMID, 0.0)] * WARM_UP_CYCLES + [(vctrl, error) for _, vctrl, error in holds]
+
+    # one more reference edge closes the last cycle
+    ref_edges = [FIRST_EDGE + k * PERIOD for k in range(len(cycles) + 1)]
+    fb_edges = [edge + error - lead for edge, (_, error) in zip(ref_edges, cycles)]
+    steps = [(0.0, VMID)]
+    for edge, (vctrl, _) in zip(ref_edges, cycles):
+        if vctrl != steps[-1][1]:
+            steps.append((edge + 8e-9, vctrl))
+    starts = ref_edges[WARM_UP_CYCLES:-1]
+    stop = ref_edges[-1] + REF_RISE + 2e-9
+    return ref_edges, fb_edges, steps, starts, stop
+
+
+def window_samples(holds, starts):
+    """Moment in the last cycle of each window hold where ph_in and ph_out show its error.
+
+    The moment is halfway between the end of that cycle's pulse and the first edge of the next
+    cycle, which for a negative error comes before the next reference edge.
+    """
+    moments = []
+    for index, ((kind, _, error), start) in enumerate(zip(holds, starts)):
+        if kind != "window":
+            continue
+        edge = start
+        following = holds[index + 1][2] if index + 1 < len(holds) else 0.0
+        quiet_from = edge + max(error, 0.0) + 1.5e-9
+        quiet_to = edge + PERIOD + min(following, 0.0) - 0.3e-9
+        if quiet_to - quiet_from < 2e-9:
+            raise ValueError(f"no quiet time to sample the window flags at {error * 1e9:.2f} ns")
+        moments.append(0.5 * (quiet_from + quiet_to))
+    return numpy.array(moments)
+
+
+def run_pump(bench, lead, holds):
+    """One transient through the holds; returns the waveforms and the start of every hold."""
+    ref_edges, fb_edges, steps, starts, stop = pump_stimulus(holds, lead)
+    vdd = bench.vdd
+    body = "\n".join(["vsupply vdd 0 {vdd}",
+                      f"vref ref_src 0 pwl({clock_pwl(ref_edges, PERIOD / 2, REF_RISE, vdd)})",
+                      f"vfb fb_src 0 pwl({clock_pwl(fb_edges, PERIOD / 4, FB_RISE, vdd)})",
+                      reference_path(bench, "", "ref_src"), feedback_path("", "fb_src"),
+                      pump_front(bench, "", "vctrl"), f"vhold vctrl 0 pwl({step_pwl(steps, 1e-9)})",
+                      # edges come every 20 ns with little between, so steps are capped and LTE tightened
+                      ".option trtol=1"])
+    names = ["ref_clk", "fb_clk", "up", "dn", "ph_in", "ph_out", "hold"]
+    vectors = "v(ref_clk) v(fb_clk) v(up) v(dn) v(ph_in) v(ph_out) i(vhold)"
+    control = f"tran 20p {stop:.4e} 0 {PUMP_MAX_STEP:.4e}\nwrdata pump.txt {vectors}"
+    bench.run("pump charge, PFD reset and phase window", body, control, "pump")
+    return sim.read_wrdata(bench.folder / "pump.txt", names), starts
+
+
+def pump_cycles(data, starts, level):
+    """Error and charge of every hold.
+
+    i(vhold) flows into the holding source, that is out of the pump into vctrl.
+    """
+    edges, errors, charges = blockmeasure.cycle_charges(data["time"], data["ref_clk"], data["fb_clk"], data["hold"],
+                                                        level, GUARD)
+    picked = blockmeasure.first_edges(edges, numpy.array(starts) - 0.5 * PERIOD)
+    return errors[picked], charges[picked]
+
+
+def measure_pump(bench, lead):
+    holds = pump_schedule()
+    data, starts = run_pump(bench, lead, holds)
+    level = bench.vdd / 2
+    errors, charges = pump_cycles(data, starts, level)
+    table = {}
+    for (kind, vctrl, _), error, charge in zip(holds, errors, charges):
+        if kind == "pump":
+            widths, values = table.setdefault(label(vctrl), ([], []))
+            widths.append(float(error))
+            values.append(float(charge))
+
+    resets = blockmeasure.overlaps(data["time"], data["up"], data["dn"], level)
+    if resets.size < len(holds):
+        raise ValueError(f"{resets.size} PFD reset pulses in {len(holds)} holds")
+
+    chosen = numpy.array([kind == "window" for kind, _, _ in holds])
+    moments = window_samples(holds, starts)
+    flags = {name: (blockmeasure.sample(data["time"], data[name], moments) > level).astype(int)
+             for name in ("ph_in", "ph_out")}
+    measured = errors[chosen]
+    results = {"pump": {key: {"vctrl_v": float(key.replace("p", ".")), "width_s": widths, "charge_c": values}
+                        for key, (widths, values) in table.items()},
+               "pfd_reset_s": float(numpy.median(resets)), "pfd_reset_min_s": float(resets.min()),
+               "pfd_reset_max_s": float(resets.max()),
+               "window": {"error_s": measured.tolist(), "ph_in": flags["ph_in"].tolist(),
+                          "ph_out": flags["ph_out"].tolist()}}
+    for sign, side in ((1, "lag"), (-1, "lead")):
+        same = numpy.sign(measured) == sign
+        for name in ("ph_in", "ph_out"):
+            threshold, gap = blockmeasure.boundary(numpy.abs(measured[same]), flags[name][same])
+            results[f"{name}_{side}_s"] = threshold
+            results[f"{name}_{side}_step_s"] = gap
+    return results
+
+
+# leakage, trim currents and bias levels by .dc
+
+def measure_dc(bench):
+    lines = ["vsupply vdd 0 {vdd}", f"vsweep vctrl 0 {VMID}"]
+    cases = [("enabled", 0, 0, 1, ICP_CODE), ("disabled", 0, 0, 0, ICP_CODE)]
+    cases += [(f"up{code}", 1, 0, 1, code) for code in ICP_CODES]
+    cases += [(f"dn{code}", 0, 1, 1, code) for code in ICP_CODES]
+    for name, up, dn, enable, code in cases:
+        suffix = f"_{name}"
+        # the pfd's output buffers, held
+        lines += [tie(f"ui{suffix}", up), tie(f"di{suffix}", dn),
+                  gate(f"bu{suffix}", "buf_2", f"ui{suffix}", f"up{suffix}"),
+                  gate(f"bub{suffix}", "inv_2", f"ui{suffix}", f"upb{suffix}"),
+                  gate(f"bd{suffix}", "buf_2", f"di{suffix}", f"dn{suffix}"),
+                  gate(f"bdb{suffix}", "inv_2", f"di{suffix}", f"dnb{suffix}"),
+                  bias_block(bench, suffix), pfet_diode(f"lv{suffix}", f"ibias_vco{suffix}"),
+                  pfet_diode(f"lw{suffix}", f"ibias_winc{suffix}"),
+                  tie(f"cp_en{suffix}", enable), tie(f"icp0{suffix}", code & 1), tie(f"icp1{suffix}", code >> 1),
+                  bench.x(f"cp{suffix}", "cp", up=f"up{suffix}", upb=f"upb{suffix}", dn=f"dn{suffix}",
+                          dnb=f"dnb{suffix}", cp_en=f"cp_en{suffix}", icp0=f"icp0{suffix}", icp1=f"icp1{suffix}",
+                          ibias=f"ibias_cp{suffix}", vctrl=f"out{suffix}", vdd="vdd", vss="0"),
+                  f"vm{suffix} out{suffix} vctrl 0"]
+
+    # the filter's preset switch, off, between vmid and C1
+    lines += [bias_block(bench, "_lf"), pfet_diode("lv_lf", "ibias_vco_lf"), pfet_diode("lc_lf", "ibias_cp_lf"),
+              pfet_diode("lw_lf", "ibias_winc_lf"), tie("preset_lf", False),
+              bench.x("lf", "lf", vctrl="node_lf", vmid="vmid_lf", preset="preset_lf", vdd="vdd", vss="0"),
+              "vm_lf node_lf vctrl 0"]
+    names = [name for name, *_ in cases] + ["lf"]
+    vectors = " ".join(f"i(vm_{name})" for name in names)
+    start, stop, step = LEAK_SWEEP
+    control = "\n".join([f"dc vsweep {start} {stop} {step}", f"wrdata dc.txt {vectors}",
+                         "op", "wrdata bias.txt v(vmid_enabled) v(vwl_enabled) v(vwh_enabled)"])
+    bench.run("pump leakage and trim currents", "\n".join(lines), control, "dc")
+    data = sim.read_wrdata(bench.folder / "dc.txt", names)
+    levels = numpy.loadtxt(bench.folder / "bias.txt", ndmin=2)
+    if levels.shape != (1, 6):
+        raise ValueError(f"bias.txt holds {levels.shape}, expected one row of six")
+    sweep = data["time"]
+    expected = numpy.arange(start, stop + step / 2, step)
+    if sweep.size != expected.size or not numpy.allclose(sweep, expected):
+        raise ValueError("the .dc sweep did not cover 0.45 to 1.35 V")
+
+    currents = {code: 0.5 * (numpy.interp(VMID, sweep, data[f"up{code}"]) - numpy.interp(VMID, sweep, data[f"dn{code}"]))
+                for code in ICP_CODES}
+    mismatch = 200 * (data[f"up{ICP_CODE}"] + data[f"dn{ICP_CODE}"]) / (data[f"up{ICP_CODE}"] - data[f"dn{ICP_CODE}"])
+    return {"leakage": {"vctrl_v": sweep.tolist(), "enabled_a": data["enabled"].tolist(),
+                        "disabled_a": data["disabled"].tolist(), "preset_switch_a": data["lf"].tolist()},
+            "icp_a": float(currents[ICP_CODE]),
+            "icp_trim_ratio": [float(currents[code] / currents[ICP_CODE]) for code in ICP_CODES],
+            "icp_mismatch_pct": blockmeasure.worst(mismatch),
+            "vmid_v": float(levels[0, 1]), "vwl_bias_v": float(levels[0, 3]), "vwh_bias_v": float(levels[0, 5])}
+
+
+# vctrl node by .ac, and the V-to-I and tail pole
+
+def band_nets(band):
+    return {f"b{bit}": f"b{bit}" for bit in range(5)}, [tie(f"b{bit}", band >> bit & 1) for bit in range(5)]
+
+
+def oscillator(bench, name, vctrl, ibias, band, units_on=MID_CODE, sources=False):
+    """vco_loop with the merged bank, and the clock loads of qdiv and the divider as MIM dummies.
+
+    With sources the band bits and the step unit come from voltage sources that a run can alter.
+    """
+    nets, ties = band_nets(band)
+    if sources:
+        ties = [f"vb{bit} b{bit} 0 0" for bit in range(5)] + ["vbank_step bank_step 0 0"]
+    else:
+        ties.append(tie("bank_step", False))
+    return "\n".join([
+        *ties, tie("pd_vco", False), tie("filt_byp", False), tie("bank_on", True), tie("bank_off", False),
+        bench.x(name, "vco_loop", f"units_on={units_on}", **nets, vctrl=vctrl, ibias=ibias, pd="pd_vco",
+                filt_byp="filt_byp", bank_on="bank_on", bank_step="bank_step", bank_off="bank_off", ck="ck",
+                ckb="ckb", ckd="ckd", vdd="vdd", vss="0"),
+        # qdiv takes about 34 fF at ck and the divider about 11 fF at ckd, routes added
+        "xqck ck 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1",
+        "xqckb ckb 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1",
+        "xdckd ckd 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1",
+        "cw_ck ck 0 17.5f", "cw_ckb ckb 0 17.5f", "cw_ckd ckd 0 13f", f"cw_{ibias} {ibias} 0 31f"])
+
+
+def measure_node(bench, band):
+    """Impedance of the whole vctrl node: idle pump, comparators, oscillator input and filter."""
+    lines = ["vsupply vdd 0 {vdd}", f"vnode vctrl 0 dc {VMID} ac 1", bias_block(bench, ""),
+             tie("ui", False), gate("bu", "buf_2", "ui", "up"), gate("bub", "inv_2", "ui", "upb"),
+             gate("bd", "buf_2", "ui", "dn"), gate("bdb", "inv_2", "ui", "dnb"),
+             tie("cp_en", True), tie("icp0", ICP_CODE & 1), tie("icp1", ICP_CODE >> 1),
+             bench.x("cp", "cp", up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en", icp0="icp0", icp1="icp1",
+                     ibias="ibias_cp", vctrl="vctrl", vdd="vdd", vss="0"),
+             tie("pd", False),
+             bench.x("winc", "winc", vctrl="vctrl", vwl="vwl", vwh="vwh", ibias="ibias_winc", pd="pd",
+                     win_lo="win_lo", win_hi="win_hi", vdd="vdd", vss="0"),
+             pin_load("sync_lo", "win_lo"), pin_load("sync_hi", "win_hi"),
+             tie("preset", False),
+             bench.x("lf", "lf", vctrl="vctrl", vmid="vmid", preset="preset", vdd="vdd", vss="0"),
+             oscillator(bench, "vco", "vctrl", "ibias_vco", band), "cw_vctrl vctrl 0 31f",
+             "cw_vmid vmid 0 24f", "cw_vwl vwl 0 25f", "cw_vwh vwh 0 25f"]
+    points, low, high = NODE_SWEEP
+    control = "\n".join([f"ac dec {points} {low:g} {high:g}", "let znode = -1 / i(vnode)",
+                         "wrdata node.txt real(znode) imag(znode)"])
+    bench.run("vctrl node by ac", "\n".join(lines), control, "node")
+    data = numpy.loadtxt(bench.folder / "node.txt", ndmin=2)
+    return ac_columns(data, "node.txt")
+
+
+def ac_columns(data, name):
+    """Frequency and one complex vector from an .ac wrdata file of its real and imaginary parts."""
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 3:
+        raise ValueError(f"{name} has shape {data.shape}, expected rows of four")
+    frequency = data[:, 0]
+    if not numpy.allclose(frequency, data[:, 2]):
+        raise ValueError(f"{name}: the two frequency columns differ")
+    return frequency, data[:, 1] + 1j * data[:, 3]
+
+
+def measure_pole(bench, band):
+    """Tail current against vctrl, vco_dac into the ring at its operating point."""
+    nets, ties = band_nets(band)
+    lines = ["vsupply vdd 0 {vdd}", f"vin vctrl 0 dc {VMID} ac 1", bias_block(bench, ""),
+             pfet_diode("lc", "ibias_cp"), pfet_diode("lw", "ibias_winc"), *ties, tie("pd", False),
+             tie("filt_byp", False),
+             bench.x("dac", "vco_dac", **nets, vctrl="vctrl", ibias="ibias_vco", pd="pd", filt_byp="filt_byp",
+                     itail="itail", vdd="vdd", vss="0"),
+             "vtail itail vtop 0",
+             bench.x("ring", "ring", vtop="vtop", p1="p1", n1="n1", p2="p2", n2="n2", p3="p3", n3="n3", vss="0"),
+             "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f"]
+    points, low, high = POLE_SWEEP
+    start, stop, step = LEAK_SWEEP
+    control = "\n".join([f"ac dec {points} {low:g} {high:g}", "let gain = i(vtail)",
+                         "wrdata pole.txt real(gain) imag(gain)",
+                         f"dc vin {start} {stop} {step}", "wrdata tail.txt i(vtail)"])
+    bench.run("V-to-I and tail pole", "\n".join(lines), control, "pole")
+    frequency, transfer = ac_columns(numpy.loadtxt(bench.folder / "pole.txt", ndmin=2), "pole.txt")
+    tail = sim.read_wrdata(bench.folder / "tail.txt", ["itail"])
+    return {"frequency_hz": frequency.tolist(), "transfer_re": transfer.real.tolist(),
+            "transfer_im": transfer.imag.tolist(), "vctrl_v": tail["time"].tolist(), "tail_a": tail["itail"].tolist(),
+            "band": band}
+
+
+# window comparators and the preset
+
+def measure_window(bench, vwl, vwh):
+    """vctrl ramps slowly through each comparator's trip and back; bias gives vwl and vwh."""
+    span, rate = RAMP_SPAN, RAMP_RATE
+    slow = 2 * span / rate
+    fast = 0.2e-6
+    path = [(0.0, VMID), (fast, vwl + span), (fast + slow, vwl - span), (fast + 2 * slow, vwl + span),
+            (2 * fast + 2 * slow, vwh - span), (2 * fast + 3 * slow, vwh + span), (2 * fast + 4 * slow, vwh - span)]
+    points = " ".join(f"{t:.6e} {v:.5f}" for t, v in path)
+    lines = ["vsupply vdd 0 {vdd}", "vwinc vdd_winc 0 {vdd}", f"vin vctrl 0 pwl({points})", bias_block(bench, ""),
+             pfet_diode("lc", "ibias_cp"), pfet_diode("lv", "ibias_vco"), tie("pd", False),
+             bench.x("winc", "winc", vctrl="vctrl", vwl="vwl", vwh="vwh", ibias="ibias_winc", pd="pd",
+                     win_lo="win_lo", win_hi="win_hi", vdd="vdd_winc", vss="0"),
+             pin_load("sync_lo", "win_lo"), pin_load("sync_hi", "win_hi"),
+             "cw_vwl vwl 0 25f", "cw_vwh vwh 0 25f", "cw_ibias_winc ibias_winc 0 25f"]
+    control = f"tran 2n {path[-1][0]:.4e} 0 20n\nwrdata window.txt v(vctrl) v(win_lo) v(win_hi) v(vwl) v(vwh) i(vwinc)"
+    bench.run("window comparators", "\n".join(lines), control, "window")
+    data = sim.read_wrdata(bench.folder / "window.txt", ["vctrl", "lo", "hi", "vwl", "vwh", "supply"])
+    level = bench.vdd / 2
+    low = blockmeasure.trip_levels(data["time"], data["vctrl"], data["lo"], level)
+    high = blockmeasure.trip_levels(data["time"], data["vctrl"], data["hi"], level)
+    for name, trips in (("win_lo", low), ("win_hi", high)):
+        if trips["rise"].size != 1 or trips["fall"].size != 1:
+            raise ValueError(f"{name} rose {trips['rise'].size} and fell {trips['fall'].size} times, expected once each")
+
+    # win_lo asserts as vctrl falls, win_hi as it rises
+    vwl_trip, vwl_release = float(low["rise"][0]), float(low["fall"][0])
+    vwh_trip, vwh_release = float(high["rise"][0]), float(high["fall"][0])
+    return {"vwl_v": vwl_trip, "vwh_v": vwh_trip,
+            "vwl_hysteresis_v": vwl_release - vwl_trip, "vwh_hysteresis_v": vwh_trip - vwh_release,
+            "window_hysteresis_v": 0.5 * (vwl_release - vwl_trip + vwh_trip - vwh_release),
+            "winc_supply_a": -float(numpy.median(data["supply"]))}
+
+
+def measure_preset(bench, band):
+    """vctrl from 0 V to vmid through the preset, with the bias leaving power-down at the start.
+
+    vco_dac's tail feeds a diode in place of the ring. The vctrl node sees only the V-to-I gates,
+    and a running ring would force 20 ps steps through the whole run.
+    """
+    nets, ties = band_nets(band)
+    release = 20e-9
+    lines = ["vsupply vdd 0 {vdd}",
+             f"vpd pd_src 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 100e-12:.4e} 0)",
+             gate("pd", "buf_2", "pd_src", "pd"), bias_block(bench, "", pd="pd"),
+             tie("ui", False), gate("bu", "buf_2", "ui", "up"), gate("bub", "inv_2", "ui", "upb"),
+             gate("bd", "buf_2", "ui", "dn"), gate("bdb", "inv_2", "ui", "dnb"),
+             tie("cp_en", False), tie("icp0", ICP_CODE & 1), tie("icp1", ICP_CODE >> 1),
+             bench.x("cp", "cp", up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en", icp0="icp0", icp1="icp1",
+                     ibias="ibias_cp", vctrl="vctrl", vdd="vdd", vss="0"),
+             bench.x("winc", "winc", vctrl="vctrl", vwl="vwl", vwh="vwh", ibias="ibias_winc", pd="pd",
+                     win_lo="win_lo", win_hi="win_hi", vdd="vdd", vss="0"),
+             tie("preset", True),
+             bench.x("lf", "lf", vctrl="vctrl", vmid="vmid", preset="preset", vdd="vdd", vss="0"),
+             *ties, tie("filt_byp", True),
+             bench.x("dac", "vco_dac", **nets, vctrl="vctrl", ibias="ibias_vco", pd="pd", filt_byp="filt_byp",
+                     itail="itail", vdd="vdd", vss="0"),
+             "xring_load itail itail 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36 nf=12 ad=10.4 as=10.4 pd=72 ps=72 "
+             "nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 mult=1 m=1",
+             "cw_vctrl vctrl 0 31f", "cw_vmid vmid 0 24f", "cw_vwl vwl 0 25f", "cw_vwh vwh 0 25f",
+             ".ic v(vctrl)=0 v(xlf.c1top)=0"]
+    control = f"tran 5n {PRESET_RUN:.4e} 0 5n\nwrdata preset.txt v(vctrl) v(vmid)"
+    bench.run("preset settling", "\n".join(lines), control, "preset")
+    data = sim.read_wrdata(bench.folder / "preset.txt", ["vctrl", "vmid"])
+    after = data["time"] >= release
+    time = data["time"][after] - release
+    vmid = float(data["vmid"][-1])
+    try:
+        settle = blocks_pump.settling_time(time, data["vctrl"][after], vmid, PRESET_TOLERANCE, 0.0)
+    except blocks_pump.MeasureError as error:
+        raise ValueError(f"preset: {error}") from None
+    return {"time_s": time.tolist(), "vctrl_v": data["vctrl"][after].tolist(), "vmid_v": vmid,
+            "settle_s": settle}
+
+
+# oscillator tables at three temperatures
+
+def oscillator_deck(bench, points, units_on, temperature, tag):
+    body = ["vsupply vdd 0 {vdd}", "vctrl vctrl 0 0.9", bias_block(bench, ""),
+            pfet_diode("lc", "ibias_cp"), pfet_diode("lw", "ibias_winc"),
+            "cw_vmid vmid 0 24f", "cw_vwl vwl 0 25f", "cw_vwh vwh 0 25f", "cw_vctrl vctrl 0 31f"]
+    body.append(oscillator(bench, "vco", "vctrl", "ibias_vco", 0, units_on, sources=True))
+    body += [".ic v(xvco.p1)=0 v(xvco.n1)=0.8", ".option method=trap"]
+    signals = ["v(xvco.p3)", "v(xvco.n3)", "i(vsupply)"]
+    control = ["set wr_singlescale", "save " + " ".join(signals)]
+    for index, point in enumerate(points):
+        stop, step = point.times()
+        control += [f"alter vb{bit} dc={bench.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"alter vbank_step dc={bench.vdd if point.units_on[1] else 0}", f"alter vctrl dc={point.vctrl}",
+                    f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {tag}_{index}.txt " + " ".join(signals)]
+    lines = [f"* model bench, oscillator at {temperature:g} C", bench.includes(temperature), *body, ".control",
+             *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def oscillator_points(bench, points, temperature, tag):
+    """Frequency of each point, rerun with a longer window or finer step where the first try fell short."""
+    results = {}
+    pending = list(points)
+    for attempt in range(ATTEMPTS):
+        failed = []
+        for units_on in sorted({point.units_on[0] for point in pending}):
+            group = [point for point in pending if point.units_on[0] == units_on]
+            name = f"{tag}{attempt}_{units_on}"
+            bench.decks += 1
+            sim.run(oscillator_deck(bench, group, units_on, temperature, name), bench.folder, name)
+            for index, point in enumerate(group):
+                path = bench.folder / f"{name}_{index}.txt"
+                if not path.exists():
+                    raise sim.SimulationError(f"{path.name} was not written")
+                data = numpy.loadtxt(path, ndmin=2)
+                if data.shape[1] != 4:
+                    raise ValueError(f"{path.name} has {data.shape[1]} columns, expected 4")
+                try:
+                    frequency, _ = osc.ring_frequency(data[:, 0], data[:, 1], data[:, 2])
+                except ValueError as short:
+                    failed.append((point, str(short)))
+                    point.margin = min(2 * point.margin + 0.2, 0.6)
+                    continue
+                steps = 1 / (frequency * numpy.max(numpy.diff(data[:, 0])))
+                if steps < osc.STEPS_PER_CYCLE:
+                    failed.append((point, f"{steps:.0f} steps a cycle"))
+                    point.guess, point.margin = frequency, 0.05
+                    continue
+                results[(point.band, point.vctrl, point.code)] = frequency
+        pending = [point for point, _ in failed]
+        if not pending:
+            return results
+    point, reason = failed[0]
+    raise ValueError(f"{temperature:g} C, band {point.band} at {point.vctrl} V, code {point.code}: {reason}")
+
+
+def measure_oscillator(bench, vmid):
+    """Anchor bands at vmid, then vctrl and bank codes in the bands for N = 13 and N = 20.
+
+    vmid is the bias block's, so the anchors sit where the band search counts.
+    """
+    rows = []
+    tuning = {}
+    for temperature in TEMPERATURES:
+        tag = f"osc{label(temperature)}_"
+        anchors = [osc.Point(band, vmid, MID_CODE, osc.typical_guess(band, VMID), ANCHOR_MARGIN)
+                   for band in ANCHOR_BANDS]
+        found = oscillator_points(bench, anchors, temperature, tag + "a")
+        known = {(band, vmid): found[(band, vmid, MID_CODE)] for band in ANCHOR_BANDS}
+        estimate = {band: osc.interpolated_guess(known, band, vmid) for band in range(32)}
+        bands = sorted({min(range(32), key=lambda band: abs(estimate[band] - target)) for target in TARGETS.values()})
+        tuning[temperature] = bands
+
+        points = []
+        for band in bands:
+            if band not in ANCHOR_BANDS:
+                points.append(osc.Point(band, vmid, MID_CODE, estimate[band], TUNING_MARGIN))
+            points += [osc.Point(band, vctrl, MID_CODE, estimate[band] * (1 + 0.15 * (vctrl - vmid)), 0.15)
+                       for vctrl in TUNING_VCTRL]
+            points += [osc.Point(band, vmid, code, estimate[band] * (1.012 ** (MID_CODE - code)), 0.15)
+                       for code in BANK_CODES if code != MID_CODE]
+        found.update(oscillator_points(bench, points, temperature, tag + "t"))
+        rows += [(temperature, band, vctrl, code, frequency) for (band, vctrl, code), frequency in sorted(found.items())]
+    columns = list(zip(*rows))
+    return {"temperature_c": list(columns[0]), "band": list(columns[1]), "vctrl_v": list(columns[2]),
+            "bank": list(columns[3]), "f_hz": list(columns[4]), "vmid_v": vmid,
+            "tuning_band": {str(temperature): bands for temperature, bands in tuning.items()}}
+
+
+# summary figures and the model's fits
+
+def summary(raw):
+    """Figures a designer reads first, beside the fitted parameters."""
+    figures = {}
+    for key in ("refbuf_delay_s", "divider_delay_s", "pfd_reset_s", "pfd_reset_min_s",
+                "pfd_reset_max_s", "icp_a", "icp_mismatch_pct", "vmid_v", "vwl_v", "vwh_v", "window_hysteresis_v",
+                "vwl_hysteresis_v", "vwh_hysteresis_v", "ph_in_lag_s", "ph_in_lead_s", "ph_out_lag_s", "ph_out_lead_s"):
+        if key in raw:
+            figures[key] = raw[key]
+    leakage = raw.get("leakage")
+    if leakage:
+        for name in ("enabled_a", "disabled_a", "preset_switch_a"):
+            figures[f"leakage_{name}"] = blockmeasure.worst(leakage[name])
+    if "preset" in raw:
+        figures["preset_settle_s"] = raw["preset"]["settle_s"]
+    if "pole" in raw:
+        transfer = numpy.array(raw["pole"]["transfer_re"]) + 1j * numpy.array(raw["pole"]["transfer_im"])
+        figures["tail_pole_hz"] = blockmeasure.pole_frequency(raw["pole"]["frequency_hz"], numpy.abs(transfer))
+        tail = numpy.array(raw["pole"]["tail_a"])
+        figures["tail_a_at_vmid"] = float(numpy.interp(VMID, raw["pole"]["vctrl_v"], tail))
+        figures["vtoi_span_a"] = float(tail[-1] - tail[0])
+    return figures
+
+
+def fit_model(raw):
+    """The model's own fits on the raw measurements; returns the fitted fields."""
+    from model import fits  # noqa: E402  (the model package sits at the repository root)
+
+    fields = {}
+    pump = raw["pump"][label(VMID)]
+    fields.update(fits.fit_pump(numpy.array(pump["width_s"]), numpy.array(pump["charge_c"])))
+    for key, table in raw["pump"].items():
+        if key != label(VMID):
+            fields_at = fits.fit_pump(numpy.array(table["width_s"]), numpy.array(table["charge_c"]))
+            raw.setdefault("pump_gain_by_vctrl", {})[key] = fields_at["pump_gain_a"]
+    node = raw["node"]
+    fields.update(fits.fit_vctrl_node(numpy.array(node["frequency_hz"]),
+                                      numpy.array(node["impedance_re"]) + 1j * numpy.array(node["impedance_im"])))
+    oscillator = raw["oscillator"]
+    fields.update(fits.fit_oscillator(*(numpy.array(oscillator[key]) for key in
+                                        ("temperature_c", "band", "vctrl_v", "bank", "f_hz")),
+                                      oscillator["vmid_v"], bank_mid=MID_CODE, bands=32))
+    preset = raw["preset"]
+    fields.update(fits.fit_preset(numpy.array(preset["time_s"]), numpy.array(preset["vctrl_v"]), preset["vmid_v"]))
+    pole = raw["pole"]
+    fields.update(fits.fit_pole(numpy.array(pole["frequency_hz"]),
+                                numpy.array(pole["transfer_re"]) + 1j * numpy.array(pole["transfer_im"])))
+    leakage = raw["leakage"]
+    fields["leakage_enabled_a"] = fits.fit_leakage(numpy.array(leakage["vctrl_v"]), numpy.array(leakage["enabled_a"]))
+    fields["leakage_disabled_a"] = fits.fit_leakage(numpy.array(leakage["vctrl_v"]),
+                                                    numpy.array(leakage["disabled_a"]))
+    fields.update({key: raw[key] for key in ("pfd_reset_s", "refbuf_delay_s", "divider_delay_s", "vmid_v", "vwl_v",
+                                             "vwh_v", "window_hysteresis_v", "icp_a", "icp_trim_ratio")})
+    fields["phwin_in_s"] = 0.5 * (raw["ph_in_lag_s"] + raw["ph_in_lead_s"])
+    fields["phwin_out_s"] = 0.5 * (raw["ph_out_lag_s"] + raw["ph_out_lead_s"])
+    return fields
+
+
+def flattened(name, value):
+    """name = value lines for a number or a nested list of numbers."""
+    if isinstance(value, bool) or isinstance(value, str):
+        return []
+    if isinstance(value, (list, tuple)):
+        return [line for index, item in enumerate(value) for line in flattened(f"{name}_{index}", item)]
+    return [f"{name} = {float(value):.6g}"]
+
+
+def measure_all(bench, raw, failures):
+    """Every block measurement; a step that fails is listed and the later ones still run."""
+
+    def step(name, action):
+        began = clock.process_time() + children_cpu()
+        try:
+            found = action()
+        except (sim.SimulationError, ValueError, KeyError, OSError) as error:
+            failures.append(f"{name}: {error}")
+            return None
+        finally:
+            print(f"{name} took {clock.process_time() + children_cpu() - began:.1f} s of CPU", file=sys.stderr,
+                  flush=True)
+        return found
+
+    delays = step("delays", lambda: measure_delays(bench))
+    if delays:
+        raw.update(delays)
+        found = step("pump", lambda: measure_pump(bench, feedback_lead(delays)))
+        if found:
+            raw.update(found)
+    found = step("dc", lambda: measure_dc(bench))
+    if found:
+        raw.update(found)
+    band = 16
+    found = step("node", lambda: measure_node(bench, band))
+    if found:
+        frequency, impedance = found
+        raw["node"] = {"frequency_hz": frequency.tolist(), "impedance_re": impedance.real.tolist(),
+                       "impedance_im": impedance.imag.tolist(), "band": band}
+    if "vwl_bias_v" in raw:
+        found = step("window", lambda: measure_window(bench, raw["vwl_bias_v"], raw["vwh_bias_v"]))
+        if found:
+            raw.update(found)
+    found = step("preset", lambda: measure_preset(bench, band))
+    if found:
+        raw["preset"] = found
+    found = step("pole", lambda: measure_pole(bench, band))
+    if found:
+        raw["pole"] = found
+    if "vmid_v" in raw:
+        found = step("oscillator", lambda: measure_oscillator(bench, raw["vmid_v"]))
+        if found:
+            raw["oscillator"] = found
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    folder = sim.work_folder("model")
+    bench = Bench(folder)
+    raw = {"corner": sim.corner_name(), "vdd_v": bench.vdd, "temperature_c": bench.temperature}
+    failures = []
+    measure_all(bench, raw, failures)
+    (folder / "measurements.json").write_text(json.dumps(raw, indent=1))
+
+    for name, value in summary(raw).items():
+        print(f"{name} = {value:.6g}", flush=True)
+    if not failures:
+        try:
+            fields = fit_model(raw)
+        except (ImportError, ValueError, KeyError) as error:
+            failures.append(f"model fits: {error}")
+        else:
+            for name, value in fields.items():
+                for line in flattened(name, value):
+                    print(line, flush=True)
+
+    cpu = clock.process_time() + children_cpu()
+    print(f"model bench CPU {cpu:.0f} s in {bench.decks} ngspice runs", file=sys.stderr)
+    for failure in failures:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

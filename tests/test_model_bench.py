@@ -1,0 +1,86 @@
+"""Stimulus and file helpers of the model bench, no simulation."""
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model_bench  # noqa: E402
+
+DELAYS = {"reference_path_s": 0.54e-9, "feedback_path_s": 0.09e-9}
+
+
+def test_clock_edges_and_overlap():
+    text = model_bench.clock_pwl([10e-9, 30e-9], 5e-9, 1e-9, 1.8)
+    values = [float(word) for word in text.split()]
+    times, volts = values[0::2], values[1::2]
+    assert times[:5] == pytest.approx([0, 10e-9, 11e-9, 15e-9, 16e-9])
+    assert volts[:5] == [0, 0, 1.8, 1.8, 0]
+    with pytest.raises(ValueError):
+        model_bench.clock_pwl([10e-9, 12e-9], 5e-9, 1e-9, 1.8)
+
+
+def test_feedback_arrives_by_the_error_after_its_path():
+    holds = [("pump", 0.9, -1e-9), ("pump", 0.9, 0.2e-9), ("settle", 0.45, 0.0), ("pump", 0.45, 0.5e-9)]
+    lead = model_bench.feedback_lead(DELAYS)
+    ref, fb, steps, starts, stop = model_bench.pump_stimulus(holds, lead)
+    arrive_ref = numpy.array(ref[:len(fb)]) + model_bench.REF_RISE / 2 + DELAYS["reference_path_s"]
+    arrive_fb = numpy.array(fb) + model_bench.FB_RISE / 2 + DELAYS["feedback_path_s"]
+    errors = [0.0] * model_bench.WARM_UP_CYCLES + [error for _, _, error in holds]
+    assert arrive_fb - arrive_ref == pytest.approx(errors, abs=1e-15)
+    assert len(ref) == len(fb) + 1 and stop > ref[-1]
+    assert starts == pytest.approx(ref[model_bench.WARM_UP_CYCLES:-1])
+
+    # vhold moves once, inside the settle cycle and after its pulse
+    assert len(steps) == 2 and steps[1][1] == 0.45
+    assert steps[1][0] == pytest.approx(starts[2] + 8e-9)
+
+
+def test_window_samples_sit_between_pulses():
+    holds = [("window", 0.9, 7.8e-9), ("window", 0.9, -7.8e-9), ("window", 0.9, -1.05e-9)]
+    starts = [10e-9, 30e-9, 50e-9]
+    moments = model_bench.window_samples(holds, starts)
+    assert moments[0] > starts[0] + 7.8e-9 + 1e-9
+    assert moments[0] < starts[1] - 7.8e-9
+    assert starts[1] < moments[1] < starts[2] - 1.05e-9
+    with pytest.raises(ValueError):
+        model_bench.window_samples([("window", 0.9, 12e-9), ("window", 0.9, -9e-9)], [10e-9, 30e-9])
+
+
+def test_ac_columns():
+    data = numpy.array([[1e4, 1.0, 1e4, -2.0], [1e5, 3.0, 1e5, -4.0], [1e6, 5.0, 1e6, -6.0]])
+    frequency, values = model_bench.ac_columns(data, "node.txt")
+    assert list(frequency) == [1e4, 1e5, 1e6]
+    assert list(values) == [1 - 2j, 3 - 4j, 5 - 6j]
+    with pytest.raises(ValueError):
+        model_bench.ac_columns(data[:, :3], "node.txt")
+    shifted = data.copy()
+    shifted[1, 2] = 2e5
+    with pytest.raises(ValueError):
+        model_bench.ac_columns(shifted, "node.txt")
+
+
+def test_divider_code():
+    assert model_bench.divider_code(13) == ([1, 0, 1, 0], 1)
+    assert model_bench.divider_code(20) == ([0, 0, 1, 0], 0)
+    with pytest.raises(ValueError):
+        model_bench.divider_code(12)
+
+
+def test_flattened_names():
+    lines = model_bench.flattened("band_f_hz", [[1e9, 2e9], [3e9, 4e9]])
+    assert lines == ["band_f_hz_0_0 = 1e+09", "band_f_hz_0_1 = 2e+09", "band_f_hz_1_0 = 3e+09", "band_f_hz_1_1 = 4e+09"]
+    assert model_bench.flattened("corner", "tt") == []
+    assert model_bench.flattened("icp_a", 7.2e-5) == ["icp_a = 7.2e-05"]
+
+
+def test_netlist_text_follows_own_includes_only(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf a b\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(f".include {tmp_path / 'leaf.spice'}\n.include {model_bench.sim.PDK_ROOT / 'nokit.spice'}\n")
+    text = model_bench.netlist_text(top)
+    assert ".subckt leaf a b" in text
+    assert "nokit" not in text
