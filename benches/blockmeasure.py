@@ -34,7 +34,9 @@ def _pair(time, values, name):
 def subckt_ports(text):
     """Port names of every subckt in a SPICE text, lower case, keyed by cell name.
 
-    xschem's top-level form (**.subckt) counts as well, and parameters (name=value) are dropped.
+    xschem's top-level form (**.subckt) counts as well, and parameters (name=value) are dropped. A
+    netlist may carry a kit cell once for every leaf that uses it, so repeats with the same ports
+    are accepted.
     """
     if not isinstance(text, str):
         raise ValueError("netlist text is missing")
@@ -47,9 +49,9 @@ def subckt_ports(text):
         if len(words) < 2:
             raise ValueError(f"subckt line without a name: {line!r}")
         name = words[1].lower()
-        if name in ports:
-            raise ValueError(f"subckt {name} is defined twice")
-        ports[name] = [word.lower() for word in words[2:] if "=" not in word]
+        found = [word.lower() for word in words[2:] if "=" not in word]
+        if ports.setdefault(name, found) != found:
+            raise ValueError(f"subckt {name} is defined twice with different ports")
     return ports
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockmeasure  # noqa: E402
 import blocks_divpfd  # noqa: E402
@@ -88,11 +89,14 @@ class Bench:
         self.ports = blockmeasure.subckt_ports(text)
         self.decks = 0
 
+        # signoff's netlist holds only the kit gates that the leaves use, and the benches use more
+        self.gates = "" if str(sim.STDCELLS) in Path(self.netlist).read_text() else f".include {sim.STDCELLS}"
+
     def x(self, name, cell, parameters="", **nets):
         return blockmeasure.instance(name, cell, nets, self.ports, parameters)
 
     def includes(self, temperature=None):
-        lines = [f".include {self.header}", f".include {self.netlist}"] + [f".include {path}" for path in LEVELS]
+        lines = [f".include {self.header}", self.gates, f".include {self.netlist}"] + [f".include {path}" for path in LEVELS]
         if temperature is not None and temperature != self.temperature:
             lines.append(f".temp {temperature:g}")
         return "\n".join(lines)
@@ -338,32 +342,32 @@ def pump_cycles(data, starts, level):
     return errors[picked], charges[picked]
 
 
-def measure_pump(bench, lead):
-    holds = pump_schedule()
-    data, starts = run_pump(bench, lead, holds)
-    level = bench.vdd / 2
+def pump_results(data, starts, holds, level):
+    """Charge tables by vctrl and the PFD reset pulse, as the overlap of up and dn at the pump."""
     errors, charges = pump_cycles(data, starts, level)
     table = {}
     for (kind, vctrl, _), error, charge in zip(holds, errors, charges):
         if kind == "pump":
-            widths, values = table.setdefault(label(vctrl), ([], []))
-            widths.append(float(error))
-            values.append(float(charge))
+            entry = table.setdefault(label(vctrl), {"vctrl_v": vctrl, "width_s": [], "charge_c": []})
+            entry["width_s"].append(float(error))
+            entry["charge_c"].append(float(charge))
 
     resets = blockmeasure.overlaps(data["time"], data["up"], data["dn"], level)
     if resets.size < len(holds):
-        raise ValueError(f"{resets.size} PFD reset pulses in {len(holds)} holds")
+        raise ValueError(f"{resets.size} PFD reset pulses in {len(holds)} cycles")
+    return {"pump": table, "pfd_reset_s": float(numpy.median(resets)), "pfd_reset_min_s": float(resets.min()),
+            "pfd_reset_max_s": float(resets.max())}
 
+
+def window_results(data, starts, holds, level):
+    """ph_in and ph_out against the error magnitude, and each flag's threshold for either sign."""
+    errors, _ = pump_cycles(data, starts, level)
     chosen = numpy.array([kind == "window" for kind, _, _ in holds])
     moments = window_samples(holds, starts)
     flags = {name: (blockmeasure.sample(data["time"], data[name], moments) > level).astype(int)
              for name in ("ph_in", "ph_out")}
     measured = errors[chosen]
-    results = {"pump": {key: {"vctrl_v": float(key.replace("p", ".")), "width_s": widths, "charge_c": values}
-                        for key, (widths, values) in table.items()},
-               "pfd_reset_s": float(numpy.median(resets)), "pfd_reset_min_s": float(resets.min()),
-               "pfd_reset_max_s": float(resets.max()),
-               "window": {"error_s": measured.tolist(), "ph_in": flags["ph_in"].tolist(),
+    results = {"window": {"error_s": measured.tolist(), "ph_in": flags["ph_in"].tolist(),
                           "ph_out": flags["ph_out"].tolist()}}
     for sign, side in ((1, "lag"), (-1, "lead")):
         same = numpy.sign(measured) == sign
@@ -374,28 +378,34 @@ def measure_pump(bench, lead):
     return results
 
 
-# leakage, trim currents and bias levels by .dc
+# leakage, trim currents and bias levels
+
+def held_pump(bench, suffix, up, dn, enable, code, vctrl):
+    """cp with its inputs held through kit buf_2 drivers, as the pfd's outputs drive it."""
+    levels = {"up": up, "upb": not up, "dn": dn, "dnb": not dn}
+    lines = []
+    for net, level in levels.items():
+        lines += [tie(f"{net}_in{suffix}", level), gate(f"drive_{net}{suffix}", "buf_2", f"{net}_in{suffix}",
+                                                        f"{net}{suffix}")]
+    lines += [tie(f"cp_en{suffix}", enable), tie(f"icp0{suffix}", code & 1), tie(f"icp1{suffix}", code >> 1),
+              bench.x(f"cp{suffix}", "cp", **{net: f"{net}{suffix}" for net in levels}, cp_en=f"cp_en{suffix}",
+                      icp0=f"icp0{suffix}", icp1=f"icp1{suffix}", ibias=f"ibias_cp{suffix}", vctrl=vctrl, vdd="vdd",
+                      vss="0")]
+    return "\n".join(lines)
+
+
+def pump_with_bias(bench, suffix, up, dn, enable, code):
+    """A held pump on its own bias block, its output through an ammeter to the swept vctrl."""
+    return "\n".join([bias_block(bench, suffix), pfet_diode(f"lv{suffix}", f"ibias_vco{suffix}"),
+                      pfet_diode(f"lw{suffix}", f"ibias_winc{suffix}"),
+                      held_pump(bench, suffix, up, dn, enable, code, f"out{suffix}"), f"vm{suffix} out{suffix} vctrl 0"])
+
 
 def measure_dc(bench):
+    """Leakage, idle and disabled, and up and down currents over vctrl; the bias levels."""
+    cases = [("enabled", 0, 0, 1), ("disabled", 0, 0, 0), ("up", 1, 0, 1), ("dn", 0, 1, 1)]
     lines = ["vsupply vdd 0 {vdd}", f"vsweep vctrl 0 {VMID}"]
-    cases = [("enabled", 0, 0, 1, ICP_CODE), ("disabled", 0, 0, 0, ICP_CODE)]
-    cases += [(f"up{code}", 1, 0, 1, code) for code in ICP_CODES]
-    cases += [(f"dn{code}", 0, 1, 1, code) for code in ICP_CODES]
-    for name, up, dn, enable, code in cases:
-        suffix = f"_{name}"
-        # the pfd's output buffers, held
-        lines += [tie(f"ui{suffix}", up), tie(f"di{suffix}", dn),
-                  gate(f"bu{suffix}", "buf_2", f"ui{suffix}", f"up{suffix}"),
-                  gate(f"bub{suffix}", "inv_2", f"ui{suffix}", f"upb{suffix}"),
-                  gate(f"bd{suffix}", "buf_2", f"di{suffix}", f"dn{suffix}"),
-                  gate(f"bdb{suffix}", "inv_2", f"di{suffix}", f"dnb{suffix}"),
-                  bias_block(bench, suffix), pfet_diode(f"lv{suffix}", f"ibias_vco{suffix}"),
-                  pfet_diode(f"lw{suffix}", f"ibias_winc{suffix}"),
-                  tie(f"cp_en{suffix}", enable), tie(f"icp0{suffix}", code & 1), tie(f"icp1{suffix}", code >> 1),
-                  bench.x(f"cp{suffix}", "cp", up=f"up{suffix}", upb=f"upb{suffix}", dn=f"dn{suffix}",
-                          dnb=f"dnb{suffix}", cp_en=f"cp_en{suffix}", icp0=f"icp0{suffix}", icp1=f"icp1{suffix}",
-                          ibias=f"ibias_cp{suffix}", vctrl=f"out{suffix}", vdd="vdd", vss="0"),
-                  f"vm{suffix} out{suffix} vctrl 0"]
+    lines += [pump_with_bias(bench, f"_{name}", up, dn, enable, ICP_CODE) for name, up, dn, enable in cases]
 
     # the filter's preset switch, off, between vmid and C1
     lines += [bias_block(bench, "_lf"), pfet_diode("lv_lf", "ibias_vco_lf"), pfet_diode("lc_lf", "ibias_cp_lf"),
@@ -403,29 +413,45 @@ def measure_dc(bench):
               bench.x("lf", "lf", vctrl="node_lf", vmid="vmid_lf", preset="preset_lf", vdd="vdd", vss="0"),
               "vm_lf node_lf vctrl 0"]
     names = [name for name, *_ in cases] + ["lf"]
-    vectors = " ".join(f"i(vm_{name})" for name in names)
     start, stop, step = LEAK_SWEEP
-    control = "\n".join([f"dc vsweep {start} {stop} {step}", f"wrdata dc.txt {vectors}",
+    control = "\n".join([f"dc vsweep {start} {stop} {step}",
+                         f"wrdata dc.txt {' '.join(f'i(vm_{name})' for name in names)}",
                          "op", "wrdata bias.txt v(vmid_enabled) v(vwl_enabled) v(vwh_enabled)"])
-    bench.run("pump leakage and trim currents", "\n".join(lines), control, "dc")
+    bench.run("pump leakage and currents over vctrl", "\n".join(lines), control, "dc")
     data = sim.read_wrdata(bench.folder / "dc.txt", names)
-    levels = numpy.loadtxt(bench.folder / "bias.txt", ndmin=2)
-    if levels.shape != (1, 6):
-        raise ValueError(f"bias.txt holds {levels.shape}, expected one row of six")
+    levels = op_values(bench.folder / "bias.txt", 3)
     sweep = data["time"]
     expected = numpy.arange(start, stop + step / 2, step)
     if sweep.size != expected.size or not numpy.allclose(sweep, expected):
         raise ValueError("the .dc sweep did not cover 0.45 to 1.35 V")
 
-    currents = {code: 0.5 * (numpy.interp(VMID, sweep, data[f"up{code}"]) - numpy.interp(VMID, sweep, data[f"dn{code}"]))
-                for code in ICP_CODES}
-    mismatch = 200 * (data[f"up{ICP_CODE}"] + data[f"dn{ICP_CODE}"]) / (data[f"up{ICP_CODE}"] - data[f"dn{ICP_CODE}"])
+    # currents out of the pump into vctrl, so down reads negative
+    mismatch = 200 * (data["up"] + data["dn"]) / (data["up"] - data["dn"])
     return {"leakage": {"vctrl_v": sweep.tolist(), "enabled_a": data["enabled"].tolist(),
                         "disabled_a": data["disabled"].tolist(), "preset_switch_a": data["lf"].tolist()},
-            "icp_a": float(currents[ICP_CODE]),
-            "icp_trim_ratio": [float(currents[code] / currents[ICP_CODE]) for code in ICP_CODES],
             "icp_mismatch_pct": blockmeasure.worst(mismatch),
-            "vmid_v": float(levels[0, 1]), "vwl_bias_v": float(levels[0, 3]), "vwh_bias_v": float(levels[0, 5])}
+            "vmid_v": levels[0], "vwl_bias_v": levels[1], "vwh_bias_v": levels[2]}
+
+
+def measure_trim(bench):
+    """Pump current at each trim code at vmid, as the mean of up and down."""
+    lines = ["vsupply vdd 0 {vdd}", f"vsweep vctrl 0 {VMID}"]
+    lines += [pump_with_bias(bench, f"_{side}{code}", side == "up", side == "dn", 1, code)
+              for code in ICP_CODES for side in ("up", "dn")]
+    vectors = " ".join(f"i(vm_{side}{code})" for code in ICP_CODES for side in ("up", "dn"))
+    bench.run("pump trim currents", "\n".join(lines), f"op\nwrdata trim.txt {vectors}", "trim")
+    values = op_values(bench.folder / "trim.txt", 2 * len(ICP_CODES))
+    currents = [0.5 * (values[2 * index] - values[2 * index + 1]) for index in range(len(ICP_CODES))]
+    reset = currents[ICP_CODES.index(ICP_CODE)]
+    return {"icp_a": reset, "icp_trim_ratio": [current / reset for current in currents]}
+
+
+def op_values(path, count):
+    """The values of an .op wrdata file of count vectors."""
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape != (1, 2 * count):
+        raise ValueError(f"{Path(path).name} holds {data.shape}, expected one row of {2 * count}")
+    return [float(value) for value in data[0, 1::2]]
 
 
 # vctrl node by .ac, and the V-to-I and tail pole
@@ -459,11 +485,7 @@ def oscillator(bench, name, vctrl, ibias, band, units_on=MID_CODE, sources=False
 def measure_node(bench, band):
     """Impedance of the whole vctrl node: idle pump, comparators, oscillator input and filter."""
     lines = ["vsupply vdd 0 {vdd}", f"vnode vctrl 0 dc {VMID} ac 1", bias_block(bench, ""),
-             tie("ui", False), gate("bu", "buf_2", "ui", "up"), gate("bub", "inv_2", "ui", "upb"),
-             gate("bd", "buf_2", "ui", "dn"), gate("bdb", "inv_2", "ui", "dnb"),
-             tie("cp_en", True), tie("icp0", ICP_CODE & 1), tie("icp1", ICP_CODE >> 1),
-             bench.x("cp", "cp", up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en", icp0="icp0", icp1="icp1",
-                     ibias="ibias_cp", vctrl="vctrl", vdd="vdd", vss="0"),
+             held_pump(bench, "", False, False, True, ICP_CODE, "vctrl"),
              tie("pd", False),
              bench.x("winc", "winc", vctrl="vctrl", vwl="vwl", vwh="vwh", ibias="ibias_winc", pd="pd",
                      win_lo="win_lo", win_hi="win_hi", vdd="vdd", vss="0"),
@@ -560,11 +582,7 @@ def measure_preset(bench, band):
     lines = ["vsupply vdd 0 {vdd}",
              f"vpd pd_src 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 100e-12:.4e} 0)",
              gate("pd", "buf_2", "pd_src", "pd"), bias_block(bench, "", pd="pd"),
-             tie("ui", False), gate("bu", "buf_2", "ui", "up"), gate("bub", "inv_2", "ui", "upb"),
-             gate("bd", "buf_2", "ui", "dn"), gate("bdb", "inv_2", "ui", "dnb"),
-             tie("cp_en", False), tie("icp0", ICP_CODE & 1), tie("icp1", ICP_CODE >> 1),
-             bench.x("cp", "cp", up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en", icp0="icp0", icp1="icp1",
-                     ibias="ibias_cp", vctrl="vctrl", vdd="vdd", vss="0"),
+             held_pump(bench, "", False, False, False, ICP_CODE, "vctrl"),
              bench.x("winc", "winc", vctrl="vctrl", vwl="vwl", vwh="vwh", ibias="ibias_winc", pd="pd",
                      win_lo="win_lo", win_hi="win_hi", vdd="vdd", vss="0"),
              tie("preset", True),
@@ -706,37 +724,43 @@ def summary(raw):
 
 
 def fit_model(raw):
-    """The model's own fits on the raw measurements; returns the fitted fields."""
-    from model import fits  # noqa: E402  (the model package sits at the repository root)
+    """The model's own fits on the raw measurements.
 
-    fields = {}
+    Returns the fitted fields and the whole parameter set, in which the fields that no block
+    measurement gives keep the plan's values.
+    """
+    from model import fits, parameters
+
+    def complex_of(table, key):
+        return numpy.array(table[f"{key}_re"]) + 1j * numpy.array(table[f"{key}_im"])
+
+    fields = {"corner": raw["corner"], "temperature_c": raw["temperature_c"], "vdd_v": raw["vdd_v"], "f_ref_hz": F_REF}
     pump = raw["pump"][label(VMID)]
-    fields.update(fits.fit_pump(numpy.array(pump["width_s"]), numpy.array(pump["charge_c"])))
-    for key, table in raw["pump"].items():
-        if key != label(VMID):
-            fields_at = fits.fit_pump(numpy.array(table["width_s"]), numpy.array(table["charge_c"]))
-            raw.setdefault("pump_gain_by_vctrl", {})[key] = fields_at["pump_gain_a"]
-    node = raw["node"]
-    fields.update(fits.fit_vctrl_node(numpy.array(node["frequency_hz"]),
-                                      numpy.array(node["impedance_re"]) + 1j * numpy.array(node["impedance_im"])))
+    fields.update(fits.fit_pump(pump["width_s"], pump["charge_c"]))
+    fields.update(fits.fit_vctrl_node(raw["node"]["frequency_hz"], complex_of(raw["node"], "impedance")))
     oscillator = raw["oscillator"]
-    fields.update(fits.fit_oscillator(*(numpy.array(oscillator[key]) for key in
-                                        ("temperature_c", "band", "vctrl_v", "bank", "f_hz")),
-                                      oscillator["vmid_v"], bank_mid=MID_CODE, bands=32))
-    preset = raw["preset"]
-    fields.update(fits.fit_preset(numpy.array(preset["time_s"]), numpy.array(preset["vctrl_v"]), preset["vmid_v"]))
-    pole = raw["pole"]
-    fields.update(fits.fit_pole(numpy.array(pole["frequency_hz"]),
-                                numpy.array(pole["transfer_re"]) + 1j * numpy.array(pole["transfer_im"])))
-    leakage = raw["leakage"]
-    fields["leakage_enabled_a"] = fits.fit_leakage(numpy.array(leakage["vctrl_v"]), numpy.array(leakage["enabled_a"]))
-    fields["leakage_disabled_a"] = fits.fit_leakage(numpy.array(leakage["vctrl_v"]),
-                                                    numpy.array(leakage["disabled_a"]))
+    fields.update(fits.fit_oscillator(*(oscillator[key] for key in ("temperature_c", "band", "vctrl_v", "bank", "f_hz")),
+                                      oscillator["vmid_v"], bank_mid=MID_CODE))
+    fields.update(fits.fit_preset(raw["preset"]["time_s"], raw["preset"]["vctrl_v"], raw["preset"]["vmid_v"]))
+    fields.update(fits.fit_pole(raw["pole"]["frequency_hz"], complex_of(raw["pole"], "transfer")))
+    for state in ("enabled", "disabled"):
+        fields[f"leakage_{state}_a"] = fits.fit_leakage(raw["leakage"]["vctrl_v"], raw["leakage"][f"{state}_a"])
     fields.update({key: raw[key] for key in ("pfd_reset_s", "refbuf_delay_s", "divider_delay_s", "vmid_v", "vwl_v",
                                              "vwh_v", "window_hysteresis_v", "icp_a", "icp_trim_ratio")})
     fields["phwin_in_s"] = 0.5 * (raw["ph_in_lag_s"] + raw["ph_in_lead_s"])
     fields["phwin_out_s"] = 0.5 * (raw["ph_out_lag_s"] + raw["ph_out_lead_s"])
-    return fields
+
+    plan = parameters.nominal_parameters()
+    kept = sorted(name for name in parameters.to_dict(plan) if name not in fields and name != "notes")
+    loop = plan.replace(**fields, notes={"source": f"model bench, schematic, {raw['corner']}",
+                                         "plan_values": ", ".join(kept)})
+    return fields, loop, kept
+
+
+def fit_pump_gain(table):
+    from model import fits
+
+    return fits.fit_pump(table["width_s"], table["charge_c"])["pump_gain_a"]
 
 
 def flattened(name, value):
@@ -766,12 +790,18 @@ def measure_all(bench, raw, failures):
     delays = step("delays", lambda: measure_delays(bench))
     if delays:
         raw.update(delays)
-        found = step("pump", lambda: measure_pump(bench, feedback_lead(delays)))
+        holds = pump_schedule()
+        run = step("pump run", lambda: run_pump(bench, feedback_lead(delays), holds))
+        if run:
+            level = bench.vdd / 2
+            for name, analysis in (("pump", pump_results), ("phwin", window_results)):
+                found = step(name, lambda: analysis(*run, holds, level))
+                if found:
+                    raw.update(found)
+    for name, action in (("dc", measure_dc), ("trim", measure_trim)):
+        found = step(name, lambda: action(bench))
         if found:
             raw.update(found)
-    found = step("dc", lambda: measure_dc(bench))
-    if found:
-        raw.update(found)
     band = 16
     found = step("node", lambda: measure_node(bench, band))
     if found:
@@ -794,6 +824,13 @@ def measure_all(bench, raw, failures):
             raw["oscillator"] = found
 
 
+def plain(value):
+    """numpy scalars for json."""
+    if isinstance(value, numpy.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not a number")
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -805,19 +842,26 @@ def main():
     raw = {"corner": sim.corner_name(), "vdd_v": bench.vdd, "temperature_c": bench.temperature}
     failures = []
     measure_all(bench, raw, failures)
-    (folder / "measurements.json").write_text(json.dumps(raw, indent=1))
+    (folder / "measurements.json").write_text(json.dumps(raw, indent=1, default=plain))
 
     for name, value in summary(raw).items():
         print(f"{name} = {value:.6g}", flush=True)
     if not failures:
         try:
-            fields = fit_model(raw)
+            fields, loop, kept = fit_model(raw)
+            fitted = [line for name, value in fields.items() for line in flattened(name, value)]
+            pump_gains = {key: fit_pump_gain(table) for key, table in raw["pump"].items()}
         except (ImportError, ValueError, KeyError) as error:
             failures.append(f"model fits: {error}")
         else:
-            for name, value in fields.items():
-                for line in flattened(name, value):
-                    print(line, flush=True)
+            from model import parameters
+
+            parameters.save(loop, folder / "parameters.json")
+            for line in fitted:
+                print(line, flush=True)
+            for key, gain in pump_gains.items():
+                print(f"pump_gain_a_at_{key} = {gain:.6g}", flush=True)
+            print(f"kept at the plan's values: {', '.join(kept)}", file=sys.stderr)
 
     cpu = clock.process_time() + children_cpu()
     print(f"model bench CPU {cpu:.0f} s in {bench.decks} ngspice runs", file=sys.stderr)

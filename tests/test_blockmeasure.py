@@ -51,8 +51,10 @@ def test_ports_in_declared_order_with_continuations_and_parameters():
     assert ports["vco_loop"] == ["b0", "vctrl", "ibias", "bank_on", "vdd", "vss"]
 
 
-def test_ports_fail_on_a_cell_defined_twice_or_no_text():
-    with pytest.raises(ValueError):
+def test_ports_take_a_repeat_and_fail_on_a_differing_one_or_no_text():
+    again = ".subckt pfd ref_clk fb_clk pfd_rst up upb dn dnb vdd vss\n.ends\n"
+    assert blockmeasure.subckt_ports(NETLIST + again)["pfd"][2] == "pfd_rst"
+    with pytest.raises(ValueError, match="different"):
         blockmeasure.subckt_ports(NETLIST + ".subckt pfd a b\n.ends\n")
     with pytest.raises(ValueError):
         blockmeasure.subckt_ports(None)
