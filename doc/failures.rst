@@ -197,3 +197,18 @@ Preset time constant read two ways
 ----------------------------------
 
 The preset fit first took the time to 1/e of the first gap, while the model sized the preset conductance from the slow root of the C1, R, C2 network. From both capacitors at 0 V the fast share through R and C2 left 47% of the gap after one time constant instead of 37%. The fit now takes the slow time constant from the tail of the settling (between 30% and 1% of the first gap), which is the quantity the model uses.
+
+Pump charge transient with 0.5 ns steps
+---------------------------------------
+
+The model bench's first pump run capped the time step at 0.5 ns. Reference edges at the PFD came out up to 130 ps off their places, and one cycle showed an up pulse starting 10 ns after the reference edge, which a run with 50 ps steps did not show. The step grew between the sources' breakpoints while the refbuf and PFD edges were still switching. The run now caps the step at 0.2 ns with trtol=1, which keeps every edge within 7 ps and every charge within 0.5 fC of a run with 20 ps steps (tt, schematic) at about two thirds of the CPU time of a 50 ps cap.
+
+Pump table shifted by 0.45 ns
+-----------------------------
+
+The first pump table ran from -1.37 to +0.66 ns instead of -1 to +1 ns. The feedback source was advanced by the difference of the two paths' delays between 50% points, but each PWL edge starts half its rise time before its 50% point, and the reference rises in 1 ns against 0.1 ns for the feedback. The lead now adds half of each rise time, and tests/test_model_bench.py checks that both edges meet at the PFD inputs.
+
+PFD reset overlap short at the pump's inputs (open)
+---------------------------------------------------
+
+With the pump on up and dn, the overlap of up and dn (the reset pulse the pump sees) was 169 to 276 ps at tt, 306 to 419 ps at ss_hot and 55 to 170 ps at ff_cold, where benches/blocks_divpfd.py gives 315 to 336 ps at tt and 225 to 240 ps at ff_cold into 10 fF. The flops' own reset is the same in both runs (rstb low for 290 ps at tt and 213 ps at ff_cold). What changes is the rise of up, which comes 283 ps after its flop at tt and 241 ps at ff_cold, against 126 ps and 99 ps into 10 fF, because up drives the pump's three phase NAND gates and their 23.5 fF outputs. The pump table shows no dead zone (the gain near zero is 107 uA at ff_cold with 89 uA of Icp), but the plan's 200 to 500 ps window is missed at tt and ff_cold. This is not fixed yet. A stronger driver for up, or the phase gates on their own buffer, would restore it. The runs used the model bench's decks with a placeholder phase window of two kit inverters on up and dn.
