@@ -2,7 +2,6 @@
 """Model bench: block measurements at the corner on transistors, then the loop model's fits."""
 
 import json
-import math
 import resource
 import sys
 import time as clock
@@ -48,7 +47,7 @@ DIVIDER_RATIO = 20
 DIVIDER_CLOCK = 1.0e9
 DIVIDER_SETTLE = 6e-9
 
-# leakage and trim by .dc
+# leakage and currents over vctrl, .dc
 LEAK_SWEEP = (0.45, 1.35, 0.05)
 
 # vctrl node by .ac, log sweep
@@ -96,7 +95,8 @@ class Bench:
         return blockmeasure.instance(name, cell, nets, self.ports, parameters)
 
     def includes(self, temperature=None):
-        lines = [f".include {self.header}", self.gates, f".include {self.netlist}"] + [f".include {path}" for path in LEVELS]
+        lines = [f".include {self.header}", self.gates, f".include {self.netlist}"]
+        lines += [f".include {path}" for path in LEVELS]
         if temperature is not None and temperature != self.temperature:
             lines.append(f".temp {temperature:g}")
         return "\n".join(lines)
@@ -133,7 +133,8 @@ def tie(net, high):
 
 
 def pin_load(name, net):
-    """A kit flop's clock or data pin (1.7 to 1.8 fF) as a kit clkbuf_1 input (2.1 fF), at a fifth of its devices."""
+    """A kit flop's clock or data pin (1.7 to 1.8 fF) as a kit clkbuf_1 input (2.1 fF), with a fifth of the
+    devices."""
     return gate(name, "clkbuf_1", net, f"{name}_nc")
 
 
@@ -165,21 +166,19 @@ def step_pwl(steps, ramp):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def reference_path(bench, suffix, source):
+def reference_path(bench, source):
     """ref_in through 50 ohm and the 1 pF pin to refbuf, ref_clk loaded as in the loop."""
     return "\n".join([
-        f"rref{suffix} {source} ref_in{suffix} 50", f"cref{suffix} ref_in{suffix} 0 1p",
-        bench.x(f"ref{suffix}", "refbuf", ref_in=f"ref_in{suffix}", ref_clk=f"ref_clk{suffix}", vdd="vdd", vss="0"),
-        f"cw_ref_clk{suffix} ref_clk{suffix} 0 24f",
-        gate(f"logic_clock{suffix}", "clkbuf_1", f"ref_clk{suffix}", f"logic_clk{suffix}")])
+        f"rref {source} ref_in 50", "cref ref_in 0 1p",
+        bench.x("ref", "refbuf", ref_in="ref_in", ref_clk="ref_clk", vdd="vdd", vss="0"),
+        "cw_ref_clk ref_clk 0 24f", gate("logic_clock", "clkbuf_1", "ref_clk", "logic_clk")])
 
 
-def feedback_path(suffix, source):
+def feedback_path(source):
     """fb_clk from a kit driver through 50 ohm, with the lock counter's flop on it."""
     return "\n".join([
-        f"rfb{suffix} {source} fb_a{suffix} 50", gate(f"fb1{suffix}", "inv_2", f"fb_a{suffix}", f"fb_b{suffix}"),
-        gate(f"fb2{suffix}", "inv_4", f"fb_b{suffix}", f"fb_clk{suffix}"), f"cw_fb_clk{suffix} fb_clk{suffix} 0 16f",
-        pin_load(f"count{suffix}", f"fb_clk{suffix}")])
+        f"rfb {source} fb_a 50", gate("fb1", "inv_2", "fb_a", "fb_b"), gate("fb2", "inv_4", "fb_b", "fb_clk"),
+        "cw_fb_clk fb_clk 0 16f", pin_load("count", "fb_clk")])
 
 
 def bias_block(bench, suffix, pd="0"):
@@ -188,22 +187,19 @@ def bias_block(bench, suffix, pd="0"):
                    vdd="vdd", vss="0")
 
 
-def pump_front(bench, suffix, vctrl, enable="1"):
+def pump_front(bench, vctrl):
     """pfd, phwin and cp at the reset trim code, with the bias block that feeds the pump."""
     return "\n".join([
-        tie(f"pfd_rst{suffix}", False),
-        bench.x(f"pfd{suffix}", "pfd", ref_clk=f"ref_clk{suffix}", fb_clk=f"fb_clk{suffix}", pfd_rst=f"pfd_rst{suffix}",
-                up=f"up{suffix}", upb=f"upb{suffix}", dn=f"dn{suffix}", dnb=f"dnb{suffix}", vdd="vdd", vss="0"),
-        *[f"cw_{net}{suffix} {net}{suffix} 0 5.5f" for net in ("up", "upb", "dn", "dnb")],
-        bench.x(f"phwin{suffix}", "phwin", up=f"up{suffix}", dn=f"dn{suffix}", ph_in=f"ph_in{suffix}",
-                ph_out=f"ph_out{suffix}", vdd="vdd", vss="0"),
-        pin_load(f"sync_in{suffix}", f"ph_in{suffix}"), pin_load(f"sync_out{suffix}", f"ph_out{suffix}"),
-        bias_block(bench, suffix),
-        pfet_diode(f"load_vco{suffix}", f"ibias_vco{suffix}"), pfet_diode(f"load_winc{suffix}", f"ibias_winc{suffix}"),
-        tie(f"cp_en{suffix}", enable == "1"), tie(f"icp0{suffix}", ICP_CODE & 1), tie(f"icp1{suffix}", ICP_CODE >> 1),
-        bench.x(f"cp{suffix}", "cp", up=f"up{suffix}", upb=f"upb{suffix}", dn=f"dn{suffix}", dnb=f"dnb{suffix}",
-                cp_en=f"cp_en{suffix}", icp0=f"icp0{suffix}", icp1=f"icp1{suffix}", ibias=f"ibias_cp{suffix}",
-                vctrl=vctrl, vdd="vdd", vss="0")])
+        tie("pfd_rst", False),
+        bench.x("pfd", "pfd", ref_clk="ref_clk", fb_clk="fb_clk", pfd_rst="pfd_rst", up="up", upb="upb", dn="dn",
+                dnb="dnb", vdd="vdd", vss="0"),
+        *[f"cw_{net} {net} 0 5.5f" for net in ("up", "upb", "dn", "dnb")],
+        bench.x("phwin", "phwin", up="up", dn="dn", ph_in="ph_in", ph_out="ph_out", vdd="vdd", vss="0"),
+        pin_load("sync_in", "ph_in"), pin_load("sync_out", "ph_out"),
+        bias_block(bench, ""), pfet_diode("load_vco", "ibias_vco"), pfet_diode("load_winc", "ibias_winc"),
+        tie("cp_en", True), tie("icp0", ICP_CODE & 1), tie("icp1", ICP_CODE >> 1),
+        bench.x("cp", "cp", up="up", upb="upb", dn="dn", dnb="dnb", cp_en="cp_en", icp0="icp0", icp1="icp1",
+                ibias="ibias_cp", vctrl=vctrl, vdd="vdd", vss="0")])
 
 
 # delays: refbuf, feedback driver, divider
@@ -216,8 +212,8 @@ def measure_delays(bench):
     lines = ["vsupply vdd 0 {vdd}",
              f"vref ref_src 0 pwl({clock_pwl(ref_edges, PERIOD / 2, REF_RISE, vdd)})",
              f"vfb fb_src 0 pwl({clock_pwl(ref_edges, PERIOD / 4, FB_RISE, vdd)})",
-             reference_path(bench, "", "ref_src"), pin_load("pfd_ref", "ref_clk"),
-             feedback_path("", "fb_src"), pin_load("pfd_fb", "fb_clk"),
+             reference_path(bench, "ref_src"), pin_load("pfd_ref", "ref_clk"),
+             feedback_path("fb_src"), pin_load("pfd_fb", "fb_clk"),
              blocks_divpfd.clock_source("ck", "ckd", DIVIDER_CLOCK), "cw_ckd ckd 0 10f",
              *[tie(f"p{bit}", level) for bit, level in enumerate(pattern)], tie("ext", ext),
              bench.x("div", "divider", ckd="ckd", p0="p0", p1="p1", p2="p2", p3="p3", ext="ext", fb_clk="div_fb",
@@ -230,9 +226,11 @@ def measure_delays(bench):
     data = sim.read_wrdata(bench.folder / "delays.txt", names)
     time, level = data["time"], vdd / 2
 
-    results = {"refbuf_delay_s": float(numpy.mean(blockmeasure.delays(time, data["ref_in"], data["ref_clk"], level))),
-               "reference_path_s": float(numpy.mean(blockmeasure.delays(time, data["ref_src"], data["ref_clk"], level))),
-               "feedback_path_s": float(numpy.mean(blockmeasure.delays(time, data["fb_src"], data["fb_clk"], level)))}
+    def mean_delay(cause, effect):
+        return float(numpy.mean(blockmeasure.delays(time, data[cause], data[effect], level)))
+
+    results = {"refbuf_delay_s": mean_delay("ref_in", "ref_clk"), "reference_path_s": mean_delay("ref_src", "ref_clk"),
+               "feedback_path_s": mean_delay("fb_src", "fb_clk")}
 
     # the divider starts from its operating point, so its first few ckd cycles are left out
     settled = time >= DIVIDER_SETTLE
@@ -294,19 +292,19 @@ def pump_stimulus(holds, lead):
 
 
 def window_samples(holds, starts):
-    """Moment in the last cycle of each window hold where ph_in and ph_out show its error.
+    """Moment in each window hold where ph_in and ph_out show that cycle's error.
 
-    The moment is halfway between the end of that cycle's pulse and the first edge of the next
-    cycle, which for a negative error comes before the next reference edge.
+    It lies halfway between the end of the cycle's pulse, with 3 ns for the paths to the PFD, the
+    reset and phwin itself, and the first source edge of the next cycle, which for a negative error
+    comes before the next reference edge.
     """
     moments = []
     for index, ((kind, _, error), start) in enumerate(zip(holds, starts)):
         if kind != "window":
             continue
-        edge = start
         following = holds[index + 1][2] if index + 1 < len(holds) else 0.0
-        quiet_from = edge + max(error, 0.0) + 1.5e-9
-        quiet_to = edge + PERIOD + min(following, 0.0) - 0.3e-9
+        quiet_from = start + max(error, 0.0) + 3e-9
+        quiet_to = start + PERIOD + min(following, 0.0)
         if quiet_to - quiet_from < 2e-9:
             raise ValueError(f"no quiet time to sample the window flags at {error * 1e9:.2f} ns")
         moments.append(0.5 * (quiet_from + quiet_to))
@@ -320,8 +318,7 @@ def run_pump(bench, lead, holds):
     body = "\n".join(["vsupply vdd 0 {vdd}",
                       f"vref ref_src 0 pwl({clock_pwl(ref_edges, PERIOD / 2, REF_RISE, vdd)})",
                       f"vfb fb_src 0 pwl({clock_pwl(fb_edges, PERIOD / 4, FB_RISE, vdd)})",
-                      reference_path(bench, "", "ref_src"), feedback_path("", "fb_src"),
-                      pump_front(bench, "", "vctrl"), f"vhold vctrl 0 pwl({step_pwl(steps, 1e-9)})",
+                      reference_path(bench, "ref_src"), feedback_path("fb_src"), pump_front(bench, "vctrl"), f"vhold vctrl 0 pwl({step_pwl(steps, 1e-9)})",
                       # edges come every 20 ns with little between, so steps are capped and LTE tightened
                       ".option trtol=1"])
     names = ["ref_clk", "fb_clk", "up", "dn", "ph_in", "ph_out", "hold"]
@@ -398,7 +395,8 @@ def pump_with_bias(bench, suffix, up, dn, enable, code):
     """A held pump on its own bias block, its output through an ammeter to the swept vctrl."""
     return "\n".join([bias_block(bench, suffix), pfet_diode(f"lv{suffix}", f"ibias_vco{suffix}"),
                       pfet_diode(f"lw{suffix}", f"ibias_winc{suffix}"),
-                      held_pump(bench, suffix, up, dn, enable, code, f"out{suffix}"), f"vm{suffix} out{suffix} vctrl 0"])
+                      held_pump(bench, suffix, up, dn, enable, code, f"out{suffix}"),
+                      f"vm{suffix} out{suffix} vctrl 0"])
 
 
 def measure_dc(bench):
@@ -560,7 +558,8 @@ def measure_window(bench, vwl, vwh):
     high = blockmeasure.trip_levels(data["time"], data["vctrl"], data["hi"], level)
     for name, trips in (("win_lo", low), ("win_hi", high)):
         if trips["rise"].size != 1 or trips["fall"].size != 1:
-            raise ValueError(f"{name} rose {trips['rise'].size} and fell {trips['fall'].size} times, expected once each")
+            raise ValueError(f"{name} rose {trips['rise'].size} and fell {trips['fall'].size} times, "
+                             "expected once each")
 
     # win_lo asserts as vctrl falls, win_hi as it rises
     vwl_trip, vwl_release = float(low["rise"][0]), float(low["fall"][0])
@@ -691,7 +690,8 @@ def measure_oscillator(bench, vmid):
             points += [osc.Point(band, vmid, code, estimate[band] * (1.012 ** (MID_CODE - code)), 0.15)
                        for code in BANK_CODES if code != MID_CODE]
         found.update(oscillator_points(bench, points, temperature, tag + "t"))
-        rows += [(temperature, band, vctrl, code, frequency) for (band, vctrl, code), frequency in sorted(found.items())]
+        rows += [(temperature, band, vctrl, code, frequency)
+                 for (band, vctrl, code), frequency in sorted(found.items())]
     columns = list(zip(*rows))
     return {"temperature_c": list(columns[0]), "band": list(columns[1]), "vctrl_v": list(columns[2]),
             "bank": list(columns[3]), "f_hz": list(columns[4]), "vmid_v": vmid,
@@ -739,8 +739,8 @@ def fit_model(raw):
     fields.update(fits.fit_pump(pump["width_s"], pump["charge_c"]))
     fields.update(fits.fit_vctrl_node(raw["node"]["frequency_hz"], complex_of(raw["node"], "impedance")))
     oscillator = raw["oscillator"]
-    fields.update(fits.fit_oscillator(*(oscillator[key] for key in ("temperature_c", "band", "vctrl_v", "bank", "f_hz")),
-                                      oscillator["vmid_v"], bank_mid=MID_CODE))
+    columns = (oscillator[key] for key in ("temperature_c", "band", "vctrl_v", "bank", "f_hz"))
+    fields.update(fits.fit_oscillator(*columns, oscillator["vmid_v"], bank_mid=MID_CODE))
     fields.update(fits.fit_preset(raw["preset"]["time_s"], raw["preset"]["vctrl_v"], raw["preset"]["vmid_v"]))
     fields.update(fits.fit_pole(raw["pole"]["frequency_hz"], complex_of(raw["pole"], "transfer")))
     for state in ("enabled", "disabled"):
@@ -809,7 +809,7 @@ def measure_all(bench, raw, failures):
         raw["node"] = {"frequency_hz": frequency.tolist(), "impedance_re": impedance.real.tolist(),
                        "impedance_im": impedance.imag.tolist(), "band": band}
     if "vwl_bias_v" in raw:
-        found = step("window", lambda: measure_window(bench, raw["vwl_bias_v"], raw["vwh_bias_v"]))
+        found = step("winc", lambda: measure_window(bench, raw["vwl_bias_v"], raw["vwh_bias_v"]))
         if found:
             raw.update(found)
     found = step("preset", lambda: measure_preset(bench, band))

@@ -40,14 +40,14 @@ def test_feedback_arrives_by_the_error_after_its_path():
 
 
 def test_window_samples_sit_between_pulses():
-    holds = [("window", 0.9, 7.8e-9), ("window", 0.9, -7.8e-9), ("window", 0.9, -1.05e-9)]
+    holds = [("window", 0.9, 7.8e-9), ("window", 0.9, -7.2e-9), ("window", 0.9, -7.8e-9)]
     starts = [10e-9, 30e-9, 50e-9]
     moments = model_bench.window_samples(holds, starts)
-    assert moments[0] > starts[0] + 7.8e-9 + 1e-9
-    assert moments[0] < starts[1] - 7.8e-9
-    assert starts[1] < moments[1] < starts[2] - 1.05e-9
+    assert starts[0] + 7.8e-9 + 1e-9 < moments[0] < starts[1] - 7.2e-9
+    assert starts[1] + 1e-9 < moments[1] < starts[2] - 7.8e-9
+    assert starts[2] + 1e-9 < moments[2] < starts[2] + 20e-9
     with pytest.raises(ValueError):
-        model_bench.window_samples([("window", 0.9, 12e-9), ("window", 0.9, -9e-9)], [10e-9, 30e-9])
+        model_bench.window_samples([("window", 0.9, 7.8e-9), ("window", 0.9, -7.8e-9)], [10e-9, 30e-9])
 
 
 def test_ac_columns():
@@ -84,3 +84,61 @@ def test_netlist_text_follows_own_includes_only(tmp_path):
     text = model_bench.netlist_text(top)
     assert ".subckt leaf a b" in text
     assert "nokit" not in text
+
+
+def ideal_record(holds, lag_thresholds, lead_thresholds, reset=0.3e-9, delay=0.5e-9, icp=72e-6):
+    """Waveforms of an ideal PFD, pump and phase window driven by the bench's own stimulus.
+
+    Each threshold pair is (ph_in below, ph_out above) for one sign of the error.
+    """
+    _, _, _, starts, stop = model_bench.pump_stimulus(holds, 0.0)
+    period = model_bench.PERIOD
+    errors = [0.0] * model_bench.WARM_UP_CYCLES + [error for _, _, error in holds]
+    first = starts[0] - model_bench.WARM_UP_CYCLES * period
+    ref_edges = first + delay + period * numpy.arange(len(errors) + 1)
+    time = numpy.arange(0.0, stop, 5e-12)
+    ref = numpy.zeros_like(time)
+    fb = numpy.zeros_like(time)
+    up = numpy.zeros_like(time)
+    dn = numpy.zeros_like(time)
+    ph_in = numpy.zeros_like(time)
+    ph_out = numpy.zeros_like(time)
+    for edge, error in zip(ref_edges, errors + [0.0]):
+        ref[(time >= edge) & (time < edge + period / 2)] = 1.8
+        fb[(time >= edge + error) & (time < edge + error + period / 4)] = 1.8
+        end = edge + max(error, 0.0) + reset
+        up[(time >= edge) & (time < end)] = 1.8
+        dn[(time >= edge + error) & (time < end)] = 1.8
+        inside, outside = lag_thresholds if error > 0 else lead_thresholds
+        later = time >= end + 0.2e-9
+        ph_in[later] = 1.8 * (abs(error) < inside)
+        ph_out[later] = 1.8 * (abs(error) > outside)
+    hold = icp * (up - dn) / 1.8
+    data = {"time": time, "ref_clk": ref, "fb_clk": fb, "up": up, "dn": dn, "ph_in": ph_in, "ph_out": ph_out,
+            "hold": hold}
+    return data, starts
+
+
+def test_pump_and_window_results_of_an_ideal_loop():
+    holds = model_bench.pump_schedule()
+    data, starts = ideal_record(holds, (1.4e-9, 6.2e-9), (1.7e-9, 5.5e-9))
+    pump = model_bench.pump_results(data, starts, holds, 0.9)
+    table = pump["pump"]["0p90"]
+    assert table["width_s"] == pytest.approx(model_bench.PUMP_WIDTHS, abs=6e-12)
+    assert table["charge_c"] == pytest.approx([72e-6 * width for width in model_bench.PUMP_WIDTHS], abs=0.5e-15)
+    assert sorted(pump["pump"]) == ["0p45", "0p90", "1p35"]
+    assert pump["pfd_reset_s"] == pytest.approx(0.3e-9, abs=6e-12)
+
+    window = model_bench.window_results(data, starts, holds, 0.9)
+    assert window["ph_in_lag_s"] == pytest.approx(1.425e-9, abs=6e-12)
+    assert window["ph_in_lead_s"] == pytest.approx(1.725e-9, abs=6e-12)
+    assert window["ph_out_lag_s"] == pytest.approx(6.3e-9, abs=6e-12)
+    assert window["ph_out_lead_s"] == pytest.approx(5.7e-9, abs=6e-12)
+
+
+def test_window_results_fail_when_a_flag_never_moves():
+    holds = model_bench.pump_schedule()
+    data, starts = ideal_record(holds, (1.4e-9, 6.2e-9), (1.7e-9, 5.5e-9))
+    data["ph_out"] = numpy.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="never"):
+        model_bench.window_results(data, starts, holds, 0.9)
