@@ -32,6 +32,9 @@ PUMP_END_WIDTHS = (-1e-9, -0.2e-9, 0.0, 0.2e-9, 1e-9)
 GUARD = 5e-9
 PUMP_MAX_STEP = 0.2e-9
 
+# the pfd's reset net, low while both flops are held clear
+PFD_RESET_NET = "rstb"
+
 # phase window: error magnitudes over 30% either side of the 1.5 ns and 6 ns thresholds, both signs
 WINDOW_ERRORS = (1.05e-9, 1.2e-9, 1.35e-9, 1.5e-9, 1.65e-9, 1.8e-9, 1.95e-9,
                  4.2e-9, 4.8e-9, 5.4e-9, 6.0e-9, 6.6e-9, 7.2e-9, 7.8e-9)
@@ -72,7 +75,17 @@ BANK_CODES = (0, MID_CODE, BANK_UNITS)
 ANCHOR_MARGIN = 0.35
 TUNING_MARGIN = 0.08
 ATTEMPTS = 3
-POLE_SWEEP = (10, 1e6, 3e9)
+POLE_SWEEP = (10, 1e5, 3e9)
+TUNING_STEP = 0.05
+
+# the fixed share's filter: a band change, then many time constants of a 10 kHz filter
+FILTER_CHANGE = 1e-6
+FILTER_RUN = 100e-6
+FILTER_STEP = 100e-9
+
+# the ring's NMOS as one diode, a DC load for vco_dac's tail where a running ring would cost too much
+RING_DIODE = ("xring_load {net} {net} 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36 nf=12 ad=10.4 as=10.4 pd=72 "
+              "ps=72 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 mult=1 m=1")
 
 
 class Bench:
@@ -318,11 +331,12 @@ def run_pump(bench, lead, holds):
     body = "\n".join(["vsupply vdd 0 {vdd}",
                       f"vref ref_src 0 pwl({clock_pwl(ref_edges, PERIOD / 2, REF_RISE, vdd)})",
                       f"vfb fb_src 0 pwl({clock_pwl(fb_edges, PERIOD / 4, FB_RISE, vdd)})",
-                      reference_path(bench, "ref_src"), feedback_path("fb_src"), pump_front(bench, "vctrl"), f"vhold vctrl 0 pwl({step_pwl(steps, 1e-9)})",
+                      reference_path(bench, "ref_src"), feedback_path("fb_src"), pump_front(bench, "vctrl"),
+                      f"vhold vctrl 0 pwl({step_pwl(steps, 1e-9)})",
                       # edges come every 20 ns with little between, so steps are capped and LTE tightened
                       ".option trtol=1"])
-    names = ["ref_clk", "fb_clk", "up", "dn", "ph_in", "ph_out", "hold"]
-    vectors = "v(ref_clk) v(fb_clk) v(up) v(dn) v(ph_in) v(ph_out) i(vhold)"
+    names = ["ref_clk", "fb_clk", "up", "dn", "ph_in", "ph_out", "reset", "hold"]
+    vectors = f"v(ref_clk) v(fb_clk) v(up) v(dn) v(ph_in) v(ph_out) v(xpfd.{PFD_RESET_NET}) i(vhold)"
     control = f"tran 20p {stop:.4e} 0 {PUMP_MAX_STEP:.4e}\nwrdata pump.txt {vectors}"
     bench.run("pump charge, PFD reset and phase window", body, control, "pump")
     return sim.read_wrdata(bench.folder / "pump.txt", names), starts
@@ -340,7 +354,7 @@ def pump_cycles(data, starts, level):
 
 
 def pump_results(data, starts, holds, level):
-    """Charge tables by vctrl and the PFD reset pulse, as the overlap of up and dn at the pump."""
+    """Charge tables by vctrl, the PFD's own reset and the overlap of up and dn at the pump."""
     errors, charges = pump_cycles(data, starts, level)
     table = {}
     for (kind, vctrl, _), error, charge in zip(holds, errors, charges):
@@ -349,11 +363,16 @@ def pump_results(data, starts, holds, level):
             entry["width_s"].append(float(error))
             entry["charge_c"].append(float(charge))
 
-    resets = blockmeasure.overlaps(data["time"], data["up"], data["dn"], level)
-    if resets.size < len(holds):
-        raise ValueError(f"{resets.size} PFD reset pulses in {len(holds)} cycles")
+    # the flops are held clear while the reset net is low
+    held = blockmeasure.high_intervals(data["time"], -data["reset"], -level)
+    resets = held[:, 1] - held[:, 0]
+    overlaps = blockmeasure.overlaps(data["time"], data["up"], data["dn"], level)
+    for name, found in (("reset", resets), ("overlap", overlaps)):
+        if found.size < len(holds):
+            raise ValueError(f"{found.size} PFD {name} pulses in {len(holds)} cycles")
     return {"pump": table, "pfd_reset_s": float(numpy.median(resets)), "pfd_reset_min_s": float(resets.min()),
-            "pfd_reset_max_s": float(resets.max())}
+            "pfd_reset_max_s": float(resets.max()), "pfd_overlap_min_s": float(overlaps.min()),
+            "pfd_overlap_max_s": float(overlaps.max())}
 
 
 def window_results(data, starts, holds, level):
@@ -511,7 +530,11 @@ def ac_columns(data, name):
 
 
 def measure_pole(bench, band):
-    """Tail current against vctrl, vco_dac into the ring at its operating point."""
+    """Tail current against vctrl, vco_dac into the ring at its operating point.
+
+    The .dc runs from 0 V to the supply, past both knees of the V-to-I, and its bottom holds the
+    V-to-I copy at its floor.
+    """
     nets, ties = band_nets(band)
     lines = ["vsupply vdd 0 {vdd}", f"vin vctrl 0 dc {VMID} ac 1", bias_block(bench, ""),
              pfet_diode("lc", "ibias_cp"), pfet_diode("lw", "ibias_winc"), *ties, tie("pd", False),
@@ -522,16 +545,44 @@ def measure_pole(bench, band):
              bench.x("ring", "ring", vtop="vtop", p1="p1", n1="n1", p2="p2", n2="n2", p3="p3", n3="n3", vss="0"),
              "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f"]
     points, low, high = POLE_SWEEP
-    start, stop, step = LEAK_SWEEP
+    steps = round(bench.vdd / TUNING_STEP)
     control = "\n".join([f"ac dec {points} {low:g} {high:g}", "let gain = i(vtail)",
                          "wrdata pole.txt real(gain) imag(gain)",
-                         f"dc vin {start} {stop} {step}", "wrdata tail.txt i(vtail)"])
+                         f"dc vin 0 {steps * TUNING_STEP:.4f} {TUNING_STEP}", "wrdata tail.txt i(vtail)"])
     bench.run("V-to-I and tail pole", "\n".join(lines), control, "pole")
     frequency, transfer = ac_columns(numpy.loadtxt(bench.folder / "pole.txt", ndmin=2), "pole.txt")
     tail = sim.read_wrdata(bench.folder / "tail.txt", ["itail"])
+    if tail["time"].size != steps + 1 or abs(tail["time"][0]) > 1e-9:
+        raise ValueError(f"the tail .dc gave {tail['time'].size} points, expected {steps + 1} from 0 V")
     return {"frequency_hz": frequency.tolist(), "transfer_re": transfer.real.tolist(),
             "transfer_im": transfer.imag.tolist(), "vctrl_v": tail["time"].tolist(), "tail_a": tail["itail"].tolist(),
             "band": band}
+
+
+def measure_fixed_filter(bench, band):
+    """Tail current through a band change with filt_byp low, the fixed share following its filter.
+
+    The tail feeds a diode in place of the ring, which would otherwise force 20 ps steps through a
+    run of many filter time constants.
+    """
+    nets, ties = band_nets(band)
+    change = FILTER_CHANGE
+    bits = [band >> bit & 1 for bit in range(5)]
+    after = [(band + 1) >> bit & 1 for bit in range(5)]
+    lines = ["vsupply vdd 0 {vdd}", f"vin vctrl 0 {VMID}", bias_block(bench, ""),
+             pfet_diode("lc", "ibias_cp"), pfet_diode("lw", "ibias_winc"), tie("pd", False), tie("filt_byp", False)]
+    for bit, (old, new) in enumerate(zip(bits, after)):
+        levels = [level * bench.vdd for level in (old, new)]
+        lines += [f"vb{bit}_src b{bit}_src 0 pwl(0 {levels[0]:g} {change:.4e} {levels[0]:g} "
+                  f"{change + 100e-12:.4e} {levels[1]:g})", gate(f"b{bit}", "buf_2", f"b{bit}_src", f"b{bit}")]
+    lines += [bench.x("dac", "vco_dac", **nets, vctrl="vctrl", ibias="ibias_vco", pd="pd", filt_byp="filt_byp",
+                      itail="itail", vdd="vdd", vss="0"),
+              "vtail itail vtop 0", RING_DIODE.format(net="vtop"), "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f"]
+    control = f"tran 10n {FILTER_RUN:.4e} 0 {FILTER_STEP:.4e}\nwrdata filter.txt i(vtail)"
+    bench.run("fixed share through a band change", "\n".join(lines), control, "filter")
+    data = sim.read_wrdata(bench.folder / "filter.txt", ["itail"])
+    return {"time_s": data["time"].tolist(), "tail_a": data["itail"].tolist(), "change_s": change,
+            "band": band, "to_band": band + 1}
 
 
 # window comparators and the preset
@@ -589,8 +640,7 @@ def measure_preset(bench, band):
              *ties, tie("filt_byp", True),
              bench.x("dac", "vco_dac", **nets, vctrl="vctrl", ibias="ibias_vco", pd="pd", filt_byp="filt_byp",
                      itail="itail", vdd="vdd", vss="0"),
-             "xring_load itail itail 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36 nf=12 ad=10.4 as=10.4 pd=72 ps=72 "
-             "nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 mult=1 m=1",
+             RING_DIODE.format(net="itail"),
              "cw_vctrl vctrl 0 31f", "cw_vmid vmid 0 24f", "cw_vwl vwl 0 25f", "cw_vwh vwh 0 25f",
              ".ic v(vctrl)=0 v(xlf.c1top)=0"]
     control = f"tran 5n {PRESET_RUN:.4e} 0 5n\nwrdata preset.txt v(vctrl) v(vmid)"
@@ -703,9 +753,10 @@ def measure_oscillator(bench, vmid):
 def summary(raw):
     """Figures a designer reads first, beside the fitted parameters."""
     figures = {}
-    for key in ("refbuf_delay_s", "divider_delay_s", "pfd_reset_s", "pfd_reset_min_s",
-                "pfd_reset_max_s", "icp_a", "icp_mismatch_pct", "vmid_v", "vwl_v", "vwh_v", "window_hysteresis_v",
-                "vwl_hysteresis_v", "vwh_hysteresis_v", "ph_in_lag_s", "ph_in_lead_s", "ph_out_lag_s", "ph_out_lead_s"):
+    for key in ("refbuf_delay_s", "divider_delay_s", "pfd_reset_s", "pfd_reset_min_s", "pfd_reset_max_s",
+                "pfd_overlap_min_s", "pfd_overlap_max_s", "icp_a", "icp_mismatch_pct", "vmid_v", "vwl_v", "vwh_v",
+                "window_hysteresis_v", "vwl_hysteresis_v", "vwh_hysteresis_v", "ph_in_lag_s", "ph_in_lead_s",
+                "ph_out_lag_s", "ph_out_lead_s"):
         if key in raw:
             figures[key] = raw[key]
     leakage = raw.get("leakage")
@@ -719,15 +770,16 @@ def summary(raw):
         figures["tail_pole_hz"] = blockmeasure.pole_frequency(raw["pole"]["frequency_hz"], numpy.abs(transfer))
         tail = numpy.array(raw["pole"]["tail_a"])
         figures["tail_a_at_vmid"] = float(numpy.interp(VMID, raw["pole"]["vctrl_v"], tail))
-        figures["vtoi_span_a"] = float(tail[-1] - tail[0])
+        figures["vtoi_span_a"] = float(numpy.interp(1.35, raw["pole"]["vctrl_v"], tail)
+                                       - numpy.interp(0.45, raw["pole"]["vctrl_v"], tail))
     return figures
 
 
 def fit_model(raw):
     """The model's own fits on the raw measurements.
 
-    Returns the fitted fields and the whole parameter set, in which the fields that no block
-    measurement gives keep the plan's values.
+    Returns the fitted fields, the whole parameter set and the names of the fields that keep the
+    plan's values because no block measurement gives them.
     """
     from model import fits, parameters
 
@@ -735,32 +787,37 @@ def fit_model(raw):
         return numpy.array(table[f"{key}_re"]) + 1j * numpy.array(table[f"{key}_im"])
 
     fields = {"corner": raw["corner"], "temperature_c": raw["temperature_c"], "vdd_v": raw["vdd_v"], "f_ref_hz": F_REF}
-    pump = raw["pump"][label(VMID)]
-    fields.update(fits.fit_pump(pump["width_s"], pump["charge_c"]))
+    tables = list(raw["pump"].values())
+    fields.update(fits.fit_pump([table["vctrl_v"] for table in tables for _ in table["width_s"]],
+                                [width for table in tables for width in table["width_s"]],
+                                [charge for table in tables for charge in table["charge_c"]]))
     fields.update(fits.fit_vctrl_node(raw["node"]["frequency_hz"], complex_of(raw["node"], "impedance")))
     oscillator = raw["oscillator"]
     columns = (oscillator[key] for key in ("temperature_c", "band", "vctrl_v", "bank", "f_hz"))
     fields.update(fits.fit_oscillator(*columns, oscillator["vmid_v"], bank_mid=MID_CODE))
     fields.update(fits.fit_preset(raw["preset"]["time_s"], raw["preset"]["vctrl_v"], raw["preset"]["vmid_v"]))
-    fields.update(fits.fit_pole(raw["pole"]["frequency_hz"], complex_of(raw["pole"], "transfer")))
+
+    pole = raw["pole"]
+    fields.update(fits.fit_pole(pole["frequency_hz"], complex_of(pole, "transfer")))
+    fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"]))
+    tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
+    fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
+    change = raw["fixed_filter"]
+    fields.update(fits.fit_fixed_filter(change["time_s"], change["tail_a"], change["change_s"]))
+
     for state in ("enabled", "disabled"):
         fields[f"leakage_{state}_a"] = fits.fit_leakage(raw["leakage"]["vctrl_v"], raw["leakage"][f"{state}_a"])
     fields.update({key: raw[key] for key in ("pfd_reset_s", "refbuf_delay_s", "divider_delay_s", "vmid_v", "vwl_v",
                                              "vwh_v", "window_hysteresis_v", "icp_a", "icp_trim_ratio")})
-    fields["phwin_in_s"] = 0.5 * (raw["ph_in_lag_s"] + raw["ph_in_lead_s"])
-    fields["phwin_out_s"] = 0.5 * (raw["ph_out_lag_s"] + raw["ph_out_lead_s"])
+    for flag in ("in", "out"):
+        for side in ("lag", "lead"):
+            fields[f"phwin_{flag}_{side}_s"] = raw[f"ph_{flag}_{side}_s"]
 
     plan = parameters.nominal_parameters()
     kept = sorted(name for name in parameters.to_dict(plan) if name not in fields and name != "notes")
     loop = plan.replace(**fields, notes={"source": f"model bench, schematic, {raw['corner']}",
                                          "plan_values": ", ".join(kept)})
     return fields, loop, kept
-
-
-def fit_pump_gain(table):
-    from model import fits
-
-    return fits.fit_pump(table["width_s"], table["charge_c"])["pump_gain_a"]
 
 
 def flattened(name, value):
@@ -815,9 +872,10 @@ def measure_all(bench, raw, failures):
     found = step("preset", lambda: measure_preset(bench, band))
     if found:
         raw["preset"] = found
-    found = step("pole", lambda: measure_pole(bench, band))
-    if found:
-        raw["pole"] = found
+    for name, action in (("pole", measure_pole), ("fixed_filter", measure_fixed_filter)):
+        found = step(name, lambda: action(bench, band))
+        if found:
+            raw[name] = found
     if "vmid_v" in raw:
         found = step("oscillator", lambda: measure_oscillator(bench, raw["vmid_v"]))
         if found:
@@ -850,7 +908,6 @@ def main():
         try:
             fields, loop, kept = fit_model(raw)
             fitted = [line for name, value in fields.items() for line in flattened(name, value)]
-            pump_gains = {key: fit_pump_gain(table) for key, table in raw["pump"].items()}
         except (ImportError, ValueError, KeyError) as error:
             failures.append(f"model fits: {error}")
         else:
@@ -859,8 +916,6 @@ def main():
             parameters.save(loop, folder / "parameters.json")
             for line in fitted:
                 print(line, flush=True)
-            for key, gain in pump_gains.items():
-                print(f"pump_gain_a_at_{key} = {gain:.6g}", flush=True)
             print(f"kept at the plan's values: {', '.join(kept)}", file=sys.stderr)
 
     cpu = clock.process_time() + children_cpu()

@@ -103,19 +103,21 @@ def ideal_record(holds, lag_thresholds, lead_thresholds, reset=0.3e-9, delay=0.5
     dn = numpy.zeros_like(time)
     ph_in = numpy.zeros_like(time)
     ph_out = numpy.zeros_like(time)
+    reset_net = numpy.full_like(time, 1.8)
     for edge, error in zip(ref_edges, errors + [0.0]):
         ref[(time >= edge) & (time < edge + period / 2)] = 1.8
         fb[(time >= edge + error) & (time < edge + error + period / 4)] = 1.8
         end = edge + max(error, 0.0) + reset
         up[(time >= edge) & (time < end)] = 1.8
         dn[(time >= edge + error) & (time < end)] = 1.8
+        reset_net[(time >= edge + max(error, 0.0) + 0.05e-9) & (time < end - 0.05e-9)] = 0.0
         inside, outside = lag_thresholds if error > 0 else lead_thresholds
         later = time >= end + 0.2e-9
         ph_in[later] = 1.8 * (abs(error) < inside)
         ph_out[later] = 1.8 * (abs(error) > outside)
     hold = icp * (up - dn) / 1.8
     data = {"time": time, "ref_clk": ref, "fb_clk": fb, "up": up, "dn": dn, "ph_in": ph_in, "ph_out": ph_out,
-            "hold": hold}
+            "reset": reset_net, "hold": hold}
     return data, starts
 
 
@@ -127,7 +129,8 @@ def test_pump_and_window_results_of_an_ideal_loop():
     assert table["width_s"] == pytest.approx(model_bench.PUMP_WIDTHS, abs=6e-12)
     assert table["charge_c"] == pytest.approx([72e-6 * width for width in model_bench.PUMP_WIDTHS], abs=0.5e-15)
     assert sorted(pump["pump"]) == ["0p45", "0p90", "1p35"]
-    assert pump["pfd_reset_s"] == pytest.approx(0.3e-9, abs=6e-12)
+    assert pump["pfd_reset_s"] == pytest.approx(0.2e-9, abs=6e-12)
+    assert pump["pfd_overlap_min_s"] == pytest.approx(0.3e-9, abs=6e-12)
 
     window = model_bench.window_results(data, starts, holds, 0.9)
     assert window["ph_in_lag_s"] == pytest.approx(1.425e-9, abs=6e-12)
