@@ -198,6 +198,40 @@ Preset time constant read two ways
 
 The preset fit first took the time to 1/e of the first gap, while the model sized the preset conductance from the slow root of the C1, R, C2 network. From both capacitors at 0 V the fast share through R and C2 left 47% of the gap after one time constant instead of 37%. The fit now takes the slow time constant from the tail of the settling (between 30% and 1% of the first gap), which is the quantity the model uses.
 
+Band search keeps the farther band on a count tie
+-------------------------------------------------
+With N = 13 placed three quarters of the way from band 0 (2.37% slow at vmid) to band 1 (0.80% fast),
+the logic picked band 0 from one of eight starting phases of the oscillator. Each 64-cycle count reads
+the edge nearest either end of its window or not, so band 0 (true count 62.5) read 63 and band 1
+(64.5) read 65, and the tie kept the lower band. The count resolves 1.6%, half a band, so a tie can
+happen for any target between two bands. The fix is the recount below.
+
+Logic bench cases depended on the case before
+---------------------------------------------
+The same case gave different bands and lock times depending on which case ran before it. The wake
+that asserted rst_n still read the old run's controls (N, band, a running pump), and a fresh model
+took them for its first window. The fresh model now starts one window after rst_n falls, and every
+case gives the same result alone and in the sequence.
+
+Co-simulation spent most of its CPU outside the model
+-----------------------------------------------------
+A locked window cost 157 us of CPU, of which the model step took about 10 us, so the four
+temperature ramps of 825,000 windows would take over 8 minutes. Three causes were found: the model's
+numpy calls started BLAS threads that kept spinning (3 cores for one run), fixed by one thread in the
+simulator's environment; the harness did its delay arithmetic in Icarus at 12 us a window, cut to 4 us
+by taking ready-made edge times from Python; and two loops in ditra_ctrl (the bank thermometer and
+the Gray decode of the fb_clk count) cost Icarus about 100 us a reference cycle between them. With
+those two written without loops in a scratch copy, a locked window took 48 us, and the logic now
+has them so (see "Procedural loops in ditra_ctrl slowed Icarus").
+
+Count tie fixed by a 128-cycle recount
+--------------------------------------
+The logic bench's case between_bands_nearer_1 kept band 0 from one of eight phases (see "Band search keeps the farther band on a count tie"). When the two candidates now read equally far from 64, the band in use counts on to 128 cycles, the other band is counted over 128, and the nearer is kept, with a second tie keeping the lower band. The case picks band 1 from all eight phases, and the N = 13 ramp from -40 C starts in band 8 from all eight phases where it started in band 7 (logic RTL in Icarus 13 around the model's nominal parameters). The tie-break adds 200 cycles to the search when it runs.
+
+Procedural loops in ditra_ctrl slowed Icarus
+--------------------------------------------
+The bank thermometer (a for loop over 48 bits) and the Gray decode of the fb_clk total (a loop in a function) ran on every reference cycle and cost Icarus about 100 us of CPU a cycle (see "Co-simulation spent most of its CPU outside the model"). The thermometer is now a shifted mask and the decode a per-bit reduction XOR, and a one-off Icarus run compared both with the loop forms over all 64 bank codes and all 512 Gray values without a difference. The ramp at N = 13 from -40 C went from 128.1 s to 45.3 s of CPU for about 838,000 reference cycles, 153 us to 54 us a cycle (benches/rtl_loop.py --only ramp_13_rising). No other procedural loop is left in rtl/.
+
 Pump charge transient with 0.5 ns steps
 ---------------------------------------
 
