@@ -245,4 +245,4 @@ The first pump table ran from -1.37 to +0.66 ns instead of -1 to +1 ns. The feed
 PFD reset overlap short at the pump's inputs (open)
 ---------------------------------------------------
 
-With the pump on up and dn, the overlap of up and dn (the reset pulse the pump sees) was 169 to 276 ps at tt, 306 to 419 ps at ss_hot and 55 to 170 ps at ff_cold, where benches/blocks_divpfd.py gives 315 to 336 ps at tt and 225 to 240 ps at ff_cold into 10 fF. The flops' own reset is the same in both runs (rstb low for 290 ps at tt and 213 ps at ff_cold). What changes is the rise of up, which comes 283 ps after its flop at tt and 241 ps at ff_cold, against 126 ps and 99 ps into 10 fF, because up drives the pump's three phase NAND gates and their 23.5 fF outputs. The pump table shows no dead zone (the gain near zero is 107 uA at ff_cold with 89 uA of Icp), but the plan's 200 to 500 ps window is missed at tt and ff_cold. This is not fixed yet. A stronger driver for up, or the phase gates on their own buffer, would restore it. The runs used the model bench's decks with a placeholder phase window of two kit inverters on up and dn.
+With the pump on up and dn, the overlap of up and dn (the reset pulse the pump sees) was 169 to 276 ps at tt, 306 to 419 ps at ss_hot and 55 to 170 ps at ff_cold, where benches/blocks_divpfd.py gives 315 to 336 ps at tt and 225 to 240 ps at ff_cold into 10 fF. The flops' own reset is the same in both runs (rstb low for 290 ps at tt and 213 ps at ff_cold). What changes is the rise of up, which comes 283 ps after its flop at tt and 241 ps at ff_cold, against 126 ps and 99 ps into 10 fF, because up drives the pump's three phase NAND gates and their 23.5 fF outputs. The flops' own reset, which the model takes as the PFD's blind time, stays inside the plan's 200 to 500 ps window, and the pump table shows no dead zone (the gain near zero is 107 uA at ff_cold with 89 uA of Icp). The overlap at the pump, though, falls below that window at tt and ff_cold. This is not fixed yet. A stronger driver for up, or the phase gates on their own buffer, would restore it. The runs used the model bench's decks with a placeholder phase window of two kit inverters on up and dn.
