@@ -73,15 +73,19 @@ MID_CODE = 24
 BANK_UNITS = 48
 BANK_CODES = (0, MID_CODE, BANK_UNITS)
 ANCHOR_MARGIN = 0.35
+DRIFT_MARGIN = 0.2
 TUNING_MARGIN = 0.08
 ATTEMPTS = 3
 POLE_SWEEP = (10, 1e5, 3e9)
 TUNING_STEP = 0.05
 
-# the fixed share's filter: a band change, then many time constants of a 10 kHz filter
+# the fixed share's filter: a band change, then six time constants of a 5 kHz filter
 FILTER_CHANGE = 1e-6
-FILTER_RUN = 100e-6
-FILTER_STEP = 100e-9
+FILTER_RUN = 200e-6
+FILTER_STEP = 200e-9
+
+# the reference string behind the filtered gate settles in about 1 us, so the fit starts later
+FILTER_SKIP = 5e-6
 
 # the ring's NMOS as one diode, a DC load for vco_dac's tail where a running ring would cost too much
 RING_DIODE = ("xring_load {net} {net} 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36 nf=12 ad=10.4 as=10.4 pd=72 "
@@ -578,6 +582,8 @@ def measure_fixed_filter(bench, band):
     lines += [bench.x("dac", "vco_dac", **nets, vctrl="vctrl", ibias="ibias_vco", pd="pd", filt_byp="filt_byp",
                       itail="itail", vdd="vdd", vss="0"),
               "vtail itail vtop 0", RING_DIODE.format(net="vtop"), "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f"]
+    # trap rings on the filtered gate at these long steps, so this run integrates by gear
+    lines.append(".option method=gear")
     control = f"tran 10n {FILTER_RUN:.4e} 0 {FILTER_STEP:.4e}\nwrdata filter.txt i(vtail)"
     bench.run("fixed share through a band change", "\n".join(lines), control, "filter")
     data = sim.read_wrdata(bench.folder / "filter.txt", ["itail"])
@@ -717,16 +723,19 @@ def oscillator_points(bench, points, temperature, tag):
 def measure_oscillator(bench, vmid):
     """Anchor bands at vmid, then vctrl and bank codes in the bands for N = 13 and N = 20.
 
-    vmid is the bias block's, so the anchors sit where the band search counts.
+    vmid is the bias block's, so the anchors sit where the band search counts. 27 C runs first
+    from the typical guess, and its anchors then guess the other temperatures more closely.
     """
     rows = []
     tuning = {}
-    for temperature in TEMPERATURES:
+    guess = {band: osc.typical_guess(band, VMID) for band in ANCHOR_BANDS}
+    margin = ANCHOR_MARGIN
+    for temperature in sorted(TEMPERATURES, key=lambda value: abs(value - 27)):
         tag = f"osc{label(temperature)}_"
-        anchors = [osc.Point(band, vmid, MID_CODE, osc.typical_guess(band, VMID), ANCHOR_MARGIN)
-                   for band in ANCHOR_BANDS]
+        anchors = [osc.Point(band, vmid, MID_CODE, guess[band], margin) for band in ANCHOR_BANDS]
         found = oscillator_points(bench, anchors, temperature, tag + "a")
         known = {(band, vmid): found[(band, vmid, MID_CODE)] for band in ANCHOR_BANDS}
+        guess, margin = {band: known[(band, vmid)] for band in ANCHOR_BANDS}, DRIFT_MARGIN
         estimate = {band: osc.interpolated_guess(known, band, vmid) for band in range(32)}
         bands = sorted({min(range(32), key=lambda band: abs(estimate[band] - target)) for target in TARGETS.values()})
         tuning[temperature] = bands
@@ -735,7 +744,7 @@ def measure_oscillator(bench, vmid):
         for band in bands:
             if band not in ANCHOR_BANDS:
                 points.append(osc.Point(band, vmid, MID_CODE, estimate[band], TUNING_MARGIN))
-            points += [osc.Point(band, vctrl, MID_CODE, estimate[band] * (1 + 0.15 * (vctrl - vmid)), 0.15)
+            points += [osc.Point(band, vctrl, MID_CODE, estimate[band] * (1 + 0.15 * (vctrl - vmid)), 0.12)
                        for vctrl in TUNING_VCTRL]
             points += [osc.Point(band, vmid, code, estimate[band] * (1.012 ** (MID_CODE - code)), 0.15)
                        for code in BANK_CODES if code != MID_CODE]
@@ -745,7 +754,7 @@ def measure_oscillator(bench, vmid):
     columns = list(zip(*rows))
     return {"temperature_c": list(columns[0]), "band": list(columns[1]), "vctrl_v": list(columns[2]),
             "bank": list(columns[3]), "f_hz": list(columns[4]), "vmid_v": vmid,
-            "tuning_band": {str(temperature): bands for temperature, bands in tuning.items()}}
+            "tuning_band": {str(temperature): bands for temperature, bands in sorted(tuning.items())}}
 
 
 # summary figures and the model's fits
@@ -803,7 +812,7 @@ def fit_model(raw):
     tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
     fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
     change = raw["fixed_filter"]
-    fields.update(fits.fit_fixed_filter(change["time_s"], change["tail_a"], change["change_s"]))
+    fields.update(fits.fit_fixed_filter(change["time_s"], change["tail_a"], change["change_s"], skip_s=FILTER_SKIP))
 
     for state in ("enabled", "disabled"):
         fields[f"leakage_{state}_a"] = fits.fit_leakage(raw["leakage"]["vctrl_v"], raw["leakage"][f"{state}_a"])
