@@ -145,3 +145,14 @@ def test_window_results_fail_when_a_flag_never_moves():
     data["ph_out"] = numpy.zeros_like(data["time"])
     with pytest.raises(ValueError, match="never"):
         model_bench.window_results(data, starts, holds, 0.9)
+
+
+def test_op_values(tmp_path):
+    path = tmp_path / "bias.txt"
+    path.write_text(" 0 0.89 0 0.65 0 1.15\n")
+    assert model_bench.op_values(path, 3) == pytest.approx([0.89, 0.65, 1.15])
+    with pytest.raises(ValueError):
+        model_bench.op_values(path, 2)
+    path.write_text(" 0 0.89 0 0.65 0 1.15\n 1 0.9 1 0.6 1 1.1\n")
+    with pytest.raises(ValueError):
+        model_bench.op_values(path, 3)
