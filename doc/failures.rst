@@ -266,3 +266,18 @@ Watchdog raised lol late once fb_clk slowed
 -------------------------------------------
 
 With the long settle the logic bench case reference_stop failed, with lol 214.7 ns after the last ref_clk rise against 0.2 us. Once the reference stops the pump's down current pulls fb_clk 6 to 8% low, and the watchdog's 8 cycles then took 190 to 215 ns depending on where fb_clk fell against ref_clk at the logic. The earlier logic passed only because its lock left fb_clk just behind ref_clk, and it missed the limit for half of the skews too (the reference-stop skew record, model with the logic in Icarus). The watchdog now fires after 6 cycles, which gives 147 to 171 ns, and the smoke bench slows fb_clk by 8% once the reference stops and checks twenty phases.
+
+Pump charge transient with 0.5 ns steps
+---------------------------------------
+
+The model bench's first pump run capped the time step at 0.5 ns. Reference edges at the PFD came out up to 130 ps off their places, and one cycle showed an up pulse starting 10 ns after the reference edge, which a run with 50 ps steps did not show. The step grew between the sources' breakpoints while the refbuf and PFD edges were still switching. The run now caps the step at 0.2 ns with trtol=1, which keeps every edge within 7 ps and every charge within 0.5 fC of a run with 20 ps steps (tt, schematic) at about two thirds of the CPU time of a 50 ps cap.
+
+Pump table shifted by 0.45 ns
+-----------------------------
+
+The first pump table ran from -1.37 to +0.66 ns instead of -1 to +1 ns. The feedback source was advanced by the difference of the two paths' delays between 50% points, but each PWL edge starts half its rise time before its 50% point, and the reference rises in 1 ns against 0.1 ns for the feedback. The lead now adds half of each rise time, and tests/test_model_bench.py checks that both edges meet at the PFD inputs.
+
+PFD reset overlap short at the pump's inputs (open)
+---------------------------------------------------
+
+With the pump on up and dn, the overlap of up and dn (the reset pulse the pump sees) was 169 to 276 ps at tt, 306 to 419 ps at ss_hot and 55 to 170 ps at ff_cold, where benches/blocks_divpfd.py gives 315 to 336 ps at tt and 225 to 240 ps at ff_cold into 10 fF. The flops' own reset is the same in both runs (rstb low for 290 ps at tt and 213 ps at ff_cold). What changes is the rise of up, which comes 283 ps after its flop at tt and 241 ps at ff_cold, against 126 ps and 99 ps into 10 fF, because up drives the pump's three phase NAND gates and their 23.5 fF outputs. The flops' own reset, which the model takes as the PFD's blind time, stays inside the plan's 200 to 500 ps window, and the pump table shows no dead zone (the gain near zero is 107 uA at ff_cold with 89 uA of Icp). The overlap at the pump, though, falls below that window at tt and ff_cold. This is not fixed yet. A stronger driver for up, or the phase gates on their own buffer, would restore it. The runs used the model bench's decks with a placeholder phase window of two kit inverters on up and dn.

@@ -1,0 +1,158 @@
+"""Stimulus and file helpers of the model bench, no simulation."""
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model_bench  # noqa: E402
+
+DELAYS = {"reference_path_s": 0.54e-9, "feedback_path_s": 0.09e-9}
+
+
+def test_clock_edges_and_overlap():
+    text = model_bench.clock_pwl([10e-9, 30e-9], 5e-9, 1e-9, 1.8)
+    values = [float(word) for word in text.split()]
+    times, volts = values[0::2], values[1::2]
+    assert times[:5] == pytest.approx([0, 10e-9, 11e-9, 15e-9, 16e-9])
+    assert volts[:5] == [0, 0, 1.8, 1.8, 0]
+    with pytest.raises(ValueError):
+        model_bench.clock_pwl([10e-9, 12e-9], 5e-9, 1e-9, 1.8)
+
+
+def test_feedback_arrives_by_the_error_after_its_path():
+    holds = [("pump", 0.9, -1e-9), ("pump", 0.9, 0.2e-9), ("settle", 0.45, 0.0), ("pump", 0.45, 0.5e-9)]
+    lead = model_bench.feedback_lead(DELAYS)
+    ref, fb, steps, starts, stop = model_bench.pump_stimulus(holds, lead)
+    arrive_ref = numpy.array(ref[:len(fb)]) + model_bench.REF_RISE / 2 + DELAYS["reference_path_s"]
+    arrive_fb = numpy.array(fb) + model_bench.FB_RISE / 2 + DELAYS["feedback_path_s"]
+    errors = [0.0] * model_bench.WARM_UP_CYCLES + [error for _, _, error in holds]
+    assert arrive_fb - arrive_ref == pytest.approx(errors, abs=1e-15)
+    assert len(ref) == len(fb) + 1 and stop > ref[-1]
+    assert starts == pytest.approx(ref[model_bench.WARM_UP_CYCLES:-1])
+
+    # vhold moves once, inside the settle cycle and after its pulse
+    assert len(steps) == 2 and steps[1][1] == 0.45
+    assert steps[1][0] == pytest.approx(starts[2] + 8e-9)
+
+
+def test_window_samples_sit_between_pulses():
+    holds = [("window", 0.9, 7.8e-9), ("window", 0.9, -7.2e-9), ("window", 0.9, -7.8e-9)]
+    starts = [10e-9, 30e-9, 50e-9]
+    moments = model_bench.window_samples(holds, starts)
+    assert starts[0] + 7.8e-9 + 1e-9 < moments[0] < starts[1] - 7.2e-9
+    assert starts[1] + 1e-9 < moments[1] < starts[2] - 7.8e-9
+    assert starts[2] + 1e-9 < moments[2] < starts[2] + 20e-9
+    with pytest.raises(ValueError):
+        model_bench.window_samples([("window", 0.9, 7.8e-9), ("window", 0.9, -7.8e-9)], [10e-9, 30e-9])
+
+
+def test_ac_columns():
+    data = numpy.array([[1e4, 1.0, 1e4, -2.0], [1e5, 3.0, 1e5, -4.0], [1e6, 5.0, 1e6, -6.0]])
+    frequency, values = model_bench.ac_columns(data, "node.txt")
+    assert list(frequency) == [1e4, 1e5, 1e6]
+    assert list(values) == [1 - 2j, 3 - 4j, 5 - 6j]
+    with pytest.raises(ValueError):
+        model_bench.ac_columns(data[:, :3], "node.txt")
+    shifted = data.copy()
+    shifted[1, 2] = 2e5
+    with pytest.raises(ValueError):
+        model_bench.ac_columns(shifted, "node.txt")
+
+
+def test_divider_code():
+    assert model_bench.divider_code(13) == ([1, 0, 1, 0], 1)
+    assert model_bench.divider_code(20) == ([0, 0, 1, 0], 0)
+    with pytest.raises(ValueError):
+        model_bench.divider_code(12)
+
+
+def test_flattened_names():
+    lines = model_bench.flattened("band_f_hz", [[1e9, 2e9], [3e9, 4e9]])
+    assert lines == ["band_f_hz_0_0 = 1e+09", "band_f_hz_0_1 = 2e+09", "band_f_hz_1_0 = 3e+09", "band_f_hz_1_1 = 4e+09"]
+    assert model_bench.flattened("corner", "tt") == []
+    assert model_bench.flattened("icp_a", 7.2e-5) == ["icp_a = 7.2e-05"]
+
+
+def test_netlist_text_follows_own_includes_only(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf a b\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(f".include {tmp_path / 'leaf.spice'}\n.include {model_bench.sim.PDK_ROOT / 'nokit.spice'}\n")
+    text = model_bench.netlist_text(top)
+    assert ".subckt leaf a b" in text
+    assert "nokit" not in text
+
+
+def ideal_record(holds, lag_thresholds, lead_thresholds, reset=0.3e-9, delay=0.5e-9, icp=72e-6):
+    """Waveforms of an ideal PFD, pump and phase window driven by the bench's own stimulus.
+
+    Each threshold pair is (ph_in below, ph_out above) for one sign of the error.
+    """
+    _, _, _, starts, stop = model_bench.pump_stimulus(holds, 0.0)
+    period = model_bench.PERIOD
+    errors = [0.0] * model_bench.WARM_UP_CYCLES + [error for _, _, error in holds]
+    first = starts[0] - model_bench.WARM_UP_CYCLES * period
+    ref_edges = first + delay + period * numpy.arange(len(errors) + 1)
+    time = numpy.arange(0.0, stop, 5e-12)
+    ref = numpy.zeros_like(time)
+    fb = numpy.zeros_like(time)
+    up = numpy.zeros_like(time)
+    dn = numpy.zeros_like(time)
+    ph_in = numpy.zeros_like(time)
+    ph_out = numpy.zeros_like(time)
+    reset_net = numpy.full_like(time, 1.8)
+    for edge, error in zip(ref_edges, errors + [0.0]):
+        ref[(time >= edge) & (time < edge + period / 2)] = 1.8
+        fb[(time >= edge + error) & (time < edge + error + period / 4)] = 1.8
+        end = edge + max(error, 0.0) + reset
+        up[(time >= edge) & (time < end)] = 1.8
+        dn[(time >= edge + error) & (time < end)] = 1.8
+        reset_net[(time >= edge + max(error, 0.0) + 0.05e-9) & (time < end - 0.05e-9)] = 0.0
+        inside, outside = lag_thresholds if error > 0 else lead_thresholds
+        later = time >= end + 0.2e-9
+        ph_in[later] = 1.8 * (abs(error) < inside)
+        ph_out[later] = 1.8 * (abs(error) > outside)
+    hold = icp * (up - dn) / 1.8
+    data = {"time": time, "ref_clk": ref, "fb_clk": fb, "up": up, "dn": dn, "ph_in": ph_in, "ph_out": ph_out,
+            "reset": reset_net, "hold": hold}
+    return data, starts
+
+
+def test_pump_and_window_results_of_an_ideal_loop():
+    holds = model_bench.pump_schedule()
+    data, starts = ideal_record(holds, (1.4e-9, 6.2e-9), (1.7e-9, 5.5e-9))
+    pump = model_bench.pump_results(data, starts, holds, 0.9)
+    table = pump["pump"]["0p90"]
+    assert table["width_s"] == pytest.approx(model_bench.PUMP_WIDTHS, abs=6e-12)
+    assert table["charge_c"] == pytest.approx([72e-6 * width for width in model_bench.PUMP_WIDTHS], abs=0.5e-15)
+    assert sorted(pump["pump"]) == ["0p45", "0p90", "1p35"]
+    assert pump["pfd_reset_s"] == pytest.approx(0.2e-9, abs=6e-12)
+    assert pump["pfd_overlap_min_s"] == pytest.approx(0.3e-9, abs=6e-12)
+
+    window = model_bench.window_results(data, starts, holds, 0.9)
+    assert window["ph_in_lag_s"] == pytest.approx(1.425e-9, abs=6e-12)
+    assert window["ph_in_lead_s"] == pytest.approx(1.725e-9, abs=6e-12)
+    assert window["ph_out_lag_s"] == pytest.approx(6.3e-9, abs=6e-12)
+    assert window["ph_out_lead_s"] == pytest.approx(5.7e-9, abs=6e-12)
+
+
+def test_window_results_fail_when_a_flag_never_moves():
+    holds = model_bench.pump_schedule()
+    data, starts = ideal_record(holds, (1.4e-9, 6.2e-9), (1.7e-9, 5.5e-9))
+    data["ph_out"] = numpy.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="never"):
+        model_bench.window_results(data, starts, holds, 0.9)
+
+
+def test_op_values(tmp_path):
+    path = tmp_path / "bias.txt"
+    path.write_text(" 0 0.89 0 0.65 0 1.15\n")
+    assert model_bench.op_values(path, 3) == pytest.approx([0.89, 0.65, 1.15])
+    with pytest.raises(ValueError):
+        model_bench.op_values(path, 2)
+    path.write_text(" 0 0.89 0 0.65 0 1.15\n 1 0.9 1 0.6 1 1.1\n")
+    with pytest.raises(ValueError):
+        model_bench.op_values(path, 3)
