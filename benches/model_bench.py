@@ -808,7 +808,7 @@ def fit_model(raw):
 
     pole = raw["pole"]
     fields.update(fits.fit_pole(pole["frequency_hz"], complex_of(pole, "transfer")))
-    fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"]))
+    fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
     tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
     fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
     change = raw["fixed_filter"]

@@ -212,7 +212,7 @@ def fit_preset(time_s, vctrl_v, vmid_v, upper=0.3, lower=0.01):
     return {"preset_tau_s": float(-1 / slope)}
 
 
-def fit_pole(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.2):
+def fit_pole(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.5):
     """V-to-I pole and its excess delay from the .ac transfer of tail current (or frequency).
 
     The pole is the -3 dB point, and the delay is the least-squares fit of the phase left after
@@ -220,6 +220,9 @@ def fit_pole(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.2):
     costs the loop its margin. The sign of the DC gain is taken out. A phase that a pole and a
     delay miss by more than tolerance_deg raises, and so does one that leads the pole alone by
     more than that at band_hz. A smaller lead reads as no delay.
+
+    A phase miss costs the loop about as much margin, so half a degree is allowed. The chain at
+    ss_hot has a slow doublet that a pole and a delay miss by 0.3 deg below 5 MHz.
     """
     frequency, transfer = _pair("frequency_hz", frequency_hz, "transfer", transfer, complex_second=True)
     try:
@@ -249,11 +252,13 @@ def fit_pole(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.2):
     return {"pole_hz": pole, "vtoi_delay_s": delay}
 
 
-def fit_tuning_range(vctrl_v, value, vmid_v, fraction=0.5):
+def fit_tuning_range(vctrl_v, value, vmid_v, fraction=0.5, rails_v=None):
     """tuning_low_v and tuning_high_v from a DC curve of tail current (or frequency) against vctrl.
 
     Each edge is where the slope, walking out from vmid, first falls to fraction of its value
-    at vmid, interpolated between the sweep points. The sweep must reach past both edges.
+    at vmid, interpolated between the sweep points. The sweep must reach past both edges, or,
+    with rails_v = (low, high) given, reach that rail within a millivolt, in which case a side
+    that never flattens tunes up to the rail.
     """
     vctrl, value = _pair("vctrl_v", vctrl_v, "value", value)
     order = numpy.argsort(vctrl)
@@ -278,6 +283,10 @@ def fit_tuning_range(vctrl_v, value, vmid_v, fraction=0.5):
                 break
             inner_v, inner_r = vctrl[index], ratio[index]
         else:
+            end_v = vctrl[0] if side < 0 else vctrl[-1]
+            if rails_v is not None and abs(end_v - rails_v[0 if side < 0 else 1]) <= 1e-3:
+                edges.append(float(rails_v[0 if side < 0 else 1]))
+                continue
             end = "bottom" if side < 0 else "top"
             raise FitError(f"tuning range: the curve does not flatten before the {end} of the sweep")
     return {"tuning_low_v": float(edges[0]), "tuning_high_v": float(edges[1])}

@@ -323,6 +323,30 @@ def test_tuning_range_fails_on_a_falling_or_unflattened_curve():
         fits.fit_tuning_range(WIDE, curve[:-1], 0.9)
 
 
+def test_tuning_range_runs_to_a_rail_only_when_the_sweep_reaches_it():
+    straight = 1e-3 + 18e-6 * WIDE
+    result = fits.fit_tuning_range(WIDE, straight, 0.9, rails_v=(0.0, 1.8))
+    assert result == {"tuning_low_v": 0.0, "tuning_high_v": 1.8}
+    # flattens at the top, straight to the bottom rail
+    curve = tail_curve(WIDE, low=-1.0, high=1.30)
+    one_side = fits.fit_tuning_range(WIDE, curve, 0.9, rails_v=(0.0, 1.8))
+    assert one_side["tuning_low_v"] == 0.0
+    assert one_side["tuning_high_v"] == pytest.approx(1.30, abs=0.005)
+    short = WIDE >= 0.2
+    with pytest.raises(FitError, match="bottom"):
+        fits.fit_tuning_range(WIDE[short], straight[short], 0.9, rails_v=(0.0, 1.8))
+
+
+def test_pole_allows_a_small_doublet_and_refuses_a_large_one():
+    s = 2j * math.pi * BENCH_GRID
+    base = lag_with_delay(BENCH_GRID, 87e6, 0.8e-9)
+    small = base * (1 + s / (2 * math.pi * 300e3)) / (1 + s / (2 * math.pi * 290e3))
+    assert fits.fit_pole(BENCH_GRID, small)["pole_hz"] == close(87e6, 0.02)
+    large = base * (1 + s / (2 * math.pi * 300e3)) / (1 + s / (2 * math.pi * 250e3))
+    with pytest.raises(FitError, match="miss"):
+        fits.fit_pole(BENCH_GRID, large)
+
+
 def test_fixed_share():
     assert fits.fit_fixed_share(2.0e-3, 1.78e-3)["fixed_share"] == close(0.89, 1e-12)
     assert fits.fit_fixed_share(2.0e-3, 1.0e-3)["fixed_share"] == close(0.5, 1e-12)
