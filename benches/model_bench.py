@@ -549,10 +549,12 @@ def measure_pole(bench, band):
              bench.x("ring", "ring", vtop="vtop", p1="p1", n1="n1", p2="p2", n2="n2", p3="p3", n3="n3", vss="0"),
              "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f"]
     points, low, high = POLE_SWEEP
+    # the sweep ends exactly at the supply, so that a curve still rising there tunes to the rail
     steps = round(bench.vdd / TUNING_STEP)
+    step = bench.vdd / steps
     control = "\n".join([f"ac dec {points} {low:g} {high:g}", "let gain = i(vtail)",
                          "wrdata pole.txt real(gain) imag(gain)",
-                         f"dc vin 0 {steps * TUNING_STEP:.4f} {TUNING_STEP}", "wrdata tail.txt i(vtail)"])
+                         f"dc vin 0 {bench.vdd + step / 4:.6f} {step:.6f}", "wrdata tail.txt i(vtail)"])
     bench.run("V-to-I and tail pole", "\n".join(lines), control, "pole")
     frequency, transfer = ac_columns(numpy.loadtxt(bench.folder / "pole.txt", ndmin=2), "pole.txt")
     tail = sim.read_wrdata(bench.folder / "tail.txt", ["itail"])
