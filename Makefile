@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(basename $(SCHEMATICS)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test loop osc-plot bank-step behavioural clean
+.PHONY: all venv netlists test loop osc-plot bank-step behavioural noise-plot clean
 
 all: netlists
 
@@ -40,3 +40,9 @@ bank-step: venv netlists
 
 osc-plot: venv netlists
 	$(PYTHON) benches/osc_plot.py --rerun
+
+noise-plot: venv netlists
+	@mkdir -p build doc/records doc/plots
+	DITRA_CORNER=tt $(PYTHON) benches/oscnoise.py --ideal-tail --plot doc/plots/phase_noise_tt.png > build/oscillator_noise_tt.txt
+	{ echo "# make noise-plot (benches/oscnoise.py --ideal-tail), corner tt, schematic; every figure is an estimate from the ISF and .noise"; \
+	  cat build/oscillator_noise_tt.txt; } > doc/records/oscillator_noise_tt.txt

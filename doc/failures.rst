@@ -172,3 +172,15 @@ Start from an alternating state looked like a wrong division
 
 With q and the modulus node of the four cells set alternately high and low, the first fb_clk periods were 3, 7 and 11 ckd cycles, and the bench counted one wrong period at N = 19. The divider was right after about one output period, because a stored state has to pass through the last cell before the modulus chain is consistent. Start runs are now judged only after two output periods, and every start state then divides exactly.
 
+
+First current chain far too noisy for the jitter row
+----------------------------------------------------
+
+The oscillator noise bench (benches/oscnoise.py, tt, schematic, an estimate from the ISF and
+.noise) gave the first chain 871 pA/rtHz at 1 MHz on the 2.06 mA tail in the band for N = 20,
+and the whole oscillator -75.0 dBc/Hz at 1 MHz from 1 GHz against -95. The ring itself gave
+-109.8 dBc/Hz. The bias reference and the unit-sum mirror each carried about 612 pA/rtHz, and the
+V-to-I 90 pA/rtHz. The unit-sum mirror sits after the point where the V-to-I joins, so a filter on
+the bias cannot reach it. The fix is the split chain: the fixed share through its own DAC with a
+filtered gate, the V-to-I share through a DAC copy on the same band bits, and unit sources at
+L of 1 um or more.
