@@ -43,6 +43,6 @@ osc-plot: venv netlists
 
 noise-plot: venv netlists
 	@mkdir -p build doc/records doc/plots
-	DITRA_CORNER=tt $(PYTHON) benches/oscnoise.py --ideal-tail --plot doc/plots/phase_noise_tt.png > build/oscillator_noise_tt.txt
-	{ echo "# make noise-plot (benches/oscnoise.py --ideal-tail), corner tt, schematic; every figure is an estimate from the ISF and .noise"; \
+	DITRA_CORNER=tt $(PYTHON) benches/oscnoise.py --ideal-tail --symmetry --plot doc/plots/phase_noise_tt.png > build/oscillator_noise_tt.txt
+	{ echo "# make noise-plot (benches/oscnoise.py --ideal-tail --symmetry), corner tt, schematic; every figure is an estimate from the ISF and .noise"; \
 	  cat build/oscillator_noise_tt.txt; } > doc/records/oscillator_noise_tt.txt

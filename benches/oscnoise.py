@@ -301,7 +301,7 @@ def lock_vctrl(context, n, band, at_mid):
 
 # impulse sensitivity
 
-def kick_plan(period):
+def kick_plan(period, nodes=KICKED):
     """Kicks as (time, node, charge): the kicked nodes in turn with the phase swept over the cycle.
 
     Every fourth round adds a p1 kick of twice the charge at the same phase, for linearity.
@@ -311,7 +311,7 @@ def kick_plan(period):
     start = WARMUP_CYCLES * period
     for index in range(KICKS_PER_NODE):
         phase = (index + 0.5) / KICKS_PER_NODE
-        group = [(node, KICK_CHARGE) for node in KICKED]
+        group = [(node, KICK_CHARGE) for node in nodes]
         if index % LINEARITY_EVERY == 0:
             group.append(("p1", 2 * KICK_CHARGE))
         for node, charge in group:
@@ -325,7 +325,7 @@ def kick_sources(kicks, tail_start, period):
     """One pulsed current source per kicked node, and the tail step into vtop."""
     width, edge = KICK_WIDTH * period, 1e-12
     lines = []
-    for node in KICKED:
+    for node in sorted({kick[1] for kick in kicks}):
         points = [(0.0, 0.0)]
         for time, target, charge in kicks:
             if target != node:
@@ -450,10 +450,10 @@ def tail_sensitivity(crossings, period, stop, cycles, step):
     return (1 / numpy.mean(periods) - 1 / period) / step
 
 
-def isf_run(context, band, vctrl, frequency, ideal_tail, tag):
+def isf_run(context, band, vctrl, frequency, ideal_tail, tag, nodes=KICKED):
     """One transient with every kick and the tail step; returns time, node waves and the plan."""
     period = 1 / frequency
-    kicks, tail_start, stop = kick_plan(period)
+    kicks, tail_start, stop = kick_plan(period, nodes)
     step = period / STEPS_PER_CYCLE
     names = [f"v(xvco.{node})" for node in HELD]
     lines = oscillator_deck(context, band, vctrl, ideal_tail, title=f"ISF run {tag}")
@@ -485,7 +485,7 @@ def analyse_isf(time, waves, kicks, tail_start, stop, period_guess, points=NOISE
     shift = {node: ((offsets[node] - offsets["p1"]) / period) % 1.0 for node in RING_NODES}
     shift["vtop"] = 0.0
     samples = {}
-    for node in KICKED:
+    for node in sorted(set(targets)):
         chosen = (targets == node) & (charges == KICK_CHARGE)
         samples[node] = (phases[chosen], values[chosen])
     isf = {}
@@ -505,6 +505,19 @@ def analyse_isf(time, waves, kicks, tail_start, stop, period_guess, points=NOISE
     return {"frequency": 1 / period, "grid": grid, "isf": isf, "samples": samples, "shift": shift,
             "bias": bias, "vtop_mean": vtop_mean, "linearity": linearity, "residual": residual,
             "df_di": tail_sensitivity(crossings, period, stop, TAIL_MEASURED, TAIL_STEP)}
+
+
+def symmetry_check(context, band, vctrl, frequency):
+    """Every ring node kicked: the largest gap between its ISF and the one taken from its class, over the peak."""
+    time, waves, kicks, tail_start, stop = isf_run(context, band, vctrl, frequency, None, "isf_symmetry", HELD)
+    isf = analyse_isf(time, waves, kicks, tail_start, stop, 1 / frequency)
+    gaps = {}
+    for node in RING_NODES:
+        kind = ISF_CLASS[node]
+        phases, values = isf["samples"][node]
+        derived = periodic_interp(*isf["samples"][kind], phases - (isf["shift"][node] - isf["shift"][kind]))
+        gaps[node] = float(numpy.max(numpy.abs(values - derived)) / numpy.max(numpy.abs(isf["samples"][kind][1])))
+    return gaps
 
 
 # device noise
@@ -1076,6 +1089,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ideal-tail", action="store_true", help="also the ring alone on an ideal tail at N = 20")
     parser.add_argument("--plot", type=Path, help="write the PSD by source to this PNG")
+    parser.add_argument("--symmetry", action="store_true", help="also kick every ring node once at N = 20")
     arguments = parser.parse_args()
     context = Context(sim.work_folder("oscnoise"))
     results = {"corner": sim.corner_name(), "oscillator": {}}
@@ -1109,6 +1123,13 @@ def main():
         results["ideal_tail"] = ideal
         for name, value in ideal["figures"].items():
             print(f"n{n}_ideal_tail_{name} = {value:.6g}", flush=True)
+
+    if arguments.symmetry:
+        n = max(points)
+        gaps = symmetry_check(context, *points[n])
+        results["symmetry"] = gaps
+        for node, gap in gaps.items():
+            print(f"n{n}_isf_symmetry_{node}_pct = {100 * gap:.3g}", flush=True)
 
     (context.folder / "results.json").write_text(json.dumps(results, indent=1))
     if arguments.plot:
