@@ -173,6 +173,90 @@ Start from an alternating state looked like a wrong division
 With q and the modulus node of the four cells set alternately high and low, the first fb_clk periods were 3, 7 and 11 ckd cycles, and the bench counted one wrong period at N = 19. The divider was right after about one output period, because a stored state has to pass through the last cell before the modulus chain is consistent. Start runs are now judged only after two output periods, and every start state then divides exactly.
 
 
+Reference watchdog one fb_clk cycle late
+----------------------------------------
+The first watchdog counted fb_clk cycles from the edge after the synchronised ref_clk count changed,
+so it fired when that count was 9 cycles old. In the smoke case refclk_stop (RTL in Icarus, fb_clk
+at 50 MHz) lol rose 211 ns after the last ref_clk rise, past the 0.2 us that the lost-reference case
+allows. The counter now loads 1 on a change, so it holds the age of the count and fires at 8, and lol
+rises after 191 ns.
+
+Driver check passed two drivers on one net
+------------------------------------------
+Yosys's synth reports two drivers on one net as a warning and settles the conflict itself, so the
+check -assert placed after synthesis passed a copy of the logic with two assignments to one wire.
+make rtl now also runs check -assert after proc and flatten, before synth, and tests/test_rtl.py
+keeps that copy as a case.
+
+Sampled loop answered a leading feedback edge one cycle late
+------------------------------------------------------------
+
+In the first cut of the sampled model, a 20 ps step with the feedback leading left the error unchanged for one cycle and then differed from the linearised loop by 9% of the step, while a lagging step agreed within 1%. The down pulse's charge lands at the start of the window, but the feedback edges of that window were placed from the phase without it, and the edge that pairs with the next reference edge comes late in the same window. The down charge is now settled before the edges are placed, and both signs agree with the linearisation within 0.3% (tests/test_model_loop.py, model).
+
+Preset time constant read two ways
+----------------------------------
+
+The preset fit first took the time to 1/e of the first gap, while the model sized the preset conductance from the slow root of the C1, R, C2 network. From both capacitors at 0 V the fast share through R and C2 left 47% of the gap after one time constant instead of 37%. The fit now takes the slow time constant from the tail of the settling (between 30% and 1% of the first gap), which is the quantity the model uses.
+
+Band search keeps the farther band on a count tie
+-------------------------------------------------
+With N = 13 placed three quarters of the way from band 0 (2.37% slow at vmid) to band 1 (0.80% fast),
+the logic picked band 0 from one of eight starting phases of the oscillator. Each 64-cycle count reads
+the edge nearest either end of its window or not, so band 0 (true count 62.5) read 63 and band 1
+(64.5) read 65, and the tie kept the lower band. The count resolves 1.6%, half a band, so a tie can
+happen for any target between two bands. The fix is the recount below.
+
+Logic bench cases depended on the case before
+---------------------------------------------
+The same case gave different bands and lock times depending on which case ran before it. The wake
+that asserted rst_n still read the old run's controls (N, band, a running pump), and a fresh model
+took them for its first window. The fresh model now starts one window after rst_n falls, and every
+case gives the same result alone and in the sequence.
+
+Co-simulation spent most of its CPU outside the model
+-----------------------------------------------------
+A locked window cost 157 us of CPU, of which the model step took about 10 us, so the four
+temperature ramps of 825,000 windows would take over 8 minutes. Three causes were found: the model's
+numpy calls started BLAS threads that kept spinning (3 cores for one run), fixed by one thread in the
+simulator's environment; the harness did its delay arithmetic in Icarus at 12 us a window, cut to 4 us
+by taking ready-made edge times from Python; and two loops in ditra_ctrl (the bank thermometer and
+the Gray decode of the fb_clk count) cost Icarus about 100 us a reference cycle between them. With
+those two written without loops in a scratch copy, a locked window took 48 us, and the logic now
+has them so (see "Procedural loops in ditra_ctrl slowed Icarus").
+
+Count tie fixed by a 128-cycle recount
+--------------------------------------
+The logic bench's case between_bands_nearer_1 kept band 0 from one of eight phases (see "Band search keeps the farther band on a count tie"). When the two candidates now read equally far from 64, the band in use counts on to 128 cycles, the other band is counted over 128, and the nearer is kept, with a second tie keeping the lower band. The case picks band 1 from all eight phases, and the N = 13 ramp from -40 C starts in band 8 from all eight phases where it started in band 7 (logic RTL in Icarus 13 around the model's nominal parameters). The tie-break adds 200 cycles to the search when it runs.
+
+Procedural loops in ditra_ctrl slowed Icarus
+--------------------------------------------
+The bank thermometer (a for loop over 48 bits) and the Gray decode of the fb_clk total (a loop in a function) ran on every reference cycle and cost Icarus about 100 us of CPU a cycle (see "Co-simulation spent most of its CPU outside the model"). The thermometer is now a shifted mask and the decode a per-bit reduction XOR, and a one-off Icarus run compared both with the loop forms over all 64 bank codes and all 512 Gray values without a difference. The ramp at N = 13 from -40 C went from 128.1 s to 45.3 s of CPU for about 838,000 reference cycles, 153 us to 54 us a cycle (benches/rtl_loop.py --only ramp_13_rising). No other procedural loop is left in rtl/.
+
+Low-threshold DAC units made the tail follow the supply
+-------------------------------------------------------
+
+The first supply-independent chain used pfet_01v8_lvt unit sources and mirrors at L = 1 um. Their output conductance is about 13%/V at 0.6 V against 5%/V for pfet_01v8, so with the reference itself moving under 1% the tail still rose 6% from 1.71 to 1.89 V at a fixed 1.15 V ring node, and the oscillator pushed +12.5%/V in the N = 20 band and +14.6%/V in the N = 13 band (schematic netlist of the chain alone, tt). The units and every mirror off the filtered gate are now regular-Vt pfets, the fixed-share units at L = 2 um, the core mirrors of the bias at L = 8 um, and the bias's sink to the DAC has a wide lvt cascode on its own gate. The osc bench now gives 4.3 and -0.3%/V at tt and 6.3 and 4.8%/V at ff_cold.
+
+A short clamp leaked through the filter resistor
+-------------------------------------------------
+
+A 0.15 um pfet held the filtered gate at vdd in power-down. At ff and 125 C its off-current of about 45 nA dropped 90 mV across the 2 Mohm filter resistor and cut the fixed share by a fifth, so the drift at fixed codes read -22% at ff_cold against -4% and -9% at tt. The clamp was removed. In power-down the diode's node is clamped to vdd, and the filter resistor takes the filtered gate there too, through the bypass within tens of ns while filt_byp is high, so the chain draws 20 nA at tt. The drift at ff_cold is now +2.0% and -1.8%.
+
+V-to-I pole fell to 69 MHz where the upper half turns on
+---------------------------------------------------------
+
+The upper half of the V-to-I feeds its output through an lvt diode (na). Near vctrl = 0.65 V that diode carries only the few uA of the input device as it turns on, so its node pole dropped and the tail's -3 dB point fell to 69 MHz (schematic, tt, benches/blocks_chain.py with the ring attached), although it was 100 MHz and more elsewhere. A 5 uA sink on na keeps the diode conducting, and the lowest pole over 0.45 to 1.35 V is now 91 MHz at tt and 75 MHz at ss_hot.
+
+Filter resistor in res_xhigh_po read noiseless
+-----------------------------------------------
+
+The kit's res_xhigh_po body is a behavioural resistor, so .noise gives it no thermal noise. With the fixed-share filter resistor in that device the chain's noise at 1 MHz left the resistor out (0.1 pA against 14 pA for the same resistance in res_high_po). Resistors whose noise matters are drawn in res_high_po.
+
+Tail settled 3.4 us after power-down
+------------------------------------
+
+Filters on the NMOS tail bias (280 kohm, 3.5 pF) and on the V-to-I reference string (100 kohm, 7 pF) left the tail 6% short 1 us after pd fell, and it took 3.4 us to come within 1% (schematic, tt, band 16). The tail bias filter was dropped for a diode at twice the current, and the string runs at 40 uA with a quarter of the resistance. The tail now settles in 1.5 to 1.7 us, limited by the bias current slewing the unit gates.
+
 First current chain far too noisy for the jitter row
 ----------------------------------------------------
 
