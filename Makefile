@@ -116,4 +116,4 @@ noise-plot: venv netlists
 	@mkdir -p build doc/records doc/plots
 	DITRA_CORNER=tt $(PYTHON) benches/oscnoise.py --ideal-tail --symmetry --plot doc/plots/phase_noise_tt.png > build/oscillator_noise_tt.txt
 	{ echo "# make noise-plot (benches/oscnoise.py --ideal-tail --symmetry), corner tt, schematic; every figure is an estimate from the ISF and .noise"; \
-	  cat build/oscillator_noise_tt.txt; } > doc/records/oscillator_noise_tt.txt
+	  $(PYTHON) benches/oscnoise.py --describe; cat build/oscillator_noise_tt.txt; } > doc/records/oscillator_noise_tt.txt

@@ -36,10 +36,10 @@ HELD = RING_NODES + ("vtop",)
 
 # ISF transient
 KICKS_PER_NODE = 24
-LINEARITY_EVERY = 4
+LINEARITY_EVERY = 6
 KICK_CHARGE = 4e-15
 KICK_WIDTH = 0.01
-KICK_SPACING = 2
+KICK_SPACING = 1.5
 WARMUP_CYCLES = 14
 CLEAN_FROM = 10
 SETTLE = 0.9
@@ -64,12 +64,13 @@ GUESS = (446e6, 0.63, 0.15)
 LOCK_TOLERANCE = 2e-3
 LOCK_ATTEMPTS = 4
 
-# tail current groups of the present current chain, by instance path below the bench's top level
+# tail current groups by instance path below the bench's top level: the reference and the filtered
+# fixed-share DAC, the V-to-I and its DAC copy, and the band switches and power-down devices
 CHAIN_GROUPS = {
-    "fixed": (r"xbias\..*", r"xdac\.xm[bf]"),
-    "v_to_i": (r"xdac\.xm(vn|nd|nm|vp|q|qm)", r"xdac\.x(rn|sn|rp|sp)"),
-    "unit_mirror": (r"xdac\.xm(kd|km|u|[0-5])", r"xdac\.xs[0-5]"),
-    "switches": (r"xdac\.x(mi[12]|q[1-5]|n[0-4]|p[0-4])",),
+    "fixed": (r"xbias\..*", r"xdac\.x(mb|rf|sf)", r"xdac\.xf[0-5]"),
+    "v_to_i": (r"xdac\.xv[0-5]", r"xdac\.xm(va|vb|t1|t2|nb|pb|vc|vd|t4|pa|pm|nd|nm|do|p0|ta)",
+               r"xdac\.x(rn|rp|rdd|rdm|ra|rb)", r"xdac\.xc[01]"),
+    "switches": (r"xdac\.x(mi[12]|q[1-5]|n[0-4]|p[0-4]|s[0-5])",),
 }
 
 
@@ -301,11 +302,14 @@ def lock_vctrl(context, n, band, at_mid):
 
 # impulse sensitivity
 
-def kick_plan(period, nodes=KICKED):
+def kick_plan(period, nodes=KICKED, spacing=KICK_SPACING):
     """Kicks as (time, node, charge): the kicked nodes in turn with the phase swept over the cycle.
 
-    Every fourth round adds a p1 kick of twice the charge at the same phase, for linearity.
-    The tail current steps up after the last kick, for the frequency's sensitivity to it.
+    At 1.5 cycles apart, three nodes' successive rounds interleave at half-cycle offsets, so
+    their phases stay evenly spread; other node counts need whole cycles. Every sixth round puts
+    a kick of twice the charge on the first node two slots after its single one, a whole number
+    of cycles later and so at the same phase, for linearity. The tail current steps up after
+    the last kick, for the frequency's sensitivity to it.
     """
     kicks, slot = [], 0
     start = WARMUP_CYCLES * period
@@ -313,11 +317,11 @@ def kick_plan(period, nodes=KICKED):
         phase = (index + 0.5) / KICKS_PER_NODE
         group = [(node, KICK_CHARGE) for node in nodes]
         if index % LINEARITY_EVERY == 0:
-            group.append(("p1", 2 * KICK_CHARGE))
+            group.insert(2, (nodes[0], 2 * KICK_CHARGE))
         for node, charge in group:
-            kicks.append((start + (slot * KICK_SPACING + phase) * period, node, charge))
+            kicks.append((start + (slot * spacing + phase) * period, node, charge))
             slot += 1
-    tail_start = start + (slot * KICK_SPACING + 1) * period
+    tail_start = start + (slot * spacing + 1) * period
     return kicks, tail_start, tail_start + TAIL_CYCLES * period
 
 
@@ -351,11 +355,12 @@ def crossing_sets(time, waves):
 
 
 def kick_response(crossings, kick_times, start, stop, guard, settle):
-    """Fit t = a_node + n T + sum of the steps of the kicks before t to the settled crossings.
+    """Fit t = a_node + n T + b x^2 + sum of the steps of the kicks before t to the settled crossings.
 
-    Crossings from guard before a kick to settle after it are left out. Returns the period, the
-    offset of each crossing set (time of its cycle 0), each kick's step (s, positive when the
-    crossings come later) and the residual rms.
+    Crossings from guard before a kick to settle after it are left out. x runs from 0 to 1 over
+    the fit, and b takes up the slow drift of frequency that the kicks leave on the fixed share's
+    filtered gate. Returns the period, the offset of each crossing set (time of its cycle 0), each
+    kick's step (s, positive when the crossings come later) and the residual rms.
     """
     kick_times = numpy.asarray(kick_times, dtype=float)
     if kick_times.size == 0 or numpy.any(numpy.diff(kick_times) <= 0):
@@ -366,6 +371,7 @@ def kick_response(crossings, kick_times, start, stop, guard, settle):
     period = float(numpy.median(numpy.diff(reference)))
 
     names = list(crossings)
+    fixed = len(names) + 2
     rows, times = [], []
     for column, name in enumerate(names):
         edges = numpy.asarray(crossings[name], dtype=float)
@@ -379,16 +385,17 @@ def kick_response(crossings, kick_times, start, stop, guard, settle):
             near = (edge > kick_times - guard) & (edge < kick_times + settle)
             if numpy.any(near):
                 continue
-            row = numpy.zeros(len(names) + 1 + kick_times.size)
+            row = numpy.zeros(fixed + kick_times.size)
             row[column] = 1
             row[len(names)] = cycle
-            row[len(names) + 1:] = edge > kick_times
+            row[len(names) + 1] = ((edge - start) / (stop - start)) ** 2
+            row[fixed:] = edge > kick_times
             rows.append(row)
             times.append(edge)
     matrix, times = numpy.array(rows), numpy.array(times)
 
     # every kick needs settled crossings of its own before the next one
-    after = matrix[:, len(names) + 1:].sum(axis=1)
+    after = matrix[:, fixed:].sum(axis=1)
     counts = numpy.bincount(after.astype(int), minlength=kick_times.size + 1)
     if numpy.any(counts[1:] < 2):
         raise ValueError("a kick has fewer than two settled crossings before the next one")
@@ -397,7 +404,7 @@ def kick_response(crossings, kick_times, start, stop, guard, settle):
         raise ValueError("the kick fit is singular")
     residual = times - times.min() - matrix @ solution
     offsets = {name: float(solution[column] + times.min()) for column, name in enumerate(names)}
-    return float(solution[len(names)]), offsets, solution[len(names) + 1:], float(numpy.sqrt(numpy.mean(residual ** 2)))
+    return float(solution[len(names)]), offsets, solution[fixed:], float(numpy.sqrt(numpy.mean(residual ** 2)))
 
 
 def isf_samples(period, offsets, steps, kick_times, charges):
@@ -450,10 +457,10 @@ def tail_sensitivity(crossings, period, stop, cycles, step):
     return (1 / numpy.mean(periods) - 1 / period) / step
 
 
-def isf_run(context, band, vctrl, frequency, ideal_tail, tag, nodes=KICKED):
+def isf_run(context, band, vctrl, frequency, ideal_tail, tag, nodes=KICKED, spacing=KICK_SPACING):
     """One transient with every kick and the tail step; returns time, node waves and the plan."""
     period = 1 / frequency
-    kicks, tail_start, stop = kick_plan(period, nodes)
+    kicks, tail_start, stop = kick_plan(period, nodes, spacing)
     step = period / STEPS_PER_CYCLE
     names = [f"v(xvco.{node})" for node in HELD]
     lines = oscillator_deck(context, band, vctrl, ideal_tail, title=f"ISF run {tag}")
@@ -509,7 +516,8 @@ def analyse_isf(time, waves, kicks, tail_start, stop, period_guess, points=NOISE
 
 def symmetry_check(context, band, vctrl, frequency):
     """Every ring node kicked: the largest gap between its ISF and the one taken from its class, over the peak."""
-    time, waves, kicks, tail_start, stop = isf_run(context, band, vctrl, frequency, None, "isf_symmetry", HELD)
+    time, waves, kicks, tail_start, stop = isf_run(context, band, vctrl, frequency, None, "isf_symmetry", HELD,
+                                                   spacing=2)
     isf = analyse_isf(time, waves, kicks, tail_start, stop, 1 / frequency)
     gaps = {}
     for node in RING_NODES:
@@ -806,18 +814,19 @@ def path_crossings(time, columns, path, edge, after, vdd, window):
     return chosen
 
 
-def edge_noise(context, tag, stimulus, circuit, paths, stop, step, settle, window, levels=()):
+def edge_noise(context, tag, stimulus, circuit, paths, stop, step, settle, window, levels=(), cold=False):
     """Edge jitter of each named path (node list, output edge) from held-node .noise at each stage's crossing.
 
     Returns per path the white variance per edge (s^2), the flicker timing PSD on OFFSETS (s^2/Hz)
-    and the stages with their noise current, charging current, window and capacitance.
+    and the stages with their noise current, charging current, window and capacitance. A cold
+    transient starts from zero node voltages instead of an operating point.
     """
     includes = [f".include {context.header}", f".include {context.netlist}"] + [f".include {LEVELS / level}"
                                                                                   for level in levels]
 
-    # node names from an operating point, so the transient keeps node voltages only
-    lines = [f"* {tag} nodes", *includes, *circuit, *stimulus, ".control", "set wr_vecnames", "op",
-             f"wrdata {tag}_nodes.txt all", ".endc", ".end"]
+    # node names from one time step, so the transient keeps node voltages only
+    lines = [f"* {tag} nodes", *includes, *circuit, *stimulus, ".control", "set wr_vecnames",
+             "tran 1e-12 1e-12 0 1e-12 uic", f"wrdata {tag}_nodes.txt all", ".endc", ".end"]
     sim.run("\n".join(lines) + "\n", context.folder, f"{tag}_nodes")
     with open(context.folder / f"{tag}_nodes.txt") as handle:
         names = handle.readline().split()
@@ -828,7 +837,8 @@ def edge_noise(context, tag, stimulus, circuit, paths, stop, step, settle, windo
 
     lines = [f"* {tag} transient", *includes, *circuit, *stimulus, ".option method=trap", ".control",
              "set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes),
-             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {tag}.txt {' '.join(nodes)}", ".endc", ".end"]
+             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}{' uic' if cold else ''}",
+             f"wrdata {tag}.txt {' '.join(nodes)}", ".endc", ".end"]
     sim.run("\n".join(lines) + "\n", context.folder, tag)
     time, columns = read_columns(context.folder / f"{tag}.txt", nodes)
     columns["time"] = time
@@ -923,12 +933,13 @@ def divider_edges(context, n, frequency):
                                                   dn="dn", dnb="dnb", vdd="vdd", vss="0")),
                "cw_fb_clk fb_clk 0 16f", "cw_up up 0 5.5f", "cw_upb upb 0 5.5f", "cw_dn dn 0 5.5f", "cw_dnb dnb 0 5.5f"]
 
-    # the count may be irregular for the first output periods, but the path from a ckd edge
-    # to fb_clk is the same on every edge, so the first whole one after a few cycles serves
-    settle = 4 / frequency
+    # The divider's operating point took over 100 s of CPU at ff_cold, so the run starts cold. The
+    # count may be irregular for the first output periods, but the path from a ckd edge to fb_clk
+    # is the same on every edge, so the first whole one after a few cycles serves.
+    settle = 8 / frequency
     results, _ = edge_noise(context, f"edges_div{n}", [ck_stimulus], circuit,
                             {"divider": (EDGE_PATHS["divider"], "rise")}, settle + (n + 4) / frequency,
-                            1 / (100 * frequency), settle, 2e-9, levels=("divider.spice",))
+                            1 / (100 * frequency), settle, 2e-9, levels=("divider.spice",), cold=True)
     return results["divider"]
 
 
@@ -1053,6 +1064,31 @@ def loop_source_list(measured, frequency):
 
 # standalone run
 
+DESCRIPTION = """\
+Every figure is an estimate: ngspice has no periodic noise analysis and its devices are silent in
+transient, so phase noise and jitter come from simulated sensitivities and device noise.
+The ring's ISF comes from 24 charge kicks of 4 fC on each of p1, p3 and vtop in one transient at
+200 steps a cycle, with bias and vco_dac attached. n1, p2 and n2 take p1's ISF and n3 takes p3's,
+moved by their own crossing offsets; the isf_symmetry lines check that by kicking every node.
+The ring devices' noise comes from .noise at 32 bias points of one cycle, with the ring nodes and
+vtop held at their instantaneous voltages. Each device sees the difference of its drain and source
+ISFs: white noise through the mean square, flicker through the mean.
+The tail current's noise comes from .noise of bias and vco_dac into vtop held at its mean. It
+reaches the phase as frequency modulation through the measured df/dI, plus the part folded down
+from the harmonics of the vtop ISF (the *_folded_dbc lines).
+The varactor bank's and vcobuf's own noise into the ring nodes is left out; ring_node_other_pct
+gives its share of the white noise current into those nodes.
+Edge jitter (refbuf, divider, PFD, qdiv, obuf) is each stage's white noise current at its
+switching point, integrated over its edge and divided by the current charging the node. The
+divider and the output path are measured at the ring frequency for N = 20 only. The reference is
+taken at the plan's floor of -150 dBc/Hz, and the pump's noise is its on-state noise weighted by
+the duty of the PFD reset pulse.
+The n20_ideal_tail lines are the same estimate for the ring alone, fed by an ideal DC current equal
+to the chain's tail current.
+Names: nN_ lines are at the lock point for N. *_dbc is L(1 MHz) in dBc/Hz at the carrier and
+*_at_1ghz the same referred to 1 GHz. tail_noise_*_pa is in pA/rtHz at 1 MHz. loop_ lines are the
+loop's other sources at the N = 20 point. cpu_s is CPU seconds, ngspice included."""
+
 def cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
@@ -1090,7 +1126,11 @@ def main():
     parser.add_argument("--ideal-tail", action="store_true", help="also the ring alone on an ideal tail at N = 20")
     parser.add_argument("--plot", type=Path, help="write the PSD by source to this PNG")
     parser.add_argument("--symmetry", action="store_true", help="also kick every ring node once at N = 20")
+    parser.add_argument("--describe", action="store_true", help="print how the figures are made, and stop")
     arguments = parser.parse_args()
+    if arguments.describe:
+        print("\n".join(f"# {line}" for line in DESCRIPTION.splitlines()))
+        return
     context = Context(sim.work_folder("oscnoise"))
     results = {"corner": sim.corner_name(), "oscillator": {}}
     started = cpu_seconds()

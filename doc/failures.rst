@@ -268,3 +268,20 @@ V-to-I 90 pA/rtHz. The unit-sum mirror sits after the point where the V-to-I joi
 the bias cannot reach it. The fix is the split chain: the fixed share through its own DAC with a
 filtered gate, the V-to-I share through a DAC copy on the same band bits, and unit sources at
 L of 1 um or more.
+
+Noise bench's divider run stuck in its operating point
+------------------------------------------------------
+
+At ff_cold the divider's edge-jitter transient spent 111 s of CPU, almost all in the operating
+point (167 000 iterations against 10 600 for the transient itself), which put the noise bench's
+loop sources at 242 s. The run now starts from zero node voltages and takes the first whole
+fb_clk edge after eight ckd cycles, which costs 13 s and gave the same jitter (169 fs).
+
+Kicks drifted the frequency through the fixed share's filtered gate
+-------------------------------------------------------------------
+
+With the new chain, every charge kick into vtop also reaches the fixed DAC's gate, whose filter
+holds the change for about 17 us, so the frequency drifts slowly over the ISF run. At ss_hot the
+kick fit's residual rose from 4 to 13 fs and the seven-node symmetry run read up to 11% of the
+ISF's peak between nodes that should match. The fit now takes the drift up as a square term in
+time, which brought the symmetry run's residual from 12.6 to 4.4 fs (tt).

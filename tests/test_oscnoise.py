@@ -295,3 +295,35 @@ def test_garbled_wrdata_fails(tmp_path):
     short.write_text(" frequency onoise_spectrum x \n 1e3 1e-9\n")
     with pytest.raises((oscnoise.sim.SimulationError, ValueError)):
         oscnoise.read_all(short)
+
+
+def test_kick_plan_spreads_phases_and_pairs_doubles():
+    kicks, tail_start, stop = oscnoise.kick_plan(PERIOD)
+    times = numpy.array([time for time, _, _ in kicks])
+    assert numpy.min(numpy.diff(times)) >= 1.5 * PERIOD - 0.5 * PERIOD / oscnoise.KICKS_PER_NODE
+    start = oscnoise.WARMUP_CYCLES * PERIOD
+    for node in oscnoise.KICKED:
+        phases = numpy.sort([((time - start) / PERIOD) % 1 for time, target, charge in kicks
+                             if target == node and charge == oscnoise.KICK_CHARGE])
+        assert phases.size == oscnoise.KICKS_PER_NODE
+        assert numpy.max(numpy.diff(numpy.append(phases, phases[0] + 1))) <= 1.01 / oscnoise.KICKS_PER_NODE
+    for index, (time, target, charge) in enumerate(kicks):
+        if charge == 2 * oscnoise.KICK_CHARGE:
+            single = [kick for kick in kicks[:index] if kick[1] == target and kick[2] == oscnoise.KICK_CHARGE][-1]
+            cycles = (time - single[0]) / PERIOD
+            assert cycles == pytest.approx(round(cycles), abs=1e-9) and cycles >= 2
+    assert tail_start > times[-1] + PERIOD and stop > tail_start
+
+
+def test_kick_fit_takes_up_a_slow_drift():
+    kicks = plan(16)
+    times = [time for time, _ in kicks]
+    sets = kicked_crossings(kicks, 50)
+    start, stop = 2 * PERIOD, 46 * PERIOD
+    drifted = {name: edges + 30e-15 * ((edges - start) / (stop - start)) ** 2 for name, edges in sets.items()}
+    period, offsets, steps, residual = oscnoise.kick_response(drifted, times, start, stop, 0.01 * PERIOD,
+                                                               0.9 * PERIOD)
+    assert residual < 1e-17
+    _, values = oscnoise.isf_samples(period, offsets, steps, times, [charge for _, charge in kicks])
+    phases, _ = oscnoise.isf_samples(period, offsets, steps, times, [charge for _, charge in kicks])
+    assert values == pytest.approx([true_isf(phase) for phase in phases], rel=1e-3, abs=1e9)
