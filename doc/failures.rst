@@ -280,8 +280,8 @@ fb_clk edge after eight ckd cycles, which costs 13 s and gave the same jitter (1
 Kicks drifted the frequency through the fixed share's filtered gate
 -------------------------------------------------------------------
 
-With the new chain, every charge kick into vtop also reaches the fixed DAC's gate, whose filter
-holds the change for about 17 us, so the frequency drifts slowly over the ISF run. At ss_hot the
+With the new chain, every charge kick into vtop also reaches the fixed DAC's gate, whose 10 kHz filter
+holds the change for some 16 us, so the frequency drifts slowly over the ISF run. At ss_hot the
 kick fit's residual rose from 4 to 13 fs, and a seven-node symmetry run at tt read up to 11% of
 the ISF's peak between nodes that should match. The fit now takes the drift up as a square term
 in time, which cut that run's residual from 12.6 to 4.4 fs. The symmetry run still reads up to
