@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(basename $(SCHEMATICS)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlists test loop osc-plot bank-step behavioural clean rtl reset-test rtl-smoke rtl-gates
+.PHONY: all venv netlists test loop osc-plot bank-step behavioural noise-plot clean rtl reset-test rtl-smoke rtl-gates
 
 all: netlists
 
@@ -111,3 +111,9 @@ rtl-gates: rtl
 	@for name in $(filter-out ndiv_forced tie,$(SMOKE_CASES)); do \
 	  echo "== $$name"; $(VVP) -n $(RTL_BUILD)/smoke_gates.vvp +case=$$name || exit 1; \
 	done
+
+noise-plot: venv netlists
+	@mkdir -p build doc/records doc/plots
+	DITRA_CORNER=tt $(PYTHON) benches/oscnoise.py --ideal-tail --symmetry --plot doc/plots/phase_noise_tt.png > build/oscillator_noise_tt.txt
+	{ echo "# make noise-plot (benches/oscnoise.py --ideal-tail --symmetry), corner tt, schematic; every figure is an estimate from the ISF and .noise"; \
+	  $(PYTHON) benches/oscnoise.py --describe; cat build/oscillator_noise_tt.txt; } > doc/records/oscillator_noise_tt.txt

@@ -281,3 +281,34 @@ PFD reset overlap short at the pump's inputs (open)
 ---------------------------------------------------
 
 With the pump on up and dn, the overlap of up and dn (the reset pulse the pump sees) was 169 to 276 ps at tt, 306 to 419 ps at ss_hot and 55 to 170 ps at ff_cold, where benches/blocks_divpfd.py gives 315 to 336 ps at tt and 225 to 240 ps at ff_cold into 10 fF. The flops' own reset is the same in both runs (rstb low for 290 ps at tt and 213 ps at ff_cold). What changes is the rise of up, which comes 283 ps after its flop at tt and 241 ps at ff_cold, against 126 ps and 99 ps into 10 fF, because up drives the pump's three phase NAND gates and their 23.5 fF outputs. The flops' own reset, which the model takes as the PFD's blind time, stays inside the plan's 200 to 500 ps window, and the pump table shows no dead zone (the gain near zero is 107 uA at ff_cold with 89 uA of Icp). The overlap at the pump, though, falls below that window at tt and ff_cold. This is not fixed yet. A stronger driver for up, or the phase gates on their own buffer, would restore it. The runs used the model bench's decks with a placeholder phase window of two kit inverters on up and dn.
+
+First current chain far too noisy for the jitter row
+----------------------------------------------------
+
+The oscillator noise bench (benches/oscnoise.py, tt, schematic, an estimate from the ISF and
+.noise) gave the first chain 871 pA/rtHz at 1 MHz on the 2.06 mA tail in the band for N = 20,
+and the whole oscillator -75.0 dBc/Hz at 1 MHz from 1 GHz against -95. The ring itself gave
+-109.8 dBc/Hz. The bias reference and the unit-sum mirror each carried about 612 pA/rtHz, and the
+V-to-I 90 pA/rtHz. The unit-sum mirror sits after the point where the V-to-I joins, so a filter on
+the bias cannot reach it. The fix is the split chain: the fixed share through its own DAC with a
+filtered gate, the V-to-I share through a DAC copy on the same band bits, and unit sources at
+L of 1 um or more.
+
+Noise bench's divider run stuck in its operating point
+------------------------------------------------------
+
+At ff_cold the divider's edge-jitter transient spent 111 s of CPU, almost all in the operating
+point (167 000 iterations against 10 600 for the transient itself), which put the noise bench's
+loop sources at 242 s. The run now starts from zero node voltages and takes the first whole
+fb_clk edge after eight ckd cycles, which costs 13 s and gave the same jitter (169 fs).
+
+Kicks drifted the frequency through the fixed share's filtered gate
+-------------------------------------------------------------------
+
+With the new chain, every charge kick into vtop also reaches the fixed DAC's gate, whose 10 kHz filter
+holds the change for some 16 us, so the frequency drifts slowly over the ISF run. At ss_hot the
+kick fit's residual rose from 4 to 13 fs, and a seven-node symmetry run at tt read up to 11% of
+the ISF's peak between nodes that should match. The fit now takes the drift up as a square term
+in time, which cut that run's residual from 12.6 to 4.4 fs. The symmetry run still reads up to
+8.6% of the peak, limited by the drift and by interpolating 24 samples a cycle, and the ss_hot
+fit residual is 9 fs in the band for N = 20.
