@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks_pump  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
 
@@ -23,9 +24,29 @@ START_RATIO = 19
 PFD_ERRORS = (1e-9, -1e-9, 50e-12, -50e-12, 0.0)
 RESET_WINDOW = (200e-12, 500e-12)
 DEAD_ZONE_GAIN = (0.7, 1.3)
+PUMP_CURRENT = 72e-6
+PUMP_NET_FC = 5.0
 MIN_HYSTERESIS = 0.1
 REF_PERIOD = 20e-9
 REF_CYCLES = 3
+
+# the pfd's outputs carry the pump at code 1 and the phase window, with routes as in the loop
+PFD_LOAD = "\n".join([
+    "Icp ibias 0 10u",
+    "Xcp up upb dn dnb vdd vdd 0 ibias vctrl vdd 0 cp",
+    "Vctrl vctrl 0 0.9",
+    "Xph up dn ph_in ph_out vdd 0 phwin",
+    "CWup up 0 7f", "CWdn dn 0 7f", "CWupb upb 0 5.5f", "CWdnb dnb 0 5.5f"])
+
+# pfd_rst: a stray edge at 7 ns, assert at 15 ns, two held cycles, release midway between pairs
+RESET_ERROR = 2e-9
+RESET_STRAY = 7e-9
+RESET_EDGES = numpy.array([25e-9, 45e-9, 65e-9, 85e-9])
+RESET_ASSERT = 15e-9
+RESET_RELEASE = 55e-9
+RESET_AFTER = 2
+RESET_STOP = 100e-9
+RESET_CLEAR_MAX = 1e-9
 
 failures = []
 
@@ -90,6 +111,23 @@ def clock_source(name, node, frequency, delay=0.0):
         f"Vsense_{name} {name}_drv {node} 0"])
 
 
+def edge_pwl(rises, level, high=5e-9, edge=100e-12):
+    """PWL text of pulses that rise at the given instants, with linear edges."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, level), (rise + high, level), (rise + high + edge, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def edge_clock(name, node, rises, level):
+    """Edges at given instants through 50 ohm and two kit inverters into node."""
+    return "\n".join([
+        f"V{name} {name}_gen 0 pwl({edge_pwl(rises, level)})",
+        f"R{name} {name}_gen {name}_src 50",
+        f"X{name}1 {name}_src 0 0 vdd vdd {name}_mid sky130_fd_sc_hd__inv_2",
+        f"X{name}2 {name}_mid 0 0 vdd vdd {node} sky130_fd_sc_hd__inv_4"])
+
+
 def divider_run(folder, ratio, frequency, vdd, start=None, tag=""):
     ext, code = program(ratio)
     bits = [(code >> index) & 1 for index in range(4)]
@@ -104,7 +142,7 @@ def divider_run(folder, ratio, frequency, vdd, start=None, tag=""):
         "Xdut ckd p0 p1 p2 p3 ext fb_clk vdiv 0 divider",
         *[f"Vp{index} p{index} 0 {bit * vdd}" for index, bit in enumerate(bits)],
         f"Vext ext 0 {ext * vdd}",
-        "Xload_pfd 0 fb_clk up upb dn dnb vdd 0 pfd",
+        "Xload_pfd 0 fb_clk 0 up upb dn dnb vdd 0 pfd",
         "Xload_count fb_clk 0 0 0 vdd vdd count_q sky130_fd_sc_hd__dfxtp_1",
         "CWfb fb_clk 0 8f",
         "Cup up 0 10f", "Cupb upb 0 10f", "Cdn dn 0 10f", "Cdnb dnb 0 10f",
@@ -223,7 +261,7 @@ def tspc_run(folder, swallow, frequency, vdd):
         "Xdut ckd p 0 ck2 mod_out vdd 0 div23_tspc",
         f"Vp p 0 {swallow * vdd}",
         "Xload_next ck2 0 vdd 0 next_out next_mod next_modb vdd 0 div23",
-        "Xload_pfd 0 mod_out up upb dn dnb vdd 0 pfd",
+        "Xload_pfd 0 mod_out 0 up upb dn dnb vdd 0 pfd",
         "CWfb mod_out 0 8f"])
     text = deck(folder, body, stop, 4e-12)
     return waves(text, folder, f"tspc_{swallow}_{frequency / 1e9:.1f}g", ["v(ckd)", "v(ck2)", "v(mod_out)"])
@@ -255,11 +293,11 @@ def pfd_run(folder, error, vdd):
         "Vpfd vpfd 0 {vdd}",
         clock_source("ref", "ref_clk", 1 / REF_PERIOD, start + max(-error, 0)),
         clock_source("fb", "fb_clk", 1 / REF_PERIOD, start + max(error, 0)),
-        "Xdut ref_clk fb_clk up upb dn dnb vpfd 0 pfd",
-        "Cup up 0 10f", "Cupb upb 0 10f", "Cdn dn 0 10f", "Cdnb dnb 0 10f"])
+        "Xdut ref_clk fb_clk 0 up upb dn dnb vpfd 0 pfd",
+        PFD_LOAD])
     text = deck(folder, body, stop, 20e-12)
     return waves(text, folder, f"pfd_{error * 1e12:+.0f}ps",
-                 ["v(ref_clk)", "v(fb_clk)", "v(up)", "v(dn)", "i(vsense_ref)", "i(vsense_fb)"])
+                 ["v(ref_clk)", "v(fb_clk)", "v(up)", "v(dn)", "i(vsense_ref)", "i(vsense_fb)", "i(vctrl)"])
 
 
 def pulse_widths(data, node, vdd):
@@ -274,7 +312,7 @@ def pulse_widths(data, node, vdd):
 
 
 def check_pfd(folder, vdd):
-    resets = []
+    resets, charges = [], {}
     for error in PFD_ERRORS:
         tag = f"{'lead' if error > 0 else 'lag'}_{abs(error) * 1e12:.0f}ps" if error else "aligned"
         try:
@@ -284,6 +322,10 @@ def check_pfd(folder, vdd):
             if not error:
                 report("pfd_ref_clk_cap_ff", pin_charge(data, "v(ref_clk)", "i(vsense_ref)", vdd) * 1e15)
                 report("pfd_fb_clk_cap_ff", pin_charge(data, "v(fb_clk)", "i(vsense_fb)", vdd) * 1e15)
+
+            # charge the loaded pump takes from its held vctrl, whole cycles after the first
+            charges[error] = blocks_pump.charge_per_cycle(data["time"], data["i(vctrl)"], REF_PERIOD,
+                                                          REF_CYCLES - 1, REF_PERIOD)
         except (sim.SimulationError, ValueError) as error_text:
             failures.append(f"pfd {tag}: {error_text}")
             continue
@@ -296,15 +338,89 @@ def check_pfd(folder, vdd):
         if error:
             check(f"pfd_{tag}_gain", (up[:count] - dn[:count]).mean() / error, *DEAD_ZONE_GAIN)
     if resets:
-        report("pfd_reset_min_ps", min(resets) * 1e12)
-        report("pfd_reset_max_ps", max(resets) * 1e12)
+        check("pfd_reset_min_ps", min(resets) * 1e12, low=RESET_WINDOW[0] * 1e12)
+        check("pfd_reset_max_ps", max(resets) * 1e12, high=RESET_WINDOW[1] * 1e12)
+
+    # pump charge per comparison as the pfd drives it, and the gain through zero
+    for error, charge in charges.items():
+        tag = f"{'lead' if error > 0 else 'lag'}_{abs(error) * 1e12:.0f}ps" if error else "aligned"
+        report(f"pfd_cp_charge_{tag}_fc", charge * 1e15)
+    if 0.0 in charges:
+        check("pfd_cp_net_aligned_fc", charges[0.0] * 1e15, -PUMP_NET_FC, PUMP_NET_FC)
+    for small in (50e-12, 1e-9):
+        if small in charges and -small in charges:
+            gain = (charges[small] - charges[-small]) / (2 * small) / PUMP_CURRENT
+            check(f"pfd_cp_gain_{small * 1e12:.0f}ps", gain, *DEAD_ZONE_GAIN)
+        else:
+            failures.append(f"pump gain over +-{small * 1e12:.0f} ps: a run is missing")
+
+
+def pfd_reset_run(folder, error, vdd):
+    """A stray edge sets one flop, pfd_rst clears it and holds through two cycles, then releases."""
+    reference = RESET_EDGES + max(-error, 0)
+    feedback = RESET_EDGES + max(error, 0)
+    if error > 0:
+        feedback = numpy.concatenate(([RESET_STRAY], feedback))
+    else:
+        reference = numpy.concatenate(([RESET_STRAY], reference))
+    control = (f"0 0 {RESET_ASSERT - 50e-12:.4e} 0 {RESET_ASSERT + 50e-12:.4e} {vdd} "
+               f"{RESET_RELEASE - 50e-12:.4e} {vdd} {RESET_RELEASE + 50e-12:.4e} 0")
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}",
+        edge_clock("ref", "ref_clk", reference, vdd),
+        edge_clock("fb", "fb_clk", feedback, vdd),
+        f"Vrst rst_src 0 pwl({control})",
+        "Xrst rst_src 0 0 vdd vdd pfd_rst sky130_fd_sc_hd__buf_2",
+        "Xdut ref_clk fb_clk pfd_rst up upb dn dnb vdd 0 pfd",
+        PFD_LOAD])
+    # PWL edges stopped trap at a breakpoint with a 20 ps step limit, so this run takes 50 ps
+    text = deck(folder, body, RESET_STOP, 50e-12)
+    tag = "ref_leads" if error > 0 else "ref_lags"
+    return waves(text, folder, f"pfd_rst_{tag}", ["v(pfd_rst)", "v(up)", "v(dn)"])
+
+
+def check_pfd_reset(folder, vdd):
+    for error in (RESET_ERROR, -RESET_ERROR):
+        tag = "ref_leads" if error > 0 else "ref_lags"
+        try:
+            data = pfd_reset_run(folder, error, vdd)
+            time = data["time"]
+            stuck = "v(dn)" if error > 0 else "v(up)"
+            assert_at = measure.crossings(time, data["v(pfd_rst)"], vdd / 2, "rise")
+            release = measure.crossings(time, data["v(pfd_rst)"], vdd / 2, "fall")
+            if assert_at.size != 1 or release.size != 1:
+                raise ValueError(f"pfd_rst gave {assert_at.size} rising and {release.size} falling edges")
+            set_before = measure.crossings(time, data[stuck], vdd / 2, "rise")
+            if not numpy.any(set_before < assert_at[0]):
+                raise ValueError("the stray edge did not set a flop")
+            cleared = measure.crossings(time, data[stuck], vdd / 2, "fall")
+            cleared = cleared[cleared > assert_at[0]]
+            if cleared.size == 0:
+                raise ValueError("pfd_rst did not clear the set flop")
+            check(f"pfd_rst_clear_{tag}_ps", (cleared[0] - assert_at[0]) * 1e12, high=RESET_CLEAR_MAX * 1e12)
+
+            held = (time > assert_at[0] + RESET_CLEAR_MAX) & (time < release[0])
+            highest = float(max(numpy.max(data["v(up)"][held]), numpy.max(data["v(dn)"][held])))
+            check(f"pfd_rst_hold_{tag}_max_v", highest, high=0.1 * vdd)
+
+            # the first comparisons after release carry the right sign and size
+            up_rise = measure.crossings(time, data["v(up)"], vdd / 2, "rise")
+            dn_rise = measure.crossings(time, data["v(dn)"], vdd / 2, "rise")
+            up_rise, dn_rise = up_rise[up_rise > release[0]], dn_rise[dn_rise > release[0]]
+            if up_rise.size != RESET_AFTER or dn_rise.size != RESET_AFTER:
+                raise ValueError(f"{up_rise.size} up and {dn_rise.size} dn pulses after release, "
+                                 f"expected {RESET_AFTER} each")
+            first = (dn_rise[0] - up_rise[0]) / error
+            check(f"pfd_rst_first_gain_{tag}", first, *DEAD_ZONE_GAIN)
+        except (sim.SimulationError, ValueError) as error_text:
+            failures.append(f"pfd_rst {tag}: {error_text}")
 
 
 def check_refbuf(folder, vdd):
     stop = 2e-9 + REF_CYCLES * REF_PERIOD
     source = f"Vref gen 0 pulse(0 {{vdd}} 2n 1n 1n {REF_PERIOD / 2 - 1e-9} {REF_PERIOD})"
     load = "\n".join([
-        "Xload_pfd ref_clk 0 up upb dn dnb vdd 0 pfd",
+        "Xload_pfd ref_clk 0 0 up upb dn dnb vdd 0 pfd",
         "Xload_count ref_clk 0 0 vdd vdd count_q sky130_fd_sc_hd__clkbuf_1",
         "CWref ref_clk 0 15f"])
     body = "\n".join(["Vdd vdd 0 {vdd}", source, "Rsource gen pin 50", "Cpin pin 0 1p",
@@ -347,6 +463,7 @@ def main():
         check_refbuf(folder, vdd)
     if "pfd" in only:
         check_pfd(folder, vdd)
+        check_pfd_reset(folder, vdd)
     if "tspc" in only:
         check_tspc(folder, vdd)
     if "divider" in only:

@@ -24,6 +24,7 @@ LIMITS = {
     "mismatch_pct": 5.0,
     "current_error_pct": 3.0,
     "leakage_na": 10.0,
+    "idle_leakage_na": 10.0,
     "preset_us": 0.6,
     "trip_offset_mv": 15.0,
     "hysteresis_min_mv": 10.0,
@@ -38,12 +39,14 @@ LIMITS = {
 # pulse widths as the PFD gives them, 50 MHz reference
 PULSE_WIDTH = 1e-9
 LONG_PULSE_WIDTH = 2e-9
-OVERLAP_WIDTH = 0.4e-9
 OVERLAP_CODES = (0, 3)
 PULSE_PERIOD = 20e-9
 SETTLE_CYCLES = 2
 COUNTED_CYCLES = 3
 ICP_NOMINAL = 72e-6
+
+# the crossing of the specification's ranges where the idle pump leaks most
+CROSSING = {"base": "ff_cold", "temp": 125, "vdd": 1.71, "label": "ff_125c_1v71"}
 
 
 class MeasureError(ValueError):
@@ -153,8 +156,28 @@ def incremental_current(short_charge, long_charge, short_width, long_width):
     return (long_charge - short_charge) / (long_width - short_width)
 
 
-def includes(folder):
-    return f".include {sim.header_path(folder)}\n.include {sim.netlist_path(folder)}\n"
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError("need finite values")
+    return float(values[numpy.argmax(numpy.abs(values))])
+
+
+def crossing_header(text, temp, vdd):
+    """A corner header with its temperature and supply replaced."""
+    lines = text.splitlines()
+    temps = [index for index, line in enumerate(lines) if line.split()[:1] == [".temp"]]
+    supplies = [index for index, line in enumerate(lines) if line.replace(" ", "").startswith(".paramvdd=")]
+    if len(temps) != 1 or len(supplies) != 1:
+        raise MeasureError("the header needs exactly one .temp and one vdd line")
+    lines[temps[0]] = f".temp {temp:g}"
+    lines[supplies[0]] = f".param vdd={vdd:g}"
+    return "\n".join(lines) + "\n"
+
+
+def includes(folder, header=None):
+    return f".include {header or sim.header_path(folder)}\n.include {sim.netlist_path(folder)}\n"
 
 
 DRIVER = """
@@ -195,7 +218,7 @@ def measure_pump(folder):
     lines.append(pump_instance("lon", True, True, False, 3))
     lines.append(pump_instance("idle", False, False, True, 1, supply="vddcp"))
     lines.append(pump_instance("both", True, True, True, 1, supply="vddboth"))
-    names += ["loff", "lon"]
+    names += ["loff", "lon", "idle"]
     vectors = " ".join(f"i(v{name}m)" for name in names)
     lines.append(f"""
 .control
@@ -205,7 +228,7 @@ wrdata pump_dc.txt {vectors} i(vcp) i(vboth)
 .end
 """)
     sim.run("\n".join(lines), folder, "pump_dc")
-    data = sim.read_wrdata(folder / "pump_dc.txt", names + ["idle", "both"])
+    data = sim.read_wrdata(folder / "pump_dc.txt", names + ["supply_idle", "both"])
     sweep = data["time"]
     figures, failures = {}, []
 
@@ -231,23 +254,59 @@ wrdata pump_dc.txt {vectors} i(vcp) i(vboth)
     if not figures["cp_leakage_na"] < LIMITS["leakage_na"]:
         failures.append("leakage")
 
+    # enabled and idle at code 1, as in lock between comparisons
+    figures.update(idle_leakage(sweep, data["idle"], ""))
+    if not abs(figures["cp_idle_leak_na"]) < LIMITS["idle_leakage_na"]:
+        failures.append("enabled idle leakage")
+
     # supply at code 1, idle and with up and down both on
-    figures["cp_supply_idle_ua"] = -numpy.interp(VMID, sweep, data["idle"]) * 1e6
+    figures["cp_supply_idle_ua"] = -numpy.interp(VMID, sweep, data["supply_idle"]) * 1e6
     figures["cp_supply_both_ua"] = -numpy.interp(VMID, sweep, data["both"]) * 1e6
+    return figures, failures
+
+
+def idle_leakage(sweep, current, suffix):
+    """Net current into vctrl of the enabled, idle pump, worst and at each point."""
+    figures = {f"cp_idle_leak_na{suffix}": signed_worst(current) * 1e9}
+    for point in VCTRL_POINTS:
+        label = f"{point:.2f}".replace(".", "p")
+        figures[f"cp_idle_leak_na{suffix}_{label}"] = float(numpy.interp(point, sweep, current)) * 1e9
+    return figures
+
+
+def measure_idle_crossing(folder):
+    """Enabled idle leakage at the crossing, with the corner's models at another temperature and supply."""
+    header = (Path(folder) / "crossing_header.spice").resolve()
+    header.write_text(crossing_header(sim.corner_header(CROSSING["base"]), CROSSING["temp"], CROSSING["vdd"]))
+    lines = [f"* idle pump leakage at {CROSSING['label']}", includes(folder, header), DRIVER, "vdd vdd 0 {vdd}",
+             "vcp vddcp 0 {vdd}", f"vctrl vctrl 0 {VMID}", pump_instance("idle", False, False, True, 1, supply="vddcp"),
+             """
+.control
+dc vctrl 0.45 1.35 0.05
+wrdata idle_crossing.txt i(vidlem)
+.endc
+.end
+"""]
+    sim.run("\n".join(lines), folder, "idle_crossing")
+    data = sim.read_wrdata(folder / "idle_crossing.txt", ["idle"])
+    suffix = f"_{CROSSING['label']}"
+    figures = idle_leakage(data["time"], data["idle"], suffix)
+    failures = [] if abs(figures[f"cp_idle_leak_na{suffix}"]) < LIMITS["idle_leakage_na"] else ["idle leakage at the crossing"]
     return figures, failures
 
 
 PULSE_DRIVER = """
 .subckt pulse_driver in out outb vdd vss
-X1 in vss vss vdd vdd mid sky130_fd_sc_hd__inv_1
-X2 mid vss vss vdd vdd out sky130_fd_sc_hd__inv_2
-X3 out vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
+X1 in vss vss vdd vdd nb sky130_fd_sc_hd__inv_2
+X2 nb vss vss vdd vdd outb sky130_fd_sc_hd__buf_8
+X3 nb vss vss vdd vdd p sky130_fd_sc_hd__inv_1
+X4 p vss vss vdd vdd out sky130_fd_sc_hd__buf_8
 .ends
 """
 
 
 def pulse_instance(name, up, dn, width, vctrl, code=1):
-    """cp with up and/or dn pulsed, each complement one inverter late as from the pfd."""
+    """cp with up and/or dn pulsed through buf_8 like the pfd, each complement one inverter early."""
     pulse = f"pulse(0 {{vdd}} 2n 50p 50p {width * 1e9:g}n {PULSE_PERIOD * 1e9:g}n)"
     icp0 = "vdd" if code & 1 else "0"
     icp1 = "vdd" if code >> 1 else "0"
@@ -262,19 +321,45 @@ v{name}m {name}_v 0 {vctrl}
 """
 
 
+def aligned_instance(name, vctrl, code=1):
+    """cp driven by the pfd from aligned reference and feedback edges, as in lock, with the phase
+    window and the loop's routes on the pfd outputs."""
+    pulse = f"pulse(0 {{vdd}} 2n 100p 100p {PULSE_PERIOD * 0.5e9 - 0.1:g}n {PULSE_PERIOD * 1e9:g}n)"
+    icp0 = "vdd" if code & 1 else "0"
+    icp1 = "vdd" if code >> 1 else "0"
+    clocks = "\n".join(f"""r{name}{side} {name}_gen {name}_{side}s 50
+x{name}{side}1 {name}_{side}s 0 0 vdd vdd {name}_{side}m sky130_fd_sc_hd__inv_2
+x{name}{side}2 {name}_{side}m 0 0 vdd vdd {name}_{side} sky130_fd_sc_hd__inv_4""" for side in ("ref", "fb"))
+    return f"""
+v{name}c {name}_gen 0 {pulse}
+{clocks}
+x{name}p {name}_ref {name}_fb 0 {name}_up {name}_upb {name}_dn {name}_dnb vdd 0 pfd
+x{name}w {name}_up {name}_dn {name}_phi {name}_pho vdd 0 phwin
+c{name}u {name}_up 0 7f
+c{name}d {name}_dn 0 7f
+c{name}ub {name}_upb 0 5.5f
+c{name}db {name}_dnb 0 5.5f
+i{name}b {name}_ib 0 10u
+x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd {icp0} {icp1} {name}_ib {name}_v vdd 0 cp
+v{name}m {name}_v 0 {vctrl}
+"""
+
+
 def measure_pulses(folder):
-    """Pump gain from 1 and 2 ns pulses, and the net charge of 0.4 ns of up and down together."""
+    """Pump gain from 1 and 2 ns pulses, and the net charge of an aligned comparison through the pfd."""
     lines = ["* charge pump pulse charge", includes(folder), PULSE_DRIVER, "vdd vdd 0 {vdd}"]
     kinds = (("up", 1, 0, PULSE_WIDTH), ("up_long", 1, 0, LONG_PULSE_WIDTH), ("down", 0, 1, PULSE_WIDTH),
-             ("down_long", 0, 1, LONG_PULSE_WIDTH), ("both", 1, 1, OVERLAP_WIDTH))
+             ("down_long", 0, 1, LONG_PULSE_WIDTH))
     names = []
     for index, point in enumerate(PULSE_POINTS):
         for kind, up, dn, width in kinds:
             names.append(f"{kind}{index}")
             lines.append(pulse_instance(names[-1], up, dn, width, point))
+        names.append(f"both{index}")
+        lines.append(aligned_instance(names[-1], point))
     for code in OVERLAP_CODES:
         names.append(f"code{code}")
-        lines.append(pulse_instance(names[-1], 1, 1, OVERLAP_WIDTH, VMID, code))
+        lines.append(aligned_instance(names[-1], VMID, code))
     stop = (SETTLE_CYCLES + COUNTED_CYCLES) * PULSE_PERIOD + 2e-9
     vectors = " ".join(f"i(v{name}m)" for name in names)
     lines.append(f"""
@@ -506,7 +591,7 @@ wrdata winc.txt v(vctrl) v(lo) v(hi) v(lo_pd) v(hi_pd) i(vwc)
 def main():
     folder = sim.work_folder("pump")
     figures, failures = {}, []
-    for step in (measure_pump, measure_pulses, measure_node, measure_preset, measure_comparators):
+    for step in (measure_pump, measure_idle_crossing, measure_pulses, measure_node, measure_preset, measure_comparators):
         try:
             found, failed = step(folder)
         except (sim.SimulationError, MeasureError) as error:

@@ -17,9 +17,14 @@ F_REF = 50e6
 STEP = 2e-9
 RUN_AFTER_STEP = 1.3e-6
 BANK_STEP_RUN = 1.0e-6
+SUPPLY_STEP = 0.05
+SUPPLY_EDGE = 100e-9
+SUPPLY_STEP_RUN = 1.0e-6
 WINDOW = 100e-12
 UNITS_ON = 23
 LEVELS = sim.ROOT / "spice"
+VECTORS = ["v(ref_clk)", "v(fb_clk)", "v(clk_i)", "i(vsupply)", "v(vctrl)", "v(win_lo)", "v(win_hi)", "v(ph_in)", "v(ph_out)"]
+NAMES = ["ref_clk", "fb_clk", "clk_i", "supply", "vctrl", "win_lo", "win_hi", "ph_in", "ph_out"]
 
 
 # codes
@@ -120,11 +125,18 @@ def reference_pwl(vdd, period, stop, first, rise=1e-9):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def loop_deck(header, netlist, band, vctrl, vdd, first, enable, stop, bank_step=None):
+def supply_source(vdd, supply_step):
+    if supply_step is None:
+        return "vsupply vdd 0 {vdd}"
+    drop = vdd - SUPPLY_STEP
+    return (f"vsupply vdd 0 pwl(0 {vdd} {supply_step:.6e} {vdd} {supply_step + SUPPLY_EDGE:.6e} {drop:g})")
+
+
+def loop_deck(header, netlist, band, vctrl, vdd, first, enable, stop, bank_step=None, supply_step=None):
     pattern, ext = divider_code(N)
     codes = ties(["b0", "b1", "b2", "b3", "b4"], code_bits(band, 5))
     codes += "\n" + ties(["p0", "p1", "p2", "p3", "ext"], pattern + [ext])
-    codes += "\n" + ties(["icp0", "icp1", "preset", "pd"], [1, 0, 0, 0])
+    codes += "\n" + ties(["icp0", "icp1", "preset", "pd", "filt_byp"], [1, 0, 0, 0, 0])
     codes += "\n" + ties(["bank_on", "bank_off"], [1, 0])
     if bank_step is None:
         codes += "\n" + ties(["bank_step"], [0])
@@ -134,42 +146,50 @@ def loop_deck(header, netlist, band, vctrl, vdd, first, enable, stop, bank_step=
                   "\nxbank_step bank_step_src 0 0 vdd vdd bank_step sky130_fd_sc_hd__buf_2")
     return f"""* Ditra loop bench, closed loop
 {includes(header, netlist)}
-vsupply vdd 0 {{vdd}}
+{supply_source(vdd, supply_step)}
 vref ref_src 0 pwl({reference_pwl(vdd, 1 / F_REF, stop, first)})
 rref ref_src ref_in 50
 cref ref_in 0 1p
+
+* pump enable and pfd_rst from one edge, as the logic drives them
 vcp_en cp_en_src 0 pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})
 xcp_en cp_en_src 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_2
+xpfd_rst cp_en_src 0 0 vdd vdd pfd_rst sky130_fd_sc_hd__inv_2
 {codes}
 xpll ref_in clk_i clk_ib clk_q clk_qb b0 b1 b2 b3 b4 bank_on bank_step bank_off
-+ p0 p1 p2 p3 ext cp_en icp0 icp1 preset pd vctrl ref_clk fb_clk win_lo win_hi vdd 0 pll_loop units_on={UNITS_ON}
++ p0 p1 p2 p3 ext cp_en icp0 icp1 preset pd filt_byp pfd_rst
++ vctrl ref_clk fb_clk win_lo win_hi ph_in ph_out vdd 0 pll_loop units_on={UNITS_ON}
 cl_i clk_i 0 200f
 cl_ib clk_ib 0 200f
 cl_q clk_q 0 200f
 cl_qb clk_qb 0 200f
+
+* synchroniser D pins in the logic
+cl_ph_in ph_in 0 2f
+cl_ph_out ph_out 0 2f
 .ic v(vctrl)={vctrl:.4f} v(xpll.xlf.c1top)={vctrl:.4f}
 .options method=trap klu
 .tran 20p {stop:g}
 .control
 run
-wrdata loop.txt v(ref_clk) v(fb_clk) v(clk_i) i(vsupply) v(vctrl) v(win_lo) v(win_hi)
+wrdata loop.txt {" ".join(VECTORS)}
 .endc
 .end
 """
 
 
-def start_times(folder, header, netlist, band, vctrl, vdd):
+def start_times(folder, header, netlist, band, vctrl, vdd, reference_leads=False):
     """First reference edge and pump enable for a clean 2 ns phase step at the PFD.
 
-    The divider leaves its power-up state within a few cycles, so a run with the pump off shows the
-    steady feedback edges. The reference is then shifted so that each ref_clk edge comes STEP after a
-    feedback edge, and the pump is enabled just after a PFD reset. The reference lags on purpose: the
-    divider's first, irregular edges leave the PFD with dn set, and a lagging reference keeps that
-    pairing, where a leading one would be read as an 18 ns lag.
+    pfd_rst holds both PFD flops clear until the pump is enabled, so the divider's irregular
+    power-up edges leave nothing behind. A run with the pump off shows the steady feedback edges.
+    The reference is placed STEP after them (or STEP before, when it leads), and the pump and the
+    PFD are released midway between two edge pairs, so the first comparison pairs the right edges
+    for either sign.
     """
     probe, first = 80e-9, 2e-9
     sim.run(loop_deck(header, netlist, band, vctrl, vdd, first, 1.0, probe), folder, "align")
-    columns = sim.read_wrdata(folder / "loop.txt", ["ref_clk", "fb_clk", "clk_i", "supply", "vctrl", "win_lo", "win_hi"])
+    columns = sim.read_wrdata(folder / "loop.txt", NAMES)
     feedback = measure.crossings(columns["time"], columns["fb_clk"], vdd / 2, "rise")
     reference = measure.crossings(columns["time"], columns["ref_clk"], vdd / 2, "rise")
     feedback = feedback[feedback > probe - 2.5 / F_REF]
@@ -179,49 +199,80 @@ def start_times(folder, header, netlist, band, vctrl, vdd):
     if abs(period * F_REF - 1) > 0.01:
         raise ValueError(f"feedback period {period * 1e9:.2f} ns at the preset, not 20 ns")
     delay = reference[0] - first
-    shift = (feedback[-1] + STEP - delay - first) % (1 / F_REF)
-    enable = feedback[-1] + 5e-9
-    return first + shift, enable, delay
+    lag = -STEP if reference_leads else STEP
+    start, enable = release_plan(feedback[-1], delay, first, lag)
+    return start, enable, delay
+
+
+def release_plan(last_feedback, delay, first, lag):
+    """Source time of the first reference edge, so that ref_clk comes `lag` after each feedback
+    edge, and the release time midway between two such pairs."""
+    period = 1 / F_REF
+    if not abs(lag) < period / 2:
+        raise ValueError(f"a lag of {lag * 1e9:.2f} ns is not inside half a period")
+    shift = (last_feedback + lag - delay - first) % period
+    return first + shift, last_feedback + (period + lag) / 2
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--bank-step", action="store_true", help="step one bank unit on once the loop is locked")
+    parser.add_argument("--supply-step", action="store_true", help="drop the supply by 50 mV once the loop is locked")
+    parser.add_argument("--reference-leads", action="store_true",
+                        help="start with the reference 2 ns ahead of the feedback instead of behind it")
     args = parser.parse_args()
-    folder = sim.work_folder("bank_step" if args.bank_step else "loop")
+    if args.bank_step and args.supply_step:
+        parser.error("choose one of --bank-step and --supply-step")
+    name = "bank_step" if args.bank_step else "supply_step" if args.supply_step else "loop"
+    if args.reference_leads:
+        name += "_reference_leads"
+    folder = sim.work_folder(name)
     header, netlist = sim.header_path(folder), sim.netlist_path(folder)
     vdd = sim.corner_value("vdd")
 
     band, vctrl = preset_point(folder, header, netlist, N * F_REF / 1e6)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
-    first, enable, delay = start_times(folder, header, netlist, band, vctrl, vdd)
+    first, enable, delay = start_times(folder, header, netlist, band, vctrl, vdd, args.reference_leads)
     print(f"refbuf_delay_ps = {delay * 1e12:.1f}")
 
     began = clock.time()
     stop = enable + RUN_AFTER_STEP
-    step_at = None
+    bank_at = supply_at = None
     if args.bank_step:
-        step_at, stop = stop, stop + BANK_STEP_RUN
-    sim.run(loop_deck(header, netlist, band, vctrl, vdd, first, enable, stop, step_at), folder, "loop", minutes=120)
-    names = ["ref_clk", "fb_clk", "clk_i", "supply", "vctrl", "win_lo", "win_hi"]
-    columns = sim.read_wrdata(folder / "loop.txt", names)
+        bank_at, stop = stop, stop + BANK_STEP_RUN
+    if args.supply_step:
+        supply_at, stop = stop, stop + SUPPLY_STEP_RUN
+    deck = loop_deck(header, netlist, band, vctrl, vdd, first, enable, stop, bank_at, supply_at)
+    sim.run(deck, folder, "loop", minutes=120)
+    columns = sim.read_wrdata(folder / "loop.txt", NAMES)
     ordered = [columns[key] for key in ("time", "ref_clk", "fb_clk", "clk_i", "supply", "vctrl")]
-    result = loopmeasure.analyse(ordered, F_REF, N, vdd, enable, WINDOW)
+    final_vdd = vdd - SUPPLY_STEP if args.supply_step else vdd
+    result = loopmeasure.analyse(ordered, F_REF, N, final_vdd, enable, WINDOW)
 
-    for key in ("locked", "settle_us", "spur_dbc", "power_mw", "peak_error_ns", "vctrl_v"):
+    for key in ("locked", "settle_us", "spur_dbc", "power_mw", "peak_error_ns", "slips", "vctrl_v"):
         print(f"{key} = {result[key]:.6g}")
-    if step_at is not None:
-        after = result["edge_times"] > step_at
+    for flag in ("ph_in", "ph_out"):
+        print(f"{flag}_last = {int(columns[flag][-1] > final_vdd / 2)}")
+    if bank_at is not None:
+        after = result["edge_times"] > bank_at
         print(f"bank_step_peak_ns = {numpy.max(numpy.abs(result['errors'][after])) * 1e9:.4g}")
         print(f"bank_step_win_lo = {int(numpy.max(columns['win_lo']) > vdd / 2)}")
         print(f"bank_step_win_hi = {int(numpy.max(columns['win_hi']) > vdd / 2)}")
+    if supply_at is not None:
+        moved = loopmeasure.disturbance(result["edge_times"], result["errors"], columns["time"], columns["vctrl"],
+                                        supply_at, F_REF)
+        for key, value in moved.items():
+            print(f"supply_step_{key} = {value:.4g}")
     print(f"loop_minutes = {(clock.time() - began) / 60:.3g}")
     numpy.savez(folder / "loop_result.npz", edge_times=result["edge_times"], errors=result["errors"],
-                time=columns["time"], vctrl=columns["vctrl"], win_lo=columns["win_lo"], win_hi=columns["win_hi"])
+                time=columns["time"], vctrl=columns["vctrl"], win_lo=columns["win_lo"], win_hi=columns["win_hi"],
+                ph_in=columns["ph_in"], ph_out=columns["ph_out"])
     (folder / "loop_result.json").write_text(json.dumps(
         {key: value for key, value in result.items() if not isinstance(value, numpy.ndarray)}
-        | {"band": band, "vctrl_preset": vctrl, "first_edge": first, "enable": enable, "bank_step": step_at, "corner": sim.corner_name()}, default=float, indent=1))
+        | {"band": band, "vctrl_preset": vctrl, "first_edge": first, "enable": enable, "bank_step": bank_at,
+           "supply_step": supply_at, "reference_leads": args.reference_leads, "corner": sim.corner_name()},
+        default=float, indent=1))
 
 
 if __name__ == "__main__":

@@ -55,3 +55,28 @@ def analyse(columns, f_ref, n, vdd, step_time, window):
         "edge_times": edge_times,
         "errors": errors,
     }
+
+
+def disturbance(edge_times, errors, time, vctrl, at, f_ref, cycles=5):
+    """Peak phase error and control-voltage move after a disturbance at `at`.
+
+    The control voltage before is its mean over `cycles` reference cycles ending at `at`. The move
+    is the last value less that, and the peak the largest deviation after `at`, both with sign.
+    """
+    edge_times, errors = measure._trace(edge_times, errors, "errors")
+    time, vctrl = measure._trace(time, vctrl, "vctrl")
+    before = (time >= at - cycles / f_ref) & (time < at)
+    after = time >= at
+    if time[0] > at - cycles / f_ref or not numpy.any(before) or not numpy.any(after):
+        raise ValueError("the record does not cover the cycles around the disturbance")
+    late = edge_times >= at
+    if not numpy.any(late):
+        raise ValueError("no reference edge after the disturbance")
+    level = float(numpy.mean(vctrl[before]))
+    deviation = vctrl[after] - level
+    worst_error = errors[late][numpy.argmax(numpy.abs(errors[late]))]
+    return {
+        "peak_error_ns": float(worst_error) * 1e9,
+        "vctrl_move_mv": float(vctrl[-1] - level) * 1e3,
+        "vctrl_peak_mv": float(deviation[numpy.argmax(numpy.abs(deviation))]) * 1e3,
+    }

@@ -38,3 +38,32 @@ def test_reference_edges_keep_the_period_and_start():
 def test_code_bits_are_little_endian():
     assert loop.code_bits(16, 5) == [0, 0, 0, 0, 1]
     assert loop.code_bits(5, 4) == [1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("lag", [2e-9, -2e-9])
+def test_release_plan_pairs_the_edges_for_either_sign(lag):
+    period = 1 / loop.F_REF
+    last_feedback, delay, first = 83.7e-9, 0.9e-9, 2e-9
+    start, enable = loop.release_plan(last_feedback, delay, first, lag)
+    reference = start + delay + period * numpy.arange(-10, 10)
+    feedback = last_feedback + period * numpy.arange(-10, 10)
+    assert numpy.min(numpy.abs(reference - (last_feedback + lag))) == pytest.approx(0, abs=1e-15)
+    edges = numpy.concatenate((reference, feedback))
+    assert numpy.min(numpy.abs(edges - enable)) == pytest.approx((period - abs(lag)) / 2, abs=1e-15)
+    # the first edge after the release is the earlier one of its pair
+    after = numpy.sort(edges[edges > enable])
+    first_is_reference = numpy.any(numpy.isclose(reference, after[0], atol=1e-15))
+    assert first_is_reference == (lag < 0)
+
+
+def test_release_plan_refuses_half_a_period():
+    with pytest.raises(ValueError):
+        loop.release_plan(83.7e-9, 0.9e-9, 2e-9, 10e-9)
+
+
+def test_supply_step_drops_50_mv_over_100_ns():
+    assert loop.supply_source(1.8, None) == "vsupply vdd 0 {vdd}"
+    text = loop.supply_source(1.8, 2e-6)
+    points = numpy.array(text[text.index("(") + 1:text.index(")")].split(), dtype=float).reshape(-1, 2)
+    assert numpy.allclose(points[:, 1], [1.8, 1.8, 1.75])
+    assert numpy.allclose(points[:, 0], [0.0, 2e-6, 2.1e-6])

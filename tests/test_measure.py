@@ -386,3 +386,43 @@ def test_analyse_rejects_missing_columns():
     columns["fb"] = numpy.zeros(columns["time"].size)
     with pytest.raises(ValueError):
         loopmeasure.analyse(columns, F_REF, 20, 1.8, 0.3e-6, 100e-12)
+
+
+def supply_step_record(first_error, second_error):
+    """vctrl steps up by 60 mV at 1 us and settles 30 mV up; two error peaks after the step."""
+    time = numpy.linspace(0, 2e-6, 20001)
+    vctrl = 0.9 + numpy.where(time < 1e-6, 0.0, 0.03 + 0.03 * numpy.exp(-(time - 1e-6) / 100e-9))
+    edges = numpy.arange(10e-9, 2e-6, PERIOD)
+    errors = numpy.zeros_like(edges)
+    errors[numpy.searchsorted(edges, 1.1e-6)] = first_error
+    errors[numpy.searchsorted(edges, 1.3e-6)] = second_error
+    errors[numpy.searchsorted(edges, 0.5e-6)] = 3e-9
+    return edges, errors, time, vctrl
+
+
+@pytest.mark.parametrize("first, second", [(0.8e-9, -1.2e-9), (-1.2e-9, 0.8e-9)])
+def test_disturbance_known_answer_in_both_orders(first, second):
+    found = loopmeasure.disturbance(*supply_step_record(first, second), 1e-6, F_REF)
+    assert found["peak_error_ns"] == pytest.approx(-1.2)
+    assert found["vctrl_move_mv"] == pytest.approx(30.0, abs=0.1)
+    assert found["vctrl_peak_mv"] == pytest.approx(60.0, abs=0.1)
+
+
+def test_disturbance_reads_a_fall_with_its_sign():
+    edges, errors, time, vctrl = supply_step_record(0.5e-9, 0.2e-9)
+    found = loopmeasure.disturbance(edges, errors, time, 1.8 - vctrl, 1e-6, F_REF)
+    assert found["vctrl_move_mv"] == pytest.approx(-30.0, abs=0.1)
+    assert found["vctrl_peak_mv"] == pytest.approx(-60.0, abs=0.1)
+    assert found["peak_error_ns"] == pytest.approx(0.5)
+
+
+def test_disturbance_refuses_a_short_record():
+    edges, errors, time, vctrl = supply_step_record(0.5e-9, 0.2e-9)
+    with pytest.raises(ValueError):
+        loopmeasure.disturbance(edges, errors, time, vctrl, 2.5e-6, F_REF)
+    with pytest.raises(ValueError):
+        loopmeasure.disturbance(edges, errors, time, vctrl, 10e-9, F_REF)
+    with pytest.raises(ValueError):
+        loopmeasure.disturbance(edges, errors, time[:-1], vctrl, 1e-6, F_REF)
+    with pytest.raises(ValueError):
+        loopmeasure.disturbance(edges, errors * numpy.nan, time, vctrl, 1e-6, F_REF)

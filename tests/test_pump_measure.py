@@ -126,3 +126,33 @@ def test_incremental_current_rejects_bad_widths():
         pump.incremental_current(72e-15, 144e-15, 0.0, 1e-9)
     with pytest.raises(pump.MeasureError):
         pump.incremental_current(math.nan, 144e-15, 1e-9, 2e-9)
+
+
+@pytest.mark.parametrize("values, worst", [([0.2e-9, -3.4e-9, 1.0e-9], -3.4e-9), ([-1.0e-9, 3.4e-9, 0.2e-9], 3.4e-9)])
+def test_signed_worst_keeps_sign_in_both_orders(values, worst):
+    assert pump.signed_worst(values) == worst
+    assert pump.signed_worst(values[::-1]) == worst
+
+
+def test_signed_worst_refuses_missing_values():
+    with pytest.raises(pump.MeasureError):
+        pump.signed_worst([])
+    with pytest.raises(pump.MeasureError):
+        pump.signed_worst([1e-9, math.nan])
+
+
+HEADER = "* ff_cold\n.include models.spice\n.temp -40\n.param vdd=1.89\n"
+
+
+def test_crossing_header_replaces_temperature_and_supply():
+    text = pump.crossing_header(HEADER, 125, 1.71)
+    assert ".temp 125\n" in text and ".param vdd=1.71\n" in text
+    assert "-40" not in text and "1.89" not in text
+    assert ".include models.spice" in text
+
+
+def test_crossing_header_refuses_a_garbled_header():
+    with pytest.raises(pump.MeasureError):
+        pump.crossing_header(HEADER.replace(".temp -40\n", ""), 125, 1.71)
+    with pytest.raises(pump.MeasureError):
+        pump.crossing_header(HEADER + ".param vdd=1.8\n", 125, 1.71)

@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} 380 800 0 1 {name=l13 lab=ibias}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l14 lab=rs1}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l15 lab=vdd}
 T {five 2 uA fingers, same finger as the sources} 510 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 960 0 0 {name=MR2 L=0.15 W=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 960 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=5 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l16 lab=rs1}
 C {devices/lab_pin.sym} 380 960 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l18 lab=rs2}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l19 lab=vdd}
-T {replica of the up switch} 510 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1120 0 0 {name=MR3 L=0.15 W=3.0 nf=1 mult=5 model=pfet_01v8_hvt spiceprefix=X}
+T {replica of the up switch, hvt as the switch} 510 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1120 0 0 {name=MR3 L=0.15 W=4.0 nf=1 mult=5 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1150 0 0 {name=l20 lab=rs2}
 C {devices/lab_pin.sym} 380 1120 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 420 1090 0 0 {name=l22 lab=vdd}
@@ -66,13 +66,13 @@ C {devices/lab_pin.sym} 380 1440 0 1 {name=l27 lab=ibias}
 C {devices/lab_pin.sym} 420 1410 0 0 {name=l28 lab=rs3}
 C {devices/lab_pin.sym} 420 1440 0 0 {name=l29 lab=vdd}
 T {10 uA copy into the nmos diode} 510 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=MR5 L=0.15 W=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1600 0 0 {name=MR5 L=0.15 W=0.42 nf=1 mult=5 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l30 lab=rs3}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l32 lab=rs4}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l33 lab=vdd}
 T {replica switch, matches the reference drop} 510 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1760 0 0 {name=MR6 L=0.15 W=3.0 nf=1 mult=5 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1760 0 0 {name=MR6 L=0.15 W=4.0 nf=1 mult=5 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1790 0 0 {name=l34 lab=rs4}
 C {devices/lab_pin.sym} 380 1760 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l36 lab=vdd}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1080 0 0 1 {name=l39 lab=nbias}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l40 lab=rs5}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l41 lab=vss}
 T {five 2 uA fingers, same finger as the sources} 1210 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MR8 L=0.15 W=0.42 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 160 0 0 {name=MR8 L=0.15 W=0.52 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l42 lab=rs5}
 C {devices/lab_pin.sym} 1080 160 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1120 190 0 0 {name=l44 lab=rs6}
@@ -106,13 +106,13 @@ C {devices/lab_pin.sym} 1080 640 0 1 {name=l53 lab=ibias}
 C {devices/lab_pin.sym} 1120 610 0 0 {name=l54 lab=su1}
 C {devices/lab_pin.sym} 1120 640 0 0 {name=l55 lab=vdd}
 T {base 54 uA, small gate area to keep the su tail short} 1210 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MU2 L=0.15 W=0.5 nf=1 mult=27 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 800 0 0 {name=MU2 L=0.15 W=0.42 nf=1 mult=27 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 830 0 0 {name=l56 lab=su1}
 C {devices/lab_pin.sym} 1080 800 0 1 {name=l57 lab=upb}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l58 lab=eu1}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l59 lab=vdd}
-T {source switch, one finger per 2 uA} 1210 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 960 0 0 {name=MU3 L=0.15 W=3.0 nf=1 mult=27 model=pfet_01v8_hvt spiceprefix=X}
+T {source switch, hvt so the idle pump leaks under 10 nA at ff and 125 C, width sets the short-pulse balance with the down switch} 1210 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 960 0 0 {name=MU3 L=0.15 W=4.0 nf=1 mult=27 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 990 0 0 {name=l60 lab=eu1}
 C {devices/lab_pin.sym} 1080 960 0 1 {name=l61 lab=enb_base}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l62 lab=vdd}
@@ -124,13 +124,13 @@ C {devices/lab_pin.sym} 1080 1120 0 1 {name=l65 lab=ibias}
 C {devices/lab_pin.sym} 1120 1090 0 0 {name=l66 lab=su2}
 C {devices/lab_pin.sym} 1120 1120 0 0 {name=l67 lab=vdd}
 T {trim bit 0, 18 uA} 1210 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1280 0 0 {name=MU5 L=0.15 W=0.5 nf=1 mult=9 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 1280 0 0 {name=MU5 L=0.15 W=0.42 nf=1 mult=9 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1310 0 0 {name=l68 lab=su2}
 C {devices/lab_pin.sym} 1080 1280 0 1 {name=l69 lab=upb}
 C {devices/lab_pin.sym} 1120 1250 0 0 {name=l70 lab=eu2}
 C {devices/lab_pin.sym} 1120 1280 0 0 {name=l71 lab=vdd}
 T {source switch} 1210 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 1440 0 0 {name=MU6 L=0.15 W=3.0 nf=1 mult=9 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 1440 0 0 {name=MU6 L=0.15 W=4.0 nf=1 mult=9 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1470 0 0 {name=l72 lab=eu2}
 C {devices/lab_pin.sym} 1080 1440 0 1 {name=l73 lab=enb_0}
 C {devices/lab_pin.sym} 1120 1410 0 0 {name=l74 lab=vdd}
@@ -142,13 +142,13 @@ C {devices/lab_pin.sym} 1080 1600 0 1 {name=l77 lab=ibias}
 C {devices/lab_pin.sym} 1120 1570 0 0 {name=l78 lab=su3}
 C {devices/lab_pin.sym} 1120 1600 0 0 {name=l79 lab=vdd}
 T {trim bit 1, 36 uA} 1210 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1760 0 0 {name=MU8 L=0.15 W=0.5 nf=1 mult=18 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 1760 0 0 {name=MU8 L=0.15 W=0.42 nf=1 mult=18 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1790 0 0 {name=l80 lab=su3}
 C {devices/lab_pin.sym} 1080 1760 0 1 {name=l81 lab=upb}
 C {devices/lab_pin.sym} 1120 1730 0 0 {name=l82 lab=eu3}
 C {devices/lab_pin.sym} 1120 1760 0 0 {name=l83 lab=vdd}
 T {source switch} 1210 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 0 0 0 {name=MU9 L=0.15 W=3.0 nf=1 mult=18 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 0 0 0 {name=MU9 L=0.15 W=4.0 nf=1 mult=18 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l84 lab=eu3}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l85 lab=enb_1}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l86 lab=vdd}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1780 160 0 1 {name=l89 lab=nbias}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l90 lab=sd1}
 C {devices/lab_pin.sym} 1820 160 0 0 {name=l91 lab=vss}
 T {base 54 uA, area sets the sd tail to match the up side} 1910 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MD2 L=0.15 W=0.42 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MD2 L=0.15 W=0.52 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l92 lab=sd1}
 C {devices/lab_pin.sym} 1780 320 0 1 {name=l93 lab=dn}
 C {devices/lab_pin.sym} 1820 350 0 0 {name=l94 lab=ed1}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 1780 640 0 1 {name=l101 lab=nbias}
 C {devices/lab_pin.sym} 1820 670 0 0 {name=l102 lab=sd2}
 C {devices/lab_pin.sym} 1820 640 0 0 {name=l103 lab=vss}
 T {trim bit 0, 18 uA} 1910 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MD5 L=0.15 W=0.42 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MD5 L=0.15 W=0.52 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 770 0 0 {name=l104 lab=sd2}
 C {devices/lab_pin.sym} 1780 800 0 1 {name=l105 lab=dn}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l106 lab=ed2}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 1780 1120 0 1 {name=l113 lab=nbias}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l114 lab=sd3}
 C {devices/lab_pin.sym} 1820 1120 0 0 {name=l115 lab=vss}
 T {trim bit 1, 36 uA} 1910 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1280 0 0 {name=MD8 L=0.15 W=0.42 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1280 0 0 {name=MD8 L=0.15 W=0.52 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1250 0 0 {name=l116 lab=sd3}
 C {devices/lab_pin.sym} 1780 1280 0 1 {name=l117 lab=dn}
 C {devices/lab_pin.sym} 1820 1310 0 0 {name=l118 lab=ed3}
@@ -208,18 +208,18 @@ C {devices/lab_pin.sym} 1780 1440 0 1 {name=l121 lab=en_1}
 C {devices/lab_pin.sym} 1820 1470 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 1820 1440 0 0 {name=l123 lab=vss}
 T {static enable} 1910 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1600 0 0 {name=MG1 L=0.15 W=0.5 nf=1 mult=54 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1630 0 0 {name=l124 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1600 0 0 {name=MG1 L=0.15 W=0.47 nf=1 mult=41 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1570 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 1780 1600 0 1 {name=l125 lab=up}
-C {devices/lab_pin.sym} 1820 1570 0 0 {name=l126 lab=vdd}
-C {devices/lab_pin.sym} 1820 1600 0 0 {name=l127 lab=vdd}
-T {gate load on up equal to upb's} 1910 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1760 0 0 {name=MG2 L=0.15 W=0.42 nf=1 mult=54 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1630 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1820 1600 0 0 {name=l127 lab=vss}
+T {gate load on up, nfet like the down switches so up and dn rise alike, 33 fF with the nands} 1910 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1760 0 0 {name=MG2 L=0.15 W=0.42 nf=1 mult=45 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1730 0 0 {name=l128 lab=vss}
 C {devices/lab_pin.sym} 1780 1760 0 1 {name=l129 lab=dnb}
 C {devices/lab_pin.sym} 1820 1790 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 1820 1760 0 0 {name=l131 lab=vss}
-T {gate load on dnb equal to dn's} 1910 1740 0 0 0.2 0.2 {}
+T {gate load on dnb, with the nors about 33 fF like every pump input} 1910 1740 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_2.sym} 2500 0 0 0 {name=X21 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
 C {devices/lab_pin.sym} 2440 -20 0 1 {name=l132 lab=up}
 C {devices/lab_pin.sym} 2440 20 0 1 {name=l133 lab=cp_en}
@@ -406,3 +406,9 @@ C {devices/capa.sym} 4600 800 0 0 {name=CW24 value=1f m=1}
 C {devices/lab_pin.sym} 4600 770 0 0 {name=l232 lab=ed3}
 C {devices/lab_pin.sym} 4600 830 0 0 {name=l233 lab=vss}
 T {shared diffusion, no route} 4710 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 1120 0 0 {name=MG4 L=0.15 W=0.5 nf=1 mult=22 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4620 1090 0 0 {name=l238 lab=vdd}
+C {devices/lab_pin.sym} 4580 1120 0 1 {name=l239 lab=upb}
+C {devices/lab_pin.sym} 4620 1150 0 0 {name=l240 lab=vdd}
+C {devices/lab_pin.sym} 4620 1120 0 0 {name=l241 lab=vdd}
+T {brings upb to 33 fF like the other pump inputs} 4710 1100 0 0 0.2 0.2 {}

@@ -8,6 +8,8 @@ V {}
 S {}
 E {}
 B 4 -80 -20 80 120 {}
+L 4 -80 40 -100 40 {}
+T {pfd_rst} -75 34 0 0 0.2 0.2 {}
 L 4 -80 0 -100 0 {}
 T {ref_clk} -75 -6 0 0 0.2 0.2 {}
 L 4 -80 20 -100 20 {}
@@ -28,6 +30,7 @@ T {@symname} 0 125 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -35 0 0 0.25 0.25 {hcenter=true}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ref_clk dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=fb_clk dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=pfd_rst dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=up dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=upb dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=dn dir=out}
