@@ -22,8 +22,7 @@ xlf vctrl vmid preset vdd vss lf
 xwin vctrl vwl vwh ibias_winc pd win_lo win_hi vdd vss winc
 
 * oscillator with merged bank
-* filt_byp is not connected yet: the oscillator here has no gate filter to bypass.
-xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd bank_on bank_step bank_off ck ckb ckd vdd vss vco_loop units_on={units_on}
+xvco b0 b1 b2 b3 b4 vctrl ibias_vco pd filt_byp bank_on bank_step bank_off ck ckb ckd vdd vss vco_loop units_on={units_on}
 
 * feedback divider
 xdiv ckd p0 p1 p2 p3 ext fb_clk vdd vss divider
