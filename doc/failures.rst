@@ -172,3 +172,43 @@ Start from an alternating state looked like a wrong division
 
 With q and the modulus node of the four cells set alternately high and low, the first fb_clk periods were 3, 7 and 11 ckd cycles, and the bench counted one wrong period at N = 19. The divider was right after about one output period, because a stored state has to pass through the last cell before the modulus chain is consistent. Start runs are now judged only after two output periods, and every start state then divides exactly.
 
+
+Idle pump leaked 178 nA at the hot fast crossing
+------------------------------------------------
+
+With cp_en high and up and dn low, every up switch (pfet_01v8, 0.15 x 0.5 um) sat with its gate and source at the rail and leaked into its source node, and the source device passed that current on to vctrl. Over vctrl 0.45 to 1.35 V the net current was 0.13 to 0.28 nA at tt, 15 to 17 nA at ss_hot and 171 to 178 nA at ff, 125 C, 1.71 V (schematic, run build/exp/leak). Regular switches lengthened to 0.25 and 0.3 um left 8.8 and 1.3 nA at that crossing, but lost 18 and 27 fC of charge in 0.4 ns pulses at ss_hot (runs build/exp/pv_l25w55_ss_hot and pv_l30w6_ss_hot). The up switches and their two replicas are now pfet_01v8_hvt at the minimum 0.42 um width. The worst enabled-idle leakage is then about 1 nA at ss_hot and 3.4 nA at the crossing (pump bench, records/pump_idle_leakage.txt).
+
+Pfd reset pulse collapsed under the pump load
+---------------------------------------------
+
+The pfd bench loaded each output with 10 fF. With the pump and the phase window attached, up carried 38 fF and dn 27 fF, so up's buf_2 rose about 90 ps later, and because the reset starts from the flop outputs the up pulse was cut off near 1 V whenever the reference edge came last (tt, overlap 169 ps against 277 ps for the other sign, run build/exp/pfdload_tt_base). Taking the reset from the buffered outputs made the two signs equal but 540 to 570 ps long at tt. The outputs are now buf_8, the reset gate is an a21oi_4, and the four pump inputs carry about 33 fF each. The dummy on up is an nfet like the down switches, because a pfet dummy of equal charge still made up 16 ps slower than dn. The pfd bench now loads the pfd with the pump and the phase window.
+
+Phase window lost comparisons on a short overlap
+------------------------------------------------
+
+The first phase window clocked its flops from an inverter on the nand of up and dn, so the clock lasted only as long as the pfd's reset overlap. With the overlap at 165 to 177 ps (the pfd fault above) one comparison in the tt sweep was never clocked and its flags kept the previous result. The clock inverter now has a 4 um long pull-down, which keeps the clock high for a few hundred picoseconds after the overlap ends and leaves its rising edge as fast as before.
+
+Phase window thresholds spread 30% with MIM ramps
+-------------------------------------------------
+
+With xhigh_po resistors and cap_mim_m3_1 capacitors, the ramp reached half the supply 1.70 ns after the first edge at tt, 2.25 ns at ss_hot and 1.25 ns at ff_cold, because the high-R and high-C corners come together (about +15% and +17% at ss_hot, run build/exp/rc_ss_hot). The flops' D threshold only moved from 0.43 to 0.46 of vdd. The ramps now charge pfet gate capacitors held in inversion, which move by a few percent over corners, and the thresholds land within about 20% of 1.5 ns and 6 ns (records/phwin_thresholds.txt).
+
+xhigh_po stalled the transient
+------------------------------
+
+The body of sky130_fd_pr__res_xhigh_po is a resistor whose value depends on its own voltage and on the substrate. In the pfd bench at ss_hot, with the phase window in the load, ngspice stopped with "timestep too small" and the resistor's internal nodes at several kilovolts (run build/exp/pfdload_ss_hot_a4). The ramps use res_high_po_0p35 now, whose model is linear, at 69 and 110 um.
+
+PWL edges stopped trap at a breakpoint
+--------------------------------------
+
+Decks driving the pfd from PWL sources through 50 ohm and two kit inverters stopped with "timestep too small" at 84.95 ns, a PWL corner, whenever the step limit was 20 ps, with or without the phase window and the pump (runs build/exp/p1c, p1d, p1e). A limit of 19 ps, 50 ps or 100 ps ran through. The phase-window bench uses 100 ps and the pfd_rst run 50 ps, and both rely on the truncation-error control near the edges.
+
+Pump charge balance moved with the pfd drive
+--------------------------------------------
+
+With buf_8 outputs, equal input loads and 0.7 um hvt up switches, the loaded pump moved +16 fC into vctrl on every aligned comparison at tt, +14 fC at ss_hot and +17 fC at ff_cold (pfd driving the pump, run build/exp/pn_base). In the closed loop at tt that is a static offset of about 220 ps, and the run with the reference leading crept from -470 ps towards -215 ps and was not locked 1.3 us after the enable (loop bench, first attempt, run build/run/loop_reference_leads/tt). The up switches went down to 0.42 um and the down switches and their replica up to 0.52 um. The net charge per aligned comparison is now +1.1 fC at tt, -3.9 fC at ss_hot and +3.4 fC at ff_cold (pfd bench, vctrl 0.9 V). The pump bench, which counts three cycles after two and sweeps vctrl, still reads -5.7 fC at ss_hot and 1.15 V against its 5 fC target, and -8.5 fC at code 3 against 8 fC (records/pump_idle_leakage.txt). That row is open. A down switch of about 0.50 um would centre the corners, with the dummies trimmed to match. The pump bench takes its overlap rows from the pfd driving the pump with aligned edges, because a synthetic 0.4 ns pulse read -7.4 fC at tt (pump bench, schematic, its first run with buf_8 drivers) where the pfd gives +1.1 fC. The pfd's complements lead its outputs by about 80 ps, which the synthetic drivers did not copy. The single up and down pulses for the gain rows still come from kit drivers, now ending in buf_8 as in the pfd.
+
+Pfd width gain above 1.3 next to zero at ff_cold
+------------------------------------------------
+
+With the pump load, the pfd's up and dn widths at ff_cold differ by 67 ps for a 50 ps lag (gain 1.33 against the bench's 0.7 to 1.3), and by 59 ps for a 50 ps lead (pfd bench, records/pfd_reset.txt). The flop that is set second is still settling when the short reset reaches it, so its pulse ends a little early. The pump charge, which is what the loop sees, moves by 0.99 of 72 uA per unit of error over the same +-50 ps, so there is no dead zone. This row is still open.
