@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 1820 290 0 0 {name=l92 lab=sd1}
 C {devices/lab_pin.sym} 1780 320 0 1 {name=l93 lab=dn}
 C {devices/lab_pin.sym} 1820 350 0 0 {name=l94 lab=ed1}
 C {devices/lab_pin.sym} 1820 320 0 0 {name=l95 lab=vss}
-T {source switch, one finger per 2 uA} 1910 300 0 0 0.2 0.2 {}
+T {source switch, one finger per 2 uA, 0.52 um balances the hvt up switch on an aligned comparison} 1910 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 480 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l96 lab=ed1}
 C {devices/lab_pin.sym} 1780 480 0 1 {name=l97 lab=cp_en}
