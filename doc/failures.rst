@@ -352,3 +352,8 @@ Pfd width gain above 1.3 next to zero at ff_cold
 ------------------------------------------------
 
 With the pump load, the pfd's up and dn widths at ff_cold differ by 67 ps for a 50 ps lag (gain 1.33 against the bench's 0.7 to 1.3), and by 59 ps for a 50 ps lead (pfd bench, records/pfd_reset.txt). The flop that is set second is still settling when the short reset reaches it, so its pulse ends a little early. The pump charge, which is what the loop sees, moves by 0.99 of 72 uA per unit of error over the same +-50 ps, so there is no dead zone. This row is still open.
+
+PFD released on the reference edge it should compare
+----------------------------------------------------
+
+The logic released pfd_rst on a rising edge of ref_clk, a clock-to-output delay after that edge, so the PFD never saw that reference edge. With the reference leading the feedback by 2 ns, the feedback edge then came first and the PFD read an 18 ns lead, as the first loop did before pfd_rst existed (closed transistor loop at tt, released by hand at the same point). pfd_rst now falls on the falling edge of ref_clk, half a cycle after the pump starts, so the first comparison pairs the right edges for any error under 10 ns.

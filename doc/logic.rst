@@ -35,7 +35,7 @@ Reset, an accepted ndiv write and a rise of enable all send the sequencer back t
      - filt_byp falls and the fixed-share DAC filter settles.
    * - run
      - until the next restart
-     - preset and pfd_rst fall and cp_en rises. The lock detector and the tracker work here.
+     - preset falls and cp_en rises, and pfd_rst falls half a cycle later on the falling edge of ref_clk, so that the PFD's first comparison pairs the right edges for any error under 10 ns. The lock detector and the tracker work here.
 
 With band_override set the search is skipped and the sequence goes from settle straight to filter with the band register. A refused end band or a bad N leaves the sequencer in a failed state with cal_fail set and the pump off until the next restart, so lock is never declared.
 

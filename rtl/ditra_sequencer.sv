@@ -277,18 +277,31 @@ module ditra_sequencer #(
   assign running = cp_en;
 
   // analog controls, registered so they never glitch
+  logic pfd_hold;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       cp_en    <= 1'b0;
-      pfd_rst  <= 1'b1;
+      pfd_hold <= 1'b1;
       preset   <= 1'b1;
       filt_byp <= 1'b1;
     end else begin
       cp_en    <= state_next == RUN;
-      pfd_rst  <= state_next != RUN;
+      pfd_hold <= state_next != RUN;
       preset   <= state_next != RUN;
       filt_byp <= !(state_next == FILTER || state_next == RUN);
     end
+
+  // pfd_rst is released half a cycle after the pump starts, on the falling edge
+  // of ref_clk. Released just after a rising edge, it would hide that reference
+  // edge, and a feedback edge lagging by a few ns would reach the PFD first and
+  // read as an 18 ns lead. Midway between edges, any error under 10 ns pairs
+  // the right way.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      pfd_rst <= 1'b1;
+    else
+      pfd_rst <= pfd_hold;
 
 endmodule
 
