@@ -356,4 +356,4 @@ With the pump load, the pfd's up and dn widths at ff_cold differ by 67 ps for a 
 PFD released on the reference edge it should compare
 ----------------------------------------------------
 
-The logic released pfd_rst on a rising edge of ref_clk, a clock-to-output delay after that edge, so the PFD never saw that reference edge. With the reference leading the feedback by 2 ns, the feedback edge then came first and the PFD read an 18 ns lead, as the first loop did before pfd_rst existed (closed transistor loop at tt, released by hand at the same point). pfd_rst now falls on the falling edge of ref_clk, half a cycle after the pump starts, so the first comparison pairs the right edges for any error under 10 ns.
+The logic released pfd_rst on a rising edge of ref_clk, a clock-to-output delay after that edge, so the PFD never saw that reference edge. With the reference leading the feedback by 2 ns, the feedback edge then came first and the PFD read an 18 ns lead, the same mispairing the first loop showed before pfd_rst existed. This was found by reading the logic against the transistor loop bench, which releases pfd_rst midway between edge pairs for that reason. pfd_rst now falls on the falling edge of ref_clk, half a cycle after the pump starts, so the first comparison pairs the right edges for any error under 10 ns.
