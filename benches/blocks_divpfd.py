@@ -21,6 +21,10 @@ MAX_DELAY_SPREAD_PS = 20
 SLOW_FREQUENCY = 0.4e9
 SLOW_RATIOS = (20,)
 START_RATIO = 19
+HOLD_RATIO = 20
+HOLD_TIME = 10e-6
+HOLD_FREQUENCY = 1.0e9
+HOLD_TEMPERATURE = 125
 PFD_ERRORS = (1e-9, -1e-9, 50e-12, -50e-12, 0.0)
 RESET_WINDOW = (200e-12, 500e-12)
 DEAD_ZONE_GAIN = (0.7, 1.3)
@@ -252,6 +256,62 @@ def check_divider(folder, vdd, corner):
         divider_point(folder, vdd, START_RATIO, frequencies[-1], f"div_start_{name}", start, f"_{name}")
 
 
+def held_clock_pwl(frequency, before, after, hold, level, edge=50e-12):
+    """A clock that runs for before cycles, stops at level for hold seconds, then runs again."""
+    period = 1 / frequency
+    points, time = [(0.0, 0.0)], 100e-12
+    for cycle in range(before + after):
+        if cycle == before:
+            if level:
+                points += [(time, 0.0), (time + edge, 1.0)]
+            time += hold
+            if level:
+                points += [(time - period / 2, 1.0), (time - period / 2 + edge, 0.0)]
+        points += [(time, 0.0), (time + edge, 1.0), (time + period / 2, 1.0), (time + period / 2 + edge, 0.0)]
+        time += period
+    return points, time
+
+
+def check_held_clock(folder, vdd):
+    """The oscillator stops for 10 us in power-down; the divider must count N again within two periods."""
+    ext, code = program(HOLD_RATIO)
+    bits = [(code >> index) & 1 for index in range(4)]
+    before, after = 3 * HOLD_RATIO, 6 * HOLD_RATIO
+    for level in (0, 1):
+        name = f"div_hold_{'high' if level else 'low'}"
+        points, stop = held_clock_pwl(HOLD_FREQUENCY, before, after, HOLD_TIME, level)
+        resume = points[-1][0] - after / HOLD_FREQUENCY
+        body = "\n".join([
+            f".include {DIVIDER}",
+            f".temp {HOLD_TEMPERATURE}",
+            "Vdd vdd 0 {vdd}",
+            "Vck ck_gen 0 pwl(" + " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in points) + ")",
+            "Rck ck_gen ck_src 50",
+            "Xck1 ck_src 0 0 vdd vdd ck_mid sky130_fd_sc_hd__inv_2",
+            "Xck2 ck_mid 0 0 vdd vdd ckd sky130_fd_sc_hd__inv_4",
+            "CWckd ckd 0 10f",
+            "Xdut ckd p0 p1 p2 p3 ext fb_clk vdd 0 divider",
+            *[f"Vp{index} p{index} 0 {bit * vdd}" for index, bit in enumerate(bits)],
+            f"Vext ext 0 {ext * vdd}",
+            "Xload_pfd 0 fb_clk 0 up upb dn dnb vdd 0 pfd",
+            "CWfb fb_clk 0 8f",
+            "Cup up 0 10f", "Cupb upb 0 10f", "Cdn dn 0 10f", "Cdnb dnb 0 10f"])
+        # large steps while the clock is stopped; the PWL corners are breakpoints, so edges stay sharp
+        text = deck(folder, body, stop, 1e-9)
+        try:
+            data = waves(text, folder, name, ["v(ckd)", "v(fb_clk)"])
+            counts, _, _ = count_division(data, vdd, resume + 2 * HOLD_RATIO / HOLD_FREQUENCY)
+            during = (data["time"] > resume - HOLD_TIME + 5e-9) & (data["time"] < resume - 5e-9)
+            stray = measure.crossings(data["time"][during], data["v(fb_clk)"][during], vdd / 2, "rise").size
+        except (sim.SimulationError, ValueError) as error:
+            failures.append(f"{name}: {error}")
+            continue
+        check(f"{name}_periods", counts.size, low=3)
+        check(f"{name}_wrong_counts", int(numpy.count_nonzero(counts != HOLD_RATIO)), high=0)
+        # a TSPC node leaks and may flip fb_clk once while stopped, with the loop idle
+        report(f"{name}_stray_edges", stray)
+
+
 def tspc_run(folder, swallow, frequency, vdd):
     stop = 40 / frequency
     body = "\n".join([
@@ -457,7 +517,7 @@ def main():
     corner = sim.corner_name()
     vdd = sim.corner_value("vdd")
     folder = sim.work_folder("divpfd")
-    only = set(sys.argv[1:]) or {"divider", "tspc", "pfd", "refbuf"}
+    only = set(sys.argv[1:]) or {"divider", "hold", "tspc", "pfd", "refbuf"}
 
     if "refbuf" in only:
         check_refbuf(folder, vdd)
@@ -468,6 +528,8 @@ def main():
         check_tspc(folder, vdd)
     if "divider" in only:
         check_divider(folder, vdd, corner)
+    if "hold" in only:
+        check_held_clock(folder, vdd)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_s", time.process_time() - begin + children.ru_utime + children.ru_stime)
