@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {div23: divide-by-2/3 in static CMOS, with modulus extension input} 0 -160 0 0 0.4 0.4 {}
-T {two master-slave latch pairs, pass gates with long-channel keepers} 0 -110 0 0 0.25 0.25 {}
+T {two master-slave latch pairs on pass gates, each keeper pull-down clocked off while its latch writes} 0 -110 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 0 0 0 0 {name=p0 lab=ck}
 C {devices/ipin.sym} 0 40 0 0 {name=p1 lab=p}
 C {devices/ipin.sym} 0 80 0 0 {name=p2 lab=mod_in}
@@ -15,36 +15,36 @@ C {devices/opin.sym} 0 200 0 0 {name=p5 lab=mod_out}
 C {devices/opin.sym} 0 240 0 0 {name=p6 lab=mod_outb}
 C {devices/iopin.sym} 0 280 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 320 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l0 lab=ckb}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l1 lab=ck}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l3 lab=vss}
-T {ckb for four pass gates, keeps the ck load small} 510 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ckb for four pass gates and two keeper feet} 510 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=M2 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l4 lab=ckb}
 C {devices/lab_pin.sym} 380 160 0 1 {name=l5 lab=ck}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l7 lab=vdd}
 T {twice the nmos, even ckb edges} 510 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l8 lab=a1}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l9 lab=q}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 420 320 0 0 {name=l11 lab=vdd}
-T {two high, must outrun the keeper nmos} 510 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=M4 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two high, twice the nmos} 510 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l12 lab=dq}
 C {devices/lab_pin.sym} 380 480 0 1 {name=l13 lab=mod_out}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l14 lab=a1}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l15 lab=vdd}
-T {two high, must outrun the keeper nmos} 510 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=M5 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two high, twice the nmos} 510 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l16 lab=dq}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l17 lab=p}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l18 lab=a1}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l19 lab=vdd}
-T {two high, must outrun the keeper nmos} 510 620 0 0 0.2 0.2 {}
+T {two high, twice the nmos} 510 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l20 lab=dq}
 C {devices/lab_pin.sym} 380 800 0 1 {name=l21 lab=q}
@@ -87,12 +87,12 @@ C {devices/lab_pin.sym} 380 1760 0 1 {name=l45 lab=aq}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 420 1760 0 0 {name=l47 lab=vdd}
 T {twice the nmos} 510 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1920 0 0 {name=M13 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1920 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1890 0 0 {name=l48 lab=aq}
 C {devices/lab_pin.sym} 380 1920 0 1 {name=l49 lab=aqb}
-C {devices/lab_pin.sym} 420 1950 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 420 1950 0 0 {name=l50 lab=k1}
 C {devices/lab_pin.sym} 420 1920 0 0 {name=l51 lab=vss}
-T {keeper, 2 um long so the two-high pull-up wins} 510 1900 0 0 0.2 0.2 {}
+T {keeper, off through its foot while the master writes} 510 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2080 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2110 0 0 {name=l52 lab=aq}
 C {devices/lab_pin.sym} 380 2080 0 1 {name=l53 lab=aqb}
@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 380 2720 0 1 {name=l69 lab=out}
 C {devices/lab_pin.sym} 420 2690 0 0 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 420 2720 0 0 {name=l71 lab=vdd}
 T {twice the nmos} 510 2700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2880 0 0 {name=M19 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2880 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2850 0 0 {name=l72 lab=out}
 C {devices/lab_pin.sym} 380 2880 0 1 {name=l73 lab=q}
-C {devices/lab_pin.sym} 420 2910 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 420 2910 0 0 {name=l74 lab=k2}
 C {devices/lab_pin.sym} 420 2880 0 0 {name=l75 lab=vss}
-T {keeper, 2 um long so the pass gate wins} 510 2860 0 0 0.2 0.2 {}
+T {keeper, off through its foot while the slave writes} 510 2860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 3040 0 0 {name=M20 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 3070 0 0 {name=l76 lab=out}
 C {devices/lab_pin.sym} 380 3040 0 1 {name=l77 lab=q}
@@ -141,18 +141,18 @@ C {devices/lab_pin.sym} 1080 0 0 1 {name=l81 lab=q}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l83 lab=vdd}
 T {as the stacked pair, one sizing for the master} 1210 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=M22 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 190 0 0 {name=l84 lab=a3}
 C {devices/lab_pin.sym} 1080 160 0 1 {name=l85 lab=mod_in}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1120 160 0 0 {name=l87 lab=vdd}
-T {two high, must outrun the keeper nmos} 1210 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 320 0 0 {name=M23 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {two high, twice the nmos} 1210 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 320 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 350 0 0 {name=l88 lab=dm}
 C {devices/lab_pin.sym} 1080 320 0 1 {name=l89 lab=ext}
 C {devices/lab_pin.sym} 1120 290 0 0 {name=l90 lab=a3}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l91 lab=vdd}
-T {two high, must outrun the keeper nmos} 1210 300 0 0 0.2 0.2 {}
+T {two high, twice the nmos} 1210 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 480 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 450 0 0 {name=l92 lab=dm}
 C {devices/lab_pin.sym} 1080 480 0 1 {name=l93 lab=q}
@@ -195,12 +195,12 @@ C {devices/lab_pin.sym} 1080 1440 0 1 {name=l117 lab=am}
 C {devices/lab_pin.sym} 1120 1410 0 0 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 1120 1440 0 0 {name=l119 lab=vdd}
 T {twice the nmos} 1210 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=M31 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1570 0 0 {name=l120 lab=am}
 C {devices/lab_pin.sym} 1080 1600 0 1 {name=l121 lab=amb}
-C {devices/lab_pin.sym} 1120 1630 0 0 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 1120 1630 0 0 {name=l122 lab=k3}
 C {devices/lab_pin.sym} 1120 1600 0 0 {name=l123 lab=vss}
-T {keeper, 2 um long so the two-high pull-up wins} 1210 1580 0 0 0.2 0.2 {}
+T {keeper, off through its foot while the master writes} 1210 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1760 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1790 0 0 {name=l124 lab=am}
 C {devices/lab_pin.sym} 1080 1760 0 1 {name=l125 lab=amb}
@@ -219,30 +219,54 @@ C {devices/lab_pin.sym} 1080 2080 0 1 {name=l133 lab=ckb}
 C {devices/lab_pin.sym} 1120 2050 0 0 {name=l134 lab=amb}
 C {devices/lab_pin.sym} 1120 2080 0 0 {name=l135 lab=vdd}
 T {slave pass, minimum, mod_out has a full period} 1210 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 2240 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2240 0 0 {name=M35 L=0.15 W=0.64 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 2210 0 0 {name=l136 lab=mod_outb}
 C {devices/lab_pin.sym} 1080 2240 0 1 {name=l137 lab=mod_out}
 C {devices/lab_pin.sym} 1120 2270 0 0 {name=l138 lab=vss}
 C {devices/lab_pin.sym} 1120 2240 0 0 {name=l139 lab=vss}
-T {mod_outb to the first cell, about 6 fF} 1210 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 2400 0 0 {name=M36 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mod_outb to the first cell, about 10 fF} 1210 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2400 0 0 {name=M36 L=0.15 W=1.26 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 2430 0 0 {name=l140 lab=mod_outb}
 C {devices/lab_pin.sym} 1080 2400 0 1 {name=l141 lab=mod_out}
 C {devices/lab_pin.sym} 1120 2370 0 0 {name=l142 lab=vdd}
 C {devices/lab_pin.sym} 1120 2400 0 0 {name=l143 lab=vdd}
 T {twice the nmos} 1210 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 2560 0 0 {name=M37 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2560 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 2530 0 0 {name=l144 lab=mod_out}
 C {devices/lab_pin.sym} 1080 2560 0 1 {name=l145 lab=mod_outb}
-C {devices/lab_pin.sym} 1120 2590 0 0 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 1120 2590 0 0 {name=l146 lab=k4}
 C {devices/lab_pin.sym} 1120 2560 0 0 {name=l147 lab=vss}
-T {keeper, 2 um long so the pass gate wins} 1210 2540 0 0 0.2 0.2 {}
+T {keeper, off through its foot while the slave writes} 1210 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 2720 0 0 {name=M38 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 2750 0 0 {name=l148 lab=mod_out}
 C {devices/lab_pin.sym} 1080 2720 0 1 {name=l149 lab=mod_outb}
 C {devices/lab_pin.sym} 1120 2690 0 0 {name=l150 lab=vdd}
 C {devices/lab_pin.sym} 1120 2720 0 0 {name=l151 lab=vdd}
 T {keeper, weak against any nmos write} 1210 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2880 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 2850 0 0 {name=l182 lab=k1}
+C {devices/lab_pin.sym} 1080 2880 0 1 {name=l183 lab=ck}
+C {devices/lab_pin.sym} 1120 2910 0 0 {name=l184 lab=vss}
+C {devices/lab_pin.sym} 1120 2880 0 0 {name=l185 lab=vss}
+T {master keeper foot, on with ck high, minimum} 1210 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3040 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3010 0 0 {name=l186 lab=k2}
+C {devices/lab_pin.sym} 1080 3040 0 1 {name=l187 lab=ckb}
+C {devices/lab_pin.sym} 1120 3070 0 0 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 1120 3040 0 0 {name=l189 lab=vss}
+T {slave keeper foot, on with ck low, minimum} 1210 3020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3200 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3170 0 0 {name=l190 lab=k3}
+C {devices/lab_pin.sym} 1080 3200 0 1 {name=l191 lab=ck}
+C {devices/lab_pin.sym} 1120 3230 0 0 {name=l192 lab=vss}
+C {devices/lab_pin.sym} 1120 3200 0 0 {name=l193 lab=vss}
+T {master keeper foot, on with ck high, minimum} 1210 3180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 3360 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 3330 0 0 {name=l194 lab=k4}
+C {devices/lab_pin.sym} 1080 3360 0 1 {name=l195 lab=ckb}
+C {devices/lab_pin.sym} 1120 3390 0 0 {name=l196 lab=vss}
+C {devices/lab_pin.sym} 1120 3360 0 0 {name=l197 lab=vss}
+T {slave keeper foot, on with ck low, minimum} 1210 3340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 0 0 0 {name=CW1 value=4.4f m=1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l152 lab=ckb}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l153 lab=vss}
@@ -303,3 +327,19 @@ C {devices/capa.sym} 1800 2240 0 0 {name=CW15 value=1.6f m=1}
 C {devices/lab_pin.sym} 1800 2210 0 0 {name=l180 lab=a4}
 C {devices/lab_pin.sym} 1800 2270 0 0 {name=l181 lab=vss}
 T {4 um route} 1910 2220 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2400 0 0 {name=CW16 value=1.6f m=1}
+C {devices/lab_pin.sym} 1800 2370 0 0 {name=l198 lab=k1}
+C {devices/lab_pin.sym} 1800 2430 0 0 {name=l199 lab=vss}
+T {4 um route} 1910 2380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2560 0 0 {name=CW17 value=1.6f m=1}
+C {devices/lab_pin.sym} 1800 2530 0 0 {name=l200 lab=k2}
+C {devices/lab_pin.sym} 1800 2590 0 0 {name=l201 lab=vss}
+T {4 um route} 1910 2540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2720 0 0 {name=CW18 value=1.6f m=1}
+C {devices/lab_pin.sym} 1800 2690 0 0 {name=l202 lab=k3}
+C {devices/lab_pin.sym} 1800 2750 0 0 {name=l203 lab=vss}
+T {4 um route} 1910 2700 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1800 2880 0 0 {name=CW19 value=1.6f m=1}
+C {devices/lab_pin.sym} 1800 2850 0 0 {name=l204 lab=k4}
+C {devices/lab_pin.sym} 1800 2910 0 0 {name=l205 lab=vss}
+T {4 um route} 1910 2860 0 0 0.2 0.2 {}
