@@ -248,7 +248,7 @@ def check_divider(folder, vdd, corner):
         for ratio in RATIOS:
             divider_point(folder, vdd, ratio, frequency, f"div_n{ratio}_{tag}")
 
-    # the later cells hold their dynamic nodes for up to half a period of their own clock
+    # the first cell holds its dynamic nodes for up to half a period of ckd
     for ratio in SLOW_RATIOS:
         divider_point(folder, vdd, ratio, SLOW_FREQUENCY, f"div_n{ratio}_slow")
 
@@ -272,6 +272,15 @@ def held_clock_pwl(frequency, before, after, hold, level, edge=50e-12):
     return points, time
 
 
+def drawn_current(data, source, begin, end):
+    """Mean current a supply source delivers between begin and end (ngspice counts it negative)."""
+    inside = (data["time"] >= begin) & (data["time"] <= end)
+    if numpy.count_nonzero(inside) < 2:
+        raise ValueError(f"{source}: fewer than two time points between {begin:.4g} and {end:.4g} s")
+    times = data["time"][inside]
+    return -numpy.trapezoid(data[source][inside], times) / (times[-1] - times[0])
+
+
 def check_held_clock(folder, vdd):
     """The oscillator stops for 10 us in power-down; the divider must count N again within two periods."""
     ext, code = program(HOLD_RATIO)
@@ -285,12 +294,13 @@ def check_held_clock(folder, vdd):
             f".include {DIVIDER}",
             f".temp {HOLD_TEMPERATURE}",
             "Vdd vdd 0 {vdd}",
+            "Vdiv vdiv 0 {vdd}",
             "Vck ck_gen 0 pwl(" + " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in points) + ")",
             "Rck ck_gen ck_src 50",
             "Xck1 ck_src 0 0 vdd vdd ck_mid sky130_fd_sc_hd__inv_2",
             "Xck2 ck_mid 0 0 vdd vdd ckd sky130_fd_sc_hd__inv_4",
             "CWckd ckd 0 10f",
-            "Xdut ckd p0 p1 p2 p3 ext fb_clk vdd 0 divider",
+            "Xdut ckd p0 p1 p2 p3 ext fb_clk vdiv 0 divider",
             *[f"Vp{index} p{index} 0 {bit * vdd}" for index, bit in enumerate(bits)],
             f"Vext ext 0 {ext * vdd}",
             "Xload_pfd 0 fb_clk 0 up upb dn dnb vdd 0 pfd",
@@ -299,10 +309,12 @@ def check_held_clock(folder, vdd):
         # large steps while the clock is stopped; the PWL corners are breakpoints, so edges stay sharp
         text = deck(folder, body, stop, 1e-9)
         try:
-            data = waves(text, folder, name, ["v(ckd)", "v(fb_clk)"])
+            data = waves(text, folder, name, ["v(ckd)", "v(fb_clk)", "i(vdiv)"])
             counts, _, _ = count_division(data, vdd, resume + 2 * HOLD_RATIO / HOLD_FREQUENCY)
             during = (data["time"] > resume - HOLD_TIME + 5e-9) & (data["time"] < resume - 5e-9)
             stray = measure.crossings(data["time"][during], data["v(fb_clk)"][during], vdd / 2, "rise").size
+            # leakage over the second half of the stop, well clear of the last edge
+            leakage = drawn_current(data, "i(vdiv)", resume - HOLD_TIME / 2, resume - 5e-9)
         except (sim.SimulationError, ValueError) as error:
             failures.append(f"{name}: {error}")
             continue
@@ -310,6 +322,7 @@ def check_held_clock(folder, vdd):
         check(f"{name}_wrong_counts", int(numpy.count_nonzero(counts != HOLD_RATIO)), high=0)
         # a TSPC node leaks and may flip fb_clk once while stopped, with the loop idle
         report(f"{name}_stray_edges", stray)
+        report(f"{name}_stopped_supply_na", leakage * 1e9)
 
 
 def tspc_run(folder, swallow, frequency, vdd):

@@ -46,3 +46,22 @@ def test_count_division_reads_the_ratio_and_refuses_a_short_record():
     assert numpy.all(counts == ratio)
     with pytest.raises(ValueError):
         blocks_divpfd.count_division({"time": time[:400], "v(ckd)": clock[:400], "v(fb_clk)": feedback[:400]}, 1.0)
+
+
+def test_drawn_current_averages_over_the_window_with_the_supply_sign():
+    time = numpy.concatenate([numpy.linspace(0, 1e-6, 11), numpy.linspace(1.5e-6, 4e-6, 3)])
+    current = numpy.where(time < 2e-6, -3e-9, -7e-9)
+    data = {"time": time, "i(vdiv)": current}
+    assert blocks_divpfd.drawn_current(data, "i(vdiv)", 0, 1e-6) == pytest.approx(3e-9)
+    assert blocks_divpfd.drawn_current(data, "i(vdiv)", 2.5e-6, 4e-6) == pytest.approx(7e-9)
+    # uneven steps: a ramp from 0 to -8 nA over 4 us has a mean of 4 nA
+    ramp = {"time": time, "i(vdiv)": -2e-3 * time}
+    assert blocks_divpfd.drawn_current(ramp, "i(vdiv)", 0, 4e-6) == pytest.approx(4e-9)
+
+
+def test_drawn_current_refuses_an_empty_window():
+    data = {"time": numpy.linspace(0, 1e-6, 11), "i(vdiv)": numpy.full(11, -1e-9)}
+    with pytest.raises(ValueError):
+        blocks_divpfd.drawn_current(data, "i(vdiv)", 2e-6, 3e-6)
+    with pytest.raises(KeyError):
+        blocks_divpfd.drawn_current(data, "i(vdd)", 0, 1e-6)
