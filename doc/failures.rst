@@ -357,3 +357,18 @@ PFD released on the reference edge it should compare
 ----------------------------------------------------
 
 The logic released pfd_rst on a rising edge of ref_clk, a clock-to-output delay after that edge, so the PFD never saw that reference edge. With the reference leading the feedback by 2 ns, the feedback edge then came first and the PFD read an 18 ns lead, the same mispairing the first loop showed before pfd_rst existed. This was found by reading the logic against the transistor loop bench, which releases pfd_rst midway between edge pairs for that reason. pfd_rst now falls on the falling edge of ref_clk, half a cycle after the pump starts, so the first comparison pairs the right edges for any error under 10 ns.
+
+Static div23 master could not write a one past its keeper
+---------------------------------------------------------
+
+The first static div23 held each latch node with a plain weak inverter (pull-down 0.42/1 um, pull-up 0.42/0.5 um). At tt the master of the second cell could not lift its node above 0.71 V through the pass gate and the two-high pull-up, so the cell never toggled and the divider gave no fb_clk edge (N = 20 at 1 GHz, schematic, run build/proto/run/divpfd/tt). With 2 um keepers it divided, but at ss_hot and 1.4 GHz mod2 crept up for about 700 ps through the slave's pass gate, because the keeper still took about half of the pull-up current (run build/proto/run/dbg/ss_hot with the 2 um keepers). The sky130 PMOS is too weak for a ratioed write against an NMOS keeper of a sensible length. Each keeper pull-down now has its own foot transistor, which is clocked off while its latch is open, so a write meets only the 0.42/0.5 um keeper PMOS and every NMOS write overpowers that. At ss_hot and 1.4 GHz, mod2 now rises 252 ps after ck2, and mod2b settles 660 ps before the first-cell edge that samples it (schematic, run build/proto/run/dbg/ss_hot). This costs one transistor per latch.
+
+Static divider over its transistor budget
+-----------------------------------------
+
+With three static div23 cells the divider holds 160 transistors (34 in the TSPC first cell and 42 in each div23) against the 130 that the divider check allows. That limit was set when the later cells were TSPC at 29 transistors each (121 in all). A static divide-by-2/3 needs two flops, so four latches, each with a pass gate, an inverter and a three-transistor keeper, plus a clock inverter and the AOI and OAI gates of the swallow and modulus logic. The check fails on this count and the limit stays where it is (blocks_divpfd bench at every corner, records/divider_static.txt). The transistor loop grows by 39 devices, about 7% of its 530. This row is open.
+
+Divider still flips fb_clk with the clock stopped low
+-----------------------------------------------------
+
+With static later cells the held-clock run at 125 C still shows one stray fb_clk edge while ckd is stopped low, and with ckd stopped high the divider draws 21 uA at ss_hot, 40 uA at tt and 69 uA at ff_cold while stopped (blocks_divpfd bench, records/divider_static.txt). Both come from the TSPC first cell, whose dynamic nodes the static cells cannot hold. With ckd low its mod_out stage floats and leaks from 0 to 1.8 V in about 0.6 us (tt models at 125 C), which gives the stray edge. With ckd high its precharged yq node leaks to about 1.0 V and both devices of the q stage conduct (node levels 8 us into the stop, read at tt only, runs build/holddbg/tt_low and tt_high). Every count after the restart is exact. Half-keepers on yq and on the mod_out stage of div23_tspc would remove both. This row is open.
