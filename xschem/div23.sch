@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 1120 30 0 0 {name=l80 lab=dm}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l81 lab=q}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l83 lab=vdd}
-T {as the stacked pair, one sizing for the master} 1210 -20 0 0 0.2 0.2 {}
+T {single device, as wide as the stacked pair} 1210 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 190 0 0 {name=l84 lab=a3}
 C {devices/lab_pin.sym} 1080 160 0 1 {name=l85 lab=mod_in}
