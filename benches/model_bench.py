@@ -2,9 +2,9 @@
 """Model bench: block measurements at the corner on transistors, then the loop model's fits."""
 
 import json
+import math
 import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy
@@ -15,6 +15,7 @@ import blockmeasure  # noqa: E402
 import blocks_divpfd  # noqa: E402
 import blocks_pump  # noqa: E402
 import osc  # noqa: E402
+import oscnoise  # noqa: E402
 import sim  # noqa: E402
 
 LEVELS = (sim.ROOT / "spice/vco.spice", sim.ROOT / "spice/divider.spice")
@@ -840,21 +841,186 @@ def flattened(name, value):
     return [f"{name} = {float(value):.6g}"]
 
 
-def measure_all(bench, raw, failures):
-    """Every block measurement; a step that fails is listed and the later ones still run."""
+# the model's rows
 
-    def step(name, action):
-        began = clock.process_time() + children_cpu()
+NOISE_NS = (13, 20)
+RTL_ROWS = ("lock_time_us", "ramp_lol_flags", "ramp_vctrl_min_v", "ramp_vctrl_max_v", "bank_step_peak_ns")
+NOISE_NOTE = ("note: jitter_ps and every *_dbc and *_pa line are estimates from .noise and the impulse sensitivity "
+              "function (ngspice has no periodic noise analysis), taken at the lock points of the fitted model")
+
+
+def loop_rows(params):
+    """Bandwidth and margin over N = 13 to 20 at vwl, vmid and vwh, and where each worst case lies."""
+    from model import linear
+
+    found = linear.loop_figures(params)
+    rows = found["rows"]
+    figures = {key: float(found[key]) for key in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")}
+    for name, row in (("bw_min", min(rows, key=lambda row: row["bandwidth_hz"])),
+                      ("bw_max", max(rows, key=lambda row: row["bandwidth_hz"])),
+                      ("pm_min", min(rows, key=lambda row: row["margin_deg"]))):
+        figures[f"{name}_n"] = row["n"]
+        figures[f"{name}_vctrl_v"] = row["vctrl_v"]
+    for row in rows:
+        if row["vctrl_v"] == params.vmid_v:
+            figures[f"kvco_over_f_n{row['n']}_per_v"] = row["kvco_over_f_per_v"]
+    return figures
+
+
+def lock_points(params, ns=NOISE_NS):
+    """Band, vctrl and frequency of lock at each N: the band the search picks at the corner temperature
+    with the bank at mid-code, and the vctrl where the fitted tuning curve meets N f_ref."""
+    from model.oscillator import Oscillator
+
+    oscillator = Oscillator(params)
+    points = {}
+    for n in ns:
+        target = n * params.f_ref_hz
+        band = oscillator.search_band(n, params.temperature_c)
+        vctrl = oscillator.lock_vctrl(band, params.bank_mid, params.temperature_c, target)
+        if vctrl is None:
+            raise ValueError(f"N = {n}: band {band} does not reach {target / 1e6:.0f} MHz inside the tuning range")
+        points[n] = (band, vctrl, target)
+    return points
+
+
+def noise_context(bench):
+    """oscnoise's context in the bench's folder, with every kit gate that its clock drivers use."""
+    folder = bench.folder / "noise"
+    folder.mkdir(exist_ok=True)
+    context = oscnoise.Context(folder)
+
+    # signoff's netlist holds only the kit gates of the leaves, and oscnoise reads ports from the file's text
+    if bench.gates:
+        combined = folder / "cells_and_gates.spice"
+        combined.write_text(Path(context.netlist).read_text() + f"\n{bench.gates}\n")
+        context.netlist = combined
+    return context
+
+
+def phase_noise_rows(oscillator):
+    """Lock point, L(1 MHz) by source and the tail current's noise at 1 MHz, for each N."""
+    figures = {}
+    for n, result in sorted(oscillator.items()):
+        found = result["figures"]
+        for name in ("band", "vctrl_v", "frequency_mhz", "ring_dbc", "fixed_dbc", "v_to_i_dbc", "switches_dbc",
+                     "total_dbc", "total_dbc_at_1ghz", "tail_current_ma", "tail_noise_fixed_pa",
+                     "tail_noise_v_to_i_pa", "tail_noise_switches_pa", "tail_noise_pa", "df_di_mhz_per_ma"):
+            if name not in found:
+                raise KeyError(f"N = {n}: the oscillator noise gives no {name}")
+            figures[f"n{n}_{name}"] = float(found[name])
+    return figures
+
+
+def worst_n(by_n):
+    """The N whose total jitter is largest."""
+    if not by_n:
+        raise ValueError("no jitter to choose from")
+    for n, found in by_n.items():
+        total = found.get("total")
+        if total is None or not math.isfinite(total) or total < 0:
+            raise ValueError(f"N = {n}: total jitter is {total!r}")
+    return max(by_n, key=lambda n: by_n[n]["total"])
+
+
+def jitter_rows(params, points, oscillator, loop):
+    """Integrated jitter at I at each N from every measured source, the worst N and its sources."""
+    from model.jitter import NoiseSource, jitter_by_source
+
+    by_n = {}
+    for n, (_, vctrl, _) in points.items():
+        carrier = oscillator[n]["figures"]["frequency_mhz"] * 1e6
+        listed = oscillator[n]["sources"] + oscnoise.loop_source_list(loop, carrier)
+        by_n[n] = jitter_by_source(params, n, [NoiseSource(**source) for source in listed], vctrl_v=vctrl)
+    worst = worst_n(by_n)
+    figures = {"jitter_ps": by_n[worst]["total"] * 1e12, "jitter_worst_n": worst}
+    figures.update({f"jitter_n{n}_ps": found["total"] * 1e12 for n, found in sorted(by_n.items())})
+    figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in by_n[worst].items() if name != "total"})
+    return figures
+
+
+def rtl_rows(params, folder):
+    """Lock time, ramps and bank step with the logic in the loop, one Icarus run at a time."""
+    import rtl_loop
+
+    found = rtl_loop.rtl_loop_figures(params, folder, workers=1)
+    return {name: float(found[name]) for name in RTL_ROWS}
+
+
+def model_rows(bench, raw, steps):
+    """The fits, then the rows: bandwidth and margin, jitter with the phase noise behind it, and the runs
+    with the logic in the loop."""
+    fitted = steps.run("fit", lambda: fit_model(raw))
+    if not fitted:
+        return
+    fields, params, kept = fitted
+    from model import parameters
+
+    parameters.save(params, bench.folder / "parameters.json")
+    for name, value in fields.items():
+        for line in flattened(name, value):
+            print(line, flush=True)
+    print(f"kept at the plan's values: {', '.join(kept)}", file=sys.stderr)
+
+    found = steps.run("loop figures", lambda: loop_rows(params))
+    if found:
+        print_figures(found)
+
+    # the noise is measured where the fitted model locks, so no search of its own is needed
+    points = steps.run("lock points", lambda: lock_points(params))
+    if points:
+        context = noise_context(bench)
+        oscillator = {}
+        for n, (band, vctrl, frequency) in points.items():
+            result = steps.run(f"noise n{n}", lambda: oscnoise.oscillator_noise(context, band, vctrl, frequency,
+                                                                                tag=f"n{n}"))
+            if result:
+                oscillator[n] = result
+        top = max(points)
+        loop = None
+        if top in oscillator:
+            carrier = oscillator[top]["figures"]["frequency_mhz"] * 1e6
+            loop = steps.run("noise loop", lambda: oscnoise.loop_sources(context, top, carrier, points[top][1]))
+        if loop and len(oscillator) == len(points):
+            (context.folder / "noise.json").write_text(json.dumps(
+                {"points": points, "oscillator": oscillator, "loop": loop}, indent=1, default=plain))
+            print(NOISE_NOTE, flush=True)
+            for name, action in (("phase noise", lambda: phase_noise_rows(oscillator)),
+                                 ("jitter", lambda: jitter_rows(params, points, oscillator, loop))):
+                found = steps.run(name, action)
+                if found:
+                    print_figures(found)
+            print_figures({f"loop_{name}": value for name, value in loop["figures"].items()})
+
+    found = steps.run("rtl loop", lambda: rtl_rows(params, (bench.folder / "rtl").resolve()))
+    if found:
+        print_figures(found)
+
+
+class Steps:
+    """The bench's steps in turn, each with its CPU time, ngspice and Icarus included; a step that fails
+    is listed and the caller goes on where it can."""
+
+    def __init__(self):
+        self.failures = []
+        self.cpu_s = {}
+
+    def run(self, name, action):
+        began = cpu_seconds()
         try:
-            found = action()
-        except (sim.SimulationError, ValueError, KeyError, OSError) as error:
-            failures.append(f"{name}: {error}")
+            return action()
+        except (sim.SimulationError, RuntimeError, ValueError, KeyError, OSError, ImportError) as error:
+            self.failures.append(f"{name}: {error}")
             return None
         finally:
-            print(f"{name} took {clock.process_time() + children_cpu() - began:.1f} s of CPU", file=sys.stderr,
-                  flush=True)
-        return found
+            spent = cpu_seconds() - began
+            self.cpu_s[name] = self.cpu_s.get(name, 0.0) + spent
+            print(f"{name} took {spent:.1f} s of CPU", file=sys.stderr, flush=True)
 
+
+def measure_all(bench, raw, steps):
+    """Every block measurement; a step that fails is listed and the later ones still run."""
+    step = steps.run
     delays = step("delays", lambda: measure_delays(bench))
     if delays:
         raw.update(delays)
@@ -900,40 +1066,34 @@ def plain(value):
     raise TypeError(f"{type(value).__name__} is not a number")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
     folder = sim.work_folder("model")
     bench = Bench(folder)
     raw = {"corner": sim.corner_name(), "vdd_v": bench.vdd, "temperature_c": bench.temperature}
-    failures = []
-    measure_all(bench, raw, failures)
+    steps = Steps()
+    measure_all(bench, raw, steps)
     (folder / "measurements.json").write_text(json.dumps(raw, indent=1, default=plain))
+    print_figures(summary(raw))
+    if not steps.failures:
+        model_rows(bench, raw, steps)
 
-    for name, value in summary(raw).items():
-        print(f"{name} = {value:.6g}", flush=True)
-    if not failures:
-        try:
-            fields, loop, kept = fit_model(raw)
-            fitted = [line for name, value in fields.items() for line in flattened(name, value)]
-        except (ImportError, ValueError, KeyError) as error:
-            failures.append(f"model fits: {error}")
-        else:
-            from model import parameters
-
-            parameters.save(loop, folder / "parameters.json")
-            for line in fitted:
-                print(line, flush=True)
-            print(f"kept at the plan's values: {', '.join(kept)}", file=sys.stderr)
-
-    cpu = clock.process_time() + children_cpu()
-    print(f"model bench CPU {cpu:.0f} s in {bench.decks} ngspice runs", file=sys.stderr)
-    for failure in failures:
+    for name, spent in steps.cpu_s.items():
+        print(f"cpu_{name.replace(' ', '_')}_s = {spent:.1f}", flush=True)
+    print(f"cpu_total_s = {cpu_seconds():.1f}", flush=True)
+    print(f"model bench: {bench.decks} ngspice runs of its own", file=sys.stderr)
+    for failure in steps.failures:
         print(f"model bench failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return 1 if steps.failures else 0
 
 
 if __name__ == "__main__":

@@ -156,3 +156,141 @@ def test_op_values(tmp_path):
     path.write_text(" 0 0.89 0 0.65 0 1.15\n 1 0.9 1 0.6 1 1.1\n")
     with pytest.raises(ValueError):
         model_bench.op_values(path, 3)
+
+
+# the model's rows
+
+def test_worst_n_picks_the_largest_total_in_either_order():
+    assert model_bench.worst_n({13: {"total": 4e-12}, 20: {"total": 3e-12}}) == 13
+    assert model_bench.worst_n({13: {"total": 3e-12}, 20: {"total": 4e-12}}) == 20
+    assert model_bench.worst_n({20: {"total": 4e-12}, 13: {"total": 3e-12}}) == 20
+    assert model_bench.worst_n({20: {"total": 3e-12}, 13: {"total": 4e-12}}) == 13
+
+
+@pytest.mark.parametrize("by_n", [{}, {13: {}}, {13: {"total": float("nan")}}, {13: {"total": -1e-12}},
+                                  {13: {"total": 3e-12}, 20: {"total": None}}])
+def test_worst_n_fails_on_missing_or_garbled_totals(by_n):
+    with pytest.raises(ValueError):
+        model_bench.worst_n(by_n)
+
+
+def test_loop_rows_name_the_worst_rows(monkeypatch):
+    from model import linear, parameters
+
+    params = parameters.nominal_parameters()
+    rows = [{"n": 13, "vctrl_v": params.vwl_v, "bandwidth_hz": 2.6e6, "margin_deg": 61.0, "kvco_over_f_per_v": 0.16},
+            {"n": 13, "vctrl_v": params.vmid_v, "bandwidth_hz": 2.4e6, "margin_deg": 58.0, "kvco_over_f_per_v": 0.15},
+            {"n": 20, "vctrl_v": params.vmid_v, "bandwidth_hz": 1.7e6, "margin_deg": 63.0, "kvco_over_f_per_v": 0.13}]
+    for order in (rows, rows[::-1]):
+        found = {"bw_min_mhz": 1.7, "bw_max_mhz": 2.6, "pm_min_deg": 58.0, "rows": order}
+        monkeypatch.setattr(linear, "loop_figures", lambda _, found=found: found)
+        figures = model_bench.loop_rows(params)
+        assert (figures["bw_min_mhz"], figures["bw_max_mhz"], figures["pm_min_deg"]) == (1.7, 2.6, 58.0)
+        assert (figures["bw_min_n"], figures["bw_max_n"], figures["pm_min_n"]) == (20, 13, 13)
+        assert figures["bw_max_vctrl_v"] == params.vwl_v and figures["pm_min_vctrl_v"] == params.vmid_v
+        assert figures["kvco_over_f_n13_per_v"] == 0.15 and figures["kvco_over_f_n20_per_v"] == 0.13
+
+
+def test_lock_points_meet_n_f_ref():
+    from model import parameters
+    from model.oscillator import Oscillator
+
+    params = parameters.nominal_parameters()
+    oscillator = Oscillator(params)
+    points = model_bench.lock_points(params, (13, 20))
+    assert sorted(points) == [13, 20]
+    for n, (band, vctrl, frequency) in points.items():
+        assert frequency == n * 50e6
+        assert band == oscillator.search_band(n, params.temperature_c)
+        reached = oscillator.frequency_hz(band, params.bank_mid, params.temperature_c, vctrl)
+        assert reached == pytest.approx(n * 50e6, rel=1e-6)
+    assert points[13][0] < points[20][0]
+
+
+def test_lock_points_fail_where_the_band_cannot_reach():
+    from model import parameters
+
+    params = parameters.nominal_parameters()
+    narrow = params.replace(tuning_low_v=params.vmid_v - 1e-4, tuning_high_v=params.vmid_v + 1e-4)
+    with pytest.raises(ValueError, match="does not reach"):
+        model_bench.lock_points(narrow, (13,))
+
+
+def flat_source(name, path, level, unit, carrier=None):
+    offsets = model_bench.oscnoise.OFFSETS
+    return {"name": name, "path": path, "frequency_hz": offsets.tolist(), "psd": [level] * len(offsets),
+            "unit": unit, "carrier_hz": carrier}
+
+
+def noise_results(levels):
+    """Oscillator noise at each N (one flat source each) and a quiet set of loop sources."""
+    oscillator = {n: {"figures": {"frequency_mhz": n * 50.0},
+                      "sources": [flat_source("oscillator_ring", "oscillator", level, "dBc/Hz", n * 50e6)]}
+                  for n, level in levels.items()}
+    offsets = model_bench.oscnoise.OFFSETS
+    blocks = {name: {"variance": 1e-28, "flicker": [1e-40] * len(offsets)}
+              for name in ("refbuf", "divider", "pfd", "qdiv", "obuf")}
+    loop = {"blocks": blocks, "pump": flat_source("pump", "pump", 1e-26, "A^2/Hz"),
+            "resistor": flat_source("resistor", "resistor", 1e-17, "V^2/Hz")}
+    return oscillator, loop
+
+
+def test_jitter_rows_follow_the_model_and_pick_the_worst_n():
+    from model import parameters
+    from model.jitter import NoiseSource, jitter_by_source
+
+    params = parameters.nominal_parameters()
+    points = model_bench.lock_points(params, (13, 20))
+    for levels, worst in (({13: -80.0, 20: -90.0}, 13), ({13: -90.0, 20: -80.0}, 20)):
+        oscillator, loop = noise_results(levels)
+        figures = model_bench.jitter_rows(params, points, oscillator, loop)
+        assert figures["jitter_worst_n"] == worst
+        vctrl = points[worst][1]
+        listed = oscillator[worst]["sources"] + model_bench.oscnoise.loop_source_list(loop, worst * 50e6)
+        expected = jitter_by_source(params, worst, [NoiseSource(**source) for source in listed], vctrl_v=vctrl)
+        assert figures["jitter_ps"] == pytest.approx(expected["total"] * 1e12, rel=1e-9)
+        assert figures["jitter_oscillator_ring_ps"] == pytest.approx(expected["oscillator_ring"] * 1e12, rel=1e-9)
+        assert figures["jitter_ps"] == max(figures["jitter_n13_ps"], figures["jitter_n20_ps"])
+
+
+def test_jitter_rows_fail_on_missing_or_garbled_sources():
+    from model import parameters
+
+    params = parameters.nominal_parameters()
+    points = model_bench.lock_points(params, (13, 20))
+    oscillator, loop = noise_results({13: -90.0})
+    with pytest.raises(KeyError):
+        model_bench.jitter_rows(params, points, oscillator, loop)
+    oscillator, loop = noise_results({13: -90.0, 20: -90.0})
+    oscillator[20]["sources"][0]["unit"] = "A^2/Hz"
+    with pytest.raises(ValueError):
+        model_bench.jitter_rows(params, points, oscillator, loop)
+
+
+def test_phase_noise_rows_by_n_and_a_missing_figure():
+    names = ("band", "vctrl_v", "frequency_mhz", "ring_dbc", "fixed_dbc", "v_to_i_dbc", "switches_dbc", "total_dbc",
+             "total_dbc_at_1ghz", "tail_current_ma", "tail_noise_fixed_pa", "tail_noise_v_to_i_pa",
+             "tail_noise_switches_pa", "tail_noise_pa", "df_di_mhz_per_ma")
+    oscillator = {20: {"figures": {name: float(index) for index, name in enumerate(names)}},
+                  13: {"figures": {name: -float(index) for index, name in enumerate(names)}}}
+    figures = model_bench.phase_noise_rows(oscillator)
+    assert figures["n20_v_to_i_dbc"] == 5.0 and figures["n13_v_to_i_dbc"] == -5.0
+    assert figures["n20_tail_noise_pa"] == 13.0
+    assert list(figures)[0].startswith("n13_")
+    del oscillator[13]["figures"]["total_dbc"]
+    with pytest.raises(KeyError, match="total_dbc"):
+        model_bench.phase_noise_rows(oscillator)
+
+
+def test_steps_list_a_failure_and_go_on():
+    steps = model_bench.Steps()
+    assert steps.run("first", lambda: 3) == 3
+
+    def broken():
+        raise ValueError("no crossing")
+
+    assert steps.run("second", broken) is None
+    assert steps.failures == ["second: no crossing"]
+    assert set(steps.cpu_s) == {"first", "second"}
+    with pytest.raises(TypeError):
+        steps.run("third", lambda: None + 1)
