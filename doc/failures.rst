@@ -312,3 +312,26 @@ the ISF's peak between nodes that should match. The fit now takes the drift up a
 in time, which cut that run's residual from 12.6 to 4.4 fs. The symmetry run still reads up to
 8.6% of the peak, limited by the drift and by interpolating 24 samples a cycle, and the ss_hot
 fit residual is 9 fs in the band for N = 20.
+
+Noise edges found no kit inverters under signoff
+------------------------------------------------
+
+The model bench takes its jitter sources from benches/oscnoise.py, whose edge runs drive ref_clk,
+fb_clk and the clocks of the divider and qdiv through kit inv_2 and inv_4 cells. signoff's netlist
+holds only the kit gates that the leaves use, so with a netlist laid out as signoff writes it the
+first edge run stopped with "unknown subckt: ... sky130_fd_sc_hd__inv_2" (tt, schematic). Outside
+signoff the bench's own netlist includes the whole gate library, which hid this. The model bench
+now hands oscnoise a copy of the netlist with the kit's gate library included after it, as its
+own decks do, and the same run then gave the loop sources (PFD reset 281 ps, refbuf 160 fs).
+
+The V-to-I bypass fault ends the logic runs in an exception (open)
+------------------------------------------------------------------
+
+With tests/faults/vtoi_bypass.patch on a copy at tt (schematic), band 0 runs at 766 MHz at vmid,
+so the band search at N = 13 cannot come within 3% of 650 MHz and the logic sets cal_fail. The
+runs with the logic in the loop then stop with "no filter state before the pump start at N 13"
+instead of reporting a lock that never happened, and the model bench exits non-zero after
+printing bw_max_mhz = 6.17 (limit 3). That figure comes from the copy's own block measurements
+with the pump tables of an earlier tt run, because phwin was not drawn yet. The bandwidth rows
+catch the fault, but the bench should finish with its figures. The fix belongs in the lock and
+ramp runs of benches/cosim/loop_runs.py, which should report such a run as never locked.
