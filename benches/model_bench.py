@@ -3,11 +3,17 @@
 
 import json
 import math
+import os
 import resource
 import sys
 from pathlib import Path
 
-import numpy
+# One thread per process. Left alone, OpenBLAS starts a thread per core for the linear loop's small
+# solves and spends some 14 s of CPU where one thread needs under a second; the Icarus runs inherit it.
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+
+import numpy  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
