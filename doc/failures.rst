@@ -335,3 +335,14 @@ printing bw_max_mhz = 6.17 (limit 3). That figure comes from the copy's own bloc
 with the pump tables of an earlier tt run, because phwin was not drawn yet. The bandwidth rows
 catch the fault, but the bench should finish with its figures. The fix belongs in the lock and
 ramp runs of benches/cosim/loop_runs.py, which should report such a run as never locked.
+
+Noise edges at tt started with the PFD's up flop set (open)
+-----------------------------------------------------------
+
+With the pfd that takes pfd_rst, the model bench failed at tt (schematic) in the loop's noise
+sources with "no rise edge on up after 2.000e-09 s". The operating point of the edge run in
+benches/oscnoise.py leaves the up flop set, so the first reference edge raises nothing, the
+feedback edge clears both flops, and the 9 ns run holds no second reference edge. At ss_hot the
+same run started clear and passed. The edge run ties pfd_rst low. Holding it high for the first
+nanosecond, as the loop holds the PFD clear while the pump is off, would start every corner from
+the same state. Because the bench exits non-zero, signoff reads none of its rows at tt.
