@@ -946,11 +946,24 @@ def jitter_rows(params, points, oscillator, loop):
 
 
 def rtl_rows(params, folder):
-    """Lock time, ramps and bank step with the logic in the loop, one Icarus run at a time."""
+    """Lock time, ramps and bank step with the logic in the loop, one Icarus run at a time.
+
+    A run that never locked is a result, not a failed simulation. Its miss is printed, and a row
+    with no finite value is left out, so that signoff finds it unmeasured and fails it.
+    """
     import rtl_loop
 
     found = rtl_loop.rtl_loop_figures(params, folder, workers=1)
-    return {name: float(found[name]) for name in RTL_ROWS}
+    for miss in found["misses"]:
+        print(f"note: rtl loop miss: {miss}", flush=True)
+    figures = {}
+    for name in RTL_ROWS:
+        value = found[name]
+        if value is None or not math.isfinite(value):
+            print(f"note: {name} not given, because some run never locked", flush=True)
+        else:
+            figures[name] = float(value)
+    return figures
 
 
 def model_rows(bench, raw, steps):

@@ -63,19 +63,36 @@ def run_jobs(params, folder, grouped, workers=1):
 
 
 def figures(runs):
-    """The model bench's rows from the runs; lock_time_us is inf if some phase never locked."""
+    """The model bench's rows from the runs, and the misses of runs that never locked.
+
+    lock_time_us is inf if some phase never locked. A ramp that finds no lock before it starts counts
+    as one lol flag. The vctrl extremes and the bank step peak are worsts over every run, so they are
+    None when some ramp or step never locked.
+    """
     kinds = {kind: [run for run in runs if run["kind"] == kind] for kind in ("lock", "ramp", "bank_step")}
     for kind, found in kinds.items():
         if not found:
             raise ValueError(f"no {kind} run in the results")
+    misses = [miss for run in kinds["lock"] for miss in run["misses"]]
+    misses += [run["miss"] for kind in ("ramp", "bank_step") for run in kinds[kind] if not locked(run)]
     lock, _ = worst([value for run in kinds["lock"] for value in run["times_us"]])
-    ramps = kinds["ramp"]
-    steps = [abs(run["peak_ns"]) for run in kinds["bank_step"]]
+    ramps = [run for run in kinds["ramp"] if locked(run)]
+    steps = [abs(run["peak_ns"]) for run in kinds["bank_step"] if locked(run)]
+    every_ramp = len(ramps) == len(kinds["ramp"])
     return {"lock_time_us": math.inf if lock is None else lock,
-            "ramp_lol_flags": sum(run["lol_flags"] for run in ramps),
-            "ramp_vctrl_min_v": min(run["vctrl_min_v"] for run in ramps),
-            "ramp_vctrl_max_v": max(run["vctrl_max_v"] for run in ramps),
-            "bank_step_peak_ns": max(steps)}
+            "ramp_lol_flags": sum(run["lol_flags"] for run in ramps) + len(kinds["ramp"]) - len(ramps),
+            "ramp_vctrl_min_v": min(run["vctrl_min_v"] for run in ramps) if every_ramp else None,
+            "ramp_vctrl_max_v": max(run["vctrl_max_v"] for run in ramps) if every_ramp else None,
+            "bank_step_peak_ns": max(steps) if len(steps) == len(kinds["bank_step"]) else None,
+            "misses": misses}
+
+
+def locked(run):
+    """A ramp's or bank step's own word on whether it found lock before it began."""
+    value = run["locked"]
+    if not isinstance(value, bool):
+        raise ValueError(f"locked must be True or False, got {value!r}")
+    return value
 
 
 def rtl_loop_figures(params, folder, workers=1, lock_phases=LOCK_PHASES):
@@ -105,5 +122,8 @@ if __name__ == "__main__":
     for run in results:
         print(json.dumps({key: value for key, value in run.items() if key not in ("residuals_v", "times_us")}))
     if not args.only:
-        for name, value in figures(results).items():
-            print(f"{name} = {value:.4g}")
+        found = figures(results)
+        for miss in found.pop("misses"):
+            print(f"miss: {miss}")
+        for name, value in found.items():
+            print(f"{name} = {'not given' if value is None else f'{value:.4g}'}")

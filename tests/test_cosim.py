@@ -188,10 +188,14 @@ def test_temperature_ramp_at_ten_degrees_per_millisecond():
 # figures for the model bench
 
 def runs(lock_times, ramps, peaks):
-    return ([{"kind": "lock", "times_us": times} for times in lock_times]
-            + [{"kind": "ramp", "lol_flags": flags, "vctrl_min_v": low, "vctrl_max_v": high}
-               for flags, low, high in ramps]
-            + [{"kind": "bank_step", "peak_ns": peak} for peak in peaks])
+    """Run results as loop_runs writes them; a ramp or a peak given as None never locked."""
+    unlocked = {"locked": False, "miss": "no lock"}
+    return ([{"kind": "lock", "times_us": times, "misses": ["no lock"] * times.count(None)} for times in lock_times]
+            + [{"kind": "ramp", **unlocked} if ramp is None else
+               {"kind": "ramp", "locked": True, "lol_flags": ramp[0], "vctrl_min_v": ramp[1], "vctrl_max_v": ramp[2]}
+               for ramp in ramps]
+            + [{"kind": "bank_step", **unlocked} if peak is None else
+               {"kind": "bank_step", "locked": True, "peak_ns": peak} for peak in peaks])
 
 
 def test_figures_take_the_worst_of_every_run_in_both_orders():
@@ -199,11 +203,33 @@ def test_figures_take_the_worst_of_every_run_in_both_orders():
     for order in (1, -1):
         result = rtl_loop.figures(runs([[10.2, 11.7][::order], [9.9, 10.4]], ramps[::order], [1.2, -1.3][::order]))
         assert result == {"lock_time_us": 11.7, "ramp_lol_flags": 2, "ramp_vctrl_min_v": 0.61,
-                          "ramp_vctrl_max_v": 1.21, "bank_step_peak_ns": 1.3}
+                          "ramp_vctrl_max_v": 1.21, "bank_step_peak_ns": 1.3, "misses": []}
 
 
 def test_figures_give_infinite_lock_time_when_a_phase_never_locked():
-    assert rtl_loop.figures(runs([[10.2, None]], [(0, 0.6, 1.2)], [1.0]))["lock_time_us"] == math.inf
+    result = rtl_loop.figures(runs([[10.2, None]], [(0, 0.6, 1.2)], [1.0]))
+    assert result["lock_time_us"] == math.inf
+    assert result["misses"] == ["no lock"]
+
+
+def test_figures_count_a_ramp_without_lock_as_a_flag_and_give_no_extremes():
+    for order in (1, -1):
+        result = rtl_loop.figures(runs([[10.2]], [(2, 0.61, 1.15), None][::order], [1.2, None][::order]))
+        assert result["ramp_lol_flags"] == 3
+        assert result["ramp_vctrl_min_v"] is None and result["ramp_vctrl_max_v"] is None
+        assert result["bank_step_peak_ns"] is None
+        assert result["misses"] == ["no lock", "no lock"]
+        assert result["lock_time_us"] == 10.2
+
+
+def test_figures_refuse_a_garbled_lock_word():
+    broken = runs([[10.0]], [(0, 0.6, 1.2)], [1.0])
+    broken[1]["locked"] = "yes"
+    with pytest.raises(ValueError):
+        rtl_loop.figures(broken)
+    del broken[1]["locked"]
+    with pytest.raises(KeyError):
+        rtl_loop.figures(broken)
 
 
 @pytest.mark.parametrize("broken", [runs([], [(0, 0.6, 1.2)], [1.0]), runs([[10.0]], [], [1.0]),

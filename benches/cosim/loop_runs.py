@@ -9,7 +9,7 @@ import cocotb
 from model.oscillator import Oscillator
 from model.parameters import load
 
-from coupling import LOL, TRACK_LIMIT, LoopCoupling, TemperatureRamp
+from coupling import CAL_FAIL, LOL, TRACK_LIMIT, LoopCoupling, TemperatureRamp
 from measures import Extremes, interval_us, signed_peak, toward, worst
 
 LOCK_LIMIT = 2500
@@ -25,18 +25,34 @@ async def lock_time(coupling, n, phases):
     the free-running feedback when the pump starts.
     """
     times = []
+    misses = []
     for index in range(phases):
         await coupling.start(n)
         filtering = await coupling.wait_for(lambda controls: not controls.filt_byp, LOCK_LIMIT)
-        if not filtering or coupling.controls.cp_en:
-            raise RuntimeError(f"no filter state before the pump start at N {n}")
+        if filtering and coupling.controls.cp_en:
+            raise RuntimeError(f"pump running before the filter state at N {n}")
+        if not filtering:
+            # The phase is set after the search, so the other phases would end the same way and are not run.
+            misses.append(f"N {n}: {await search_miss(coupling)}")
+            times.append(None)
+            break
         coupling.shift_s = coupling.period_s * index / phases
         locked = await coupling.wait_for(lambda controls: controls.lock, LOCK_LIMIT)
-        times.append(interval_us(coupling.time_ps("release_time"), coupling.time_ps("lock_time"))
-                     if locked else None)
+        if locked:
+            times.append(interval_us(coupling.time_ps("release_time"), coupling.time_ps("lock_time")))
+        else:
+            misses.append(f"N {n}, phase {index}/{phases}: no lock within {LOCK_LIMIT} windows of the filter state")
+            times.append(None)
     value, index = worst(times)
     return {"lock_time_us": value, "worst_phase": index / phases, "times_us": times,
-            "band": coupling.controls.band}
+            "band": coupling.controls.band, "misses": misses}
+
+
+async def search_miss(coupling):
+    """Why the band search gave no filter state, from the status register."""
+    status = await coupling.read("status")
+    cause = "cal_fail set" if status & CAL_FAIL else "cal_fail clear"
+    return f"no filter state within {LOCK_LIMIT} windows of the reset release, {cause}"
 
 
 async def locked_start(coupling, n, temperature_c, phase_s):
@@ -45,6 +61,13 @@ async def locked_start(coupling, n, temperature_c, phase_s):
         return None
     await coupling.run(SETTLE)
     return coupling.loop.vctrl_v
+
+
+async def start_miss(coupling):
+    """Why a start gave no lock: the search failed, or the loop ran and never locked."""
+    if coupling.controls.filt_byp:
+        return await search_miss(coupling)
+    return f"no lock within {LOCK_LIMIT} windows of the reset release"
 
 
 async def ramp(coupling, n, start_c, stop_c, rate_c_per_s):
@@ -60,7 +83,8 @@ async def ramp(coupling, n, start_c, stop_c, rate_c_per_s):
     for phase in phases:
         vctrl = await locked_start(coupling, n, start_c, phase)
         if vctrl is None:
-            raise RuntimeError(f"no lock at N {n} and {start_c} C before the ramp")
+            return {"n": n, "start_c": start_c, "stop_c": stop_c, "locked": False,
+                    "miss": f"N {n} at {start_c:g} C: no lock before the ramp, {await start_miss(coupling)}"}
         residuals.append(vctrl)
         bands.append(coupling.controls.band)
     drift = (oscillator.base_hz(bands[0], params.bank_mid, stop_c)
@@ -90,7 +114,7 @@ async def ramp(coupling, n, start_c, stop_c, rate_c_per_s):
     coupling.on_wake.clear()
     status = await coupling.read("status")
     low, high = vctrl.result()
-    return {"n": n, "start_c": start_c, "stop_c": stop_c, "windows": ran,
+    return {"n": n, "start_c": start_c, "stop_c": stop_c, "locked": True, "windows": ran,
             "lol_flags": flags, "vctrl_min_v": low, "vctrl_max_v": high,
             "start_band": bands[chosen], "start_vctrl_v": residuals[chosen],
             "residuals_v": residuals, "bands": bands, "bank_min": codes.low, "bank_max": codes.high,
@@ -100,7 +124,8 @@ async def ramp(coupling, n, start_c, stop_c, rate_c_per_s):
 async def bank_step(coupling, n, units):
     """Peak PFD error after the bank code moves by units through the override register."""
     if await locked_start(coupling, n, coupling.params.temperature_c, None) is None:
-        raise RuntimeError(f"no lock at N {n} before the bank step")
+        return {"n": n, "units": units, "locked": False,
+                "miss": f"N {n}: no lock before the bank step, {await start_miss(coupling)}"}
     offset = coupling.loop.error_s
     code = coupling.controls.bank
     await coupling.write("bank", code + units)
@@ -113,8 +138,8 @@ async def bank_step(coupling, n, units):
     if stepped != code + units:
         raise RuntimeError(f"bank code {stepped} after a step from {code} by {units}")
     status = await coupling.read("status")
-    return {"n": n, "units": units, "from_code": code, "peak_ns": 1e9 * signed_peak(errors, offset),
-            "lol": bool(status & LOL)}
+    return {"n": n, "units": units, "locked": True, "from_code": code,
+            "peak_ns": 1e9 * signed_peak(errors, offset), "lol": bool(status & LOL)}
 
 
 RUNS = {"lock": lock_time, "ramp": ramp, "bank_step": bank_step}
