@@ -895,28 +895,39 @@ def pfd_edges(context, vctrl):
     """refbuf and PFD edge jitter and the PFD reset pulse, with fb_clk lagging so the two paths part."""
     ref_stimulus = f"vref ref_gen 0 pulse(0 {{vdd}} 2n 1n 1n {0.5 / F_REF - 1e-9:.6e} {1 / F_REF:.6e})"
     fb_stimulus, fb_circuit = clock_driver("fb", "fb_clk", F_REF, 2e-9 + 0.6e-9 + PFD_LAG)
+
+    # The operating point can leave either PFD flop set, and then the first reference edge gives no
+    # rise on up. pfd_rst holds both clear until 1 ns, as the logic does until the pump starts.
+    reset_stimulus = "vrst rst_gen 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)"
+    reset_circuit = ["rrst rst_gen rst_src 50", "xrst rst_src 0 0 vdd vdd pfd_rst sky130_fd_sc_hd__buf_2",
+                     "cw_pfd_rst pfd_rst 0 16f"]
     bias_nets = dict(BIAS_NETS, pd="0")
     pump_nets = dict(up="up", upb="upb", dn="dn", dnb="dnb", cp_en="vdd", icp0="vdd" if ICP_CODE[0] else "0",
                      icp1="vdd" if ICP_CODE[1] else "0", ibias="ibias_cp", vctrl="vctrl", vdd="vdd", vss="0")
     circuit = ["vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl}", "rsource ref_gen ref_pin 50", "cpin ref_pin 0 1p",
                place(context, "refbuf", "xref", dict(ref_in="ref_pin", ref_clk="ref_clk", vdd="vdd", vss="0")),
-               *fb_circuit,
-               place(context, "pfd", "xpfd", dict(ref_clk="ref_clk", fb_clk="fb_clk", pfd_rst="0", up="up", upb="upb",
-                                                 dn="dn", dnb="dnb", vdd="vdd", vss="0")),
+               *fb_circuit, *reset_circuit,
+               place(context, "pfd", "xpfd", dict(ref_clk="ref_clk", fb_clk="fb_clk", pfd_rst="pfd_rst", up="up",
+                                                 upb="upb", dn="dn", dnb="dnb", vdd="vdd", vss="0")),
                place(context, "bias", "xbias", bias_nets), place(context, "cp", "xcp", pump_nets),
                "cw_ref_clk ref_clk 0 24f", "cw_fb_clk fb_clk 0 16f",
                "cw_up up 0 5.5f", "cw_upb upb 0 5.5f", "cw_dn dn 0 5.5f", "cw_dnb dnb 0 5.5f"]
     settle = 2e-9
     paths = {name: (EDGE_PATHS[name], "rise") for name in ("refbuf", "pfd_up", "pfd_dn")}
-    results, columns = edge_noise(context, "edges_pfd", [ref_stimulus, fb_stimulus], circuit, paths,
-                                  settle + 7e-9, 5e-12, settle, 2e-9)
+    stimulus = [ref_stimulus, fb_stimulus, reset_stimulus]
+    results, columns = edge_noise(context, "edges_pfd", stimulus, circuit, paths, settle + 7e-9, 5e-12, settle, 2e-9)
 
     # reset pulse: up and dn both high
     crossings = {(node, edge): measure.crossings(columns["time"], columns[node], context.vdd / 2, edge)
                  for node in ("up", "dn") for edge in ("rise", "fall")}
-    start = crossings[("dn", "rise")][crossings[("dn", "rise")] > settle][0]
-    end = min(crossings[("up", "fall")][crossings[("up", "fall")] > start][0],
-              crossings[("dn", "fall")][crossings[("dn", "fall")] > start][0])
+    rises = crossings[("dn", "rise")][crossings[("dn", "rise")] > settle]
+    if rises.size == 0:
+        raise ValueError("no rise on dn after the fb_clk edge")
+    start = rises[0]
+    falls = [crossings[(node, "fall")][crossings[(node, "fall")] > start] for node in ("up", "dn")]
+    if min(fall.size for fall in falls) == 0:
+        raise ValueError("up or dn never falls after the fb_clk edge")
+    end = min(fall[0] for fall in falls)
     up_high = crossings[("up", "rise")][crossings[("up", "rise")] < start]
     if up_high.size == 0 or not 0 < end - start < 2e-9:
         raise ValueError("no PFD reset pulse after the fb_clk edge")
