@@ -447,13 +447,21 @@ def measure_dc(bench):
                          "op", "wrdata bias.txt v(vmid_enabled) v(vwl_enabled) v(vwh_enabled)"])
     bench.run("pump leakage and currents over vctrl", "\n".join(lines), control, "dc")
     data = sim.read_wrdata(bench.folder / "dc.txt", names)
-    levels = op_values(bench.folder / "bias.txt", 3)
+    return dc_results(data, op_values(bench.folder / "bias.txt", 3))
+
+
+def dc_results(data, levels):
+    """Leakage tables, the worst up-down mismatch and the bias levels from the .dc and .op columns.
+
+    Currents flow out of the pump into vctrl, so down reads negative.
+    """
+    start, stop, step = LEAK_SWEEP
     sweep = data["time"]
     expected = numpy.arange(start, stop + step / 2, step)
     if sweep.size != expected.size or not numpy.allclose(sweep, expected):
         raise ValueError("the .dc sweep did not cover 0.45 to 1.35 V")
-
-    # currents out of the pump into vctrl, so down reads negative
+    if not (numpy.all(data["up"] > 0) and numpy.all(data["dn"] < 0)):
+        raise ValueError("the up current must flow into vctrl and the down current out of it")
     mismatch = 200 * (data["up"] + data["dn"]) / (data["up"] - data["dn"])
     return {"leakage": {"vctrl_v": sweep.tolist(), "enabled_a": data["enabled"].tolist(),
                         "disabled_a": data["disabled"].tolist(), "preset_switch_a": data["lf"].tolist()},
@@ -468,10 +476,19 @@ def measure_trim(bench):
               for code in ICP_CODES for side in ("up", "dn")]
     vectors = " ".join(f"i(vm_{side}{code})" for code in ICP_CODES for side in ("up", "dn"))
     bench.run("pump trim currents", "\n".join(lines), f"op\nwrdata trim.txt {vectors}", "trim")
-    values = op_values(bench.folder / "trim.txt", 2 * len(ICP_CODES))
-    currents = [0.5 * (values[2 * index] - values[2 * index + 1]) for index in range(len(ICP_CODES))]
-    reset = currents[ICP_CODES.index(ICP_CODE)]
-    return {"icp_a": reset, "icp_trim_ratio": [current / reset for current in currents]}
+    return trim_results(op_values(bench.folder / "trim.txt", 2 * len(ICP_CODES)))
+
+
+def trim_results(values):
+    """Pump current at the reset code and each code's ratio to it, from up and down currents by code."""
+    if len(values) != 2 * len(ICP_CODES):
+        raise ValueError(f"{len(values)} trim currents, expected {2 * len(ICP_CODES)}")
+    ups, downs = numpy.array(values[0::2]), numpy.array(values[1::2])
+    if not (numpy.all(ups > 0) and numpy.all(downs < 0)):
+        raise ValueError("the up current must flow into vctrl and the down current out of it")
+    currents = 0.5 * (ups - downs)
+    reset = float(currents[ICP_CODES.index(ICP_CODE)])
+    return {"icp_a": reset, "icp_trim_ratio": [float(current / reset) for current in currents]}
 
 
 def op_values(path, count):
@@ -604,11 +621,7 @@ def measure_fixed_filter(bench, band):
 
 def measure_window(bench, vwl, vwh):
     """vctrl ramps slowly through each comparator's trip and back; bias gives vwl and vwh."""
-    span, rate = RAMP_SPAN, RAMP_RATE
-    slow = 2 * span / rate
-    fast = 0.2e-6
-    path = [(0.0, VMID), (fast, vwl + span), (fast + slow, vwl - span), (fast + 2 * slow, vwl + span),
-            (2 * fast + 2 * slow, vwh - span), (2 * fast + 3 * slow, vwh + span), (2 * fast + 4 * slow, vwh - span)]
+    path = window_path(vwl, vwh)
     points = " ".join(f"{t:.6e} {v:.5f}" for t, v in path)
     lines = ["vsupply vdd 0 {vdd}", "vwinc vdd_winc 0 {vdd}", f"vin vctrl 0 pwl({points})", bias_block(bench, ""),
              pfet_diode("lc", "ibias_cp"), pfet_diode("lv", "ibias_vco"), tie("pd", False),
@@ -619,7 +632,20 @@ def measure_window(bench, vwl, vwh):
     control = f"tran 2n {path[-1][0]:.4e} 0 20n\nwrdata window.txt v(vctrl) v(win_lo) v(win_hi) v(vwl) v(vwh) i(vwinc)"
     bench.run("window comparators", "\n".join(lines), control, "window")
     data = sim.read_wrdata(bench.folder / "window.txt", ["vctrl", "lo", "hi", "vwl", "vwh", "supply"])
-    level = bench.vdd / 2
+    return window_trips(data, bench.vdd / 2)
+
+
+def window_path(vwl, vwh):
+    """vctrl moves fast to just above vwl, slowly down through it and back, then likewise through vwh."""
+    span, rate = RAMP_SPAN, RAMP_RATE
+    slow = 2 * span / rate
+    fast = 0.2e-6
+    return [(0.0, VMID), (fast, vwl + span), (fast + slow, vwl - span), (fast + 2 * slow, vwl + span),
+            (2 * fast + 2 * slow, vwh - span), (2 * fast + 3 * slow, vwh + span), (2 * fast + 4 * slow, vwh - span)]
+
+
+def window_trips(data, level):
+    """Each comparator's trip and release levels on the slow ramps, and the comparators' supply current."""
     low = blockmeasure.trip_levels(data["time"], data["vctrl"], data["lo"], level)
     high = blockmeasure.trip_levels(data["time"], data["vctrl"], data["hi"], level)
     for name, trips in (("win_lo", low), ("win_hi", high)):
@@ -630,6 +656,8 @@ def measure_window(bench, vwl, vwh):
     # win_lo asserts as vctrl falls, win_hi as it rises
     vwl_trip, vwl_release = float(low["rise"][0]), float(low["fall"][0])
     vwh_trip, vwh_release = float(high["rise"][0]), float(high["fall"][0])
+    if not vwl_trip < vwh_trip:
+        raise ValueError(f"win_lo trips at {vwl_trip:.3f} V, not below win_hi at {vwh_trip:.3f} V")
     return {"vwl_v": vwl_trip, "vwh_v": vwh_trip,
             "vwl_hysteresis_v": vwl_release - vwl_trip, "vwh_hysteresis_v": vwh_trip - vwh_release,
             "window_hysteresis_v": 0.5 * (vwl_release - vwl_trip + vwh_trip - vwh_release),

@@ -916,22 +916,26 @@ def pfd_edges(context, vctrl):
     paths = {name: (EDGE_PATHS[name], "rise") for name in ("refbuf", "pfd_up", "pfd_dn")}
     stimulus = [ref_stimulus, fb_stimulus, reset_stimulus]
     results, columns = edge_noise(context, "edges_pfd", stimulus, circuit, paths, settle + 7e-9, 5e-12, settle, 2e-9)
+    return results, reset_pulse(columns["time"], columns["up"], columns["dn"], context.vdd / 2, settle)
 
-    # reset pulse: up and dn both high
-    crossings = {(node, edge): measure.crossings(columns["time"], columns[node], context.vdd / 2, edge)
-                 for node in ("up", "dn") for edge in ("rise", "fall")}
-    rises = crossings[("dn", "rise")][crossings[("dn", "rise")] > settle]
+
+def reset_pulse(time, up, dn, level, after):
+    """Width of the PFD's reset pulse with fb_clk lagging: dn rising after `after` to the first fall of
+    up or dn. up must have risen before dn, as the lag makes it."""
+    crossings = {(name, edge): measure.crossings(time, wave, level, edge)
+                 for name, wave in (("up", up), ("dn", dn)) for edge in ("rise", "fall")}
+    rises = crossings[("dn", "rise")][crossings[("dn", "rise")] > after]
     if rises.size == 0:
         raise ValueError("no rise on dn after the fb_clk edge")
     start = rises[0]
-    falls = [crossings[(node, "fall")][crossings[(node, "fall")] > start] for node in ("up", "dn")]
+    falls = [crossings[(name, "fall")][crossings[(name, "fall")] > start] for name in ("up", "dn")]
     if min(fall.size for fall in falls) == 0:
         raise ValueError("up or dn never falls after the fb_clk edge")
     end = min(fall[0] for fall in falls)
-    up_high = crossings[("up", "rise")][crossings[("up", "rise")] < start]
+    up_high = crossings[("up", "rise")][(crossings[("up", "rise")] < start) & (crossings[("up", "rise")] > after)]
     if up_high.size == 0 or not 0 < end - start < 2e-9:
         raise ValueError("no PFD reset pulse after the fb_clk edge")
-    return results, end - start
+    return end - start
 
 
 def divider_edges(context, n, frequency):

@@ -294,3 +294,155 @@ def test_steps_list_a_failure_and_go_on():
     assert set(steps.cpu_s) == {"first", "second"}
     with pytest.raises(TypeError):
         steps.run("third", lambda: None + 1)
+
+
+def test_pump_results_fail_when_reset_pulses_are_missing():
+    holds = model_bench.pump_schedule()
+    data, starts = ideal_record(holds, (1.4e-9, 6.2e-9), (1.7e-9, 5.5e-9))
+    data["reset"] = numpy.full_like(data["time"], 1.8)
+    with pytest.raises(ValueError, match="reset"):
+        model_bench.pump_results(data, starts, holds, 0.9)
+
+
+# leakage, trim and window comparators
+
+def dc_columns(up=72e-6, dn=-70e-6):
+    start, stop, step = model_bench.LEAK_SWEEP
+    sweep = numpy.arange(start, stop + step / 2, step)
+    leak = 1e-10 * (sweep - 0.9)
+    return {"time": sweep, "enabled": leak, "disabled": 2 * leak, "up": numpy.full_like(sweep, up),
+            "dn": numpy.full_like(sweep, dn), "lf": -leak}
+
+
+def test_dc_results_of_known_currents():
+    found = model_bench.dc_results(dc_columns(), [0.9, 0.65, 1.15])
+    assert found["icp_mismatch_pct"] == pytest.approx(200 * 2e-6 / 142e-6)
+    assert model_bench.dc_results(dc_columns(70e-6, -72e-6), [0.9, 0.65, 1.15])["icp_mismatch_pct"] == pytest.approx(
+        -200 * 2e-6 / 142e-6)
+    assert found["leakage"]["disabled_a"][0] == pytest.approx(2 * found["leakage"]["enabled_a"][0])
+    assert (found["vmid_v"], found["vwl_bias_v"], found["vwh_bias_v"]) == (0.9, 0.65, 1.15)
+
+
+def test_dc_results_fail_on_a_short_sweep_or_swapped_currents():
+    short = {name: values[:-1] for name, values in dc_columns().items()}
+    with pytest.raises(ValueError, match="sweep"):
+        model_bench.dc_results(short, [0.9, 0.65, 1.15])
+    with pytest.raises(ValueError, match="current"):
+        model_bench.dc_results(dc_columns(-70e-6, 72e-6), [0.9, 0.65, 1.15])
+
+
+def test_trim_results_of_known_currents():
+    values = [current * sign for current in (54e-6, 72e-6, 90e-6, 108e-6) for sign in (1, -1)]
+    found = model_bench.trim_results(values)
+    assert found["icp_a"] == pytest.approx(72e-6)
+    assert found["icp_trim_ratio"] == pytest.approx([0.75, 1.0, 1.25, 1.5])
+    doubled = model_bench.trim_results([2 * value if index < 2 else value for index, value in enumerate(values)])
+    assert doubled["icp_trim_ratio"][0] == pytest.approx(1.5)
+
+
+def test_trim_results_fail_on_missing_or_swapped_currents():
+    values = [current * sign for current in (54e-6, 72e-6, 90e-6, 108e-6) for sign in (1, -1)]
+    with pytest.raises(ValueError):
+        model_bench.trim_results(values[:-1])
+    with pytest.raises(ValueError):
+        model_bench.trim_results([-value for value in values])
+
+
+def comparator_run(vwl=0.65, vwh=1.15, hysteresis=0.02, steps=40001):
+    """The window run's vctrl path and ideal comparators with the given trips and hysteresis."""
+    path = model_bench.window_path(vwl, vwh)
+    time = numpy.linspace(0.0, path[-1][0], steps)
+    vctrl = numpy.interp(time, *zip(*path))
+    lo = numpy.zeros_like(time)
+    hi = numpy.zeros_like(time)
+    low_state = high_state = False
+    for index, value in enumerate(vctrl):
+        low_state = value < vwl or (low_state and value < vwl + hysteresis)
+        high_state = value > vwh or (high_state and value > vwh - hysteresis)
+        lo[index], hi[index] = 1.8 * low_state, 1.8 * high_state
+    return {"time": time, "vctrl": vctrl, "lo": lo, "hi": hi, "supply": numpy.full_like(time, -20e-6)}
+
+
+def test_window_trips_of_ideal_comparators():
+    found = model_bench.window_trips(comparator_run(), 0.9)
+    assert found["vwl_v"] == pytest.approx(0.65, abs=1e-4)
+    assert found["vwh_v"] == pytest.approx(1.15, abs=1e-4)
+    assert found["vwl_hysteresis_v"] == pytest.approx(0.02, abs=2e-4)
+    assert found["vwh_hysteresis_v"] == pytest.approx(0.02, abs=2e-4)
+    assert found["winc_supply_a"] == pytest.approx(20e-6)
+    wider = model_bench.window_trips(comparator_run(hysteresis=0.04), 0.9)
+    assert wider["window_hysteresis_v"] == pytest.approx(0.04, abs=2e-4)
+
+
+def test_window_trips_fail_on_swapped_or_stuck_outputs():
+    run = comparator_run()
+    swapped = dict(run, lo=run["hi"], hi=run["lo"])
+    with pytest.raises(ValueError):
+        model_bench.window_trips(swapped, 0.9)
+    with pytest.raises(ValueError):
+        model_bench.window_trips(dict(run, hi=numpy.zeros_like(run["time"])), 0.9)
+
+
+# summary figures
+
+def test_summary_reads_the_pole_and_the_tail_span():
+    frequency = numpy.logspace(5, 10, 101)
+    transfer = 3e-4 / (1 + 1j * frequency / 2e8)
+    vctrl = numpy.linspace(0.0, 1.8, 37)
+    raw = {"pole": {"frequency_hz": frequency.tolist(), "transfer_re": transfer.real.tolist(),
+                    "transfer_im": transfer.imag.tolist(), "vctrl_v": vctrl.tolist(),
+                    "tail_a": (1e-3 + 4e-4 * vctrl).tolist()},
+           "preset": {"settle_s": 8e-7}, "icp_a": 72e-6}
+    figures = model_bench.summary(raw)
+    assert figures["tail_pole_hz"] == pytest.approx(2e8, rel=0.01)
+    assert figures["tail_a_at_vmid"] == pytest.approx(1e-3 + 4e-4 * model_bench.VMID)
+    assert figures["vtoi_span_a"] == pytest.approx(4e-4 * 0.9)
+    assert (figures["preset_settle_s"], figures["icp_a"]) == (8e-7, 72e-6)
+    raw["pole"]["transfer_re"] = raw["pole"]["transfer_re"][:-1]
+    with pytest.raises(ValueError):
+        model_bench.summary(raw)
+
+
+# rows from the runs with the logic in the loop
+
+def rtl_found(**changes):
+    found = {"lock_time_us": 12.5, "ramp_lol_flags": 0, "ramp_vctrl_min_v": 0.66, "ramp_vctrl_max_v": 1.1,
+             "bank_step_peak_ns": 0.9, "misses": [], "runs": []}
+    found.update(changes)
+    return found
+
+
+def test_rtl_rows_give_every_row_when_every_run_locked(monkeypatch, capsys):
+    import rtl_loop
+
+    monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: rtl_found())
+    assert model_bench.rtl_rows(None, "folder") == {"lock_time_us": 12.5, "ramp_lol_flags": 0.0,
+                                                    "ramp_vctrl_min_v": 0.66, "ramp_vctrl_max_v": 1.1,
+                                                    "bank_step_peak_ns": 0.9}
+    assert capsys.readouterr().out == ""
+
+
+def test_rtl_rows_leave_out_rows_of_runs_that_never_locked(monkeypatch, capsys):
+    import math
+
+    import rtl_loop
+
+    found = rtl_found(lock_time_us=math.inf, ramp_lol_flags=2, ramp_vctrl_min_v=None, ramp_vctrl_max_v=None,
+                      misses=["N 13: no filter state, cal_fail set"])
+    monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: found)
+    assert model_bench.rtl_rows(None, "folder") == {"ramp_lol_flags": 2.0, "bank_step_peak_ns": 0.9}
+    printed = capsys.readouterr().out
+    assert "note: rtl loop miss: N 13: no filter state, cal_fail set" in printed
+    for name in ("lock_time_us", "ramp_vctrl_min_v", "ramp_vctrl_max_v"):
+        assert f"note: {name} not given" in printed
+    assert " = " not in printed
+
+
+def test_rtl_rows_fail_on_a_missing_row(monkeypatch):
+    import rtl_loop
+
+    found = rtl_found()
+    del found["bank_step_peak_ns"]
+    monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: found)
+    with pytest.raises(KeyError):
+        model_bench.rtl_rows(None, "folder")

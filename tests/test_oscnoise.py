@@ -237,6 +237,35 @@ def test_path_crossings_walk_back_from_the_output():
         oscnoise.path_crossings(time, columns, ("c", "out"), "rise", 3e-9, 1.8, 1e-9)
 
 
+def pulse_train(time, rise, fall):
+    """A 0 to 1.8 V level high from rise to fall, with 20 ps edges."""
+    return numpy.interp(time, [rise, rise + 20e-12, fall, fall + 20e-12], [0.0, 1.8, 1.8, 0.0])
+
+
+def test_reset_pulse_of_a_lagging_feedback():
+    time = numpy.linspace(0, 10e-9, 20001)
+    up = pulse_train(time, 3e-9, 3.9e-9)
+    dn = pulse_train(time, 3.6e-9, 3.92e-9)
+    assert oscnoise.reset_pulse(time, up, dn, 0.9, 2e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    longer = pulse_train(time, 3e-9, 4.2e-9)
+    assert oscnoise.reset_pulse(time, longer, pulse_train(time, 3.6e-9, 4.2e-9), 0.9, 2e-9) == pytest.approx(
+        0.6e-9, abs=2e-12)
+
+
+def test_reset_pulse_fails_on_swapped_stuck_or_missing_edges():
+    time = numpy.linspace(0, 10e-9, 20001)
+    up = pulse_train(time, 3e-9, 3.9e-9)
+    dn = pulse_train(time, 3.6e-9, 3.92e-9)
+    with pytest.raises(ValueError):
+        oscnoise.reset_pulse(time, dn, up, 0.9, 2e-9)
+    with pytest.raises(ValueError):
+        oscnoise.reset_pulse(time, numpy.full_like(time, 1.8), dn, 0.9, 2e-9)
+    with pytest.raises(ValueError):
+        oscnoise.reset_pulse(time, up, numpy.zeros_like(time), 0.9, 2e-9)
+    with pytest.raises(ValueError):
+        oscnoise.reset_pulse(time, up, pulse_train(time, 3.6e-9, 20e-9), 0.9, 2e-9)
+
+
 def test_holdable_nodes():
     names = ["time", "vdd", "ref_clk", "xpfd.x1.a_27_47#", "vdd#branch",
              "m.xpfd.x1.x0.msky130_fd_pr__pfet_01v8_hvt#body", "xlf.c1top"]
