@@ -33,7 +33,7 @@ ICP_CODE = 1
 ICP_CODES = (0, 1, 2, 3)
 
 # pump charge: up - dn widths at the PFD inputs, the full table at vmid and a few at the ends
-PUMP_WIDTHS = (-1e-9, -0.5e-9, -0.2e-9, -0.1e-9, -0.05e-9, 0.0, 0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9)
+PUMP_WIDTHS = (-1e-9, -0.2e-9, -0.1e-9, -0.05e-9, 0.0, 0.05e-9, 0.1e-9, 0.2e-9, 1e-9)
 PUMP_ENDS = (0.45, 1.35)
 PUMP_END_WIDTHS = (-1e-9, -0.2e-9, 0.0, 0.2e-9, 1e-9)
 GUARD = 5e-9
@@ -42,9 +42,9 @@ PUMP_MAX_STEP = 0.2e-9
 # the pfd's reset net, low while both flops are held clear
 PFD_RESET_NET = "rstb"
 
-# phase window: error magnitudes over 30% either side of the 1.5 ns and 6 ns thresholds, both signs
-WINDOW_ERRORS = (1.05e-9, 1.2e-9, 1.35e-9, 1.5e-9, 1.65e-9, 1.8e-9, 1.95e-9,
-                 4.2e-9, 4.8e-9, 5.4e-9, 6.0e-9, 6.6e-9, 7.2e-9, 7.8e-9)
+# phase window: error magnitudes over 30% either side of the 1.5 ns and 6 ns thresholds in 15% steps,
+# both signs
+WINDOW_ERRORS = (1.05e-9, 1.275e-9, 1.5e-9, 1.725e-9, 1.95e-9, 4.2e-9, 5.1e-9, 6.0e-9, 6.9e-9, 7.8e-9)
 
 # reference and feedback drive
 REF_RISE = 1e-9
@@ -83,6 +83,10 @@ ANCHOR_MARGIN = 0.35
 DRIFT_MARGIN = 0.2
 TUNING_MARGIN = 0.08
 ATTEMPTS = 3
+
+# Six periods after the first, where the osc bench counts ten. Over the tt tables the two counts
+# differ by 270 ppm at most, a hundredth of a bank unit, and the oscillator step costs a third less.
+OSCILLATOR_CYCLES = 6
 POLE_SWEEP = (10, 1e5, 3e9)
 TUNING_STEP = 0.05
 
@@ -711,7 +715,7 @@ def oscillator_deck(bench, points, units_on, temperature, tag):
     signals = ["v(xvco.p3)", "v(xvco.n3)", "i(vsupply)"]
     control = ["set wr_singlescale", "save " + " ".join(signals)]
     for index, point in enumerate(points):
-        stop, step = point.times()
+        stop, step = point.times(OSCILLATOR_CYCLES)
         control += [f"alter vb{bit} dc={bench.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
         control += [f"alter vbank_step dc={bench.vdd if point.units_on[1] else 0}", f"alter vctrl dc={point.vctrl}",
                     f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {tag}_{index}.txt " + " ".join(signals)]
@@ -739,7 +743,7 @@ def oscillator_points(bench, points, temperature, tag):
                 if data.shape[1] != 4:
                     raise ValueError(f"{path.name} has {data.shape[1]} columns, expected 4")
                 try:
-                    frequency, _ = osc.ring_frequency(data[:, 0], data[:, 1], data[:, 2])
+                    frequency, _ = osc.ring_frequency(data[:, 0], data[:, 1], data[:, 2], cycles=OSCILLATOR_CYCLES)
                 except ValueError as short:
                     failed.append((point, str(short)))
                     point.margin = min(2 * point.margin + 0.2, 0.6)
@@ -878,6 +882,9 @@ def flattened(name, value):
 # the model's rows
 
 NOISE_NS = (13, 20)
+
+# ISF kicks on each node, against 24 in the noise bench's own runs, to keep the bench near 10 minutes
+NOISE_KICKS = 18
 RTL_ROWS = ("lock_time_us", "ramp_lol_flags", "ramp_vctrl_min_v", "ramp_vctrl_max_v", "bank_step_peak_ns")
 NOISE_NOTE = ("note: jitter_ps and every *_dbc and *_pa line are estimates from .noise and the impulse sensitivity "
               "function (ngspice has no periodic noise analysis), taken at the lock points of the fitted model")
@@ -1019,8 +1026,8 @@ def model_rows(bench, raw, steps):
         context = noise_context(bench)
         oscillator = {}
         for n, (band, vctrl, frequency) in points.items():
-            result = steps.run(f"noise n{n}", lambda: oscnoise.oscillator_noise(context, band, vctrl, frequency,
-                                                                                tag=f"n{n}"))
+            result = steps.run(f"noise n{n}", lambda: oscnoise.oscillator_noise(
+                context, band, vctrl, frequency, tag=f"n{n}", kicks_per_node=NOISE_KICKS))
             if result:
                 oscillator[n] = result
         top = max(points)

@@ -53,9 +53,9 @@ class Point:
         static = min(self.code, 47)
         return static, self.code > static
 
-    def times(self):
+    def times(self, cycles=CYCLES):
         """Transient stop and largest step from the guessed frequency and its margin."""
-        stop = (SKIP + CYCLES + 0.7) / (self.guess * (1 - self.margin))
+        stop = (SKIP + cycles + 0.7) / (self.guess * (1 - self.margin))
         step = 1 / (STEPS_PER_CYCLE * self.guess * (1 + self.margin))
         return stop, step
 

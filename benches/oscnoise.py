@@ -302,7 +302,7 @@ def lock_vctrl(context, n, band, at_mid):
 
 # impulse sensitivity
 
-def kick_plan(period, nodes=KICKED, spacing=KICK_SPACING):
+def kick_plan(period, nodes=KICKED, spacing=KICK_SPACING, per_node=KICKS_PER_NODE):
     """Kicks as (time, node, charge): the kicked nodes in turn with the phase swept over the cycle.
 
     At 1.5 cycles apart, three nodes' successive rounds interleave at half-cycle offsets, so
@@ -313,8 +313,8 @@ def kick_plan(period, nodes=KICKED, spacing=KICK_SPACING):
     """
     kicks, slot = [], 0
     start = WARMUP_CYCLES * period
-    for index in range(KICKS_PER_NODE):
-        phase = (index + 0.5) / KICKS_PER_NODE
+    for index in range(per_node):
+        phase = (index + 0.5) / per_node
         group = [(node, KICK_CHARGE) for node in nodes]
         if index % LINEARITY_EVERY == 0:
             group.insert(2, (nodes[0], 2 * KICK_CHARGE))
@@ -457,10 +457,11 @@ def tail_sensitivity(crossings, period, stop, cycles, step):
     return (1 / numpy.mean(periods) - 1 / period) / step
 
 
-def isf_run(context, band, vctrl, frequency, ideal_tail, tag, nodes=KICKED, spacing=KICK_SPACING):
+def isf_run(context, band, vctrl, frequency, ideal_tail, tag, nodes=KICKED, spacing=KICK_SPACING,
+            per_node=KICKS_PER_NODE):
     """One transient with every kick and the tail step; returns time, node waves and the plan."""
     period = 1 / frequency
-    kicks, tail_start, stop = kick_plan(period, nodes, spacing)
+    kicks, tail_start, stop = kick_plan(period, nodes, spacing, per_node)
     step = period / STEPS_PER_CYCLE
     names = [f"v(xvco.{node})" for node in HELD]
     lines = oscillator_deck(context, band, vctrl, ideal_tail, title=f"ISF run {tag}")
@@ -690,7 +691,7 @@ def dbc(phase):
     return phase_noise.ssb_dbc(phase)
 
 
-def oscillator_noise(context, band, vctrl, frequency, ideal_tail=None, tag=None):
+def oscillator_noise(context, band, vctrl, frequency, ideal_tail=None, tag=None, kicks_per_node=KICKS_PER_NODE):
     """Phase noise of the oscillator at one band and vctrl, by source, as estimates from ISF and .noise.
 
     Returns figures (dBc/Hz at 1 MHz, tail current and its noise, df/dI) and `sources`, one dict per
@@ -698,7 +699,8 @@ def oscillator_noise(context, band, vctrl, frequency, ideal_tail=None, tag=None)
     """
     tag = tag or f"band{band}" + ("_ideal" if ideal_tail else "")
     devices = ring_devices(Path(context.netlist).read_text(), vco_text(False))
-    time, waves, kicks, tail_start, stop = isf_run(context, band, vctrl, frequency, ideal_tail, f"isf_{tag}")
+    time, waves, kicks, tail_start, stop = isf_run(context, band, vctrl, frequency, ideal_tail, f"isf_{tag}",
+                                                   per_node=kicks_per_node)
     isf = analyse_isf(time, waves, kicks, tail_start, stop, 1 / frequency)
     noise = ring_noise(context, band, vctrl, isf["bias"], devices, ideal_tail, f"ringnoise_{tag}")
     carrier = isf["frequency"]
