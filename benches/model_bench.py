@@ -42,9 +42,9 @@ PUMP_MAX_STEP = 0.2e-9
 # the pfd's reset net, low while both flops are held clear
 PFD_RESET_NET = "rstb"
 
-# phase window: error magnitudes over 30% either side of the 1.5 ns and 6 ns thresholds in 15% steps,
-# both signs
-WINDOW_ERRORS = (1.05e-9, 1.275e-9, 1.5e-9, 1.725e-9, 1.95e-9, 4.2e-9, 5.1e-9, 6.0e-9, 6.9e-9, 7.8e-9)
+# phase window: error magnitudes over 30% either side of the 1.5 ns and 6 ns thresholds, both signs
+WINDOW_ERRORS = (1.05e-9, 1.2e-9, 1.35e-9, 1.5e-9, 1.65e-9, 1.8e-9, 1.95e-9,
+                 4.2e-9, 4.8e-9, 5.4e-9, 6.0e-9, 6.6e-9, 7.2e-9, 7.8e-9)
 
 # reference and feedback drive
 REF_RISE = 1e-9

@@ -133,10 +133,10 @@ def test_pump_and_window_results_of_an_ideal_loop():
     assert pump["pfd_overlap_min_s"] == pytest.approx(0.3e-9, abs=6e-12)
 
     window = model_bench.window_results(data, starts, holds, 0.9)
-    assert window["ph_in_lag_s"] == pytest.approx(1.3875e-9, abs=6e-12)
-    assert window["ph_in_lead_s"] == pytest.approx(1.6125e-9, abs=6e-12)
-    assert window["ph_out_lag_s"] == pytest.approx(6.45e-9, abs=6e-12)
-    assert window["ph_out_lead_s"] == pytest.approx(5.55e-9, abs=6e-12)
+    assert window["ph_in_lag_s"] == pytest.approx(1.425e-9, abs=6e-12)
+    assert window["ph_in_lead_s"] == pytest.approx(1.725e-9, abs=6e-12)
+    assert window["ph_out_lag_s"] == pytest.approx(6.3e-9, abs=6e-12)
+    assert window["ph_out_lead_s"] == pytest.approx(5.7e-9, abs=6e-12)
 
 
 def test_window_results_fail_when_a_flag_never_moves():
