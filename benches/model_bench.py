@@ -90,6 +90,9 @@ OSCILLATOR_CYCLES = 6
 POLE_SWEEP = (10, 1e5, 3e9)
 TUNING_STEP = 0.05
 
+# largest phase miss of the V-to-I pole and delay that still gives the bandwidth rows
+POLE_MISS_DEG = 5.0
+
 # the fixed share's filter: a band change, then six time constants of a 5 kHz filter
 FILTER_CHANGE = 1e-6
 FILTER_RUN = 200e-6
@@ -828,8 +831,8 @@ def summary(raw):
 def fit_model(raw):
     """The model's own fits on the raw measurements.
 
-    Returns the fitted fields, the whole parameter set and the names of the fields that keep the
-    plan's values because no block measurement gives them.
+    Returns the fitted fields, the whole parameter set, the names of the fields that keep the
+    plan's values because no block measurement gives them, and the misses that void a row.
     """
     from model import fits, parameters
 
@@ -848,7 +851,8 @@ def fit_model(raw):
     fields.update(fits.fit_preset(raw["preset"]["time_s"], raw["preset"]["vctrl_v"], raw["preset"]["vmid_v"]))
 
     pole = raw["pole"]
-    fields.update(fits.fit_pole(pole["frequency_hz"], complex_of(pole, "transfer")))
+    found, misses = pole_fields(pole["frequency_hz"], complex_of(pole, "transfer"))
+    fields.update(found)
     fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
     tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
     fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
@@ -867,7 +871,24 @@ def fit_model(raw):
     kept = sorted(name for name in parameters.to_dict(plan) if name not in fields and name != "notes")
     loop = plan.replace(**fields, notes={"source": f"model bench, schematic, {raw['corner']}",
                                          "plan_values": ", ".join(kept)})
-    return fields, loop, kept
+    return fields, loop, kept, misses
+
+
+def pole_fields(frequency, transfer):
+    """pole_hz and vtoi_delay_s, and a miss when a pole and a delay fit the phase only loosely.
+
+    A phase miss costs the loop about as much margin, so past the model's half degree the margin
+    row is voided. The bandwidth hardly moves (0.04% for a 0.28 ns change of delay, half a degree
+    at 5 MHz, under the V-to-I bypass fault at ss_hot), so it is still taken from a fit that misses
+    by up to POLE_MISS_DEG. A larger miss, or a transfer with no pole, fails the fit.
+    """
+    from model import fits
+
+    try:
+        return fits.fit_pole(frequency, transfer), []
+    except fits.FitError as error:
+        found = fits.fit_pole(frequency, transfer, tolerance_deg=POLE_MISS_DEG)
+        return found, [f"{error}, so the phase margin is not given"]
 
 
 def flattened(name, value):
@@ -1007,7 +1028,7 @@ def model_rows(bench, raw, steps):
     fitted = steps.run("fit", lambda: fit_model(raw))
     if not fitted:
         return
-    fields, params, kept = fitted
+    fields, params, kept, misses = fitted
     from model import parameters
 
     parameters.save(params, bench.folder / "parameters.json")
@@ -1015,9 +1036,13 @@ def model_rows(bench, raw, steps):
         for line in flattened(name, value):
             print(line, flush=True)
     print(f"kept at the plan's values: {', '.join(kept)}", file=sys.stderr)
+    for miss in misses:
+        print(f"note: fit miss: {miss}", flush=True)
 
     found = steps.run("loop figures", lambda: loop_rows(params))
     if found:
+        if misses:
+            found = {name: value for name, value in found.items() if not name.startswith("pm_min")}
         print_figures(found)
 
     # the noise is measured where the fitted model locks, so no search of its own is needed

@@ -446,3 +446,33 @@ def test_rtl_rows_fail_on_a_missing_row(monkeypatch):
     monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: found)
     with pytest.raises(KeyError):
         model_bench.rtl_rows(None, "folder")
+
+
+# V-to-I pole
+
+def tail_transfer(delay=0.5e-9, doublet=None):
+    """Tail current per vctrl volt: a 200 MHz pole and a delay, with an optional (zero, pole) doublet."""
+    frequency = numpy.logspace(5, numpy.log10(3e9), 101)
+    transfer = 3e-4 / (1 + 1j * frequency / 2e8) * numpy.exp(-2j * numpy.pi * frequency * delay)
+    if doublet:
+        transfer = transfer * (1 + 1j * frequency / doublet[0]) / (1 + 1j * frequency / doublet[1])
+    return frequency, transfer
+
+
+def test_pole_fields_of_a_pole_and_a_delay():
+    for delay in (0.5e-9, 1e-9):
+        found, misses = model_bench.pole_fields(*tail_transfer(delay))
+        assert found["pole_hz"] == pytest.approx(2e8, rel=0.01)
+        assert found["vtoi_delay_s"] == pytest.approx(delay, rel=0.02)
+        assert misses == []
+
+
+def test_pole_fields_of_a_doublet_void_the_margin_or_fail():
+    found, misses = model_bench.pole_fields(*tail_transfer(doublet=(2e6, 2.2e6)))
+    assert found["pole_hz"] == pytest.approx(2e8, rel=0.25)
+    assert len(misses) == 1 and "phase margin is not given" in misses[0]
+    with pytest.raises(ValueError, match="miss the phase"):
+        model_bench.pole_fields(*tail_transfer(doublet=(1e6, 2e6)))
+    frequency, transfer = tail_transfer()
+    with pytest.raises(ValueError):
+        model_bench.pole_fields(frequency[:-1], transfer)
