@@ -324,28 +324,70 @@ signoff the bench's own netlist includes the whole gate library, which hid this.
 now hands oscnoise a copy of the netlist with the kit's gate library included after it, as its
 own decks do, and the same run then gave the loop sources (PFD reset 281 ps, refbuf 160 fs).
 
-The V-to-I bypass fault ends the logic runs in an exception (open)
-------------------------------------------------------------------
+The V-to-I bypass fault ended the logic runs in an exception
+-----------------------------------------------------------
 
 With tests/faults/vtoi_bypass.patch on a copy at tt (schematic), band 0 runs at 766 MHz at vmid,
 so the band search at N = 13 cannot come within 3% of 650 MHz and the logic sets cal_fail. The
-runs with the logic in the loop then stop with "no filter state before the pump start at N 13"
-instead of reporting a lock that never happened, and the model bench exits non-zero after
-printing bw_max_mhz = 6.17 (limit 3). That figure comes from the copy's own block measurements
-with the pump tables of an earlier tt run, because phwin was not drawn yet. The bandwidth rows
-catch the fault, but the bench should finish with its figures. The fix belongs in the lock and
-ramp runs of benches/cosim/loop_runs.py, which should report such a run as never locked.
+runs with the logic in the loop then stopped with "no filter state before the pump start at N 13"
+instead of reporting a lock that never happened, and the model bench exited non-zero after
+printing bw_max_mhz = 5.79 (limit 3), so signoff read no row at all (doc/records/vtoi_bypass_tt.txt).
+A run that never locks is now a result. The lock run records the phase as never locked and reads
+cal_fail from the status register, and a ramp or bank step that finds no lock before it starts
+returns its miss. The ramp counts as one lol flag, and the rows that are worsts over every run
+(lock_time_us, the ramp's vctrl extremes, bank_step_peak_ns) are left out with a printed note, so
+signoff fails them as unmeasured. A failed simulation or an exception still makes the bench exit
+non-zero. Under the fault at tt the bench now finishes with bw_max_mhz = 5.79 and
+ramp_lol_flags = 2 (doc/records/fault_vtoi_bypass.txt).
 
-Noise edges at tt started with the PFD's up flop set (open)
------------------------------------------------------------
+The V-to-I bypass fault at ss_hot stopped the bench in the pole fit
+--------------------------------------------------------------------
+
+The first signoff run of the faults after the fix above caught tracker_wrong_way but not
+vtoi_bypass. At tt and ff_cold the faulty copy's bench finished with bw_max_mhz above 3, but at
+ss_hot the model's fit of the V-to-I pole raised "a pole and a delay miss the phase by 0.505 deg
+below 5e+06 Hz" against its 0.5 deg allowance, the bench exited 1, and signoff counted that
+corner as giving no value (build/signoff/ditra, 2816 s). The fault puts all 41 V-to-I copy units
+on itail, which deepens the slow doublet that the clean chain already shows at ss_hot (0.3 deg).
+Because a phase miss costs the loop about as much margin, a miss past half a degree now voids
+pm_min_deg alone. The fit is taken again with up to 5 deg allowed and the miss is printed. A delay
+change worth half a degree at 5 MHz (0.28 ns) moved bw_max_mhz on that copy from 6.132 to 6.130
+and 6.134 MHz, so the bandwidth rows are still given.
+
+Model bench over 10 minutes at tt
+---------------------------------
+
+After the merge the clean bench spent 664 s of CPU at tt (ss_hot 602 s, both from the clean copy
+of the first faults run). The costs were the pump run (136 s), the oscillator tables (139 s), the
+two ISF runs (56 s each) and the four temperature ramps with the logic in the loop (48 s each,
+Icarus at about 45 us per reference window). The oscillator points now count six periods instead
+of ten, which moved no frequency of the tt tables by more than 270 ppm. The ISF takes 18 kicks a
+node instead of 24, which moved L(1 MHz) at N = 13, tt, from -99.81 to -99.84 dBc/Hz. The pump
+table at vmid lost its 0.5 ns widths. The bench then spent 573 s at tt, 541 s at ss_hot and 590 s
+at ff_cold (records/model_bench_tt.txt and the other two). A phase window grid of five magnitudes
+in 15% steps was tried as well and dropped, because it coarsens the ph_in and ph_out thresholds
+and the time was not needed.
+
+The worst lock time at tt went from 16.14 to 12.14 us with these cuts. It is not the phase window:
+with seven magnitudes again, ph_in_lag_s is back at 1.431 ns and the lock time stays at 12.14 us.
+Running the logic's lock runs on the earlier tt parameters with only the oscillator fields taken
+from the new run, the band search at N = 20 picks band 17 instead of 18 and locks in 11.50 us
+instead of 16.14 us (benches/rtl_loop.py --only lock_and_step). Bands 17 and 18 sit either side of
+1000 MHz and the choice turns on a few hundred ppm of the band table, so the lock time row moves
+by 4.6 us with it. Both values meet the 20 us limit, but the row carries that spread, and the
+search's choice near a band edge is worth a case of its own in the logic's bench.
+
+Noise edges at tt started with the PFD's up flop set
+----------------------------------------------------
 
 With the pfd that takes pfd_rst, the model bench failed at tt (schematic) in the loop's noise
 sources with "no rise edge on up after 2.000e-09 s". The operating point of the edge run in
-benches/oscnoise.py leaves the up flop set, so the first reference edge raises nothing, the
-feedback edge clears both flops, and the 9 ns run holds no second reference edge. At ss_hot the
-same run started clear and passed. The edge run ties pfd_rst low. Holding it high for the first
-nanosecond, as the loop holds the PFD clear while the pump is off, would start every corner from
-the same state. Because the bench exits non-zero, signoff reads none of its rows at tt.
+benches/oscnoise.py left the up flop set, so the first reference edge raised nothing, the
+feedback edge cleared both flops, and the 9 ns run held no second reference edge. At ss_hot the
+same run happened to start clear. The same stop hit the copy with the V-to-I bypass fault at tt.
+pfd_rst now comes from a kit buf_2 through 50 ohm and holds both flops clear until 1.1 ns, as the
+logic holds the PFD clear until the pump starts, so every corner starts from the same state. The
+tt run then gave a reset pulse of 308 ps and 160 fs of refbuf jitter.
 
 Idle pump leaked 178 nA at the hot fast crossing
 ------------------------------------------------
