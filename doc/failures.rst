@@ -352,7 +352,9 @@ on itail, which deepens the slow doublet that the clean chain already shows at s
 Because a phase miss costs the loop about as much margin, a miss past half a degree now voids
 pm_min_deg alone. The fit is taken again with up to 5 deg allowed and the miss is printed. A delay
 change worth half a degree at 5 MHz (0.28 ns) moved bw_max_mhz on that copy from 6.132 to 6.130
-and 6.134 MHz, so the bandwidth rows are still given.
+and 6.134 MHz, so the bandwidth rows are still given. The next faults run caught vtoi_bypass with
+bw_max_mhz = 5.79, 6.09 and 5.35 MHz at tt, ss_hot and ff_cold, and tracker_wrong_way with 10
+failed logic cases (records/fault_vtoi_bypass.txt, 2285 s).
 
 Model bench over 10 minutes at tt
 ---------------------------------
