@@ -44,7 +44,7 @@ async def lock_time(coupling, n, phases):
             misses.append(f"N {n}, phase {index}/{phases}: no lock within {LOCK_LIMIT} windows of the filter state")
             times.append(None)
     value, index = worst(times)
-    return {"lock_time_us": value, "worst_phase": index / phases, "times_us": times,
+    return {"n": n, "lock_time_us": value, "worst_phase": index / phases, "times_us": times,
             "band": coupling.controls.band, "misses": misses}
 
 
