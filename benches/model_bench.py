@@ -2,12 +2,18 @@
 """Model bench: block measurements at the corner on transistors, then the loop model's fits."""
 
 import json
+import math
+import os
 import resource
 import sys
-import time as clock
 from pathlib import Path
 
-import numpy
+# One thread per process. Left alone, OpenBLAS starts a thread per core for the linear loop's small
+# solves and spends some 14 s of CPU where one thread needs under a second; the Icarus runs inherit it.
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+
+import numpy  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -15,6 +21,7 @@ import blockmeasure  # noqa: E402
 import blocks_divpfd  # noqa: E402
 import blocks_pump  # noqa: E402
 import osc  # noqa: E402
+import oscnoise  # noqa: E402
 import sim  # noqa: E402
 
 LEVELS = (sim.ROOT / "spice/vco.spice", sim.ROOT / "spice/divider.spice")
@@ -26,7 +33,7 @@ ICP_CODE = 1
 ICP_CODES = (0, 1, 2, 3)
 
 # pump charge: up - dn widths at the PFD inputs, the full table at vmid and a few at the ends
-PUMP_WIDTHS = (-1e-9, -0.5e-9, -0.2e-9, -0.1e-9, -0.05e-9, 0.0, 0.05e-9, 0.1e-9, 0.2e-9, 0.5e-9, 1e-9)
+PUMP_WIDTHS = (-1e-9, -0.2e-9, -0.1e-9, -0.05e-9, 0.0, 0.05e-9, 0.1e-9, 0.2e-9, 1e-9)
 PUMP_ENDS = (0.45, 1.35)
 PUMP_END_WIDTHS = (-1e-9, -0.2e-9, 0.0, 0.2e-9, 1e-9)
 GUARD = 5e-9
@@ -76,8 +83,15 @@ ANCHOR_MARGIN = 0.35
 DRIFT_MARGIN = 0.2
 TUNING_MARGIN = 0.08
 ATTEMPTS = 3
+
+# Six periods after the first, where the osc bench counts ten. Over the tt tables the two counts
+# differ by 270 ppm at most, a hundredth of a bank unit, and the oscillator step costs a third less.
+OSCILLATOR_CYCLES = 6
 POLE_SWEEP = (10, 1e5, 3e9)
 TUNING_STEP = 0.05
+
+# largest phase miss of the V-to-I pole and delay that still gives the bandwidth rows
+POLE_MISS_DEG = 5.0
 
 # the fixed share's filter: a band change, then six time constants of a 5 kHz filter
 FILTER_CHANGE = 1e-6
@@ -440,13 +454,21 @@ def measure_dc(bench):
                          "op", "wrdata bias.txt v(vmid_enabled) v(vwl_enabled) v(vwh_enabled)"])
     bench.run("pump leakage and currents over vctrl", "\n".join(lines), control, "dc")
     data = sim.read_wrdata(bench.folder / "dc.txt", names)
-    levels = op_values(bench.folder / "bias.txt", 3)
+    return dc_results(data, op_values(bench.folder / "bias.txt", 3))
+
+
+def dc_results(data, levels):
+    """Leakage tables, the worst up-down mismatch and the bias levels from the .dc and .op columns.
+
+    Currents flow out of the pump into vctrl, so down reads negative.
+    """
+    start, stop, step = LEAK_SWEEP
     sweep = data["time"]
     expected = numpy.arange(start, stop + step / 2, step)
     if sweep.size != expected.size or not numpy.allclose(sweep, expected):
         raise ValueError("the .dc sweep did not cover 0.45 to 1.35 V")
-
-    # currents out of the pump into vctrl, so down reads negative
+    if not (numpy.all(data["up"] > 0) and numpy.all(data["dn"] < 0)):
+        raise ValueError("the up current must flow into vctrl and the down current out of it")
     mismatch = 200 * (data["up"] + data["dn"]) / (data["up"] - data["dn"])
     return {"leakage": {"vctrl_v": sweep.tolist(), "enabled_a": data["enabled"].tolist(),
                         "disabled_a": data["disabled"].tolist(), "preset_switch_a": data["lf"].tolist()},
@@ -461,10 +483,19 @@ def measure_trim(bench):
               for code in ICP_CODES for side in ("up", "dn")]
     vectors = " ".join(f"i(vm_{side}{code})" for code in ICP_CODES for side in ("up", "dn"))
     bench.run("pump trim currents", "\n".join(lines), f"op\nwrdata trim.txt {vectors}", "trim")
-    values = op_values(bench.folder / "trim.txt", 2 * len(ICP_CODES))
-    currents = [0.5 * (values[2 * index] - values[2 * index + 1]) for index in range(len(ICP_CODES))]
-    reset = currents[ICP_CODES.index(ICP_CODE)]
-    return {"icp_a": reset, "icp_trim_ratio": [current / reset for current in currents]}
+    return trim_results(op_values(bench.folder / "trim.txt", 2 * len(ICP_CODES)))
+
+
+def trim_results(values):
+    """Pump current at the reset code and each code's ratio to it, from up and down currents by code."""
+    if len(values) != 2 * len(ICP_CODES):
+        raise ValueError(f"{len(values)} trim currents, expected {2 * len(ICP_CODES)}")
+    ups, downs = numpy.array(values[0::2]), numpy.array(values[1::2])
+    if not (numpy.all(ups > 0) and numpy.all(downs < 0)):
+        raise ValueError("the up current must flow into vctrl and the down current out of it")
+    currents = 0.5 * (ups - downs)
+    reset = float(currents[ICP_CODES.index(ICP_CODE)])
+    return {"icp_a": reset, "icp_trim_ratio": [float(current / reset) for current in currents]}
 
 
 def op_values(path, count):
@@ -597,11 +628,7 @@ def measure_fixed_filter(bench, band):
 
 def measure_window(bench, vwl, vwh):
     """vctrl ramps slowly through each comparator's trip and back; bias gives vwl and vwh."""
-    span, rate = RAMP_SPAN, RAMP_RATE
-    slow = 2 * span / rate
-    fast = 0.2e-6
-    path = [(0.0, VMID), (fast, vwl + span), (fast + slow, vwl - span), (fast + 2 * slow, vwl + span),
-            (2 * fast + 2 * slow, vwh - span), (2 * fast + 3 * slow, vwh + span), (2 * fast + 4 * slow, vwh - span)]
+    path = window_path(vwl, vwh)
     points = " ".join(f"{t:.6e} {v:.5f}" for t, v in path)
     lines = ["vsupply vdd 0 {vdd}", "vwinc vdd_winc 0 {vdd}", f"vin vctrl 0 pwl({points})", bias_block(bench, ""),
              pfet_diode("lc", "ibias_cp"), pfet_diode("lv", "ibias_vco"), tie("pd", False),
@@ -612,7 +639,20 @@ def measure_window(bench, vwl, vwh):
     control = f"tran 2n {path[-1][0]:.4e} 0 20n\nwrdata window.txt v(vctrl) v(win_lo) v(win_hi) v(vwl) v(vwh) i(vwinc)"
     bench.run("window comparators", "\n".join(lines), control, "window")
     data = sim.read_wrdata(bench.folder / "window.txt", ["vctrl", "lo", "hi", "vwl", "vwh", "supply"])
-    level = bench.vdd / 2
+    return window_trips(data, bench.vdd / 2)
+
+
+def window_path(vwl, vwh):
+    """vctrl moves fast to just above vwl, slowly down through it and back, then likewise through vwh."""
+    span, rate = RAMP_SPAN, RAMP_RATE
+    slow = 2 * span / rate
+    fast = 0.2e-6
+    return [(0.0, VMID), (fast, vwl + span), (fast + slow, vwl - span), (fast + 2 * slow, vwl + span),
+            (2 * fast + 2 * slow, vwh - span), (2 * fast + 3 * slow, vwh + span), (2 * fast + 4 * slow, vwh - span)]
+
+
+def window_trips(data, level):
+    """Each comparator's trip and release levels on the slow ramps, and the comparators' supply current."""
     low = blockmeasure.trip_levels(data["time"], data["vctrl"], data["lo"], level)
     high = blockmeasure.trip_levels(data["time"], data["vctrl"], data["hi"], level)
     for name, trips in (("win_lo", low), ("win_hi", high)):
@@ -623,6 +663,8 @@ def measure_window(bench, vwl, vwh):
     # win_lo asserts as vctrl falls, win_hi as it rises
     vwl_trip, vwl_release = float(low["rise"][0]), float(low["fall"][0])
     vwh_trip, vwh_release = float(high["rise"][0]), float(high["fall"][0])
+    if not vwl_trip < vwh_trip:
+        raise ValueError(f"win_lo trips at {vwl_trip:.3f} V, not below win_hi at {vwh_trip:.3f} V")
     return {"vwl_v": vwl_trip, "vwh_v": vwh_trip,
             "vwl_hysteresis_v": vwl_release - vwl_trip, "vwh_hysteresis_v": vwh_trip - vwh_release,
             "window_hysteresis_v": 0.5 * (vwl_release - vwl_trip + vwh_trip - vwh_release),
@@ -676,7 +718,7 @@ def oscillator_deck(bench, points, units_on, temperature, tag):
     signals = ["v(xvco.p3)", "v(xvco.n3)", "i(vsupply)"]
     control = ["set wr_singlescale", "save " + " ".join(signals)]
     for index, point in enumerate(points):
-        stop, step = point.times()
+        stop, step = point.times(OSCILLATOR_CYCLES)
         control += [f"alter vb{bit} dc={bench.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
         control += [f"alter vbank_step dc={bench.vdd if point.units_on[1] else 0}", f"alter vctrl dc={point.vctrl}",
                     f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {tag}_{index}.txt " + " ".join(signals)]
@@ -704,7 +746,7 @@ def oscillator_points(bench, points, temperature, tag):
                 if data.shape[1] != 4:
                     raise ValueError(f"{path.name} has {data.shape[1]} columns, expected 4")
                 try:
-                    frequency, _ = osc.ring_frequency(data[:, 0], data[:, 1], data[:, 2])
+                    frequency, _ = osc.ring_frequency(data[:, 0], data[:, 1], data[:, 2], cycles=OSCILLATOR_CYCLES)
                 except ValueError as short:
                     failed.append((point, str(short)))
                     point.margin = min(2 * point.margin + 0.2, 0.6)
@@ -789,8 +831,8 @@ def summary(raw):
 def fit_model(raw):
     """The model's own fits on the raw measurements.
 
-    Returns the fitted fields, the whole parameter set and the names of the fields that keep the
-    plan's values because no block measurement gives them.
+    Returns the fitted fields, the whole parameter set, the names of the fields that keep the
+    plan's values because no block measurement gives them, and the misses that void a row.
     """
     from model import fits, parameters
 
@@ -809,7 +851,8 @@ def fit_model(raw):
     fields.update(fits.fit_preset(raw["preset"]["time_s"], raw["preset"]["vctrl_v"], raw["preset"]["vmid_v"]))
 
     pole = raw["pole"]
-    fields.update(fits.fit_pole(pole["frequency_hz"], complex_of(pole, "transfer")))
+    found, misses = pole_fields(pole["frequency_hz"], complex_of(pole, "transfer"))
+    fields.update(found)
     fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
     tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
     fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
@@ -828,7 +871,24 @@ def fit_model(raw):
     kept = sorted(name for name in parameters.to_dict(plan) if name not in fields and name != "notes")
     loop = plan.replace(**fields, notes={"source": f"model bench, schematic, {raw['corner']}",
                                          "plan_values": ", ".join(kept)})
-    return fields, loop, kept
+    return fields, loop, kept, misses
+
+
+def pole_fields(frequency, transfer):
+    """pole_hz and vtoi_delay_s, and a miss when a pole and a delay fit the phase only loosely.
+
+    A phase miss costs the loop about as much margin, so past the model's half degree the margin
+    row is voided. The bandwidth hardly moves (0.04% for a 0.28 ns change of delay, half a degree
+    at 5 MHz, under the V-to-I bypass fault at ss_hot), so it is still taken from a fit that misses
+    by up to POLE_MISS_DEG. A larger miss, or a transfer with no pole, fails the fit.
+    """
+    from model import fits
+
+    try:
+        return fits.fit_pole(frequency, transfer), []
+    except fits.FitError as error:
+        found = fits.fit_pole(frequency, transfer, tolerance_deg=POLE_MISS_DEG)
+        return found, [f"{error}, so the phase margin is not given"]
 
 
 def flattened(name, value):
@@ -840,21 +900,206 @@ def flattened(name, value):
     return [f"{name} = {float(value):.6g}"]
 
 
-def measure_all(bench, raw, failures):
-    """Every block measurement; a step that fails is listed and the later ones still run."""
+# the model's rows
 
-    def step(name, action):
-        began = clock.process_time() + children_cpu()
+NOISE_NS = (13, 20)
+
+# ISF kicks on each node, against 24 in the noise bench's own runs, to keep the bench near 10 minutes
+NOISE_KICKS = 18
+RTL_ROWS = ("lock_time_us", "ramp_lol_flags", "ramp_vctrl_min_v", "ramp_vctrl_max_v", "bank_step_peak_ns")
+NOISE_NOTE = ("note: jitter_ps and every *_dbc and *_pa line are estimates from .noise and the impulse sensitivity "
+              "function (ngspice has no periodic noise analysis), taken at the lock points of the fitted model")
+
+
+def loop_rows(params):
+    """Bandwidth and margin over N = 13 to 20 at vwl, vmid and vwh, and where each worst case lies."""
+    from model import linear
+
+    found = linear.loop_figures(params)
+    rows = found["rows"]
+    figures = {key: float(found[key]) for key in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")}
+    for name, row in (("bw_min", min(rows, key=lambda row: row["bandwidth_hz"])),
+                      ("bw_max", max(rows, key=lambda row: row["bandwidth_hz"])),
+                      ("pm_min", min(rows, key=lambda row: row["margin_deg"]))):
+        figures[f"{name}_n"] = row["n"]
+        figures[f"{name}_vctrl_v"] = row["vctrl_v"]
+    for row in rows:
+        if row["vctrl_v"] == params.vmid_v:
+            figures[f"kvco_over_f_n{row['n']}_per_v"] = row["kvco_over_f_per_v"]
+    return figures
+
+
+def lock_points(params, ns=NOISE_NS):
+    """Band, vctrl and frequency of lock at each N: the band the search picks at the corner temperature
+    with the bank at mid-code, and the vctrl where the fitted tuning curve meets N f_ref."""
+    from model.oscillator import Oscillator
+
+    oscillator = Oscillator(params)
+    points = {}
+    for n in ns:
+        target = n * params.f_ref_hz
+        band = oscillator.search_band(n, params.temperature_c)
+        vctrl = oscillator.lock_vctrl(band, params.bank_mid, params.temperature_c, target)
+        if vctrl is None:
+            raise ValueError(f"N = {n}: band {band} does not reach {target / 1e6:.0f} MHz inside the tuning range")
+        points[n] = (band, vctrl, target)
+    return points
+
+
+def noise_context(bench):
+    """oscnoise's context in the bench's folder, with every kit gate that its clock drivers use."""
+    folder = bench.folder / "noise"
+    folder.mkdir(exist_ok=True)
+    context = oscnoise.Context(folder)
+
+    # signoff's netlist holds only the kit gates of the leaves, and oscnoise reads ports from the file's text
+    if bench.gates:
+        combined = folder / "cells_and_gates.spice"
+        combined.write_text(Path(context.netlist).read_text() + f"\n{bench.gates}\n")
+        context.netlist = combined
+    return context
+
+
+def phase_noise_rows(oscillator):
+    """Lock point, L(1 MHz) by source and the tail current's noise at 1 MHz, for each N."""
+    figures = {}
+    for n, result in sorted(oscillator.items()):
+        found = result["figures"]
+        for name in ("band", "vctrl_v", "frequency_mhz", "ring_dbc", "fixed_dbc", "v_to_i_dbc", "switches_dbc",
+                     "total_dbc", "total_dbc_at_1ghz", "tail_current_ma", "tail_noise_fixed_pa",
+                     "tail_noise_v_to_i_pa", "tail_noise_switches_pa", "tail_noise_pa", "df_di_mhz_per_ma"):
+            if name not in found:
+                raise KeyError(f"N = {n}: the oscillator noise gives no {name}")
+            figures[f"n{n}_{name}"] = float(found[name])
+    return figures
+
+
+def worst_n(by_n):
+    """The N whose total jitter is largest."""
+    if not by_n:
+        raise ValueError("no jitter to choose from")
+    for n, found in by_n.items():
+        total = found.get("total")
+        if total is None or not math.isfinite(total) or total < 0:
+            raise ValueError(f"N = {n}: total jitter is {total!r}")
+    return max(by_n, key=lambda n: by_n[n]["total"])
+
+
+def jitter_rows(params, points, oscillator, loop):
+    """Integrated jitter at I at each N from every measured source, the worst N and its sources."""
+    from model.jitter import NoiseSource, jitter_by_source
+
+    by_n = {}
+    for n, (_, vctrl, _) in points.items():
+        carrier = oscillator[n]["figures"]["frequency_mhz"] * 1e6
+        listed = oscillator[n]["sources"] + oscnoise.loop_source_list(loop, carrier)
+        by_n[n] = jitter_by_source(params, n, [NoiseSource(**source) for source in listed], vctrl_v=vctrl)
+    worst = worst_n(by_n)
+    figures = {"jitter_ps": by_n[worst]["total"] * 1e12, "jitter_worst_n": worst}
+    figures.update({f"jitter_n{n}_ps": found["total"] * 1e12 for n, found in sorted(by_n.items())})
+    figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in by_n[worst].items() if name != "total"})
+    return figures
+
+
+def rtl_rows(params, folder):
+    """Lock time, ramps and bank step with the logic in the loop, one Icarus run at a time.
+
+    A run that never locked is a result, not a failed simulation. Its miss is printed, and a row
+    with no finite value is left out, so that signoff finds it unmeasured and fails it.
+    """
+    import rtl_loop
+
+    found = rtl_loop.rtl_loop_figures(params, folder, workers=1)
+    for miss in found["misses"]:
+        print(f"note: rtl loop miss: {miss}", flush=True)
+    figures = {}
+    for name in RTL_ROWS:
+        value = found[name]
+        if value is None or not math.isfinite(value):
+            print(f"note: {name} not given, because some run never locked", flush=True)
+        else:
+            figures[name] = float(value)
+    return figures
+
+
+def model_rows(bench, raw, steps):
+    """The fits, then the rows: bandwidth and margin, jitter with the phase noise behind it, and the runs
+    with the logic in the loop."""
+    fitted = steps.run("fit", lambda: fit_model(raw))
+    if not fitted:
+        return
+    fields, params, kept, misses = fitted
+    from model import parameters
+
+    parameters.save(params, bench.folder / "parameters.json")
+    for name, value in fields.items():
+        for line in flattened(name, value):
+            print(line, flush=True)
+    print(f"kept at the plan's values: {', '.join(kept)}", file=sys.stderr)
+    for miss in misses:
+        print(f"note: fit miss: {miss}", flush=True)
+
+    found = steps.run("loop figures", lambda: loop_rows(params))
+    if found:
+        if misses:
+            found = {name: value for name, value in found.items() if not name.startswith("pm_min")}
+        print_figures(found)
+
+    # the noise is measured where the fitted model locks, so no search of its own is needed
+    points = steps.run("lock points", lambda: lock_points(params))
+    if points:
+        context = noise_context(bench)
+        oscillator = {}
+        for n, (band, vctrl, frequency) in points.items():
+            result = steps.run(f"noise n{n}", lambda: oscnoise.oscillator_noise(
+                context, band, vctrl, frequency, tag=f"n{n}", kicks_per_node=NOISE_KICKS))
+            if result:
+                oscillator[n] = result
+        top = max(points)
+        loop = None
+        if top in oscillator:
+            carrier = oscillator[top]["figures"]["frequency_mhz"] * 1e6
+            loop = steps.run("noise loop", lambda: oscnoise.loop_sources(context, top, carrier, points[top][1]))
+        if loop and len(oscillator) == len(points):
+            (context.folder / "noise.json").write_text(json.dumps(
+                {"points": points, "oscillator": oscillator, "loop": loop}, indent=1, default=plain))
+            print(NOISE_NOTE, flush=True)
+            for name, action in (("phase noise", lambda: phase_noise_rows(oscillator)),
+                                 ("jitter", lambda: jitter_rows(params, points, oscillator, loop))):
+                found = steps.run(name, action)
+                if found:
+                    print_figures(found)
+            print_figures({f"loop_{name}": value for name, value in loop["figures"].items()})
+
+    found = steps.run("rtl loop", lambda: rtl_rows(params, (bench.folder / "rtl").resolve()))
+    if found:
+        print_figures(found)
+
+
+class Steps:
+    """The bench's steps in turn, each with its CPU time, ngspice and Icarus included; a step that fails
+    is listed and the caller goes on where it can."""
+
+    def __init__(self):
+        self.failures = []
+        self.cpu_s = {}
+
+    def run(self, name, action):
+        began = cpu_seconds()
         try:
-            found = action()
-        except (sim.SimulationError, ValueError, KeyError, OSError) as error:
-            failures.append(f"{name}: {error}")
+            return action()
+        except (sim.SimulationError, RuntimeError, ValueError, KeyError, OSError, ImportError) as error:
+            self.failures.append(f"{name}: {error}")
             return None
         finally:
-            print(f"{name} took {clock.process_time() + children_cpu() - began:.1f} s of CPU", file=sys.stderr,
-                  flush=True)
-        return found
+            spent = cpu_seconds() - began
+            self.cpu_s[name] = self.cpu_s.get(name, 0.0) + spent
+            print(f"{name} took {spent:.1f} s of CPU", file=sys.stderr, flush=True)
 
+
+def measure_all(bench, raw, steps):
+    """Every block measurement; a step that fails is listed and the later ones still run."""
+    step = steps.run
     delays = step("delays", lambda: measure_delays(bench))
     if delays:
         raw.update(delays)
@@ -900,40 +1145,34 @@ def plain(value):
     raise TypeError(f"{type(value).__name__} is not a number")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
     folder = sim.work_folder("model")
     bench = Bench(folder)
     raw = {"corner": sim.corner_name(), "vdd_v": bench.vdd, "temperature_c": bench.temperature}
-    failures = []
-    measure_all(bench, raw, failures)
+    steps = Steps()
+    measure_all(bench, raw, steps)
     (folder / "measurements.json").write_text(json.dumps(raw, indent=1, default=plain))
+    print_figures(summary(raw))
+    if not steps.failures:
+        model_rows(bench, raw, steps)
 
-    for name, value in summary(raw).items():
-        print(f"{name} = {value:.6g}", flush=True)
-    if not failures:
-        try:
-            fields, loop, kept = fit_model(raw)
-            fitted = [line for name, value in fields.items() for line in flattened(name, value)]
-        except (ImportError, ValueError, KeyError) as error:
-            failures.append(f"model fits: {error}")
-        else:
-            from model import parameters
-
-            parameters.save(loop, folder / "parameters.json")
-            for line in fitted:
-                print(line, flush=True)
-            print(f"kept at the plan's values: {', '.join(kept)}", file=sys.stderr)
-
-    cpu = clock.process_time() + children_cpu()
-    print(f"model bench CPU {cpu:.0f} s in {bench.decks} ngspice runs", file=sys.stderr)
-    for failure in failures:
+    for name, spent in steps.cpu_s.items():
+        print(f"cpu_{name.replace(' ', '_')}_s = {spent:.1f}", flush=True)
+    print(f"cpu_total_s = {cpu_seconds():.1f}", flush=True)
+    print(f"model bench: {bench.decks} ngspice runs of its own", file=sys.stderr)
+    for failure in steps.failures:
         print(f"model bench failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return 1 if steps.failures else 0
 
 
 if __name__ == "__main__":

@@ -156,3 +156,323 @@ def test_op_values(tmp_path):
     path.write_text(" 0 0.89 0 0.65 0 1.15\n 1 0.9 1 0.6 1 1.1\n")
     with pytest.raises(ValueError):
         model_bench.op_values(path, 3)
+
+
+# the model's rows
+
+def test_worst_n_picks_the_largest_total_in_either_order():
+    assert model_bench.worst_n({13: {"total": 4e-12}, 20: {"total": 3e-12}}) == 13
+    assert model_bench.worst_n({13: {"total": 3e-12}, 20: {"total": 4e-12}}) == 20
+    assert model_bench.worst_n({20: {"total": 4e-12}, 13: {"total": 3e-12}}) == 20
+    assert model_bench.worst_n({20: {"total": 3e-12}, 13: {"total": 4e-12}}) == 13
+
+
+@pytest.mark.parametrize("by_n", [{}, {13: {}}, {13: {"total": float("nan")}}, {13: {"total": -1e-12}},
+                                  {13: {"total": 3e-12}, 20: {"total": None}}])
+def test_worst_n_fails_on_missing_or_garbled_totals(by_n):
+    with pytest.raises(ValueError):
+        model_bench.worst_n(by_n)
+
+
+def test_loop_rows_name_the_worst_rows(monkeypatch):
+    from model import linear, parameters
+
+    params = parameters.nominal_parameters()
+    rows = [{"n": 13, "vctrl_v": params.vwl_v, "bandwidth_hz": 2.6e6, "margin_deg": 61.0, "kvco_over_f_per_v": 0.16},
+            {"n": 13, "vctrl_v": params.vmid_v, "bandwidth_hz": 2.4e6, "margin_deg": 58.0, "kvco_over_f_per_v": 0.15},
+            {"n": 20, "vctrl_v": params.vmid_v, "bandwidth_hz": 1.7e6, "margin_deg": 63.0, "kvco_over_f_per_v": 0.13}]
+    for order in (rows, rows[::-1]):
+        found = {"bw_min_mhz": 1.7, "bw_max_mhz": 2.6, "pm_min_deg": 58.0, "rows": order}
+        monkeypatch.setattr(linear, "loop_figures", lambda _, found=found: found)
+        figures = model_bench.loop_rows(params)
+        assert (figures["bw_min_mhz"], figures["bw_max_mhz"], figures["pm_min_deg"]) == (1.7, 2.6, 58.0)
+        assert (figures["bw_min_n"], figures["bw_max_n"], figures["pm_min_n"]) == (20, 13, 13)
+        assert figures["bw_max_vctrl_v"] == params.vwl_v and figures["pm_min_vctrl_v"] == params.vmid_v
+        assert figures["kvco_over_f_n13_per_v"] == 0.15 and figures["kvco_over_f_n20_per_v"] == 0.13
+
+
+def test_lock_points_meet_n_f_ref():
+    from model import parameters
+    from model.oscillator import Oscillator
+
+    params = parameters.nominal_parameters()
+    oscillator = Oscillator(params)
+    points = model_bench.lock_points(params, (13, 20))
+    assert sorted(points) == [13, 20]
+    for n, (band, vctrl, frequency) in points.items():
+        assert frequency == n * 50e6
+        assert band == oscillator.search_band(n, params.temperature_c)
+        reached = oscillator.frequency_hz(band, params.bank_mid, params.temperature_c, vctrl)
+        assert reached == pytest.approx(n * 50e6, rel=1e-6)
+    assert points[13][0] < points[20][0]
+
+
+def test_lock_points_fail_where_the_band_cannot_reach():
+    from model import parameters
+
+    params = parameters.nominal_parameters()
+    narrow = params.replace(tuning_low_v=params.vmid_v - 1e-4, tuning_high_v=params.vmid_v + 1e-4)
+    with pytest.raises(ValueError, match="does not reach"):
+        model_bench.lock_points(narrow, (13,))
+
+
+def flat_source(name, path, level, unit, carrier=None):
+    offsets = model_bench.oscnoise.OFFSETS
+    return {"name": name, "path": path, "frequency_hz": offsets.tolist(), "psd": [level] * len(offsets),
+            "unit": unit, "carrier_hz": carrier}
+
+
+def noise_results(levels):
+    """Oscillator noise at each N (one flat source each) and a quiet set of loop sources."""
+    oscillator = {n: {"figures": {"frequency_mhz": n * 50.0},
+                      "sources": [flat_source("oscillator_ring", "oscillator", level, "dBc/Hz", n * 50e6)]}
+                  for n, level in levels.items()}
+    offsets = model_bench.oscnoise.OFFSETS
+    blocks = {name: {"variance": 1e-28, "flicker": [1e-40] * len(offsets)}
+              for name in ("refbuf", "divider", "pfd", "qdiv", "obuf")}
+    loop = {"blocks": blocks, "pump": flat_source("pump", "pump", 1e-26, "A^2/Hz"),
+            "resistor": flat_source("resistor", "resistor", 1e-17, "V^2/Hz")}
+    return oscillator, loop
+
+
+def test_jitter_rows_follow_the_model_and_pick_the_worst_n():
+    from model import parameters
+    from model.jitter import NoiseSource, jitter_by_source
+
+    params = parameters.nominal_parameters()
+    points = model_bench.lock_points(params, (13, 20))
+    for levels, worst in (({13: -80.0, 20: -90.0}, 13), ({13: -90.0, 20: -80.0}, 20)):
+        oscillator, loop = noise_results(levels)
+        figures = model_bench.jitter_rows(params, points, oscillator, loop)
+        assert figures["jitter_worst_n"] == worst
+        vctrl = points[worst][1]
+        listed = oscillator[worst]["sources"] + model_bench.oscnoise.loop_source_list(loop, worst * 50e6)
+        expected = jitter_by_source(params, worst, [NoiseSource(**source) for source in listed], vctrl_v=vctrl)
+        assert figures["jitter_ps"] == pytest.approx(expected["total"] * 1e12, rel=1e-9)
+        assert figures["jitter_oscillator_ring_ps"] == pytest.approx(expected["oscillator_ring"] * 1e12, rel=1e-9)
+        assert figures["jitter_ps"] == max(figures["jitter_n13_ps"], figures["jitter_n20_ps"])
+
+
+def test_jitter_rows_fail_on_missing_or_garbled_sources():
+    from model import parameters
+
+    params = parameters.nominal_parameters()
+    points = model_bench.lock_points(params, (13, 20))
+    oscillator, loop = noise_results({13: -90.0})
+    with pytest.raises(KeyError):
+        model_bench.jitter_rows(params, points, oscillator, loop)
+    oscillator, loop = noise_results({13: -90.0, 20: -90.0})
+    oscillator[20]["sources"][0]["unit"] = "A^2/Hz"
+    with pytest.raises(ValueError):
+        model_bench.jitter_rows(params, points, oscillator, loop)
+
+
+def test_phase_noise_rows_by_n_and_a_missing_figure():
+    names = ("band", "vctrl_v", "frequency_mhz", "ring_dbc", "fixed_dbc", "v_to_i_dbc", "switches_dbc", "total_dbc",
+             "total_dbc_at_1ghz", "tail_current_ma", "tail_noise_fixed_pa", "tail_noise_v_to_i_pa",
+             "tail_noise_switches_pa", "tail_noise_pa", "df_di_mhz_per_ma")
+    oscillator = {20: {"figures": {name: float(index) for index, name in enumerate(names)}},
+                  13: {"figures": {name: -float(index) for index, name in enumerate(names)}}}
+    figures = model_bench.phase_noise_rows(oscillator)
+    assert figures["n20_v_to_i_dbc"] == 5.0 and figures["n13_v_to_i_dbc"] == -5.0
+    assert figures["n20_tail_noise_pa"] == 13.0
+    assert list(figures)[0].startswith("n13_")
+    del oscillator[13]["figures"]["total_dbc"]
+    with pytest.raises(KeyError, match="total_dbc"):
+        model_bench.phase_noise_rows(oscillator)
+
+
+def test_steps_list_a_failure_and_go_on():
+    steps = model_bench.Steps()
+    assert steps.run("first", lambda: 3) == 3
+
+    def broken():
+        raise ValueError("no crossing")
+
+    assert steps.run("second", broken) is None
+    assert steps.failures == ["second: no crossing"]
+    assert set(steps.cpu_s) == {"first", "second"}
+    with pytest.raises(TypeError):
+        steps.run("third", lambda: None + 1)
+
+
+def test_pump_results_fail_when_reset_pulses_are_missing():
+    holds = model_bench.pump_schedule()
+    data, starts = ideal_record(holds, (1.4e-9, 6.2e-9), (1.7e-9, 5.5e-9))
+    data["reset"] = numpy.full_like(data["time"], 1.8)
+    with pytest.raises(ValueError, match="reset"):
+        model_bench.pump_results(data, starts, holds, 0.9)
+
+
+# leakage, trim and window comparators
+
+def dc_columns(up=72e-6, dn=-70e-6):
+    start, stop, step = model_bench.LEAK_SWEEP
+    sweep = numpy.arange(start, stop + step / 2, step)
+    leak = 1e-10 * (sweep - 0.9)
+    return {"time": sweep, "enabled": leak, "disabled": 2 * leak, "up": numpy.full_like(sweep, up),
+            "dn": numpy.full_like(sweep, dn), "lf": -leak}
+
+
+def test_dc_results_of_known_currents():
+    found = model_bench.dc_results(dc_columns(), [0.9, 0.65, 1.15])
+    assert found["icp_mismatch_pct"] == pytest.approx(200 * 2e-6 / 142e-6)
+    assert model_bench.dc_results(dc_columns(70e-6, -72e-6), [0.9, 0.65, 1.15])["icp_mismatch_pct"] == pytest.approx(
+        -200 * 2e-6 / 142e-6)
+    assert found["leakage"]["disabled_a"][0] == pytest.approx(2 * found["leakage"]["enabled_a"][0])
+    assert (found["vmid_v"], found["vwl_bias_v"], found["vwh_bias_v"]) == (0.9, 0.65, 1.15)
+
+
+def test_dc_results_fail_on_a_short_sweep_or_swapped_currents():
+    short = {name: values[:-1] for name, values in dc_columns().items()}
+    with pytest.raises(ValueError, match="sweep"):
+        model_bench.dc_results(short, [0.9, 0.65, 1.15])
+    with pytest.raises(ValueError, match="current"):
+        model_bench.dc_results(dc_columns(-70e-6, 72e-6), [0.9, 0.65, 1.15])
+
+
+def test_trim_results_of_known_currents():
+    values = [current * sign for current in (54e-6, 72e-6, 90e-6, 108e-6) for sign in (1, -1)]
+    found = model_bench.trim_results(values)
+    assert found["icp_a"] == pytest.approx(72e-6)
+    assert found["icp_trim_ratio"] == pytest.approx([0.75, 1.0, 1.25, 1.5])
+    doubled = model_bench.trim_results([2 * value if index < 2 else value for index, value in enumerate(values)])
+    assert doubled["icp_trim_ratio"][0] == pytest.approx(1.5)
+
+
+def test_trim_results_fail_on_missing_or_swapped_currents():
+    values = [current * sign for current in (54e-6, 72e-6, 90e-6, 108e-6) for sign in (1, -1)]
+    with pytest.raises(ValueError):
+        model_bench.trim_results(values[:-1])
+    with pytest.raises(ValueError):
+        model_bench.trim_results([-value for value in values])
+
+
+def comparator_run(vwl=0.65, vwh=1.15, hysteresis=0.02, steps=40001):
+    """The window run's vctrl path and ideal comparators with the given trips and hysteresis."""
+    path = model_bench.window_path(vwl, vwh)
+    time = numpy.linspace(0.0, path[-1][0], steps)
+    vctrl = numpy.interp(time, *zip(*path))
+    lo = numpy.zeros_like(time)
+    hi = numpy.zeros_like(time)
+    low_state = high_state = False
+    for index, value in enumerate(vctrl):
+        low_state = value < vwl or (low_state and value < vwl + hysteresis)
+        high_state = value > vwh or (high_state and value > vwh - hysteresis)
+        lo[index], hi[index] = 1.8 * low_state, 1.8 * high_state
+    return {"time": time, "vctrl": vctrl, "lo": lo, "hi": hi, "supply": numpy.full_like(time, -20e-6)}
+
+
+def test_window_trips_of_ideal_comparators():
+    found = model_bench.window_trips(comparator_run(), 0.9)
+    assert found["vwl_v"] == pytest.approx(0.65, abs=1e-4)
+    assert found["vwh_v"] == pytest.approx(1.15, abs=1e-4)
+    assert found["vwl_hysteresis_v"] == pytest.approx(0.02, abs=2e-4)
+    assert found["vwh_hysteresis_v"] == pytest.approx(0.02, abs=2e-4)
+    assert found["winc_supply_a"] == pytest.approx(20e-6)
+    wider = model_bench.window_trips(comparator_run(hysteresis=0.04), 0.9)
+    assert wider["window_hysteresis_v"] == pytest.approx(0.04, abs=2e-4)
+
+
+def test_window_trips_fail_on_swapped_or_stuck_outputs():
+    run = comparator_run()
+    swapped = dict(run, lo=run["hi"], hi=run["lo"])
+    with pytest.raises(ValueError):
+        model_bench.window_trips(swapped, 0.9)
+    with pytest.raises(ValueError):
+        model_bench.window_trips(dict(run, hi=numpy.zeros_like(run["time"])), 0.9)
+
+
+# summary figures
+
+def test_summary_reads_the_pole_and_the_tail_span():
+    frequency = numpy.logspace(5, 10, 101)
+    transfer = 3e-4 / (1 + 1j * frequency / 2e8)
+    vctrl = numpy.linspace(0.0, 1.8, 37)
+    raw = {"pole": {"frequency_hz": frequency.tolist(), "transfer_re": transfer.real.tolist(),
+                    "transfer_im": transfer.imag.tolist(), "vctrl_v": vctrl.tolist(),
+                    "tail_a": (1e-3 + 4e-4 * vctrl).tolist()},
+           "preset": {"settle_s": 8e-7}, "icp_a": 72e-6}
+    figures = model_bench.summary(raw)
+    assert figures["tail_pole_hz"] == pytest.approx(2e8, rel=0.01)
+    assert figures["tail_a_at_vmid"] == pytest.approx(1e-3 + 4e-4 * model_bench.VMID)
+    assert figures["vtoi_span_a"] == pytest.approx(4e-4 * 0.9)
+    assert (figures["preset_settle_s"], figures["icp_a"]) == (8e-7, 72e-6)
+    raw["pole"]["transfer_re"] = raw["pole"]["transfer_re"][:-1]
+    with pytest.raises(ValueError):
+        model_bench.summary(raw)
+
+
+# rows from the runs with the logic in the loop
+
+def rtl_found(**changes):
+    found = {"lock_time_us": 12.5, "ramp_lol_flags": 0, "ramp_vctrl_min_v": 0.66, "ramp_vctrl_max_v": 1.1,
+             "bank_step_peak_ns": 0.9, "misses": [], "runs": []}
+    found.update(changes)
+    return found
+
+
+def test_rtl_rows_give_every_row_when_every_run_locked(monkeypatch, capsys):
+    import rtl_loop
+
+    monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: rtl_found())
+    assert model_bench.rtl_rows(None, "folder") == {"lock_time_us": 12.5, "ramp_lol_flags": 0.0,
+                                                    "ramp_vctrl_min_v": 0.66, "ramp_vctrl_max_v": 1.1,
+                                                    "bank_step_peak_ns": 0.9}
+    assert capsys.readouterr().out == ""
+
+
+def test_rtl_rows_leave_out_rows_of_runs_that_never_locked(monkeypatch, capsys):
+    import math
+
+    import rtl_loop
+
+    found = rtl_found(lock_time_us=math.inf, ramp_lol_flags=2, ramp_vctrl_min_v=None, ramp_vctrl_max_v=None,
+                      misses=["N 13: no filter state, cal_fail set"])
+    monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: found)
+    assert model_bench.rtl_rows(None, "folder") == {"ramp_lol_flags": 2.0, "bank_step_peak_ns": 0.9}
+    printed = capsys.readouterr().out
+    assert "note: rtl loop miss: N 13: no filter state, cal_fail set" in printed
+    for name in ("lock_time_us", "ramp_vctrl_min_v", "ramp_vctrl_max_v"):
+        assert f"note: {name} not given" in printed
+    assert " = " not in printed
+
+
+def test_rtl_rows_fail_on_a_missing_row(monkeypatch):
+    import rtl_loop
+
+    found = rtl_found()
+    del found["bank_step_peak_ns"]
+    monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: found)
+    with pytest.raises(KeyError):
+        model_bench.rtl_rows(None, "folder")
+
+
+# V-to-I pole
+
+def tail_transfer(delay=0.5e-9, doublet=None):
+    """Tail current per vctrl volt: a 200 MHz pole and a delay, with an optional (zero, pole) doublet."""
+    frequency = numpy.logspace(5, numpy.log10(3e9), 101)
+    transfer = 3e-4 / (1 + 1j * frequency / 2e8) * numpy.exp(-2j * numpy.pi * frequency * delay)
+    if doublet:
+        transfer = transfer * (1 + 1j * frequency / doublet[0]) / (1 + 1j * frequency / doublet[1])
+    return frequency, transfer
+
+
+def test_pole_fields_of_a_pole_and_a_delay():
+    for delay in (0.5e-9, 1e-9):
+        found, misses = model_bench.pole_fields(*tail_transfer(delay))
+        assert found["pole_hz"] == pytest.approx(2e8, rel=0.01)
+        assert found["vtoi_delay_s"] == pytest.approx(delay, rel=0.02)
+        assert misses == []
+
+
+def test_pole_fields_of_a_doublet_void_the_margin_or_fail():
+    found, misses = model_bench.pole_fields(*tail_transfer(doublet=(2e6, 2.2e6)))
+    assert found["pole_hz"] == pytest.approx(2e8, rel=0.25)
+    assert len(misses) == 1 and "phase margin is not given" in misses[0]
+    with pytest.raises(ValueError, match="miss the phase"):
+        model_bench.pole_fields(*tail_transfer(doublet=(1e6, 2e6)))
+    frequency, transfer = tail_transfer()
+    with pytest.raises(ValueError):
+        model_bench.pole_fields(frequency[:-1], transfer)
