@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector. The status column says whether that test exists in this repository now.
+The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, and the review of the first closed loop on transistors added DR-20 to DR-29. The status column says whether that test exists in this repository now.
 
 Findings
 --------
@@ -19,32 +19,32 @@ Findings
      - The crossover was sized at 2.1 MHz, which puts the closed-loop -3 dB point at 2.7 to 4.9 MHz over the gain spread.
      - high
      - Bandwidth is the -3 dB point of the sampled model's jitter transfer. Kvco/f = 0.15 per V, Icp = 72 uA, R = 16 kohm, C1 = 36 pF, C2 = 1.5 pF.
-     - Model bench rows bandwidth_low and bandwidth_high at N = 13 to 20; unit test on a second-order loop. Not built (model).
+     - Model bench rows bandwidth_low and bandwidth_high at N = 13 to 20 at every corner; unit test on a second-order loop in tests/test_model_linear.py. Built.
    * - DR-2
      - A ring at -90 dBc/Hz at 1 MHz integrates to over 11 ps at N = 13 at ss_hot, and the current chain's own noise was left out.
      - high
      - The whole oscillator, current chain included, must reach -95 dBc/Hz at tt and -93 dBc/Hz at ss_hot. Jitter is taken at the worst N.
-     - Oscillator .noise and impulse sensitivity with DAC, V-to-I and bias; jitter integrator test. Not built (model).
+     - benches/oscnoise.py (.noise over the cycle and the ISF with the whole current chain) feeds the model bench's jitter row at every corner; jitter integrator and ISF tests in tests/test_model_jitter.py and tests/test_phase_noise.py. Built.
    * - DR-3
      - C2 left out about 0.2 pF of the vctrl node, which costs phase margin at ss_hot.
      - medium
      - C2 is the whole vctrl node, and the drawn MIM is C2 less the measured node capacitance.
-     - The pump block check measures the vctrl node by .ac with cp, winc and lf attached. Model margin at 0.65 V and 1.15 V not built.
+     - The pump block check and the model bench measure the vctrl node by .ac with cp, winc and lf attached, and the model bench takes margin and bandwidth at vwl and vwh. Built.
    * - DR-4
      - A five-step search that ends at band 0 never counted band 0.
      - medium
      - After five steps, the result and its upper neighbour are counted if they were not, and the nearer is kept.
-     - Logic bench cases below band 0, between bands 0 and 1, above band 31. Not built (logic).
+     - Logic bench cases below_band_0, between_bands_nearer_0, between_bands_nearer_1 and above_band_31. Built, passing.
    * - DR-5
      - A search judging at vmid refuses frequencies that the oscillator rows count as covered.
      - medium
      - An end band is accepted when its count is within 3% of the target, and the bands are placed with margin.
-     - Model lock at N = 13 and 20; logic cases at 2% and 6% short. Not built (model, logic).
+     - Model bench lock_time at N = 13 and 20 with the logic; logic cases end_band_2pct_short and end_band_6pct_short. Built, passing.
    * - DR-6
      - Sixteen bank units cannot cover a 12% drift in the direction that adds capacitance.
      - high
      - 48 units, mid-code 24, unit step 0.9% to 1.6%.
-     - Osc bench prints the unit step at codes 0, 24 and 48 (built). Model ramps both ways not built.
+     - Osc bench prints the unit step at codes 0, 24 and 48; the model bench ramps -40 to 125 C and back at N = 13 and 20 with the logic in the loop. Built.
    * - DR-7
      - Bands at 500 MHz to 1.3 GHz leave 2% to 3% of margin at the resistor corners.
      - medium
@@ -54,22 +54,22 @@ Findings
      - A power-down that reaches refbuf stops ref_clk, so enable can never be written back.
      - high
      - refbuf is static CMOS with no bias and no power-down.
-     - Unit test that refbuf has no pd port (built). Logic cases for enable and reset release not built.
+     - Unit test that refbuf has no pd port; logic cases cold_start_n13, cold_start_n20 and enable_toggle. Built, passing.
    * - DR-9
      - A lost reference leaves lock asserted with the outputs 10% low.
      - medium
      - A watchdog on fb_clk raises lol and stops the pump, and the V-to-I keeps a floor current.
-     - Logic case with ref_clk stopped for 1 us. Not built (logic).
+     - Logic case reference_stop. Built, passing.
    * - DR-10
      - The transistor loop could pass 30 minutes a corner.
      - medium
      - The loop starts at preset codes and vctrl, runs 2.5 us, and writes the static bank as merged instances.
-     - CPU table per bench at ss_hot in the README (built).
+     - CPU table per bench in the README, taken from the CI run. Superseded by DR-26.
    * - DR-11
      - The varactor step depends on the ring's swing, which falls at the lowest band.
      - high
      - Unit step of 0.9% to 1.6% in the bands for N = 13 and N = 20 at every corner, sized for the lowest band.
-     - Osc bench unit steps in both bands at every corner (built). Model ramps at N = 13 and 20 not built.
+     - Osc bench unit steps in both bands at every corner; model bench ramps at N = 13 and 20. Built.
    * - DR-12
      - Frequency grows as the 0.5 to 0.65 power of the tail current.
      - high
@@ -84,12 +84,12 @@ Findings
      - A quad bench driven by vcobuf alone misses the ring's own skew.
      - medium
      - The quad bench runs ring and vcobuf into qdiv and obuf under mismatch, with the ckd tap balanced.
-     - Quad bench under mismatch. Not built (schematic check of qdiv and obuf only).
+     - Quad bench under mismatch. Not built (schematic check of qdiv and obuf only), on signoff/pending as quad_bench.
    * - DR-15
      - A V-to-I pole at 37 MHz and 2 ns of loop delay eat phase margin.
      - medium
      - V-to-I pole above 70 MHz, carried in the sampled model with the loop delays.
-     - Model rows with the fitted pole and delays. Not built (model).
+     - The model bench fits the pole and vtoi_delay_s and carries the refbuf, divider and PFD delays into every model row. Built.
    * - DR-16
      - One input type cannot cover vctrl from 0.45 to 1.35 V at 1.71 V.
      - medium
@@ -104,29 +104,79 @@ Findings
      - An exact count match can stall lock detection.
      - medium
      - Lock needs a count within one of 32.
-     - Logic case with a forced count of plus and minus one. Not built (logic).
+     - Logic cases forced_count_one and forced_count_two. Built, passing.
    * - DR-19
      - A slow preset path leaves vctrl short of vmid at the first count.
      - low
      - The preset holds through reset, vmid is buffered, and the search starts after the start-up wait.
-     - Pump block check measures the preset settling from 0 V (built). Model lock time not built.
+     - Pump block check measures the preset settling from 0 V; the model bench's lock_time starts from reset release. Built.
    * - R2-1
      - A bias filter below 10 kHz has not settled when the band search counts, so the search picks a band far too high.
      - high
      - The filter's resistor is bypassed until the search ends, and the band current's settling is measured in a start-up run from power-down.
-     - Transistor start-up run from power-down and the model's start-up. Not built.
+     - Start-up runs of bias and vco_dac from both supply ramps and from a pd release (doc/records/bias_startup.txt: tail settled 1.48 to 1.66 us after pd falls); the logic waits 128 reference cycles (2.56 us) after reset and after enable rises before it counts. Built.
    * - R2-2
      - Writing N during the search leaves the loop on the wrong band with no flag and no relock.
      - medium
      - The whole sequence restarts when ndiv changes or enable rises.
-     - Logic cases writing N during the search and in lock. Not built (logic).
+     - Logic cases ndiv_write_in_search and ndiv_write_in_lock. Built, passing.
    * - R2-3
      - A relock keeps the used-up bank code, so the next heating can run out of bank.
      - medium
      - The bank returns to 24 before every search unless overridden.
-     - Logic case that heats, relocks cold and heats again. Not built (logic).
+     - Logic case heat_relock_cold_heat. Built, passing.
    * - R2-4
      - No signal carries the PFD's phase error to the lock detector, so the lock windows are never tested on transistors.
      - medium
      - A phase-window block takes up and dn and gives the logic two flags, simulated with both error signs at every corner.
-     - Phase-window block bench. Not built.
+     - The phwin leaf's block check (benches/blocks_phwin.py) at every corner, both signs (doc/records/phwin_thresholds.txt), and the model bench's phwin fit. Built.
+   * - DR-20
+     - The reference current followed the supply and half the V-to-I was referred to vdd, so the oscillator pushed 608 MHz/V against a Kvco of 146 MHz/V, and a 50 mV supply drop in lock moved vctrl past vwh.
+     - high
+     - A beta-multiplier reference with start-up and pd, the fixed share through a filtered DAC, the V-to-I through its own DAC copy with no branch referred to vdd. Pushing under 10% of f per volt.
+     - The osc bench prints supply_pushing_pct_per_v in the bands for N = 13 and N = 20 at every corner (4.3 and -0.3 at tt, 2.7 and -1.3 at ss_hot, 6.3 and 4.8 at ff_cold, schematic). doc/records/loop_supply_step_tt.txt repeats the 50 mV drop in the transistor loop at tt: vctrl moved 2.6 mV, peak error 0.20 ns. Built, met.
+   * - DR-21
+     - The current chain alone put 873 pA/rtHz on the 2.1 mA tail at 1 MHz, about -75 dBc/Hz, which sinks the jitter row.
+     - high
+     - Fixed share through a DAC with its gate filtered below 10 kHz, V-to-I through a DAC copy on the band bits, long unit sources.
+     - benches/oscnoise.py gives the oscillator's phase noise by source and the tail noise, and the model bench prints both at every corner. At 1 GHz the whole oscillator reads -98.0 dBc/Hz at 1 MHz at tt and -98.8 at ss_hot against -95 and -93, with 56 and 37 pA/rtHz on the tail (doc/records/oscillator_noise_tt.txt, schematic, estimate). Built, met.
+   * - DR-22
+     - With cp_en high and up and dn low the pump leaked 15 to 17 nA at ss_hot and 171 to 178 nA at ff, 125 C, 1.71 V.
+     - medium
+     - High-threshold up switches and held source nodes, under 10 nA enabled and idle at every corner and crossing.
+     - benches/blocks_pump.py sweeps vctrl 0.45 to 1.35 V: worst 0.06, 0.97 and 0.06 nA at tt, ss_hot and ff_cold and 3.5 nA at ff, 125 C, 1.71 V (doc/records/pump_idle_leakage.txt, schematic). The model bench fits the enabled and idle leakage at every corner. Built, met. The other crossings wait for the crossing runs on signoff/pending (corner_crossings).
+   * - DR-23
+     - The divider's power-up edges left dn set, so with the reference leading by 2 ns the loop slipped a cycle and was still 0.42 ns off after 1.3 us.
+     - medium
+     - pfd_rst holds both PFD flops clear while the pump is off. The logic releases it on the falling edge of ref_clk, half a reference cycle after cp_en rises.
+     - doc/records/loop_reference_leads_tt.txt: the transistor loop at tt with the reference 2 ns ahead locks (locked = 1, no slip). The PFD block check tests a stray edge held clear by pfd_rst (doc/records/pfd_reset.txt), and the model bench's lock_time is taken from the worst starting phase. Built, met.
+   * - DR-24
+     - The new reference had no temperature target, and a Vgs/R or constant-gm reference would drift past what the bank covers.
+     - high
+     - Drift at fixed codes under 12% from -40 to 125 C at every corner, bands placed from the new reference's spread.
+     - The osc bench prints drift_pct in the bands for N = 13 and N = 20 at every corner (+3.4 and -2.5% at tt, +1.4 and -5.7% at ss_hot, +2.0 and -1.8% at ff_cold, schematic). The model bench ramps -40 to 125 C and back at N = 13 and 20 with the logic in the loop. Built, met.
+   * - DR-25
+     - A watchdog that samples ref_clk on fb_clk fires in lock, and a toggle bit fires about once in 250 cycles while the phase drifts through the flops' window.
+     - medium
+     - A 2-bit Gray count of ref_clk passed into the fb_clk domain through two flops, firing when it stays unchanged. We fire after 6 fb_clk cycles rather than 8, because 8 missed the 0.2 us lol limit at some fb_clk skews (doc/records/reference_stop_skew.txt).
+     - Logic cases reference_stop and moving_phase_offset (10,000 locked cycles). Built, passing.
+   * - DR-26
+     - The whole transistor loop took 23 to 28 minutes a corner, and the new blocks add devices to every run.
+     - medium
+     - The loop bench uses the two runs: a settling run with the oscillator and dividers behavioural, fitted at that corner, and ten reference cycles of the whole loop on transistors started in lock. ``make loop`` keeps the whole transistor run as a record.
+     - CPU table in the README, from the CI run. Built.
+   * - DR-27
+     - With enable low fb_clk stops, lol rises and, with auto_relock, a search runs on a stopped oscillator and ends in cal_fail.
+     - low
+     - While enable is low the sequence holds at its first step with lock clear and the detectors idle.
+     - Logic case enable_toggle. Built, passing.
+   * - DR-28
+     - The pump's gain near zero phase error was never measured.
+     - medium
+     - The model takes the pump's charge against up - dn width over -1 to +1 ns at three control voltages at every corner.
+     - The model bench prints the pump tables and the fitted gain near zero (pump_gain_a_0 to pump_gain_a_2) at every corner. Built.
+   * - DR-29
+     - The later divider cells were dynamic to shorten the loop run.
+     - low
+     - Three static CMOS divide-by-2/3 cells after the TSPC first cell, each of two pass-gate master-slave flops whose storage nodes are held by keepers in both clock phases.
+     - benches/blocks_divpfd.py counts every N exactly at every corner, at 1.4 GHz at ss_hot, from four start states, and after the clock stops for 10 us at 125 C at either level (doc/records/divider_static.txt, schematic). Built, met. Two findings stay open on signoff/pending: the divider has 160 transistors against the block check's budget of 130 (divider_transistors), and the TSPC first cell leaks while the clock is stopped, one stray fb_clk edge when stopped low and 21 to 69 uA when stopped high (divider_first_cell_hold).

@@ -162,6 +162,7 @@ Transistor loop too slow at 10 ps steps
 ---------------------------------------
 
 With a 10 ps time step the transistor loop ran at 2.5 s of CPU per ns of simulated time (tt, 653 transistors), so 2.5 us would have taken over 100 minutes. The run now uses ngspice's KLU solver and a 20 ps step, still 50 steps per oscillator cycle, which gives about 1.2 s per ns, and starts from the preset with an aligned 2 ns step, so 1.3 us after the pump is enabled suffices. The divider built from kit flip-flops was 244 of the 653 transistors, so its three later cells were redrawn as single-phase clock cells, which brings the divider to 121.
+
 Transistor count missed the kit's special nfet
 ----------------------------------------------
 
