@@ -1,0 +1,136 @@
+"""Figures of the loop bench's two runs: feedback count, divide ratio, correction sign, model gap."""
+
+import numpy
+
+import measure
+
+
+def _finite(values, name):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name} must be a non-empty one-dimensional array")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return values
+
+
+def _increasing(values, name):
+    values = _finite(values, name)
+    if numpy.any(numpy.diff(values) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return values
+
+
+# oscillator points
+
+def clock_frequency(time, volts, level, skip, cycles):
+    """Mean frequency over `cycles` whole periods after the first `skip` rising edges."""
+    if skip < 0 or cycles < 1 or int(skip) != skip or int(cycles) != cycles:
+        raise ValueError(f"skip and cycles must be counts, not {skip!r} and {cycles!r}")
+    edges = measure.crossings(time, volts, level, "rise")
+    if edges.size < skip + cycles + 1:
+        raise ValueError(f"{edges.size} rising edges, need {skip + cycles + 1}")
+    return cycles / (edges[skip + cycles] - edges[skip])
+
+
+# transistor run
+
+def edges_per_cycle(ref_edges, fb_edges, start, cycles):
+    """Feedback edges in each of `cycles` reference periods from the first reference edge after start.
+
+    A period is centred on its reference edge and reaches halfway to each neighbour, as
+    measure.cycle_slips counts them, so a feedback edge near its reference edge in lock sits in
+    the middle of its own period. The record must hold one reference edge beyond the last period.
+    """
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    fb_edges = numpy.asarray(fb_edges, dtype=float)
+    if fb_edges.size:
+        fb_edges = _increasing(fb_edges, "fb_edges")
+    if cycles < 1 or int(cycles) != cycles:
+        raise ValueError(f"cycles must be a positive count, not {cycles!r}")
+    first = int(numpy.searchsorted(ref_edges, start, side="right"))
+    if first == 0:
+        raise ValueError("no reference edge before start bounds the first period")
+    if first + cycles >= ref_edges.size:
+        raise ValueError(f"{ref_edges.size - first - 1} whole reference periods after start, need {cycles}")
+    centres = ref_edges[first - 1:first + cycles + 1]
+    bounds = 0.5 * (centres[:-1] + centres[1:])
+    return numpy.diff(numpy.searchsorted(fb_edges, bounds)).astype(int)
+
+
+def divide_ratios(fb_edges, clock_edges):
+    """Oscillator clock edges between each pair of consecutive feedback edges.
+
+    Every interval must lie inside the clock record, so a ratio is never cut short by its end.
+    """
+    fb_edges = _increasing(fb_edges, "fb_edges")
+    clock_edges = _increasing(clock_edges, "clock_edges")
+    if fb_edges.size < 2:
+        raise ValueError("need two feedback edges for a ratio")
+    if fb_edges[0] < clock_edges[0] or fb_edges[-1] > clock_edges[-1]:
+        raise ValueError("the feedback edges reach outside the clock record")
+    return numpy.diff(numpy.searchsorted(clock_edges, fb_edges)).astype(int)
+
+
+def samples_before(time, values, edges, guard):
+    """The trace `guard` before each edge, so a sample sees the previous cycle and not this one's pulse."""
+    time = _increasing(time, "time")
+    values = _finite(values, "values")
+    if values.size != time.size:
+        raise ValueError(f"time has {time.size} points and values has {values.size}")
+    edges = _finite(edges, "edges")
+    if not guard > 0:
+        raise ValueError("guard must be positive")
+    moments = edges - guard
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise ValueError("a sample moment lies outside the record")
+    return numpy.interp(moments, time, values)
+
+
+def correction_sign(vctrl_samples, offset_s):
+    """+1 when vctrl moved the way that removes a feedback offset of offset_s, -1 the wrong way, 0 for none.
+
+    A positive offset (feedback lagging) gives up pulses, which must raise vctrl and so the
+    frequency. The move is the last sample less the first.
+    """
+    samples = _finite(vctrl_samples, "vctrl_samples")
+    if samples.size < 2:
+        raise ValueError("need two vctrl samples")
+    if not numpy.isfinite(offset_s) or offset_s == 0:
+        raise ValueError("the offset must be a non-zero number")
+    move = samples[-1] - samples[0]
+    return int(numpy.sign(move) * numpy.sign(offset_s))
+
+
+# settling run against the model
+
+def cycle_errors(ref_edges, fb_edges, expected):
+    """Phase error at every reference edge, which must number exactly `expected`, each one kept."""
+    ref_edges = _increasing(ref_edges, "ref_edges")
+    if ref_edges.size != expected:
+        raise ValueError(f"{ref_edges.size} reference edges, expected {expected}")
+    kept, errors = measure.phase_errors(ref_edges, fb_edges)
+    if kept.size != expected:
+        raise ValueError(f"{expected - kept.size} reference edges have no feedback edge near them")
+    return errors
+
+
+def trajectory_gap(measured_s, model_s, step_index, step_s):
+    """Largest gap between two phase-error trajectories from step_index on, as a percentage of the step.
+
+    Both are indexed by reference edge from the same start. Returns the percentage and the index
+    of the cycle where it falls.
+    """
+    measured = _finite(measured_s, "measured_s")
+    model = _finite(model_s, "model_s")
+    if measured.size != model.size:
+        raise ValueError(f"{measured.size} measured cycles against {model.size} from the model")
+    if int(step_index) != step_index or not 0 <= step_index < measured.size:
+        raise ValueError(f"step index {step_index!r} is outside the {measured.size} cycles")
+    if not numpy.isfinite(step_s) or step_s == 0:
+        raise ValueError("the step must be a non-zero number")
+    gaps = numpy.abs(measured[step_index:] - model[step_index:])
+    worst = int(numpy.argmax(gaps))
+    return float(100 * gaps[worst] / abs(step_s)), step_index + worst
