@@ -166,7 +166,8 @@ def settling_deck(bench, core_text, band, vctrl, ref_edges, release, stop, max_s
 
              # routes as in the pll level
              "cw_ref_clk ref_clk 0 24f", "cw_fb_clk fb_clk 0 16f",
-             *[f"cw_{net} {net} 0 5.5f" for net in ("up", "upb", "dn", "dnb")],
+             "cw_up up 0 7f", "cw_upb upb 0 5.5f", "cw_dn dn 0 7f", "cw_dnb dnb 0 5.5f", "cw_pfd_rst pfd_rst 0 16f",
+             "cw_ph_in ph_in 0 16f", "cw_ph_out ph_out 0 16f",
              "cw_vctrl vctrl 0 31f", "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f",
              "cw_ibias_cp ibias_cp 0 25f", "cw_ibias_winc ibias_winc 0 25f", "cw_vmid vmid 0 24f",
              "cw_vwl vwl 0 25f", "cw_vwh vwh 0 25f",
