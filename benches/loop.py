@@ -47,7 +47,8 @@ def ties(names, bits):
 
 
 def includes(header, netlist):
-    return "\n".join([f".include {header}", f".include {netlist}", f".include {LEVELS / 'vco.spice'}",
+    return "\n".join([f".include {header}", f".include {netlist}", sim.gate_include(netlist),
+                      f".include {LEVELS / 'vco.spice'}",
                       f".include {LEVELS / 'divider.spice'}", f".include {LEVELS / 'pll.spice'}"])
 
 

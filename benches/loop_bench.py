@@ -77,7 +77,12 @@ class LoopBench(model_bench.Bench):
         self.group = "measurements"
 
     def includes(self, temperature=None):
-        return super().includes(temperature) + f"\n.include {PLL}"
+        # ngspice keeps the first of two definitions, so the netlist's own gates come before the kit's
+        lines = [f".include {self.header}", f".include {self.netlist}", self.gates]
+        lines += [f".include {path}" for path in (*model_bench.LEVELS, PLL)]
+        if temperature is not None and temperature != self.temperature:
+            lines.append(f".temp {temperature:g}")
+        return "\n".join(lines)
 
     def run(self, title, body, control, name, minutes=30):
         text = "\n".join([f"* loop bench, {title}", self.includes(), body, ".control", control, ".endc", ".end", ""])
@@ -140,7 +145,11 @@ def oscillator_body(bench, units_on):
                   f"cl_{net} clk_{net} 0 200f", f"cw_{net} {net} 0 7f"]
     lines += ["cw_ck ck 0 8.5f", "cw_ckb ckb 0 8.5f", "cw_ckd ckd 0 10f", "cw_fb_clk fb_clk 0 16f",
               "cw_ibias_vco ibias_vco 0 31f", "cw_vctrl vctrl 0 31f", "cw_vmid vmid 0 24f", "cw_vwl vwl 0 25f",
-              "cw_vwh vwh 0 25f", ".ic v(xvco.p1)=0 v(xvco.n1)=0.8", ".option method=trap"]
+              "cw_vwh vwh 0 25f", ".ic v(xvco.p1)=0 v(xvco.n1)=0.8",
+              # At ff_cold, band 12 and vctrl 1.14 V, gmin and source stepping both failed and the
+              # transient operating point ran for over 15 minutes. A teraohm from every node lets the
+              # first stepping converge and moves no current that the oscillator would notice.
+              ".option method=trap rshunt=1e12"]
     return "\n".join(lines)
 
 
@@ -280,6 +289,15 @@ def fit_parameters(raw):
     return loop, kept
 
 
+def measured_lock_point(raw):
+    """vctrl at N f_ref in the chosen band at mid-code, from the oscillator points alone."""
+    points = sorted((row[2], row[4]) for row in raw["oscillator"] if row[1] == raw["band"] and row[3] == MID_CODE)
+    if not points:
+        raise ValueError(f"no oscillator points in band {raw['band']}")
+    vctrl, frequency = zip(*points)
+    return loopcheck.lock_point(vctrl, frequency, N * F_REF)
+
+
 # settling run
 
 def settling_run(bench, params, raw, band, vctrl):
@@ -412,27 +430,32 @@ def main():
             print(f"loop bench, {name} failed: {error}", file=sys.stderr, flush=True)
             return None
 
-    # block measurements and the fit
+    # block measurements and the lock point
     raw = stage("block measurements", lambda: measure_blocks(bench))
+    band = raw and raw["band"]
+    measured_vctrl = raw and stage("lock point", lambda: measured_lock_point(raw))
+    if measured_vctrl:
+        results["lock_point"] = (band, measured_vctrl)
+
+    # fit, settling run and the model
     fitted = raw and stage("fit", lambda: fit_parameters(raw))
     if fitted:
-        from model import parameters
+        from model import parameters, runs
         from model.oscillator import Oscillator
 
         params, kept = fitted
         parameters.save(params, folder / "parameters.json")
-        band = raw["band"]
         vctrl = Oscillator(params).lock_vctrl(band, MID_CODE, params.temperature_c, N * F_REF)
         tuned = [row[2] for row in raw["oscillator"] if row[1] == band and row[3] == MID_CODE]
         if vctrl is None or not min(tuned) <= vctrl <= max(tuned):
-            failures.append(f"lock point: {vctrl} V lies outside the measured points of band {band}")
+            failures.append(f"lock point: the model's {vctrl} V lies outside the measured points of band {band}")
             fitted = None
 
     if fitted:
         print("fit: schematic block benches at this corner; the oscillator in the loop's loads at band "
               f"{band}, bank {MID_CODE}; {', '.join(kept)} stay at the plan's values (a phase step does not use them)")
         law = settling.law_at(params, band, MID_CODE)
-        for name, value in (("band", band), ("vctrl_lock_v", vctrl), ("f_mid_mhz", law.f_mid_hz / 1e6),
+        for name, value in (("band", band), ("model_vctrl_lock_v", vctrl), ("f_mid_mhz", law.f_mid_hz / 1e6),
                             ("kvco_over_f_per_v", law.gain_per_v), ("curvature_per_v2", law.curvature_per_v2),
                             ("pump_gain_ua", params.pump_gain_at(vctrl) * 1e6), ("c1_pf", params.c1_f * 1e12),
                             ("c2_pf", params.c2_f * 1e12), ("r_kohm", params.r_ohm / 1e3),
@@ -449,7 +472,6 @@ def main():
             results["settling"] = settled
             bench.group = "model"
             model_began = clock.process_time()
-            from model import runs
 
             trajectory = stage("model", lambda: runs.trajectory(
                 params, N, band, MID_CODE, vctrl, settled["errors"].size, reference_step_s=STEP,
@@ -462,10 +484,24 @@ def main():
                     results["gap"] = gap
                     results["model_errors"] = trajectory["errors_s"]
 
+    # The transistor run starts from the measured points' own lock point, so it runs at this
+    # corner even where the fit fails.
+    if measured_vctrl:
         bench.group = "transistor run"
-        locked_run = stage("transistor run", lambda: transistor_run(bench, band, vctrl))
+        locked_run = stage("transistor run", lambda: transistor_run(bench, band, measured_vctrl))
         if locked_run:
             results["transistor"] = locked_run
+
+        # the model from the transistor run's own start, as a second look at agreement
+        if locked_run and fitted:
+            errors = locked_run["errors"]
+            follow = stage("model from lock", lambda: runs.trajectory(
+                params, N, band, MID_CODE, vctrl, errors.size, step_cycle=1, start_error_s=float(errors[0])))
+            gap = follow and stage("comparison from lock", lambda: loopcheck.trajectory_gap(
+                errors, follow["errors_s"], 0, OFFSET))
+            if gap:
+                results["transistor_gap"] = gap
+                results["transistor_model_errors"] = follow["errors_s"]
     report(results, bench, failures, folder)
     print(f"loop bench Python CPU {clock.process_time() - began:.0f} s, {bench.decks} ngspice runs", file=sys.stderr)
     for failure in failures:
@@ -491,13 +527,21 @@ def report(results, bench, failures, folder):
         print(f"model against the settling run: largest gap at cycle {cycle}")
         print(f"step_error_pct = {percent:.4g}")
 
+    if "lock_point" in results:
+        band, vctrl = results["lock_point"]
+        print(f"lock point: band {band} at mid-code, vctrl where a quadratic through the oscillator points "
+              f"(transistors, schematic) reaches {N * F_REF / 1e6:g} MHz")
+        print(f"vctrl_lock_v = {vctrl:.6g}")
+
     locked_run = results.get("transistor")
     if locked_run:
         print("transistor run: the whole pll_loop on transistors (schematic) from lock, feedback "
               f"{OFFSET * 1e9:g} ns behind the reference when the pump starts, {LOCKED_CYCLES} reference cycles; "
               f"spur_dbc and power_mw come from these {LOCKED_CYCLES} cycles")
+        model = results.get("transistor_model_errors")
         for index, (count, error) in enumerate(zip(locked_run["counts"], locked_run["errors"])):
-            print(f"  cycle {index}  fb edges {count}  error {error * 1e9:+.4f} ns  "
+            against = f"  model {model[index] * 1e9:+.4f}" if model is not None else ""
+            print(f"  cycle {index}  fb edges {count}  error {error * 1e9:+.4f} ns{against}  "
                   f"vctrl {locked_run['vctrl_samples'][index]:.5f} V")
         count_ok = int(numpy.all(locked_run["counts"] == 1))
         ratio_ok = int(locked_run["ratios"].size >= LOCKED_CYCLES and numpy.all(locked_run["ratios"] == N))
@@ -510,11 +554,16 @@ def report(results, bench, failures, folder):
         print(f"transistor_vctrl_move_mv = {(samples[-1] - samples[0]) * 1e3:.4g}")
         print(f"transistor_first_error_ns = {locked_run['errors'][0] * 1e9:.4g}")
         print(f"transistor_last_error_ns = {locked_run['errors'][-1] * 1e9:.4g}")
+        if "transistor_gap" in results:
+            percent, cycle = results["transistor_gap"]
+            print(f"model from the same start: largest gap at cycle {cycle}, as a share of the {OFFSET * 1e9:g} ns offset")
+            print(f"transistor_model_gap_pct = {percent:.4g}")
         print(f"spur_dbc = {locked_run['spur_dbc']:.4g}")
         print(f"power_mw = {locked_run['power_mw']:.4g}")
 
     if settled and locked_run:
-        locked = int(settled["locked"] == 1 and count_ok and ratio_ok and locked_run["sign"] == 1)
+        locked = loopcheck.two_run_lock(settled["locked"], locked_run["counts"], locked_run["ratios"], N,
+                                        LOCKED_CYCLES, locked_run["sign"])
         print("locked: the settling run locks, and the transistor run shows one feedback edge per reference "
               "cycle, N oscillator cycles per feedback cycle and vctrl moving against the offset")
         print(f"locked = {locked}")
@@ -528,6 +577,8 @@ def report(results, bench, failures, folder):
         keep["settling_errors_s"] = settled["errors"].tolist()
     if "model_errors" in results:
         keep["model_errors_s"] = list(map(float, results["model_errors"]))
+    if locked_run:
+        keep["transistor_errors_s"] = locked_run["errors"].tolist()
     (folder / "loop_bench.json").write_text(json.dumps(keep, indent=1))
 
 

@@ -35,6 +35,44 @@ def clock_frequency(time, volts, level, skip, cycles):
     return cycles / (edges[skip + cycles] - edges[skip])
 
 
+def lock_point(vctrl_v, frequency_hz, target_hz, tolerance=2e-4):
+    """vctrl at which a band reaches target_hz, from a quadratic through its measured points.
+
+    The points must rise with vctrl, bracket the target and lie within `tolerance` (relative)
+    of the quadratic.
+    """
+    vctrl = _finite(vctrl_v, "vctrl_v")
+    frequency = _finite(frequency_hz, "frequency_hz")
+    if vctrl.size != frequency.size:
+        raise ValueError(f"{vctrl.size} vctrl points against {frequency.size} frequencies")
+    if vctrl.size < 3:
+        raise ValueError(f"{vctrl.size} points, need 3 for a quadratic")
+    order = numpy.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    if numpy.any(numpy.diff(vctrl) <= 0) or numpy.any(numpy.diff(frequency) <= 0):
+        raise ValueError("the frequency must rise with vctrl at distinct points")
+    if not frequency[0] <= target_hz <= frequency[-1]:
+        raise ValueError(f"{target_hz:.6g} Hz lies outside the measured {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    centre = vctrl.mean()
+    curve = numpy.polynomial.Polynomial.fit(vctrl - centre, frequency, 2).convert()
+    miss = numpy.max(numpy.abs(curve(vctrl - centre) / frequency - 1))
+    if miss > tolerance:
+        raise ValueError(f"a quadratic misses the points by {miss:.2g}, over {tolerance:g}")
+
+    # bisection between the two points that bracket the target
+    index = min(int(numpy.searchsorted(frequency, target_hz)), frequency.size - 1)
+    low, high = vctrl[max(index - 1, 0)] - centre, vctrl[index] - centre
+    if (curve(low) - target_hz) * (curve(high) - target_hz) > 0:
+        raise ValueError("the quadratic does not cross the target between its bracketing points")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (curve(middle) - target_hz) * (curve(low) - target_hz) > 0:
+            low = middle
+        else:
+            high = middle
+    return float(0.5 * (low + high) + centre)
+
+
 # transistor run
 
 def edges_per_cycle(ref_edges, fb_edges, start, cycles):
@@ -134,3 +172,23 @@ def trajectory_gap(measured_s, model_s, step_index, step_s):
     gaps = numpy.abs(measured[step_index:] - model[step_index:])
     worst = int(numpy.argmax(gaps))
     return float(100 * gaps[worst] / abs(step_s)), step_index + worst
+
+
+# the locked figure
+
+def two_run_lock(settling_locked, counts, ratios, n, cycles, sign):
+    """1 when the settling run locked and the transistor run held one feedback edge a cycle, N
+    oscillator cycles per feedback cycle over at least `cycles` feedback cycles, and a correction
+    of the right sign; else 0."""
+    if settling_locked not in (0, 1):
+        raise ValueError(f"the settling run's lock must be 0 or 1, not {settling_locked!r}")
+    if sign not in (-1, 0, 1):
+        raise ValueError(f"the correction sign must be -1, 0 or 1, not {sign!r}")
+    if int(n) != n or n < 1 or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"N and cycles must be positive counts, not {n!r} and {cycles!r}")
+    counts = _finite(counts, "counts")
+    ratios = _finite(ratios, "ratios")
+    if counts.size < cycles:
+        raise ValueError(f"{counts.size} counted cycles, need {cycles}")
+    held = numpy.all(counts == 1) and ratios.size >= cycles and numpy.all(ratios == n)
+    return int(bool(settling_locked == 1 and held and sign == 1))

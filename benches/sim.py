@@ -67,6 +67,15 @@ def netlist_path(folder):
     return path
 
 
+def gate_include(netlist):
+    """The kit's gate library for a deck, unless the netlist already includes it.
+
+    signoff's netlist holds only the kit gates that the leaves use, while the loop decks drive
+    controls through gates of their own.
+    """
+    return "" if str(STDCELLS) in Path(netlist).read_text() else f".include {STDCELLS}"
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", os.environ.get("DITRA_CORNER", "tt"))
 

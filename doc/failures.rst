@@ -357,3 +357,13 @@ PFD released on the reference edge it should compare
 ----------------------------------------------------
 
 The logic released pfd_rst on a rising edge of ref_clk, a clock-to-output delay after that edge, so the PFD never saw that reference edge. With the reference leading the feedback by 2 ns, the feedback edge then came first and the PFD read an 18 ns lead, the same mispairing the first loop showed before pfd_rst existed. This was found by reading the logic against the transistor loop bench, which releases pfd_rst midway between edge pairs for that reason. pfd_rst now falls on the falling edge of ref_clk, half a cycle after the pump starts, so the first comparison pairs the right edges for any error under 10 ns.
+
+Loop decks named kit gates that signoff's netlist does not hold
+----------------------------------------------------------------
+
+Under signoff the loop decks stopped at the first control driver with "unknown subckt: xcp_en ... sky130_fd_sc_hd__buf_2". The decks drive cp_en, pfd_rst and bank_step through kit buffers and load the logic's pins with clkbuf_1 inputs, but signoff's netlist carries only the kit gates that the leaves use, while the netlist that benches/sim.py builds for ``make loop`` includes the whole library. Every loop deck (benches/loop.py and the loop bench) now includes the kit's gate library after the netlist whenever the netlist does not already include it. ngspice keeps the first of two definitions, so the netlist's own copies of the leaves' gates are the ones simulated.
+
+Oscillator point at ff_cold found no operating point
+----------------------------------------------------
+
+The loop bench's oscillator points at ff_cold stopped in band 12 at vctrl 1.14 V. gmin stepping and source stepping both failed, and the transient operating point was still running after 15 minutes of CPU, where every other point took about 20 s (loop bench, ff_cold, schematic). The same deck with ``rshunt=1e12`` converged at the first stepping and ran the point in under 45 s at 1042 MHz. The oscillator points now carry that option. A teraohm at 1.9 V moves under 2 pA, which no figure of those points can see.

@@ -67,3 +67,50 @@ def test_supply_step_drops_50_mv_over_100_ns():
     points = numpy.array(text[text.index("(") + 1:text.index(")")].split(), dtype=float).reshape(-1, 2)
     assert numpy.allclose(points[:, 1], [1.8, 1.8, 1.75])
     assert numpy.allclose(points[:, 0], [0.0, 2e-6, 2.1e-6])
+
+
+# the loop bench's own stimulus and its gates
+
+import loop_bench  # noqa: E402
+import sim  # noqa: E402
+
+
+def test_reference_edges_span_the_run_one_period_apart():
+    edges = loop_bench.reference_edges(3e-9, 103e-9)
+    assert len(edges) == 6
+    assert numpy.allclose(numpy.diff(edges), 20e-9)
+    assert edges[0] == 3e-9 and edges[-1] == pytest.approx(103e-9)
+
+
+def test_bank_point_above_mid_code_turns_the_step_unit_on():
+    middle = loop_bench.MID_CODE
+    assert loop_bench.Point(18, 0.9, middle + 1, 1e9, 0.1).units_on == (middle, True)
+    assert loop_bench.Point(18, 0.9, middle - 1, 1e9, 0.1).units_on == (middle - 1, False)
+    assert loop_bench.Point(18, 0.9, middle, 1e9, 0.1).units_on == (middle, False)
+
+
+def test_point_run_covers_its_cycles_with_fifty_steps_each():
+    point = loop_bench.Point(18, 0.9, 24, 1e9, 0.1, cycles=20)
+    stop, step = point.times()
+    assert stop * 0.9e9 == pytest.approx(loop_bench.SKIP_CYCLES + 20 + 1.5)
+    assert 1 / (step * 1.1e9) == pytest.approx(loop_bench.STEPS_PER_CYCLE)
+
+
+def test_divider_ties_give_n_20():
+    ties = dict(loop_bench.divider_ties(20))
+    assert ties == {"p0": 0, "p1": 0, "p2": 1, "p3": 0, "ext": 0}
+
+
+def test_gates_are_included_only_where_the_netlist_lacks_them(tmp_path):
+    bare = tmp_path / "signoff.spice"
+    bare.write_text(".subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    assert loop.includes(tmp_path / "header.spice", bare).count(str(sim.STDCELLS)) == 1
+    built = tmp_path / "cells.spice"
+    built.write_text(f".include {sim.STDCELLS}\n")
+    assert str(sim.STDCELLS) not in loop.includes(tmp_path / "header.spice", built)
+    assert sim.gate_include(built) == ""
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        sim.gate_include(tmp_path / "nothing.spice")

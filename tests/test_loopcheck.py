@@ -210,3 +210,82 @@ def test_a_short_or_garbled_count_fails(skip, cycles):
         loopcheck.clock_frequency(time, volts, 0.9, skip, cycles)
     with pytest.raises(ValueError):
         loopcheck.clock_frequency(time[::-1], volts, 0.9, 4, 20)
+
+
+# the locked figure
+
+COUNTS = numpy.ones(10, dtype=int)
+RATIOS = numpy.full(10, 20)
+
+
+def test_two_runs_that_hold_give_lock():
+    assert loopcheck.two_run_lock(1, COUNTS, RATIOS, 20, 10, 1) == 1
+
+
+@pytest.mark.parametrize("settling, counts, ratios, sign", [
+    (0, COUNTS, RATIOS, 1),
+    (1, numpy.r_[COUNTS[:-1], 2], RATIOS, 1),
+    (1, numpy.r_[0, COUNTS[1:]], RATIOS, 1),
+    (1, COUNTS, numpy.full(10, 40), 1),
+    (1, COUNTS, numpy.full(10, 10), 1),
+    (1, COUNTS, numpy.r_[RATIOS[:-1], 21], 1),
+    (1, COUNTS, RATIOS[:9], 1),
+    (1, COUNTS, RATIOS, -1),
+    (1, COUNTS, RATIOS, 0)])
+def test_any_one_miss_clears_lock(settling, counts, ratios, sign):
+    assert loopcheck.two_run_lock(settling, counts, ratios, 20, 10, sign) == 0
+
+
+@pytest.mark.parametrize("settling, counts, ratios, sign", [
+    (None, COUNTS, RATIOS, 1), (2, COUNTS, RATIOS, 1), (1, None, RATIOS, 1), (1, COUNTS, None, 1),
+    (1, COUNTS[:5], RATIOS, 1), (1, numpy.r_[COUNTS[:-1], numpy.nan], RATIOS, 1), (1, COUNTS, [], 1),
+    (1, COUNTS, RATIOS, 2)])
+def test_a_lock_that_cannot_be_read_fails(settling, counts, ratios, sign):
+    with pytest.raises(ValueError):
+        loopcheck.two_run_lock(settling, counts, ratios, 20, 10, sign)
+
+
+# lock point from the oscillator points
+
+LOCK_VCTRL = numpy.array([0.7, 0.8, 0.9, 1.0, 1.1])
+
+
+def band_law(vctrl, gain=0.15, curvature=0.05):
+    offset = numpy.asarray(vctrl) - 0.9
+    return 960e6 * (1 + offset * (gain + curvature * offset))
+
+
+def test_lock_point_solves_the_band_law():
+    expected = 0.9 + (-0.15 + numpy.sqrt(0.15 ** 2 + 4 * 0.05 * (975e6 / 960e6 - 1))) / (2 * 0.05)
+    assert loopcheck.lock_point(LOCK_VCTRL, band_law(LOCK_VCTRL), 975e6) == pytest.approx(expected, abs=1e-6)
+
+
+def test_lock_point_catches_a_factor_of_two_in_gain():
+    single = loopcheck.lock_point(LOCK_VCTRL, band_law(LOCK_VCTRL, curvature=0), 975e6) - 0.9
+    double = loopcheck.lock_point(LOCK_VCTRL, band_law(LOCK_VCTRL, gain=0.3, curvature=0), 975e6) - 0.9
+    assert single == pytest.approx(2 * double, rel=1e-6)
+
+
+def test_lock_point_below_vmid_for_a_lower_target():
+    assert loopcheck.lock_point(LOCK_VCTRL, band_law(LOCK_VCTRL), 940e6) < 0.9 < \
+        loopcheck.lock_point(LOCK_VCTRL, band_law(LOCK_VCTRL), 980e6)
+
+
+def test_lock_point_ignores_the_order_of_the_points():
+    order = [3, 0, 4, 1, 2]
+    assert loopcheck.lock_point(LOCK_VCTRL[order], band_law(LOCK_VCTRL)[order], 975e6) == \
+        pytest.approx(loopcheck.lock_point(LOCK_VCTRL, band_law(LOCK_VCTRL), 975e6))
+
+
+@pytest.mark.parametrize("vctrl, frequency, target", [
+    (LOCK_VCTRL, band_law(LOCK_VCTRL), 1.1e9),
+    (LOCK_VCTRL, band_law(LOCK_VCTRL), 0.8e9),
+    (LOCK_VCTRL, band_law(LOCK_VCTRL)[::-1], 975e6),
+    (LOCK_VCTRL[:2], band_law(LOCK_VCTRL[:2]), 960e6),
+    (LOCK_VCTRL, band_law(LOCK_VCTRL)[:4], 975e6),
+    (LOCK_VCTRL, numpy.r_[band_law(LOCK_VCTRL)[:4], numpy.nan], 975e6),
+    (LOCK_VCTRL, band_law(LOCK_VCTRL) * numpy.array([1, 1, 1.01, 1, 1]), 975e6),
+    (None, band_law(LOCK_VCTRL), 975e6)])
+def test_a_lock_point_that_cannot_be_read_fails(vctrl, frequency, target):
+    with pytest.raises(ValueError):
+        loopcheck.lock_point(vctrl, frequency, target)
