@@ -35,11 +35,12 @@ def clock_frequency(time, volts, level, skip, cycles):
     return cycles / (edges[skip + cycles] - edges[skip])
 
 
-def lock_point(vctrl_v, frequency_hz, target_hz, tolerance=2e-4):
-    """vctrl at which a band reaches target_hz, from a quadratic through its measured points.
+def lock_point(vctrl_v, frequency_hz, target_hz, tolerance=2e-3):
+    """vctrl at which a band reaches target_hz, from a quadratic through the three points nearest it.
 
-    The points must rise with vctrl, bracket the target and lie within `tolerance` (relative)
-    of the quadratic.
+    The points must rise with vctrl, bracket the target and lie within `tolerance` (relative) of
+    one quadratic through them all, which catches a garbled point. The band's own curve is not
+    quite quadratic over 0.4 V (4e-4 at ss_hot), so the lock point comes from the local one.
     """
     vctrl = _finite(vctrl_v, "vctrl_v")
     frequency = _finite(frequency_hz, "frequency_hz")
@@ -54,14 +55,21 @@ def lock_point(vctrl_v, frequency_hz, target_hz, tolerance=2e-4):
     if not frequency[0] <= target_hz <= frequency[-1]:
         raise ValueError(f"{target_hz:.6g} Hz lies outside the measured {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
     centre = vctrl.mean()
-    curve = numpy.polynomial.Polynomial.fit(vctrl - centre, frequency, 2).convert()
-    miss = numpy.max(numpy.abs(curve(vctrl - centre) / frequency - 1))
+    overall = numpy.polynomial.Polynomial.fit(vctrl - centre, frequency, 2)
+    miss = numpy.max(numpy.abs(overall(vctrl - centre) / frequency - 1))
     if miss > tolerance:
         raise ValueError(f"a quadratic misses the points by {miss:.2g}, over {tolerance:g}")
 
-    # bisection between the two points that bracket the target
-    index = min(int(numpy.searchsorted(frequency, target_hz)), frequency.size - 1)
-    low, high = vctrl[max(index - 1, 0)] - centre, vctrl[index] - centre
+    # the bracketing pair and the nearer of its outer neighbours
+    upper = max(int(numpy.searchsorted(frequency, target_hz)), 1)
+    pair = [upper - 1, upper]
+    outer = [index for index in (upper - 2, upper + 1) if 0 <= index < vctrl.size]
+    third = min(outer, key=lambda index: abs(frequency[index] - target_hz))
+    chosen = sorted(pair + [third])
+    curve = numpy.polynomial.Polynomial.fit(vctrl[chosen] - centre, frequency[chosen], 2)
+
+    # bisection between the bracketing points
+    low, high = vctrl[pair[0]] - centre, vctrl[pair[1]] - centre
     if (curve(low) - target_hz) * (curve(high) - target_hz) > 0:
         raise ValueError("the quadratic does not cross the target between its bracketing points")
     for _ in range(60):

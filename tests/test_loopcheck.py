@@ -289,3 +289,13 @@ def test_lock_point_ignores_the_order_of_the_points():
 def test_a_lock_point_that_cannot_be_read_fails(vctrl, frequency, target):
     with pytest.raises(ValueError):
         loopcheck.lock_point(vctrl, frequency, target)
+
+
+def test_lock_point_follows_the_local_curve():
+    # band 25 at ss_hot (loop bench, schematic): 4e-4 off one quadratic over 0.4 V
+    vctrl = [0.6489, 0.7489, 0.8489, 0.9489, 1.0489]
+    frequency = [971.1526e6, 983.9304e6, 995.3092e6, 1006.8476e6, 1018.4611e6]
+    point = loopcheck.lock_point(vctrl, frequency, 1e9)
+    assert 0.8489 + 0.1 * (1e9 - 995.3092e6) / (1006.8476e6 - 995.3092e6) == pytest.approx(point, abs=2e-3)
+    local = numpy.polynomial.Polynomial.fit(vctrl[1:4], frequency[1:4], 2)
+    assert local(point) == pytest.approx(1e9, rel=1e-9)
