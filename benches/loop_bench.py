@@ -54,7 +54,9 @@ SETTLE_MAX_STEP = 50e-12
 # transistor run: the feedback lags the reference by OFFSET when the pump starts
 OFFSET = 0.5e-9
 LOCKED_CYCLES = 10
-PROBE = 60e-9
+# The divider's power-up edges can fall among the last three of the first probe (a 12 ns
+# period at ss_hot), so a longer probe follows before the lock point is refused.
+PROBES = (60e-9, 100e-9)
 PROBE_FIRST = 2e-9
 ENABLE_AFTER_FB = 5e-9
 SAMPLE_GUARD = 3e-9
@@ -375,15 +377,18 @@ def transistor_run(bench, band, vctrl):
     level = bench.vdd / 2
 
     # pump off: where the feedback edges fall, and the reference path's delay
-    body, control = pll_deck(bench, band, vctrl, reference_edges(PROBE_FIRST, PROBE), 2 * PROBE, PROBE)
-    bench.run("alignment", body, control, "align", minutes=25)
-    data = sim.read_wrdata(bench.folder / "pll.txt", PLL_NAMES)
-    feedback = measure.crossings(data["time"], data["fb_clk"], level, "rise")
-    reference = measure.crossings(data["time"], data["ref_clk"], level, "rise")
-    if feedback.size < 3 or reference.size < 1:
-        raise ValueError(f"alignment: {feedback.size} feedback and {reference.size} reference edges")
-    periods = numpy.diff(feedback[-3:])
-    if numpy.any(numpy.abs(periods * F_REF - 1) > 0.01):
+    for probe in PROBES:
+        body, control = pll_deck(bench, band, vctrl, reference_edges(PROBE_FIRST, probe), 2 * probe, probe)
+        bench.run("alignment", body, control, "align", minutes=25)
+        data = sim.read_wrdata(bench.folder / "pll.txt", PLL_NAMES)
+        feedback = measure.crossings(data["time"], data["fb_clk"], level, "rise")
+        reference = measure.crossings(data["time"], data["ref_clk"], level, "rise")
+        if feedback.size < 3 or reference.size < 1:
+            raise ValueError(f"alignment: {feedback.size} feedback and {reference.size} reference edges")
+        periods = numpy.diff(feedback[-3:])
+        if numpy.all(numpy.abs(periods * F_REF - 1) <= 0.01):
+            break
+    else:
         raise ValueError(f"alignment: feedback periods {periods * 1e9} ns at the lock point, not 20 ns")
     delay = reference[0] - PROBE_FIRST
     last = feedback[-1]

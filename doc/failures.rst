@@ -374,3 +374,8 @@ V-to-I pole fit refused the lock band at ss_hot
 At ss_hot the loop bench locks in band 25, and the model's fit of the V-to-I as one pole and a delay misses the tail current's phase by 0.743 deg below 5 MHz, over the fit's 0.5 deg (loop bench, ss_hot, schematic, .ac of vco_dac into the ring from 100 kHz). The transfer has a slow doublet there. The phase is already -0.65 deg at 100 kHz, -1.48 deg at 1 MHz and -2.34 deg at 2.66 MHz, and the magnitude falls 2.5% from 100 kHz to 3 MHz (0.2510 to 0.2448 mA/V) before it turns up again. The model bench measures band 16, where the same doublet is missed by 0.32 deg. With a 1 deg tolerance the fit would give 138 MHz and 1.44 ns, the doublet's lag taken up as delay, against 215 MHz and 0.52 ns at tt.
 
 The tolerance is left as the model sets it. Because the settling run's behavioural oscillator and the model share this fit, the step comparison could not show what the fit leaves out, so the loop bench prints no step_error_pct and no locked figure at ss_hot until the model describes the doublet (for example as a pole and zero pair measured from a lower start frequency) or the chain loses it. The transistor run used to start from the model's lock point and so failed with the fit. It now starts from a quadratic through the three oscillator points nearest 1 GHz and runs at every corner. A first version fitted one quadratic through all five points of the band with a 2e-4 tolerance and refused ss_hot and ff_cold, whose curves depart from one quadratic over 0.4 V by 4e-4 and 5.3e-4, so only the check for a garbled point uses all five, at 2e-3.
+
+Alignment probe caught a divider power-up edge at ss_hot
+--------------------------------------------------------
+
+Before the transistor run the loop bench runs the whole pll_loop with the pump off for 60 ns to find where the feedback edges fall, and refuses the lock point unless the last three edges are 20 ns apart within 1%. At ss_hot the edges fell at 8.2, 20.2 and 40.2 ns, the first of them a power-up edge of the divider, so the periods read 12.0 and 20.0 ns and the run stopped (loop bench, ss_hot, schematic). The oscillator itself ran at 999.87 MHz. A second probe of 100 ns now follows whenever the first one shows a period off by more than 1%, and the lock point is refused only if that one fails too.
