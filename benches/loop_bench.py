@@ -358,7 +358,8 @@ def pll_deck(bench, band, vctrl, ref_edges, enable, stop):
              # operating point instead, its start kicks the fixed share's filtered gate by 1.6 mV, which
              # then holds the oscillator 0.7% fast for tens of microseconds.
              f".ic v(vctrl)={vctrl:.6f} v(xpll.xlf.c1top)={vctrl:.6f} v(xpll.xvco.p1)=0 v(xpll.xvco.n1)=0.8",
-             ".options method=trap klu"]
+             # as in the oscillator points: without it the operating point at ff_cold never converged
+             ".options method=trap klu rshunt=1e12"]
     control = [f"tran {TRANSISTOR_STEP:.4e} {stop:.6e}",
                "wrdata pll.txt v(ref_clk) v(fb_clk) v(clk_i) i(vsupply) v(vctrl) v(xpll.ckd)"]
     return "\n".join(lines), "\n".join(control)

@@ -366,12 +366,14 @@ Under signoff the loop decks stopped at the first control driver with "unknown s
 Oscillator point at ff_cold found no operating point
 ----------------------------------------------------
 
-The loop bench's oscillator points at ff_cold stopped in band 12 at vctrl 1.14 V. gmin stepping and source stepping both failed, and the transient operating point was still running after 15 minutes of CPU, where every other point took about 20 s (loop bench, ff_cold, schematic). The same deck with ``rshunt=1e12`` converged at the first stepping and ran the point in under 45 s at 1042 MHz. The oscillator points now carry that option. A teraohm at 1.9 V moves under 2 pA, which no figure of those points can see.
+The loop bench's oscillator points at ff_cold stopped in band 12 at vctrl 1.14 V. gmin stepping and source stepping both failed, and the transient operating point was still running after 15 minutes of CPU, where every other point took about 20 s (loop bench, ff_cold, schematic). The same deck with ``rshunt=1e12`` converged at the first stepping and ran the point in under 45 s at 1042 MHz. The whole pll_loop at the ff_cold lock point failed the same way (its alignment run was still in the transient operating point after 14 minutes of CPU, and without the option a bare .op had not converged after 60 s, against 4 s with it). The oscillator points and both transistor-run decks now carry the option. A teraohm at 1.9 V moves under 2 pA, against the pump's 0.06 nA of idle leakage at tt, so no figure of those runs can see it.
 
 V-to-I pole fit refused the lock band at ss_hot
 -----------------------------------------------
 
 At ss_hot the loop bench locks in band 25, and the model's fit of the V-to-I as one pole and a delay misses the tail current's phase by 0.743 deg below 5 MHz, over the fit's 0.5 deg (loop bench, ss_hot, schematic, .ac of vco_dac into the ring from 100 kHz). The transfer has a slow doublet there. The phase is already -0.65 deg at 100 kHz, -1.48 deg at 1 MHz and -2.34 deg at 2.66 MHz, and the magnitude falls 2.5% from 100 kHz to 3 MHz (0.2510 to 0.2448 mA/V) before it turns up again. The model bench measures band 16, where the same doublet is missed by 0.32 deg. With a 1 deg tolerance the fit would give 138 MHz and 1.44 ns, the doublet's lag taken up as delay, against 215 MHz and 0.52 ns at tt.
+
+The same .ac from 1 kHz shows where the doublet comes from. The tail's gain is 0.282 mA/V at 1 kHz, 0.256 mA/V at 10 kHz and 0.251 mA/V at 100 kHz, with up to -3.3 deg at 3 kHz, so vctrl also reaches the fixed share and the filtered gate passes that path at low frequency. With filt_byp high the gain is a flat 0.284 mA/V up to 30 kHz and falls to 0.258 mA/V at 1 MHz with -5 deg, the microsecond path behind the filtered gate. The oscillator points start from an operating point at each vctrl, so their Kvco holds the slow path while the loop at 2 MHz sees about 13% less. The vctrl path into the fixed share belongs in vco_dac's own bench.
 
 The tolerance is left as the model sets it. Because the settling run's behavioural oscillator and the model share this fit, the step comparison could not show what the fit leaves out, so the loop bench prints no step_error_pct and no locked figure at ss_hot until the model describes the doublet (for example as a pole and zero pair measured from a lower start frequency) or the chain loses it. The transistor run used to start from the model's lock point and so failed with the fit. It now starts from a quadratic through the three oscillator points nearest 1 GHz and runs at every corner. A first version fitted one quadratic through all five points of the band with a 2e-4 tolerance and refused ss_hot and ff_cold, whose curves depart from one quadratic over 0.4 V by 4e-4 and 5.3e-4, so only the check for a garbled point uses all five, at 2e-3.
 
