@@ -381,3 +381,8 @@ Alignment probe caught a divider power-up edge at ss_hot
 --------------------------------------------------------
 
 Before the transistor run the loop bench runs the whole pll_loop with the pump off for 60 ns to find where the feedback edges fall, and refuses the lock point unless the last three edges are 20 ns apart within 1%. At ss_hot the edges fell at 8.2, 20.2 and 40.2 ns, the first of them a power-up edge of the divider, so the periods read 12.0 and 20.0 ns and the run stopped (loop bench, ss_hot, schematic). The oscillator itself ran at 999.87 MHz. A second probe of 100 ns now follows whenever the first one shows a period off by more than 1%, and the lock point is refused only if that one fails too.
+
+Whole transistor loop at tt no longer settles in 1.3 us
+-------------------------------------------------------
+
+With the new current chain, pfd_rst, phwin and the low-leakage pump, the whole pll_loop on transistors at tt (benches/loop.py, band 17, vctrl preset 0.857 V, reference 2 ns late) overshot to +0.48 ns at 0.58 us and was still 0.16 ns off 1.3 us after the pump started, so its locked figure read 0 against a 100 ps window (records/loop_full_tt.txt). The first loop settled in 0.58 us. The loop bench's settling run at tt, with the oscillator and dividers behavioural, overshoots to +0.33 ns and settles in 1.18 us, and the model follows it within 1% of the step (records/loop_bench_tt.txt), so the gap lies in what the behavioural oscillator leaves out. The V-to-I's .ac at tt in band 18 shows a 3% doublet (0.436 mA/V at 1 kHz, 0.423 mA/V at 1 to 3 MHz), which accounts for a tail of a few tens of picoseconds but not for 0.16 ns. The cause is not found yet. The next runs to make are the loop bench's settling run in band 17, and the whole loop with filt_byp high to remove the slow path into the fixed share.
