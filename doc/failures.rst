@@ -385,4 +385,4 @@ Before the transistor run the loop bench runs the whole pll_loop with the pump o
 Whole transistor loop at tt no longer settles in 1.3 us
 -------------------------------------------------------
 
-With the new current chain, pfd_rst, phwin and the low-leakage pump, the whole pll_loop on transistors at tt (benches/loop.py, band 17, vctrl preset 0.857 V, reference 2 ns late) overshot to +0.48 ns at 0.58 us and was still 0.16 ns off 1.3 us after the pump started, so its locked figure read 0 against a 100 ps window (records/loop_full_tt.txt). The first loop settled in 0.58 us. The loop bench's settling run at tt, with the oscillator and dividers behavioural, overshoots to +0.33 ns and settles in 1.18 us, and the model follows it within 1% of the step (records/loop_bench_tt.txt), so the gap lies in what the behavioural oscillator leaves out. The V-to-I's .ac at tt in band 18 shows a 3% doublet (0.436 mA/V at 1 kHz, 0.423 mA/V at 1 to 3 MHz), which accounts for a tail of a few tens of picoseconds but not for 0.16 ns. The cause is not found yet. The next runs to make are the loop bench's settling run in band 17, and the whole loop with filt_byp high to remove the slow path into the fixed share.
+With the new current chain, pfd_rst, phwin and the low-leakage pump, the whole pll_loop on transistors at tt (benches/loop.py, band 17, vctrl preset 0.857 V, reference 2 ns late) overshot to +0.48 ns at 0.58 us and was still 0.16 ns off 1.3 us after the pump started, so its locked figure read 0 against a 100 ps window (records/loop_full_tt.txt). The first loop settled in 0.58 us. The loop bench's settling run at tt, with the oscillator and dividers behavioural, overshoots to +0.33 ns and settles in 1.18 us, and the model follows it within 1% of the step (records/loop_bench_tt.txt), so the gap lies in what the behavioural oscillator leaves out. The V-to-I's .ac at tt in band 18 shows a 3% doublet (0.436 mA/V at 1 kHz, 0.423 mA/V at 1 to 3 MHz), which accounts for a tail of a few tens of picoseconds but not for 0.16 ns. The same deck with filt_byp high, which puts the microsecond path into the fixed share straight into the loop, overshot further to +1.03 ns and was 0.19 ns off at 1.38 us, with vctrl ending at 0.917 V against 0.874 V (schematic, tt, run build/scratch/byp). The bypass also moved the operating point, so that run does not separate the two effects. The cause is not found yet. The next run to make is the loop bench's settling run in band 17, beside the whole loop in band 18.
