@@ -451,3 +451,32 @@ Divider still flips fb_clk with the clock stopped low
 -----------------------------------------------------
 
 With static later cells the held-clock run at 125 C still shows one stray fb_clk edge while ckd is stopped low, and with ckd stopped high the divider draws 21 uA at ss_hot, 40 uA at tt and 69 uA at ff_cold while stopped (blocks_divpfd bench, records/divider_static.txt). Both come from the TSPC first cell, whose dynamic nodes the static cells cannot hold. With ckd low its mod_out stage floats and leaks from 0 to 1.8 V in about 0.6 us (tt models at 125 C), which gives the stray edge. With ckd high its precharged yq node leaks to about 1.0 V and both devices of the q stage conduct (node levels 8 us into the stop, read at tt only, runs build/holddbg/tt_low and tt_high). Every count after the restart is exact. Half-keepers on yq and on the mod_out stage of div23_tspc would remove both. This row is open.
+
+Loop decks named kit gates that signoff's netlist does not hold
+----------------------------------------------------------------
+
+Under signoff the loop decks stopped at the first control driver with "unknown subckt: xcp_en ... sky130_fd_sc_hd__buf_2". The decks drive cp_en, pfd_rst and bank_step through kit buffers and load the logic's pins with clkbuf_1 inputs, but signoff's netlist carries only the kit gates that the leaves use, while the netlist that benches/sim.py builds for ``make loop`` includes the whole library. Every loop deck (benches/loop.py and the loop bench) now includes the kit's gate library after the netlist whenever the netlist does not already include it. ngspice keeps the first of two definitions, so the netlist's own copies of the leaves' gates are the ones simulated.
+
+Oscillator point at ff_cold found no operating point
+----------------------------------------------------
+
+The loop bench's oscillator points at ff_cold stopped in band 12 at vctrl 1.14 V. gmin stepping and source stepping both failed, and the transient operating point was still running after 15 minutes of CPU, where every other point took about 20 s (loop bench, ff_cold, schematic). The same deck with ``rshunt=1e12`` converged at the first stepping and ran the point in under 45 s at 1042 MHz. The whole pll_loop at the ff_cold lock point failed the same way (its alignment run was still in the transient operating point after 14 minutes of CPU, and without the option a bare .op had not converged after 60 s, against 4 s with it). The oscillator points and both transistor-run decks now carry the option. A teraohm at 1.9 V moves under 2 pA, against the pump's 0.06 nA of idle leakage at tt, so no figure of those runs can see it.
+
+V-to-I pole fit refused the lock band at ss_hot
+-----------------------------------------------
+
+At ss_hot the loop bench locks in band 25, and the model's fit of the V-to-I as one pole and a delay misses the tail current's phase by 0.743 deg below 5 MHz, over the fit's 0.5 deg (loop bench, ss_hot, schematic, .ac of vco_dac into the ring from 100 kHz). The transfer has a slow doublet there. The phase is already -0.65 deg at 100 kHz, -1.48 deg at 1 MHz and -2.34 deg at 2.66 MHz, and the magnitude falls 2.5% from 100 kHz to 3 MHz (0.2510 to 0.2448 mA/V) before it turns up again. The model bench measures band 16, where the same doublet is missed by 0.32 deg. With a 1 deg tolerance the fit would give 138 MHz and 1.44 ns, the doublet's lag taken up as delay, against 215 MHz and 0.52 ns at tt.
+
+The same .ac from 1 kHz shows where the doublet comes from. The tail's gain is 0.282 mA/V at 1 kHz, 0.256 mA/V at 10 kHz and 0.251 mA/V at 100 kHz, with up to -3.3 deg at 3 kHz, so vctrl also reaches the fixed share and the filtered gate passes that path at low frequency. With filt_byp high the gain is a flat 0.284 mA/V up to 30 kHz and falls to 0.258 mA/V at 1 MHz with -5 deg, the microsecond path behind the filtered gate. The oscillator points start from an operating point at each vctrl, so their Kvco holds the slow path while the loop at 2 MHz sees about 13% less. The vctrl path into the fixed share belongs in vco_dac's own bench.
+
+The tolerance is left as the model sets it. Because the settling run's behavioural oscillator and the model share this fit, the step comparison could not show what the fit leaves out, so the loop bench prints no step_error_pct and no locked figure at ss_hot until the model describes the doublet (for example as a pole and zero pair measured from a lower start frequency) or the chain loses it. The transistor run used to start from the model's lock point and so failed with the fit. It now starts from a quadratic through the three oscillator points nearest 1 GHz and runs at every corner. A first version fitted one quadratic through all five points of the band with a 2e-4 tolerance and refused ss_hot and ff_cold, whose curves depart from one quadratic over 0.4 V by 4e-4 and 5.3e-4, so only the check for a garbled point uses all five, at 2e-3.
+
+Alignment probe caught a divider power-up edge at ss_hot
+--------------------------------------------------------
+
+Before the transistor run the loop bench runs the whole pll_loop with the pump off for 60 ns to find where the feedback edges fall, and refuses the lock point unless the last three edges are 20 ns apart within 1%. At ss_hot the edges fell at 8.2, 20.2 and 40.2 ns, the first of them a power-up edge of the divider, so the periods read 12.0 and 20.0 ns and the run stopped (loop bench, ss_hot, schematic). The oscillator itself ran at 999.87 MHz. A second probe of 100 ns now follows whenever the first one shows a period off by more than 1%, and the lock point is refused only if that one fails too.
+
+Whole transistor loop at tt no longer settles in 1.3 us
+-------------------------------------------------------
+
+With the new current chain, pfd_rst, phwin and the low-leakage pump, the whole pll_loop on transistors at tt (benches/loop.py, band 17, vctrl preset 0.857 V, reference 2 ns late) overshot to +0.48 ns at 0.58 us and was still 0.16 ns off 1.3 us after the pump started, so its locked figure read 0 against a 100 ps window (records/loop_full_tt.txt). The first loop settled in 0.58 us. The loop bench's settling run at tt, with the oscillator and dividers behavioural, overshoots to +0.33 ns and settles in 1.18 us, and the model follows it within 1% of the step (records/loop_bench_tt.txt), so the gap lies in what the behavioural oscillator leaves out. The V-to-I's .ac at tt in band 18 shows a 3% doublet (0.436 mA/V at 1 kHz, 0.423 mA/V at 1 to 3 MHz), which accounts for a tail of a few tens of picoseconds but not for 0.16 ns. The same deck with filt_byp high, which puts the microsecond path into the fixed share straight into the loop, overshot further to +1.03 ns and was 0.19 ns off at 1.38 us, with vctrl ending at 0.917 V against 0.874 V (schematic, tt, run build/scratch/byp). The bypass also moved the operating point, so that run does not separate the two effects. The cause is not found yet. The next run to make is the loop bench's settling run in band 17, beside the whole loop in band 18.
