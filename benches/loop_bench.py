@@ -271,7 +271,9 @@ def fit_parameters(raw):
     columns = list(zip(*raw["oscillator"]))
     fields.update(fits.fit_oscillator(*columns, raw["vmid_v"], bank_mid=MID_CODE))
     pole = raw["pole"]
-    fields.update(fits.fit_pole(pole["frequency_hz"], numpy.array(pole["transfer_re"]) + 1j * numpy.array(pole["transfer_im"])))
+    found, misses = model_bench.pole_fields(pole["frequency_hz"],
+                                            numpy.array(pole["transfer_re"]) + 1j * numpy.array(pole["transfer_im"]))
+    fields.update(found)
     fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
     for state in ("enabled", "disabled"):
         fields[f"leakage_{state}_a"] = fits.fit_leakage(raw["leakage"]["vctrl_v"], raw["leakage"][f"{state}_a"])
@@ -288,7 +290,7 @@ def fit_parameters(raw):
         raise ValueError(f"no measurement gives {', '.join(sorted(unexpected))}")
     loop = plan.replace(**fields, notes={"source": f"loop bench, schematic, {raw['corner']}",
                                          "plan_values": ", ".join(kept)})
-    return loop, kept
+    return loop, kept, misses
 
 
 def measured_lock_point(raw):
@@ -449,7 +451,11 @@ def main():
         from model import parameters, runs
         from model.oscillator import Oscillator
 
-        params, kept = fitted
+        params, kept, misses = fitted
+
+        # a V-to-I the model describes only loosely still runs the settling run, but no comparison
+        if misses:
+            results["pole_misses"] = misses
         parameters.save(params, folder / "parameters.json")
         vctrl = Oscillator(params).lock_vctrl(band, MID_CODE, params.temperature_c, N * F_REF)
         tuned = [row[2] for row in raw["oscillator"] if row[1] == band and row[3] == MID_CODE]
@@ -528,7 +534,9 @@ def report(results, bench, failures, folder):
         for name in ("settle_us", "peak_ns", "slips", "run_slips", "vctrl_end_v"):
             print(f"settling_{name} = {settled[name]:.6g}")
         print(f"settling_locked = {settled['locked']}")
-    if "gap" in results:
+    for miss in results.get("pole_misses", []):
+        print(f"note: V-to-I fit: {miss.replace('the phase margin', 'step_error_pct')}")
+    if "gap" in results and "pole_misses" not in results:
         percent, cycle = results["gap"]
         print(f"model against the settling run: largest gap at cycle {cycle}")
         print(f"step_error_pct = {percent:.4g}")
