@@ -119,14 +119,14 @@ class Bench:
         self.ports = blockmeasure.subckt_ports(text)
         self.decks = 0
 
-        # signoff's netlist holds only the kit gates that the leaves use, and the benches use more
-        self.gates = "" if str(sim.STDCELLS) in Path(self.netlist).read_text() else f".include {sim.STDCELLS}"
+        self.gates = sim.gate_include(self.netlist)
 
     def x(self, name, cell, parameters="", **nets):
         return blockmeasure.instance(name, cell, nets, self.ports, parameters)
 
     def includes(self, temperature=None):
-        lines = [f".include {self.header}", self.gates, f".include {self.netlist}"]
+        # ngspice keeps the first definition, so the netlist's own gates come before the library
+        lines = [f".include {self.header}", f".include {self.netlist}", self.gates]
         lines += [f".include {path}" for path in LEVELS]
         if temperature is not None and temperature != self.temperature:
             lines.append(f".temp {temperature:g}")
