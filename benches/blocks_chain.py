@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import sim  # noqa: E402
 
 VMID = 0.9
@@ -17,6 +18,9 @@ SUPPLY_RANGE = (1.71, 1.89)
 POLE_VCTRL = (0.45, 0.65, 0.9, 1.15, 1.35)
 CURVE_VCTRL = (0.0, 0.45, 0.65, 0.9, 1.15, 1.35)
 SPOT_HZ = 1e6
+FLAT_SWEEP = (20, 1e3, 3e8)
+FLAT_LOW_HZ = 1e3
+FLAT_LOOP_HZ = 2e6
 SETTLE_TOLERANCE = 0.01
 MID_CODE = 24
 # the ring's supply node while it runs, only to load the DAC in the start-up runs
@@ -83,6 +87,19 @@ def spot_density(frequency, density, at=SPOT_HZ):
     if not frequency[0] <= at <= frequency[-1]:
         raise ValueError(f"{at:.3g} Hz lies outside {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
     return float(numpy.exp(numpy.interp(math.log(at), numpy.log(frequency), numpy.log(density))))
+
+
+def gain_ratio(frequency, magnitude, low=FLAT_LOW_HZ, high=FLAT_LOOP_HZ):
+    """Gain at low over gain at high, each interpolated in log-log."""
+    frequency, magnitude = _pair(frequency, magnitude, "frequency and magnitude")
+    if numpy.any(frequency <= 0) or numpy.any(magnitude <= 0):
+        raise ValueError("frequency and magnitude must be positive")
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise ValueError(f"{low:.3g} and {high:.3g} Hz must lie in order within {frequency[0]:.3g} to "
+                         f"{frequency[-1]:.3g} Hz")
+    log_f, log_m = numpy.log(frequency), numpy.log(magnitude)
+    at_low, at_high = (numpy.interp(math.log(value), log_f, log_m) for value in (low, high))
+    return float(math.exp(at_low - at_high))
 
 
 def pushing_pct_per_v(f_low, f_high, f_nominal, v_low=SUPPLY_RANGE[0], v_high=SUPPLY_RANGE[1]):
@@ -242,6 +259,36 @@ def vtoi_pole(context, band):
     return poles
 
 
+def vtoi_flatness(context, band, vctrl):
+    """Tail current against vctrl from 1 kHz, filt_byp low, and one pole and a delay fitted to it."""
+    from model import fits
+
+    header, netlist, supply, folder = context
+    points, low, high = FLAT_SWEEP
+    body = [f"ac dec {points} {low:g} {high:g}", f"wrdata {folder / 'flat.txt'} i(vsense)"]
+    sim.run(chain_deck(header, netlist, band, vctrl, supply, body, f"V-to-I flatness, band {band}"), folder, "flat")
+    path = folder / "flat.txt"
+    if not path.exists():
+        raise sim.SimulationError(f"{path} was not written")
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3:
+        raise sim.SimulationError(f"{path.name} has {data.shape[1]} columns, expected 3")
+    frequency, transfer = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    magnitude = numpy.abs(transfer)
+    values = {f"flat_gain_ma_per_v_at_{at:g}_hz": float(numpy.interp(math.log(at), numpy.log(frequency), magnitude)) * 1e3
+              for at in (1e3, 1e4, 1e5, 1e6, FLAT_LOOP_HZ)}
+    values["flat_gain_ratio"] = gain_ratio(frequency, magnitude)
+    try:
+        found = fits.fit_pole(frequency, transfer)
+        values.update(flat_pole_mhz=found["pole_hz"] / 1e6, flat_delay_ps=found["vtoi_delay_s"] * 1e12)
+    except fits.FitError as error:
+        print(f"flatness fit: {error}", file=sys.stderr)
+        values["flat_fit_ok"] = 0.0
+    else:
+        values["flat_fit_ok"] = 1.0
+    return values
+
+
 def vtoi_curve(context, band):
     """Tail current over vctrl, ring attached."""
     header, netlist, supply, folder = context
@@ -270,10 +317,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--band", type=int, default=16, help="band code for the DC, noise and pole runs")
     parser.add_argument("--startup", action="store_true", help="only the three start-up cases")
+    parser.add_argument("--flatness", type=float, metavar="VCTRL",
+                        help="only the .ac of the tail from 1 kHz at this vctrl, filt_byp low")
     arguments = parser.parse_args()
     context = context_for("chain")
     values = {}
-    if not arguments.startup:
+    if arguments.flatness is not None:
+        values.update(vtoi_flatness(context, arguments.band, arguments.flatness))
+    elif not arguments.startup:
         values.update(reference(context, arguments.band))
         values.update(tail_noise(context, arguments.band, "band"))
         swept, current = vtoi_curve(context, arguments.band)
@@ -284,10 +335,11 @@ def main():
             values[f"dlni_dv_at_{vctrl:.2f}_v"] = float(numpy.interp(vctrl, swept, slope))
         for vctrl, pole in vtoi_pole(context, arguments.band).items():
             values[f"vtoi_pole_mhz_at_{vctrl:.2f}_v"] = pole / 1e6
-    for case in STARTUP_CASES:
+    for case in STARTUP_CASES if arguments.flatness is None else ():
         for key, value in startup(context, arguments.band, case).items():
             values[f"startup_{case}_{key}"] = value
-    print(f"# {sim.corner_name()}, band {arguments.band}, schematic")
+    where = "" if arguments.flatness is None else f", vctrl {arguments.flatness:g} V"
+    print(f"# {sim.corner_name()}, band {arguments.band}{where}, schematic")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

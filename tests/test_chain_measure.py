@@ -113,6 +113,46 @@ def test_spot_density_fails_outside_the_run_or_on_bad_input():
         blocks_chain.spot_density(None, numpy.full(21, 1e-11))
 
 
+# flatness of the V-to-I
+def doublet(frequency, zero_hz, pole_hz):
+    """Gain of 0.25 mA/V at DC that becomes pole_hz / zero_hz times that above both."""
+    s = 1j * frequency
+    return (1 + s / zero_hz) / (1 + s / pole_hz) * 2.5e-4
+
+
+def test_gain_ratio_of_a_doublet_between_the_two_frequencies():
+    frequency = numpy.logspace(3, 8, 101)
+    # zero at 5 kHz, pole at 5.75 kHz: 15% more gain at DC than above both
+    magnitude = numpy.abs(doublet(frequency, 5.75e3, 5e3))
+    assert blocks_chain.gain_ratio(frequency, magnitude) == pytest.approx(1.15, rel=0.005)
+    assert blocks_chain.gain_ratio(frequency, numpy.abs(doublet(frequency, 5e3, 5.75e3))) == \
+        pytest.approx(1 / 1.15, rel=0.005)
+
+
+def test_gain_ratio_of_a_flat_gain_is_one_and_interpolates_between_points():
+    frequency = numpy.array([1e2, 1e4, 1e7])
+    assert blocks_chain.gain_ratio(frequency, numpy.full(3, 3e-4)) == pytest.approx(1.0)
+    # a gain falling as 1/f reads 2000 between 1 kHz and 2 MHz
+    assert blocks_chain.gain_ratio(frequency, 1.0 / frequency) == pytest.approx(2000, rel=1e-9)
+
+
+def test_gain_ratio_fails_outside_the_run_or_on_bad_input():
+    frequency = numpy.logspace(3, 8, 11)
+    magnitude = numpy.ones(11)
+    with pytest.raises(ValueError):
+        blocks_chain.gain_ratio(numpy.logspace(4, 8, 11), magnitude)
+    with pytest.raises(ValueError):
+        blocks_chain.gain_ratio(frequency, magnitude, low=3e6, high=2e6)
+    with pytest.raises(ValueError):
+        blocks_chain.gain_ratio(frequency, numpy.where(frequency > 1e6, 0.0, 1.0))
+    with pytest.raises(ValueError):
+        blocks_chain.gain_ratio(frequency, magnitude[:-1])
+    with pytest.raises(ValueError):
+        blocks_chain.gain_ratio(frequency, None)
+    with pytest.raises(ValueError):
+        blocks_chain.gain_ratio(frequency, numpy.where(frequency > 1e6, numpy.nan, 1.0))
+
+
 # pushing, drift and the worst of them
 def test_pushing_of_a_known_slope():
     # 100 MHz/V at 1 GHz is 10% per volt, whichever way the supply moves it
