@@ -492,4 +492,4 @@ The change is to make gf a diode node. MH, 30 copies of the bias diode at a unit
 
 With the change the ratio is 1.0020 at ss_hot, 1.0012 at tt and 1.0004 at ff_cold (band 16, 0.9 V), and the pole fit passes (115 MHz and 1.69 ns at ss_hot, 175 MHz and 0.92 ns at tt). Every osc row is met at tt, ss_hot and ff_cold with at least 13% to spare, with supply pushing of 6.4, 4.5 and 8.7%/V and drift of 3.8, -5.1 and 2.3% (records/vtoi_doublet.txt).
 
-The change is not finished, for two reasons. The V-to-I pole at ss_hot in band 25 at 0.45 V fell from 76.4 to 63.6 MHz, under the 70 MHz of the design review. MH and the unit gates put a pole near 20 MHz on gf, above which the drain charge moves the fixed share again, so the doublet now sits inside the V-to-I's own roll-off. Twice the holding current (66.5 MHz) or MH at half the length (65.8 MHz) hardly helps, and even an ideal 10 nF gives only 73.7 MHz. The tail noise at 1 MHz in the bands for N = 20 also rose from 56.1 to 67.6 pA/rtHz at tt and from 37.2 to 52.4 at ss_hot, within the 80 and 120 of the plan but not near the old figures, because MH and MNH reach the fixed share unfiltered, and the chain draws 2.1 mW more. The cause underneath is that the fixed-share units have no headroom at ss_hot, where the ring needs 1.43 V in band 25. A fix that keeps the units saturated there (a lower ring supply in the top bands, or units at a lower density) would cut the drain charge at its source and is the next thing to try.
+The change is not finished, for two reasons. The V-to-I pole at ss_hot in band 25 at 0.45 V fell from 76.4 to 63.6 MHz, under the 70 MHz of the design review. MH and the unit gates put a pole near 20 MHz on gf, above which the drain charge moves the fixed share again, so the doublet now sits inside the V-to-I's own roll-off. Twice the holding current (66.5 MHz) or MH at half the length (65.8 MHz) hardly helps, and even an ideal 10 nF gives only 73.7 MHz. The tail noise at 1 MHz in the bands for N = 20 also rose from 56.1 to 67.6 pA/rtHz at tt and from 37.2 to 52.4 at ss_hot, within the 80 and 120 of the plan but not near the old figures, because MH and MNH reach the fixed share unfiltered, and the chain draws 2.1 mW more. The cause underneath is that the fixed-share units have no headroom at ss_hot, where the ring needs 1.43 V in band 25. A fix that keeps the units saturated there (a lower ring supply in the top bands, or units at a lower density) would cut the drain charge at its source and is the next thing to try. The model bench at ss_hot refused the new devices, which fall in none of the chain noise groups of the oscillator noise bench, so it gave no rows and no pm_min_deg.
