@@ -488,8 +488,8 @@ The tail's gain against vctrl had a slow doublet (benches/blocks_chain.py --flat
 
 We first suspected the V-to-I's tails and reference string (MT4, MP0, MPB), whose gates share gf. Moving them to a gate of their own, filtered from gf, only brought the ratio to 1.119 (ss_hot) and 1.026 (tt), and gf still moved as much. The charge comes from the fixed-share units themselves. Their drains d0 to d5 follow the ring supply (38 mV/V at ss_hot), and at ss_hot the ring needs 1.43 V in band 25, so F0 has 0.22 V across it against a vdsat of 0.24 V. Near triode its drain-gate capacitance is 0.76 pF of its 6.4 pF of gate, against 0.11 of 6.4 pF at tt. Halving the units' density everywhere on gf still left 1.103 and 1.022, because the overlap alone gives about 2% at tt. Holding gf with an ideal 10 nF (a diagnosis run, not a design) made the transfer flat at both corners (1.0017 and 1.0013), and so did an ideal buffer of 200 ohm (1.0024), while 1 kohm left 1.022.
 
-The change is to make gf a diode node. MH, 30 copies of the bias diode at a unit's density, carries about 1.1 mA from MNH, an NMOS sink whose gate gn is the filtered node (RF, now 0.42 Mohm, with about 75 pF of MNH's gate). The fixed units mirror MH, and gf sees about 130 ohm. MPX and MNX copy the bias current to the NMOS side. gn sits near 0.8 V, where SF alone hardly conducts at ss_hot (the first version took over 15 us to start), so SP and an inverter make the short a transmission gate. MNH is long for its channel noise and wide so that it stays saturated when gf falls to 0.38 V at ff_cold and 1.71 V, because at W = 12 um it sat near triode there and the tail followed the supply by 19%/V (ff_cold, band 4), against 13%/V before the change and 16.6%/V now.
+A first attempt made gf a diode node. MH, 30 copies of the bias diode at a unit's density, carries about 1.1 mA from MNH, an NMOS sink whose gate gn is the filtered node (RF, now 0.42 Mohm, with about 75 pF of MNH's gate). The fixed units mirror MH, and gf sees about 130 ohm. MPX and MNX copy the bias current to the NMOS side. gn sits near 0.8 V, where SF alone hardly conducts at ss_hot (the first version took over 15 us to start), so SP and an inverter make the short a transmission gate. MNH is long for its channel noise and wide so that it stays saturated when gf falls to 0.38 V at ff_cold and 1.71 V, because at W = 12 um it sat near triode there and the tail followed the supply by 19%/V (ff_cold, band 4), against 13%/V before the change and 16.6%/V now.
 
-With the change the ratio is 1.0020 at ss_hot, 1.0012 at tt and 1.0004 at ff_cold (band 16, 0.9 V), and the pole fit passes (115 MHz and 1.69 ns at ss_hot, 175 MHz and 0.92 ns at tt). Every osc row is met at tt, ss_hot and ff_cold with at least 13% to spare, with supply pushing of 6.4, 4.5 and 8.7%/V and drift of 3.8, -5.1 and 2.3% (records/vtoi_doublet.txt).
+With that attempt the ratio was 1.0020 at ss_hot, 1.0012 at tt and 1.0004 at ff_cold (band 16, 0.9 V), and the pole fit passes (115 MHz and 1.69 ns at ss_hot, 175 MHz and 0.92 ns at tt). Every osc row is met at tt, ss_hot and ff_cold with at least 13% to spare, with supply pushing of 6.4, 4.5 and 8.7%/V and drift of 3.8, -5.1 and 2.3% (records/vtoi_doublet.txt).
 
-The change is not finished, for two reasons. The V-to-I pole at ss_hot in band 25 at 0.45 V fell from 76.4 to 63.6 MHz, under the 70 MHz of the design review. MH and the unit gates put a pole near 20 MHz on gf, above which the drain charge moves the fixed share again, so the doublet now sits inside the V-to-I's own roll-off. Twice the holding current (66.5 MHz) or MH at half the length (65.8 MHz) hardly helps, and even an ideal 10 nF gives only 73.7 MHz. The tail noise at 1 MHz in the bands for N = 20 also rose from 56.1 to 67.6 pA/rtHz at tt and from 37.2 to 52.4 at ss_hot, within the 80 and 120 of the plan but not near the old figures, because MH and MNH reach the fixed share unfiltered, and the chain draws 2.1 mW more. The cause underneath is that the fixed-share units have no headroom at ss_hot, where the ring needs 1.43 V in band 25. A fix that keeps the units saturated there (a lower ring supply in the top bands, or units at a lower density) would cut the drain charge at its source and is the next thing to try. The model bench at ss_hot refused the new devices, which fall in none of the chain noise groups of the oscillator noise bench, so it gave no rows and no pm_min_deg.
+The attempt was not taken into vco_dac, which stays as it was before it, for two reasons. The V-to-I pole at ss_hot in band 25 at 0.45 V fell from 76.4 to 63.6 MHz, under the 70 MHz of the design review. MH and the unit gates put a pole near 20 MHz on gf, above which the drain charge moves the fixed share again, so the doublet now sits inside the V-to-I's own roll-off. Twice the holding current (66.5 MHz) or MH at half the length (65.8 MHz) hardly helps, and even an ideal 10 nF gives only 73.7 MHz. The tail noise at 1 MHz in the bands for N = 20 also rose from 56.1 to 67.6 pA/rtHz at tt and from 37.2 to 52.4 at ss_hot, within the 80 and 120 of the plan but not near the old figures, because MH and MNH reach the fixed share unfiltered, and the chain draws 2.1 mW more. The cause underneath is that the fixed-share units have no headroom at ss_hot, where the ring needs 1.43 V in band 25. A fix that keeps the units saturated there (a lower ring supply in the top bands, or units at a lower density) would cut the drain charge at its source and is the next thing to try. The model bench at ss_hot refused the new devices, which fall in none of the chain noise groups of the oscillator noise bench, so it gave no rows and no pm_min_deg. The doublet stays open on signoff/pending (vtoi_doublet), and the loop bench gives no step_error_pct at ss_hot while the model's fit misses it.
