@@ -2,18 +2,11 @@
 
 import numpy
 
+import blockmeasure
 import measure
 
 
-def _finite(values, name):
-    if values is None:
-        raise ValueError(f"{name} is missing")
-    values = numpy.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0:
-        raise ValueError(f"{name} must be a non-empty one-dimensional array")
-    if not numpy.all(numpy.isfinite(values)):
-        raise ValueError(f"{name} holds NaN or infinity")
-    return values
+_finite = blockmeasure._array
 
 
 def _increasing(values, name):
