@@ -493,3 +493,11 @@ A first attempt made gf a diode node. MH, 30 copies of the bias diode at a unit'
 With that attempt the ratio was 1.0020 at ss_hot, 1.0012 at tt and 1.0004 at ff_cold (band 16, 0.9 V), and the pole fit passes (115 MHz and 1.69 ns at ss_hot, 175 MHz and 0.92 ns at tt). Every osc row is met at tt, ss_hot and ff_cold with at least 13% to spare, with supply pushing of 6.4, 4.5 and 8.7%/V and drift of 3.8, -5.1 and 2.3% (records/vtoi_doublet.txt).
 
 The attempt was not taken into vco_dac, which stays as it was before it, for two reasons. The V-to-I pole at ss_hot in band 25 at 0.45 V fell from 76.4 to 63.6 MHz, under the 70 MHz of the design review. MH and the unit gates put a pole near 20 MHz on gf, above which the drain charge moves the fixed share again, so the doublet now sits inside the V-to-I's own roll-off. Twice the holding current (66.5 MHz) or MH at half the length (65.8 MHz) hardly helps, and even an ideal 10 nF gives only 73.7 MHz. The tail noise at 1 MHz in the bands for N = 20 also rose from 56.1 to 67.6 pA/rtHz at tt and from 37.2 to 52.4 at ss_hot, within the 80 and 120 of the plan but not near the old figures, because MH and MNH reach the fixed share unfiltered, and the chain draws 2.1 mW more. The cause underneath is that the fixed-share units have no headroom at ss_hot, where the ring needs 1.43 V in band 25. A fix that keeps the units saturated there (a lower ring supply in the top bands, or units at a lower density) would cut the drain charge at its source and is the next thing to try. The model bench at ss_hot refused the new devices, which fall in none of the chain noise groups of the oscillator noise bench, so it gave no rows and no pm_min_deg. The doublet stays open on signoff/pending (vtoi_doublet), and the loop bench gives no step_error_pct at ss_hot while the model's fit misses it.
+
+Second attempt on the V-to-I doublet: a capacitor on the fixed-share gate
+--------------------------------------------------------------------------
+
+A 170 pF pfet_01v8 capacitor from gf to vdd (L = 10 um, 40 devices of 50 um) holds gf against the units' drain charge without a holding diode, so the V-to-I pole is untouched. The flatness ratio fell from 1.151 to 1.017 at ss_hot in band 25 and from 1.033 to 1.005 at tt in band 18, and the loop bench's pole fit passed at ss_hot with step_error_pct at 2.4% (records/vtoi_doublet.txt). The start-up broke, though. With filt_byp high the bias's 38 uA must slew 205 pF instead of 35 pF, so the tail took 9.3 us after a 1 us supply ramp and 8.6 us after a pd release at ss_hot, against the 2.56 us the logic waits before its first count, and the model bench's fixed-filter record became shorter than three of the new time constants. The capacitor was not taken. A fix that keeps it needs a start-up path that charges gf faster than the bias current can while filt_byp is high, without setting the fixed share during the band search.
+
+The same run showed that the settling run at ss_hot misses the bench's 100 ps window for another reason. With the V-to-I flat the error still ended at +0.138 ns after 113 cycles, falling by 0.4 ps a cycle, and the model, fitted from the same blocks, read +0.113 ns. The loop at ss_hot appears to settle towards a static phase offset of about 0.1 ns. The static terms the model carries at ss_hot are the pump's idle leakage (0.97 nA enabled, 19 fC a reference cycle, about 0.27 ns of pump width at 70 uA) and its charge against width near zero, where the pump check reads -5.7 fC for an aligned comparison at 1.15 V. We have not yet split the offset between them. lock_corners at ss_hot therefore waits on the pump's ss_hot offsets (pump_aligned_charge on signoff/pending) more than on the doublet.
+
