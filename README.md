@@ -38,7 +38,7 @@ Every figure below is from schematic simulation (no layout is extracted yet) in 
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
 | I/Q spacing and duty cycle (iq_spacing, duty_cycle) | 3 deg, 2% on the extracted bench | not built | | | pending; block check only |
 
-The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. At ss_hot the settling run overshoots to +0.37 ns after the step and is still 0.14 ns off after 110 cycles, outside the bench's 100 ps window, and the V-to-I's .ac holds a slow doublet that the model's one pole and a delay miss by 0.74 deg, so the bench gives no step_error_pct there. Both stand on `signoff/pending` with the doublet (doc/failures.rst, "Fixed-share gate moved by the units' own drains"). `make loop` still runs the whole loop on transistors in one run, and at tt it is 0.16 ns off 1.3 us after the pump starts (doc/records/loop_full_tt.txt).
+The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. At ss_hot the settling run overshoots to +0.37 ns after the step and is still 0.14 ns off after 110 cycles, outside the bench's 100 ps window. The model fitted at ss_hot follows it (+0.11 ns there), and a run with the V-to-I held flat behaved the same, so the loop settles towards a static offset that the pump's ss_hot leakage and aligned charge set. The V-to-I's .ac also holds a slow doublet (15% at ss_hot, 3% at tt) that the model's one pole and a delay miss by 0.74 deg, so the bench gives no step_error_pct at ss_hot. Both stand on `signoff/pending`, with two recorded attempts on the doublet (doc/failures.rst and doc/records/vtoi_doublet.txt). `make loop` still runs the whole loop on transistors in one run, and at tt it is 0.16 ns off 1.3 us after the pump starts (doc/records/loop_full_tt.txt).
 
 Figures of the blocks beside the rows, from the same CI run and from the block checks:
 
