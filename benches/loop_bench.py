@@ -16,6 +16,7 @@ import blockmeasure  # noqa: E402
 import loopcheck  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import osc  # noqa: E402
 import settling  # noqa: E402
 import sim  # noqa: E402
 
@@ -157,47 +158,29 @@ def oscillator_body(bench, units_on):
 
 def oscillator_points(bench, points, tag):
     """Frequency at each point, one ngspice session per static bank group; short runs are retried longer."""
-    results = {}
-    pending = list(points)
-    for attempt in range(ATTEMPTS):
-        failed = []
-        for units_on in sorted({point.units_on[0] for point in pending}):
-            group = [point for point in pending if point.units_on[0] == units_on]
-            name = f"{tag}{attempt}_{units_on}"
-            control = ["set wr_singlescale", "save v(ckd)"]
-            for index, point in enumerate(group):
-                stop, step = point.times()
-                control += [f"alter vb{bit} dc={bench.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
-                control += [f"alter vbank_step dc={bench.vdd if point.units_on[1] else 0}",
-                            f"alter vctrl dc={point.vctrl:.6f}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                            f"wrdata {name}_{index}.txt v(ckd)"]
-            bench.run(f"oscillator points, {len(group)} at bank group {units_on}", oscillator_body(bench, units_on),
-                      "\n".join(control), name)
-            for index, point in enumerate(group):
-                data = sim.read_wrdata(bench.folder / f"{name}_{index}.txt", ["ckd"])
-                try:
-                    frequency = loopcheck.clock_frequency(data["time"], data["ckd"], bench.vdd / 2, SKIP_CYCLES,
-                                                          point.cycles)
-                except ValueError as short:
-                    failed.append((point, str(short)))
-                    point.margin = min(2 * point.margin + 0.2, 0.6)
-                    continue
-                if 1 / (frequency * numpy.max(numpy.diff(data["time"]))) < STEPS_PER_CYCLE:
-                    failed.append((point, "too few steps a cycle"))
-                    point.guess, point.margin = frequency, 0.05
-                    continue
-                results[(point.band, round(point.vctrl, 6), point.code)] = frequency
-        pending = [point for point, _ in failed]
-        if not pending:
-            return results
-    point, reason = failed[0]
-    raise ValueError(f"oscillator, band {point.band} at {point.vctrl} V, code {point.code}: {reason}")
+    def run_group(group, units_on, name):
+        control = ["set wr_singlescale", "save v(ckd)"]
+        for index, point in enumerate(group):
+            stop, step = point.times()
+            control += [f"alter vb{bit} dc={bench.vdd if point.band >> bit & 1 else 0}" for bit in range(5)]
+            control += [f"alter vbank_step dc={bench.vdd if point.units_on[1] else 0}",
+                        f"alter vctrl dc={point.vctrl:.6f}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                        f"wrdata {name}_{index}.txt v(ckd)"]
+        bench.run(f"oscillator points, {len(group)} at bank group {units_on}", oscillator_body(bench, units_on),
+                  "\n".join(control), name)
+
+    def read_point(name, index, point):
+        data = sim.read_wrdata(bench.folder / f"{name}_{index}.txt", ["ckd"])
+        frequency = loopcheck.clock_frequency(data["time"], data["ckd"], bench.vdd / 2, SKIP_CYCLES, point.cycles)
+        return frequency, 1 / (frequency * numpy.max(numpy.diff(data["time"]))), frequency
+
+    return osc.retry_points(points, tag, run_group, read_point,
+                            lambda point: (point.band, round(point.vctrl, 6), point.code),
+                            lambda point: f"oscillator, band {point.band} at {point.vctrl} V, code {point.code}")
 
 
 def measure_oscillator(bench, vmid):
     """Anchors at vmid, the band nearest N f_ref at vmid, then vctrl and bank steps in that band."""
-    import osc
-
     target = N * F_REF
     anchors = oscillator_points(bench, [Point(band, vmid, MID_CODE, osc.typical_guess(band, 0.9), 0.3, ANCHOR_CYCLES)
                                         for band in ANCHOR_BANDS], "anchor")

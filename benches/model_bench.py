@@ -82,7 +82,6 @@ BANK_CODES = (0, MID_CODE, BANK_UNITS)
 ANCHOR_MARGIN = 0.35
 DRIFT_MARGIN = 0.2
 TUNING_MARGIN = 0.08
-ATTEMPTS = 3
 
 # Six periods after the first, where the osc bench counts ten. Over the tt tables the two counts
 # differ by 270 ppm at most, a hundredth of a bank unit, and the oscillator step costs a third less.
@@ -729,39 +728,22 @@ def oscillator_deck(bench, points, units_on, temperature, tag):
 
 def oscillator_points(bench, points, temperature, tag):
     """Frequency of each point, rerun with a longer window or finer step where the first try fell short."""
-    results = {}
-    pending = list(points)
-    for attempt in range(ATTEMPTS):
-        failed = []
-        for units_on in sorted({point.units_on[0] for point in pending}):
-            group = [point for point in pending if point.units_on[0] == units_on]
-            name = f"{tag}{attempt}_{units_on}"
-            bench.decks += 1
-            sim.run(oscillator_deck(bench, group, units_on, temperature, name), bench.folder, name)
-            for index, point in enumerate(group):
-                path = bench.folder / f"{name}_{index}.txt"
-                if not path.exists():
-                    raise sim.SimulationError(f"{path.name} was not written")
-                data = numpy.loadtxt(path, ndmin=2)
-                if data.shape[1] != 4:
-                    raise ValueError(f"{path.name} has {data.shape[1]} columns, expected 4")
-                try:
-                    frequency, _ = osc.ring_frequency(data[:, 0], data[:, 1], data[:, 2], cycles=OSCILLATOR_CYCLES)
-                except ValueError as short:
-                    failed.append((point, str(short)))
-                    point.margin = min(2 * point.margin + 0.2, 0.6)
-                    continue
-                steps = 1 / (frequency * numpy.max(numpy.diff(data[:, 0])))
-                if steps < osc.STEPS_PER_CYCLE:
-                    failed.append((point, f"{steps:.0f} steps a cycle"))
-                    point.guess, point.margin = frequency, 0.05
-                    continue
-                results[(point.band, point.vctrl, point.code)] = frequency
-        pending = [point for point, _ in failed]
-        if not pending:
-            return results
-    point, reason = failed[0]
-    raise ValueError(f"{temperature:g} C, band {point.band} at {point.vctrl} V, code {point.code}: {reason}")
+    def run_group(group, units_on, name):
+        bench.decks += 1
+        sim.run(oscillator_deck(bench, group, units_on, temperature, name), bench.folder, name)
+
+    def read_point(name, index, point):
+        path = bench.folder / f"{name}_{index}.txt"
+        if not path.exists():
+            raise sim.SimulationError(f"{path.name} was not written")
+        data = numpy.loadtxt(path, ndmin=2)
+        if data.shape[1] != 4:
+            raise ValueError(f"{path.name} has {data.shape[1]} columns, expected 4")
+        frequency, _ = osc.ring_frequency(data[:, 0], data[:, 1], data[:, 2], cycles=OSCILLATOR_CYCLES)
+        return frequency, 1 / (frequency * numpy.max(numpy.diff(data[:, 0]))), frequency
+
+    return osc.retry_points(points, tag, run_group, read_point, lambda point: (point.band, point.vctrl, point.code),
+                            lambda point: f"{temperature:g} C, band {point.band} at {point.vctrl} V, code {point.code}")
 
 
 def measure_oscillator(bench, vmid):

@@ -158,9 +158,13 @@ def measure_point(path, vdd):
             "ckd_full": bool(swings[1][0] < 0.1 * vdd and swings[1][1] > 0.9 * vdd)}
 
 
-def run_points(points, context, tag, merged=True):
-    """Run the points, grouped by static bank, and rerun any that ended short or coarse."""
-    header, netlist, vdd, folder = context
+def retry_points(points, tag, run_group, read_point, key, describe):
+    """Run the points in one session per static bank group, and rerun any that ended short or coarse.
+
+    run_group(group, units_on, name) simulates a group; read_point(name, index, point) returns the
+    point's frequency, its time steps a cycle and its result, or raises ValueError for a short run.
+    A short run gets a longer window, a coarse one a guess at the measured frequency.
+    """
     results = {}
     pending = list(points)
     for attempt in range(ATTEMPTS):
@@ -168,24 +172,39 @@ def run_points(points, context, tag, merged=True):
         for units_on in sorted({point.units_on[0] for point in pending}):
             group = [point for point in pending if point.units_on[0] == units_on]
             name = f"{tag}{attempt}_{units_on}"
-            sim.run(deck(group, units_on, header, netlist, vdd, folder, name, merged), folder, name)
+            run_group(group, units_on, name)
             for index, point in enumerate(group):
                 try:
-                    result = measure_point(folder / f"{name}_{index}.txt", vdd if point.supply is None else point.supply)
+                    frequency, steps, result = read_point(name, index, point)
                 except ValueError as short:
                     failed.append((point, str(short)))
                     point.margin = min(2 * point.margin + 0.2, 0.6)
                     continue
-                if result["step_ratio"] < STEPS_PER_CYCLE:
-                    failed.append((point, f"{result['step_ratio']:.0f} steps a cycle"))
-                    point.guess, point.margin = result["f"], 0.05
+                if steps < STEPS_PER_CYCLE:
+                    failed.append((point, f"{steps:.0f} steps a cycle"))
+                    point.guess, point.margin = frequency, 0.05
                     continue
-                results[point.key] = result
+                results[key(point)] = result
         pending = [point for point, _ in failed]
         if not pending:
             return results
     point, reason = failed[0]
-    raise ValueError(f"band {point.band} at {point.vctrl} V, code {point.code}: {reason}")
+    raise ValueError(f"{describe(point)}: {reason}")
+
+
+def run_points(points, context, tag, merged=True):
+    """Run the points, grouped by static bank, and rerun any that ended short or coarse."""
+    header, netlist, vdd, folder = context
+
+    def run_group(group, units_on, name):
+        sim.run(deck(group, units_on, header, netlist, vdd, folder, name, merged), folder, name)
+
+    def read_point(name, index, point):
+        result = measure_point(folder / f"{name}_{index}.txt", vdd if point.supply is None else point.supply)
+        return result["f"], result["step_ratio"], result
+
+    return retry_points(points, tag, run_group, read_point, lambda point: point.key,
+                        lambda point: f"band {point.band} at {point.vctrl} V, code {point.code}")
 
 
 def typical_guess(band, vctrl):

@@ -469,7 +469,7 @@ At ss_hot the loop bench locks in band 25, and the model's fit of the V-to-I as 
 
 The same .ac from 1 kHz shows where the doublet comes from. The tail's gain is 0.282 mA/V at 1 kHz, 0.256 mA/V at 10 kHz and 0.251 mA/V at 100 kHz, with up to -3.3 deg at 3 kHz, so vctrl also reaches the fixed share and the filtered gate passes that path at low frequency. With filt_byp high the gain is a flat 0.284 mA/V up to 30 kHz and falls to 0.258 mA/V at 1 MHz with -5 deg, the microsecond path behind the filtered gate. The oscillator points start from an operating point at each vctrl, so their Kvco holds the slow path while the loop at 2 MHz sees about 13% less. The vctrl path into the fixed share belongs in vco_dac's own bench.
 
-The tolerance is left as the model sets it. Because the settling run's behavioural oscillator and the model share this fit, the step comparison could not show what the fit leaves out, so the loop bench prints no step_error_pct and no locked figure at ss_hot until the model describes the doublet (for example as a pole and zero pair measured from a lower start frequency) or the chain loses it. The transistor run used to start from the model's lock point and so failed with the fit. It now starts from a quadratic through the three oscillator points nearest 1 GHz and runs at every corner. A first version fitted one quadratic through all five points of the band with a 2e-4 tolerance and refused ss_hot and ff_cold, whose curves depart from one quadratic over 0.4 V by 4e-4 and 5.3e-4, so only the check for a garbled point uses all five, at 2e-3.
+The tolerance is left as the model sets it. Because the settling run's behavioural oscillator and the model share this fit, the step comparison could not show what the fit leaves out, so the loop bench prints no step_error_pct at ss_hot until the model describes the doublet (for example as a pole and zero pair measured from a lower start frequency) or the chain loses it. It first gave no locked figure there either, because the bench stopped at the fit, and lost the transistor run's spur and power with it. The settling run now takes a fit allowed up to 5 deg, as the model bench does for its bandwidth rows, prints the miss, and leaves out only step_error_pct. The transistor run used to start from the model's lock point and so failed with the fit. It now starts from a quadratic through the three oscillator points nearest 1 GHz and runs at every corner. A first version fitted one quadratic through all five points of the band with a 2e-4 tolerance and refused ss_hot and ff_cold, whose curves depart from one quadratic over 0.4 V by 4e-4 and 5.3e-4, so only the check for a garbled point uses all five, at 2e-3.
 
 Alignment probe caught a divider power-up edge at ss_hot
 --------------------------------------------------------
@@ -500,4 +500,9 @@ Second attempt on the V-to-I doublet: a capacitor on the fixed-share gate
 A 170 pF pfet_01v8 capacitor from gf to vdd (L = 10 um, 40 devices of 50 um) holds gf against the units' drain charge without a holding diode, so the V-to-I pole is untouched. The flatness ratio fell from 1.151 to 1.017 at ss_hot in band 25 and from 1.033 to 1.005 at tt in band 18, and the loop bench's pole fit passed at ss_hot with step_error_pct at 2.4% (records/vtoi_doublet.txt). The start-up broke, though. With filt_byp high the bias's 38 uA must slew 205 pF instead of 35 pF, so the tail took 9.3 us after a 1 us supply ramp and 8.6 us after a pd release at ss_hot, against the 2.56 us the logic waits before its first count, and the model bench's fixed-filter record became shorter than three of the new time constants. The capacitor was not taken. A fix that keeps it needs a start-up path that charges gf faster than the bias current can while filt_byp is high, without setting the fixed share during the band search.
 
 The same run showed that the settling run at ss_hot misses the bench's 100 ps window for another reason. With the V-to-I flat the error still ended at +0.138 ns after 113 cycles, falling by 0.4 ps a cycle, and the model, fitted from the same blocks, read +0.113 ns. The loop at ss_hot appears to settle towards a static phase offset of about 0.1 ns. The static terms the model carries at ss_hot are the pump's idle leakage (0.97 nA enabled, 19 fC a reference cycle, about 0.27 ns of pump width at 70 uA) and its charge against width near zero, where the pump check reads -5.7 fC for an aligned comparison at 1.15 V. We have not yet split the offset between them. lock_corners at ss_hot therefore waits on the pump's ss_hot offsets (pump_aligned_charge on signoff/pending) more than on the doublet.
+
+Model bench found no phwin in signoff's netlist
+-----------------------------------------------
+
+The first CI run with the model bench stopped at every corner with "pump run: cell phwin is not in the netlists" (signoff, schematic). The bench's pump run loads the pfd with the phase window as the loop does, but [[bench]] model in signoff/ditra.toml listed the cells before phwin was drawn, and signoff writes only the listed cells into the netlist. phwin is now in the bench's cell list. The same run's loop bench stopped on kit gates its own decks drive (see "Loop decks named kit gates that signoff's netlist does not hold").
 

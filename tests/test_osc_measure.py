@@ -125,3 +125,40 @@ def test_figures_pick_the_worst_band():
     assert values["overlap_min_pct"] < reference["overlap_min_pct"] - 5
     assert values["kvco_over_f_max"] > reference["kvco_over_f_max"]
     assert values["kvco_over_f_min"] < reference["kvco_over_f_min"]
+
+
+class _Point:
+    def __init__(self, band, guess, margin=0.1):
+        self.band, self.vctrl, self.code = band, 0.9, 24
+        self.guess, self.margin = guess, margin
+        self.units_on = (24, False)
+
+
+def test_retry_points_reruns_short_and_coarse_points_and_keeps_each_result():
+    points = [_Point(0, 5e8), _Point(1, 6e8), _Point(2, 7e8)]
+    runs, tries = [], {}
+
+    def run_group(group, units_on, name):
+        runs.append((name, [point.band for point in group]))
+
+    def read_point(name, index, point):
+        tries[point.band] = tries.get(point.band, 0) + 1
+        if point.band == 1 and tries[1] == 1:
+            raise ValueError("3 rising edges, need 12")
+        steps = 20 if point.band == 2 and tries[2] == 1 else 80
+        return 7.2e8 if point.band == 2 else point.guess, steps, f"band {point.band}"
+
+    results = osc.retry_points(points, "t", run_group, read_point, lambda point: point.band, str)
+    assert results == {0: "band 0", 1: "band 1", 2: "band 2"}
+    assert runs == [("t0_24", [0, 1, 2]), ("t1_24", [1, 2])]
+    assert points[1].margin == pytest.approx(0.4)
+    assert points[2].guess == 7.2e8 and points[2].margin == 0.05
+
+
+def test_retry_points_gives_up_after_its_attempts():
+    def read_point(name, index, point):
+        raise ValueError("no edges")
+
+    with pytest.raises(ValueError, match="band 3: no edges"):
+        osc.retry_points([_Point(3, 5e8)], "t", lambda *args: None, read_point, lambda point: point.band,
+                         lambda point: f"band {point.band}")

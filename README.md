@@ -38,23 +38,23 @@ Every figure below is from schematic simulation (no layout is extracted yet) in 
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
 | I/Q spacing and duty cycle (iq_spacing, duty_cycle) | 3 deg, 2% on the extracted bench | not built | | | pending; block check only |
 
-The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. At ss_hot the settling run overshoots to +0.37 ns after the step and is still 0.14 ns off after 110 cycles, outside the bench's 100 ps window. The model fitted at ss_hot follows it (+0.11 ns there), and a run with the V-to-I held flat behaved the same, so the loop settles towards a static offset that the pump's ss_hot leakage and aligned charge set. The V-to-I's .ac also holds a slow doublet (15% at ss_hot, 3% at tt) that the model's one pole and a delay miss by 0.74 deg, so the bench gives no step_error_pct at ss_hot. Both stand on `signoff/pending`, with two recorded attempts on the doublet (doc/failures.rst and doc/records/vtoi_doublet.txt). `make loop` still runs the whole loop on transistors in one run, and at tt it is 0.16 ns off 1.3 us after the pump starts (doc/records/loop_full_tt.txt).
+The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. At ss_hot the settling run overshoots to +0.37 ns after the step and is still 0.14 ns off after 110 cycles, outside the bench's 100 ps window. The model fitted at ss_hot follows it (+0.11 ns there), and a run with the V-to-I held flat behaved the same, so the loop appears to settle towards a static offset of about 0.1 ns, most likely from the pump's ss_hot leakage and aligned charge, which are not yet split. The V-to-I's .ac also holds a slow doublet (15% at ss_hot, 3% at tt) that the model's one pole and a delay miss by 0.74 deg, so the bench gives no step_error_pct at ss_hot. Both stand on `signoff/pending`, with two recorded attempts on the doublet (doc/failures.rst and doc/records/vtoi_doublet.txt). `make loop` still runs the whole loop on transistors in one run, and at tt it is 0.16 ns off 1.3 us after the pump starts (doc/records/loop_full_tt.txt).
 
 Figures of the blocks beside the rows, from the same CI run and from the block checks:
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
 | Oscillator phase noise at 1 MHz from 1 GHz, whole chain (N = 20 band) | -98.0 dBc/Hz | -98.8 dBc/Hz | -97.2 dBc/Hz | schematic .noise and ISF, estimate, model bench |
-| The same, by source: ring, fixed share, V-to-I | -110.1, -108.2, -98.7 | -109.6, -109.5, -99.6 | -110.6, -108.1, -97.8 | model bench (dBc/Hz at the band's own frequency) |
+| The same, by source: ring, fixed share, V-to-I | -110.1, -108.2, -98.7 | -109.6, -109.5, -99.6 | -110.6, -108.1, -97.8 | schematic .noise and ISF, estimate, model bench (dBc/Hz at the band's own frequency) |
 | Tail current noise at 1 MHz, bands for N = 13 and 20 | 32, 56 pA/rtHz | 35, 37 pA/rtHz | 30, 52 pA/rtHz | schematic, osc bench |
-| Jitter at N = 13 and N = 20 | 3.99, 3.41 ps | 3.85, 3.46 ps | 3.70, 3.55 ps | model bench |
+| Jitter at N = 13 and N = 20 | 3.99, 3.41 ps | 3.85, 3.46 ps | 3.70, 3.55 ps | model with .noise and ISF estimates, model bench |
 | Pump leakage, cp_en high, up and dn low, 0.45 to 1.35 V | 0.06 nA | 0.97 nA | 0.06 nA | schematic, benches/blocks_pump.py (doc/records/pump_idle_leakage.txt); 3.5 nA at ff, 125 C, 1.71 V |
 | Phase window ph_in and ph_out thresholds | 1.45, 5.88 ns | 1.84, 7.38 ns | 1.15, 4.88 ns | schematic, benches/blocks_phwin.py (doc/records/phwin_thresholds.txt) |
 | PFD reset pulse | 315 to 336 ps | 447 to 474 ps | 225 to 240 ps | schematic, benches/blocks_divpfd.py |
 | Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt) |
 | Bias start-up after a 1 us supply ramp, reference and tail | 1.42, 2.34 us | 1.58, 2.26 us | 1.29, 2.12 us | schematic, benches/blocks_chain.py (doc/records/bias_startup.txt) |
 
-Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 2.6 mV with 0.20 ns of peak error (loop_supply_step_tt.txt). The plots are doc/plots/tuning_tt.png, lock_tt.png, bank_step_tt.png and phase_noise_tt.png.
+Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 2.6 mV with 0.20 ns of peak error (loop_supply_step_tt.txt). The plots are doc/plots/tuning_tt.png and phase_noise_tt.png from the current chain (schematic), and lock_tt.png and bank_step_tt.png from the first cut of the loop before the current chain, pfd_rst and phwin (schematic, `make loop` and `make bank-step` on that design), which have not been run again since.
 
 Both planted faults are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (5.35 to 6.09 MHz), and tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails the logic bench in 10 cases (doc/records/fault_vtoi_bypass.txt).
 
