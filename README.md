@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models, or from the sampled loop model fitted to those simulations where the source column says model. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 4570fc5 on 2026-12-20, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop and logic, results under build/signoff/ditra/spec). Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models, or from the sampled loop model fitted to those simulations where the source column says model. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 1768a46 on 2026-12-20, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop and logic, results under build/signoff/ditra/spec). Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -60,13 +60,13 @@ Both planted faults are [[fault]] entries of signoff/ditra.toml. tests/faults/vt
 
 ## CPU time per corner
 
-Measured by the same CI run on one core each, with the corners and benches sharing the machine's eight cores. The sign-off's spec check took 18 minutes of wall time.
+Measured by the same CI run on one core each, with the corners and benches sharing the machine's eight cores. The whole of `.ci/run` took 28.5 minutes, the sign-off's spec check 19 of them and its faults check 8.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 3.1 | 2.9 | 3.7 | 32 bands at three control voltages, the bank codes, pushing and drift |
-| model | 8.5 | 8.2 | 9.1 | block measurements 3 to 4, noise 2, logic in the loop 3 |
-| loop | 14.2 | 14.2 | 15.0 | measurements 4 to 6, settling run 5, ten transistor cycles 4 to 5 |
+| osc | 3.3 | 2.9 | 3.9 | 32 bands at three control voltages, the bank codes, pushing and drift |
+| model | 8.9 | 8.6 | 9.3 | block measurements 3 to 4, noise 2.2 to 2.5, logic in the loop 2.7 to 2.9; the specification allows 10 |
+| loop | 13.3 | 13.8 | 15.9 | measurements 4.6 to 5.7, settling run 4.5 to 4.7, ten transistor cycles 4.0 to 5.6; the budget is 30 |
 | logic | 0.3 | | | 21 cases, no corner |
 
 ## Using the repository
