@@ -292,7 +292,8 @@ def settling_run(bench, params, raw, band, vctrl):
     law = settling.law_at(params, band, MID_CODE)
     feedback_path = raw["feedback_path_s"]
     core = settling.core("osc_divider", law, N, F_REF, params.pole_hz, params.vtoi_delay_s,
-                         params.divider_delay_s - feedback_path, SETTLE_ORIGIN, bench.vdd)
+                         params.divider_delay_s - feedback_path, SETTLE_ORIGIN, bench.vdd,
+                         doublets=list(zip(params.vtoi_doublet_ratio, params.vtoi_doublet_tau_s)))
 
     # reference edges reach ref_clk with the feedback's first edge, then step late
     first = SETTLE_ORIGIN + feedback_path - raw["reference_path_s"] - bench.ref_rise / 2
@@ -455,6 +456,10 @@ def main():
                             ("pump_gain_ua", params.pump_gain_at(vctrl) * 1e6), ("c1_pf", params.c1_f * 1e12),
                             ("c2_pf", params.c2_f * 1e12), ("r_kohm", params.r_ohm / 1e3),
                             ("pole_mhz", params.pole_hz / 1e6), ("vtoi_delay_ps", params.vtoi_delay_s * 1e12),
+                            *[(f"vtoi_doublet_{index}_ratio", ratio)
+                              for index, ratio in enumerate(params.vtoi_doublet_ratio)],
+                            *[(f"vtoi_doublet_{index}_tau_us", tau * 1e6)
+                              for index, tau in enumerate(params.vtoi_doublet_tau_s)],
                             ("divider_delay_ps", params.divider_delay_s * 1e12),
                             ("refbuf_delay_ps", params.refbuf_delay_s * 1e12),
                             ("pfd_reset_ps", params.pfd_reset_s * 1e12),

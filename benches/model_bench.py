@@ -86,10 +86,13 @@ TUNING_MARGIN = 0.08
 # Six periods after the first, where the osc bench counts ten. Over the tt tables the two counts
 # differ by 270 ppm at most, a hundredth of a bank unit, and the oscillator step costs a third less.
 OSCILLATOR_CYCLES = 6
-POLE_SWEEP = (10, 1e5, 3e9)
+# The V-to-I sweep starts far below its slow doublets (about 4 kHz), so the fit sees the gain at
+# DC that the oscillator points give the model. tail_pole_hz is read from TAIL_POLE_FROM up.
+POLE_SWEEP = (10, 10, 3e9)
+TAIL_POLE_FROM = 1e5
 TUNING_STEP = 0.05
 
-# largest phase miss of the V-to-I pole and delay that still gives the bandwidth rows
+# largest miss of the V-to-I fit that still gives the bandwidth rows
 POLE_MISS_DEG = 5.0
 
 # the fixed share's filter: a band change, then six time constants of a 5 kHz filter
@@ -802,7 +805,11 @@ def summary(raw):
         figures["preset_settle_s"] = raw["preset"]["settle_s"]
     if "pole" in raw:
         transfer = numpy.array(raw["pole"]["transfer_re"]) + 1j * numpy.array(raw["pole"]["transfer_im"])
-        figures["tail_pole_hz"] = blockmeasure.pole_frequency(raw["pole"]["frequency_hz"], numpy.abs(transfer))
+        frequency = numpy.array(raw["pole"]["frequency_hz"])
+        if frequency.size != transfer.size:
+            raise ValueError("the pole record's frequency and transfer differ in length")
+        above = frequency >= TAIL_POLE_FROM * (1 - 1e-9)
+        figures["tail_pole_hz"] = blockmeasure.pole_frequency(frequency[above], numpy.abs(transfer[above]))
         tail = numpy.array(raw["pole"]["tail_a"])
         figures["tail_a_at_vmid"] = float(numpy.interp(VMID, raw["pole"]["vctrl_v"], tail))
         figures["vtoi_span_a"] = float(numpy.interp(1.35, raw["pole"]["vctrl_v"], tail)
@@ -857,7 +864,7 @@ def fit_model(raw):
 
 
 def pole_fields(frequency, transfer):
-    """pole_hz and vtoi_delay_s, and a miss when a pole and a delay fit the phase only loosely.
+    """The V-to-I's pole, delay and doublets, and a miss when they fit the .ac only loosely.
 
     A phase miss costs the loop about as much margin, so past the model's half degree the margin
     row is voided. The bandwidth hardly moves (0.04% for a 0.28 ns change of delay, half a degree
@@ -867,9 +874,9 @@ def pole_fields(frequency, transfer):
     from model import fits
 
     try:
-        return fits.fit_pole(frequency, transfer), []
+        return fits.fit_vtoi(frequency, transfer), []
     except fits.FitError as error:
-        found = fits.fit_pole(frequency, transfer, tolerance_deg=POLE_MISS_DEG)
+        found = fits.fit_vtoi(frequency, transfer, tolerance_deg=POLE_MISS_DEG)
         return found, [f"{error}, so the phase margin is not given"]
 
 

@@ -59,15 +59,16 @@ def law_at(params, band, bank):
                params.tuning_low_v, params.tuning_high_v)
 
 
-def core(name, law, n, f_ref, pole_hz, delay_s, divider_s, origin_s, vdd):
+def core(name, law, n, f_ref, pole_hz, delay_s, divider_s, origin_s, vdd, doublets=()):
     """Subcircuit (vctrl, fb_src) of the oscillator and divider as one phase state.
 
     vctrl reaches the frequency through the V-to-I pole and a second pole for its excess delay,
-    whose phase matches a delay of delay_s well below the pole. The node tau holds, in ns, how
-    late the divided clock runs against an ideal one at N f_ref whose rising edges fall at
-    origin_s + k / f_ref. Integrating only that error keeps the state small, so the solver's
-    tolerances hold its phase to well under a picosecond over the run. divider_s delays the
-    divided phase by a first-order shift along the error's slope.
+    whose phase matches a delay of delay_s well below the pole, then through the slow doublets,
+    given as (ratio, tau_s) pairs slowest first as the loop model carries them. The node tau
+    holds, in ns, how late the divided clock runs against an ideal one at N f_ref whose rising
+    edges fall at origin_s + k / f_ref. Integrating only that error keeps the state small, so the
+    solver's tolerances hold its phase to well under a picosecond over the run. divider_s delays
+    the divided phase by a first-order shift along the error's slope.
     """
     for label, value in (("pole", pole_hz), ("delay", delay_s), ("divider", divider_s), ("origin", origin_s),
                          ("f_ref", f_ref), ("vdd", vdd)):
@@ -75,6 +76,9 @@ def core(name, law, n, f_ref, pole_hz, delay_s, divider_s, origin_s, vdd):
             raise ValueError(f"{label} is not finite")
     if pole_hz <= 0 or delay_s < 0 or f_ref <= 0 or vdd <= 0 or n < 1:
         raise ValueError("pole, f_ref, vdd and N must be positive and the delay at least zero")
+    for ratio, tau in doublets:
+        if not (math.isfinite(ratio) and math.isfinite(tau) and ratio > 0 and tau > 0):
+            raise ValueError(f"a doublet needs a positive ratio and time constant, got {ratio}, {tau}")
     target = n * f_ref
     lines = [f".subckt {name} vctrl fb_src",
              f"gpole 0 vf1 vctrl vf1 {STATE_FARAD * 2 * math.pi * pole_hz:.12g}",
@@ -84,6 +88,20 @@ def core(name, law, n, f_ref, pole_hz, delay_s, divider_s, origin_s, vdd):
         node = "vf2"
     else:
         node = "vf1"
+
+    # doublets, veff = direct v + sum(weight lag) with each lag a first-order lag of v
+    if doublets:
+        from model.network import doublet_weights
+
+        ratios, taus = zip(*doublets)
+        direct, weights = doublet_weights(ratios, taus)
+        terms = [f"{direct:.12g}*v({node})"]
+        for index, (tau, weight) in enumerate(zip(taus, weights)):
+            lines += [f"gslow{index} 0 vs{index} {node} vs{index} {STATE_FARAD / tau:.12g}",
+                      f"cslow{index} vs{index} 0 {STATE_FARAD:g}"]
+            terms.append(f"{weight:.12g}*v(vs{index})")
+        lines.append(f"beff veff 0 v={'+'.join(terms)}")
+        node = "veff"
 
     # slope of the timing error, 1 - f / (N f_ref)
     slope = f"(1-{law.expression(node)}/{target:.12g})"

@@ -7,6 +7,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
 from model.linear import minus_3db_hz
+from model.network import doublet_response
 from model.parameters import BANDS
 
 
@@ -250,6 +251,106 @@ def fit_pole(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.5):
             raise FitError(f"pole: the phase leads a pole at {pole:.4g} Hz by {-delay * 1e12:.3g} ps of delay")
         delay = 0.0
     return {"pole_hz": pole, "vtoi_delay_s": delay}
+
+
+def _doublet_fit(frequency, transfer, count):
+    """count doublets, a gain and a delay fitted to ln H; returns (ratios, taus), or None.
+
+    The delay stands in for the phase of the pole and the excess delay, which is nearly linear
+    this far below the pole. Each new doublet is started at every decade of the grid in turn,
+    the others where the fit with one fewer left them, and the best fit is kept.
+    """
+    if count == 0:
+        return [], []
+    s = 2j * math.pi * frequency
+    target = numpy.log(transfer)
+
+    def model(parameters):
+        gain, delay_ns = parameters[:2]
+        taus, ratios = numpy.exp(parameters[2::2]), numpy.exp(parameters[3::2])
+        return gain - s * delay_ns * 1e-9 + numpy.log(doublet_response(s, ratios, taus))
+
+    def residual(parameters):
+        miss = model(parameters) - target
+        return numpy.concatenate((miss.real, miss.imag))
+
+    # each tau stays within a decade beyond the grid, each ratio within a factor of e
+    slowest, fastest = (math.log(1 / (2 * math.pi * f)) for f in (frequency[0] / 10, frequency[-1] * 10))
+    lower = [-numpy.inf, -numpy.inf] + [fastest, -1.0] * count
+    upper = [numpy.inf, numpy.inf] + [slowest, 1.0] * count
+
+    starts = [[]]
+    for added in range(1, count + 1):
+        corners = numpy.geomspace(frequency[0], frequency[-1],
+                                  max(2, round(math.log10(frequency[-1] / frequency[0])) + 1))
+        starts = [start + [math.log(1 / (2 * math.pi * corner)), 0.01] for start in starts[:1] for corner in corners]
+        fitted = []
+        for start in starts:
+            solution = least_squares(residual, [target[0].real, 0.0, *start], method="trf", max_nfev=4000,
+                                     bounds=(lower[:2 + 2 * added], upper[:2 + 2 * added]))
+            if solution.success and numpy.all(numpy.isfinite(solution.fun)):
+                fitted.append((float(numpy.sum(solution.fun ** 2)), list(solution.x[2:])))
+        if not fitted:
+            return None
+        starts = [min(fitted, key=lambda item: item[0])[1]]
+    taus, ratios = numpy.exp(starts[0][0::2]), numpy.exp(starts[0][1::2])
+    order = numpy.argsort(taus)[::-1]
+    return ratios[order].tolist(), taus[order].tolist()
+
+
+def fit_vtoi(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.5, low_hz=100.0, most=2):
+    """The V-to-I's slow doublets, pole and excess delay from the .ac of tail current (or frequency).
+
+    Doublets are added, up to most, until the pole and delay that fit_pole finds on the transfer
+    with the doublets divided out follow the phase within tolerance_deg up to band_hz, and the
+    whole fit follows the gain there within the same figure in radians (0.5 deg is 0.87%).
+    The .ac must start at or below low_hz and at least a decade below every doublet's lower
+    corner, so that the gain at DC, which the oscillator points give the model, is in view.
+    Returns pole_hz, vtoi_delay_s, vtoi_doublet_ratio and vtoi_doublet_tau_s.
+    """
+    frequency, transfer = _pair("frequency_hz", frequency_hz, "transfer", transfer, complex_second=True)
+    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise FitError("V-to-I: frequencies must be positive and increasing")
+    if frequency[0] > low_hz:
+        raise FitError(f"V-to-I: the .ac starts at {frequency[0]:g} Hz, above {low_hz:g} Hz, so the gain at DC "
+                       "is not in view")
+    if numpy.any(transfer == 0):
+        raise FitError("V-to-I: the transfer is zero at some point")
+    sign = 1.0 if transfer[0].real >= 0 else -1.0
+    band = frequency <= band_hz
+    if band.sum() < 10:
+        raise FitError(f"V-to-I: need 10 or more points up to {band_hz:g} Hz")
+    limit = math.radians(tolerance_deg)
+    s = 2j * math.pi * frequency
+
+    failures = []
+    for count in range(most + 1):
+        found = _doublet_fit(frequency[band], sign * transfer[band], count)
+        if found is None:
+            failures.append(f"{count}: the fit did not converge")
+            continue
+        ratios, taus = found
+        if any(b > a / 1.5 for a, b in zip(taus, taus[1:])):
+            failures.append(f"{count}: two doublets fall together")
+            continue
+        corners = [min(1, ratio) / (2 * math.pi * tau) for ratio, tau in zip(ratios, taus)]
+        if corners and min(corners) < 10 * frequency[0]:
+            failures.append(f"{count}: a corner at {min(corners):.3g} Hz, less than a decade above the first point")
+            continue
+        doublets = doublet_response(s, ratios, taus)
+        try:
+            pole = fit_pole(frequency, transfer / doublets, band_hz, tolerance_deg)
+        except FitError as error:
+            failures.append(f"{count}: {str(error).removeprefix('pole: ')}")
+            continue
+        whole = (doublets * numpy.exp(-s * pole["vtoi_delay_s"]) / (1 + s / (2 * math.pi * pole["pole_hz"]))
+                 * abs(transfer[0]) / abs(doublets[0]))
+        gain_miss = float(numpy.max(numpy.abs(numpy.log(numpy.abs(transfer[band]) / numpy.abs(whole[band])))))
+        if gain_miss > limit:
+            failures.append(f"{count}: the gain is missed by {100 * gain_miss:.3g}% below {band_hz:g} Hz")
+            continue
+        return {**pole, "vtoi_doublet_ratio": ratios, "vtoi_doublet_tau_s": taus}
+    raise FitError(f"V-to-I: no fit with up to {most} doublets (by count of doublets, {'; '.join(failures)})")
 
 
 def fit_tuning_range(vctrl_v, value, vmid_v, fraction=0.5, rails_v=None):

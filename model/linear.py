@@ -4,7 +4,7 @@ import math
 
 import numpy
 
-from model.network import INTEGRAL, LATE, CycleMatrices
+from model.network import CycleMatrices, doublet_response
 from model.oscillator import Oscillator
 
 N_RANGE = range(13, 21)
@@ -71,10 +71,11 @@ def phase_margin_deg(frequency, open_loop):
 class LinearLoop:
     """The sampled loop about lock, in seconds of edge timing (so N drops out of H).
 
-    Per reference cycle the state x = (v1, v2, vf) moves as x' = phi x + g q with the charge
-    q = Kq e landing divider_delay_s into the cycle, the output edge advances by (Kvco/f) times
-    the integral of vf over the cycle, and e = reference - output. The oscillator sees vf
-    vtoi_delay_s late, so the integral's last part (row LATE) counts one cycle later:
+    Per reference cycle the state x = (v1, v2, vf, the doublets' lags) moves as x' = phi x + g q
+    with the charge q = Kq e landing divider_delay_s into the cycle, the output edge advances by
+    (Kvco/f) times the integral of veff over the cycle, and e = reference - output. The
+    oscillator sees veff vtoi_delay_s late, so the integral's last part (c', d') counts one cycle
+    later:
     L(z) = Kq (Kvco/f) ((c + c' / z) (zI - phi)^-1 g + d + d' / z) / (z - 1).
     Kq is the pump's gain near zero at this vctrl.
     """
@@ -92,12 +93,11 @@ class LinearLoop:
         self.f_osc_hz = n * params.f_ref_hz
 
         matrices = CycleMatrices(params, params.period_s, params.divider_delay_s)
-        self.phi = matrices.phi[:3, :3]
-        self.kick = matrices.charge[:3]
-        self.integral_row = matrices.phi[INTEGRAL, :3]
-        self.integral_kick = matrices.charge[INTEGRAL]
-        self.late_row = matrices.phi[LATE, :3]
-        self.late_kick = matrices.charge[LATE]
+        states = matrices.states
+        self.phi = matrices.phi[:states]
+        self.kick = matrices.charge[:states]
+        self.integral_row, self.late_row = matrices.phi[states:]
+        self.integral_kick, self.late_kick = matrices.charge[states:]
 
     def _unit_z(self, frequency):
         return numpy.exp(2j * math.pi * numpy.asarray(frequency, dtype=float) * self.params.period_s)
@@ -105,9 +105,9 @@ class LinearLoop:
     def open_loop(self, frequency):
         """L(z) on z = exp(j 2 pi f T)."""
         z = self._unit_z(frequency)
-        identity = numpy.eye(3)
-        resolvent = numpy.linalg.solve(z[:, None, None] * identity - self.phi,
-                                       numpy.broadcast_to(self.kick, (z.size, 3))[..., None])[..., 0]
+        states = self.kick.size
+        resolvent = numpy.linalg.solve(z[:, None, None] * numpy.eye(states) - self.phi,
+                                       numpy.broadcast_to(self.kick, (z.size, states))[..., None])[..., 0]
         integral = (resolvent @ self.integral_row + self.integral_kick
                     + (resolvent @ self.late_row + self.late_kick) / z)
         return self.pump_gain_a * self.kvco_over_f * integral / (z - 1)
@@ -122,9 +122,10 @@ class LinearLoop:
         return 1 / (1 + self.open_loop(frequency))
 
     def _lag(self, s):
-        """vctrl to vf: the V-to-I pole and its excess delay."""
+        """vctrl to veff: the V-to-I pole, its doublets and its excess delay."""
         p = self.params
-        return numpy.exp(-s * p.vtoi_delay_s) / (1 + s / (2 * math.pi * p.pole_hz))
+        return (numpy.exp(-s * p.vtoi_delay_s) / (1 + s / (2 * math.pi * p.pole_hz))
+                * doublet_response(s, p.vtoi_doublet_ratio, p.vtoi_doublet_tau_s))
 
     def current_to_output(self, frequency):
         """Output timing per ampere of noise current into vctrl, loop closed (s/A)."""
@@ -151,7 +152,7 @@ class LinearLoop:
 
     def step_response(self, step_s, cycles):
         """PFD error per cycle after the reference moves by step_s from lock (linear recursion)."""
-        x = numpy.zeros(3)
+        x = numpy.zeros(self.kick.size)
         output = carry = 0.0
         errors = numpy.empty(cycles)
         for k in range(cycles):

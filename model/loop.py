@@ -3,7 +3,7 @@
 import bisect
 import math
 
-from model.network import CycleMatrices
+from model.network import CycleMatrices, doublet_weights
 from model.oscillator import Oscillator
 
 
@@ -33,8 +33,10 @@ class SampledLoop:
     measured tables at the present vctrl in total, so the table's offset and gain near zero
     count once per pulse.
 
-    The oscillator follows vf vtoi_delay_s late, so the last part of each window's integral of vf
-    is carried into the next window's phase.
+    The oscillator follows veff vtoi_delay_s late, so the last part of each window's integral of
+    veff is carried into the next window's phase. veff is vf through the V-to-I's slow doublets,
+    direct vf + sum(weight_j slow_j) with slow_j a first-order lag of vf, so it takes a vf step
+    at once in the share direct and follows the rest with the doublets' time constants.
     """
 
     def __init__(self, params, n=20, band=None, bank=None, temperature_c=None, vctrl_v=None):
@@ -82,6 +84,8 @@ class SampledLoop:
 
         vctrl = params.vmid_v if vctrl_v is None else vctrl_v
         self.v1 = self.vctrl_v = self.vf = vctrl
+        self._direct, self._weights = doublet_weights(params.vtoi_doublet_ratio, params.vtoi_doublet_tau_s)
+        self.slow_v = [vctrl] * len(self._weights)
         self._carry = vctrl * params.vtoi_delay_s
         self._remaining = float(n)
 
@@ -116,6 +120,7 @@ class SampledLoop:
         """Place vctrl (and C1) and the next feedback edge; a negative error means fb leads."""
         if vctrl_v is not None:
             self.vctrl_v = self.vf = vctrl_v
+            self.slow_v = [vctrl_v] * len(self._weights)
             self.v1 = vctrl_v if v1_v is None else v1_v
             self._carry = vctrl_v * self.params.vtoi_delay_s
         elif v1_v is not None:
@@ -123,7 +128,7 @@ class SampledLoop:
         if error_s is not None:
             if not -self.period_s < error_s < self.period_s:
                 raise ValueError("the starting error must lie within one reference period")
-            frequency = self._frequency(self.vf)[0]
+            frequency = self._frequency(self.veff_v)[0]
             self._width, self._charged, self._last_width = abs(error_s), 0.0, error_s
             self._reset_end = 0.0
             if error_s >= 0:
@@ -140,6 +145,11 @@ class SampledLoop:
         if self.period_s + shift < max(self.params.divider_delay_s, self.params.vtoi_delay_s):
             raise ValueError("the shortened window must still hold the divider and V-to-I delays")
         self._pending_shift = shift
+
+    @property
+    def veff_v(self):
+        """The voltage that the oscillator follows, vf through the doublets."""
+        return self._direct * self.vf + sum(weight * slow for weight, slow in zip(self._weights, self.slow_v))
 
     @property
     def pending_shift_s(self):
@@ -213,13 +223,26 @@ class SampledLoop:
         return found
 
     def _window(self, length, leakage):
-        """Flat tuple of the window's update: 5 x 3 matrix, constant column, charge column."""
+        """Flat tuple of the window's update, and one tuple per doublet.
+
+        The flat tuple holds the rows of v1, v2, vf, the integral and its late part on v1, v2 and
+        vf, then their constants and charges. A doublet's slow state moves with v1, v2, vf and
+        itself only, so its tuple holds its own row (those four, constant, charge), its columns
+        in the integral and late rows and its weight in veff.
+        """
         key = (length, self.preset, leakage)
         if key != self._window_key:
             matrices = self.matrices(length, self.preset)
+            states = matrices.states
             constant = tuple(row[0] * leakage + row[1] * self.params.vmid_v
                              for row in matrices.input_rows)
-            self._window_values = (sum(matrices.rows, ()) + constant + matrices.charge_rows)
+            rows, charge = matrices.rows, matrices.charge_rows
+            chosen = (0, 1, 2, states, states + 1)
+            self._window_values = (sum((rows[i][:3] for i in chosen), ()) + tuple(constant[i] for i in chosen)
+                                   + tuple(charge[i] for i in chosen))
+            self._slow_values = tuple((*rows[j][:3], rows[j][j], constant[j], charge[j], rows[states][j],
+                                       rows[states + 1][j], weight)
+                                      for j, weight in zip(range(3, states), self._weights))
             self._window_key = key
         return self._window_values
 
@@ -232,15 +255,24 @@ class SampledLoop:
         (a00, a01, a02, a10, a11, a12, a20, a21, a22, a30, a31, a32, a40, a41, a42,
          c0, c1, c2, c3, c4, k0, k1, k2, k3, k4) = self._window(length, leakage)
         v1, v2, vf = self.v1, self.vctrl_v, self.vf
+        integral = self._carry + a30 * v1 + a31 * v2 + a32 * vf + c3
+        carry = a40 * v1 + a41 * v2 + a42 * vf + c4
+        slow_v = self.slow_v
+        veff = vf
+        if slow_v:
+            veff = self._direct * vf
+            for slow, values in zip(slow_v, self._slow_values):
+                integral += values[6] * slow
+                carry += values[7] * slow
+                veff += values[8] * slow
 
         # oscillator at the window start, then the free evolution
         if self.pd:
             frequency = slope = 0.0
         else:
-            frequency, slope = self._frequency(vf)
+            frequency, slope = self._frequency(veff)
         self.frequency_hz = frequency
-        integral = self._carry + a30 * v1 + a31 * v2 + a32 * vf + c3
-        cycles = frequency * length + slope * (integral - vf * length)
+        cycles = frequency * length + slope * (integral - veff * length)
 
         # reference edge: it ends a down pulse, whose charge then shapes this window's phase
         active = not (self.pfd_rst or self.pd)
@@ -287,7 +319,10 @@ class SampledLoop:
         new_v1 = a00 * v1 + a01 * v2 + a02 * vf + c0 + k0 * charge
         new_v2 = a10 * v1 + a11 * v2 + a12 * vf + c1 + k1 * charge
         new_vf = a20 * v1 + a21 * v2 + a22 * vf + c2 + k2 * charge
-        self._carry = a40 * v1 + a41 * v2 + a42 * vf + c4 + k4 * charge
+        self._carry = carry + k4 * charge
+        if slow_v:
+            self.slow_v = [b0 * v1 + b1 * v2 + b2 * vf + own * slow + constant + kick * charge
+                           for slow, (b0, b1, b2, own, constant, kick, _, _, _) in zip(slow_v, self._slow_values)]
         if new_v2 < 0.0:
             new_v2 = 0.0
         elif new_v2 > p.vdd_v:

@@ -54,6 +54,10 @@ class LoopParameters:
     pole_hz: float
     # excess delay from vctrl to the tail current beyond the pole
     vtoi_delay_s: float
+    # Slow doublets, slowest first. Each one's gain at DC is ratio times its gain above it, and it
+    # settles from one to the other with its tau. Empty lists mean none.
+    vtoi_doublet_ratio: list
+    vtoi_doublet_tau_s: list
     fixed_share: float
     fixed_filter_tau_s: float
 
@@ -151,6 +155,18 @@ def _pump_tables(params):
             raise ValueError("pump_width_s needs at least two strictly increasing widths in every table")
 
 
+def _doublets(params):
+    ratios, taus = params.vtoi_doublet_ratio, params.vtoi_doublet_tau_s
+    if not isinstance(ratios, (list, tuple)) or not isinstance(taus, (list, tuple)):
+        raise ValueError("vtoi_doublet_ratio and vtoi_doublet_tau_s must be lists")
+    _table("vtoi_doublet_ratio", ratios, len(ratios))
+    _table("vtoi_doublet_tau_s", taus, len(ratios))
+    if any(ratio <= 0 for ratio in ratios) or any(tau <= 0 for tau in taus):
+        raise ValueError("every V-to-I doublet needs a positive ratio and time constant")
+    if any(b >= a for a, b in zip(taus, taus[1:])):
+        raise ValueError("vtoi_doublet_tau_s must fall, slowest doublet first")
+
+
 def validate(params):
     """Raise ValueError on any missing, non-finite or inconsistent field."""
     for item in dataclasses.fields(params):
@@ -168,6 +184,7 @@ def validate(params):
         raise ValueError("divider_delay_s must be within 0 and one reference period")
     if not 0 <= params.vtoi_delay_s < params.period_s:
         raise ValueError("vtoi_delay_s must be within 0 and one reference period")
+    _doublets(params)
     for side in ("lag", "lead"):
         if getattr(params, f"phwin_out_{side}_s") <= getattr(params, f"phwin_in_{side}_s"):
             raise ValueError(f"phwin_out_{side}_s must exceed phwin_in_{side}_s")
@@ -285,6 +302,8 @@ def nominal_parameters(drift=-0.084, unit_step=0.012):
         tuning_high_v=1.35,
         pole_hz=80e6,
         vtoi_delay_s=0.0,
+        vtoi_doublet_ratio=[],
+        vtoi_doublet_tau_s=[],
         fixed_share=0.89,
         fixed_filter_tau_s=16e-6,
         refbuf_delay_s=0.3e-9,

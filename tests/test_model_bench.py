@@ -386,8 +386,10 @@ def test_window_trips_fail_on_swapped_or_stuck_outputs():
 # summary figures
 
 def test_summary_reads_the_pole_and_the_tail_span():
-    frequency = numpy.logspace(5, 10, 101)
-    transfer = 3e-4 / (1 + 1j * frequency / 2e8)
+    # the slow doublet's gain step lies below 100 kHz, where the tail pole is not read
+    frequency = numpy.logspace(1, 10, 91)
+    s = 2j * numpy.pi * frequency
+    transfer = 3e-4 / (1 + 1j * frequency / 2e8) * (1 + s * 35e-6 / 1.15) / (1 + s * 35e-6)
     vctrl = numpy.linspace(0.0, 1.8, 37)
     raw = {"pole": {"frequency_hz": frequency.tolist(), "transfer_re": transfer.real.tolist(),
                     "transfer_im": transfer.imag.tolist(), "vctrl_v": vctrl.tolist(),
@@ -450,12 +452,18 @@ def test_rtl_rows_fail_on_a_missing_row(monkeypatch):
 
 # V-to-I pole
 
-def tail_transfer(delay=0.5e-9, doublet=None):
-    """Tail current per vctrl volt: a 200 MHz pole and a delay, with an optional (zero, pole) doublet."""
-    frequency = numpy.logspace(5, numpy.log10(3e9), 101)
-    transfer = 3e-4 / (1 + 1j * frequency / 2e8) * numpy.exp(-2j * numpy.pi * frequency * delay)
+def tail_transfer(delay=0.5e-9, doublet=None, peak=None):
+    """Tail current per vctrl volt on the bench's grid: a 200 MHz pole and a delay, with an optional
+    doublet (ratio, tau) and an optional second-order bump (q of its zeros, q of its poles) at 3 MHz."""
+    frequency = numpy.logspace(1, numpy.log10(3e9), 85)
+    s = 2j * numpy.pi * frequency
+    transfer = 3e-4 / (1 + s / (2 * numpy.pi * 2e8)) * numpy.exp(-s * delay)
     if doublet:
-        transfer = transfer * (1 + 1j * frequency / doublet[0]) / (1 + 1j * frequency / doublet[1])
+        ratio, tau = doublet
+        transfer = transfer * (1 + s * tau / ratio) / (1 + s * tau)
+    if peak:
+        w = 2 * numpy.pi * 3e6
+        transfer = transfer * (s**2 / w**2 + s / (w * peak[0]) + 1) / (s**2 / w**2 + s / (w * peak[1]) + 1)
     return frequency, transfer
 
 
@@ -464,15 +472,24 @@ def test_pole_fields_of_a_pole_and_a_delay():
         found, misses = model_bench.pole_fields(*tail_transfer(delay))
         assert found["pole_hz"] == pytest.approx(2e8, rel=0.01)
         assert found["vtoi_delay_s"] == pytest.approx(delay, rel=0.02)
+        assert found["vtoi_doublet_ratio"] == []
         assert misses == []
 
 
-def test_pole_fields_of_a_doublet_void_the_margin_or_fail():
-    found, misses = model_bench.pole_fields(*tail_transfer(doublet=(2e6, 2.2e6)))
+def test_pole_fields_of_a_slow_doublet():
+    found, misses = model_bench.pole_fields(*tail_transfer(doublet=(1.15, 35e-6)))
+    assert found["vtoi_doublet_ratio"] == [pytest.approx(1.15, rel=0.005)]
+    assert found["vtoi_doublet_tau_s"] == [pytest.approx(35e-6, rel=0.03)]
+    assert found["pole_hz"] == pytest.approx(2e8, rel=0.01)
+    assert misses == []
+
+
+def test_pole_fields_of_a_bump_void_the_margin_or_fail():
+    found, misses = model_bench.pole_fields(*tail_transfer(peak=(1, 1.1)))
     assert found["pole_hz"] == pytest.approx(2e8, rel=0.25)
     assert len(misses) == 1 and "phase margin is not given" in misses[0]
-    with pytest.raises(ValueError, match="miss the phase"):
-        model_bench.pole_fields(*tail_transfer(doublet=(1e6, 2e6)))
+    with pytest.raises(ValueError, match="no fit"):
+        model_bench.pole_fields(*tail_transfer(peak=(1, 2)))
     frequency, transfer = tail_transfer()
     with pytest.raises(ValueError):
         model_bench.pole_fields(frequency[:-1], transfer)

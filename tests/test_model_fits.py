@@ -280,6 +280,86 @@ def test_pole_rejects_other_shapes_and_garbled_input():
         fits.fit_pole(BENCH_GRID[BENCH_GRID > 4e6], transfer[BENCH_GRID > 4e6])
 
 
+# V-to-I doublets, pole and delay
+
+# the benches' grid: 10 points a decade from 10 Hz to 3 GHz
+AC_GRID = numpy.geomspace(10, 3e9, round(10 * math.log10(3e8)) + 1)
+
+# about the chain at ss_hot in band 25
+SLOW, FAST = (1.13, 38e-6), (1.027, 0.28e-6)
+
+
+def vtoi(frequency, doublets=(), pole=140e6, delay=1.0e-9, gain=2.8e-4):
+    s = 2j * math.pi * frequency
+    response = lag_with_delay(frequency, pole, delay, gain)
+    for ratio, tau in doublets:
+        response = response * (1 + s * tau / ratio) / (1 + s * tau)
+    return response
+
+
+def assert_doublets(result, doublets):
+    assert len(result["vtoi_doublet_ratio"]) == len(doublets)
+    for ratio, tau, (expected_ratio, expected_tau) in zip(result["vtoi_doublet_ratio"], result["vtoi_doublet_tau_s"],
+                                                          doublets):
+        assert ratio - 1 == close(expected_ratio - 1, 0.03)
+        assert tau == close(expected_tau, 0.03)
+
+
+@pytest.mark.parametrize("doublets", [[SLOW, FAST], [SLOW], [(1.05, 30e-6)], [(0.87, 30e-6)], [(1.1, 2e-6)]])
+def test_vtoi_doublets_pole_and_delay(doublets):
+    result = fits.fit_vtoi(AC_GRID, vtoi(AC_GRID, doublets))
+    assert_doublets(result, doublets)
+    assert result["pole_hz"] == close(140e6, 0.01)
+    assert result["vtoi_delay_s"] == close(1.0e-9, 0.03)
+
+
+def test_vtoi_without_a_doublet_fits_none():
+    result = fits.fit_vtoi(AC_GRID, vtoi(AC_GRID, [], pole=87e6, delay=0.8e-9))
+    assert (result["vtoi_doublet_ratio"], result["vtoi_doublet_tau_s"]) == ([], [])
+    assert result["pole_hz"] == close(87e6, 0.01)
+    assert result["vtoi_delay_s"] == close(0.8e-9, 0.03)
+
+
+def test_vtoi_doublets_are_given_slowest_first_in_either_order():
+    assert_doublets(fits.fit_vtoi(AC_GRID, vtoi(AC_GRID, [FAST, SLOW])), [SLOW, FAST])
+
+
+def test_vtoi_sign_of_gain_and_phase():
+    transfer = vtoi(AC_GRID, [SLOW])
+    assert_doublets(fits.fit_vtoi(AC_GRID, -transfer), [SLOW])
+    with pytest.raises(FitError):
+        fits.fit_vtoi(AC_GRID, numpy.conj(transfer))
+
+
+def test_vtoi_fails_without_the_doublet_in_view():
+    # from 100 kHz the slow doublet's DC end is out of view; from 50 Hz a 300 Hz doublet is too close
+    transfer = vtoi(AC_GRID, [SLOW, FAST])
+    above = AC_GRID >= 1e5
+    with pytest.raises(FitError, match="not in view"):
+        fits.fit_vtoi(AC_GRID[above], transfer[above])
+    grid = AC_GRID[AC_GRID >= 50]
+    with pytest.raises(FitError):
+        fits.fit_vtoi(grid, vtoi(grid, [(1.13, 1 / (2 * math.pi * 300))]))
+
+
+def test_vtoi_fails_on_more_doublets_than_allowed_or_garbled_input():
+    # doublets at 4.2 kHz, 60 kHz and 900 kHz; two that lie closer would pass as one
+    spread = [SLOW, (1.1, 2.65e-6), (1.1, 0.177e-6)]
+    three = vtoi(AC_GRID, spread)
+    with pytest.raises(FitError, match="no fit with up to 2 doublets"):
+        fits.fit_vtoi(AC_GRID, three)
+    assert_doublets(fits.fit_vtoi(AC_GRID, three, most=3), spread)
+    transfer = vtoi(AC_GRID, [SLOW])
+    with pytest.raises(FitError):
+        fits.fit_vtoi(AC_GRID, numpy.where(AC_GRID > 1e3, numpy.nan, transfer))
+    with pytest.raises(FitError):
+        fits.fit_vtoi(AC_GRID[:-1], transfer)
+    with pytest.raises(FitError):
+        fits.fit_vtoi(AC_GRID[::-1], transfer[::-1])
+    with pytest.raises(FitError):
+        fits.fit_vtoi(AC_GRID, numpy.zeros_like(transfer))
+
+
 # tuning range, fixed share and its filter
 
 def softplus(x):

@@ -154,6 +154,47 @@ def test_noise_transfers_carry_the_vtoi_delay():
         assert delayed == pytest.approx(expected, rel=1e-9)
 
 
+# about the chain at ss_hot in band 25: 4.2 kHz and 570 kHz
+DOUBLETS = {"vtoi_doublet_ratio": [1.13, 1.027], "vtoi_doublet_tau_s": [38e-6, 0.28e-6]}
+
+
+@pytest.mark.parametrize("ratios", [[1.13], [0.87], [1.13, 1.027]])
+def test_doublets_lower_the_gain_above_them_by_their_ratio(ratios):
+    p = nominal_parameters()
+    doublet = p.replace(vtoi_doublet_ratio=ratios, vtoi_doublet_tau_s=[38e-6, 0.28e-6][:len(ratios)])
+    plain, slowed = LinearLoop(p, 20), LinearLoop(doublet, 20)
+    high = numpy.array([1.5e7, 2.4e7])
+    assert slowed.open_loop(high) * math.prod(ratios) == pytest.approx(plain.open_loop(high), rel=2e-3)
+
+    # far below the slowest the gain is the oscillator points' own
+    low = numpy.array([20.0])
+    assert slowed.open_loop(low) == pytest.approx(plain.open_loop(low), rel=2e-3)
+
+
+def test_doublets_follow_the_continuous_loop():
+    p = nominal_parameters().replace(**DOUBLETS)
+    linear = LinearLoop(p, 20, vctrl_v=0.9)
+    frequency = numpy.geomspace(1e3, 2e6, 50)
+    s = 2j * math.pi * frequency
+    doublets = (1 + s * 38e-6 / 1.13) / (1 + s * 38e-6) * (1 + s * 0.28e-6 / 1.027) / (1 + s * 0.28e-6)
+    ratio = linear.open_loop(frequency) / (continuous_open_loop(p, frequency, 0.15) * doublets)
+    assert numpy.abs(ratio) == pytest.approx(1, abs=0.01)
+    assert numpy.degrees(numpy.angle(ratio)) == pytest.approx(0, abs=0.5)
+
+
+def test_doublets_slow_the_loop_and_reach_the_noise_transfers():
+    p = nominal_parameters()
+    base = LinearLoop(p, 20).figures()
+    slowed = LinearLoop(p.replace(**DOUBLETS), 20).figures()
+    assert slowed["bandwidth_hz"] < 0.9 * base["bandwidth_hz"]
+    frequency = numpy.array([20e6])
+    for name in ("current_to_output", "resistor_to_output"):
+        plain_loop, doublet_loop = LinearLoop(p, 20), LinearLoop(p.replace(**DOUBLETS), 20)
+        expected = (getattr(plain_loop, name)(frequency) / plain_loop.error_transfer(frequency)
+                    * doublet_loop.error_transfer(frequency) / (1.13 * 1.027))
+        assert getattr(doublet_loop, name)(frequency) == pytest.approx(expected, rel=1e-3)
+
+
 def test_plan_loop_bandwidth_and_margin():
     p = nominal_parameters()
     figures = LinearLoop(p, 20, vctrl_v=0.9).figures()

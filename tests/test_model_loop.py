@@ -43,6 +43,7 @@ VARIANTS = {
     "plan": P,
     "pump by vctrl": P.replace(**pump_tables((50e-6, 60e-6, 90e-6))),
     "delay": P.replace(vtoi_delay_s=8e-9),
+    "doublets": P.replace(vtoi_doublet_ratio=[1.13, 1.027], vtoi_doublet_tau_s=[38e-6, 0.28e-6]),
 }
 
 
@@ -269,6 +270,36 @@ def test_fixed_share_follows_a_band_change(bypass):
     for _ in range(round(5 * P.fixed_filter_tau_s / PERIOD)):
         loop.step()
     assert loop.frequency_hz / before == close(ratio, 0.01 * (ratio - 1))
+
+
+@pytest.mark.parametrize("ratio, tau", [(1.15, 30e-6), (0.87, 30e-6), (1.15, 2e-6)])
+def test_doublet_takes_a_vctrl_step_at_once_in_part(ratio, tau):
+    params = P.replace(vtoi_doublet_ratio=[ratio], vtoi_doublet_tau_s=[tau], leakage_disabled_a=0.0,
+                       leakage_enabled_a=0.0)
+    loop = open_loop(params, vctrl_v=0.9)
+    loop.step()
+    before = loop.frequency_hz
+    after = Oscillator(params).frequency_hz(loop.band, loop.bank, 27.0, 0.95)
+
+    # vctrl and C1 moved together, so only vf and the doublet's lag move
+    loop.v1 = loop.vctrl_v = 0.95
+    steps = 10
+    for _ in range(steps):
+        loop.step()
+    change = after - before
+    elapsed = (steps - 1) * PERIOD
+    expected = change * (1 - (1 - 1 / ratio) * math.exp(-elapsed / tau))
+    assert loop.frequency_hz - before == close(expected, 1e-3)
+
+    # then it settles with the doublet's time constant
+    for _ in range(round(tau / PERIOD)):
+        loop.step()
+    elapsed += round(tau / PERIOD) * PERIOD
+    expected = change * (1 - (1 - 1 / ratio) * math.exp(-elapsed / tau))
+    assert loop.frequency_hz - before == close(expected, 1e-3)
+    for _ in range(round(6 * tau / PERIOD)):
+        loop.step()
+    assert loop.frequency_hz == close(after, 1e-3 * (after - before) / after)
 
 
 # oscillator tables

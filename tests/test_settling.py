@@ -54,7 +54,8 @@ def test_an_unusable_law_fails(values):
         settling.Law(*values)
 
 
-@pytest.mark.parametrize("change", [{"pole_hz": -1.0}, {"delay_s": -1e-12}, {"divider_s": math.nan}, {"n": 0}])
+@pytest.mark.parametrize("change", [{"pole_hz": -1.0}, {"delay_s": -1e-12}, {"divider_s": math.nan}, {"n": 0},
+                                    {"doublets": [(1.1, -1e-6)]}, {"doublets": [(math.nan, 1e-6)]}])
 def test_an_unusable_core_fails(change):
     arguments = dict(name="osc_divider", law=LAW, n=N, f_ref=F_REF, pole_hz=POLE, delay_s=DELAY, divider_s=DIVIDER,
                      origin_s=ORIGIN, vdd=1.8) | change
@@ -113,3 +114,25 @@ def test_a_vctrl_step_lags_by_the_pole_and_the_delay(tmp_path, delay):
     assert late.sum() > 40
     assert numpy.max(numpy.abs(edges[late] - expected[late])) < 0.2e-12
     assert numpy.max(numpy.abs(edges[edges < moment] - (ORIGIN + index[edges < moment] / F_REF))) < 0.05e-12
+
+
+@pytest.mark.parametrize("ratio, tau", [(1.25, 300e-9), (0.8, 300e-9), (1.25, 150e-9)])
+def test_a_vctrl_step_through_a_doublet(tmp_path, ratio, tau):
+    # 50 mV at 100 ns: the frequency moves 1 / ratio of the way at once, then the rest with tau
+    moment, before, after = 100e-9, 0.9, 0.95
+    text = settling.core("osc_divider", LAW, N, F_REF, POLE, DELAY, DIVIDER, ORIGIN, 1.8, doublets=[(ratio, tau)])
+    deck = "\n".join(["* behavioural oscillator and divider, vctrl step through a doublet", text,
+                      f"vctrl vctrl 0 pwl(0 {before} {moment} {before} {moment + 1e-12} {after})",
+                      "xosc vctrl fb_src osc_divider", ".ic v(xosc.tau)=0", ".options method=trap", ".control",
+                      f"tran 10p 1.5u 0 {settling.EDGE_RAMP / 2:g}", "wrdata core.txt v(fb_src)", ".endc", ".end", ""])
+    sim.run(deck, tmp_path, "doublet", minutes=2)
+    data = sim.read_wrdata(tmp_path / "core.txt", ["fb"])
+    edges = measure.crossings(data["time"], data["fb"], 0.9, "rise")
+    middles = (edges[1:] + edges[:-1]) / 2
+    frequency = N / numpy.diff(edges)
+    late = middles > moment + 40e-9
+    assert late.sum() > 50
+    change = LAW.frequency(after) - LAW.frequency(before)
+    since = middles[late] - moment - 1 / (2 * math.pi * POLE) - DELAY
+    expected = LAW.frequency(before + (after - before) * (1 - (1 - 1 / ratio) * numpy.exp(-since / tau)))
+    assert numpy.max(numpy.abs(frequency[late] - expected)) < 0.01 * abs(change)

@@ -12,18 +12,18 @@ a feedback edge placed at time t inside the window reaches the PFD t after ref_c
 charge that the PFD releases at ref_clk lands `divider_delay_s` into the window.
 
 1. Oscillator. The frequency at the window start is
-   f = f_mid(band, T) (1 - s)^(bank - 24) (1 + k dv + c dv^2), with dv = vf - vmid held inside
-   the V-to-I range. f_mid comes from the band table at vmid, k (Kvco/f) and c from the tuning
+   f = f_mid(band, T) (1 - s)^(bank - 24) (1 + k dv + c dv^2), with dv = veff - vmid held inside
+   the V-to-I range, veff being vf through the V-to-I's slow doublets (below). f_mid comes from the band table at vmid, k (Kvco/f) and c from the tuning
    bands, s is the unit step on the side of mid-code that the code is on. Between the tuning
    bands k, c and s are interpolated in band, and every quantity is interpolated in temperature by
    the polynomial through the measured temperatures (quadratic for -40, 27 and 125 C).
-2. Network. The states are v1 (C1), v2 (vctrl, the whole node C2) and vf, the frequency-setting
-   voltage behind the V-to-I and tail pole. With the pump charge q landing at D, the end of the
-   window is exactly
+2. Network. The states are v1 (C1), v2 (vctrl, the whole node C2), vf, the frequency-setting
+   voltage behind the V-to-I and tail pole, and one slow state per doublet. With the pump charge
+   q landing at D, the end of the window is exactly
    x' = e^(AT) x + (integral of e^(As) B) (i_leak, vmid) + e^(A(T - D)) b q,
-   with the matrices computed once by matrix exponential. The oscillator follows vf
+   with the matrices computed once by matrix exponential. The oscillator follows veff
    `vtoi_delay_s` late (the V-to-I's excess delay, tau), so the window's phase is the integral of
-   vf from -tau to T - tau. Two more rows give the integral from 0 to T - tau and from T - tau to
+   veff from -tau to T - tau. Two more rows give the integral from 0 to T - tau and from T - tau to
    T, and the second is carried into the next window. The integral is exact for any delay
    shorter than the window.
 3. PFD. It is a tri-state detector with the pulse bookkeeping of the real one. A down pulse
@@ -41,6 +41,19 @@ charge that the PFD releases at ref_clk lands `divider_delay_s` into the window.
    `phwin_in_lag_s` and `phwin_out_lag_s` when the feedback lags (error_s >= 0),
    `phwin_in_lead_s` and `phwin_out_lead_s` when it leads.
 
+The V-to-I's gain against vctrl is not flat below the loop's band. The fixed-share units' drains
+couple into their filtered gate, so the tail current takes a vctrl step at once with its
+high-frequency gain and then settles, over tens of microseconds, to a gain that is higher at
+ss_hot by about 15% (chain deck in band 25, schematic, in the V-to-I doublet record). The oscillator points, taken at fixed vctrl, give the DC gain, while the loop
+around 2 MHz sees the high-frequency one. We model each such slow doublet j by its ratio r_j (gain
+at DC over gain above it) and time constant tau_j, that is the transfer
+(1 + s tau_j / r_j) / (1 + s tau_j). In the time domain this is
+veff = vf / r + s_1 (1 - 1 / r) for one doublet, s_1 being vf through a first-order lag of tau_1,
+and for several the partial fractions of their product, veff = d vf + sum of w_j s_j with
+d = product of 1 / r_j and d + sum of w_j = 1. The DC tuning law from the oscillator points
+therefore holds unchanged. For example, with r = 1.15 and tau = 35 us a 10 mV step of vf moves
+the frequency at once as 8.7 mV would, and the rest follows over the next 100 us.
+
 The preset is a conductance from vmid to C1, sized so that the network's slow root matches the
 measured preset time constant. A band change with filt_byp low leaves `fixed_share` of the log
 frequency step behind, and that part follows with `fixed_filter_tau_s`.
@@ -52,7 +65,7 @@ where N drops out and the primed terms are the integral's late part. This L(z) i
 sum Kq f_ref sum over m of G(s + j m 2 pi f_ref) of the continuous loop G with its charge impulses,
 which a test checks. Bandwidth is always the -3 dB point of H = L / (1 + L) on z = exp(j 2 pi f T).
 The phase margin is read at the first unity crossing of L, and it includes the sampling, the pole,
-the V-to-I delay and the divider delay. The rows take Kq and Kvco/f at each of vwl, vmid and vwh.
+the doublets, the V-to-I delay and the divider delay. The rows take Kq and Kvco/f at each of vwl, vmid and vwh.
 
 ## Using it
 
@@ -83,7 +96,7 @@ The noise inputs are one-sided spectra on an increasing grid that covers 10 kHz 
 |---|---|---|
 | oscillator | dBc/Hz on the oscillator, or s^2/Hz | 1 - H |
 | input (reference, refbuf, divider, PFD) | dBc/Hz on f_ref, or s^2/Hz | H, which is N H in radians |
-| pump | A^2/Hz, averaged over the cycle | node impedance, pole, Kvco/f / s, then 1 / (1 + L) |
+| pump | A^2/Hz, averaged over the cycle | node impedance, pole, doublets, delay, Kvco/f / s, then 1 / (1 + L) |
 | resistor | V^2/Hz in series with R (4kTR by default) | divider onto vctrl, then as the pump |
 | output (qdiv, obuf) | dBc/Hz on I, or s^2/Hz | 1 |
 
@@ -98,13 +111,18 @@ Every fit in `model.fits` takes the raw measurement and returns parameter fields
 | `fit_oscillator` | frequency points over band, bank, vctrl and temperature | the band table, Kvco/f, curvature, unit steps |
 | `fit_preset` | vctrl settling through the preset | preset_tau_s |
 | `fit_pole` | .ac of tail current against vctrl | the -3 dB pole and the excess delay beyond it |
+| `fit_vtoi` | .ac of tail current against vctrl from 100 Hz or below | the slow doublets, then `fit_pole` on the transfer with them divided out |
 | `fit_tuning_range` | DC tail current (or frequency) against vctrl, swept past both knees | tuning_low_v, tuning_high_v |
 | `fit_fixed_share` | tail current at vmid, and with the V-to-I copy at its floor | fixed_share |
 | `fit_fixed_filter` | tail current after a band change with filt_byp low | fixed_filter_tau_s |
 | `fit_leakage` | net current into vctrl at several vctrl | the signed worst |
 
 The excess delay is fitted on the phase up to 5 MHz, about four times the crossover, because
-that is where it costs the margin. For example, a transfer that falls 3 dB at 87 MHz but shows
+that is where it costs the margin. `fit_vtoi`, which the benches use, first fits the doublets
+and a gain and a delay to the log of the transfer up to 5 MHz, adding doublets (at most two)
+until the pole and delay that `fit_pole` then finds follow the phase within 0.5 deg, and the whole
+fit follows the gain within 0.87% (0.5 deg in radians). The .ac must start a decade below the
+slowest doublet's corner, which the benches do from 10 Hz. For example, a transfer that falls 3 dB at 87 MHz but shows
 -1.2 deg at 1.27 MHz, where the pole alone gives -0.8 deg, fits about 0.8 ns. Each knee of the
 tuning range is where the slope has fallen to half its value at vmid, and the model holds the
 frequency flat beyond it. The model treats the whole fixed share as lagging a band change, so
@@ -142,8 +160,9 @@ phase at crossover, because the sampled loop's images give some of it back. At N
 tests/test_model_linear.py, test_model_jitter.py, test_model_fits.py, test_model_loop.py,
 test_model_parameters.py, test_model_runs.py and test_model_ramps.py hold the known-answer tests:
 the textbook second-order loop, the linear loop against the alias sum of the continuous one with
-and without a V-to-I delay, the jitter integrator on 1/f^2 noise through a known high-pass, the
-fits on synthetic records, the sampled loop against its own linearisation (with pump tables by
-vctrl and with a delay) and in a large step, the plan's loop, the trajectory's sign through the
-transistor bench's own `phase_errors`, and the ramps with a stand-in tracker in Python. The ramps
-take about 45 s.
+and without a V-to-I delay, its gain above the doublets, the jitter integrator on 1/f^2 noise
+through a known high-pass, the fits on synthetic records, the sampled loop against its own
+linearisation (with pump tables by vctrl, with a delay and with doublets), its frequency through a
+doublet after a vctrl step, and in a large step, the plan's loop, the trajectory's sign through
+the transistor bench's own `phase_errors`, and the ramps with a stand-in tracker in Python. The
+ramps take about 45 s.
