@@ -256,7 +256,7 @@ def fit_parameters(raw):
     pole = raw["pole"]
     found, misses = model_bench.pole_fields(pole["frequency_hz"],
                                             numpy.array(pole["transfer_re"]) + 1j * numpy.array(pole["transfer_im"]))
-    fields.update(found)
+    fields.update(fits.vtoi_by_band([raw["band"]], [found]))
     fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
     for state in ("enabled", "disabled"):
         fields[f"leakage_{state}_a"] = fits.fit_leakage(raw["leakage"]["vctrl_v"], raw["leakage"][f"{state}_a"])
@@ -291,9 +291,10 @@ def settling_run(bench, params, raw, band, vctrl):
     """Transistor blocks around the fitted oscillator and divider, reference stepped STEP late."""
     law = settling.law_at(params, band, MID_CODE)
     feedback_path = raw["feedback_path_s"]
-    core = settling.core("osc_divider", law, N, F_REF, params.pole_hz, params.vtoi_delay_s,
+    pole_hz, delay_s, ratios, taus = params.vtoi_at(band)
+    core = settling.core("osc_divider", law, N, F_REF, pole_hz, delay_s,
                          params.divider_delay_s - feedback_path, SETTLE_ORIGIN, bench.vdd,
-                         doublets=list(zip(params.vtoi_doublet_ratio, params.vtoi_doublet_tau_s)))
+                         doublets=list(zip(ratios, taus)))
 
     # reference edges reach ref_clk with the feedback's first edge, then step late
     first = SETTLE_ORIGIN + feedback_path - raw["reference_path_s"] - bench.ref_rise / 2
@@ -451,15 +452,14 @@ def main():
         print("fit: schematic block benches at this corner; the oscillator in the loop's loads at band "
               f"{band}, bank {MID_CODE}; {', '.join(kept)} stay at the plan's values (a phase step does not use them)")
         law = settling.law_at(params, band, MID_CODE)
+        pole_hz, delay_s, ratios, taus = params.vtoi_at(band)
         for name, value in (("band", band), ("model_vctrl_lock_v", vctrl), ("f_mid_mhz", law.f_mid_hz / 1e6),
                             ("kvco_over_f_per_v", law.gain_per_v), ("curvature_per_v2", law.curvature_per_v2),
                             ("pump_gain_ua", params.pump_gain_at(vctrl) * 1e6), ("c1_pf", params.c1_f * 1e12),
                             ("c2_pf", params.c2_f * 1e12), ("r_kohm", params.r_ohm / 1e3),
-                            ("pole_mhz", params.pole_hz / 1e6), ("vtoi_delay_ps", params.vtoi_delay_s * 1e12),
-                            *[(f"vtoi_doublet_{index}_ratio", ratio)
-                              for index, ratio in enumerate(params.vtoi_doublet_ratio)],
-                            *[(f"vtoi_doublet_{index}_tau_us", tau * 1e6)
-                              for index, tau in enumerate(params.vtoi_doublet_tau_s)],
+                            ("pole_mhz", pole_hz / 1e6), ("vtoi_delay_ps", delay_s * 1e12),
+                            *[(f"vtoi_doublet_{index}_ratio", ratio) for index, ratio in enumerate(ratios)],
+                            *[(f"vtoi_doublet_{index}_tau_us", tau * 1e6) for index, tau in enumerate(taus)],
                             ("divider_delay_ps", params.divider_delay_s * 1e12),
                             ("refbuf_delay_ps", params.refbuf_delay_s * 1e12),
                             ("pfd_reset_ps", params.pfd_reset_s * 1e12),

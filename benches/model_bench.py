@@ -566,21 +566,26 @@ def ac_columns(data, name):
     return frequency, data[:, 1] + 1j * data[:, 3]
 
 
+def tail_lines(bench, band):
+    """vco_dac into the ring at its operating point, vctrl from a source with an ac of 1."""
+    nets, ties = band_nets(band)
+    return ["vsupply vdd 0 {vdd}", f"vin vctrl 0 dc {VMID} ac 1", bias_block(bench, ""),
+            pfet_diode("lc", "ibias_cp"), pfet_diode("lw", "ibias_winc"), *ties, tie("pd", False),
+            tie("filt_byp", False),
+            bench.x("dac", "vco_dac", **nets, vctrl="vctrl", ibias="ibias_vco", pd="pd", filt_byp="filt_byp",
+                    itail="itail", vdd="vdd", vss="0"),
+            "vtail itail vtop 0",
+            bench.x("ring", "ring", vtop="vtop", p1="p1", n1="n1", p2="p2", n2="n2", p3="p3", n3="n3", vss="0"),
+            "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f"]
+
+
 def measure_pole(bench, band):
     """Tail current against vctrl, vco_dac into the ring at its operating point.
 
     The .dc runs from 0 V to the supply, past both knees of the V-to-I, and its bottom holds the
     V-to-I copy at its floor.
     """
-    nets, ties = band_nets(band)
-    lines = ["vsupply vdd 0 {vdd}", f"vin vctrl 0 dc {VMID} ac 1", bias_block(bench, ""),
-             pfet_diode("lc", "ibias_cp"), pfet_diode("lw", "ibias_winc"), *ties, tie("pd", False),
-             tie("filt_byp", False),
-             bench.x("dac", "vco_dac", **nets, vctrl="vctrl", ibias="ibias_vco", pd="pd", filt_byp="filt_byp",
-                     itail="itail", vdd="vdd", vss="0"),
-             "vtail itail vtop 0",
-             bench.x("ring", "ring", vtop="vtop", p1="p1", n1="n1", p2="p2", n2="n2", p3="p3", n3="n3", vss="0"),
-             "cw_vtop vtop 0 4f", "cw_ibias_vco ibias_vco 0 31f"]
+    lines = tail_lines(bench, band)
     points, low, high = POLE_SWEEP
     # the sweep ends exactly at the supply, so that a curve still rising there tunes to the rail
     steps = round(bench.vdd / TUNING_STEP)
@@ -596,6 +601,29 @@ def measure_pole(bench, band):
     return {"frequency_hz": frequency.tolist(), "transfer_re": transfer.real.tolist(),
             "transfer_im": transfer.imag.tolist(), "vctrl_v": tail["time"].tolist(), "tail_a": tail["itail"].tolist(),
             "band": band}
+
+
+def measure_vtoi(bench, band):
+    """The tail's .ac alone in one band, for the model's pole, delay and doublets there."""
+    points, low, high = POLE_SWEEP
+    name = f"vtoi{band}"
+    control = "\n".join([f"ac dec {points} {low:g} {high:g}", "let gain = i(vtail)",
+                         f"wrdata {name}.txt real(gain) imag(gain)"])
+    bench.run(f"V-to-I in band {band}", "\n".join(tail_lines(bench, band)), control, name)
+    frequency, transfer = ac_columns(numpy.loadtxt(bench.folder / f"{name}.txt", ndmin=2), f"{name}.txt")
+    return {"band": band, "frequency_hz": frequency.tolist(), "transfer_re": transfer.real.tolist(),
+            "transfer_im": transfer.imag.tolist()}
+
+
+def vtoi_bands(tuning_band, temperature):
+    """The tuning bands of the measured temperature nearest the corner's, where the loop locks."""
+    if not tuning_band:
+        raise ValueError("the oscillator record names no tuning bands")
+    nearest = min(tuning_band, key=lambda key: abs(float(key) - temperature))
+    if abs(float(nearest) - temperature) > 1e-6:
+        print(f"note: V-to-I measured in the tuning bands of {nearest} C, the corner being at {temperature:g} C",
+              flush=True)
+    return tuning_band[nearest]
 
 
 def measure_fixed_filter(bench, band):
@@ -839,9 +867,15 @@ def fit_model(raw):
     fields.update(fits.fit_oscillator(*columns, oscillator["vmid_v"], bank_mid=MID_CODE))
     fields.update(fits.fit_preset(raw["preset"]["time_s"], raw["preset"]["vctrl_v"], raw["preset"]["vmid_v"]))
 
+    # pole, delay and doublets in each band where Kvco/f is measured
+    by_band, misses = [], []
+    for record in raw["vtoi"]:
+        found, band_misses = pole_fields(record["frequency_hz"], complex_of(record, "transfer"))
+        by_band.append(found)
+        misses += [f"band {record['band']}: {miss}" for miss in band_misses]
+    fields.update(fits.vtoi_by_band([record["band"] for record in raw["vtoi"]], by_band))
+
     pole = raw["pole"]
-    found, misses = pole_fields(pole["frequency_hz"], complex_of(pole, "transfer"))
-    fields.update(found)
     fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
     tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
     fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
@@ -1125,6 +1159,11 @@ def measure_all(bench, raw, steps):
         found = step("oscillator", lambda: measure_oscillator(bench, raw["vmid_v"]))
         if found:
             raw["oscillator"] = found
+    if "oscillator" in raw:
+        found = step("vtoi bands", lambda: [measure_vtoi(bench, band) for band in
+                                            vtoi_bands(raw["oscillator"]["tuning_band"], bench.temperature)])
+        if found:
+            raw["vtoi"] = found
 
 
 def plain(value):

@@ -353,6 +353,62 @@ def fit_vtoi(frequency_hz, transfer, band_hz=5e6, tolerance_deg=0.5, low_hz=100.
     raise FitError(f"V-to-I: no fit with up to {most} doublets (by count of doublets, {'; '.join(failures)})")
 
 
+def vtoi_by_band(bands, fitted):
+    """The V-to-I fields of several bands from one fit_vtoi result per band.
+
+    The model wants the same doublets in every band, so a band that shows fewer than the most
+    is filled out from the nearest band that shows the most. Each of its own doublets takes the
+    place of the one nearest in time constant there, and every place left over gets that
+    band's time constant with a ratio of 1, which is no doublet at all.
+    """
+    if not isinstance(bands, (list, tuple)) or not isinstance(fitted, (list, tuple)):
+        raise FitError("V-to-I bands: need a list of bands and a list of fits")
+    if not bands or len(bands) != len(fitted):
+        raise FitError("V-to-I bands: need one fit per band")
+    if any(isinstance(band, bool) or band != int(band) or not 0 <= band < BANDS for band in bands):
+        raise FitError(f"V-to-I bands: {bands} are not all band numbers 0 to {BANDS - 1}")
+    if len(set(bands)) != len(bands):
+        raise FitError(f"V-to-I bands: {bands} repeat a band")
+
+    rows = []
+    for band, found in sorted(zip(bands, fitted), key=lambda item: item[0]):
+        try:
+            pole, delay = float(found["pole_hz"]), float(found["vtoi_delay_s"])
+            ratios = [float(ratio) for ratio in found["vtoi_doublet_ratio"]]
+            taus = [float(tau) for tau in found["vtoi_doublet_tau_s"]]
+        except (KeyError, TypeError, ValueError) as error:
+            raise FitError(f"V-to-I band {band}: the fit is incomplete ({error})") from None
+        values = [pole, delay, *ratios, *taus]
+        if len(ratios) != len(taus) or not all(math.isfinite(value) for value in values):
+            raise FitError(f"V-to-I band {band}: mismatched or non-finite fit")
+        if pole <= 0 or delay < 0 or min(values[2:], default=1.0) <= 0:
+            raise FitError(f"V-to-I band {band}: the pole, delay and doublets must be positive")
+        rows.append((int(band), pole, delay, ratios, taus))
+
+    most = max(len(row[3]) for row in rows)
+    full = [row for row in rows if len(row[3]) == most]
+    ratio_rows, tau_rows = [], []
+    for band, _, _, ratios, taus in rows:
+        if len(ratios) < most:
+            reference = min(full, key=lambda row: abs(row[0] - band))
+            places = list(reference[4])
+            own, ratios, taus = list(zip(ratios, taus)), [1.0] * most, list(places)
+            taken = set()
+            for ratio, tau in own:
+                place = min(range(most), key=lambda j: abs(math.log(tau / places[j])))
+                if place in taken:
+                    raise FitError(f"V-to-I band {band}: two doublets match one of band {reference[0]}")
+                taken.add(place)
+                ratios[place], taus[place] = ratio, tau
+        if any(b >= a for a, b in zip(taus, taus[1:])):
+            raise FitError(f"V-to-I band {band}: the doublets' time constants do not fall once filled out")
+        ratio_rows.append(ratios)
+        tau_rows.append(taus)
+    return {"vtoi_band": [row[0] for row in rows], "pole_hz": [row[1] for row in rows],
+            "vtoi_delay_s": [row[2] for row in rows], "vtoi_doublet_ratio": ratio_rows,
+            "vtoi_doublet_tau_s": tau_rows}
+
+
 def fit_tuning_range(vctrl_v, value, vmid_v, fraction=0.5, rails_v=None):
     """tuning_low_v and tuning_high_v from a DC curve of tail current (or frequency) against vctrl.
 

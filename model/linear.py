@@ -77,7 +77,7 @@ class LinearLoop:
     oscillator sees veff vtoi_delay_s late, so the integral's last part (c', d') counts one cycle
     later:
     L(z) = Kq (Kvco/f) ((c + c' / z) (zI - phi)^-1 g + d + d' / z) / (z - 1).
-    Kq is the pump's gain near zero at this vctrl.
+    Kq is the pump's gain near zero at this vctrl, and the V-to-I is the band's own.
     """
 
     def __init__(self, params, n, vctrl_v=None, temperature_c=None, band=None, icp_trim=None):
@@ -92,7 +92,7 @@ class LinearLoop:
         self.pump_gain_a = params.pump_gain_at(self.vctrl_v) * params.icp_ratio(trim)
         self.f_osc_hz = n * params.f_ref_hz
 
-        matrices = CycleMatrices(params, params.period_s, params.divider_delay_s)
+        matrices = CycleMatrices(params, params.period_s, params.divider_delay_s, self.band)
         states = matrices.states
         self.phi = matrices.phi[:states]
         self.kick = matrices.charge[:states]
@@ -122,10 +122,9 @@ class LinearLoop:
         return 1 / (1 + self.open_loop(frequency))
 
     def _lag(self, s):
-        """vctrl to veff: the V-to-I pole, its doublets and its excess delay."""
-        p = self.params
-        return (numpy.exp(-s * p.vtoi_delay_s) / (1 + s / (2 * math.pi * p.pole_hz))
-                * doublet_response(s, p.vtoi_doublet_ratio, p.vtoi_doublet_tau_s))
+        """vctrl to veff: the band's V-to-I pole, doublets and excess delay."""
+        pole_hz, delay_s, ratios, taus = self.params.vtoi_at(self.band)
+        return numpy.exp(-s * delay_s) / (1 + s / (2 * math.pi * pole_hz)) * doublet_response(s, ratios, taus)
 
     def current_to_output(self, frequency):
         """Output timing per ampere of noise current into vctrl, loop closed (s/A)."""

@@ -36,7 +36,8 @@ class SampledLoop:
     The oscillator follows veff vtoi_delay_s late, so the last part of each window's integral of
     veff is carried into the next window's phase. veff is vf through the V-to-I's slow doublets,
     direct vf + sum(weight_j slow_j) with slow_j a first-order lag of vf, so it takes a vf step
-    at once in the share direct and follows the rest with the doublets' time constants.
+    at once in the share direct and follows the rest with the doublets' time constants. The pole,
+    delay and doublets are those of the present band.
     """
 
     def __init__(self, params, n=20, band=None, bank=None, temperature_c=None, vctrl_v=None):
@@ -84,9 +85,9 @@ class SampledLoop:
 
         vctrl = params.vmid_v if vctrl_v is None else vctrl_v
         self.v1 = self.vctrl_v = self.vf = vctrl
-        self._direct, self._weights = doublet_weights(params.vtoi_doublet_ratio, params.vtoi_doublet_tau_s)
+        self._vtoi_of_band()
         self.slow_v = [vctrl] * len(self._weights)
-        self._carry = vctrl * params.vtoi_delay_s
+        self._carry = vctrl * self._delay
         self._remaining = float(n)
 
         self.fb_count = 0
@@ -116,13 +117,24 @@ class SampledLoop:
             self._fixed_offset += self.params.fixed_share * math.log(old / new)
         self._band = value
 
+        # The doublets' states keep their voltages. The phase carried from the last window covers
+        # the old delay, so it is stretched to the new one at the present veff.
+        old_delay = self._delay
+        self._vtoi_of_band()
+        self._carry += (self._delay - old_delay) * self.veff_v
+
+    def _vtoi_of_band(self):
+        """The band's V-to-I delay and doublet weights."""
+        _, self._delay, ratios, taus = self.params.vtoi_at(self._band)
+        self._direct, self._weights = doublet_weights(ratios, taus)
+
     def set_state(self, vctrl_v=None, v1_v=None, error_s=None):
         """Place vctrl (and C1) and the next feedback edge; a negative error means fb leads."""
         if vctrl_v is not None:
             self.vctrl_v = self.vf = vctrl_v
             self.slow_v = [vctrl_v] * len(self._weights)
             self.v1 = vctrl_v if v1_v is None else v1_v
-            self._carry = vctrl_v * self.params.vtoi_delay_s
+            self._carry = vctrl_v * self._delay
         elif v1_v is not None:
             self.v1 = v1_v
         if error_s is not None:
@@ -142,7 +154,7 @@ class SampledLoop:
         shift = self._pending_shift + seconds
         if not -self.period_s < shift < self.period_s:
             raise ValueError("a reference shift must stay within one period")
-        if self.period_s + shift < max(self.params.divider_delay_s, self.params.vtoi_delay_s):
+        if self.period_s + shift < max(self.params.divider_delay_s, self._delay):
             raise ValueError("the shortened window must still hold the divider and V-to-I delays")
         self._pending_shift = shift
 
@@ -215,10 +227,10 @@ class SampledLoop:
         return base * (1 + offset * (gain + curvature * offset)), base * (gain + 2 * curvature * offset)
 
     def matrices(self, length_s, preset):
-        key = (length_s, preset)
+        key = (length_s, preset, self._band)
         found = self._matrices.get(key)
         if found is None:
-            found = CycleMatrices(self.params, length_s, self.params.divider_delay_s, preset)
+            found = CycleMatrices(self.params, length_s, self.params.divider_delay_s, self._band, preset)
             self._matrices[key] = found
         return found
 
@@ -230,7 +242,7 @@ class SampledLoop:
         itself only, so its tuple holds its own row (those four, constant, charge), its columns
         in the integral and late rows and its weight in veff.
         """
-        key = (length, self.preset, leakage)
+        key = (length, self.preset, leakage, self._band)
         if key != self._window_key:
             matrices = self.matrices(length, self.preset)
             states = matrices.states

@@ -48,17 +48,18 @@ def preset_conductance(params):
 
 def state_count(params):
     """v1, v2, vf and one slow state per doublet."""
-    return 3 + len(params.vtoi_doublet_tau_s)
+    return 3 + len(params.vtoi_doublet_tau_s[0])
 
 
-def system(params, preset=False):
-    """Continuous matrices A and B (inputs leakage, vmid).
+def system(params, band, preset=False):
+    """Continuous matrices A and B (inputs leakage, vmid) with the V-to-I of a band.
 
     The states are v1, v2, vf, the doublets' lags of vf and last the integral of veff, the
     voltage that the oscillator follows.
     """
     r, c1, c2 = params.r_ohm, params.c1_f, params.c2_f
-    pole = 2 * math.pi * params.pole_hz
+    pole_hz, _, ratios, taus = params.vtoi_at(band)
+    pole = 2 * math.pi * pole_hz
     conductance = preset_conductance(params) if preset else 0.0
     states = state_count(params)
     integral = states
@@ -69,9 +70,9 @@ def system(params, preset=False):
     a[V2, V2] = -1 / (r * c2)
     a[VF, V2] = pole
     a[VF, VF] = -pole
-    direct, weights = doublet_weights(params.vtoi_doublet_ratio, params.vtoi_doublet_tau_s)
+    direct, weights = doublet_weights(ratios, taus)
     a[integral, VF] = direct
-    for slow, (tau, weight) in enumerate(zip(params.vtoi_doublet_tau_s, weights), start=3):
+    for slow, (tau, weight) in enumerate(zip(taus, weights), start=3):
         a[slow, VF] = 1 / tau
         a[slow, slow] = -1 / tau
         a[integral, slow] = weight
@@ -92,7 +93,7 @@ def _propagate(a, b, length_s):
 
 
 class CycleMatrices:
-    """One window of length_s with the pump charge landing charge_at_s after its start.
+    """One window of length_s in a band with the pump charge landing charge_at_s after its start.
 
     state(end) = phi @ state(start) + inputs @ (leakage, vmid) + charge * q. The oscillator sees
     veff vtoi_delay_s late, so its phase over the window is the integral of veff from -delay to
@@ -101,13 +102,13 @@ class CycleMatrices:
     carries in. Both start from zero in every window, so only the states carry over.
     """
 
-    def __init__(self, params, length_s, charge_at_s, preset=False):
+    def __init__(self, params, length_s, charge_at_s, band, preset=False):
         if not 0 <= charge_at_s <= length_s:
             raise ValueError("the charge must land inside the window")
-        split = length_s - params.vtoi_delay_s
+        split = length_s - params.vtoi_at(band)[1]
         if split < 0:
             raise ValueError("the window is shorter than the V-to-I delay")
-        a, b = system(params, preset)
+        a, b = system(params, band, preset)
         states = integral = state_count(params)
         transition, inputs = _propagate(a, b, length_s)
         early_transition, early_inputs = _propagate(a, b, split)

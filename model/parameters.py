@@ -51,11 +51,15 @@ class LoopParameters:
     bank_mid: int
     tuning_low_v: float
     tuning_high_v: float
-    pole_hz: float
+
+    # V-to-I at the corner's temperature, one entry per measured band
+    vtoi_band: list
+    pole_hz: list
     # excess delay from vctrl to the tail current beyond the pole
-    vtoi_delay_s: float
-    # Slow doublets, slowest first. Each one's gain at DC is ratio times its gain above it, and it
-    # settles from one to the other with its tau. Empty lists mean none.
+    vtoi_delay_s: list
+    # Slow doublets, one list per band, slowest first and the same count in every band. Each
+    # one's gain at DC is ratio times its gain above it, and it settles from one to the other with
+    # its tau. A ratio of 1 stands for a doublet that the band does not show.
     vtoi_doublet_ratio: list
     vtoi_doublet_tau_s: list
     fixed_share: float
@@ -99,6 +103,26 @@ class LoopParameters:
             return last, last, 0.0
         upper = bisect.bisect_right(points, vctrl_v)
         return upper - 1, upper, (vctrl_v - points[upper - 1]) / (points[upper] - points[upper - 1])
+
+    def vtoi_at(self, band):
+        """Pole, delay, doublet ratios and time constants in a band, straight between the measured
+        bands and held beyond them."""
+        bands = self.vtoi_band
+        if band <= bands[0]:
+            lower = upper = 0
+        elif band >= bands[-1]:
+            lower = upper = len(bands) - 1
+        else:
+            upper = bisect.bisect_right(bands, band)
+            lower = upper - 1
+        weight = 0.0 if lower == upper else (band - bands[lower]) / (bands[upper] - bands[lower])
+
+        def between(values):
+            return (1 - weight) * values[lower] + weight * values[upper]
+
+        ratios = tuple(between(column) for column in zip(*self.vtoi_doublet_ratio))
+        taus = tuple(between(column) for column in zip(*self.vtoi_doublet_tau_s))
+        return between(self.pole_hz), between(self.vtoi_delay_s), ratios, taus
 
     def pump_gain_at(self, vctrl_v):
         """Pump gain near zero width at vctrl, at the reset trim code."""
@@ -155,16 +179,38 @@ def _pump_tables(params):
             raise ValueError("pump_width_s needs at least two strictly increasing widths in every table")
 
 
-def _doublets(params):
+def _vtoi(params):
+    bands = params.vtoi_band
+    if not isinstance(bands, (list, tuple)) or not bands:
+        raise ValueError("vtoi_band needs at least one band")
+    count = len(bands)
+    _table("vtoi_band", bands, count)
+    if any(not 0 <= band < BANDS or band != int(band) for band in bands):
+        raise ValueError("vtoi_band holds band numbers 0 to 31")
+    if any(b <= a for a, b in zip(bands, bands[1:])):
+        raise ValueError("vtoi_band must increase")
+    _table("pole_hz", params.pole_hz, count)
+    _table("vtoi_delay_s", params.vtoi_delay_s, count)
+    if min(params.pole_hz) <= 0:
+        raise ValueError("pole_hz must be positive in every band")
+    if not all(0 <= delay < params.period_s for delay in params.vtoi_delay_s):
+        raise ValueError("vtoi_delay_s must be within 0 and one reference period")
+
     ratios, taus = params.vtoi_doublet_ratio, params.vtoi_doublet_tau_s
     if not isinstance(ratios, (list, tuple)) or not isinstance(taus, (list, tuple)):
-        raise ValueError("vtoi_doublet_ratio and vtoi_doublet_tau_s must be lists")
-    _table("vtoi_doublet_ratio", ratios, len(ratios))
-    _table("vtoi_doublet_tau_s", taus, len(ratios))
-    if any(ratio <= 0 for ratio in ratios) or any(tau <= 0 for tau in taus):
-        raise ValueError("every V-to-I doublet needs a positive ratio and time constant")
-    if any(b >= a for a, b in zip(taus, taus[1:])):
-        raise ValueError("vtoi_doublet_tau_s must fall, slowest doublet first")
+        raise ValueError("vtoi_doublet_ratio and vtoi_doublet_tau_s must be lists, one per band")
+    if len(ratios) != count or len(taus) != count:
+        raise ValueError("vtoi_doublet_ratio and vtoi_doublet_tau_s need one list per V-to-I band")
+    if not isinstance(ratios[0], (list, tuple)):
+        raise ValueError("vtoi_doublet_ratio holds one list of doublets per V-to-I band")
+    doublets = len(ratios[0])
+    _table("vtoi_doublet_ratio", ratios, count, doublets)
+    _table("vtoi_doublet_tau_s", taus, count, doublets)
+    for row_ratios, row_taus in zip(ratios, taus):
+        if any(ratio <= 0 for ratio in row_ratios) or any(tau <= 0 for tau in row_taus):
+            raise ValueError("every V-to-I doublet needs a positive ratio and time constant")
+        if any(b >= a for a, b in zip(row_taus, row_taus[1:])):
+            raise ValueError("vtoi_doublet_tau_s must fall in every band, slowest doublet first")
 
 
 def validate(params):
@@ -176,15 +222,13 @@ def validate(params):
     if not isinstance(params.corner, str):
         raise ValueError("corner must be a name")
     _positive(params, "f_ref_hz", "vdd_v", "icp_a", "pfd_reset_s", "r_ohm", "c1_f", "c2_f", "vmid_v",
-              "preset_tau_s", "pole_hz", "fixed_filter_tau_s", "phwin_in_lag_s", "phwin_in_lead_s",
+              "preset_tau_s", "fixed_filter_tau_s", "phwin_in_lag_s", "phwin_in_lead_s",
               "bank_units")
     if not 0 <= params.fixed_share <= 1:
         raise ValueError("fixed_share must be within 0 and 1")
     if params.divider_delay_s < 0 or params.divider_delay_s >= params.period_s:
         raise ValueError("divider_delay_s must be within 0 and one reference period")
-    if not 0 <= params.vtoi_delay_s < params.period_s:
-        raise ValueError("vtoi_delay_s must be within 0 and one reference period")
-    _doublets(params)
+    _vtoi(params)
     for side in ("lag", "lead"):
         if getattr(params, f"phwin_out_{side}_s") <= getattr(params, f"phwin_in_{side}_s"):
             raise ValueError(f"phwin_out_{side}_s must exceed phwin_in_{side}_s")
@@ -300,10 +344,11 @@ def nominal_parameters(drift=-0.084, unit_step=0.012):
         bank_mid=24,
         tuning_low_v=0.45,
         tuning_high_v=1.35,
-        pole_hz=80e6,
-        vtoi_delay_s=0.0,
-        vtoi_doublet_ratio=[],
-        vtoi_doublet_tau_s=[],
+        vtoi_band=[16],
+        pole_hz=[80e6],
+        vtoi_delay_s=[0.0],
+        vtoi_doublet_ratio=[[]],
+        vtoi_doublet_tau_s=[[]],
         fixed_share=0.89,
         fixed_filter_tau_s=16e-6,
         refbuf_delay_s=0.3e-9,

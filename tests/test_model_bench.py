@@ -493,3 +493,19 @@ def test_pole_fields_of_a_bump_void_the_margin_or_fail():
     frequency, transfer = tail_transfer()
     with pytest.raises(ValueError):
         model_bench.pole_fields(frequency[:-1], transfer)
+
+
+# the V-to-I's bands
+
+TUNING = {"-40": [10, 21], "27": [12, 23], "125": [14, 25]}
+
+
+@pytest.mark.parametrize("temperature, bands", [(125.0, [14, 25]), (-40.0, [10, 21]), (27.0, [12, 23]),
+                                                (100.0, [14, 25]), (0.0, [12, 23])])
+def test_vtoi_bands_follow_the_corner_temperature(temperature, bands):
+    assert model_bench.vtoi_bands(TUNING, temperature) == bands
+
+
+def test_vtoi_bands_of_no_record_fail():
+    with pytest.raises(ValueError):
+        model_bench.vtoi_bands({}, 27.0)

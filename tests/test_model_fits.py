@@ -360,6 +360,64 @@ def test_vtoi_fails_on_more_doublets_than_allowed_or_garbled_input():
         fits.fit_vtoi(AC_GRID, numpy.zeros_like(transfer))
 
 
+# V-to-I fits of several bands
+
+def vtoi_fit(pole, delay, doublets):
+    return {"pole_hz": pole, "vtoi_delay_s": delay, "vtoi_doublet_ratio": [d[0] for d in doublets],
+            "vtoi_doublet_tau_s": [d[1] for d in doublets]}
+
+
+def test_vtoi_by_band_fills_out_a_band_with_fewer_doublets():
+    # ss_hot: band 16 shows the slow doublet only, band 25 both
+    found = fits.vtoi_by_band([25, 16], [vtoi_fit(142e6, 0.99e-9, [SLOW, FAST]),
+                                         vtoi_fit(141e6, 1.17e-9, [(1.05, 32e-6)])])
+    assert found == {"vtoi_band": [16, 25], "pole_hz": [141e6, 142e6], "vtoi_delay_s": [1.17e-9, 0.99e-9],
+                     "vtoi_doublet_ratio": [[1.05, 1.0], [1.13, 1.027]],
+                     "vtoi_doublet_tau_s": [[32e-6, 0.28e-6], [38e-6, 0.28e-6]]}
+
+    # a fast doublet alone takes the fast place
+    found = fits.vtoi_by_band([16, 25], [vtoi_fit(141e6, 1e-9, [(1.02, 0.3e-6)]), vtoi_fit(142e6, 1e-9, [SLOW, FAST])])
+    assert found["vtoi_doublet_ratio"][0] == [1.0, 1.02]
+    assert found["vtoi_doublet_tau_s"][0] == [38e-6, 0.3e-6]
+
+    # no doublet anywhere, and one band alone
+    found = fits.vtoi_by_band([12, 18], [vtoi_fit(290e6, 0.07e-9, []), vtoi_fit(215e6, 0.5e-9, [])])
+    assert found["vtoi_doublet_ratio"] == [[], []]
+    assert fits.vtoi_by_band([18], [vtoi_fit(215e6, 0.5e-9, [SLOW])])["vtoi_doublet_tau_s"] == [[38e-6]]
+
+
+def test_vtoi_by_band_takes_the_nearest_full_band():
+    found = fits.vtoi_by_band([4, 16, 28], [vtoi_fit(1e8, 0.0, [(1.1, 50e-6), (1.02, 1e-6)]),
+                                            vtoi_fit(1e8, 0.0, [(1.05, 30e-6)]),
+                                            vtoi_fit(1e8, 0.0, [(1.1, 20e-6), (1.02, 0.2e-6)])])
+    assert found["vtoi_doublet_tau_s"][1] == [30e-6, 1e-6]
+    found = fits.vtoi_by_band([4, 18, 28], [vtoi_fit(1e8, 0.0, [(1.1, 50e-6), (1.02, 1e-6)]),
+                                            vtoi_fit(1e8, 0.0, [(1.05, 30e-6)]),
+                                            vtoi_fit(1e8, 0.0, [(1.1, 20e-6), (1.02, 0.2e-6)])])
+    assert found["vtoi_doublet_tau_s"][1] == [30e-6, 0.2e-6]
+
+
+@pytest.mark.parametrize("bands, fitted", [
+    ([16], []),
+    ([], []),
+    ([16, 16], [vtoi_fit(1e8, 0.0, []), vtoi_fit(1e8, 0.0, [])]),
+    ([32], [vtoi_fit(1e8, 0.0, [])]),
+    ([16.5], [vtoi_fit(1e8, 0.0, [])]),
+    ([16], [{"pole_hz": 1e8, "vtoi_delay_s": 0.0, "vtoi_doublet_ratio": []}]),
+    ([16], [{**vtoi_fit(1e8, 0.0, [SLOW]), "vtoi_doublet_tau_s": []}]),
+    ([16], [vtoi_fit(math.nan, 0.0, [])]),
+    ([16], [vtoi_fit(-1e8, 0.0, [])]),
+    ([16], [vtoi_fit(1e8, 0.0, [(1.1, -3e-5)])]),
+    ([16], [{**vtoi_fit(1e8, 0.0, []), "pole_hz": "80M"}]),
+    # two slow doublets that both match the slowest of three
+    ([16, 25], [vtoi_fit(1e8, 0.0, [(1.1, 40e-6), (1.05, 30e-6)]),
+                vtoi_fit(1e8, 0.0, [(1.1, 50e-6), (1.05, 5e-6), (1.02, 0.5e-6)])]),
+])
+def test_vtoi_by_band_garbled_fails(bands, fitted):
+    with pytest.raises(FitError):
+        fits.vtoi_by_band(bands, fitted)
+
+
 # tuning range, fixed share and its filter
 
 def softplus(x):

@@ -86,7 +86,7 @@ def second_order_parameters(zeta, natural_hz):
     gain = p.pump_gain_a[0] * p.f_ref_hz * 0.15
     wn = 2 * math.pi * natural_hz
     c1 = gain / wn**2
-    return p.replace(c1_f=c1, r_ohm=2 * zeta * wn / gain, c2_f=c1 * 1e-5, pole_hz=1e12,
+    return p.replace(c1_f=c1, r_ohm=2 * zeta * wn / gain, c2_f=c1 * 1e-5, pole_hz=[1e12],
                      divider_delay_s=1e-15, preset_tau_s=1e-3)
 
 
@@ -103,13 +103,13 @@ def continuous_open_loop(p, frequency, kvco_over_f):
     """The plan's loop in continuous time, with the pole, the V-to-I delay and the divider delay."""
     s = 2j * math.pi * frequency
     node = 1 / (s * p.c2_f + 1 / (p.r_ohm + 1 / (s * p.c1_f)))
-    return (p.pump_gain_a[0] * p.f_ref_hz * kvco_over_f * node / (1 + s / (2 * math.pi * p.pole_hz))
-            * numpy.exp(-s * (p.divider_delay_s + p.vtoi_delay_s)) / s)
+    return (p.pump_gain_a[0] * p.f_ref_hz * kvco_over_f * node / (1 + s / (2 * math.pi * p.pole_hz[0]))
+            * numpy.exp(-s * (p.divider_delay_s + p.vtoi_delay_s[0])) / s)
 
 
 @pytest.mark.parametrize("delay", [0.0, 0.8e-9, 5e-9])
 def test_model_matches_continuous_loop_below_crossover(delay):
-    p = nominal_parameters().replace(vtoi_delay_s=delay)
+    p = nominal_parameters().replace(vtoi_delay_s=[delay])
     linear = LinearLoop(p, 20, vctrl_v=0.9)
     frequency = numpy.geomspace(1e4, 2e6, 50)
     ratio = linear.open_loop(frequency) / continuous_open_loop(p, frequency, 0.15)
@@ -120,13 +120,13 @@ def test_model_matches_continuous_loop_below_crossover(delay):
 @pytest.mark.parametrize("delay", [0.0, 0.8e-9, 5e-9])
 def test_sampled_loop_is_the_alias_sum_of_the_continuous_one(delay):
     """Charge impulses sampled at the reference edges: L(z) = Kq f_ref sum over m of G(s + j m w_ref)."""
-    p = nominal_parameters().replace(vtoi_delay_s=delay)
+    p = nominal_parameters().replace(vtoi_delay_s=[delay])
     linear = LinearLoop(p, 20, vctrl_v=0.9)
     frequency = numpy.array([1e5, 1.3e6, 5e6, 20e6])
     images = numpy.arange(-4000, 4001)
     s = 2j * math.pi * (frequency[:, None] + images[None, :] * p.f_ref_hz)
     node = 1 / (s * p.c2_f + 1 / (p.r_ohm + 1 / (s * p.c1_f)))
-    each = (node / (1 + s / (2 * math.pi * p.pole_hz)) * numpy.exp(-s * (p.divider_delay_s + delay))
+    each = (node / (1 + s / (2 * math.pi * p.pole_hz[0])) * numpy.exp(-s * (p.divider_delay_s + delay))
             * linear.kvco_over_f / s)
     expected = linear.pump_gain_a * p.f_ref_hz * each.sum(axis=1)
     assert linear.open_loop(frequency) == pytest.approx(expected, rel=1e-6)
@@ -137,7 +137,7 @@ def test_vtoi_delay_costs_margin(delay):
     # the delay's phase at crossover, less a little that the images give back
     p = nominal_parameters()
     base = LinearLoop(p, 20).figures()
-    delayed = LinearLoop(p.replace(vtoi_delay_s=delay), 20).figures()
+    delayed = LinearLoop(p.replace(vtoi_delay_s=[delay]), 20).figures()
     share = (base["margin_deg"] - delayed["margin_deg"]) / (360 * base["crossover_hz"] * delay)
     assert 0.7 < share < 1.05
 
@@ -147,7 +147,7 @@ def test_noise_transfers_carry_the_vtoi_delay():
     frequency = numpy.array([20e6])
     for name in ("current_to_output", "resistor_to_output"):
         base = getattr(LinearLoop(p, 20), name)(frequency)
-        delayed_loop = LinearLoop(p.replace(vtoi_delay_s=5e-9), 20)
+        delayed_loop = LinearLoop(p.replace(vtoi_delay_s=[5e-9]), 20)
         delayed = getattr(delayed_loop, name)(frequency)
         own = numpy.exp(-2j * math.pi * frequency * 5e-9) * delayed_loop.error_transfer(frequency)
         expected = base / LinearLoop(p, 20).error_transfer(frequency) * own
@@ -155,13 +155,13 @@ def test_noise_transfers_carry_the_vtoi_delay():
 
 
 # about the chain at ss_hot in band 25: 4.2 kHz and 570 kHz
-DOUBLETS = {"vtoi_doublet_ratio": [1.13, 1.027], "vtoi_doublet_tau_s": [38e-6, 0.28e-6]}
+DOUBLETS = {"vtoi_doublet_ratio": [[1.13, 1.027]], "vtoi_doublet_tau_s": [[38e-6, 0.28e-6]]}
 
 
 @pytest.mark.parametrize("ratios", [[1.13], [0.87], [1.13, 1.027]])
 def test_doublets_lower_the_gain_above_them_by_their_ratio(ratios):
     p = nominal_parameters()
-    doublet = p.replace(vtoi_doublet_ratio=ratios, vtoi_doublet_tau_s=[38e-6, 0.28e-6][:len(ratios)])
+    doublet = p.replace(vtoi_doublet_ratio=[ratios], vtoi_doublet_tau_s=[[38e-6, 0.28e-6][:len(ratios)]])
     plain, slowed = LinearLoop(p, 20), LinearLoop(doublet, 20)
     high = numpy.array([1.5e7, 2.4e7])
     assert slowed.open_loop(high) * math.prod(ratios) == pytest.approx(plain.open_loop(high), rel=2e-3)
@@ -169,6 +169,44 @@ def test_doublets_lower_the_gain_above_them_by_their_ratio(ratios):
     # far below the slowest the gain is the oscillator points' own
     low = numpy.array([20.0])
     assert slowed.open_loop(low) == pytest.approx(plain.open_loop(low), rel=2e-3)
+
+
+# band 4 as ss_hot's band 25, band 16 as its band 16 with the fast doublet absent
+BY_BAND = {"vtoi_band": [4, 16], "pole_hz": [80e6, 80e6], "vtoi_delay_s": [0.0, 0.0],
+           "vtoi_doublet_ratio": [[1.13, 1.027], [1.05, 1.0]], "vtoi_doublet_tau_s": [[38e-6, 0.28e-6], [32e-6, 0.28e-6]]}
+
+
+def high_gain(params, band):
+    return abs(LinearLoop(params, 20, vctrl_v=0.9, band=band).open_loop(numpy.array([1.5e7]))[0])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_gain_between_two_bands_lies_between_theirs(swap):
+    rows = {key: value[::-1] if swap and key != "vtoi_band" else value for key, value in BY_BAND.items()}
+    p = nominal_parameters().replace(**rows)
+    plain = high_gain(nominal_parameters(), 10)
+    ends = sorted(high_gain(p, band) for band in (4, 16))
+    assert ends[0] < high_gain(p, 10) < ends[1]
+    assert ends[1] / ends[0] == pytest.approx(1.13 * 1.027 / 1.05, rel=3e-3)
+
+    # halfway, each doublet's ratio is the mean of the two bands'
+    assert high_gain(p, 10) * 1.09 * 1.0135 == pytest.approx(plain, rel=3e-3)
+
+
+def test_gain_outside_the_bands_is_held():
+    p = nominal_parameters().replace(**BY_BAND)
+    assert high_gain(p, 0) == pytest.approx(high_gain(p, 4), rel=1e-12)
+    assert high_gain(p, 31) == pytest.approx(high_gain(p, 16), rel=1e-12)
+    assert high_gain(p, 0) != pytest.approx(high_gain(p, 31), rel=0.05)
+
+
+def test_pole_and_delay_follow_the_band():
+    p = nominal_parameters().replace(**{**BY_BAND, "pole_hz": [140e6, 280e6], "vtoi_delay_s": [1.2e-9, 0.4e-9]})
+    assert p.vtoi_at(7)[:2] == (pytest.approx(175e6), pytest.approx(1.0e-9))
+    assert p.vtoi_at(2)[:2] == (pytest.approx(140e6), pytest.approx(1.2e-9))
+    assert p.vtoi_at(20)[:2] == (pytest.approx(280e6), pytest.approx(0.4e-9))
+    margins = [LinearLoop(p, 20, band=band).figures()["margin_deg"] for band in (4, 10, 16)]
+    assert margins[0] < margins[1] < margins[2]
 
 
 def test_doublets_follow_the_continuous_loop():
@@ -217,7 +255,7 @@ def test_gain_and_delay_move_the_figures_the_right_way():
     base = LinearLoop(p, 20).figures()
     doubled = LinearLoop(p.replace(pump_gain_a=[2 * p.pump_gain_a[0]]), 20).figures()
     delayed = LinearLoop(p.replace(divider_delay_s=10e-9), 20).figures()
-    slow_pole = LinearLoop(p.replace(pole_hz=p.pole_hz / (2 * math.pi)), 20).figures()
+    slow_pole = LinearLoop(p.replace(pole_hz=[p.pole_hz[0] / (2 * math.pi)]), 20).figures()
     assert doubled["bandwidth_hz"] > 1.5 * base["bandwidth_hz"]
     assert delayed["margin_deg"] < base["margin_deg"] - 3
     assert slow_pole["margin_deg"] < base["margin_deg"] - 3

@@ -42,8 +42,12 @@ def pump_tables(gains, vctrl=(0.45, 0.9, 1.35)):
 VARIANTS = {
     "plan": P,
     "pump by vctrl": P.replace(**pump_tables((50e-6, 60e-6, 90e-6))),
-    "delay": P.replace(vtoi_delay_s=8e-9),
-    "doublets": P.replace(vtoi_doublet_ratio=[1.13, 1.027], vtoi_doublet_tau_s=[38e-6, 0.28e-6]),
+    "delay": P.replace(vtoi_delay_s=[8e-9]),
+    "doublets": P.replace(vtoi_doublet_ratio=[[1.13, 1.027]], vtoi_doublet_tau_s=[[38e-6, 0.28e-6]]),
+    # N = 20 locks in band 22, between these two
+    "by band": P.replace(vtoi_band=[16, 28], pole_hz=[40e6, 80e6], vtoi_delay_s=[4e-9, 0.0],
+                         vtoi_doublet_ratio=[[1.13, 1.0], [1.05, 1.027]],
+                         vtoi_doublet_tau_s=[[38e-6, 0.28e-6], [32e-6, 0.28e-6]]),
 }
 
 
@@ -274,7 +278,7 @@ def test_fixed_share_follows_a_band_change(bypass):
 
 @pytest.mark.parametrize("ratio, tau", [(1.15, 30e-6), (0.87, 30e-6), (1.15, 2e-6)])
 def test_doublet_takes_a_vctrl_step_at_once_in_part(ratio, tau):
-    params = P.replace(vtoi_doublet_ratio=[ratio], vtoi_doublet_tau_s=[tau], leakage_disabled_a=0.0,
+    params = P.replace(vtoi_doublet_ratio=[[ratio]], vtoi_doublet_tau_s=[[tau]], leakage_disabled_a=0.0,
                        leakage_enabled_a=0.0)
     loop = open_loop(params, vctrl_v=0.9)
     loop.step()
@@ -300,6 +304,38 @@ def test_doublet_takes_a_vctrl_step_at_once_in_part(ratio, tau):
     for _ in range(round(6 * tau / PERIOD)):
         loop.step()
     assert loop.frequency_hz == close(after, 1e-3 * (after - before) / after)
+
+
+@pytest.mark.parametrize("start, end, ratio", [(4, 16, 1.0), (16, 4, 1.15)])
+def test_band_change_takes_the_new_bands_doublet(start, end, ratio):
+    # band 16 shows no doublet, which the model holds as a ratio of 1
+    params = P.replace(vtoi_band=[4, 16], pole_hz=[80e6, 80e6], vtoi_delay_s=[0.0, 0.0],
+                       vtoi_doublet_ratio=[[1.15], [1.0]], vtoi_doublet_tau_s=[[30e-6], [30e-6]],
+                       leakage_disabled_a=0.0, leakage_enabled_a=0.0)
+    loop = open_loop(params, band=start, vctrl_v=0.9)
+    loop.filt_byp = True
+    loop.band = end
+    loop.step()
+    before = loop.frequency_hz
+    after = Oscillator(params).frequency_hz(end, loop.bank, 27.0, 0.95)
+    loop.v1 = loop.vctrl_v = 0.95
+    for _ in range(10):
+        loop.step()
+    expected = (after - before) * (1 - (1 - 1 / ratio) * math.exp(-9 * PERIOD / 30e-6))
+    assert loop.frequency_hz - before == close(expected, 1e-3)
+
+
+def test_band_change_keeps_the_phase_through_a_new_delay():
+    params = P.replace(vtoi_band=[4, 16], pole_hz=[80e6, 80e6], vtoi_delay_s=[4e-9, 0.5e-9],
+                       vtoi_doublet_ratio=[[], []], vtoi_doublet_tau_s=[[], []])
+    direct = open_loop(params, band=16, vctrl_v=0.9)
+    changed = open_loop(params, band=4, vctrl_v=0.9)
+    changed.filt_byp = True
+    changed.band = 16
+    for _ in range(50):
+        direct.step()
+        changed.step()
+        assert changed.fb_edges == pytest.approx(direct.fb_edges, abs=1e-15)
 
 
 # oscillator tables

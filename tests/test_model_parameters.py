@@ -44,12 +44,21 @@ def write(tmp_path, data):
     lambda d: d.update(pump_gain_a=72e-6),
     lambda d: d.update(pump_vctrl_v=[0.45, 0.9]),
     lambda d: d.update(phwin_out_lead_s=1e-9),
-    lambda d: d.update(vtoi_delay_s=-1e-10),
+    lambda d: d.update(vtoi_delay_s=[-1e-10]),
+    lambda d: d.update(vtoi_delay_s=0.5e-9),
+    lambda d: d.update(pole_hz=80e6),
+    lambda d: d.update(pole_hz=[80e6, 90e6]),
+    lambda d: d.update(pole_hz=[0.0]),
+    lambda d: d.pop("vtoi_band"),
+    lambda d: d.update(vtoi_band=[]),
+    lambda d: d.update(vtoi_band=[32]),
+    lambda d: d.update(vtoi_band=[16.5]),
     lambda d: d.pop("vtoi_doublet_ratio"),
-    lambda d: d.update(vtoi_doublet_ratio=[1.1], vtoi_doublet_tau_s=[]),
-    lambda d: d.update(vtoi_doublet_ratio=[1.1], vtoi_doublet_tau_s=[-3e-5]),
-    lambda d: d.update(vtoi_doublet_ratio=[0.0], vtoi_doublet_tau_s=[3e-5]),
-    lambda d: d.update(vtoi_doublet_ratio=[1.1, 1.02], vtoi_doublet_tau_s=[3e-7, 3e-5]),
+    lambda d: d.update(vtoi_doublet_ratio=[[1.1]], vtoi_doublet_tau_s=[[]]),
+    lambda d: d.update(vtoi_doublet_ratio=[[1.1]], vtoi_doublet_tau_s=[[-3e-5]]),
+    lambda d: d.update(vtoi_doublet_ratio=[[0.0]], vtoi_doublet_tau_s=[[3e-5]]),
+    lambda d: d.update(vtoi_doublet_ratio=[[1.1, 1.02]], vtoi_doublet_tau_s=[[3e-7, 3e-5]]),
+    lambda d: d.update(vtoi_doublet_ratio=[1.1], vtoi_doublet_tau_s=[3e-5]),
     lambda d: d.update(vtoi_doublet_ratio=1.1, vtoi_doublet_tau_s=3e-5),
     lambda d: d.pop("phwin_in_lag_s"),
     lambda d: d.update(vwh_v=0.8),
@@ -57,6 +66,35 @@ def write(tmp_path, data):
 ])
 def test_garbled_sets_fail(tmp_path, change):
     data = parameters.to_dict(nominal_parameters())
+    change(data)
+    with pytest.raises(ValueError):
+        load(write(tmp_path, data))
+
+
+TWO_BANDS = {"vtoi_band": [12, 25], "pole_hz": [290e6, 142e6], "vtoi_delay_s": [0.07e-9, 0.99e-9],
+             "vtoi_doublet_ratio": [[1.01, 1.0], [1.13, 1.027]], "vtoi_doublet_tau_s": [[24e-6, 0.28e-6], [38e-6, 0.28e-6]]}
+
+
+def test_two_band_set_loads(tmp_path):
+    data = {**parameters.to_dict(nominal_parameters()), **TWO_BANDS}
+    params = load(write(tmp_path, data))
+    assert params.vtoi_at(25) == (142e6, 0.99e-9, (1.13, 1.027), (38e-6, 0.28e-6))
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["pole_hz"].pop(),
+    lambda d: d["vtoi_delay_s"].append(0.0),
+    lambda d: d["vtoi_doublet_ratio"].pop(),
+    lambda d: d["vtoi_doublet_ratio"][0].pop(),
+    lambda d: d["vtoi_doublet_tau_s"][1].pop(),
+    lambda d: d["vtoi_doublet_tau_s"][1].reverse(),
+    lambda d: d["vtoi_doublet_ratio"].__setitem__(1, None),
+    lambda d: d["pole_hz"].__setitem__(1, "142M"),
+    lambda d: d["vtoi_band"].reverse(),
+    lambda d: d.update(vtoi_band=[12, 12]),
+])
+def test_garbled_band_entry_fails(tmp_path, change):
+    data = {**parameters.to_dict(nominal_parameters()), **json.loads(json.dumps(TWO_BANDS))}
     change(data)
     with pytest.raises(ValueError):
         load(write(tmp_path, data))

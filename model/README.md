@@ -54,6 +54,18 @@ d = product of 1 / r_j and d + sum of w_j = 1. The DC tuning law from the oscill
 therefore holds unchanged. For example, with r = 1.15 and tau = 35 us a 10 mV step of vf moves
 the frequency at once as 8.7 mV would, and the rest follows over the next 100 us.
 
+The pole, the delay and the doublets change with the band, because the tail current does. At
+ss_hot the doublets are 1.05 in band 16 but 1.13 and 1.027 in band 25, where N = 20 locks (model
+and loop benches at ss_hot, schematic, in the V-to-I doublet model record). The
+model therefore takes them per band (`vtoi_band`), measured at the corner's temperature in the
+bands where Kvco/f is measured. Between those bands each value is interpolated linearly in band,
+and beyond them it is held, as Kvco/f is. They are not interpolated in temperature, so a ramp
+keeps the corner's V-to-I. Every band carries the same number of doublets, so that the state
+vector does not change with the band. A band that shows fewer gets a ratio of 1 in the missing
+place, which is no doublet at all. In a band halfway between a band with 1.13 and 1.027 and one
+with 1.05 and 1, the loop sees 1.09 and 1.0135. A band change keeps the doublets' states, and the
+delayed part of the last window's phase is carried over with the old delay.
+
 The preset is a conductance from vmid to C1, sized so that the network's slow root matches the
 measured preset time constant. A band change with filt_byp low leaves `fixed_share` of the log
 frequency step behind, and that part follows with `fixed_filter_tau_s`.
@@ -112,6 +124,7 @@ Every fit in `model.fits` takes the raw measurement and returns parameter fields
 | `fit_preset` | vctrl settling through the preset | preset_tau_s |
 | `fit_pole` | .ac of tail current against vctrl | the -3 dB pole and the excess delay beyond it |
 | `fit_vtoi` | .ac of tail current against vctrl from 100 Hz or below | the slow doublets, then `fit_pole` on the transfer with them divided out |
+| `vtoi_by_band` | one `fit_vtoi` result per band | the per-band fields, each band filled out to the same doublets |
 | `fit_tuning_range` | DC tail current (or frequency) against vctrl, swept past both knees | tuning_low_v, tuning_high_v |
 | `fit_fixed_share` | tail current at vmid, and with the V-to-I copy at its floor | fixed_share |
 | `fit_fixed_filter` | tail current after a band change with filt_byp low | fixed_filter_tau_s |
@@ -122,7 +135,10 @@ that is where it costs the margin. `fit_vtoi`, which the benches use, first fits
 and a gain and a delay to the log of the transfer up to 5 MHz, adding doublets (at most two)
 until the pole and delay that `fit_pole` then finds follow the phase within 0.5 deg, and the whole
 fit follows the gain within 0.87% (0.5 deg in radians). The .ac must start a decade below the
-slowest doublet's corner, which the benches do from 10 Hz. For example, a transfer that falls 3 dB at 87 MHz but shows
+slowest doublet's corner, which the benches do from 10 Hz. `vtoi_by_band` fills out a band that
+shows fewer doublets from the nearest band that shows the most. Each of its own doublets takes the
+place with the nearest time constant, and a place left over keeps that band's time constant with a
+ratio of 1. For example, a transfer that falls 3 dB at 87 MHz but shows
 -1.2 deg at 1.27 MHz, where the pole alone gives -0.8 deg, fits about 0.8 ns. Each knee of the
 tuning range is where the slope has fallen to half its value at vmid, and the model holds the
 frequency flat beyond it. The model treats the whole fixed share as lagging a band change, so
@@ -160,9 +176,10 @@ phase at crossover, because the sampled loop's images give some of it back. At N
 tests/test_model_linear.py, test_model_jitter.py, test_model_fits.py, test_model_loop.py,
 test_model_parameters.py, test_model_runs.py and test_model_ramps.py hold the known-answer tests:
 the textbook second-order loop, the linear loop against the alias sum of the continuous one with
-and without a V-to-I delay, its gain above the doublets, the jitter integrator on 1/f^2 noise
+and without a V-to-I delay, its gain above the doublets, its gain in a band between two V-to-I
+bands (between theirs, and held beyond them), the jitter integrator on 1/f^2 noise
 through a known high-pass, the fits on synthetic records, the sampled loop against its own
-linearisation (with pump tables by vctrl, with a delay and with doublets), its frequency through a
-doublet after a vctrl step, and in a large step, the plan's loop, the trajectory's sign through
+linearisation (with pump tables by vctrl, with a delay, with doublets and with the V-to-I by band),
+its frequency through a doublet after a vctrl step and after a band change, and in a large step, the plan's loop, the trajectory's sign through
 the transistor bench's own `phase_errors`, and the ramps with a stand-in tracker in Python. The
 ramps take about 45 s.
