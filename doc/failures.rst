@@ -512,4 +512,4 @@ One doublet in the model did not describe the V-to-I at ss_hot
 
 The loop model now carries the V-to-I's slow doublets, so that the oscillator points' Kvco, taken at fixed vctrl, holds at DC while the loop around 2 MHz sees the lower gain above the doublet. With one doublet fitted to the tail current's .ac from 1 Hz (the model bench's V-to-I deck, run from 1 Hz by a scratch script, ss_hot, band 25, schematic), the pole and delay fitted on the rest still missed the phase by 0.69 deg below 5 MHz. The transfer holds a second, smaller doublet near 570 kHz (ratio 1.027), the microsecond path behind the filtered gate that "V-to-I pole fit refused the lock band at ss_hot" shows with filt_byp high, and above 2 MHz the gain rises again towards the pole. The fit (fit_vtoi) therefore adds doublets, up to two, until the pole and delay follow the phase within 0.5 deg and the whole fit follows the gain within 0.87%. At ss_hot in band 25 it takes two (1.130 at 38 us and 1.027 at 283 ns), at tt and ff_cold one, and the loop bench gives step_error_pct at every corner (2.50% at ss_hot). The whole pll_loop on transistors from lock now follows the model within 1.6% of its 0.5 ns offset at ss_hot, against 6.0% with one pole and a delay (records/vtoi_doublet_model.txt).
 
-The model bench fits the V-to-I in band 16 only, where the ss_hot doublet is 1.05, so its rows at N = 20 and ss_hot, which lock in band 25, still use about 10% too much loop gain. A fit per band, or the bench's .ac in the N = 20 band, would close that.
+The model bench first fitted the V-to-I in band 16 only, where the ss_hot doublet is 1.05, so its rows at N = 20 and ss_hot, which lock in band 25, used about 10% too much loop gain. It now runs the .ac in the N = 13 and N = 20 bands of the corner's temperature, and the model interpolates the pole, delay and doublets in band between them. At ss_hot bw_min_mhz fell from 1.695 to 1.539 MHz, within 3% of the specification's 1.5 MHz, and every other row stayed met (model bench, every corner, schematic, records/vtoi_doublet_model.txt).

@@ -64,7 +64,8 @@ keeps the corner's V-to-I. Every band carries the same number of doublets, so th
 vector does not change with the band. A band that shows fewer gets a ratio of 1 in the missing
 place, which is no doublet at all. In a band halfway between a band with 1.13 and 1.027 and one
 with 1.05 and 1, the loop sees 1.09 and 1.0135. A band change keeps the doublets' states, and the
-delayed part of the last window's phase is carried over with the old delay.
+delayed part of the last window's phase, which covered the old delay, is stretched to the new one
+at the present veff.
 
 The preset is a conductance from vmid to C1, sized so that the network's slow root matches the
 measured preset time constant. A band change with filt_byp low leaves `fixed_share` of the log
