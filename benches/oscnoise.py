@@ -67,7 +67,7 @@ LOCK_ATTEMPTS = 4
 # tail current groups by instance path below the bench's top level: the reference and the filtered
 # fixed-share DAC, the V-to-I and its DAC copy, and the band switches and power-down devices
 CHAIN_GROUPS = {
-    "fixed": (r"xbias\..*", r"xdac\.x(mb|rf|sf)", r"xdac\.xf[0-5]"),
+    "fixed": (r"xbias\..*", r"xdac\.x(mb|rf|sf|cf)", r"xdac\.xf[0-5]"),
     "v_to_i": (r"xdac\.xv[0-5]", r"xdac\.xm(va|vb|t1|t2|nb|pb|vc|vd|t4|pa|pm|nd|nm|do|p0|ta)",
                r"xdac\.x(rn|rp|rdd|rdm|ra|rb)", r"xdac\.xc[01]"),
     "switches": (r"xdac\.x(mi[12]|q[1-5]|n[0-4]|p[0-4]|s[0-5])",),

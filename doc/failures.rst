@@ -506,3 +506,17 @@ Model bench found no phwin in signoff's netlist
 
 The first CI run with the model bench stopped at every corner with "pump run: cell phwin is not in the netlists" (signoff, schematic). The bench's pump run loads the pfd with the phase window as the loop does, but [[bench]] model in signoff/ditra.toml listed the cells before phwin was drawn, and signoff writes only the listed cells into the netlist. phwin is now in the bench's cell list. The same run's loop bench stopped on kit gates its own decks drive (see "Loop decks named kit gates that signoff's netlist does not hold").
 
+Third attempt on the V-to-I doublet: the filter capacitor off the unit gates
+----------------------------------------------------------------------------
+
+The units' gates were RF's capacitor, so the drain charge that moved gf scaled with their gate area. Every device on gf is now at L = 0.65 um with the W/L it had at 2 um, and CF, 28 pF of pfet_01v8 gate with drain, source and well on vdd, carries the filter. The units keep their vdsat and headroom, and F0 still sits at the triode edge at ss_hot, so the tail's gain there is as before, but F0's drain-gate capacitance fell from 0.76 to 0.07 pF. The flatness ratio is now 1.006 at tt (band 18), 1.016 at ss_hot (band 25) and 1.003 at ff_cold (band 12), one pole and a delay fit below 5 MHz at all three, and the osc bench meets every row with at least 13% to spare (records/vtoi_doublet.txt, schematic). Two fixes aimed at the units' headroom failed first. A lower vdsat without a cascode raises the units' gm and overlap together, so the ratio at tt grew to 1.042, and a cascode on the fixed share has no room at ss_hot, where vdd is only 0.27 V above the ring's supply, so it sat in triode and left 1.099.
+
+Units at L = 0.5 um pushed the oscillator 11%/V at ff_cold
+----------------------------------------------------------
+
+The first version of the change above had every device on gf at L = 0.5 um. Its flatness was the best (1.012 at ss_hot), but the osc bench read a supply pushing of 10.96%/V at ff_cold in the N = 13 band, against 6.27%/V before the change (schematic). A unit's current rose 17%/V with its Vsd at that length, against 6.9%/V at 2 um (ff_cold, band 1, 0.9 V), and the supply lands across the units because the ring fixes vtop. At L = 0.65 um the pushing is 8.99%/V there, and a ninth device in CF makes up the flatness that the longer gate costs.
+
+A 5 um finger moved the V-to-I's reference string
+-------------------------------------------------
+
+Drawing MP0 as two fingers of 5.25 um put it in a different size bin of the kit's pfet_01v8 model from MB, whose single finger is over 7 um. MP0 then carried 39.0 uA instead of 37.2 uA at tt, and since vrh and vrl follow its current, the tail's gain against vctrl fell from 0.401 to 0.330 mA/V (band 18, 0.826 V, scratch netlist). Every device on gf is now a single finger, all but MPB in MB's bin.

@@ -29,17 +29,17 @@ C {devices/lab_pin.sym} 380 160 0 1 {name=l5 lab=pd}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l7 lab=vdd}
 T {power-down inverter} 510 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MB L=2 W=41 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MB L=0.65 W=13.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l8 lab=ibias}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l9 lab=ibias}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 420 320 0 0 {name=l11 lab=vdd}
-T {fixed-share diode, 38 uA from the bias at a unit's density} 510 300 0 0 0.2 0.2 {}
+T {fixed-share diode, 38 uA from the bias; every device on gf has L = 0.65 um, as here} 510 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 480 0 0 {name=RF L=1000 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 400 510 0 0 {name=l12 lab=gf}
 C {devices/lab_pin.sym} 400 450 0 0 {name=l13 lab=ibias}
 C {devices/lab_pin.sym} 380 480 0 1 {name=l14 lab=vss}
-T {0.93 Mohm in high_po, whose noise is modelled; 5 kHz with the unit gates' 35 pF to vdd} 510 460 0 0 0.2 0.2 {}
+T {0.93 Mohm in high_po, whose noise is modelled; 5 kHz with CF and the gates on gf, 32 pF} 510 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 640 0 0 {name=SF L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l15 lab=ibias}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l16 lab=filt_byp}
@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} 380 960 0 1 {name=l24 lab=pdb}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l26 lab=vdd}
 T {power-down clamp} 510 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1280 0 0 {name=F0 L=2 W=60 nf=4 mult=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1280 0 0 {name=F0 L=0.65 W=20.7 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1310 0 0 {name=l31 lab=d0}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l32 lab=gf}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 420 1280 0 0 {name=l34 lab=vdd}
-T {offset weight w0 = 10, fixed share; regular Vt and L = 2 um for output resistance} 510 1260 0 0 0.2 0.2 {}
+T {offset weight w0 = 10, fixed share; a small gate keeps the drain's charge off gf, 6% over MB's W/L for its lower Vsd} 510 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1440 0 0 {name=V0 L=0.5 W=4.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l35 lab=d0}
 C {devices/lab_pin.sym} 380 1440 0 1 {name=l36 lab=gv}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 380 1600 0 1 {name=l40 lab=pd}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l41 lab=d0}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l42 lab=vdd}
 T {matches the band switches, off in power-down} 510 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1760 0 0 {name=F1 L=2 W=60 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1760 0 0 {name=F1 L=0.65 W=20.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1790 0 0 {name=l43 lab=d1}
 C {devices/lab_pin.sym} 380 1760 0 1 {name=l44 lab=gf}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l45 lab=vdd}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1080 160 0 1 {name=l52 lab=bb0}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l53 lab=d1}
 C {devices/lab_pin.sym} 1120 160 0 0 {name=l54 lab=vdd}
 T {band switch, shared by both shares} 1210 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 320 0 0 {name=F2 L=2 W=60 nf=4 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 320 0 0 {name=F2 L=0.65 W=20.7 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 350 0 0 {name=l55 lab=d2}
 C {devices/lab_pin.sym} 1080 320 0 1 {name=l56 lab=gf}
 C {devices/lab_pin.sym} 1120 290 0 0 {name=l57 lab=vdd}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1080 640 0 1 {name=l64 lab=bb1}
 C {devices/lab_pin.sym} 1120 610 0 0 {name=l65 lab=d2}
 C {devices/lab_pin.sym} 1120 640 0 0 {name=l66 lab=vdd}
 T {band switch} 1210 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=F3 L=2 W=60 nf=4 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=F3 L=0.65 W=20.7 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 830 0 0 {name=l67 lab=d3}
 C {devices/lab_pin.sym} 1080 800 0 1 {name=l68 lab=gf}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l69 lab=vdd}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1080 1120 0 1 {name=l76 lab=bb2}
 C {devices/lab_pin.sym} 1120 1090 0 0 {name=l77 lab=d3}
 C {devices/lab_pin.sym} 1120 1120 0 0 {name=l78 lab=vdd}
 T {band switch} 1210 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1280 0 0 {name=F4 L=2 W=60 nf=4 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1280 0 0 {name=F4 L=0.65 W=20.7 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1310 0 0 {name=l79 lab=d4}
 C {devices/lab_pin.sym} 1080 1280 0 1 {name=l80 lab=gf}
 C {devices/lab_pin.sym} 1120 1250 0 0 {name=l81 lab=vdd}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1080 1600 0 1 {name=l88 lab=bb3}
 C {devices/lab_pin.sym} 1120 1570 0 0 {name=l89 lab=d4}
 C {devices/lab_pin.sym} 1120 1600 0 0 {name=l90 lab=vdd}
 T {band switch} 1210 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1760 0 0 {name=F5 L=2 W=60 nf=4 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1760 0 0 {name=F5 L=0.65 W=20.7 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1790 0 0 {name=l91 lab=d5}
 C {devices/lab_pin.sym} 1080 1760 0 1 {name=l92 lab=gf}
 C {devices/lab_pin.sym} 1120 1730 0 0 {name=l93 lab=vdd}
@@ -255,12 +255,18 @@ C {devices/lab_pin.sym} 2480 800 0 1 {name=l163 lab=nb}
 C {devices/lab_pin.sym} 2520 830 0 0 {name=l164 lab=vss}
 C {devices/lab_pin.sym} 2520 800 0 0 {name=l165 lab=vss}
 T {tail diode, 20 uA: twice the current halves its noise share} 2610 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 960 0 0 {name=MPB L=2 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 960 0 0 {name=MPB L=0.65 W=6.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 990 0 0 {name=l166 lab=nb}
 C {devices/lab_pin.sym} 2480 960 0 1 {name=l167 lab=gf}
 C {devices/lab_pin.sym} 2520 930 0 0 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} 2520 960 0 0 {name=l169 lab=vdd}
 T {20 uA from the filtered gate} 2610 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1120 0 0 {name=CF L=10 W=50 nf=1 mult=9 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 1150 0 0 {name=l304 lab=vdd}
+C {devices/lab_pin.sym} 2480 1120 0 1 {name=l305 lab=gf}
+C {devices/lab_pin.sym} 2520 1090 0 0 {name=l306 lab=vdd}
+C {devices/lab_pin.sym} 2520 1120 0 0 {name=l307 lab=vdd}
+T {RF's capacitor, 28 pF of gate to vdd with every other terminal on vdd, so no drain moves gf} 2610 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1440 0 0 {name=MVC L=1 W=80 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1470 0 0 {name=l177 lab=vss}
 C {devices/lab_pin.sym} 2480 1440 0 1 {name=l178 lab=vctrl}
@@ -278,7 +284,7 @@ C {devices/lab_pin.sym} 2500 1790 0 0 {name=l185 lab=sc}
 C {devices/lab_pin.sym} 2500 1730 0 0 {name=l186 lab=sd}
 C {devices/lab_pin.sym} 2480 1760 0 1 {name=l187 lab=vss}
 T {5.5 kohm degeneration} 2610 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MT4 L=2 W=80 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MT4 L=0.65 W=27.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l188 lab=sd}
 C {devices/lab_pin.sym} 3180 0 0 1 {name=l189 lab=gf}
 C {devices/lab_pin.sym} 3220 -30 0 0 {name=l190 lab=vdd}
@@ -324,7 +330,7 @@ C {devices/lab_pin.sym} 3180 1120 0 1 {name=l215 lab=gv}
 C {devices/lab_pin.sym} 3220 1090 0 0 {name=l216 lab=vdd}
 C {devices/lab_pin.sym} 3220 1120 0 0 {name=l217 lab=vdd}
 T {copy diode, four V-to-I units against 41 in the copy} 3310 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1280 0 0 {name=MP0 L=2 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1280 0 0 {name=MP0 L=0.65 W=13.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1310 0 0 {name=l218 lab=vrh}
 C {devices/lab_pin.sym} 3180 1280 0 1 {name=l219 lab=gf}
 C {devices/lab_pin.sym} 3220 1250 0 0 {name=l220 lab=vdd}
