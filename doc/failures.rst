@@ -513,3 +513,18 @@ One doublet in the model did not describe the V-to-I at ss_hot
 The loop model now carries the V-to-I's slow doublets, so that the oscillator points' Kvco, taken at fixed vctrl, holds at DC while the loop around 2 MHz sees the lower gain above the doublet. With one doublet fitted to the tail current's .ac from 1 Hz (the model bench's V-to-I deck, run from 1 Hz by a scratch script, ss_hot, band 25, schematic), the pole and delay fitted on the rest still missed the phase by 0.69 deg below 5 MHz. The transfer holds a second, smaller doublet near 570 kHz (ratio 1.027), the microsecond path behind the filtered gate that "V-to-I pole fit refused the lock band at ss_hot" shows with filt_byp high, and above 2 MHz the gain rises again towards the pole. The fit (fit_vtoi) therefore adds doublets, up to two, until the pole and delay follow the phase within 0.5 deg and the whole fit follows the gain within 0.87%. At ss_hot in band 25 it takes two (1.130 at 38 us and 1.027 at 283 ns), at tt and ff_cold one, and the loop bench gives step_error_pct at every corner (2.50% at ss_hot). The whole pll_loop on transistors from lock now follows the model within 1.6% of its 0.5 ns offset at ss_hot, against 6.0% with one pole and a delay (records/vtoi_doublet_model.txt).
 
 The model bench first fitted the V-to-I in band 16 only, where the ss_hot doublet is 1.05, so its rows at N = 20 and ss_hot, which lock in band 25, used about 10% too much loop gain. It now runs the .ac in the N = 13 and N = 20 bands of the corner's temperature, and the model interpolates the pole, delay and doublets in band between them. At ss_hot bw_min_mhz fell from 1.695 to 1.539 MHz, within 3% of the specification's 1.5 MHz, and every other row stayed met (model bench, every corner, schematic, records/vtoi_doublet_model.txt).
+
+Third attempt on the V-to-I doublet: the filter capacitor off the unit gates
+----------------------------------------------------------------------------
+
+The units' gates were RF's capacitor, so the drain charge that moved gf scaled with their gate area. Every device on gf is now at L = 0.65 um with the W/L it had at 2 um, and CF, 28 pF of pfet_01v8 gate with drain, source and well on vdd, carries the filter. The units keep their vdsat and headroom, and F0 still sits at the triode edge at ss_hot, so the tail's gain there is as before, but F0's drain-gate capacitance fell from 0.76 to 0.07 pF. The flatness ratio is now 1.006 at tt (band 18), 1.016 at ss_hot (band 25) and 1.003 at ff_cold (band 12), one pole and a delay fit below 5 MHz at all three, and the osc bench meets every row with at least 13% to spare (records/vtoi_doublet.txt, schematic). Two fixes aimed at the units' headroom failed first. A lower vdsat without a cascode raises the units' gm and overlap together, so the ratio at tt grew to 1.042, and a cascode on the fixed share has no room at ss_hot, where vdd is only 0.27 V above the ring's supply, so it sat in triode and left 1.099.
+
+Units at L = 0.5 um pushed the oscillator 11%/V at ff_cold
+----------------------------------------------------------
+
+The first version of the change above had every device on gf at L = 0.5 um. Its flatness was the best (1.012 at ss_hot), but the osc bench read a supply pushing of 10.96%/V at ff_cold in the N = 13 band, against 6.27%/V before the change (schematic). A unit's current rose 17%/V with its Vsd at that length, against 6.9%/V at 2 um (ff_cold, band 1, 0.9 V), and the supply lands across the units because the ring fixes vtop. At L = 0.65 um the pushing is 8.99%/V there, and a ninth device in CF makes up the flatness that the longer gate costs.
+
+A 5 um finger moved the V-to-I's reference string
+-------------------------------------------------
+
+Drawing MP0 as two fingers of 5.25 um put it in a different size bin of the kit's pfet_01v8 model from MB, whose single finger is over 7 um. MP0 then carried 39.0 uA instead of 37.2 uA at tt, and since vrh and vrl follow its current, the tail's gain against vctrl fell from 0.401 to 0.330 mA/V (band 18, 0.826 V, scratch netlist). Every device on gf is now a single finger, all but MPB in MB's bin.
