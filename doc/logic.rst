@@ -42,9 +42,9 @@ With band_override set the search is skipped and the sequence goes from settle s
 Settle after power-up
 ~~~~~~~~~~~~~~~~~~~~~
 
-The oscillator's current chain takes 1.48 to 1.66 us after pd falls before its tail current is within 1% of its final value (the bias start-up record in doc/records, schematic, tt, ss_hot and ff_cold), because the bias current slews the 35 pF of the fixed-share DAC's unit gates. With a 32-cycle settle, band 16 would be counted from 0.82 us on, read low, and the search could keep bit 4 when it should clear it. So the first settle after a rise of enable lasts 128 cycles (2.56 us), and the first count then begins 2.74 us after pd falls, over 1 us after the slowest corner has settled. A restart with the chain running (an ndiv write, a relock after lol or a lost reference) keeps the 32-cycle settle, since nothing in the chain has moved.
+The oscillator's current chain takes 1.43 to 1.84 us after pd falls before its tail current is within 1% of its final value (the bias start-up record in doc/records, schematic, tt, ss_hot and ff_cold), because the bias current slews the 32 pF on the fixed-share DAC's filtered gate. With a 32-cycle settle, band 16 would be counted from 0.82 us on, read low, and the search could keep bit 4 when it should clear it. So the first settle after a rise of enable lasts 128 cycles (2.56 us), and the first count then begins 2.74 us after pd falls, 0.9 us after the slowest corner (ss_hot) has settled. A restart with the chain running (an ndiv write, a relock after lol or a lost reference) keeps the 32-cycle settle, since nothing in the chain has moved.
 
-The first settle after reset is the long one too. enable resets to 1, so pd is low for the whole of reset, but the logic cannot tell a reset given with the chain running from a power-on reset, and the latter is the usual start. On a 1 us supply ramp the tail settles 2.34 us after the ramp begins (tt), which is 1.39 us after the supply passes 1.71 V. A reset released as the supply enters its range would therefore meet a tail that is still moving, and the long settle covers it with 1.3 us to spare. The integration must hold rst_n until the supply is within its range. We accept the cost, which is 96 cycles (1.92 us) on every start from reset.
+The first settle after reset is the long one too. enable resets to 1, so pd is low for the whole of reset, but the logic cannot tell a reset given with the chain running from a power-on reset, and the latter is the usual start. On a 1 us supply ramp the tail settles 2.30 us after the ramp begins (tt), which is 1.35 us after the supply passes 1.71 V. A reset released as the supply enters its range would therefore meet a tail that is still moving, and the long settle covers it with 1.2 us to spare. The integration must hold rst_n until the supply is within its range. We accept the cost, which is 96 cycles (1.92 us) on every start from reset.
 
 The sequencer keeps a flag (waking) that is set in reset and while enable is low, and cleared when a long settle runs to its end. A restart during the long settle, such as software writing N just after reset, therefore starts the long settle again rather than a short one.
 
