@@ -506,3 +506,12 @@ Model bench found no phwin in signoff's netlist
 
 The first CI run with the model bench stopped at every corner with "pump run: cell phwin is not in the netlists" (signoff, schematic). The bench's pump run loads the pfd with the phase window as the loop does, but [[bench]] model in signoff/ditra.toml listed the cells before phwin was drawn, and signoff writes only the listed cells into the netlist. phwin is now in the bench's cell list. The same run's loop bench stopped on kit gates its own decks drive (see "Loop decks named kit gates that signoff's netlist does not hold").
 
+
+Pump tails set a static phase offset at ss_hot
+----------------------------------------------
+
+The source-switched pump left a net charge on every aligned comparison, and its sign changed with the corner. Over vctrl 0.65 to 1.15 V at code 1 it was -4.3 to -5.7 fC at ss_hot, -0.2 to +1.1 fC at tt and +2.5 to +3.5 fC at ff_cold, with -8.5 fC at ss_hot for code 3 (benches/blocks_pump.py, schematic, runs build/run/pump/<corner> on the old cell). The loop settles where that charge cancels, so at ss_hot its settling run ended +0.138 ns off and missed the loop bench's 100 ps window. The DC up/down difference at 0.9 V was under 0.5 uA at every corner, which is worth about 0.2 fC over a 0.43 ns reset, so the charge did not come from the currents. It came from the tails. Each switch opened its source's source node, which then drained into vctrl, so a 1 ns pulse carried 133 fC up and 146 fC down at ss_hot against 72 fC. The aligned charge was the small difference of two tails of about 60 fC each, balanced by sizing at one corner.
+
+The pump now steers its currents. The sources stay on while they are enabled, and a pmos pair (upb, up) and an nmos pair send each current either into vctrl or into a dump node, which a follower (an lvt nmos pair with an lvt pmos mirror) holds at vctrl. The source drains no longer move with the pulses, so there is no tail and no kick on ibias or nbias, and the phase gates and bias dummies were removed. The first steered cell still gave -2 to -6 fC (schematic, scratch runs build/scratch/s1). The pfd's complements lead its true outputs by about 80 ps on the set edge. upb therefore turned the pmos output switch on before up turned the dump switch off, but dnb turned the nmos dump switch off before dn turned its output switch on, and in that gap the down source drew its current from cd, which vctrl refilled afterwards. The nmos pair now takes its gates through two matched inverters (dn_late from dnb, dnb_late from dn), so both pairs make before they break. The follower then set what was left. With a regular pmos mirror it could not follow above 1.11 V at ss_hot, which moved cu by 33 mV on every pulse and cost 3 fC (run s3). With 20 uA into 1.8 pF, and again with 40 uA into 0.9 pF, it needed more than a reference cycle to follow the bench's steps of vctrl from 0.9 to 0.45 and 1.35 V, so the loop bench's pump tables at ss_hot read gains of 52 and 138 uA, then 88 and 24 uA, at those two points (earlier runs of build/signoff/loop_ss_hot). An 80 uA tail and 0.2 pF now let it follow a 0.9 V step within 6 ns.
+
+With the steered cell the pump check gives a net aligned charge of -0.26 to +0.74 fC at ss_hot, -0.40 to +1.13 fC at ff_cold and -0.47 to -0.12 fC at tt over 0.65 to 1.15 V, and -0.45 to +0.35 fC for codes 0 and 3 at 0.9 V (doc/records/pump_offset.txt). The loop bench at ss_hot locks, with its settling run +0.049 ns off after 113 cycles (doc/records/loop_bench_ss_hot.txt). The cost is the steered current itself: the enabled pump draws 170 uA from vdd at all times, against 20 uA idle before. The dump node is still 30 mV above vctrl at 0.45 V, because the follower's tail runs out of headroom there, and the pump table at that point reads +4 fC.
