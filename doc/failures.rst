@@ -515,3 +515,5 @@ The source-switched pump left a net charge on every aligned comparison, and its 
 The pump now steers its currents. The sources stay on while they are enabled, and a pmos pair (upb, up) and an nmos pair send each current either into vctrl or into a dump node, which a follower (an lvt nmos pair with an lvt pmos mirror) holds at vctrl. The source drains no longer move with the pulses, so there is no tail and no kick on ibias or nbias, and the phase gates and bias dummies were removed. The first steered cell still gave -2 to -6 fC (schematic, scratch runs build/scratch/s1). The pfd's complements lead its true outputs by about 80 ps on the set edge. upb therefore turned the pmos output switch on before up turned the dump switch off, but dnb turned the nmos dump switch off before dn turned its output switch on, and in that gap the down source drew its current from cd, which vctrl refilled afterwards. The nmos pair now takes its gates through two matched inverters (dn_late from dnb, dnb_late from dn), so both pairs make before they break. The follower then set what was left. With a regular pmos mirror it could not follow above 1.11 V at ss_hot, which moved cu by 33 mV on every pulse and cost 3 fC (run s3). With 20 uA into 1.8 pF, and again with 40 uA into 0.9 pF, it needed more than a reference cycle to follow the bench's steps of vctrl from 0.9 to 0.45 and 1.35 V, so the loop bench's pump tables at ss_hot read gains of 52 and 138 uA, then 88 and 24 uA, at those two points (earlier runs of build/signoff/loop_ss_hot). An 80 uA tail and 0.2 pF now let it follow a 0.9 V step within 6 ns.
 
 With the steered cell the pump check gives a net aligned charge of -0.26 to +0.74 fC at ss_hot, -0.40 to +1.13 fC at ff_cold and -0.47 to -0.12 fC at tt over 0.65 to 1.15 V, and -0.45 to +0.35 fC for codes 0 and 3 at 0.9 V (doc/records/pump_offset.txt). The loop bench at ss_hot locks, with its settling run +0.049 ns off after 113 cycles (doc/records/loop_bench_ss_hot.txt). The cost is the steered current itself: the enabled pump draws 170 uA from vdd at all times, against 20 uA idle before. The dump node is still 30 mV above vctrl at 0.45 V, because the follower's tail runs out of headroom there, and the pump table at that point reads +4 fC.
+
+The pump's inputs now carry only the steering gates and two inverters, so up rises sooner at the pump. In the model bench's pump run the overlap of up and dn at the pump is 305 to 337 ps at tt, 437 to 483 ps at ss_hot and 220 to 251 ps at ff_cold, inside the plan's 200 to 500 ps, which answers the short overlap noted above (signoff sim model, build/signoff/model_<corner>, schematic). The pfd's width gain for 50 ps is 1.19 to 1.27 at tt, ss_hot and ff_cold (benches/blocks_divpfd.py pfd, schematic), where it was 1.33 at ff_cold with the old pump.
