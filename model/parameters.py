@@ -154,14 +154,18 @@ def _table(name, value, rows, columns=None):
             _finite(name, item)
 
 
+def _axis(name, values):
+    """Length of a non-empty, finite, strictly increasing list."""
+    if not isinstance(values, (list, tuple)) or not values:
+        raise ValueError(f"{name} needs at least one value")
+    _table(name, values, len(values))
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise ValueError(f"{name} must increase")
+    return len(values)
+
+
 def _pump_tables(params):
-    points = params.pump_vctrl_v
-    if not isinstance(points, (list, tuple)) or not points:
-        raise ValueError("pump_vctrl_v needs at least one vctrl")
-    count = len(points)
-    _table("pump_vctrl_v", points, count)
-    if any(b <= a for a, b in zip(points, points[1:])):
-        raise ValueError("pump_vctrl_v must increase")
+    count = _axis("pump_vctrl_v", params.pump_vctrl_v)
     _table("pump_gain_a", params.pump_gain_a, count)
     _table("pump_offset_c", params.pump_offset_c, count)
     if min(params.pump_gain_a) <= 0:
@@ -181,14 +185,9 @@ def _pump_tables(params):
 
 def _vtoi(params):
     bands = params.vtoi_band
-    if not isinstance(bands, (list, tuple)) or not bands:
-        raise ValueError("vtoi_band needs at least one band")
-    count = len(bands)
-    _table("vtoi_band", bands, count)
+    count = _axis("vtoi_band", bands)
     if any(not 0 <= band < BANDS or band != int(band) for band in bands):
         raise ValueError("vtoi_band holds band numbers 0 to 31")
-    if any(b <= a for a, b in zip(bands, bands[1:])):
-        raise ValueError("vtoi_band must increase")
     _table("pole_hz", params.pole_hz, count)
     _table("vtoi_delay_s", params.vtoi_delay_s, count)
     if min(params.pole_hz) <= 0:

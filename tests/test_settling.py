@@ -94,18 +94,23 @@ def test_at_the_lock_point_the_edges_stay_on_the_reference_grid(tmp_path):
     assert numpy.max(numpy.abs(edges - (ORIGIN + numpy.arange(edges.size) / F_REF))) < 0.05e-12
 
 
+def step_edges(folder, text, moment, before, after, stop):
+    """Rising edges of the divided clock of a behavioural core whose vctrl steps at moment."""
+    deck = "\n".join(["* behavioural oscillator and divider, vctrl step", text,
+                      f"vctrl vctrl 0 pwl(0 {before} {moment} {before} {moment + 1e-12} {after})",
+                      "xosc vctrl fb_src osc_divider", ".ic v(xosc.tau)=0", ".options method=trap", ".control",
+                      f"tran 10p {stop} 0 {settling.EDGE_RAMP / 2:g}", "wrdata core.txt v(fb_src)", ".endc", ".end", ""])
+    sim.run(deck, folder, "step", minutes=2)
+    data = sim.read_wrdata(folder / "core.txt", ["fb"])
+    return measure.crossings(data["time"], data["fb"], 0.9, "rise")
+
+
 @pytest.mark.parametrize("delay", [DELAY, 0.0])
 def test_a_vctrl_step_lags_by_the_pole_and_the_delay(tmp_path, delay):
     # 50 mV at 200 ns: far after the step the divided clock runs fast, late by both time constants
     moment, before, after = 200e-9, 0.9, 0.95
     text = settling.core("osc_divider", LAW, N, F_REF, POLE, delay, DIVIDER, ORIGIN, 1.8)
-    deck = "\n".join(["* behavioural oscillator and divider, vctrl step", text,
-                      f"vctrl vctrl 0 pwl(0 {before} {moment} {before} {moment + 1e-12} {after})",
-                      "xosc vctrl fb_src osc_divider", ".ic v(xosc.tau)=0", ".options method=trap", ".control",
-                      f"tran 10p 1.2u 0 {settling.EDGE_RAMP / 2:g}", "wrdata core.txt v(fb_src)", ".endc", ".end", ""])
-    sim.run(deck, tmp_path, "step", minutes=2)
-    data = sim.read_wrdata(tmp_path / "core.txt", ["fb"])
-    edges = measure.crossings(data["time"], data["fb"], 0.9, "rise")
+    edges = step_edges(tmp_path, text, moment, before, after, "1.2u")
     slope = 1 - LAW.frequency(after) / (N * F_REF)
     lag = 1 / (2 * math.pi * POLE) + delay
     index = numpy.arange(edges.size)
@@ -121,13 +126,7 @@ def test_a_vctrl_step_through_a_doublet(tmp_path, ratio, tau):
     # 50 mV at 100 ns: the frequency moves 1 / ratio of the way at once, then the rest with tau
     moment, before, after = 100e-9, 0.9, 0.95
     text = settling.core("osc_divider", LAW, N, F_REF, POLE, DELAY, DIVIDER, ORIGIN, 1.8, doublets=[(ratio, tau)])
-    deck = "\n".join(["* behavioural oscillator and divider, vctrl step through a doublet", text,
-                      f"vctrl vctrl 0 pwl(0 {before} {moment} {before} {moment + 1e-12} {after})",
-                      "xosc vctrl fb_src osc_divider", ".ic v(xosc.tau)=0", ".options method=trap", ".control",
-                      f"tran 10p 1.5u 0 {settling.EDGE_RAMP / 2:g}", "wrdata core.txt v(fb_src)", ".endc", ".end", ""])
-    sim.run(deck, tmp_path, "doublet", minutes=2)
-    data = sim.read_wrdata(tmp_path / "core.txt", ["fb"])
-    edges = measure.crossings(data["time"], data["fb"], 0.9, "rise")
+    edges = step_edges(tmp_path, text, moment, before, after, "1.5u")
     middles = (edges[1:] + edges[:-1]) / 2
     frequency = N / numpy.diff(edges)
     late = middles > moment + 40e-9
