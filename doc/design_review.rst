@@ -89,7 +89,7 @@ Findings
      - A V-to-I pole at 37 MHz and 2 ns of loop delay eat phase margin.
      - medium
      - V-to-I pole above 70 MHz, carried in the sampled model with the loop delays.
-     - The model bench fits the pole and vtoi_delay_s and carries the refbuf, divider and PFD delays into every model row. Built.
+     - The model bench fits the pole, vtoi_delay_s and the slow doublets from the tail current's .ac in the bands for N = 13 and N = 20, and carries them and the refbuf, divider and PFD delays into every model row. The osc bench prints the lowest V-to-I pole, 90.5, 75.3 and 108.4 MHz at tt, ss_hot and ff_cold (CI run on 4a65d2b, schematic). Built, met.
    * - DR-16
      - One input type cannot cover vctrl from 0.45 to 1.35 V at 1.71 V.
      - medium
@@ -134,17 +134,17 @@ Findings
      - The reference current followed the supply and half the V-to-I was referred to vdd, so the oscillator pushed 608 MHz/V against a Kvco of 146 MHz/V, and a 50 mV supply drop in lock moved vctrl past vwh.
      - high
      - A beta-multiplier reference with start-up and pd, the fixed share through a filtered DAC, the V-to-I through its own DAC copy with no branch referred to vdd. Pushing under 10% of f per volt.
-     - The osc bench prints supply_pushing_pct_per_v in the bands for N = 13 and N = 20 at every corner (4.3 and -0.3 at tt, 2.7 and -1.3 at ss_hot, 6.3 and 4.8 at ff_cold, schematic). doc/records/loop_supply_step_tt.txt repeats the 50 mV drop in the transistor loop at tt: vctrl moved 2.6 mV, peak error 0.20 ns. Built, met.
+     - The osc bench prints supply_pushing_pct_per_v in the bands for N = 13 and N = 20 at every corner (6.7 and 2.8 at tt, 5.0 and 1.9 at ss_hot, 9.0 and 7.4 at ff_cold, schematic, CI run on 4a65d2b). doc/records/loop_supply_step_tt.txt repeats the 50 mV drop in the transistor loop at tt: vctrl moved 2.6 mV, peak error 0.20 ns. Built, met.
    * - DR-21
      - The current chain alone put 873 pA/rtHz on the 2.1 mA tail at 1 MHz, about -75 dBc/Hz, which sinks the jitter row.
      - high
      - Fixed share through a DAC with its gate filtered below 10 kHz, V-to-I through a DAC copy on the band bits, long unit sources.
-     - benches/oscnoise.py gives the oscillator's phase noise by source and the tail noise, and the model bench prints both at every corner. At 1 GHz the whole oscillator reads -98.0 dBc/Hz at 1 MHz at tt and -98.8 at ss_hot against -95 and -93, with 56 and 37 pA/rtHz on the tail (doc/records/oscillator_noise_tt.txt, schematic, estimate). Built, met.
+     - benches/oscnoise.py gives the oscillator's phase noise by source and the tail noise, and the model bench prints both at every corner. At 1 GHz the whole oscillator reads -97.2 dBc/Hz at 1 MHz at tt and -98.6 at ss_hot against -95 and -93, with 57 and 42 pA/rtHz on the tail in the bands for N = 20 (CI run on 4a65d2b, schematic, estimate). Built, met.
    * - DR-22
      - With cp_en high and up and dn low the pump leaked 15 to 17 nA at ss_hot and 171 to 178 nA at ff, 125 C, 1.71 V.
      - medium
      - High-threshold up switches and held source nodes, under 10 nA enabled and idle at every corner and crossing.
-     - benches/blocks_pump.py sweeps vctrl 0.45 to 1.35 V: worst 0.06, 0.97 and 0.06 nA at tt, ss_hot and ff_cold and 3.5 nA at ff, 125 C, 1.71 V (doc/records/pump_idle_leakage.txt, schematic). The model bench fits the enabled and idle leakage at every corner. Built, met. The other crossings wait for the crossing runs on signoff/pending (corner_crossings).
+     - benches/blocks_pump.py sweeps vctrl 0.45 to 1.35 V. The pump now steers always-on sources between vctrl and a dump node held at vctrl, and leaks at worst 0.004, 0.026 and 0.004 nA at tt, ss_hot and ff_cold and 0.030 nA at ff, 125 C, 1.71 V (doc/records/pump_idle_leakage.txt, schematic). The same cell leaves at most 1.2 fC on vctrl from an aligned comparison, where the earlier source-switched cell left -6.6 fC at ss_hot and held the loop 0.1 ns off (doc/records/pump_offset.txt). The model bench fits the enabled and idle leakage at every corner. Built, met. The other crossings wait for the crossing runs on signoff/pending (corner_crossings).
    * - DR-23
      - The divider's power-up edges left dn set, so with the reference leading by 2 ns the loop slipped a cycle and was still 0.42 ns off after 1.3 us.
      - medium
@@ -154,7 +154,7 @@ Findings
      - The new reference had no temperature target, and a Vgs/R or constant-gm reference would drift past what the bank covers.
      - high
      - Drift at fixed codes under 12% from -40 to 125 C at every corner, bands placed from the new reference's spread.
-     - The osc bench prints drift_pct in the bands for N = 13 and N = 20 at every corner (+3.4 and -2.5% at tt, +1.4 and -5.7% at ss_hot, +2.0 and -1.8% at ff_cold, schematic). The model bench ramps -40 to 125 C and back at N = 13 and 20 with the logic in the loop. Built, met.
+     - The osc bench prints drift_pct in the bands for N = 13 and N = 20 at every corner (+4.7 and -1.2% at tt, +2.7 and -4.8% at ss_hot, +3.3 and -0.9% at ff_cold, schematic, CI run on 4a65d2b). The model bench ramps -40 to 125 C and back at N = 13 and 20 with the logic in the loop. Built, met.
    * - DR-25
      - A watchdog that samples ref_clk on fb_clk fires in lock, and a toggle bit fires about once in 250 cycles while the phase drifts through the flops' window.
      - medium

@@ -425,12 +425,12 @@ Decks driving the pfd from PWL sources through 50 ohm and two kit inverters stop
 Pump charge balance moved with the pfd drive
 --------------------------------------------
 
-With buf_8 outputs, equal input loads and 0.7 um hvt up switches, the loaded pump moved +16 fC into vctrl on every aligned comparison at tt, +14 fC at ss_hot and +17 fC at ff_cold (pfd driving the pump, run build/exp/pn_base). In the closed loop at tt that is a static offset of about 220 ps, and the run with the reference leading crept from -470 ps towards -215 ps and was not locked 1.3 us after the enable (loop bench, first attempt, run build/run/loop_reference_leads/tt). The up switches went down to 0.42 um and the down switches and their replica up to 0.52 um. The net charge per aligned comparison is now +1.1 fC at tt, -3.9 fC at ss_hot and +3.4 fC at ff_cold (pfd bench, vctrl 0.9 V). The pump bench, which counts three cycles after two and sweeps vctrl, still reads -5.7 fC at ss_hot and 1.15 V against its 5 fC target, and -8.5 fC at code 3 against 8 fC (records/pump_idle_leakage.txt). That row is open. A down switch of about 0.50 um would centre the corners, with the dummies trimmed to match. The pump bench takes its overlap rows from the pfd driving the pump with aligned edges, because a synthetic 0.4 ns pulse read -7.4 fC at tt (pump bench, schematic, its first run with buf_8 drivers) where the pfd gives +1.1 fC. The pfd's complements lead its outputs by about 80 ps, which the synthetic drivers did not copy. The single up and down pulses for the gain rows still come from kit drivers, now ending in buf_8 as in the pfd.
+With buf_8 outputs, equal input loads and 0.7 um hvt up switches, the loaded pump moved +16 fC into vctrl on every aligned comparison at tt, +14 fC at ss_hot and +17 fC at ff_cold (pfd driving the pump, run build/exp/pn_base). In the closed loop at tt that is a static offset of about 220 ps, and the run with the reference leading crept from -470 ps towards -215 ps and was not locked 1.3 us after the enable (loop bench, first attempt, run build/run/loop_reference_leads/tt). The up switches went down to 0.42 um and the down switches and their replica up to 0.52 um. The net charge per aligned comparison is now +1.1 fC at tt, -3.9 fC at ss_hot and +3.4 fC at ff_cold (pfd bench, vctrl 0.9 V). The pump bench, which counts three cycles after two and sweeps vctrl, still reads -5.7 fC at ss_hot and 1.15 V against its 5 fC target, and -8.5 fC at code 3 against 8 fC (records/pump_idle_leakage.txt). A down switch of about 0.50 um would have centred the corners, but the charge came from the switched sources' tails, and the current-steering pump replaced the cell (see "Pump tails set a static phase offset at ss_hot"). The pump bench takes its overlap rows from the pfd driving the pump with aligned edges, because a synthetic 0.4 ns pulse read -7.4 fC at tt (pump bench, schematic, its first run with buf_8 drivers) where the pfd gives +1.1 fC. The pfd's complements lead its outputs by about 80 ps, which the synthetic drivers did not copy. The single up and down pulses for the gain rows still come from kit drivers, now ending in buf_8 as in the pfd.
 
 Pfd width gain above 1.3 next to zero at ff_cold
 ------------------------------------------------
 
-With the pump load, the pfd's up and dn widths at ff_cold differ by 67 ps for a 50 ps lag (gain 1.33 against the bench's 0.7 to 1.3), and by 59 ps for a 50 ps lead (pfd bench, records/pfd_reset.txt). The flop that is set second is still settling when the short reset reaches it, so its pulse ends a little early. The pump charge, which is what the loop sees, moves by 0.99 of 72 uA per unit of error over the same +-50 ps, so there is no dead zone. This row is still open.
+With the pump load, the pfd's up and dn widths at ff_cold differ by 67 ps for a 50 ps lag (gain 1.33 against the bench's 0.7 to 1.3), and by 59 ps for a 50 ps lead (pfd bench, records/pfd_reset.txt). The flop that is set second is still settling when the short reset reaches it, so its pulse ends a little early. The pump charge, which is what the loop sees, moves by 0.99 of 72 uA per unit of error over the same +-50 ps, so there is no dead zone. With the current-steering pump's lighter inputs the same bench gives 1.19 to 1.25 at ss_hot, 1.21 to 1.24 at tt and 1.23 to 1.27 at ff_cold, inside the limits (benches/blocks_divpfd.py pfd, schematic).
 
 PFD released on the reference edge it should compare
 ----------------------------------------------------
@@ -479,7 +479,7 @@ Before the transistor run the loop bench runs the whole pll_loop with the pump o
 Whole transistor loop at tt no longer settles in 1.3 us
 -------------------------------------------------------
 
-With the new current chain, pfd_rst, phwin and the low-leakage pump, the whole pll_loop on transistors at tt (benches/loop.py, band 17, vctrl preset 0.857 V, reference 2 ns late) overshot to +0.48 ns at 0.58 us and was still 0.16 ns off 1.3 us after the pump started, so its locked figure read 0 against a 100 ps window (records/loop_full_tt.txt). The first loop settled in 0.58 us. The loop bench's settling run at tt, with the oscillator and dividers behavioural, overshoots to +0.33 ns and settles in 1.18 us, and the model follows it within 1% of the step (records/loop_bench_tt.txt), so the gap lies in what the behavioural oscillator leaves out. The V-to-I's .ac at tt in band 18 shows a 3% doublet (0.436 mA/V at 1 kHz, 0.423 mA/V at 1 to 3 MHz), which accounts for a tail of a few tens of picoseconds but not for 0.16 ns. The same deck with filt_byp high, which puts the microsecond path into the fixed share straight into the loop, overshot further to +1.03 ns and was 0.19 ns off at 1.38 us, with vctrl ending at 0.917 V against 0.874 V (schematic, tt, run build/scratch/byp). The bypass also moved the operating point, so that run does not separate the two effects. The cause is not found yet. The next run to make is the loop bench's settling run in band 17, beside the whole loop in band 18.
+With the new current chain, pfd_rst, phwin and the low-leakage pump, the whole pll_loop on transistors at tt (benches/loop.py, band 17, vctrl preset 0.857 V, reference 2 ns late) overshot to +0.48 ns at 0.58 us and was still 0.16 ns off 1.3 us after the pump started, so its locked figure read 0 against a 100 ps window (records/loop_full_tt.txt). The first loop settled in 0.58 us. The loop bench's settling run at tt, with the oscillator and dividers behavioural, overshoots to +0.33 ns and settles in 1.18 us, and the model follows it within 1% of the step (records/loop_bench_tt.txt), so the gap lies in what the behavioural oscillator leaves out. The V-to-I's .ac at tt in band 18 shows a 3% doublet (0.436 mA/V at 1 kHz, 0.423 mA/V at 1 to 3 MHz), which accounts for a tail of a few tens of picoseconds but not for 0.16 ns. The same deck with filt_byp high, which puts the microsecond path into the fixed share straight into the loop, overshot further to +1.03 ns and was 0.19 ns off at 1.38 us, with vctrl ending at 0.917 V against 0.874 V (schematic, tt, run build/scratch/byp). The bypass also moved the operating point, so that run does not separate the two effects. The run was simply too short. With the current-steering pump and the shorter unit gates the same run is still 0.13 ns off at 1.29 us, enters the 100 ps window at 1.33 us and ends 39 ps off at 2.07 us (records/loop_full_tt.txt). The slow closed-loop pole near the filter zero has a time constant of about 0.6 us, so a 0.4 ns overshoot takes about 0.8 us to fall inside the window. The run now lasts 2.0 us after the pump starts.
 
 Fixed-share gate moved by the units' own drains
 -----------------------------------------------
@@ -499,7 +499,7 @@ Second attempt on the V-to-I doublet: a capacitor on the fixed-share gate
 
 A 170 pF pfet_01v8 capacitor from gf to vdd (L = 10 um, 40 devices of 50 um) holds gf against the units' drain charge without a holding diode, so the V-to-I pole is untouched. The flatness ratio fell from 1.151 to 1.017 at ss_hot in band 25 and from 1.033 to 1.005 at tt in band 18, and the loop bench's pole fit passed at ss_hot with step_error_pct at 2.4% (records/vtoi_doublet.txt). The start-up broke, though. With filt_byp high the bias's 38 uA must slew 205 pF instead of 35 pF, so the tail took 9.3 us after a 1 us supply ramp and 8.6 us after a pd release at ss_hot, against the 2.56 us the logic waits before its first count, and the model bench's fixed-filter record became shorter than three of the new time constants. The capacitor was not taken. A fix that keeps it needs a start-up path that charges gf faster than the bias current can while filt_byp is high, without setting the fixed share during the band search.
 
-The same run showed that the settling run at ss_hot misses the bench's 100 ps window for another reason. With the V-to-I flat the error still ended at +0.138 ns after 113 cycles, falling by 0.4 ps a cycle, and the model, fitted from the same blocks, read +0.113 ns. The loop at ss_hot appears to settle towards a static phase offset of about 0.1 ns. The static terms the model carries at ss_hot are the pump's idle leakage (0.97 nA enabled, 19 fC a reference cycle, about 0.27 ns of pump width at 70 uA) and its charge against width near zero, where the pump check reads -5.7 fC for an aligned comparison at 1.15 V. We have not yet split the offset between them. lock_corners at ss_hot therefore waits on the pump's ss_hot offsets (pump_aligned_charge on signoff/pending) more than on the doublet.
+The same run showed that the settling run at ss_hot misses the bench's 100 ps window for another reason. With the V-to-I flat the error still ended at +0.138 ns after 113 cycles, falling by 0.4 ps a cycle, and the model, fitted from the same blocks, read +0.113 ns. The loop at ss_hot appears to settle towards a static phase offset of about 0.1 ns. The static terms the model carries at ss_hot are the pump's idle leakage (0.97 nA enabled, 19 fC a reference cycle, about 0.27 ns of pump width at 70 uA) and its charge against width near zero, where the pump check reads -5.7 fC for an aligned comparison at 1.15 V. The model fitted at ss_hot, rerun with the pump tables' zero-width charge taken out, settles to +2 ps, and with the leakage also removed it barely moves, so the aligned charge set the offset. The current-steering pump fixed it ("Pump tails set a static phase offset at ss_hot").
 
 Model bench found no phwin in signoff's netlist
 -----------------------------------------------
