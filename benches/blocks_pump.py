@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Pump, loop filter and window comparator at one corner (DITRA_CORNER), run by hand."""
 
+import argparse
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -412,6 +414,169 @@ wrdata pulse.txt {vectors}
     return figures, failures
 
 
+# mismatch runs: one pump sample per deck, every transient on that one sample
+SAMPLE_SETTLE_CYCLES = 1
+SAMPLE_COUNTED_CYCLES = 1
+STATIC_POINTS = sorted(set(VCTRL_POINTS + PULSE_POINTS))
+HOLD = 80e-9
+HOLD_AVERAGE = 20e-9
+
+
+def pulse_vector(low, high, delay, edge, width, period):
+    return f"[ {low:g} {high:g} {delay:.6g} {edge:.6g} {edge:.6g} {width:.6g} {period:.6g} ]"
+
+
+def sample_runs(vdd):
+    """Each transient of a mismatch sample at code 1 as (name, ref, fb, vctrl), the sources as pulse vectors.
+
+    In a static run the pfd holds one output high.
+    """
+    width = PULSE_PERIOD / 2 - 0.1e-9
+    clock = pulse_vector(0, vdd, 2e-9, 100e-12, width, PULSE_PERIOD)
+    runs = [(f"aligned{index}", clock, clock, pulse_vector(point, point, 0, 1e-9, 1, 4))
+            for index, point in enumerate(PULSE_POINTS)]
+    # both inputs rise at 2 ns to clear whatever state the pfd starts in, then only the held side rises again
+    edges = pulse_vector(0, vdd, 2e-9, 100e-12, 4.9e-9, 10e-9)
+    still = pulse_vector(0, vdd, 2e-9, 100e-12, 1, 4)
+    for index, point in enumerate(STATIC_POINTS):
+        level = pulse_vector(point, point, 0, 1e-9, 1, 4)
+        runs.append((f"static_up{index}", edges, still, level))
+        runs.append((f"static_down{index}", still, edges, level))
+    return runs
+
+
+def sample_deck(header, netlist, vdd):
+    """The pfd, phase window and pump of aligned_instance with a clock source on each input.
+
+    ngspice draws the mismatch once, when it reads the deck, so each condition is a transient of
+    its own inside one deck, set up by alter.
+    """
+    runs = sample_runs(vdd)
+    clocks = "\n".join(f"""r{side} {side}_gen {side}_s 50
+x{side}1 {side}_s 0 0 vdd vdd {side}_m sky130_fd_sc_hd__inv_2
+x{side}2 {side}_m 0 0 vdd vdd {side} sky130_fd_sc_hd__inv_4""" for side in ("ref", "fb"))
+    stop = (SAMPLE_SETTLE_CYCLES + SAMPLE_COUNTED_CYCLES) * PULSE_PERIOD + 2e-9
+    steps = []
+    for name, ref, fb, level in runs:
+        steps += [f"alter @vref[pulse] = {ref}", f"alter @vfb[pulse] = {fb}", f"alter @vpoint[pulse] = {level}"]
+        # the holds step at 0.1 ns because at 2 ns the held down current read up to 16 % low at 0.45 V
+        if name.startswith("static"):
+            steps.append(f"tran 0.1n {HOLD * 1e9:g}n 0 0.1n")
+        else:
+            steps.append(f"tran 5p {stop * 1e9:g}n 0 10p")
+        steps += [f"wrdata {name}.txt i(vm) v(vctrl) v(ref) v(fb)", "destroy all"]
+    control = "\n".join(steps)
+    _, ref, fb, level = runs[0]
+
+    def source(vector):
+        return "pulse(" + vector.strip("[] ") + ")"
+
+    return f"""* pump aligned charge and currents of one sample
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vref ref_gen 0 {source(ref)}
+vfb fb_gen 0 {source(fb)}
+{clocks}
+xp ref fb 0 up upb dn dnb vdd 0 pfd
+xw up dn phi pho vdd 0 phwin
+cu up 0 7f
+cd dn 0 7f
+cub upb 0 5.5f
+cdb dnb 0 5.5f
+ib ib 0 10u
+xcp up upb dn dnb vdd vdd 0 ib out vdd 0 cp
+vm out vctrl 0
+vpoint vctrl 0 {source(level)}
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def point_label(point):
+    return f"{point:.2f}".replace(".", "p")
+
+
+def current_mismatch(up, down):
+    """Signed worst of 200 (up - down) / (up + down) in percent over matching points."""
+    up = numpy.asarray(up, dtype=float)
+    down = numpy.asarray(down, dtype=float)
+    if up.ndim != 1 or up.shape != down.shape or up.size == 0:
+        raise MeasureError("need up and down currents at the same points")
+    if not numpy.all((up > 0) & (down > 0)):
+        raise MeasureError("up and down currents must be positive")
+    return signed_worst(200 * (up - down) / (up + down))
+
+
+def mean_current(time, current, start, stop):
+    """Time average of current from start to stop, by trapezoids."""
+    return charge_per_cycle(time, current, start, 1, stop - start) / (stop - start)
+
+
+def input_skew(time, ref, fb, level, start):
+    """Mean delay of fb's rising edges after ref's, from start on."""
+    ref_edges = [t for t in crossings(time, ref, level, +1) if t > start]
+    fb_edges = [t for t in crossings(time, fb, level, +1) if t > start]
+    if not ref_edges or len(ref_edges) != len(fb_edges):
+        raise MeasureError("ref and fb need the same number of rising edges")
+    return float(numpy.mean(numpy.subtract(fb_edges, ref_edges)))
+
+
+def measure_sample(folder, header, netlist):
+    """Aligned charge and static phase offset at each point, and the DC mismatch, of one sample."""
+    vdd = sim.corner_value("vdd")
+    folder.mkdir(parents=True, exist_ok=True)
+    sim.run(sample_deck(header, netlist, vdd), folder, "sample")
+    columns = ["current", "vctrl", "ref", "fb"]
+    figures = {}
+
+    # held currents, both positive
+    currents = {"up": [], "down": []}
+    for index, point in enumerate(STATIC_POINTS):
+        for side, sign in (("up", 1), ("down", -1)):
+            data = sim.read_wrdata(folder / f"static_{side}{index}.txt", columns)
+            currents[side].append(sign * mean_current(data["time"], data["current"], HOLD - HOLD_AVERAGE, HOLD))
+            figures[f"{side}_ua_{point_label(point)}"] = currents[side][-1] * 1e6
+    figures["mismatch_pct_worst"] = current_mismatch(currents["up"], currents["down"])
+
+    # the loop's gain is the mean of up and down
+    start = SAMPLE_SETTLE_CYCLES * PULSE_PERIOD + 2e-9 - 0.5e-9
+    for index, point in enumerate(PULSE_POINTS):
+        label = point_label(point)
+        gain = (figures[f"up_ua_{label}"] + figures[f"down_ua_{label}"]) / 2 * 1e-6
+        data = sim.read_wrdata(folder / f"aligned{index}.txt", columns)
+        net = charge_per_cycle(data["time"], data["current"], start, SAMPLE_COUNTED_CYCLES, PULSE_PERIOD)
+        figures[f"aligned_fc_{label}"] = net * 1e15
+        figures[f"offset_ps_{label}"] = net / gain * 1e12
+        figures[f"input_skew_ps_{label}"] = input_skew(data["time"], data["ref"], data["fb"], vdd / 2, start) * 1e12
+    for name in ("aligned_fc", "offset_ps"):
+        figures[f"{name}_worst"] = signed_worst([figures[f"{name}_{point_label(point)}"] for point in PULSE_POINTS])
+    return figures
+
+
+def worst_over_seeds(results, seeds, name):
+    """(seed, value) of the largest magnitude of name over seeds; every seed needs a finite figure."""
+    values = []
+    for seed in seeds:
+        figures = results.get(seed)
+        if figures is None or name not in figures:
+            raise MeasureError(f"seed {seed} has no {name}")
+        values.append(figures[name])
+    worst = signed_worst(values)
+    return seeds[values.index(worst)], worst
+
+
+def three_sigma(values):
+    """|mean| + 3 standard deviations (n - 1) of finite samples, two or more."""
+    values = numpy.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise MeasureError("need two or more finite values")
+    return float(abs(values.mean()) + 3 * values.std(ddof=1))
+
+
 def vctrl_loads(prefix, pump_enable="{vdd}", vco=True):
     """cp at code 1 with up and dn low, winc, and the vco input as a 0.1 pF MIM, all on PREFIX_v."""
     text = f"""
@@ -588,7 +753,75 @@ wrdata winc.txt v(vctrl) v(lo) v(hi) v(lo_pd) v(hi_pd) i(vwc)
     return figures, failures
 
 
+def run_mismatch(count, jobs):
+    """The no-mismatch sample and seeds 1 to count; returns figures by seed (0 without mismatch) and failures."""
+    corner = sim.corner_name()
+    folder = sim.work_folder("pump_mismatch")
+    netlist = sim.netlist_path(folder)
+    places = {seed: folder / (f"seed{seed}" if seed else "nominal") for seed in range(count + 1)}
+    headers = {0: sim.header_path(folder)}
+    for seed in range(1, count + 1):
+        places[seed].mkdir(parents=True, exist_ok=True)
+        headers[seed] = places[seed] / "header.spice"
+        headers[seed].write_text(sim.corner_header(corner, seed=seed))
+
+    def one(seed):
+        try:
+            return seed, measure_sample(places[seed], headers[seed], netlist), None
+        except (sim.SimulationError, MeasureError) as error:
+            return seed, None, f"seed {seed}: {error}"
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = list(pool.map(one, headers))
+    results = {seed: figures for seed, figures, _ in done if figures is not None}
+    failures = [error for _, _, error in done if error]
+    return results, failures
+
+
+def mismatch_main(count, jobs):
+    results, failures = run_mismatch(count, jobs)
+    print(f"corner = {sim.corner_name()}")
+    for seed in sorted(results):
+        suffix = f"_seed{seed}" if seed else "_nominal"
+        for name, value in results[seed].items():
+            print(f"{name}{suffix} = {value:.4g}")
+        if abs(results[seed]["mismatch_pct_worst"]) > LIMITS["mismatch_pct"]:
+            failures.append(f"seed {seed} mismatch {results[seed]['mismatch_pct_worst']:.2f} %")
+        if abs(results[seed]["aligned_fc_worst"]) > LIMITS["net_overlap_fc"]:
+            failures.append(f"seed {seed} aligned charge {results[seed]['aligned_fc_worst']:.2f} fC")
+
+    # over the seeds, a missing seed fails here
+    seeds = list(range(1, count + 1))
+    names = [f"{kind}_{point_label(point)}" for kind in ("aligned_fc", "offset_ps") for point in PULSE_POINTS]
+    try:
+        for name in names + ["aligned_fc_worst", "offset_ps_worst", "mismatch_pct_worst"]:
+            seed, worst = worst_over_seeds(results, seeds, name)
+            print(f"{name}_over_seeds = {worst:.4g} (seed {seed})")
+        for name in names:
+            values = [results[seed][name] for seed in seeds]
+            print(f"{name}_mean = {numpy.mean(values):.4g}")
+            print(f"{name}_sigma = {numpy.std(values, ddof=1):.4g}")
+            print(f"{name}_3sigma = {three_sigma(values):.4g}")
+    except MeasureError as error:
+        failures.append(str(error))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    for failure in failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mismatch", type=int, default=0, metavar="N",
+                        help="run the aligned comparison and the DC currents at seeds 1 to N with the kit's "
+                             "mismatch, in place of the block rows")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once for --mismatch")
+    args = parser.parse_args()
+    if args.mismatch:
+        return mismatch_main(args.mismatch, args.jobs)
+
     folder = sim.work_folder("pump")
     figures, failures = {}, []
     for step in (measure_pump, measure_idle_crossing, measure_pulses, measure_node, measure_preset, measure_comparators):

@@ -156,3 +156,84 @@ def test_crossing_header_refuses_a_garbled_header():
         pump.crossing_header(HEADER.replace(".temp -40\n", ""), 125, 1.71)
     with pytest.raises(pump.MeasureError):
         pump.crossing_header(HEADER + ".param vdd=1.8\n", 125, 1.71)
+
+
+def seeds_with(values):
+    return {seed: {"aligned_fc_worst": value} for seed, value in enumerate(values, start=1)}
+
+
+@pytest.mark.parametrize("values, seed, worst", [([0.4, -2.5, 1.8], 2, -2.5), ([-1.8, 2.5, 0.4], 2, 2.5)])
+def test_worst_over_seeds_in_both_orders(values, seed, worst):
+    assert pump.worst_over_seeds(seeds_with(values), [1, 2, 3], "aligned_fc_worst") == (seed, worst)
+    reversed_seed = 4 - seed
+    assert pump.worst_over_seeds(seeds_with(values[::-1]), [1, 2, 3], "aligned_fc_worst") == (reversed_seed, worst)
+
+
+def test_worst_over_seeds_fails_on_a_missing_or_garbled_seed():
+    results = seeds_with([0.4, -2.5, 1.8])
+    with pytest.raises(pump.MeasureError):
+        pump.worst_over_seeds(results, [1, 2, 3, 4], "aligned_fc_worst")
+    with pytest.raises(pump.MeasureError):
+        pump.worst_over_seeds(results, [1, 2, 3], "offset_ps_worst")
+    results[2] = {"aligned_fc_worst": math.nan}
+    with pytest.raises(pump.MeasureError):
+        pump.worst_over_seeds(results, [1, 2, 3], "aligned_fc_worst")
+
+
+def test_three_sigma_known_answer():
+    spread = 3 * math.sqrt(4 / 3)
+    assert pump.three_sigma([1.0, -1.0, 1.0, -1.0]) == pytest.approx(spread)
+    assert pump.three_sigma([-2.0, 0.0, -2.0, 0.0]) == pytest.approx(1 + spread)
+    with pytest.raises(pump.MeasureError):
+        pump.three_sigma([1.0])
+    with pytest.raises(pump.MeasureError):
+        pump.three_sigma([1.0, math.inf])
+
+
+def test_current_mismatch_known_answer_and_sign():
+    assert pump.current_mismatch([73e-6], [71e-6]) == pytest.approx(200 * 2 / 144)
+    assert pump.current_mismatch([71e-6], [73e-6]) == pytest.approx(-200 * 2 / 144)
+
+
+@pytest.mark.parametrize("up, down, worst", [([72, 70], [70, 73], -200 * 3 / 143), ([70, 73], [72, 70], 200 * 3 / 143)])
+def test_current_mismatch_worst_in_both_orders(up, down, worst):
+    assert pump.current_mismatch(up, down) == pytest.approx(worst)
+    assert pump.current_mismatch(up[::-1], down[::-1]) == pytest.approx(worst)
+
+
+def test_current_mismatch_refuses_bad_currents():
+    with pytest.raises(pump.MeasureError):
+        pump.current_mismatch([72e-6, 71e-6], [70e-6])
+    with pytest.raises(pump.MeasureError):
+        pump.current_mismatch([72e-6], [-70e-6])
+    with pytest.raises(pump.MeasureError):
+        pump.current_mismatch([], [])
+
+
+def test_mean_current_of_a_step():
+    time = numpy.linspace(0, 100e-9, 1001)
+    current = numpy.where(time < 50e-9, 10e-6, 70e-6)
+    assert pump.mean_current(time, current, 60e-9, 100e-9) == pytest.approx(70e-6)
+    assert pump.mean_current(time, current, 40e-9, 60e-9) == pytest.approx(40e-6, rel=1e-2)
+
+
+def clock_pair(delay):
+    time = numpy.linspace(0, 60e-9, 60001)
+    phase = numpy.mod(time - 2e-9, 20e-9)
+    ref = numpy.clip(phase / 100e-12, 0, 1) * (phase < 10e-9)
+    fb = numpy.interp(time - delay, time, ref, left=0.0)
+    return time, 1.8 * ref, 1.8 * fb
+
+
+@pytest.mark.parametrize("delay", (5e-12, 12e-12))
+def test_input_skew_of_delayed_clocks(delay):
+    time, ref, fb = clock_pair(delay)
+    assert pump.input_skew(time, ref, fb, 0.9, 1e-9) == pytest.approx(delay, rel=2e-2)
+    assert pump.input_skew(time, fb, ref, 0.9, 1e-9) == pytest.approx(-delay, rel=2e-2)
+
+
+def test_input_skew_fails_on_a_missing_edge():
+    time, ref, fb = clock_pair(5e-12)
+    fb[time > 30e-9] = 0.0
+    with pytest.raises(pump.MeasureError):
+        pump.input_skew(time, ref, fb, 0.9, 1e-9)
