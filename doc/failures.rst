@@ -539,3 +539,8 @@ The pump now steers its currents. The sources stay on while they are enabled, an
 With the steered cell the pump check gives a net aligned charge of -0.26 to +0.74 fC at ss_hot, -0.40 to +1.13 fC at ff_cold and -0.47 to -0.12 fC at tt over 0.65 to 1.15 V, and -0.45 to +0.35 fC for codes 0 and 3 at 0.9 V (doc/records/pump_offset.txt). The loop bench at ss_hot locks, with its settling run +0.049 ns off after 113 cycles (doc/records/loop_bench_ss_hot.txt). The cost is the steered current itself: the enabled pump draws 170 uA from vdd at all times, against 20 uA idle before. The dump node is still 30 mV above vctrl at 0.45 V, because the follower's tail runs out of headroom there, and the pump table at that point reads +4 fC.
 
 The pump's inputs now carry only the steering gates and two inverters, so up rises sooner at the pump. In the model bench's pump run the overlap of up and dn at the pump is 305 to 337 ps at tt, 437 to 483 ps at ss_hot and 220 to 251 ps at ff_cold, inside the plan's 200 to 500 ps, which answers the short overlap noted above (signoff sim model, build/signoff/model_<corner>, schematic). The pfd's width gain for 50 ps is 1.19 to 1.27 at tt, ss_hot and ff_cold (benches/blocks_divpfd.py pfd, schematic), where it was 1.33 at ff_cold with the old pump.
+
+Pump offset and up/down mismatch under fixed-seed mismatch
+----------------------------------------------------------
+
+With the kit's mismatch on, the current-steering pump's aligned charge at code 1 spreads by about 1.5 fC rms at tt and 2.3 fC rms at ss_hot. The static phase offset then reaches 79 ps at tt and 111 ps at ss_hot as abs(mean) + 3 sigma, against the 50 ps that half the loop bench's 100 ps window allows, and the worst of 30 seeds is -69 and -86 ps (doc/records/pump_mismatch.txt, schematic). At ss_hot one seed is over the 5 fC aligned-charge limit. The up/down mismatch is 3.9 and 4.0% rms, and 4 and 3 of 30 seeds are over the 5% limit. By device area the mismatch is set by the bias references (MR1, MR3 and MR5, five units each), and the aligned charge follows it with about 0.4 fC per uA. That accounts for a quarter of the charge's variance, and the rest comes from timing and threshold mismatch in the pfd, the steering pairs and their inverters, and the follower, which the run does not separate. The circuit has not been changed yet. Larger references would cut the current term, and a run with the follower and the steering devices enlarged one at a time would show which of them sets the rest.
