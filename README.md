@@ -52,6 +52,7 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 | Phase window ph_in and ph_out thresholds | 1.45, 5.88 ns | 1.84, 7.38 ns | 1.15, 4.88 ns | schematic, benches/blocks_phwin.py (doc/records/phwin_thresholds.txt) |
 | PFD reset pulse | 306 to 337 ps | 436 to 479 ps | 222 to 249 ps | schematic, benches/blocks_divpfd.py pfd |
 | Net charge of an aligned comparison, code 1, 0.65 to 1.15 V | -0.47 fC | +0.74 fC | +1.13 fC | schematic, benches/blocks_pump.py (doc/records/pump_offset.txt), worst point, no mismatch |
+| Static phase offset from the pump under mismatch, abs(mean) + 3 sigma of 30 seeds | 79 ps | 111 ps | not run | schematic, benches/blocks_pump.py --mismatch 30 (doc/records/pump_mismatch.txt); over the 50 ps design target, on `signoff/pending` |
 | Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt) |
 | Bias start-up after a 1 us supply ramp, reference and tail | 1.41, 2.30 us | 1.58, 2.60 us | 1.29, 2.19 us | schematic, benches/blocks_chain.py (doc/records/bias_startup.txt) |
 
