@@ -134,7 +134,7 @@ Findings
      - The reference current followed the supply and half the V-to-I was referred to vdd, so the oscillator pushed 608 MHz/V against a Kvco of 146 MHz/V, and a 50 mV supply drop in lock moved vctrl past vwh.
      - high
      - A beta-multiplier reference with start-up and pd, the fixed share through a filtered DAC, the V-to-I through its own DAC copy with no branch referred to vdd. Pushing under 10% of f per volt.
-     - The osc bench prints supply_pushing_pct_per_v in the bands for N = 13 and N = 20 at every corner (6.7 and 2.8 at tt, 5.0 and 1.9 at ss_hot, 9.0 and 7.4 at ff_cold, schematic, CI run on 4a65d2b). doc/records/loop_supply_step_tt.txt repeats the 50 mV drop in the transistor loop at tt: vctrl moved 2.6 mV, peak error 0.20 ns. Built, met.
+     - The osc bench prints supply_pushing_pct_per_v in the bands for N = 13 and N = 20 at every corner (6.7 and 2.8 at tt, 5.0 and 1.9 at ss_hot, 9.0 and 7.4 at ff_cold, schematic, CI run on 4a65d2b). doc/records/loop_supply_step_tt.txt repeats the 50 mV drop in the transistor loop at tt: vctrl moved 6.8 mV, peak error 0.17 ns, on the current design. Built, met.
    * - DR-21
      - The current chain alone put 873 pA/rtHz on the 2.1 mA tail at 1 MHz, about -75 dBc/Hz, which sinks the jitter row.
      - high
