@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models, or from the sampled loop model fitted to those simulations where the source column says model. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 4a65d2b on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop and logic, results under build/signoff/ditra/spec). Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models, or from the sampled loop model fitted to those simulations where the source column says model. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 4a65d2b on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop and logic, results under build/signoff/ditra/spec). A second run on a clean clone of f704abb, whose changes after 4a65d2b are records, documents and the pump bench's mismatch option, gave every row the same figure. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Both planted faults are [[fault]] entries of signoff/ditra.toml. tests/faults/vt
 
 ## CPU time per corner
 
-Measured by the same CI run on one core each, with the corners and benches sharing the machine's eight cores. The whole of `.ci/run` took 28.0 minutes, the sign-off's spec check 18.9 of them and its faults check 7.6.
+Measured by the same CI run on one core each, with the corners and benches sharing the machine's eight cores. The whole of `.ci/run` took 28.0 minutes, the sign-off's spec check 18.9 of them and its faults check 7.6, while other simulations shared the machine. The run on f704abb, with the machine to itself, took 24.4 minutes, 14.9 for the spec check and 8.1 for the faults check.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
