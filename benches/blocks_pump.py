@@ -327,14 +327,23 @@ def aligned_instance(name, vctrl, code=1):
     """cp driven by the pfd from aligned reference and feedback edges, as in lock, with the phase
     window and the loop's routes on the pfd outputs."""
     pulse = f"pulse(0 {{vdd}} 2n 100p 100p {PULSE_PERIOD * 0.5e9 - 0.1:g}n {PULSE_PERIOD * 1e9:g}n)"
-    icp0 = "vdd" if code & 1 else "0"
-    icp1 = "vdd" if code >> 1 else "0"
-    clocks = "\n".join(f"""r{name}{side} {name}_gen {name}_{side}s 50
-x{name}{side}1 {name}_{side}s 0 0 vdd vdd {name}_{side}m sky130_fd_sc_hd__inv_2
-x{name}{side}2 {name}_{side}m 0 0 vdd vdd {name}_{side} sky130_fd_sc_hd__inv_4""" for side in ("ref", "fb"))
     return f"""
 v{name}c {name}_gen 0 {pulse}
-{clocks}
+{pfd_driven_pump(name, f"{name}_gen", f"{name}_gen", code)}
+v{name}m {name}_v 0 {vctrl}
+"""
+
+
+def pfd_driven_pump(name, ref_source, fb_source, code=1):
+    """cp at the trim code behind the pfd, each pfd input from its source through 50 ohm and two
+    kit inverters; the pump's output is NAME_v."""
+    icp0 = "vdd" if code & 1 else "0"
+    icp1 = "vdd" if code >> 1 else "0"
+    sources = {"ref": ref_source, "fb": fb_source}
+    clocks = "\n".join(f"""r{name}{side} {sources[side]} {name}_{side}s 50
+x{name}{side}1 {name}_{side}s 0 0 vdd vdd {name}_{side}m sky130_fd_sc_hd__inv_2
+x{name}{side}2 {name}_{side}m 0 0 vdd vdd {name}_{side} sky130_fd_sc_hd__inv_4""" for side in ("ref", "fb"))
+    return f"""{clocks}
 x{name}p {name}_ref {name}_fb 0 {name}_up {name}_upb {name}_dn {name}_dnb vdd 0 pfd
 x{name}w {name}_up {name}_dn {name}_phi {name}_pho vdd 0 phwin
 c{name}u {name}_up 0 7f
@@ -342,9 +351,7 @@ c{name}d {name}_dn 0 7f
 c{name}ub {name}_upb 0 5.5f
 c{name}db {name}_dnb 0 5.5f
 i{name}b {name}_ib 0 10u
-x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd {icp0} {icp1} {name}_ib {name}_v vdd 0 cp
-v{name}m {name}_v 0 {vctrl}
-"""
+x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd {icp0} {icp1} {name}_ib {name}_v vdd 0 cp"""
 
 
 def measure_pulses(folder):
@@ -446,15 +453,12 @@ def sample_runs(vdd):
 
 
 def sample_deck(header, netlist, vdd):
-    """The pfd, phase window and pump of aligned_instance with a clock source on each input.
+    """pfd_driven_pump with a clock source of its own on each input.
 
     ngspice draws the mismatch once, when it reads the deck, so each condition is a transient of
     its own inside one deck, set up by alter.
     """
     runs = sample_runs(vdd)
-    clocks = "\n".join(f"""r{side} {side}_gen {side}_s 50
-x{side}1 {side}_s 0 0 vdd vdd {side}_m sky130_fd_sc_hd__inv_2
-x{side}2 {side}_m 0 0 vdd vdd {side} sky130_fd_sc_hd__inv_4""" for side in ("ref", "fb"))
     stop = (SAMPLE_SETTLE_CYCLES + SAMPLE_COUNTED_CYCLES) * PULSE_PERIOD + 2e-9
     steps = []
     for name, ref, fb, level in runs:
@@ -464,7 +468,7 @@ x{side}2 {side}_m 0 0 vdd vdd {side} sky130_fd_sc_hd__inv_4""" for side in ("ref
             steps.append(f"tran 0.1n {HOLD * 1e9:g}n 0 0.1n")
         else:
             steps.append(f"tran 5p {stop * 1e9:g}n 0 10p")
-        steps += [f"wrdata {name}.txt i(vm) v(vctrl) v(ref) v(fb)", "destroy all"]
+        steps += [f"wrdata {name}.txt i(vm) v(vctrl) v(s_ref) v(s_fb)", "destroy all"]
     control = "\n".join(steps)
     _, ref, fb, level = runs[0]
 
@@ -477,16 +481,8 @@ x{side}2 {side}_m 0 0 vdd vdd {side} sky130_fd_sc_hd__inv_4""" for side in ("ref
 vdd vdd 0 {{vdd}}
 vref ref_gen 0 {source(ref)}
 vfb fb_gen 0 {source(fb)}
-{clocks}
-xp ref fb 0 up upb dn dnb vdd 0 pfd
-xw up dn phi pho vdd 0 phwin
-cu up 0 7f
-cd dn 0 7f
-cub upb 0 5.5f
-cdb dnb 0 5.5f
-ib ib 0 10u
-xcp up upb dn dnb vdd vdd 0 ib out vdd 0 cp
-vm out vctrl 0
+{pfd_driven_pump("s", "ref_gen", "fb_gen")}
+vm s_v vctrl 0
 vpoint vctrl 0 {source(level)}
 
 .control

@@ -95,27 +95,12 @@ class LoopParameters:
 
     def pump_weights(self, vctrl_v):
         """Neighbouring pump tables and the weight of the upper one, held beyond the outer ones."""
-        points = self.pump_vctrl_v
-        if vctrl_v <= points[0]:
-            return 0, 0, 0.0
-        if vctrl_v >= points[-1]:
-            last = len(points) - 1
-            return last, last, 0.0
-        upper = bisect.bisect_right(points, vctrl_v)
-        return upper - 1, upper, (vctrl_v - points[upper - 1]) / (points[upper] - points[upper - 1])
+        return _neighbours(self.pump_vctrl_v, vctrl_v)
 
     def vtoi_at(self, band):
         """Pole, delay, doublet ratios and time constants in a band, straight between the measured
         bands and held beyond them."""
-        bands = self.vtoi_band
-        if band <= bands[0]:
-            lower = upper = 0
-        elif band >= bands[-1]:
-            lower = upper = len(bands) - 1
-        else:
-            upper = bisect.bisect_right(bands, band)
-            lower = upper - 1
-        weight = 0.0 if lower == upper else (band - bands[lower]) / (bands[upper] - bands[lower])
+        lower, upper, weight = _neighbours(self.vtoi_band, band)
 
         def between(values):
             return (1 - weight) * values[lower] + weight * values[upper]
@@ -128,6 +113,17 @@ class LoopParameters:
         """Pump gain near zero width at vctrl, at the reset trim code."""
         lower, upper, weight = self.pump_weights(vctrl_v)
         return (1 - weight) * self.pump_gain_a[lower] + weight * self.pump_gain_a[upper]
+
+
+def _neighbours(points, x):
+    """Neighbouring indices in increasing points and the weight of the upper one, held beyond the ends."""
+    if x <= points[0]:
+        return 0, 0, 0.0
+    if x >= points[-1]:
+        last = len(points) - 1
+        return last, last, 0.0
+    upper = bisect.bisect_right(points, x)
+    return upper - 1, upper, (x - points[upper - 1]) / (points[upper] - points[upper - 1])
 
 
 def _finite(name, value):
