@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models, or from the sampled loop model fitted to those simulations where the source column says model. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 4a65d2b on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop and logic, results under build/signoff/ditra/spec). A second run on a clean clone of f704abb, whose changes after 4a65d2b are records, documents and the pump bench's mismatch option, gave every row the same figure. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models, or from the sampled loop model fitted to those simulations where the source column says model. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 4a65d2b on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop and logic, results under build/signoff/ditra/spec). Later runs on clean clones of f704abb and 15a2e6a, whose changes after 4a65d2b are records, documents, the pump bench's mismatch option and two refactors, gave every row the same figure. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -62,13 +62,13 @@ Both planted faults are [[fault]] entries of signoff/ditra.toml. tests/faults/vt
 
 ## CPU time per corner
 
-Measured by the same CI run on one core each, with the corners and benches sharing the machine's eight cores. The whole of `.ci/run` took 28.0 minutes, the sign-off's spec check 18.9 of them and its faults check 7.6, while other simulations shared the machine. The run on f704abb, with the machine to itself, took 24.4 minutes, 14.9 for the spec check and 8.1 for the faults check.
+Measured by the CI run on a clean clone of 15a2e6a (2026-12-21) on one core each, with the corners and benches sharing the machine's eight cores and one pump block check running beside them. The whole of `.ci/run` took 29.4 minutes, its spec check 19.0 and its faults check 8.2. The earlier runs on 4a65d2b (28.0 minutes in all, spec check 18.9, faults check 7.6) and f704abb (24.4 minutes, 14.9 and 8.1) gave every row the same figure.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 3.2 | 2.9 | 3.7 | 32 bands at three control voltages, the bank codes, pushing and drift |
-| model | 8.1 | 8.0 | 8.4 | block measurements 2.9 to 3.5, noise 1.9 to 2.1, logic in the loop 2.8 to 3.0; the specification allows 10 |
-| loop | 13.0 | 12.5 | 15.1 | measurements 3.9 to 4.9, settling run 3.9 to 5.1, ten transistor cycles 4.7 to 5.0; the budget is 30 |
+| osc | 3.5 | 3.2 | 3.9 | 32 bands at three control voltages, the bank codes, pushing and drift |
+| model | 8.5 | 8.8 | 8.8 | block measurements 3.3 to 3.8, noise 2.2 to 2.3, logic in the loop 2.8 to 3.2; the specification allows 10 |
+| loop | 13.3 | 12.5 | 15.3 | measurements 4.2 to 5.4, settling run 4.3 to 4.8, ten transistor cycles 3.8 to 5.2; the budget is 30 |
 | logic | 0.3 | | | 21 cases, no corner |
 
 ## Using the repository
