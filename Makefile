@@ -4,21 +4,37 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 CELLS := $(notdir $(basename $(SCHEMATICS)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv netlists test loop osc-plot bank-step behavioural noise-plot clean rtl reset-test rtl-smoke rtl-gates
+.PHONY: all venv netlists layout test loop osc-plot bank-step behavioural noise-plot clean rtl reset-test rtl-smoke rtl-gates
 
-all: netlists
+all: netlists layout
 
 venv: .venv/bin/python
 .venv/bin/python:
 	python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 
-netlists: $(NETLISTS)
+# The drawn qdiv is built with the netlists, as sign-off reads both.
+netlists: $(NETLISTS) build/layout/qdiv.gds
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# qdiv layout
+build/layout/qdiv.gds: layout/qdiv.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qdiv.tcl < /dev/null > build/layout/magic.log 2>&1 || \
+	  { cat build/layout/magic.log; echo "Magic failed on layout/qdiv.tcl"; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+
+layout: build/layout/qdiv.gds
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module (set PYTHON_EXE)"; exit 1; }
+	@mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/render.py $< doc/plots/qdiv_layout.png --pixels 600
 
 test: venv netlists
 	$(PYTHON) -m pytest -q tests

@@ -398,123 +398,3 @@ C {devices/lab_pin.sym} 3880 480 0 1 {name=l253 lab=pd}
 C {devices/lab_pin.sym} 3920 510 0 0 {name=l254 lab=vss}
 C {devices/lab_pin.sym} 3920 480 0 0 {name=l255 lab=vss}
 T {coupling, low in pd} 4010 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 640 0 0 {name=CW1 value=9f m=1}
-C {devices/lab_pin.sym} 3900 610 0 0 {name=l256 lab=ck}
-C {devices/lab_pin.sym} 3900 670 0 0 {name=l257 lab=vss}
-T {about 30 x 23 um cell, 53 um half-perimeter} 4010 620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 800 0 0 {name=CW2 value=9f m=1}
-C {devices/lab_pin.sym} 3900 770 0 0 {name=l258 lab=ckb}
-C {devices/lab_pin.sym} 3900 830 0 0 {name=l259 lab=vss}
-T {about 30 x 23 um cell, 53 um half-perimeter} 4010 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 960 0 0 {name=CW3 value=9f m=1}
-C {devices/lab_pin.sym} 3900 930 0 0 {name=l260 lab=x}
-C {devices/lab_pin.sym} 3900 990 0 0 {name=l261 lab=vss}
-T {about 30 x 23 um cell, 53 um half-perimeter} 4010 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 1120 0 0 {name=CW4 value=9f m=1}
-C {devices/lab_pin.sym} 3900 1090 0 0 {name=l262 lab=xb}
-C {devices/lab_pin.sym} 3900 1150 0 0 {name=l263 lab=vss}
-T {about 30 x 23 um cell, 53 um half-perimeter} 4010 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 1280 0 0 {name=CW5 value=9f m=1}
-C {devices/lab_pin.sym} 3900 1250 0 0 {name=l264 lab=y}
-C {devices/lab_pin.sym} 3900 1310 0 0 {name=l265 lab=vss}
-T {about 30 x 23 um cell, 53 um half-perimeter} 4010 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 1440 0 0 {name=CW6 value=9f m=1}
-C {devices/lab_pin.sym} 3900 1410 0 0 {name=l266 lab=yb}
-C {devices/lab_pin.sym} 3900 1470 0 0 {name=l267 lab=vss}
-T {about 30 x 23 um cell, 53 um half-perimeter} 4010 1420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 1600 0 0 {name=CW7 value=1f m=1}
-C {devices/lab_pin.sym} 3900 1570 0 0 {name=l268 lab=xin_up}
-C {devices/lab_pin.sym} 3900 1630 0 0 {name=l269 lab=vss}
-T {shared diffusion, no route} 4010 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3900 1760 0 0 {name=CW8 value=1f m=1}
-C {devices/lab_pin.sym} 3900 1730 0 0 {name=l270 lab=xin_dn}
-C {devices/lab_pin.sym} 3900 1790 0 0 {name=l271 lab=vss}
-T {shared diffusion, no route} 4010 1740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 0 0 0 {name=CW9 value=1f m=1}
-C {devices/lab_pin.sym} 4600 -30 0 0 {name=l272 lab=xbin_up}
-C {devices/lab_pin.sym} 4600 30 0 0 {name=l273 lab=vss}
-T {shared diffusion, no route} 4710 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 160 0 0 {name=CW10 value=1f m=1}
-C {devices/lab_pin.sym} 4600 130 0 0 {name=l274 lab=xbin_dn}
-C {devices/lab_pin.sym} 4600 190 0 0 {name=l275 lab=vss}
-T {shared diffusion, no route} 4710 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 320 0 0 {name=CW11 value=1f m=1}
-C {devices/lab_pin.sym} 4600 290 0 0 {name=l276 lab=xkeep_up}
-C {devices/lab_pin.sym} 4600 350 0 0 {name=l277 lab=vss}
-T {shared diffusion, no route} 4710 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 480 0 0 {name=CW12 value=1f m=1}
-C {devices/lab_pin.sym} 4600 450 0 0 {name=l278 lab=xkeep_dn}
-C {devices/lab_pin.sym} 4600 510 0 0 {name=l279 lab=vss}
-T {shared diffusion, no route} 4710 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 640 0 0 {name=CW13 value=1f m=1}
-C {devices/lab_pin.sym} 4600 610 0 0 {name=l280 lab=xbkeep_up}
-C {devices/lab_pin.sym} 4600 670 0 0 {name=l281 lab=vss}
-T {shared diffusion, no route} 4710 620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 800 0 0 {name=CW14 value=1f m=1}
-C {devices/lab_pin.sym} 4600 770 0 0 {name=l282 lab=xbkeep_dn}
-C {devices/lab_pin.sym} 4600 830 0 0 {name=l283 lab=vss}
-T {shared diffusion, no route} 4710 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 960 0 0 {name=CW15 value=1f m=1}
-C {devices/lab_pin.sym} 4600 930 0 0 {name=l284 lab=yin_up}
-C {devices/lab_pin.sym} 4600 990 0 0 {name=l285 lab=vss}
-T {shared diffusion, no route} 4710 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 1120 0 0 {name=CW16 value=1f m=1}
-C {devices/lab_pin.sym} 4600 1090 0 0 {name=l286 lab=yin_dn}
-C {devices/lab_pin.sym} 4600 1150 0 0 {name=l287 lab=vss}
-T {shared diffusion, no route} 4710 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 1280 0 0 {name=CW17 value=1f m=1}
-C {devices/lab_pin.sym} 4600 1250 0 0 {name=l288 lab=ybin_up}
-C {devices/lab_pin.sym} 4600 1310 0 0 {name=l289 lab=vss}
-T {shared diffusion, no route} 4710 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 1440 0 0 {name=CW18 value=1f m=1}
-C {devices/lab_pin.sym} 4600 1410 0 0 {name=l290 lab=ybin_dn}
-C {devices/lab_pin.sym} 4600 1470 0 0 {name=l291 lab=vss}
-T {shared diffusion, no route} 4710 1420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 1600 0 0 {name=CW19 value=1f m=1}
-C {devices/lab_pin.sym} 4600 1570 0 0 {name=l292 lab=ykeep_up}
-C {devices/lab_pin.sym} 4600 1630 0 0 {name=l293 lab=vss}
-T {shared diffusion, no route} 4710 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 4600 1760 0 0 {name=CW20 value=1f m=1}
-C {devices/lab_pin.sym} 4600 1730 0 0 {name=l294 lab=ykeep_dn}
-C {devices/lab_pin.sym} 4600 1790 0 0 {name=l295 lab=vss}
-T {shared diffusion, no route} 4710 1740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 0 0 0 {name=CW21 value=1f m=1}
-C {devices/lab_pin.sym} 5300 -30 0 0 {name=l296 lab=ybkeep_up}
-C {devices/lab_pin.sym} 5300 30 0 0 {name=l297 lab=vss}
-T {shared diffusion, no route} 5410 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 160 0 0 {name=CW22 value=1f m=1}
-C {devices/lab_pin.sym} 5300 130 0 0 {name=l298 lab=ybkeep_dn}
-C {devices/lab_pin.sym} 5300 190 0 0 {name=l299 lab=vss}
-T {shared diffusion, no route} 5410 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 320 0 0 {name=CW23 value=1f m=1}
-C {devices/lab_pin.sym} 5300 290 0 0 {name=l300 lab=i_up}
-C {devices/lab_pin.sym} 5300 350 0 0 {name=l301 lab=vss}
-T {shared diffusion, no route} 5410 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 480 0 0 {name=CW24 value=1f m=1}
-C {devices/lab_pin.sym} 5300 450 0 0 {name=l302 lab=i_cc}
-C {devices/lab_pin.sym} 5300 510 0 0 {name=l303 lab=vss}
-T {shared diffusion, no route} 5410 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 640 0 0 {name=CW25 value=1f m=1}
-C {devices/lab_pin.sym} 5300 610 0 0 {name=l304 lab=ib_up}
-C {devices/lab_pin.sym} 5300 670 0 0 {name=l305 lab=vss}
-T {shared diffusion, no route} 5410 620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 800 0 0 {name=CW26 value=1f m=1}
-C {devices/lab_pin.sym} 5300 770 0 0 {name=l306 lab=ib_cc}
-C {devices/lab_pin.sym} 5300 830 0 0 {name=l307 lab=vss}
-T {shared diffusion, no route} 5410 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 960 0 0 {name=CW27 value=1f m=1}
-C {devices/lab_pin.sym} 5300 930 0 0 {name=l308 lab=q_up}
-C {devices/lab_pin.sym} 5300 990 0 0 {name=l309 lab=vss}
-T {shared diffusion, no route} 5410 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 1120 0 0 {name=CW28 value=1f m=1}
-C {devices/lab_pin.sym} 5300 1090 0 0 {name=l310 lab=q_cc}
-C {devices/lab_pin.sym} 5300 1150 0 0 {name=l311 lab=vss}
-T {shared diffusion, no route} 5410 1100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 1280 0 0 {name=CW29 value=1f m=1}
-C {devices/lab_pin.sym} 5300 1250 0 0 {name=l312 lab=qb_up}
-C {devices/lab_pin.sym} 5300 1310 0 0 {name=l313 lab=vss}
-T {shared diffusion, no route} 5410 1260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5300 1440 0 0 {name=CW30 value=1f m=1}
-C {devices/lab_pin.sym} 5300 1410 0 0 {name=l314 lab=qb_cc}
-C {devices/lab_pin.sym} 5300 1470 0 0 {name=l315 lab=vss}
-T {shared diffusion, no route} 5410 1420 0 0 0.2 0.2 {}

@@ -1,0 +1,321 @@
+# qdiv layout: the I half is drawn at x < 0 and mirrored about x = 0 into the Q half.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/qdiv.tcl
+
+proc f {value} { format %.3f $value }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+    paint $layer
+}
+
+# a shape and its mirror image in the Q half
+proc twin {layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
+}
+
+proc via1 {x y {m1 tall}} {
+    if {$m1 eq "tall"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc mcon {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc stack {x y {m1 tall}} { via1 $x $y $m1; via2 $x $y }
+
+proc mirror {x} { expr {-$x} }
+proc twin_via1 {x y} { via1 $x $y; via1 [mirror $x] $y }
+proc twin_via2 {x y} { via2 $x $y; via2 [mirror $x] $y }
+proc twin_stack {x y {m1 tall}} { stack $x $y $m1; stack [mirror $x] $y $m1 }
+
+# a device and its mirror image, orientations as Magic names them
+proc place {cell orient x y} {
+    box values [f $x]um [f $y]um [f $x]um [f $y]um
+    getcell $cell $orient child 0 0 parent [f $x]um [f $y]um
+}
+proc twin_place {cell orient x y} {
+    set flipped [dict get {0 h h 0 v 180 180 v} $orient]
+    place $cell $orient $x $y
+    place $cell $flipped [mirror $x] $y
+}
+
+# two neighbouring gate heads of one net drawn as one
+proc twin_merge {x0 x1 y} {
+    twin poly [expr {$x0 - 0.165}] [expr {$y - 0.165}] [expr {$x1 + 0.165}] [expr {$y + 0.165}]
+    twin li [expr {$x0 - 0.165}] [expr {$y - 0.085}] [expr {$x1 + 0.165}] [expr {$y + 0.085}]
+    twin m1 [expr {$x0 - 0.145}] [expr {$y - 0.115}] [expr {$x1 + 0.145}] [expr {$y + 0.115}]
+}
+
+# Magic reports a failing script and goes on, so stop here with an exit status instead.
+if {[catch {
+    drc off
+    snap internal
+    box values 0 0 0 0
+    load qdiv
+
+    # rows, bottom to top
+    set width 10.65
+    set rail_vdd_low 0.49
+    set drv_p 3.3
+    set strap_drv 4.6
+    set pin_level 5.5
+    set pd_low 5.92
+    set track_ib 6.34
+    set track_i 6.76
+    set pd_high 7.18
+    set drv_n 8.5
+    set hop 8.85
+    set rail_vss 9.94
+    set clk_b2 10.50
+    set clk_b1 10.99
+    set lat_n 12.4
+    set strap_lat_n 11.95
+    set track_x 13.95
+    set track_yb 14.37
+    set track_xb 14.79
+    set track_y 15.21
+    set lat_p 17.9
+    set strap_lat_p 19.3
+    set clk_t2 20.48
+    set clk_t1 20.97
+    set rail_vdd_high 21.53
+    set top 21.94
+
+    # head and strip offsets of the generated devices
+    set p_head 2.195
+    set p_half 1.875
+    set n_head 1.025
+    set n_half 0.75
+    set n1_head 0.87
+    set n1_stack 0.9
+    set n1_low -0.905
+
+    # devices
+    set pfet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 2 guard 0]
+    set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 nf 2 guard 0]
+    set nfet1 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 nf 1 guard 0 botc 0]
+    load qdiv
+
+    # latch, outer to inner: keeper K_x, input stage S_x, input stage S_xb, keeper K_xb.
+    # Data gates have their heads in the channel between p and n, clock gates outside.
+    foreach {x orient_p orient_n} {
+        -8.60 h 0    -7.08 0 h    -6.12 h 0
+        -4.60 0 h    -3.64 h 0    -2.12 0 h
+    } {
+        twin_place $pfet $orient_p $x $lat_p
+        twin_place $nfet $orient_n $x $lat_n
+    }
+    twin_merge -6.84 -6.36 [expr {$lat_p + $p_head}]
+    twin_merge -4.36 -3.88 [expr {$lat_p + $p_head}]
+    twin_merge -6.84 -6.36 [expr {$lat_n - $n_head}]
+    twin_merge -4.36 -3.88 [expr {$lat_n - $n_head}]
+
+    # output stages: ib stage outer, i stage inner, mirror images about x = -5.36.
+    # pfet pd gates face the channel, data gates face the rail; nfet heads face the vss rail.
+    foreach {x orient} {-4.16 0 -3.20 h -2.24 0 -1.28 h -6.56 h -7.52 0 -8.48 h -9.44 0} {
+        twin_place $pfet $orient $x $drv_p
+    }
+    foreach x {-4.86 -2.94 -2.50 -0.58 -5.86 -7.78 -8.22 -10.14} {
+        twin_place $nfet1 0 $x $drv_n
+    }
+    foreach {x0 x1} {-3.92 -3.44 -2.00 -1.52 -7.28 -6.80 -9.20 -8.72} {
+        twin_merge $x0 $x1 [expr {$drv_p + $p_head}]
+    }
+    foreach {x0 x1} {-2.96 -2.48 -8.24 -7.76} {
+        twin_merge $x0 $x1 [expr {$drv_p - $p_head}]
+    }
+    foreach {x0 x1} {-2.94 -2.50 -8.22 -7.78} {
+        twin_merge $x0 $x1 [expr {$drv_n + $n1_head}]
+    }
+
+    # rails and taps
+    foreach {y diffusion contact} [list $rail_vdd_low nsd nsc $rail_vss psd psc $rail_vdd_high nsd nsc] {
+        rect $diffusion -10.45 [expr {$y - 0.17}] 10.45 [expr {$y + 0.17}]
+        rect li -10.38 [expr {$y - 0.085}] 10.38 [expr {$y + 0.085}]
+        rect $contact -10.3 [expr {$y - 0.085}] 10.3 [expr {$y + 0.085}]
+        rect m1 -$width [expr {$y - 0.24}] $width [expr {$y + 0.24}]
+        rect mcon -10.2 [expr {$y - 0.085}] 10.2 [expr {$y + 0.085}]
+    }
+    rect nwell -$width 0 $width [expr {$drv_p + 2.4}]
+    rect nwell -$width [expr {$lat_p - 2.4}] $width $top
+
+    # vdd rails joined at both edges
+    foreach y [list $rail_vdd_low $rail_vdd_high] { twin_stack -10.4 $y }
+    twin m3 -10.55 [expr {$rail_vdd_low - 0.165}] -10.25 [expr {$rail_vdd_high + 0.165}]
+
+    # latch supply strips
+    foreach x {-8.12 -7.56 -5.64 -5.08 -3.16 -2.60} {
+        twin m1 [expr {$x - 0.115}] [expr {$lat_p + $p_half - 0.1}] [expr {$x + 0.115}] [expr {$rail_vdd_high - 0.1}]
+        twin m1 [expr {$x - 0.115}] [expr {$rail_vss + 0.1}] [expr {$x + 0.115}] [expr {$lat_n - $n_half + 0.1}]
+    }
+
+    # latch internal nodes between the stacked gates
+    foreach {x0 x1} {-7.08 -6.12 -4.60 -3.64} {
+        foreach y [list $strap_lat_p $strap_lat_n] {
+            twin_via1 $x0 $y
+            twin_via1 $x1 $y
+            twin m2 $x0 [expr {$y - 0.07}] $x1 [expr {$y + 0.07}]
+        }
+    }
+
+    # latch channel: drains of x and xb as m1 columns, data gates as li columns
+    foreach x {-9.08 -6.60 -4.12 -1.64} {
+        twin m1 [expr {$x - 0.13}] [expr {$lat_n + $n_half - 0.1}] [expr {$x + 0.13}] [expr {$lat_p - $p_half + 0.1}]
+    }
+    foreach x {-8.36 -7.32 -5.88 -4.84 -3.40 -2.36} {
+        twin m1 [expr {$x - 0.145}] [expr {$lat_n + 0.91}] [expr {$x + 0.145}] [expr {$lat_n + 1.2}]
+        twin m1 [expr {$x - 0.145}] [expr {$lat_p - 2.37}] [expr {$x + 0.145}] [expr {$lat_p - 2.08}]
+        twin li [expr {$x - 0.085}] [expr {$lat_n + $n_head - 0.085}] [expr {$x + 0.085}] [expr {$lat_p - $p_head + 0.085}]
+    }
+    foreach y [list $track_x $track_yb $track_xb $track_y] {
+        rect m2 -9.95 [expr {$y - 0.07}] 9.95 [expr {$y + 0.07}]
+    }
+
+    # The four latch nodes run on full-width tracks; only the vias differ between the halves.
+    foreach {x y} [list -9.08 $track_x -6.60 $track_x -4.12 $track_xb -1.64 $track_xb \
+                        9.08 $track_y 6.60 $track_y 4.12 $track_yb 1.64 $track_yb] {
+        via1 $x $y
+    }
+    foreach {x y} [list -2.36 $track_x 4.84 $track_x 3.40 $track_x \
+                        -8.36 $track_xb 7.32 $track_xb 5.88 $track_xb \
+                        2.36 $track_y -7.32 $track_y -5.88 $track_y \
+                        8.36 $track_yb -4.84 $track_yb -3.40 $track_yb] {
+        mcon $x $y
+        via1 $x $y
+    }
+
+    # clocks: every stub reaches the outer track, so ck and ckb see equal stubs.
+    # ck runs on the outer top track and the inner bottom track, ckb on the other two.
+    foreach x {-8.84 -6.60 -4.12 -1.88} {
+        twin m1 [expr {$x - 0.13}] [expr {$lat_p + 2.08}] [expr {$x + 0.13}] [expr {$clk_t1 + 0.16}]
+        twin m1 [expr {$x - 0.13}] [expr {$clk_b2 - 0.16}] [expr {$x + 0.13}] [expr {$lat_n - 0.91}]
+    }
+    foreach y [list $clk_t1 $clk_t2 $clk_b1 $clk_b2] {
+        rect m2 -9.2 [expr {$y - 0.07}] 9.2 [expr {$y + 0.07}]
+    }
+    foreach {x y} [list -8.84 $clk_t1 -1.88 $clk_t1 6.60 $clk_t1 4.12 $clk_t1 \
+                        -6.60 $clk_t2 -4.12 $clk_t2 8.84 $clk_t2 1.88 $clk_t2 \
+                        -6.60 $clk_b1 -4.12 $clk_b1 8.84 $clk_b1 1.88 $clk_b1 \
+                        -8.84 $clk_b2 -1.88 $clk_b2 6.60 $clk_b2 4.12 $clk_b2] {
+        via1 $x $y
+    }
+    twin m3 -0.55 [expr {$clk_b2 - 0.165}] -0.25 $top
+    via2 -0.4 $clk_t1
+    via2 -0.4 $clk_b1
+    via2 0.4 $clk_t2
+    via2 0.4 $clk_b2
+
+    # latch nodes down to the output stages, all four drops of one length
+    foreach x {-9.68 -1.04} {
+        twin m3 [expr {$x - 0.15}] [expr {$drv_p - $p_head - 0.165}] [expr {$x + 0.15}] [expr {$track_y + 0.3}]
+        twin_stack $x [expr {$drv_p - $p_head}]
+        twin_stack $x [expr {$drv_n + $n1_stack}] wide
+    }
+    via2 -9.68 $track_x
+    via2 -1.04 $track_xb
+    via2 9.68 $track_y
+    via2 1.04 $track_yb
+    foreach {x0 x1} {-10.14 -9.68 -1.04 -0.58} {
+        twin m1 [expr {$x0 - 0.145}] [expr {$drv_n + 0.77}] [expr {$x1 + 0.145}] [expr {$drv_n + 1.03}]
+    }
+
+    # output stage supply: pfet vdd strips to the low rail, nfet vss through metal2 hops
+    foreach x {-3.68 -1.76 -7.04 -8.96} {
+        twin m1 [expr {$x - 0.115}] [expr {$rail_vdd_low + 0.1}] [expr {$x + 0.115}] [expr {$drv_p - $p_half + 0.1}]
+    }
+    foreach x {-5.08 -3.16 -2.28 -0.36 -5.64 -7.56 -8.44 -10.36} {
+        twin_via1 $x $hop
+        twin_via1 $x $rail_vss
+        twin m2 [expr {$x - 0.07}] $hop [expr {$x + 0.07}] $rail_vss
+    }
+
+    # stacked pfet nodes i_up and ib_up
+    foreach {x0 x1 x2} {-3.20 -2.24 -1.28 -7.52 -8.48 -9.44} {
+        foreach x [list $x0 $x1 $x2] { twin_via1 $x $strap_drv }
+        twin m2 [expr {min($x0, $x2)}] [expr {$strap_drv - 0.07}] [expr {max($x0, $x2)}] [expr {$strap_drv + 0.07}]
+    }
+
+    # xb and x gates along the pfet heads on the rail side
+    twin li -3.125 [expr {$drv_p - 2.28}] -0.875 [expr {$drv_p - 2.11}]
+    twin li -9.845 [expr {$drv_p - 2.28}] -7.595 [expr {$drv_p - 2.11}]
+
+    # outputs: one m1 column per drain through the channel, tracks between two pd shields
+    foreach x {-4.64 -2.72 -0.80 -6.08 -8.00 -9.92} {
+        twin m1 [expr {$x - 0.13}] [expr {$drv_p + $p_half - 0.1}] [expr {$x + 0.13}] [expr {$drv_n + $n1_low + 0.1}]
+    }
+    foreach x {-4.64 -2.72 -0.80} { twin_via1 $x $track_i }
+    foreach x {-6.08 -8.00 -9.92} { twin_via1 $x $track_ib }
+    twin m2 -6.52 [expr {$track_i - 0.07}] -0.60 [expr {$track_i + 0.07}]
+    twin m2 -10.12 [expr {$track_ib - 0.07}] -4.20 [expr {$track_ib + 0.07}]
+
+    # cross coupling of the outputs: ib to the i stage, i to the ib stage
+    foreach {x x_gate y} [list -4.40 -4.86 $track_ib -6.32 -5.86 $track_i] {
+        twin m3 [expr {$x - 0.15}] [expr {$drv_p - $p_head - 0.165}] [expr {$x + 0.15}] [expr {$drv_n + $n1_stack + 0.165}]
+        twin_stack $x [expr {$drv_p - $p_head}]
+        twin_stack $x [expr {$drv_n + $n1_stack}] wide
+        twin m1 [expr {min($x, $x_gate) - 0.145}] [expr {$drv_n + 0.77}] [expr {max($x, $x_gate) + 0.145}] [expr {$drv_n + 1.03}]
+        twin_via2 $x $y
+    }
+
+    # pd: pfet heads to the low shield, nfet heads to the high shield, both to the pin at x = 0
+    foreach y [list $pd_low $pd_high] {
+        rect m2 -10.25 [expr {$y - 0.07}] 10.25 [expr {$y + 0.07}]
+        via2 0 $y
+    }
+    foreach x {-3.68 -1.76 -7.04 -8.96} {
+        twin m1 [expr {$x - 0.13}] [expr {$drv_p + 2.08}] [expr {$x + 0.13}] [expr {$pd_low + 0.16}]
+        twin_via1 $x $pd_low
+    }
+    foreach x {-2.72 -8.00} {
+        twin_stack $x [expr {$drv_n + $n1_stack}] wide
+        twin m3 [expr {$x - 0.15}] [expr {$pd_high - 0.165}] [expr {$x + 0.15}] [expr {$drv_n + $n1_stack + 0.165}]
+        twin_via2 $x $pd_high
+    }
+    rect m3 -0.15 0 0.15 [expr {$pd_high + 0.165}]
+
+    # output pins, each the same m3 drop from its drain column
+    foreach x {-2.72 -8.00} {
+        twin_stack $x $pin_level
+        twin m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$pin_level + 0.165}]
+    }
+
+    # ports, in the schematic's order
+    set index 0
+    foreach {name layer x0 y0 x1 y1} [list \
+        ck m3 -0.55 [expr {$top - 0.3}] -0.25 $top \
+        ckb m3 0.25 [expr {$top - 0.3}] 0.55 $top \
+        pd m3 -0.15 0 0.15 0.3 \
+        i m3 -2.87 0 -2.57 0.3 \
+        ib m3 -8.15 0 -7.85 0.3 \
+        q m3 2.57 0 2.87 0.3 \
+        qb m3 7.85 0 8.15 0.3 \
+        vdd m1 -$width [expr {$rail_vdd_high - 0.24}] -[expr {$width - 0.5}] [expr {$rail_vdd_high + 0.24}] \
+        vss m1 -$width [expr {$rail_vss - 0.24}] -[expr {$width - 0.5}] [expr {$rail_vss + 0.24}]] {
+        box values [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+        label $name FreeSans 0.2 0 0 0 c $layer
+        port make [incr index]
+    }
+
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/qdiv.gds
+} problem]} {
+    puts stderr "qdiv layout: $problem"
+    exit 1
+}
+quit -noprompt
