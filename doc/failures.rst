@@ -544,3 +544,23 @@ Pump offset and up/down mismatch under fixed-seed mismatch
 ----------------------------------------------------------
 
 With the kit's mismatch on, the current-steering pump's aligned charge at code 1 spreads by about 1.5 fC rms at tt and 2.3 fC rms at ss_hot. The static phase offset then reaches 79 ps at tt and 111 ps at ss_hot as abs(mean) + 3 sigma, against the 50 ps that half the loop bench's 100 ps window allows, and the worst of 30 seeds is -69 and -86 ps (doc/records/pump_mismatch.txt, schematic). At ss_hot one seed is over the 5 fC aligned-charge limit. The up/down mismatch is 3.9 and 4.0% rms, and 4 and 3 of 30 seeds are over the 5% limit. By device area the mismatch is set by the bias references (MR1, MR3 and MR5, five units each), and the aligned charge follows it with about 0.4 fC per uA. That accounts for a quarter of the charge's variance, and the rest comes from timing and threshold mismatch in the pfd, the steering pairs and their inverters, and the follower, which the run does not separate. The circuit has not been changed yet. Larger references would cut the current term, and a run with the follower and the steering devices enlarged one at a time would show which of them sets the rest.
+
+qdiv layout: well notches beside the pfet gate heads
+----------------------------------------------------
+
+The first drawing of qdiv failed the n-well spacing rule (nwell.2a, 1.27 um) in both Magic and the KLayout deck, and Magic's hvi.5 at the same places. The device generator draws an n-well around each pfet that bulges out by 0.19 um around its gate heads, while the row's own well stopped 0.2 um beyond the diffusion, so the bulges of neighbouring devices left notches narrower than 1.27 um. The two pfet row wells now reach 2.4 um from the device centres, past every bulge (extracted layout, signoff run signoff/qdiv.toml --only drc).
+
+qdiv layout: via stacks on the output nfet heads
+------------------------------------------------
+
+Metal1 spacing failed where a via stack sat on an output-stage nfet gate head. The stack's m1 pad was 0.32 um tall and came within 0.115 um of the drain strip below the head, and at x = ±2.72 um that strip is the output itself. The stacks now sit 0.03 um higher on pads 0.26 um tall and 0.32 um wide, which leaves 0.175 um.
+
+qdiv layout: latch gate heads under the m1 minimum area
+-------------------------------------------------------
+
+The latch's data gates are joined from the pfet to the nfet on li, so their heads kept only the generator's m1 pad of 0.29 x 0.23 um, under the 0.083 um² minimum. The pads were first grown about their centres, which broke m1 spacing to the drain strips by 0.015 um, and now grow away from the diffusion to 0.29 um square.
+
+qdiv: I-to-Q spread under mismatch on the extracted layout
+----------------------------------------------------------
+
+With the extracted layout in place of the schematic, the qdiv block check (benches/blocks_quad.py --mismatch 30, tt, ck at 1.0 GHz) gives an I-to-Q error of 0.96 degrees rms over 30 seeds, with a worst seed at 2.38 degrees, against 0.71 degrees rms and 1.44 degrees worst for the schematic without wire loads (doc/records/qdiv_extracted_quad_tt.txt). The systematic part of the layout is 0.15 degrees, so the spread is device mismatch in the latches and output stages, widened by the drawn loads (about 14 fF on each latch node, 10 fF on each output and 13 fF on each clock). One seed in 30 is therefore over the 2 degrees that the qdiv_alone row allows. The device sizes have not been changed. Larger latch and output devices would narrow the spread, and the qdiv_alone bench will show whether its own drive and load give the same picture.
