@@ -9,18 +9,15 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy
 
 import clockmeasure
+import quadpath
 import sim
 
-LOAD_FF = 200
-ROUTE_FF = 5.5
-EDGE_PS = 50
+EDGE_LIMIT_PS = 150
 CYCLES = 12
-OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
 PROBES = ["v(ck)", "v(ckb)", "v(clk_i)", "v(clk_ib)", "v(clk_q)", "v(clk_qb)",
           "i(vck)", "i(vckb)", "i(vqdiv)", "i(vobuf)"]
 
 LIMITS = {"iq_error_deg": 3.0, "duty_error_pct": 2.0}
-EDGE_LIMIT_PS = 150
 
 
 def timing(clock_mhz):
@@ -30,142 +27,64 @@ def timing(clock_mhz):
     return clock, settle, window
 
 
-def deck(clock_mhz, header, netlist, vdd):
+def deck(clock_mhz, header, netlist, cells):
     clock, settle, window = timing(clock_mhz)
     pd_at = settle + window
     stop = pd_at + 8 * clock
-    edge = EDGE_PS * 1e-12
-    high = clock / 2 - edge
     step = min(2e-12, clock / 400)
-    return f"""* qdiv and obuf, ck at {clock_mhz:g} MHz
-.include {header}
-.include {netlist}
-.options method=trap
-
-* supplies, split for current
-vclock vdd_clock 0 {{vdd}}
-vqdiv vdd_qdiv 0 {{vdd}}
-vobuf vdd_obuf 0 {{vdd}}
-vpd pd 0 pwl(0 0 {pd_at:.6g} 0 {pd_at + 100e-12:.6g} {{vdd}})
-
-* complementary sources through two kit inverters each, 20 um route to qdiv
-vsource a 0 pulse(0 {{vdd}} 0 {edge:.6g} {edge:.6g} {high:.6g} {clock:.6g})
-vsourceb ab 0 pulse({{vdd}} 0 0 {edge:.6g} {edge:.6g} {high:.6g} {clock:.6g})
-xa1 a 0 0 vdd_clock vdd_clock a1 sky130_fd_sc_hd__inv_2
-xa2 a1 0 0 vdd_clock vdd_clock ck_drive sky130_fd_sc_hd__inv_4
-xb1 ab 0 0 vdd_clock vdd_clock ab1 sky130_fd_sc_hd__inv_2
-xb2 ab1 0 0 vdd_clock vdd_clock ckb_drive sky130_fd_sc_hd__inv_4
-cwck ck_drive 0 4f
-cwckb ckb_drive 0 4f
-vck ck_drive ck 0
-vckb ckb_drive ckb 0
-
-xqdiv ck ckb pd i ib q qb vdd_qdiv 0 qdiv
-
-* routes to the buffers and the pin loads
-cwi i 0 {ROUTE_FF}f
-cwib ib 0 {ROUTE_FF}f
-cwq q 0 {ROUTE_FF}f
-cwqb qb 0 {ROUTE_FF}f
-xobuf_i i clk_i vdd_obuf 0 obuf
-xobuf_ib ib clk_ib vdd_obuf 0 obuf
-xobuf_q q clk_q vdd_obuf 0 obuf
-xobuf_qb qb clk_qb vdd_obuf 0 obuf
-cload_i clk_i 0 {LOAD_FF}f
-cload_ib clk_ib 0 {LOAD_FF}f
-cload_q clk_q 0 {LOAD_FF}f
-cload_qb clk_qb 0 {LOAD_FF}f
-
-* first state, so a balanced latch never starts at its metastable point
-.ic v(xqdiv.x)=0 v(xqdiv.xb)={vdd:g}
-
-.control
-tran {step:.3g} {stop:.6g} 0 {step:.3g}
-wrdata waves.txt {' '.join(PROBES)}
-quit
-.endc
-.end
-"""
+    lines = [f"* qdiv and obuf, ck at {clock_mhz:g} MHz", f".include {header}", f".include {netlist}",
+             sim.gate_include(netlist), ".options method=trap",
+             "vclock vdd_clock 0 {vdd}", "vqdiv vdd_qdiv 0 {vdd}", "vobuf vdd_obuf 0 {vdd}",
+             f"vpd pd 0 pwl(0 0 {pd_at:.6g} 0 {pd_at + 100e-12:.6g} {{vdd}})",
+             *quadpath.kit_clock(clock_mhz * 1e6, 0, "vdd_clock"),
+             *quadpath.divider_and_loads(cells, "pd", "vdd_qdiv", "vdd_obuf"),
+             # first state, so a balanced latch never starts at its metastable point
+             ".ic v(xqdiv.x)=0 v(xqdiv.xb)={vdd}",
+             ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}", f"wrdata waves.txt {' '.join(PROBES)}",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def simulate(clock_mhz, folder, header, netlist):
+def simulate(clock_mhz, folder, header, netlist, cells):
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = sim.corner_value("vdd")
-    sim.run(deck(clock_mhz, header, netlist, vdd), folder, "quad")
-    return sim.read_wrdata(folder / "waves.txt", PROBES)
-
-
-def inside(waves, start, stop):
-    keep = (waves["time"] >= start) & (waves["time"] <= stop)
-    return {name: values[keep] for name, values in waves.items()}
-
-
-def mean_current(time, current, start, stop):
-    keep = (time >= start) & (time <= stop)
-    return -numpy.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0])
-
-
-def switching_cap(time, voltage, current, level, vdd):
-    """Charge drawn over each rising edge, from a quarter cycle before to a quarter cycle after, over vdd."""
-    rising = clockmeasure.crossings(time, voltage, level, "rise")
-    quarter = numpy.mean(numpy.diff(rising)) / 4
-    charge = []
-    for moment in rising[1:-1]:
-        keep = (time >= moment - quarter) & (time <= moment + quarter)
-        charge.append(numpy.trapezoid(current[keep], time[keep]))
-    return float(numpy.mean(charge)) / vdd
+    sim.run(deck(clock_mhz, header, netlist, cells), folder, "quad")
+    columns = sim.read_wrdata(folder / "waves.txt", PROBES)
+    waves = {"time": columns["time"]}
+    waves.update({name[2:-1]: values for name, values in columns.items() if name != "time"})
+    return waves
 
 
 def measure(waves, clock_mhz, vdd):
     clock, settle, window = timing(clock_mhz)
     level = vdd / 2
-    run = inside(waves, settle, settle + window)
+    run = quadpath.window(waves, settle, settle + window)
     time = run["time"]
-    out = {name: run[f"v({name})"] for name in OUTPUTS}
-    figures = {}
-
-    # spacing and duty
-    spacing = {}
-    for edge in ("rise", "fall"):
-        spacing[f"iq_{edge}"] = clockmeasure.spacing_deg(time, out["clk_i"], out["clk_q"], level, edge, CYCLES)
-        spacing[f"ibqb_{edge}"] = clockmeasure.spacing_deg(time, out["clk_ib"], out["clk_qb"], level, edge, CYCLES)
-    figures["iq_spacing_rise_deg"] = spacing["iq_rise"]
-    figures["iq_spacing_fall_deg"] = spacing["iq_fall"]
-    figures["iq_error_deg"] = clockmeasure.worst_deviation([spacing["iq_rise"], spacing["iq_fall"]], 90)
-    figures["ibqb_error_deg"] = clockmeasure.worst_deviation([spacing["ibqb_rise"], spacing["ibqb_fall"]], 90)
-    duty = [clockmeasure.duty_cycle_pct(time, out[name], level, CYCLES) for name in OUTPUTS]
-    figures["duty_error_pct"] = clockmeasure.worst_deviation(duty, 50)
-    figures["output_mhz"] = 1e-6 / clockmeasure.period(time, out["clk_i"], level, CYCLES)
+    figures = quadpath.output_figures(run, vdd, CYCLES)
     if abs(figures["output_mhz"] - clock_mhz / 2) > 0.01 * clock_mhz:
         raise sim.SimulationError(f"outputs run at {figures['output_mhz']:.1f} MHz, not half of {clock_mhz} MHz")
 
     # clock as delivered
-    figures["ck_duty_pct"] = clockmeasure.duty_cycle_pct(time, run["v(ck)"], level, CYCLES)
-    ck_rise = clockmeasure.crossings(time, run["v(ck)"], level, "rise")
-    ckb_fall = clockmeasure.crossings(time, run["v(ckb)"], level, "fall")
+    figures["ck_duty_pct"] = clockmeasure.duty_cycle_pct(time, run["ck"], level, CYCLES)
+    ck_rise = clockmeasure.crossings(time, run["ck"], level, "rise")
+    ckb_fall = clockmeasure.crossings(time, run["ckb"], level, "fall")
     ckb_fall = numpy.array([ckb_fall[numpy.argmin(numpy.abs(ckb_fall - moment))] for moment in ck_rise])
     figures["ck_crossing_ps"] = 1e12 * float(numpy.mean(ckb_fall - ck_rise))
 
-    # edges at the pins
-    edges = [clockmeasure.edge_times(time, out[name], 0.2 * vdd, 0.8 * vdd, CYCLES) for name in OUTPUTS]
-    figures["edge_rise_ps"] = 1e12 * max(rise for rise, _ in edges)
-    figures["edge_fall_ps"] = 1e12 * max(fall for _, fall in edges)
-
     # supply current over whole output cycles
-    starts = clockmeasure.crossings(time, out["clk_i"], level, "rise")
+    starts = clockmeasure.crossings(time, run["clk_i"], level, "rise")
     first, last = starts[0], starts[-1]
-    figures["qdiv_current_ma"] = 1e3 * mean_current(time, run["i(vqdiv)"], first, last)
-    figures["obuf_current_ma"] = 1e3 * mean_current(time, run["i(vobuf)"], first, last)
+    figures["qdiv_current_ma"] = 1e3 * quadpath.mean_current(time, run["vqdiv"], first, last)
+    figures["obuf_current_ma"] = 1e3 * quadpath.mean_current(time, run["vobuf"], first, last)
 
     # switching input capacitance
-    figures["ck_cap_ff"] = 1e15 * switching_cap(time, run["v(ck)"], run["i(vck)"], level, vdd)
-    figures["ckb_cap_ff"] = 1e15 * switching_cap(time, run["v(ckb)"], run["i(vckb)"], level, vdd)
+    figures["ck_cap_ff"] = 1e15 * quadpath.switching_cap(time, run["ck"], run["vck"], level, vdd)
+    figures["ckb_cap_ff"] = 1e15 * quadpath.switching_cap(time, run["ckb"], run["vckb"], level, vdd)
 
     # pd: the last five clock cycles must hold every output low
-    held = inside(waves, waves["time"][-1] - 5 * clock, waves["time"][-1])
-    figures["pd_output_max_v"] = max(float(numpy.max(held[f"v({name})"])) for name in OUTPUTS)
-    figures["pd_qdiv_current_ua"] = 1e6 * mean_current(held["time"], held["i(vqdiv)"], held["time"][0],
-                                                        held["time"][-1])
+    held = quadpath.window(waves, waves["time"][-1] - 5 * clock, waves["time"][-1])
+    figures["pd_output_max_v"] = max(float(numpy.max(held[name])) for name in quadpath.OUTPUTS)
+    figures["pd_qdiv_current_ua"] = 1e6 * quadpath.mean_current(held["time"], held["vqdiv"], held["time"][0],
+                                                                 held["time"][-1])
     return figures
 
 
@@ -174,7 +93,7 @@ def failures(figures, suffix, corner, vdd):
     for name, limit in LIMITS.items():
         if figures[name] > limit:
             found.append(f"{name}{suffix} {figures[name]:.3g} over {limit}")
-    if corner == "tt" and max(figures["edge_rise_ps"], figures["edge_fall_ps"]) > EDGE_LIMIT_PS:
+    if corner == "tt" and max(figures["pin_rise_ps"], figures["pin_fall_ps"]) > EDGE_LIMIT_PS:
         found.append(f"edge{suffix} over {EDGE_LIMIT_PS} ps")
     if figures["pd_output_max_v"] > 0.1 * vdd:
         found.append(f"pd{suffix} leaves an output at {figures['pd_output_max_v']:.2f} V")
@@ -192,6 +111,7 @@ def main():
     folder = sim.work_folder("quad")
     header = sim.header_path(folder)
     netlist = sim.netlist_path(folder)
+    cells = quadpath.ports([netlist])
 
     jobs = [("", 1000, folder / "ck1000", header)]
     jobs.append(("_650", 650, folder / "ck650", header))
@@ -205,7 +125,7 @@ def main():
     # two ngspice processes at most
     def one(job):
         suffix, clock_mhz, place, deck_header = job
-        return suffix, measure(simulate(clock_mhz, place, deck_header, netlist), clock_mhz, vdd)
+        return suffix, measure(simulate(clock_mhz, place, deck_header, netlist, cells), clock_mhz, vdd)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(one, jobs))

@@ -99,3 +99,67 @@ def worst_deviation(values, target):
     if values.size == 0 or not numpy.all(numpy.isfinite(values)):
         raise ValueError("no values, or a value that is not finite")
     return float(numpy.max(numpy.abs(values - target)))
+
+
+def _times(edges, name):
+    if edges is None:
+        raise ValueError(f"{name} is missing")
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not numpy.all(numpy.isfinite(edges)):
+        raise ValueError(f"{name} must be one-dimensional and finite")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return edges
+
+
+def clock_edges_per_cycle(clock_edges, output_edges):
+    """Clock edges inside each output cycle, from one output edge up to the next."""
+    clock_edges = _times(clock_edges, "clock edges")
+    output_edges = _times(output_edges, "output edges")
+    if len(output_edges) < 2:
+        raise ValueError("fewer than two output edges")
+    counts = numpy.searchsorted(clock_edges, output_edges[1:]) - numpy.searchsorted(clock_edges, output_edges[:-1])
+    return counts.astype(int)
+
+
+def delay(cause, effect):
+    """Mean time from each effect edge back to the latest cause edge before it."""
+    cause = _times(cause, "cause edges")
+    effect = _times(effect, "effect edges")
+    if len(effect) == 0:
+        raise ValueError("no effect edges")
+    index = numpy.searchsorted(cause, effect) - 1
+    if numpy.any(index < 0):
+        raise ValueError("an effect edge comes before every cause edge")
+    return float(numpy.mean(effect - cause[index]))
+
+
+def startup_cycles(clock_edges, release, phases, period, tolerance_deg):
+    """Clock edges from release up to the first cycle of the first phase after which every cycle is in order.
+
+    phases holds the rising edges of I, Q, IB and QB. A cycle is in order when each later phase rises
+    at 90, 180 and 270 degrees of period after the I edge, and the next I edge at 360, each within
+    tolerance_deg.
+    """
+    clock_edges = _times(clock_edges, "clock edges")
+    phases = [_times(edges, f"phase {index}") for index, edges in enumerate(phases)]
+    if len(phases) != 4:
+        raise ValueError(f"{len(phases)} phases, need 4")
+    if not (period > 0 and tolerance_deg > 0):
+        raise ValueError("period and tolerance must be positive")
+
+    def in_order(start):
+        for index, edges in enumerate(phases[1:] + [phases[0]], start=1):
+            later = edges[edges > start]
+            if len(later) == 0 or abs(360.0 * (later[0] - start) / period - 90.0 * index) > tolerance_deg:
+                return False
+        return True
+
+    # the last I edge has no next one to close its cycle
+    starts = phases[0][phases[0] > release][:-1]
+    good = numpy.array([in_order(start) for start in starts], dtype=bool)
+    if len(good) < 2 or not good[-1]:
+        raise ValueError("the outputs are never in quadrature order after release")
+    bad = numpy.nonzero(~good)[0]
+    first = starts[bad[-1] + 1] if len(bad) else starts[0]
+    return int(numpy.count_nonzero((clock_edges > release) & (clock_edges <= first)))

@@ -118,3 +118,97 @@ def test_runt_pulse_breaks_duty(time):
     wave[middle] = 0.0
     with pytest.raises(ValueError):
         clockmeasure.duty_cycle_pct(time, wave, LEVEL)
+
+
+# division, delay and start-up
+
+CLOCK = PERIOD / 2
+
+
+def test_clock_edges_per_cycle_counts_the_division():
+    clock = numpy.arange(40) * CLOCK + 0.1e-9
+    assert list(clockmeasure.clock_edges_per_cycle(clock, numpy.arange(10) * 2 * CLOCK + 0.4e-9)) == [2] * 9
+    assert list(clockmeasure.clock_edges_per_cycle(clock, numpy.arange(10) * 3 * CLOCK + 0.4e-9)) == [3] * 9
+    assert list(clockmeasure.clock_edges_per_cycle(clock, numpy.arange(10) * CLOCK + 0.4e-9)) == [1] * 9
+
+
+def test_clock_edges_per_cycle_sees_a_stray_edge():
+    clock = numpy.arange(40) * CLOCK + 0.1e-9
+    output = numpy.sort(numpy.append(numpy.arange(10) * 2 * CLOCK + 0.4e-9, 6 * CLOCK + 0.7e-9))
+    # the stray edge at 6.7 ns splits the cycle from 6.4 ns into none and two
+    assert clockmeasure.clock_edges_per_cycle(clock, output).tolist() == [2, 2, 2, 0, 2, 2, 2, 2, 2, 2]
+
+
+def test_clock_edges_per_cycle_rejects_bad_input():
+    clock = numpy.arange(40) * CLOCK
+    with pytest.raises(ValueError):
+        clockmeasure.clock_edges_per_cycle(clock, [1e-9])
+    with pytest.raises(ValueError):
+        clockmeasure.clock_edges_per_cycle(clock[::-1], numpy.arange(5) * PERIOD)
+    with pytest.raises(ValueError):
+        clockmeasure.clock_edges_per_cycle(clock, [1e-9, float("nan"), 3e-9])
+    with pytest.raises(ValueError):
+        clockmeasure.clock_edges_per_cycle(None, [1e-9, 3e-9])
+
+
+def test_delay_known_answer_and_order():
+    clock = numpy.arange(40) * CLOCK + 0.1e-9
+    output = numpy.arange(10) * PERIOD + 0.1e-9 + 355e-12
+    assert clockmeasure.delay(clock, output) == pytest.approx(355e-12, abs=1e-15)
+    # the other way round, each clock edge looks back to the last output edge: 0.645 and 1.645 ns
+    inside = clock[(clock > output[0]) & (clock < output[-1])]
+    assert clockmeasure.delay(output, inside) == pytest.approx(1.145e-9, abs=1e-15)
+    with pytest.raises(ValueError):
+        clockmeasure.delay(output, clock)
+    with pytest.raises(ValueError):
+        clockmeasure.delay(clock, [])
+
+
+def phases(first, count, offsets_deg=(0, 90, 180, 270)):
+    """Rising edges of I, Q, IB and QB from first, one output period apart."""
+    starts = first + numpy.arange(count) * PERIOD
+    return [starts + PERIOD * offset / 360 for offset in offsets_deg]
+
+
+def test_startup_counts_clock_edges_to_the_first_ordered_cycle():
+    clock = 0.3e-9 + numpy.arange(60) * CLOCK
+    # two cycles with Q at 180 degrees, then quadrature from the I edge at 0.6 + 2 periods
+    wrong = phases(0.6e-9, 2, (0, 180, 180, 270))
+    right = phases(0.6e-9 + 2 * PERIOD, 10)
+    edges = [numpy.concatenate([a, b]) for a, b in zip(wrong, right)]
+    # clock edges at 0.3, 1.3, ..., 4.3 ns come before the I edge at 4.6 ns
+    assert clockmeasure.startup_cycles(clock, 0.0, edges, PERIOD, 3.0) == 5
+    assert clockmeasure.startup_cycles(clock, 0.0, right, PERIOD, 3.0) == 5
+    assert clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12), PERIOD, 3.0) == 1
+
+
+def test_startup_takes_the_last_disorder():
+    clock = 0.3e-9 + numpy.arange(60) * CLOCK
+    edges = phases(0.6e-9, 12)
+    edges[1] = edges[1].copy()
+    edges[1][4] += PERIOD * 10 / 360
+    assert clockmeasure.startup_cycles(clock, 0.0, edges, PERIOD, 3.0) == 11
+
+
+def test_startup_tolerance_both_ways():
+    clock = 0.3e-9 + numpy.arange(60) * CLOCK
+    assert clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 92, 180, 270)), PERIOD, 3.0) == 1
+    assert clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 88, 180, 270)), PERIOD, 3.0) == 1
+    with pytest.raises(ValueError):
+        clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 94, 180, 270)), PERIOD, 3.0)
+    with pytest.raises(ValueError):
+        clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 270, 180, 90)), PERIOD, 3.0)
+
+
+def test_startup_rejects_bad_input():
+    clock = 0.3e-9 + numpy.arange(60) * CLOCK
+    with pytest.raises(ValueError):
+        clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12)[:3], PERIOD, 3.0)
+    with pytest.raises(ValueError):
+        clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 1), PERIOD, 3.0)
+    with pytest.raises(ValueError):
+        clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12), -PERIOD, 3.0)
+    garbled = phases(0.6e-9, 12)
+    garbled[2] = garbled[2][::-1]
+    with pytest.raises(ValueError):
+        clockmeasure.startup_cycles(clock, 0.0, garbled, PERIOD, 3.0)
