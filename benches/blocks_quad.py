@@ -108,7 +108,7 @@ def main():
 
     corner = sim.corner_name()
     vdd = sim.corner_value("vdd")
-    folder = sim.work_folder("quad")
+    folder = sim.work_folder("blocks_quad")
     header = sim.header_path(folder)
     netlist = sim.netlist_path(folder)
     cells = quadpath.ports([netlist])

@@ -69,7 +69,7 @@ def deck(header, netlist, extra, cells, vdd):
              *quadpath.divider_and_loads(cells, "pd", "vdd_qdiv", "vdd_obuf"),
              # a balanced latch must not start at its metastable point
              ".ic v(xqdiv.x)=0 v(xqdiv.xb)={vdd}",
-             ".control",
+             ".control", quadpath.OPERATING_POINT_FALLBACK,
              f"tran {STEP:.3g} {times['stop']:.6g} 0 {STEP:.3g}",
              "wrdata waves.txt " + " ".join([f"v({net})" for net in PROBES] + [f"i({name})" for name in CURRENTS]),
              "quit", ".endc", ".end"]
@@ -159,7 +159,7 @@ def main():
     cells = quadpath.ports([netlist] + [line.split()[1] for line in extra])
 
     text, times = deck(header, netlist, extra, cells, vdd)
-    sim.run(text, folder, "qdiv_alone", minutes=10)
+    quadpath.run(text, folder, "qdiv_alone")
     figures = measure(read(folder), times, vdd)
 
     quadpath.print_figures(figures, ("iq_error_deg", "duty_error_pct"))

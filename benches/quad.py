@@ -83,8 +83,12 @@ def body(cells, band, vctrl, full_bank):
               "cw_ibias_vco ibias_vco 0 31f", "cw_vctrl vctrl 0 31f", "cw_vmid vmid 0 24f", "cw_vwl vwl 0 25f",
               "cw_vwh vwh 0 25f"]
 
-    # one ring stage held apart for the operating point, and the latch off its metastable point
-    lines += [".ic v(xvco.p1)=0 v(xvco.n1)=0.8 v(xqdiv.x)=0 v(xqdiv.xb)={vdd}",
+    # vcobuf's first stage is self-biased at its threshold, so at the operating point everything after it sits
+    # in a high-gain state that Newton may not resolve (gmin and source stepping both failed at ff_cold with
+    # seed 1). The clock path, the divider cell and the latches are held in one logic state for the operating
+    # point and let go at the start of the run, with one ring stage held apart.
+    lines += [".ic v(xvco.p1)=0 v(xvco.n1)=0.8 v(xvco.xbuf.zp)=0 v(xvco.xbuf.zn)={vdd} v(ck)=0 v(ckb)={vdd} "
+              "v(ckd)=0 v(xdiv1.q)=0 v(xdiv1.m)=0 v(xqdiv.x)=0 v(xqdiv.xb)={vdd} v(xqdiv.y)=0 v(xqdiv.yb)={vdd}",
               ".options method=trap klu rshunt=1e12"]
     return lines
 
@@ -101,9 +105,9 @@ class Bench:
         lines = [f"* quad bench, {name}, band {band}, vctrl {vctrl:.4f} V", f".include {self.header}",
                  f".include {self.netlist}", *self.extra, sim.gate_include(self.netlist), f".include {VCO}",
                  *body(self.cells, band, vctrl, full_bank),
-                 ".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+                 ".control", quadpath.OPERATING_POINT_FALLBACK, f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                  f"wrdata {name}.txt " + " ".join(probes), "quit", ".endc", ".end"]
-        sim.run("\n".join(lines) + "\n", self.folder, name, minutes=10)
+        quadpath.run("\n".join(lines) + "\n", self.folder, name)
         self.runs += 1
         return sim.read_wrdata(self.folder / f"{name}.txt", list(probes))
 

@@ -57,6 +57,18 @@ def seeded_header(folder, seed):
     return path
 
 
+# ngspice falls back to a long transient when it finds no operating point, which would start the run from
+# an unsettled state. The fallback is cut to 2 ps here and its note in the log fails the run.
+OPERATING_POINT_FALLBACK = "optran 1 1 1 1p 2p 0"
+
+
+def run(text, folder, name):
+    log = sim.run(text, folder, name, minutes=10)
+    if "Transient op started" in log:
+        raise sim.SimulationError(f"{Path(folder) / name}.sp: no operating point by gmin or source stepping")
+    return log
+
+
 # deck parts
 
 def kit_clock(frequency, start, supply):
