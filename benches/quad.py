@@ -33,10 +33,10 @@ BAND_RUNS = 3
 VCTRL_RUNS = 2
 KVCO_OVER_F = 0.15
 SEARCH_SKIP = 2
-SEARCH_CYCLES = 4
+SEARCH_CYCLES = 3
 SEARCH_STEP = 10e-12
-FIRST_MARGIN = 0.35
-MARGIN = 0.12
+FIRST_MARGIN = 0.2
+MARGIN = 0.08
 
 # final run with every bank unit on its own, from the operating point
 STEP = 10e-12
@@ -152,12 +152,12 @@ def search(measure, first_band, target=TARGET_HZ, band_runs=BAND_RUNS, vctrl_run
 
     points = [(VMID, found[band])]
     for _ in range(vctrl_runs):
-        if abs(points[-1][1] / target - 1) < TOLERANCE / 5:
+        if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
             break
         vctrl = next_vctrl(points, target)
         points.append((vctrl, measure(band, vctrl, target, MARGIN)))
     best = min(points, key=lambda point: abs(math.log(point[1] / target)))
-    vctrl = best[0] if abs(best[1] / target - 1) < TOLERANCE / 5 else next_vctrl(points, target)
+    vctrl = best[0] if abs(best[1] / target - 1) < TOLERANCE / 2 else next_vctrl(points, target)
     return band, vctrl, points
 
 
