@@ -544,3 +544,15 @@ Pump offset and up/down mismatch under fixed-seed mismatch
 ----------------------------------------------------------
 
 With the kit's mismatch on, the current-steering pump's aligned charge at code 1 spreads by about 1.5 fC rms at tt and 2.3 fC rms at ss_hot. The static phase offset then reaches 79 ps at tt and 111 ps at ss_hot as abs(mean) + 3 sigma, against the 50 ps that half the loop bench's 100 ps window allows, and the worst of 30 seeds is -69 and -86 ps (doc/records/pump_mismatch.txt, schematic). At ss_hot one seed is over the 5 fC aligned-charge limit. The up/down mismatch is 3.9 and 4.0% rms, and 4 and 3 of 30 seeds are over the 5% limit. By device area the mismatch is set by the bias references (MR1, MR3 and MR5, five units each), and the aligned charge follows it with about 0.4 fC per uA. That accounts for a quarter of the charge's variance, and the rest comes from timing and threshold mismatch in the pfd, the steering pairs and their inverters, and the follower, which the run does not separate. The circuit has not been changed yet. Larger references would cut the current term, and a run with the follower and the steering devices enlarged one at a time would show which of them sets the rest.
+
+The quad deck found no operating point at ff_cold
+-------------------------------------------------
+
+With the kit's mismatch at seed 1 and ff_cold, the quad bench's first search run never started. Gmin and source stepping both failed, and ngspice's fallback, a 10 us transient with the ring running, was still going after seven minutes (benches/quad.py, schematic, run build/run/quad/seed1/ff_cold). The other 89 samples of the three corners were fine. A DC sweep of the supply on that deck showed the cause. vcobuf's first stage is self-biased at its threshold, so at DC the stages after it sit at high gain, and ck, ckd, the divider cell, qdiv and the output buffers all flipped state between neighbouring points of the sweep. Holding one ring stage apart and qdiv's master latch, as the block check did, was not enough.
+
+The bench now holds vcobuf's zp and zn, ck, ckb and ckd, the divider cell's q and m, and all four qdiv latch nodes in one consistent logic state by .ic for the operating point, and lets them go when the run starts. All 90 samples of the three corners then reach their operating point, with the merged bank and with the whole bank, and the settled figures of seeds that converged before moved by under 0.001 deg. Note that an explicit op command ignores .ic, so the operating point has to be tried through tran. The quadrature benches also cut ngspice's fallback to 2 ps and fail the run on its note, so a missing operating point costs seconds instead of the time-out.
+
+I-to-Q spacing under mismatch at ss_hot
+---------------------------------------
+
+With 30 fixed-seed mismatch samples at ss_hot on the schematic, the drawn block's own row (qdiv alone from kit inverters) read up to 2.31 deg against 2 deg, in 3 samples, and the quad bench's I-to-Q spacing read 3.12 deg against 3 deg in one sample (doc/records/quad_schematic.txt). At tt and ff_cold both rows hold, with 1.68 and 2.52 deg at tt. Two thirds of the quad bench's spread is the duty cycle of ck at qdiv's input, which the ring and vcobuf spread by 0.63% rms and which the divider turns into 1.76 deg per %. qdiv and the obufs add 0.88 deg rms in quad and 0.76 deg rms alone. The duty cycle at ss_hot holds, at 1.89% against 2%, but 1.3% of it is there without mismatch, a rise against fall difference of about 27 ps between ck and the pins. Nothing has been changed yet. The two terms come from vcobuf's self-biased first stage and qdiv's clocked latch devices, all at the kit's minimum length, and the drawn qdiv's wiring will add to them.

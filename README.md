@@ -36,7 +36,8 @@ Every figure below is from schematic simulation (no layout is extracted yet) in 
 | Supply power in lock (power) | at most 14 mW at tt | 9.10 | | | schematic, loop bench, ten transistor cycles from lock |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 21 | | | RTL in Icarus around the model, logic bench |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
-| I/Q spacing and duty cycle (iq_spacing, duty_cycle) | 3 deg, 2% on the extracted bench | not built | | | pending; block check only |
+| I-to-Q spacing, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 2.52 | 3.12 | 2.03 | schematic, `signoff sim signoff/ditra.toml quad` at each corner (doc/records/quad_schematic.txt); 1 of 30 over at ss_hot, on `signoff/pending` |
+| Duty cycle error, worst of 30 mismatch samples (duty_cycle) | at most 2% | 0.91 | 1.89 | 0.47 | schematic, the same quad runs |
 
 The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node held at vctrl, so an aligned comparison leaves at most 1.2 fC on vctrl at any corner over 0.65 to 1.15 V (doc/records/pump_offset.txt, schematic). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
 
@@ -55,6 +56,8 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 | Static phase offset from the pump under mismatch, abs(mean) + 3 sigma of 30 seeds | 79 ps | 111 ps | not run | schematic, benches/blocks_pump.py --mismatch 30 (doc/records/pump_mismatch.txt); over the 50 ps design target, on `signoff/pending` |
 | Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt) |
 | Bias start-up after a 1 us supply ramp, reference and tail | 1.41, 2.30 us | 1.58, 2.60 us | 1.29, 2.19 us | schematic, benches/blocks_chain.py (doc/records/bias_startup.txt) |
+| qdiv alone, I-to-Q error, worst of 30 mismatch samples (qdiv_iq_spacing, at most 2 deg) | 1.68 deg | 2.31 deg, 3 of 30 over | 1.20 deg | schematic, `signoff sim signoff/qdiv.toml qdiv_alone --schematic` (doc/records/quad_schematic.txt), before extraction |
+| qdiv alone without mismatch: supply current, pd leakage with the clock still, ck to clk_i delay pushing | 0.48 mA, 3.5 nA, -305 ps/V | 0.47 mA, 94 nA, -357 ps/V | 0.50 mA, 0.55 nA, -233 ps/V | schematic, benches/qdiv_alone.py (doc/records/quad_schematic.txt) |
 
 Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both were run again on the current design. The plots are doc/plots/tuning_tt.png (`make osc-plot`), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), each from the schematic at tt.
 
@@ -80,7 +83,8 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | `make test` | runs the tests (pytest), the test command of this repository |
 | `make netlists` | netlists every leaf schematic into `build/xschem` |
 | `signoff run signoff/ditra.toml` | every bench at every corner and both planted faults, judged against the specification |
-| `signoff sim signoff/ditra.toml BENCH --corner tt` | one bench (osc, loop, model or logic) at one corner |
+| `signoff sim signoff/ditra.toml BENCH --corner tt` | one bench (osc, quad, loop, model or logic) at one corner |
+| `signoff sim signoff/qdiv.toml qdiv_alone --corner tt --schematic` | the drawn qdiv's own bench, on its schematic until the layout exists |
 | `make rtl`, `make reset-test`, `make rtl-smoke`, `make rtl-gates` | lint and synthesis of the logic, its Icarus reset test, smoke cases on the RTL and on the gate netlist |
 | `make loop` | the whole loop on transistors at tt in one run, `doc/plots/lock_tt.png` |
 | `make bank-step` | a one-unit bank step in the locked tt loop, `doc/plots/bank_step_tt.png` |
@@ -88,6 +92,7 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | `make osc-plot` | the tuning curves at tt, `doc/plots/tuning_tt.png` |
 | `make behavioural` | the loop on ideal blocks at the plan's values, `doc/plots/behavioural_lock.png` |
 | `DITRA_CORNER=tt .venv/bin/python benches/blocks_*.py` | the block checks of the chain, divider and PFD, pump, phase window and quadrature path |
+| `DITRA_CORNER=tt .venv/bin/python benches/quad.py --seed 3` | one mismatch sample of the quad bench outside signoff, the same as signoff's sample 3 (qdiv_alone.py takes --seed too) |
 
 CI runs `bash .ci/run`, which installs what it needs, builds the netlists, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
