@@ -564,3 +564,15 @@ qdiv: I-to-Q spread under mismatch on the extracted layout
 ----------------------------------------------------------
 
 With the extracted layout in place of the schematic, the qdiv block check (benches/blocks_quad.py --mismatch 30, tt, ck at 1.0 GHz) gives an I-to-Q error of 0.96 degrees rms over 30 seeds, with a worst seed at 2.38 degrees, against 0.71 degrees rms and 1.44 degrees worst for the schematic without wire loads (doc/records/qdiv_extracted_quad_tt.txt). The systematic part of the layout is 0.15 degrees, so the spread is device mismatch in the latches and output stages, widened by the drawn loads (about 14 fF on each latch node, 10 fF on each output and 13 fF on each clock). One seed in 30 is therefore over the 2 degrees that the qdiv_alone row allows. The device sizes have not been changed. Larger latch and output devices would narrow the spread, and the qdiv_alone bench will show whether its own drive and load give the same picture.
+
+The quad deck found no operating point at ff_cold
+-------------------------------------------------
+
+With the kit's mismatch at seed 1 and ff_cold, the quad bench's first search run never started. Gmin and source stepping both failed, and ngspice's fallback, a 10 us transient with the ring running, was still going after seven minutes (benches/quad.py, schematic, run build/run/quad/seed1/ff_cold). The other 89 samples of the three corners were fine. A DC sweep of the supply on that deck showed the cause. vcobuf's first stage is self-biased at its threshold, so at DC the stages after it sit at high gain, and ck, ckd, the divider cell, qdiv and the output buffers all flipped state between neighbouring points of the sweep. Holding one ring stage apart and qdiv's master latch, as the block check did, was not enough.
+
+The bench now holds vcobuf's zp and zn, ck, ckb and ckd, the divider cell's q and m, and all four qdiv latch nodes in one consistent logic state by .ic for the operating point, and lets them go when the run starts. All 90 samples of the three corners then reach their operating point, with the merged bank and with the whole bank, and the settled figures of seeds that converged before moved by under 0.001 deg. Note that an explicit op command ignores .ic, so the operating point has to be tried through tran. The quadrature benches also cut ngspice's fallback to 2 ps and fail the run on its note, so a missing operating point costs seconds instead of the time-out.
+
+I-to-Q spacing under mismatch at ss_hot
+---------------------------------------
+
+With 30 fixed-seed mismatch samples at ss_hot on the schematic, the drawn block's own row (qdiv alone from kit inverters) read up to 2.31 deg against 2 deg, in 3 samples, and the quad bench's I-to-Q spacing read 3.12 deg against 3 deg in one sample (doc/records/quad_schematic.txt). At tt and ff_cold both rows hold, with 1.68 and 2.52 deg at tt. Two thirds of the quad bench's spread is the duty cycle of ck at qdiv's input, which the ring and vcobuf spread by 0.63% rms and which the divider turns into 1.76 deg per %. qdiv and the obufs add 0.88 deg rms in quad and 0.76 deg rms alone. The duty cycle at ss_hot holds, at 1.89% against 2%, but 1.3% of it is there without mismatch, a rise against fall difference of about 27 ps between ck and the pins. Nothing has been changed yet. The two terms come from vcobuf's self-biased first stage and qdiv's clocked latch devices, all at the kit's minimum length, and the drawn qdiv's wiring will add to them.
