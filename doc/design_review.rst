@@ -84,7 +84,7 @@ Findings
      - A quad bench driven by vcobuf alone misses the ring's own skew.
      - medium
      - The quad bench runs ring and vcobuf into qdiv and obuf under mismatch, with the ckd tap balanced.
-     - benches/quad.py runs bias, vco with its whole bank, the divider's first cell on ckd, qdiv and four obuf at 1 GHz, 30 samples a corner. Built. On the schematic the ring and vcobuf set two thirds of the spacing's spread, and iq_spacing misses at ss_hot (3.12 deg in 1 of 30, doc/records/quad_schematic.txt), on signoff/pending.
+     - benches/quad.py runs bias, vco with its whole bank, the divider's first cell on ckd, qdiv and four obuf at 1 GHz, 30 samples a corner. Built, and since 1f5b982 run on the extracted qdiv. On the schematic the ring and vcobuf set two thirds of the spacing's spread (doc/records/quad_schematic.txt). With the extracted qdiv iq_spacing misses at ss_hot (3.44 deg in 1 of 30) and duty_cycle too (2.19% in 4 of 30), both on signoff/pending (CI run on 1f5b982).
    * - DR-15
      - A V-to-I pole at 37 MHz and 2 ns of loop delay eat phase margin.
      - medium

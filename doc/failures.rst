@@ -576,3 +576,9 @@ I-to-Q spacing under mismatch at ss_hot
 ---------------------------------------
 
 With 30 fixed-seed mismatch samples at ss_hot on the schematic, the drawn block's own row (qdiv alone from kit inverters) read up to 2.31 deg against 2 deg, in 3 samples, and the quad bench's I-to-Q spacing read 3.12 deg against 3 deg in one sample (doc/records/quad_schematic.txt). At tt and ff_cold both rows hold, with 1.68 and 2.52 deg at tt. Two thirds of the quad bench's spread is the duty cycle of ck at qdiv's input, which the ring and vcobuf spread by 0.63% rms and which the divider turns into 1.76 deg per %. qdiv and the obufs add 0.88 deg rms in quad and 0.76 deg rms alone. The duty cycle at ss_hot holds, at 1.89% against 2%, but 1.3% of it is there without mismatch, a rise against fall difference of about 27 ps between ck and the pins. Nothing has been changed yet. The two terms come from vcobuf's self-biased first stage and qdiv's clocked latch devices, all at the kit's minimum length, and the drawn qdiv's wiring will add to them.
+
+Duty cycle at ss_hot with the extracted qdiv
+--------------------------------------------
+
+With qdiv's extraction in the quad bench, the duty cycle at ss_hot reads 1.67 to 2.19% over 30 samples, and 4 of them are over 2% (CI run on 1f5b982, quad bench). On the schematic with estimated wire loads it was 1.89% worst. The mean is 1.86% and the spread only 0.13% rms, so the miss is the output path's own rise against fall difference at ss_hot, which the drawn output loads (about 10 fF on each of i, ib, q and qb) make larger, and not mismatch. tt and ff_cold hold at 1.05 and 0.36%. Nothing has been changed yet. Balancing the rise and fall of qdiv's output stage, whose nfets are 1.5 um against pfet stacks of 11.25 um, is the first thing to try.
+

@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from schematic simulation (no layout is extracted yet) in ngspice with the kit's corner models, or from the sampled loop model fitted to those simulations where the source column says model. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 4a65d2b on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop and logic, results under build/signoff/ditra/spec). Later runs on clean clones of f704abb and 15a2e6a, whose changes after 4a65d2b are records, documents, the pump bench's mismatch option and two refactors, gave every row the same figure. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 1f5b982 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad and logic, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. That run ended in SIGNOFF FAIL only because duty_cycle, which it found missed at ss_hot, was not yet on `signoff/pending`, and the next commit adds it. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -30,14 +30,16 @@ Every figure below is from schematic simulation (no layout is extracted yet) in 
 | lol flags in the -40 to 125 C ramps (drift_no_lol) | 0 | 0 | 0 | 0 | model with the logic's RTL, model bench |
 | vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.14 | 0.60 to 1.10 | 0.73 to 1.07 | model with the logic's RTL, model bench |
 | Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.44 | 1.38 | 1.41 | model with the logic's RTL, model bench |
-| Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | 1 | schematic, loop bench's two runs |
-| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 4.29 | 4.25 | 2.94 | schematic and model, loop bench |
-| Reference spur at I (ref_spur) | at most -33 dBc | -50.6 | -54.7 | -49.1 | schematic, loop bench, ten transistor cycles from lock |
-| Supply power in lock (power) | at most 14 mW at tt | 9.10 | | | schematic, loop bench, ten transistor cycles from lock |
+| Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | 1 | schematic with extracted qdiv, loop bench's two runs |
+| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 3.83 | 4.27 | 3.28 | schematic with extracted qdiv, and model, loop bench |
+| Reference spur at I (ref_spur) | at most -33 dBc | -50.6 | -54.5 | -49.4 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
+| Supply power in lock (power) | at most 14 mW at tt | 9.28 | | | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 21 | | | RTL in Icarus around the model, logic bench |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
-| I-to-Q spacing, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 2.52 | 3.12 | 2.03 | schematic, `signoff sim signoff/ditra.toml quad` at each corner (doc/records/quad_schematic.txt); 1 of 30 over at ss_hot, on `signoff/pending` |
-| Duty cycle error, worst of 30 mismatch samples (duty_cycle) | at most 2% | 0.91 | 1.89 | 0.47 | schematic, the same quad runs |
+| I-to-Q spacing at 500 MHz, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 2.58 | 3.44 | 2.20 | schematic with extracted qdiv, quad bench; 1 of 30 over at ss_hot, on `signoff/pending` (on the schematic 2.52, 3.12, 2.03, doc/records/quad_schematic.txt) |
+| Duty cycle error at 500 MHz, worst of 30 mismatch samples (duty_cycle) | at most 2% | 1.05 | 2.19 | 0.36 | schematic with extracted qdiv, quad bench; 4 of 30 over at ss_hot, on `signoff/pending` (on the schematic 0.91, 1.89, 0.47) |
+| qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 2.50 | not run | not run | extracted layout, qdiv_alone bench of signoff/qdiv.toml, in the clean run of its fault check; 3 of 30 over at tt, on `signoff/pending` |
+| qdiv area (qdiv.area_um2) | | 467.3 um2 | | | extracted layout, 21.30 by 21.94 um, signoff/qdiv.toml |
 
 The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node held at vctrl, so an aligned comparison leaves at most 1.2 fC on vctrl at any corner over 0.65 to 1.15 V (doc/records/pump_offset.txt, schematic). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
 
@@ -56,12 +58,12 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 | Static phase offset from the pump under mismatch, abs(mean) + 3 sigma of 30 seeds | 79 ps | 111 ps | not run | schematic, benches/blocks_pump.py --mismatch 30 (doc/records/pump_mismatch.txt); over the 50 ps design target, on `signoff/pending` |
 | Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt) |
 | Bias start-up after a 1 us supply ramp, reference and tail | 1.41, 2.30 us | 1.58, 2.60 us | 1.29, 2.19 us | schematic, benches/blocks_chain.py (doc/records/bias_startup.txt) |
-| qdiv alone, I-to-Q error, worst of 30 mismatch samples (qdiv_iq_spacing, at most 2 deg) | 1.68 deg | 2.31 deg, 3 of 30 over | 1.20 deg | schematic, `signoff sim signoff/qdiv.toml qdiv_alone --schematic` (doc/records/quad_schematic.txt), before extraction |
+| qdiv alone, I-to-Q error, worst of 30 mismatch samples (qdiv_iq_spacing, at most 2 deg) | 1.68 deg | 2.31 deg, 3 of 30 over | 1.20 deg | schematic, `signoff sim signoff/qdiv.toml qdiv_alone --schematic` (doc/records/quad_schematic.txt), before the layout; with the extracted qdiv see the results table |
 | qdiv alone without mismatch: supply current, pd leakage with the clock still, ck to clk_i delay pushing | 0.48 mA, 3.5 nA, -305 ps/V | 0.47 mA, 94 nA, -357 ps/V | 0.50 mA, 0.55 nA, -233 ps/V | schematic, benches/qdiv_alone.py (doc/records/quad_schematic.txt) |
 
-Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both were run again on the current design. The plots are doc/plots/tuning_tt.png (`make osc-plot`), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), each from the schematic at tt.
+Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both were run again on the current design. The plots are doc/plots/tuning_tt.png (`make osc-plot`), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), each from the schematic at tt, and qdiv_layout.png (`make layout`), the drawn qdiv.
 
-Both planted faults are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.71 to 5.49 MHz in the CI run), and tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails the logic bench in 10 cases (doc/records/fault_vtoi_bypass.txt).
+The two planted faults of the loop are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.71 to 5.49 MHz in the CI run), and tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails the logic bench in 10 cases (doc/records/fault_vtoi_bypass.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. Neither can be caught yet, because the clean qdiv_iq_spacing row already misses, and both stand on `signoff/pending`.
 
 ## CPU time per corner
 
@@ -76,12 +78,14 @@ Measured by the CI run on a clean clone of 15a2e6a (2026-12-21) on one core each
 
 ## Using the repository
 
-The sign-off tool `signoff` is needed, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, all of which stand on `signoff/pending`. The other tools are ngspice, xschem, Icarus Verilog, Yosys and Python 3 with the packages in `requirements.txt` (cocotb among them), and the SKY130 PDK under `$PDK_ROOT`.
+The sign-off tool `signoff` is needed, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, all of which stand on `signoff/pending`. The other tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and Python 3 with the packages in `requirements.txt` (cocotb among them), and the SKY130 PDK under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
 | `make test` | runs the tests (pytest), the test command of this repository |
-| `make netlists` | netlists every leaf schematic into `build/xschem` |
+| `make netlists` | netlists every leaf schematic into `build/xschem` and draws qdiv into `build/layout/qdiv.gds` |
+| `make layout` | draws qdiv with Magic from layout/qdiv.tcl and renders `doc/plots/qdiv_layout.png` |
+| `signoff run signoff/qdiv.toml` | the drawn qdiv: DRC in Magic and KLayout, LVS, extraction, its qdiv_alone row at every corner under mismatch, and its two planted faults |
 | `signoff run signoff/ditra.toml` | every bench at every corner and both planted faults, judged against the specification |
 | `signoff sim signoff/ditra.toml BENCH --corner tt` | one bench (osc, quad, loop, model or logic) at one corner |
 | `signoff sim signoff/qdiv.toml qdiv_alone --corner tt --schematic` | the drawn qdiv's own bench, on its schematic until the layout exists |
@@ -101,6 +105,7 @@ CI runs `bash .ci/run`, which installs what it needs, builds the netlists, runs 
 | Folder | Holds |
 |---|---|
 | xschem | the leaf schematics and symbols, drawn, with the reason for each size beside its device |
+| layout | the Magic script that draws qdiv, and the script that renders its plot |
 | spice | the hand-written levels vco, divider and pll |
 | rtl | the control logic in SystemVerilog (doc/logic.rst) |
 | model | the sampled loop model, its fits and its noise and jitter code (model/README.md) |
