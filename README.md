@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 1f5b982 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad and logic, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. That run ended in SIGNOFF FAIL only because duty_cycle, which it found missed at ss_hot, was not yet on `signoff/pending`, and the next commit adds it. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 1f5b982 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad and logic, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. signoff/qdiv.toml ended in SIGNOFF OPEN with DRC, LVS and extraction passed. signoff/ditra.toml ended in SIGNOFF FAIL only because duty_cycle, which the run found missed at ss_hot, was not yet on `signoff/pending`, and the next commit adds it. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below is from ngspice with the kit's corner models. qdiv is drawn (
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
 | I-to-Q spacing at 500 MHz, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 2.58 | 3.44 | 2.20 | schematic with extracted qdiv, quad bench; 1 of 30 over at ss_hot, on `signoff/pending` (on the schematic 2.52, 3.12, 2.03, doc/records/quad_schematic.txt) |
 | Duty cycle error at 500 MHz, worst of 30 mismatch samples (duty_cycle) | at most 2% | 1.05 | 2.19 | 0.36 | schematic with extracted qdiv, quad bench; 4 of 30 over at ss_hot, on `signoff/pending` (on the schematic 0.91, 1.89, 0.47) |
-| qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 2.50 | not run | not run | extracted layout, qdiv_alone bench of signoff/qdiv.toml, in the clean run of its fault check; 3 of 30 over at tt, on `signoff/pending` |
+| qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 2.50 | | | extracted layout, qdiv_alone bench of signoff/qdiv.toml, whose samples signoff runs at tt only; 3 of 30 over, on `signoff/pending` |
 | qdiv area (qdiv.area_um2) | | 467.3 um2 | | | extracted layout, 21.30 by 21.94 um, signoff/qdiv.toml |
 
 The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node held at vctrl, so an aligned comparison leaves at most 1.2 fC on vctrl at any corner over 0.65 to 1.15 V (doc/records/pump_offset.txt, schematic). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
@@ -67,13 +67,15 @@ The two planted faults of the loop are [[fault]] entries of signoff/ditra.toml. 
 
 ## CPU time per corner
 
-Measured by the CI run on a clean clone of 15a2e6a (2026-12-21) on one core each, with the corners and benches sharing the machine's eight cores and one pump block check running beside them. The whole of `.ci/run` took 29.4 minutes, its spec check 19.0 and its faults check 8.2. The earlier runs on 4a65d2b (28.0 minutes in all, spec check 18.9, faults check 7.6) and f704abb (24.4 minutes, 14.9 and 8.1) gave every row the same figure.
+Measured by the CI run on a clean clone of 1f5b982 (2026-12-21) on one core each, with the corners, samples and benches sharing the machine's eight cores and three block-check simulations running beside them. The whole of `.ci/run` took 40 minutes, the spec check of signoff/ditra.toml 25.9, its faults check 7.4, and signoff/qdiv.toml about 5.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 3.5 | 3.2 | 3.9 | 32 bands at three control voltages, the bank codes, pushing and drift |
-| model | 8.5 | 8.8 | 8.8 | block measurements 3.3 to 3.8, noise 2.2 to 2.3, logic in the loop 2.8 to 3.2; the specification allows 10 |
-| loop | 13.3 | 12.5 | 15.3 | measurements 4.2 to 5.4, settling run 4.3 to 4.8, ten transistor cycles 3.8 to 5.2; the budget is 30 |
+| osc | 3.1 | 2.9 | 3.4 | 32 bands at three control voltages, the bank codes, pushing and drift |
+| model | 8.6 | 8.4 | 8.9 | block measurements 2.9 to 3.6, noise 2.5 to 2.6, logic in the loop 2.7 to 2.9; the specification allows 10 |
+| loop | 14.6 | 14.4 | 17.3 | measurements 4.6 to 6.4, settling run 4.5 to 5.3, ten transistor cycles 5.1 to 5.6; the budget is 30 |
+| quad, per sample | 0.71, worst 0.94 | 0.56, worst 0.85 | 0.84, worst 1.05 | mean and worst of 30 samples; at ff_cold some samples ran over the minute a sample allows, with the whole machine busy |
+| qdiv_alone, per sample | 0.24, worst 0.30 | | | 30 samples at tt, signoff/qdiv.toml |
 | logic | 0.3 | | | 21 cases, no corner |
 
 ## Using the repository
