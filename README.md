@@ -67,15 +67,15 @@ The two planted faults of the loop are [[fault]] entries of signoff/ditra.toml. 
 
 ## CPU time per corner
 
-Measured by the CI run on a clean clone of 1f5b982 (2026-12-21) on one core each, with the corners, samples and benches sharing the machine's eight cores and three block-check simulations running beside them. The whole of `.ci/run` took 40 minutes, the spec check of signoff/ditra.toml 25.9, its faults check 7.4, and signoff/qdiv.toml about 5.
+Measured by the CI run on a clean clone of 4b34d34 (2026-12-21) on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 31 minutes, the spec check of signoff/ditra.toml 17.9, its faults check 7.3, and signoff/qdiv.toml about 3. The earlier run on 1f5b982, with three block-check simulations running beside it, took 40 minutes and gave every row the same figure, but its quad samples took up to 63 s at ff_cold.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 3.1 | 2.9 | 3.4 | 32 bands at three control voltages, the bank codes, pushing and drift |
-| model | 8.6 | 8.4 | 8.9 | block measurements 2.9 to 3.6, noise 2.5 to 2.6, logic in the loop 2.7 to 2.9; the specification allows 10 |
-| loop | 14.6 | 14.4 | 17.3 | measurements 4.6 to 6.4, settling run 4.5 to 5.3, ten transistor cycles 5.1 to 5.6; the budget is 30 |
-| quad, per sample | 0.71, worst 0.94 | 0.56, worst 0.85 | 0.84, worst 1.05 | mean and worst of 30 samples; at ff_cold some samples ran over the minute a sample allows, with the whole machine busy |
-| qdiv_alone, per sample | 0.24, worst 0.30 | | | 30 samples at tt, signoff/qdiv.toml |
+| osc | 3.1 | 2.7 | 3.3 | 32 bands at three control voltages, the bank codes, pushing and drift |
+| model | 6.7 | 6.6 | 7.2 | block measurements 2.7 to 3.3, noise 1.6 to 1.7, logic in the loop 2.1 to 2.3; the specification allows 10 |
+| loop | 10.9 | 10.4 | 13.2 | measurements 3.8 to 4.3, settling run 3.0 to 3.8, ten transistor cycles 3.6 to 5.1; the budget is 30 |
+| quad, per sample | 0.46, worst 0.56 | 0.41, worst 0.61 | 0.57, worst 0.81 | mean and worst of 30 samples; the budget is 1 minute a sample |
+| qdiv_alone, per sample | 0.20, worst 0.26 | | | 30 samples at tt, signoff/qdiv.toml |
 | logic | 0.3 | | | 21 cases, no corner |
 
 ## Using the repository
