@@ -71,6 +71,12 @@ def run(text, folder, name):
 
 # deck parts
 
+# Last clock stage of the drive. qdiv's spread depends on its clock edges, so the drive is sized for
+# edges near vcobuf's at tt, where signoff runs qdiv_alone's samples. A weaker one (inv_4) gave 157 ps
+# rises and added its own mismatch to the row.
+CLOCK_DRIVER = "sky130_fd_sc_hd__inv_8"
+
+
 def kit_clock(frequency, start, supply):
     """ck and ckb from complementary sources through two kit inverters each, still until start.
 
@@ -83,7 +89,7 @@ def kit_clock(frequency, start, supply):
              f"vsourceb ab 0 pulse({{vdd}} 0 {start:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})"]
     for source, net in (("a", "ck"), ("ab", "ckb")):
         lines += [f"x{source}1 {source} 0 0 {supply} {supply} {source}1 sky130_fd_sc_hd__inv_2",
-                  f"x{source}2 {source}1 0 0 {supply} {supply} {net}_drive sky130_fd_sc_hd__inv_4",
+                  f"x{source}2 {source}1 0 0 {supply} {supply} {net}_drive {CLOCK_DRIVER}",
                   f"cw{net}_drive {net}_drive 0 4f",
                   f"v{net} {net}_drive {net} 0"]
     return lines
