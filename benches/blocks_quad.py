@@ -60,7 +60,8 @@ def measure(waves, clock_mhz, vdd):
     run = quadpath.window(waves, settle, settle + window)
     time = run["time"]
     figures = quadpath.output_figures(run, vdd, CYCLES)
-    if abs(figures["output_mhz"] - clock_mhz / 2) > 0.01 * clock_mhz:
+    halved = quadpath.division_failure(run, vdd) is None
+    if halved and abs(figures["output_mhz"] - clock_mhz / 2) > 0.01 * clock_mhz:
         raise sim.SimulationError(f"outputs run at {figures['output_mhz']:.1f} MHz, not half of {clock_mhz} MHz")
 
     # clock as delivered
@@ -72,7 +73,7 @@ def measure(waves, clock_mhz, vdd):
 
     # supply current over whole output cycles
     starts = clockmeasure.crossings(time, run["clk_i"], level, "rise")
-    first, last = starts[0], starts[-1]
+    first, last = (starts[0], starts[-1]) if halved else (time[0], time[-1])
     figures["qdiv_current_ma"] = 1e3 * quadpath.mean_current(time, run["vqdiv"], first, last)
     figures["obuf_current_ma"] = 1e3 * quadpath.mean_current(time, run["vobuf"], first, last)
 
@@ -90,10 +91,14 @@ def measure(waves, clock_mhz, vdd):
 
 def failures(figures, suffix, corner, vdd):
     found = []
+    if figures["iq_error_deg"] == quadpath.NOT_HALVED_DEG:
+        found.append(f"outputs{suffix} do not halve the clock")
     for name, limit in LIMITS.items():
-        if figures[name] > limit:
+        if name not in figures:
+            found.append(f"{name}{suffix} could not be measured")
+        elif figures[name] > limit:
             found.append(f"{name}{suffix} {figures[name]:.3g} over {limit}")
-    if corner == "tt" and max(figures["pin_rise_ps"], figures["pin_fall_ps"]) > EDGE_LIMIT_PS:
+    if corner == "tt" and max(figures.get("pin_rise_ps", 0), figures.get("pin_fall_ps", 0)) > EDGE_LIMIT_PS:
         found.append(f"edge{suffix} over {EDGE_LIMIT_PS} ps")
     if figures["pd_output_max_v"] > 0.1 * vdd:
         found.append(f"pd{suffix} leaves an output at {figures['pd_output_max_v']:.2f} V")
@@ -140,7 +145,9 @@ def main():
     samples = [figures for suffix, figures in results if suffix.startswith("_seed")]
     if samples:
         for name in LIMITS:
-            print(f"{name}_mismatch_worst = {max(figures[name] for figures in samples):.4g}")
+            values = [figures[name] for figures in samples if name in figures]
+            if values:
+                print(f"{name}_mismatch_worst = {max(values):.4g}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

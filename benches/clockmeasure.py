@@ -5,6 +5,10 @@ import numpy
 import measure
 
 
+class OutOfOrder(ValueError):
+    """The outputs never settle into quadrature order."""
+
+
 def _checked(time, signal):
     time = numpy.asarray(time, dtype=float)
     signal = numpy.asarray(signal, dtype=float)
@@ -159,7 +163,15 @@ def startup_cycles(clock_edges, release, phases, period, tolerance_deg):
     starts = phases[0][phases[0] > release][:-1]
     good = numpy.array([in_order(start) for start in starts], dtype=bool)
     if len(good) < 2 or not good[-1]:
-        raise ValueError("the outputs are never in quadrature order after release")
+        raise OutOfOrder("the outputs are never in quadrature order after release")
     bad = numpy.nonzero(~good)[0]
     first = starts[bad[-1] + 1] if len(bad) else starts[0]
     return int(numpy.count_nonzero((clock_edges > release) & (clock_edges <= first)))
+
+
+def edges_between(edges, start, stop):
+    """Edges after start up to and including stop."""
+    edges = _times(edges, "edges")
+    if not stop > start:
+        raise ValueError("stop must come after start")
+    return int(numpy.count_nonzero((edges > start) & (edges <= stop)))

@@ -87,10 +87,9 @@ def read(folder):
 
 def supply_point(waves, start, vdd, cycles):
     run = quadpath.whole_cycles(waves, start, cycles, vdd)
-    level = vdd / 2
-    quadpath.check_division(run["time"], run["ck"], {name: run[name] for name in quadpath.OUTPUTS}, level)
-    spacing = clockmeasure.spacing_deg(run["time"], run["clk_i"], run["clk_q"], level, "rise", cycles)
-    return spacing, clock_to_output(waves, run, level)
+    quadpath.check_division(run, vdd)
+    spacing = clockmeasure.spacing_deg(run["time"], run["clk_i"], run["clk_q"], vdd / 2, "rise", cycles)
+    return spacing, clock_to_output(waves, run, vdd / 2)
 
 
 def clock_to_output(waves, run, level):
@@ -100,15 +99,18 @@ def clock_to_output(waves, run, level):
     return clockmeasure.delay(ck_rises, clockmeasure.crossings(run["time"], run["clk_i"], level, "rise"))
 
 
-def measure(waves, times, vdd):
+def measure(waves, times, vdd, notes=None):
+    """The bench's figures; a circuit that does not divide or never comes into order is noted in notes."""
+    notes = [] if notes is None else notes
     level = vdd / 2
-    figures = {}
 
     # settled, at the corner's supply
-    run = quadpath.whole_cycles(waves, times["main"], CYCLES, vdd)
+    run, figures = quadpath.settled(waves, times["main"], times["low"], CYCLES, vdd)
     if run["time"][-1] > times["low"]:
         raise ValueError("the settled window runs into the supply step")
-    figures.update(quadpath.output_figures(run, vdd, CYCLES))
+    failure = quadpath.division_failure(run, vdd)
+    if failure:
+        notes.append(f"{failure}, so iq_error_deg reads {quadpath.NOT_HALVED_DEG:g}")
     first, last = run["time"][0], run["time"][-1]
     figures["qdiv_current_ma"] = 1e3 * quadpath.mean_current(run["time"], run["vqdiv"], first, last)
     figures["obuf_current_ma"] = 1e3 * quadpath.mean_current(run["time"], run["vobuf"], first, last)
@@ -124,23 +126,35 @@ def measure(waves, times, vdd):
     figures["pd_qdiv_leak_na"] = 1e9 * quadpath.mean_current(held["time"], held["vqdiv"], LEAK_FROM, times["release"])
     figures["pd_obuf_leak_na"] = 1e9 * quadpath.mean_current(held["time"], held["vobuf"], LEAK_FROM, times["release"])
 
-    # start-up from the release of pd
-    started = quadpath.window(waves, times["release"], run["time"][-1])
-    rises = [clockmeasure.crossings(started["time"], started[name], level, "rise")
-             for name in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
+    # start-up from the release of pd; where order never comes, every ck cycle up to the window's end
+    started = quadpath.window(waves, times["release"], last)
     ck_rises = clockmeasure.crossings(started["time"], started["ck"], level, "rise")
     release = times["release"] + PD_EDGE / 2
-    figures["startup_ck_cycles"] = clockmeasure.startup_cycles(ck_rises, release, rises, 2 * PERIOD,
-                                                               STARTUP_TOLERANCE_DEG)
+    if failure:
+        figures["startup_ck_cycles"] = clockmeasure.edges_between(ck_rises, release, last)
+        return figures
+    rises = [clockmeasure.crossings(started["time"], started[name], level, "rise")
+             for name in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
+    try:
+        figures["startup_ck_cycles"] = clockmeasure.startup_cycles(ck_rises, release, rises, 2 * PERIOD,
+                                                                   STARTUP_TOLERANCE_DEG)
+    except clockmeasure.OutOfOrder:
+        figures["startup_ck_cycles"] = clockmeasure.edges_between(ck_rises, release, last)
+        notes.append(f"the outputs never come into quadrature order within {STARTUP_TOLERANCE_DEG:g} deg, "
+                     "so startup_ck_cycles counts every ck cycle of the run")
 
     # the block's supply at -5% and +5%, the clock drivers at the corner's
-    low_spacing, low_delay = supply_point(waves, times["low"] + SUPPLY_EDGE + SUPPLY_SETTLE, vdd * (1 - SUPPLY_SHARE),
-                                             SUPPLY_CYCLES)
-    high_spacing, high_delay = supply_point(waves, times["high"] + SUPPLY_EDGE + SUPPLY_SETTLE,
-                                               vdd * (1 + SUPPLY_SHARE), SUPPLY_CYCLES)
-    swing = 2 * SUPPLY_SHARE * vdd
-    figures["iq_supply_deg_per_v"] = (high_spacing - low_spacing) / swing
-    figures["ck_to_i_pushing_ps_per_v"] = 1e12 * (high_delay - low_delay) / swing
+    try:
+        low_spacing, low_delay = supply_point(waves, times["low"] + SUPPLY_EDGE + SUPPLY_SETTLE,
+                                              vdd * (1 - SUPPLY_SHARE), SUPPLY_CYCLES)
+        high_spacing, high_delay = supply_point(waves, times["high"] + SUPPLY_EDGE + SUPPLY_SETTLE,
+                                                vdd * (1 + SUPPLY_SHARE), SUPPLY_CYCLES)
+    except quadpath.DivisionError as error:
+        notes.append(f"at {SUPPLY_SHARE:.0%} off the supply {error}, so the supply figures are left out")
+    else:
+        swing = 2 * SUPPLY_SHARE * vdd
+        figures["iq_supply_deg_per_v"] = (high_spacing - low_spacing) / swing
+        figures["ck_to_i_pushing_ps_per_v"] = 1e12 * (high_delay - low_delay) / swing
     figures["ck_to_i_delay_ps"] = 1e12 * clock_to_output(waves, run, level)
     return figures
 
@@ -160,18 +174,19 @@ def main():
 
     text, times = deck(header, netlist, extra, cells, vdd)
     quadpath.run(text, folder, "qdiv_alone")
-    figures = measure(read(folder), times, vdd)
+    notes = []
+    figures = measure(read(folder), times, vdd, notes)
 
     quadpath.print_figures(figures, ("iq_error_deg", "duty_error_pct"))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    for note in notes:
+        print(f"qdiv_alone: {note}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except quadpath.DivisionError as error:
-        sys.exit(f"qdiv_alone: the outputs do not divide by 2: {error}")
     except (sim.SimulationError, ValueError, OSError) as error:
         sys.exit(f"qdiv_alone: {error}")

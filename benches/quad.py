@@ -161,13 +161,17 @@ def search(measure, first_band, target=TARGET_HZ, band_runs=BAND_RUNS, vctrl_run
     return band, vctrl, points
 
 
-def measure(waves, vdd):
+def measure(waves, vdd, notes=None):
+    """The bench's figures; outputs that do not halve ck are noted in notes."""
+    notes = [] if notes is None else notes
     run = {"time": waves["time"]}
     run.update({net: waves[f"v({net})"] for net in PROBES})
     run.update({name: waves[f"i({name})"] for name in SUPPLIES})
-    run = quadpath.whole_cycles(run, SETTLE, CYCLES, vdd)
+    run, figures = quadpath.settled(run, SETTLE, run["time"][-1], CYCLES, vdd)
+    failure = quadpath.division_failure(run, vdd)
+    if failure:
+        notes.append(f"{failure}, so iq_error_deg reads {quadpath.NOT_HALVED_DEG:g}")
     level = vdd / 2
-    figures = quadpath.output_figures(run, vdd, CYCLES)
     figures["ring_mhz"] = 1e-6 / clockmeasure.period(run["time"], run["ck"], level, 2 * CYCLES)
     figures["ck_skew_ps"] = 1e12 * osc.skew(run["time"], run["ck"], run["ckb"], level)
     figures["ck_duty_pct"] = clockmeasure.duty_cycle_pct(run["time"], run["ck"], level, 2 * CYCLES)
@@ -183,7 +187,8 @@ def main():
     args = parser.parse_args()
 
     corner = sim.corner_name()
-    folder = sim.work_folder("quad" if args.seed is None else f"quad/seed{args.seed}")
+    name = "quad" if args.seed is None else f"quad/seed{args.seed}"
+    folder = sim.work_folder(name)
     bench = Bench(folder, quadpath.seeded_header(folder, args.seed), sim.netlist_path(folder))
 
     band, vctrl, points = search(bench.ring_hz, FIRST_BAND.get(corner, 16))
@@ -191,12 +196,15 @@ def main():
     stop = SETTLE + (CYCLES + 2.25) * 2 / TARGET_HZ
     waves = bench.run("final", band, vctrl, True, stop, STEP, [f"v({net})" for net in PROBES]
                       + [f"i({name})" for name in SUPPLIES])
-    figures = measure(waves, bench.vdd)
+    notes = []
+    figures = measure(waves, bench.vdd, notes)
     figures.update(band=band, vctrl_v=vctrl, search_runs=search_runs)
 
     quadpath.print_figures(figures, ("iq_error_deg", "duty_error_pct"))
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
+    for note in notes:
+        print(f"quad: {note}", file=sys.stderr)
     if abs(figures["ring_mhz"] * 1e6 / TARGET_HZ - 1) > TOLERANCE:
         print(f"quad: the ring runs at {figures['ring_mhz']:.1f} MHz, outside {TOLERANCE:.1%} of "
               f"{TARGET_HZ / 1e6:g} MHz (search points {points})", file=sys.stderr)
@@ -207,7 +215,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except quadpath.DivisionError as error:
-        sys.exit(f"quad: the outputs do not divide by 2: {error}")
     except (sim.SimulationError, ValueError, OSError) as error:
         sys.exit(f"quad: {error}")

@@ -19,6 +19,11 @@ OUTPUT_ROUTE_FF = 7
 CLOCK_ROUTE_FF = 8.5
 
 
+# Outputs that do not halve the clock have no quadrature to measure, so their spacing error reads as far from
+# 90 degrees as a spacing can be. The row then fails with a value, which signoff needs to count a fault caught.
+NOT_HALVED_DEG = 180.0
+
+
 class DivisionError(ValueError):
     pass
 
@@ -137,28 +142,39 @@ def switching_cap(time, voltage, current, level, vdd):
     return float(numpy.mean(charge)) / vdd
 
 
-def check_division(time, clock, outputs, level):
-    """Every output cycle must hold exactly two clock cycles."""
-    clock_rises = clockmeasure.crossings(time, clock, level, "rise")
-    for name, signal in outputs.items():
-        rises = clockmeasure.crossings(time, signal, level, "rise")
+def division_failure(run, vdd):
+    """Why the outputs of run do not divide ck by exactly 2, or None where they do."""
+    level = vdd / 2
+    clock_rises = clockmeasure.crossings(run["time"], run["ck"], level, "rise")
+    for name in OUTPUTS:
+        rises = clockmeasure.crossings(run["time"], run[name], level, "rise")
         if len(rises) < 3:
-            raise DivisionError(f"{name} has {len(rises)} rising edges: it does not divide")
+            return f"{name} has {len(rises)} rising edges: it does not divide"
         counts = clockmeasure.clock_edges_per_cycle(clock_rises, rises)
         if numpy.any(counts != 2):
-            raise DivisionError(f"{name} holds {sorted(set(counts.tolist()))} clock cycles per cycle, not exactly 2")
+            return f"{name} holds {sorted(set(counts.tolist()))} clock cycles per cycle, not exactly 2"
+    return None
+
+
+def check_division(run, vdd):
+    """Every output cycle must hold exactly two clock cycles."""
+    failure = division_failure(run, vdd)
+    if failure:
+        raise DivisionError(failure)
 
 
 def output_figures(run, vdd, cycles):
     """Spacing, duty, frequency and pin edges over a settled run window of whole output cycles.
 
     run holds time, ck and the four pins by name. iq_error_deg is the worst of the I-to-Q and IB-to-QB
-    spacings on either edge, duty_error_pct the worst pin.
+    spacings on either edge, duty_error_pct the worst pin. Outputs that do not halve ck give
+    NOT_HALVED_DEG and whatever else can still be read from them.
     """
+    if division_failure(run, vdd):
+        return undivided_figures(run, vdd, cycles)
     level = vdd / 2
     time = run["time"]
     pins = {name: run[name] for name in OUTPUTS}
-    check_division(time, run["ck"], pins, level)
 
     figures = {}
     spacings = []
@@ -179,14 +195,55 @@ def output_figures(run, vdd, cycles):
     return figures
 
 
+def _readable(function, *args):
+    try:
+        return function(*args)
+    except ValueError:
+        return None
+
+
+def undivided_figures(run, vdd, cycles):
+    """NOT_HALVED_DEG, and each pin's duty, clk_i's frequency and the pin edges where they can still be read."""
+    level = vdd / 2
+    time = run["time"]
+    figures = {"iq_error_deg": NOT_HALVED_DEG}
+    duty = {name: _readable(clockmeasure.duty_cycle_pct, time, run[name], level, cycles) for name in OUTPUTS}
+    figures.update({f"duty_{name[4:]}_pct": value for name, value in duty.items() if value is not None})
+    if None not in duty.values():
+        figures["duty_error_pct"] = clockmeasure.worst_deviation(list(duty.values()), 50)
+    period = _readable(clockmeasure.period, time, run["clk_i"], level, cycles)
+    if period is not None:
+        figures["output_mhz"] = 1e-6 / period
+    edges = [_readable(clockmeasure.edge_times, time, run[name], 0.2 * vdd, 0.8 * vdd, cycles) for name in OUTPUTS]
+    if None not in edges:
+        figures["pin_rise_ps"] = 1e12 * max(rise for rise, _ in edges)
+        figures["pin_fall_ps"] = 1e12 * max(fall for _, fall in edges)
+    return figures
+
+
 def whole_cycles(waves, start, cycles, vdd):
     """The run from the first I rise after start, long enough for `cycles` whole cycles of every phase."""
     rises = clockmeasure.crossings(waves["time"], waves["clk_i"], vdd / 2, "rise")
     rises = rises[rises >= start]
     if len(rises) < cycles + 2:
-        raise ValueError(f"clk_i has {len(rises)} rising edges after {start:.4g} s, need {cycles + 2}")
+        raise DivisionError(f"clk_i has {len(rises)} rising edges after {start:.4g} s, need {cycles + 2}")
     eighth = (rises[cycles + 1] - rises[0]) / (cycles + 1) / 8
     return window(waves, rises[0] - eighth, rises[cycles + 1] - eighth)
+
+
+def settled(waves, start, stop, cycles, vdd):
+    """whole_cycles from start and its output figures, or where the outputs do not halve ck, start to stop.
+
+    The fixed window keeps the clock's own figures on as many ck cycles as a dividing circuit gives them.
+    """
+    try:
+        run = whole_cycles(waves, start, cycles, vdd)
+        if division_failure(run, vdd) is None:
+            return run, output_figures(run, vdd, cycles)
+    except DivisionError:
+        pass
+    run = window(waves, start, stop)
+    return run, output_figures(run, vdd, cycles)
 
 
 def print_figures(figures, judged):

@@ -128,7 +128,14 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
-    data = numpy.loadtxt(path, ndmin=2)
+    if path.stat().st_size == 0:
+        raise SimulationError(f"{path} is empty")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path} is garbled: {error}") from None
+    if data.size == 0 or not numpy.all(numpy.isfinite(data)):
+        raise SimulationError(f"{path} holds no numbers, or NaN or infinity")
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
     columns = {"time": data[:, 0]}

@@ -194,9 +194,9 @@ def test_startup_tolerance_both_ways():
     clock = 0.3e-9 + numpy.arange(60) * CLOCK
     assert clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 92, 180, 270)), PERIOD, 3.0) == 1
     assert clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 88, 180, 270)), PERIOD, 3.0) == 1
-    with pytest.raises(ValueError):
+    with pytest.raises(clockmeasure.OutOfOrder):
         clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 94, 180, 270)), PERIOD, 3.0)
-    with pytest.raises(ValueError):
+    with pytest.raises(clockmeasure.OutOfOrder):
         clockmeasure.startup_cycles(clock, 0.0, phases(0.6e-9, 12, (0, 270, 180, 90)), PERIOD, 3.0)
 
 
@@ -212,3 +212,25 @@ def test_startup_rejects_bad_input():
     garbled[2] = garbled[2][::-1]
     with pytest.raises(ValueError):
         clockmeasure.startup_cycles(clock, 0.0, garbled, PERIOD, 3.0)
+
+
+def test_startup_tells_bad_input_from_disorder():
+    clock = 0.3e-9 + numpy.arange(60) * CLOCK
+    garbled = phases(0.6e-9, 12)
+    garbled[0] = numpy.append(garbled[0], float("nan"))
+    for edges in (garbled, phases(0.6e-9, 12)[:3]):
+        with pytest.raises(ValueError) as raised:
+            clockmeasure.startup_cycles(clock, 0.0, edges, PERIOD, 3.0)
+        assert not isinstance(raised.value, clockmeasure.OutOfOrder)
+
+
+def test_edges_between_counts_the_run():
+    clock = 0.3e-9 + numpy.arange(60) * CLOCK
+    # the edge at the start is left out: 1.3 to 4.3 ns
+    assert clockmeasure.edges_between(clock, 0.3e-9, 4.31e-9) == 4
+    assert clockmeasure.edges_between(clock, 0.0, 4.35e-9) == 5
+    assert clockmeasure.edges_between(clock, 70e-9, 80e-9) == 0
+    with pytest.raises(ValueError):
+        clockmeasure.edges_between(clock, 4e-9, 1e-9)
+    with pytest.raises(ValueError):
+        clockmeasure.edges_between(clock[::-1], 0.0, 4e-9)
