@@ -16,8 +16,9 @@ venv: .venv/bin/python
 	python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 
-# The drawn qdiv is built with the netlists, as sign-off reads both.
-netlists: $(NETLISTS) build/layout/qdiv.gds
+# The drawn qdiv is built with the netlists, as sign-off reads both. Its extraction is the view
+# that the benches simulate outside signoff, as signoff does.
+netlists: $(NETLISTS) build/layout/qdiv.gds build/extracted/qdiv.spice
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
@@ -30,6 +31,12 @@ build/layout/qdiv.gds: layout/qdiv.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qdiv.tcl < /dev/null > build/layout/magic.log 2>&1 || \
 	  { cat build/layout/magic.log; echo "Magic failed on layout/qdiv.tcl"; exit 1; }
 	@test -s $@ || { cat build/layout/magic.log; echo "Magic wrote no $@"; exit 1; }
+
+# qdiv extraction, capacitance only
+build/extracted/qdiv.spice: build/layout/qdiv.gds build/xschem/qdiv.spice signoff/qdiv.toml
+	rm -f $@
+	signoff extract signoff/qdiv.toml qdiv
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 layout: build/layout/qdiv.gds
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module (set PYTHON_EXE)"; exit 1; }

@@ -109,13 +109,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--mismatch", type=int, default=0, metavar="N",
                         help="also run seeds 1 to N with the kit's mismatch at 1.0 GHz")
+    parser.add_argument("--schematic", action="store_true", help="simulate qdiv's schematic instead of its extraction")
     args = parser.parse_args()
 
     corner = sim.corner_name()
     vdd = sim.corner_value("vdd")
-    folder = sim.work_folder("blocks_quad")
+    folder = sim.work_folder("blocks_quad/schematic" if args.schematic else "blocks_quad")
     header = sim.header_path(folder)
-    netlist = sim.netlist_path(folder)
+    netlist = sim.netlist_path(folder, schematic=args.schematic)
     cells = quadpath.ports([netlist])
 
     jobs = [("", 1000, folder / "ck1000", header)]

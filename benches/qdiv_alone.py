@@ -162,13 +162,15 @@ def measure(waves, times, vdd, notes=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, help="mismatch seed, for runs outside signoff")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate qdiv's schematic instead of its extraction, outside signoff")
     args = parser.parse_args()
 
     name = "qdiv_alone" if args.seed is None else f"qdiv_alone/seed{args.seed}"
-    folder = sim.work_folder(name)
+    folder = sim.work_folder(name + ("/schematic" if args.schematic else ""))
     vdd = sim.corner_value("vdd")
     header = quadpath.seeded_header(folder, args.seed)
-    netlist = sim.netlist_path(folder)
+    netlist = sim.netlist_path(folder, schematic=args.schematic)
     extra = quadpath.leaf_includes(netlist, ["obuf"], folder)
     cells = quadpath.ports([netlist] + [line.split()[1] for line in extra])
 

@@ -184,12 +184,14 @@ def measure(waves, vdd, notes=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, help="mismatch seed, for runs outside signoff")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate qdiv's schematic instead of its extraction, outside signoff")
     args = parser.parse_args()
 
     corner = sim.corner_name()
     name = "quad" if args.seed is None else f"quad/seed{args.seed}"
-    folder = sim.work_folder(name)
-    bench = Bench(folder, quadpath.seeded_header(folder, args.seed), sim.netlist_path(folder))
+    folder = sim.work_folder(name + ("/schematic" if args.schematic else ""))
+    bench = Bench(folder, quadpath.seeded_header(folder, args.seed), sim.netlist_path(folder, args.schematic))
 
     band, vctrl, points = search(bench.ring_hz, FIRST_BAND.get(corner, 16))
     search_runs = bench.runs

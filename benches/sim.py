@@ -53,13 +53,30 @@ def header_path(folder):
     return path
 
 
-def netlist_path(folder):
-    """$SIGNOFF_NETLIST under signoff, else every built leaf netlist with the kit's gates."""
+# Drawn cells, simulated from their capacitance-only extraction as signoff does
+DRAWN = ("qdiv",)
+EXTRACTED = ROOT / "build/extracted"
+
+
+def netlist_path(folder, schematic=False):
+    """$SIGNOFF_NETLIST under signoff, else every built leaf netlist with the kit's gates.
+
+    Outside signoff a drawn cell comes from build/extracted, as signoff/ditra.toml has it, or from its
+    schematic with schematic=True.
+    """
     if "SIGNOFF_NETLIST" in os.environ:
+        if schematic:
+            raise SimulationError("--schematic is for runs outside signoff; there signoff sim --schematic chooses")
         return Path(os.environ["SIGNOFF_NETLIST"])
     leaves = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not leaves:
         raise SimulationError("no leaf netlists in build/xschem: run make netlists")
+    if not schematic:
+        for cell in DRAWN:
+            extracted = EXTRACTED / f"{cell}.spice"
+            if not extracted.is_file() or extracted.stat().st_size == 0:
+                raise SimulationError(f"{extracted} is missing: run make netlists, or pass --schematic")
+            leaves = [leaf for leaf in leaves if leaf.stem != cell] + [extracted]
     path = Path(folder) / "cells.spice"
     text = [f".include {STDCELLS}"] + [leaf.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
                                          .replace("\n.end\n", "\n") for leaf in leaves]
