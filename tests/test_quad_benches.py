@@ -9,9 +9,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import blocks_quad  # noqa: E402
 import osc  # noqa: E402
+import qdiv_alone  # noqa: E402
 import quad  # noqa: E402
 import quadpath  # noqa: E402
+import sim  # noqa: E402
 
 VDD = 1.8
 CLOCK = 1e-9
@@ -195,9 +198,6 @@ def test_next_vctrl_secant_and_limits():
 
 # whole bench measurements on synthetic runs of qdiv_alone's schedule and the quad bench's final run
 
-import qdiv_alone  # noqa: E402
-import sim  # noqa: E402
-
 CK_FIRST = 3.12e-9
 CK_TO_I = 0.3e-9
 
@@ -329,8 +329,6 @@ def test_quad_reads_180_where_the_outputs_do_not_halve():
 
 
 def test_block_check_lists_outputs_that_do_not_halve():
-    import blocks_quad
-
     found = blocks_quad.failures({"iq_error_deg": 180.0, "pd_output_max_v": 0.0}, "_seed2", "tt", VDD)
     assert "outputs_seed2 do not halve the clock" in found
     assert "duty_error_pct_seed2 could not be measured" in found
