@@ -175,6 +175,8 @@ def measure(waves, vdd, notes=None):
     figures["ring_mhz"] = 1e-6 / clockmeasure.period(run["time"], run["ck"], level, 2 * CYCLES)
     figures["ck_skew_ps"] = 1e12 * osc.skew(run["time"], run["ck"], run["ckb"], level)
     figures["ck_duty_pct"] = clockmeasure.duty_cycle_pct(run["time"], run["ck"], level, 2 * CYCLES)
+    figures["ck_rise_ps"], figures["ck_fall_ps"] = (1e12 * value for value in clockmeasure.edge_times(
+        run["time"], run["ck"], 0.2 * vdd, 0.8 * vdd, 2 * CYCLES))
     first, last = run["time"][0], run["time"][-1]
     for name, label in zip(SUPPLIES, ("vco", "divider_cell", "qdiv", "obuf")):
         figures[f"{label}_current_ma"] = 1e3 * quadpath.mean_current(run["time"], run[name], first, last)
