@@ -68,6 +68,14 @@ if {[catch {
     box values 0 0 0 0
     load qdiv
 
+    # nmos finger widths: latch input stages, latch keepers, output stages, coupling data gates
+    set w_latch 3
+    set w_keep 1.5
+    set w_out 3.75
+    set w_couple 1.5
+    set grow_latch [expr {$w_latch - 1.5}]
+    set grow_out [expr {$w_out - 1.5}]
+
     # rows, bottom to top
     set width 10.65
     set rail_vdd_low 0.49
@@ -78,47 +86,57 @@ if {[catch {
     set track_ib 6.34
     set track_i 6.76
     set pd_high 7.18
-    set drv_n 8.5
-    set hop 8.85
-    set rail_vss 9.94
-    set clk_b2 10.50
-    set clk_b1 10.99
-    set lat_n 12.4
-    set strap_lat_n 11.95
-    set track_x 13.95
-    set track_yb 14.37
-    set track_xb 14.79
-    set track_y 15.21
-    set lat_p 17.9
-    set strap_lat_p 19.3
-    set clk_t2 20.48
-    set clk_t1 20.97
-    set rail_vdd_high 21.53
-    set top 21.94
+    set drv_n [expr {8.5 + $grow_out / 2}]
+    set hop [expr {$drv_n + 0.35 + $grow_out / 2}]
+    set rail_vss [expr {9.94 + $grow_out}]
+    set clk_b2 [expr {$rail_vss + 0.56}]
+    set clk_b1 [expr {$rail_vss + 1.05}]
+    set lat_n [expr {$rail_vss + 2.46 + $grow_latch / 2}]
+    set lat_keep [expr {$lat_n - ($w_latch - $w_keep) / 2}]
+    set strap_lat_n [expr {$lat_n - 0.45}]
+    set track_x [expr {$lat_n + 1.55 + $grow_latch / 2}]
+    set track_yb [expr {$track_x + 0.42}]
+    set track_xb [expr {$track_x + 0.84}]
+    set track_y [expr {$track_x + 1.26}]
+    set lat_p [expr {$track_x + 3.95}]
+    set strap_lat_p [expr {$lat_p + 1.4}]
+    set clk_t2 [expr {$lat_p + 2.58}]
+    set clk_t1 [expr {$lat_p + 3.07}]
+    set rail_vdd_high [expr {$lat_p + 3.63}]
+    set top [expr {$lat_p + 4.04}]
 
     # head and strip offsets of the generated devices
     set p_head 2.195
     set p_half 1.875
-    set n_head 1.025
-    set n_half 0.75
-    set n1_head 0.87
-    set n1_stack 0.9
-    set n1_low -0.905
+    set n_head [expr {1.025 + $grow_latch / 2}]
+    set n_half [expr {0.75 + $grow_latch / 2}]
+    set k_head [expr {1.025 + ($w_keep - 1.5) / 2}]
+    set k_half [expr {0.75 + ($w_keep - 1.5) / 2}]
+    set n1_head [expr {0.87 + $grow_out / 2}]
+    set n1_stack [expr {0.9 + $grow_out / 2}]
+    set n1_low [expr {-0.905 - $grow_out / 2}]
 
     # devices
     set pfet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 2 guard 0]
-    set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 nf 2 guard 0]
-    set nfet1 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 nf 1 guard 0 botc 0]
+    set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w_latch l 0.15 nf 2 guard 0]
+    set nfet_keep [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w_keep l 0.15 nf 2 guard 0]
+    set nfet1 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w_out l 0.15 nf 1 guard 0 botc 0]
+    set nfet_couple [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w_couple l 0.15 nf 1 guard 0 botc 0]
     load qdiv
 
     # latch, outer to inner: keeper K_x, input stage S_x, input stage S_xb, keeper K_xb.
     # Data gates have their heads in the channel between p and n, clock gates outside.
+    # The narrower keeper nfets share the input stages' bottom edge, so every clock head lines up.
     foreach {x orient_p orient_n} {
         -8.60 h 0    -7.08 0 h    -6.12 h 0
         -4.60 0 h    -3.64 h 0    -2.12 0 h
     } {
         twin_place $pfet $orient_p $x $lat_p
-        twin_place $nfet $orient_n $x $lat_n
+        if {$x == -8.60 || $x == -2.12} {
+            twin_place $nfet_keep $orient_n $x $lat_keep
+        } else {
+            twin_place $nfet $orient_n $x $lat_n
+        }
     }
     twin_merge -6.84 -6.36 [expr {$lat_p + $p_head}]
     twin_merge -4.36 -3.88 [expr {$lat_p + $p_head}]
@@ -130,8 +148,13 @@ if {[catch {
     foreach {x orient} {-4.16 0 -3.20 h -2.24 0 -1.28 h -6.56 h -7.52 0 -8.48 h -9.44 0} {
         twin_place $pfet $orient $x $drv_p
     }
-    foreach x {-4.86 -2.94 -2.50 -0.58 -5.86 -7.78 -8.22 -10.14} {
+    # The coupling data nfets (gates ib and i) are narrower and share the others' head edge.
+    set drv_couple [expr {$drv_n + ($w_out - $w_couple) / 2}]
+    foreach x {-2.94 -2.50 -0.58 -7.78 -8.22 -10.14} {
         twin_place $nfet1 0 $x $drv_n
+    }
+    foreach x {-4.86 -5.86} {
+        twin_place $nfet_couple 0 $x $drv_couple
     }
     foreach {x0 x1} {-3.92 -3.44 -2.00 -1.52 -7.28 -6.80 -9.20 -8.72} {
         twin_merge $x0 $x1 [expr {$drv_p + $p_head}]
@@ -174,13 +197,17 @@ if {[catch {
     }
 
     # latch channel: drains of x and xb as m1 columns, data gates as li columns
-    foreach x {-9.08 -6.60 -4.12 -1.64} {
-        twin m1 [expr {$x - 0.13}] [expr {$lat_n + $n_half - 0.1}] [expr {$x + 0.13}] [expr {$lat_p - $p_half + 0.1}]
+    foreach {x edge} [list -9.08 [expr {$lat_keep + $k_half}] -6.60 [expr {$lat_n + $n_half}] \
+                           -4.12 [expr {$lat_n + $n_half}] -1.64 [expr {$lat_keep + $k_half}]] {
+        twin m1 [expr {$x - 0.13}] [expr {$edge - 0.1}] [expr {$x + 0.13}] [expr {$lat_p - $p_half + 0.1}]
     }
-    foreach x {-8.36 -7.32 -5.88 -4.84 -3.40 -2.36} {
-        twin m1 [expr {$x - 0.145}] [expr {$lat_n + 0.91}] [expr {$x + 0.145}] [expr {$lat_n + 1.2}]
+    set head_keep [expr {$lat_keep + $k_head}]
+    set head_input [expr {$lat_n + $n_head}]
+    foreach {x head} [list -8.36 $head_keep -7.32 $head_input -5.88 $head_input \
+                           -4.84 $head_input -3.40 $head_input -2.36 $head_keep] {
+        twin m1 [expr {$x - 0.145}] [expr {$head - 0.115}] [expr {$x + 0.145}] [expr {$head + 0.175}]
         twin m1 [expr {$x - 0.145}] [expr {$lat_p - 2.37}] [expr {$x + 0.145}] [expr {$lat_p - 2.08}]
-        twin li [expr {$x - 0.085}] [expr {$lat_n + $n_head - 0.085}] [expr {$x + 0.085}] [expr {$lat_p - $p_head + 0.085}]
+        twin li [expr {$x - 0.085}] [expr {$head - 0.085}] [expr {$x + 0.085}] [expr {$lat_p - $p_head + 0.085}]
     }
     foreach y [list $track_x $track_yb $track_xb $track_y] {
         rect m2 -9.95 [expr {$y - 0.07}] 9.95 [expr {$y + 0.07}]
@@ -203,7 +230,7 @@ if {[catch {
     # ck runs on the outer top track and the inner bottom track, ckb on the other two.
     foreach x {-8.84 -6.60 -4.12 -1.88} {
         twin m1 [expr {$x - 0.13}] [expr {$lat_p + 2.08}] [expr {$x + 0.13}] [expr {$clk_t1 + 0.16}]
-        twin m1 [expr {$x - 0.13}] [expr {$clk_b2 - 0.16}] [expr {$x + 0.13}] [expr {$lat_n - 0.91}]
+        twin m1 [expr {$x - 0.13}] [expr {$clk_b2 - 0.16}] [expr {$x + 0.13}] [expr {$lat_n - $n_head + 0.115}]
     }
     foreach y [list $clk_t1 $clk_t2 $clk_b1 $clk_b2] {
         rect m2 -9.2 [expr {$y - 0.07}] 9.2 [expr {$y + 0.07}]
@@ -231,7 +258,7 @@ if {[catch {
     via2 9.68 $track_y
     via2 1.04 $track_yb
     foreach {x0 x1} {-10.14 -9.68 -1.04 -0.58} {
-        twin m1 [expr {$x0 - 0.145}] [expr {$drv_n + 0.77}] [expr {$x1 + 0.145}] [expr {$drv_n + 1.03}]
+        twin m1 [expr {$x0 - 0.145}] [expr {$drv_n + $n1_head - 0.1}] [expr {$x1 + 0.145}] [expr {$drv_n + $n1_head + 0.16}]
     }
 
     # output stage supply: pfet vdd strips to the low rail, nfet vss through metal2 hops
@@ -255,8 +282,10 @@ if {[catch {
     twin li -9.845 [expr {$drv_p - 2.28}] -7.595 [expr {$drv_p - 2.11}]
 
     # outputs: one m1 column per drain through the channel, tracks between two pd shields
-    foreach x {-4.64 -2.72 -0.80 -6.08 -8.00 -9.92} {
-        twin m1 [expr {$x - 0.13}] [expr {$drv_p + $p_half - 0.1}] [expr {$x + 0.13}] [expr {$drv_n + $n1_low + 0.1}]
+    set low_out [expr {$drv_n + $n1_low + 0.1}]
+    set low_couple [expr {$drv_couple - $w_couple / 2 - 0.155 + 0.1}]
+    foreach {x low} [list -4.64 $low_couple -2.72 $low_out -0.80 $low_out -6.08 $low_couple -8.00 $low_out -9.92 $low_out] {
+        twin m1 [expr {$x - 0.13}] [expr {$drv_p + $p_half - 0.1}] [expr {$x + 0.13}] $low
     }
     foreach x {-4.64 -2.72 -0.80} { twin_via1 $x $track_i }
     foreach x {-6.08 -8.00 -9.92} { twin_via1 $x $track_ib }
@@ -268,7 +297,7 @@ if {[catch {
         twin m3 [expr {$x - 0.15}] [expr {$drv_p - $p_head - 0.165}] [expr {$x + 0.15}] [expr {$drv_n + $n1_stack + 0.165}]
         twin_stack $x [expr {$drv_p - $p_head}]
         twin_stack $x [expr {$drv_n + $n1_stack}] wide
-        twin m1 [expr {min($x, $x_gate) - 0.145}] [expr {$drv_n + 0.77}] [expr {max($x, $x_gate) + 0.145}] [expr {$drv_n + 1.03}]
+        twin m1 [expr {min($x, $x_gate) - 0.145}] [expr {$drv_n + $n1_head - 0.1}] [expr {max($x, $x_gate) + 0.145}] [expr {$drv_n + $n1_head + 0.16}]
         twin_via2 $x $y
     }
 
