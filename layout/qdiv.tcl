@@ -68,27 +68,32 @@ if {[catch {
     box values 0 0 0 0
     load qdiv
 
-    # nmos finger widths: latch input stages, latch keepers, output stages, coupling data gates
+    # finger widths: latch input stages, latch keepers, output stages, coupling data nfets
     set w_latch 3
     set w_keep 1.5
     set w_out 3.75
     set w_couple 1.5
+    set wp_latch 7.5
+    set wp_keep 3.75
+    set wp_out 6.25
     set grow_latch [expr {$w_latch - 1.5}]
     set grow_out [expr {$w_out - 1.5}]
+    set grow_latch_p [expr {$wp_latch - 3.75}]
+    set grow_out_p [expr {$wp_out - 3.75}]
 
     # rows, bottom to top
     set width 10.65
     set rail_vdd_low 0.49
-    set drv_p 3.3
-    set strap_drv 4.6
-    set pin_level 5.5
-    set pd_low 5.92
-    set track_ib 6.34
-    set track_i 6.76
-    set pd_high 7.18
-    set drv_n [expr {8.5 + $grow_out / 2}]
+    set drv_p [expr {3.3 + $grow_out_p / 2}]
+    set strap_drv [expr {$drv_p + 1.3 + $grow_out_p / 2}]
+    set pin_level [expr {$drv_p + 2.2 + $grow_out_p / 2}]
+    set pd_low [expr {$pin_level + 0.42}]
+    set track_ib [expr {$pin_level + 0.84}]
+    set track_i [expr {$pin_level + 1.26}]
+    set pd_high [expr {$pin_level + 1.68}]
+    set drv_n [expr {$pin_level + 3.0 + $grow_out / 2}]
     set hop [expr {$drv_n + 0.35 + $grow_out / 2}]
-    set rail_vss [expr {9.94 + $grow_out}]
+    set rail_vss [expr {$pin_level + 4.44 + $grow_out}]
     set clk_b2 [expr {$rail_vss + 0.56}]
     set clk_b1 [expr {$rail_vss + 1.05}]
     set lat_n [expr {$rail_vss + 2.46 + $grow_latch / 2}]
@@ -98,16 +103,21 @@ if {[catch {
     set track_yb [expr {$track_x + 0.42}]
     set track_xb [expr {$track_x + 0.84}]
     set track_y [expr {$track_x + 1.26}]
-    set lat_p [expr {$track_x + 3.95}]
-    set strap_lat_p [expr {$lat_p + 1.4}]
-    set clk_t2 [expr {$lat_p + 2.58}]
-    set clk_t1 [expr {$lat_p + 3.07}]
-    set rail_vdd_high [expr {$lat_p + 3.63}]
-    set top [expr {$lat_p + 4.04}]
+    set lat_p [expr {$track_x + 3.95 + $grow_latch_p / 2}]
+    set lat_p_keep [expr {$lat_p + ($wp_latch - $wp_keep) / 2}]
+    set strap_lat_p [expr {$lat_p + 1.4 + $grow_latch_p / 2}]
+    set clk_t2 [expr {$lat_p + 2.58 + $grow_latch_p / 2}]
+    set clk_t1 [expr {$clk_t2 + 0.49}]
+    set rail_vdd_high [expr {$clk_t2 + 1.05}]
+    set top [expr {$clk_t2 + 1.46}]
 
     # head and strip offsets of the generated devices
-    set p_head 2.195
-    set p_half 1.875
+    set p_head [expr {0.32 + $wp_latch / 2}]
+    set p_half [expr {$wp_latch / 2}]
+    set pk_head [expr {0.32 + $wp_keep / 2}]
+    set pk_half [expr {$wp_keep / 2}]
+    set po_head [expr {0.32 + $wp_out / 2}]
+    set po_half [expr {$wp_out / 2}]
     set n_head [expr {1.025 + $grow_latch / 2}]
     set n_half [expr {0.75 + $grow_latch / 2}]
     set k_head [expr {1.025 + ($w_keep - 1.5) / 2}]
@@ -117,7 +127,9 @@ if {[catch {
     set n1_low [expr {-0.905 - $grow_out / 2}]
 
     # devices
-    set pfet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 3.75 l 0.15 nf 2 guard 0]
+    set pfet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w $wp_latch l 0.15 nf 2 guard 0]
+    set pfet_keep [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w $wp_keep l 0.15 nf 2 guard 0]
+    set pfet_out [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w $wp_out l 0.15 nf 2 guard 0]
     set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w_latch l 0.15 nf 2 guard 0]
     set nfet_keep [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w_keep l 0.15 nf 2 guard 0]
     set nfet1 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w_out l 0.15 nf 1 guard 0 botc 0]
@@ -126,15 +138,16 @@ if {[catch {
 
     # latch, outer to inner: keeper K_x, input stage S_x, input stage S_xb, keeper K_xb.
     # Data gates have their heads in the channel between p and n, clock gates outside.
-    # The narrower keeper nfets share the input stages' bottom edge, so every clock head lines up.
+    # The narrower keepers share the input stages' outer edge, so every clock head lines up.
     foreach {x orient_p orient_n} {
         -8.60 h 0    -7.08 0 h    -6.12 h 0
         -4.60 0 h    -3.64 h 0    -2.12 0 h
     } {
-        twin_place $pfet $orient_p $x $lat_p
         if {$x == -8.60 || $x == -2.12} {
+            twin_place $pfet_keep $orient_p $x $lat_p_keep
             twin_place $nfet_keep $orient_n $x $lat_keep
         } else {
+            twin_place $pfet $orient_p $x $lat_p
             twin_place $nfet $orient_n $x $lat_n
         }
     }
@@ -146,7 +159,7 @@ if {[catch {
     # output stages: ib stage outer, i stage inner, mirror images about x = -5.36.
     # pfet pd gates face the channel, data gates face the rail; nfet heads face the vss rail.
     foreach {x orient} {-4.16 0 -3.20 h -2.24 0 -1.28 h -6.56 h -7.52 0 -8.48 h -9.44 0} {
-        twin_place $pfet $orient $x $drv_p
+        twin_place $pfet_out $orient $x $drv_p
     }
     # The coupling data nfets (gates ib and i) are narrower and share the others' head edge.
     set drv_couple [expr {$drv_n + ($w_out - $w_couple) / 2}]
@@ -157,10 +170,10 @@ if {[catch {
         twin_place $nfet_couple 0 $x $drv_couple
     }
     foreach {x0 x1} {-3.92 -3.44 -2.00 -1.52 -7.28 -6.80 -9.20 -8.72} {
-        twin_merge $x0 $x1 [expr {$drv_p + $p_head}]
+        twin_merge $x0 $x1 [expr {$drv_p + $po_head}]
     }
     foreach {x0 x1} {-2.96 -2.48 -8.24 -7.76} {
-        twin_merge $x0 $x1 [expr {$drv_p - $p_head}]
+        twin_merge $x0 $x1 [expr {$drv_p - $po_head}]
     }
     foreach {x0 x1} {-2.94 -2.50 -8.22 -7.78} {
         twin_merge $x0 $x1 [expr {$drv_n + $n1_head}]
@@ -174,8 +187,8 @@ if {[catch {
         rect m1 -$width [expr {$y - 0.24}] $width [expr {$y + 0.24}]
         rect mcon -10.2 [expr {$y - 0.085}] 10.2 [expr {$y + 0.085}]
     }
-    rect nwell -$width 0 $width [expr {$drv_p + 2.4}]
-    rect nwell -$width [expr {$lat_p - 2.4}] $width $top
+    rect nwell -$width 0 $width [expr {$drv_p + $po_half + 0.525}]
+    rect nwell -$width [expr {$lat_p - $p_half - 0.525}] $width $top
 
     # vdd rails joined at both edges
     foreach y [list $rail_vdd_low $rail_vdd_high] { twin_stack -10.4 $y }
@@ -197,17 +210,23 @@ if {[catch {
     }
 
     # latch channel: drains of x and xb as m1 columns, data gates as li columns
-    foreach {x edge} [list -9.08 [expr {$lat_keep + $k_half}] -6.60 [expr {$lat_n + $n_half}] \
-                           -4.12 [expr {$lat_n + $n_half}] -1.64 [expr {$lat_keep + $k_half}]] {
-        twin m1 [expr {$x - 0.13}] [expr {$edge - 0.1}] [expr {$x + 0.13}] [expr {$lat_p - $p_half + 0.1}]
+    set keep_n [expr {$lat_keep + $k_half - 0.1}]
+    set keep_p [expr {$lat_p_keep - $pk_half + 0.1}]
+    set input_n [expr {$lat_n + $n_half - 0.1}]
+    set input_p [expr {$lat_p - $p_half + 0.1}]
+    foreach {x low high} [list -9.08 $keep_n $keep_p -6.60 $input_n $input_p -4.12 $input_n $input_p -1.64 $keep_n $keep_p] {
+        twin m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
     }
     set head_keep [expr {$lat_keep + $k_head}]
     set head_input [expr {$lat_n + $n_head}]
-    foreach {x head} [list -8.36 $head_keep -7.32 $head_input -5.88 $head_input \
-                           -4.84 $head_input -3.40 $head_input -2.36 $head_keep] {
+    set head_keep_p [expr {$lat_p_keep - $pk_head}]
+    set head_input_p [expr {$lat_p - $p_head}]
+    foreach {x head head_p} [list -8.36 $head_keep $head_keep_p -7.32 $head_input $head_input_p \
+                                  -5.88 $head_input $head_input_p -4.84 $head_input $head_input_p \
+                                  -3.40 $head_input $head_input_p -2.36 $head_keep $head_keep_p] {
         twin m1 [expr {$x - 0.145}] [expr {$head - 0.115}] [expr {$x + 0.145}] [expr {$head + 0.175}]
-        twin m1 [expr {$x - 0.145}] [expr {$lat_p - 2.37}] [expr {$x + 0.145}] [expr {$lat_p - 2.08}]
-        twin li [expr {$x - 0.085}] [expr {$head - 0.085}] [expr {$x + 0.085}] [expr {$lat_p - $p_head + 0.085}]
+        twin m1 [expr {$x - 0.145}] [expr {$head_p - 0.175}] [expr {$x + 0.145}] [expr {$head_p + 0.115}]
+        twin li [expr {$x - 0.085}] [expr {$head - 0.085}] [expr {$x + 0.085}] [expr {$head_p + 0.085}]
     }
     foreach y [list $track_x $track_yb $track_xb $track_y] {
         rect m2 -9.95 [expr {$y - 0.07}] 9.95 [expr {$y + 0.07}]
@@ -229,7 +248,7 @@ if {[catch {
     # clocks: every stub reaches the outer track, so ck and ckb see equal stubs.
     # ck runs on the outer top track and the inner bottom track, ckb on the other two.
     foreach x {-8.84 -6.60 -4.12 -1.88} {
-        twin m1 [expr {$x - 0.13}] [expr {$lat_p + 2.08}] [expr {$x + 0.13}] [expr {$clk_t1 + 0.16}]
+        twin m1 [expr {$x - 0.13}] [expr {$lat_p + $p_head - 0.115}] [expr {$x + 0.13}] [expr {$clk_t1 + 0.16}]
         twin m1 [expr {$x - 0.13}] [expr {$clk_b2 - 0.16}] [expr {$x + 0.13}] [expr {$lat_n - $n_head + 0.115}]
     }
     foreach y [list $clk_t1 $clk_t2 $clk_b1 $clk_b2] {
@@ -249,8 +268,8 @@ if {[catch {
 
     # latch nodes down to the output stages, all four drops of one length
     foreach x {-9.68 -1.04} {
-        twin m3 [expr {$x - 0.15}] [expr {$drv_p - $p_head - 0.165}] [expr {$x + 0.15}] [expr {$track_y + 0.3}]
-        twin_stack $x [expr {$drv_p - $p_head}]
+        twin m3 [expr {$x - 0.15}] [expr {$drv_p - $po_head - 0.165}] [expr {$x + 0.15}] [expr {$track_y + 0.3}]
+        twin_stack $x [expr {$drv_p - $po_head}]
         twin_stack $x [expr {$drv_n + $n1_stack}] wide
     }
     via2 -9.68 $track_x
@@ -263,7 +282,7 @@ if {[catch {
 
     # output stage supply: pfet vdd strips to the low rail, nfet vss through metal2 hops
     foreach x {-3.68 -1.76 -7.04 -8.96} {
-        twin m1 [expr {$x - 0.115}] [expr {$rail_vdd_low + 0.1}] [expr {$x + 0.115}] [expr {$drv_p - $p_half + 0.1}]
+        twin m1 [expr {$x - 0.115}] [expr {$rail_vdd_low + 0.1}] [expr {$x + 0.115}] [expr {$drv_p - $po_half + 0.1}]
     }
     foreach x {-5.08 -3.16 -2.28 -0.36 -5.64 -7.56 -8.44 -10.36} {
         twin_via1 $x $hop
@@ -278,14 +297,14 @@ if {[catch {
     }
 
     # xb and x gates along the pfet heads on the rail side
-    twin li -3.125 [expr {$drv_p - 2.28}] -0.875 [expr {$drv_p - 2.11}]
-    twin li -9.845 [expr {$drv_p - 2.28}] -7.595 [expr {$drv_p - 2.11}]
+    twin li -3.125 [expr {$drv_p - $po_head - 0.085}] -0.875 [expr {$drv_p - $po_head + 0.085}]
+    twin li -9.845 [expr {$drv_p - $po_head - 0.085}] -7.595 [expr {$drv_p - $po_head + 0.085}]
 
     # outputs: one m1 column per drain through the channel, tracks between two pd shields
     set low_out [expr {$drv_n + $n1_low + 0.1}]
     set low_couple [expr {$drv_couple - $w_couple / 2 - 0.155 + 0.1}]
     foreach {x low} [list -4.64 $low_couple -2.72 $low_out -0.80 $low_out -6.08 $low_couple -8.00 $low_out -9.92 $low_out] {
-        twin m1 [expr {$x - 0.13}] [expr {$drv_p + $p_half - 0.1}] [expr {$x + 0.13}] $low
+        twin m1 [expr {$x - 0.13}] [expr {$drv_p + $po_half - 0.1}] [expr {$x + 0.13}] $low
     }
     foreach x {-4.64 -2.72 -0.80} { twin_via1 $x $track_i }
     foreach x {-6.08 -8.00 -9.92} { twin_via1 $x $track_ib }
@@ -294,8 +313,8 @@ if {[catch {
 
     # cross coupling of the outputs: ib to the i stage, i to the ib stage
     foreach {x x_gate y} [list -4.40 -4.86 $track_ib -6.32 -5.86 $track_i] {
-        twin m3 [expr {$x - 0.15}] [expr {$drv_p - $p_head - 0.165}] [expr {$x + 0.15}] [expr {$drv_n + $n1_stack + 0.165}]
-        twin_stack $x [expr {$drv_p - $p_head}]
+        twin m3 [expr {$x - 0.15}] [expr {$drv_p - $po_head - 0.165}] [expr {$x + 0.15}] [expr {$drv_n + $n1_stack + 0.165}]
+        twin_stack $x [expr {$drv_p - $po_head}]
         twin_stack $x [expr {$drv_n + $n1_stack}] wide
         twin m1 [expr {min($x, $x_gate) - 0.145}] [expr {$drv_n + $n1_head - 0.1}] [expr {max($x, $x_gate) + 0.145}] [expr {$drv_n + $n1_head + 0.16}]
         twin_via2 $x $y
@@ -307,7 +326,7 @@ if {[catch {
         via2 0 $y
     }
     foreach x {-3.68 -1.76 -7.04 -8.96} {
-        twin m1 [expr {$x - 0.13}] [expr {$drv_p + 2.08}] [expr {$x + 0.13}] [expr {$pd_low + 0.16}]
+        twin m1 [expr {$x - 0.13}] [expr {$drv_p + $po_head - 0.115}] [expr {$x + 0.13}] [expr {$pd_low + 0.16}]
         twin_via1 $x $pd_low
     }
     foreach x {-2.72 -8.00} {

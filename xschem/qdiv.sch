@@ -14,18 +14,18 @@ C {devices/opin.sym} 0 200 0 0 {name=p5 lab=q}
 C {devices/opin.sym} 0 240 0 0 {name=p6 lab=qb}
 C {devices/iopin.sym} 0 280 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 0 320 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l0 lab=xin_up}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l1 lab=y}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l3 lab=vdd}
-T {master input, two 3.75 um fingers, light on ck} 510 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MP2 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {master input, two 7.5 um fingers for matching} 510 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MP2 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l4 lab=x}
 C {devices/lab_pin.sym} 380 160 0 1 {name=l5 lab=ckb}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l6 lab=xin_up}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l7 lab=vdd}
-T {master input, clock pull-up} 510 140 0 0 0.2 0.2 {}
+T {master input, clock pull-up, 7.5 um fingers} 510 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=MN1 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l8 lab=x}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l9 lab=ck}
@@ -38,18 +38,18 @@ C {devices/lab_pin.sym} 380 480 0 1 {name=l13 lab=y}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l15 lab=vss}
 T {master input, two 3 um fingers for matching} 510 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MP3 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MP3 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l16 lab=xbin_up}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l17 lab=yb}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l19 lab=vdd}
-T {master input, two 3.75 um fingers, light on ck} 510 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MP4 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {master input, two 7.5 um fingers for matching} 510 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MP4 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l20 lab=xb}
 C {devices/lab_pin.sym} 380 800 0 1 {name=l21 lab=ckb}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l22 lab=xbin_up}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l23 lab=vdd}
-T {master input, clock pull-up} 510 780 0 0 0.2 0.2 {}
+T {master input, clock pull-up, 7.5 um fingers} 510 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MN3 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l24 lab=xb}
 C {devices/lab_pin.sym} 380 960 0 1 {name=l25 lab=ck}
@@ -110,18 +110,18 @@ C {devices/lab_pin.sym} 1080 480 0 1 {name=l61 lab=x}
 C {devices/lab_pin.sym} 1120 510 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 1120 480 0 0 {name=l63 lab=vss}
 T {master keeper, half the input stage} 1210 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 640 0 0 {name=MP9 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 640 0 0 {name=MP9 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 670 0 0 {name=l64 lab=yin_up}
 C {devices/lab_pin.sym} 1080 640 0 1 {name=l65 lab=xb}
 C {devices/lab_pin.sym} 1120 610 0 0 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 1120 640 0 0 {name=l67 lab=vdd}
-T {slave input, two 3.75 um fingers, light on ck} 1210 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MP10 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {slave input, two 7.5 um fingers for matching} 1210 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MP10 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 830 0 0 {name=l68 lab=y}
 C {devices/lab_pin.sym} 1080 800 0 1 {name=l69 lab=ck}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l70 lab=yin_up}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l71 lab=vdd}
-T {slave input, clock pull-up} 1210 780 0 0 0.2 0.2 {}
+T {slave input, clock pull-up, 7.5 um fingers} 1210 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 960 0 0 {name=MN9 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l72 lab=y}
 C {devices/lab_pin.sym} 1080 960 0 1 {name=l73 lab=ckb}
@@ -134,18 +134,18 @@ C {devices/lab_pin.sym} 1080 1120 0 1 {name=l77 lab=xb}
 C {devices/lab_pin.sym} 1120 1150 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 1120 1120 0 0 {name=l79 lab=vss}
 T {slave input, two 3 um fingers for matching} 1210 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1280 0 0 {name=MP11 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1280 0 0 {name=MP11 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1310 0 0 {name=l80 lab=ybin_up}
 C {devices/lab_pin.sym} 1080 1280 0 1 {name=l81 lab=x}
 C {devices/lab_pin.sym} 1120 1250 0 0 {name=l82 lab=vdd}
 C {devices/lab_pin.sym} 1120 1280 0 0 {name=l83 lab=vdd}
-T {slave input, two 3.75 um fingers, light on ck} 1210 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1440 0 0 {name=MP12 L=0.15 W=7.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {slave input, two 7.5 um fingers for matching} 1210 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1440 0 0 {name=MP12 L=0.15 W=15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1470 0 0 {name=l84 lab=yb}
 C {devices/lab_pin.sym} 1080 1440 0 1 {name=l85 lab=ck}
 C {devices/lab_pin.sym} 1120 1410 0 0 {name=l86 lab=ybin_up}
 C {devices/lab_pin.sym} 1120 1440 0 0 {name=l87 lab=vdd}
-T {slave input, clock pull-up} 1210 1420 0 0 0.2 0.2 {}
+T {slave input, clock pull-up, 7.5 um fingers} 1210 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=MN11 L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1570 0 0 {name=l88 lab=yb}
 C {devices/lab_pin.sym} 1080 1600 0 1 {name=l89 lab=ckb}
@@ -206,13 +206,13 @@ C {devices/lab_pin.sym} 1780 1120 0 1 {name=l125 lab=y}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 1820 1120 0 0 {name=l127 lab=vss}
 T {slave keeper, half the input stage} 1910 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1280 0 0 {name=MP17 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1280 0 0 {name=MP17 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1310 0 0 {name=l128 lab=i_up}
 C {devices/lab_pin.sym} 1780 1280 0 1 {name=l129 lab=pd}
 C {devices/lab_pin.sym} 1820 1250 0 0 {name=l130 lab=vdd}
 C {devices/lab_pin.sym} 1820 1280 0 0 {name=l131 lab=vdd}
-T {three 3.75 um fingers, series pair} 1910 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1440 0 0 {name=MP18 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+T {series pair, 6.25 um fingers centre the duty} 1910 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1440 0 0 {name=MP18 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1470 0 0 {name=l132 lab=i}
 C {devices/lab_pin.sym} 1780 1440 0 1 {name=l133 lab=xb}
 C {devices/lab_pin.sym} 1820 1410 0 0 {name=l134 lab=i_up}
@@ -230,13 +230,13 @@ C {devices/lab_pin.sym} 1780 1760 0 1 {name=l141 lab=pd}
 C {devices/lab_pin.sym} 1820 1790 0 0 {name=l142 lab=vss}
 C {devices/lab_pin.sym} 1820 1760 0 0 {name=l143 lab=vss}
 T {holds the output low in pd, as wide as the data nmos} 1910 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MP19 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=MP19 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l144 lab=ib_up}
 C {devices/lab_pin.sym} 2480 0 0 1 {name=l145 lab=pd}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l146 lab=vdd}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l147 lab=vdd}
-T {three 3.75 um fingers, series pair} 2610 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 160 0 0 {name=MP20 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+T {series pair, 6.25 um fingers centre the duty} 2610 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 160 0 0 {name=MP20 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 190 0 0 {name=l148 lab=ib}
 C {devices/lab_pin.sym} 2480 160 0 1 {name=l149 lab=x}
 C {devices/lab_pin.sym} 2520 130 0 0 {name=l150 lab=ib_up}
@@ -254,13 +254,13 @@ C {devices/lab_pin.sym} 2480 480 0 1 {name=l157 lab=pd}
 C {devices/lab_pin.sym} 2520 510 0 0 {name=l158 lab=vss}
 C {devices/lab_pin.sym} 2520 480 0 0 {name=l159 lab=vss}
 T {holds the output low in pd, as wide as the data nmos} 2610 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 640 0 0 {name=MP21 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 640 0 0 {name=MP21 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 670 0 0 {name=l160 lab=q_up}
 C {devices/lab_pin.sym} 2480 640 0 1 {name=l161 lab=pd}
 C {devices/lab_pin.sym} 2520 610 0 0 {name=l162 lab=vdd}
 C {devices/lab_pin.sym} 2520 640 0 0 {name=l163 lab=vdd}
-T {three 3.75 um fingers, series pair} 2610 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 800 0 0 {name=MP22 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+T {series pair, 6.25 um fingers centre the duty} 2610 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 800 0 0 {name=MP22 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 830 0 0 {name=l164 lab=q}
 C {devices/lab_pin.sym} 2480 800 0 1 {name=l165 lab=yb}
 C {devices/lab_pin.sym} 2520 770 0 0 {name=l166 lab=q_up}
@@ -278,13 +278,13 @@ C {devices/lab_pin.sym} 2480 1120 0 1 {name=l173 lab=pd}
 C {devices/lab_pin.sym} 2520 1150 0 0 {name=l174 lab=vss}
 C {devices/lab_pin.sym} 2520 1120 0 0 {name=l175 lab=vss}
 T {holds the output low in pd, as wide as the data nmos} 2610 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1280 0 0 {name=MP23 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1280 0 0 {name=MP23 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1310 0 0 {name=l176 lab=qb_up}
 C {devices/lab_pin.sym} 2480 1280 0 1 {name=l177 lab=pd}
 C {devices/lab_pin.sym} 2520 1250 0 0 {name=l178 lab=vdd}
 C {devices/lab_pin.sym} 2520 1280 0 0 {name=l179 lab=vdd}
-T {three 3.75 um fingers, series pair} 2610 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1440 0 0 {name=MP24 L=0.15 W=11.25 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+T {series pair, 6.25 um fingers centre the duty} 2610 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1440 0 0 {name=MP24 L=0.15 W=18.75 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 1470 0 0 {name=l180 lab=qb}
 C {devices/lab_pin.sym} 2480 1440 0 1 {name=l181 lab=y}
 C {devices/lab_pin.sym} 2520 1410 0 0 {name=l182 lab=qb_up}
@@ -302,13 +302,13 @@ C {devices/lab_pin.sym} 2480 1760 0 1 {name=l189 lab=pd}
 C {devices/lab_pin.sym} 2520 1790 0 0 {name=l190 lab=vss}
 C {devices/lab_pin.sym} 2520 1760 0 0 {name=l191 lab=vss}
 T {holds the output low in pd, as wide as the data nmos} 2610 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MP25 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=MP25 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 30 0 0 {name=l192 lab=i_cc}
 C {devices/lab_pin.sym} 3180 0 0 1 {name=l193 lab=pd}
 C {devices/lab_pin.sym} 3220 -30 0 0 {name=l194 lab=vdd}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l195 lab=vdd}
-T {coupling pd pull-up} 3310 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 160 0 0 {name=MP26 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {coupling pd pull-up, 6.25 um as the driver rows} 3310 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 160 0 0 {name=MP26 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 190 0 0 {name=l196 lab=i}
 C {devices/lab_pin.sym} 3180 160 0 1 {name=l197 lab=ib}
 C {devices/lab_pin.sym} 3220 130 0 0 {name=l198 lab=i_cc}
@@ -326,13 +326,13 @@ C {devices/lab_pin.sym} 3180 480 0 1 {name=l205 lab=pd}
 C {devices/lab_pin.sym} 3220 510 0 0 {name=l206 lab=vss}
 C {devices/lab_pin.sym} 3220 480 0 0 {name=l207 lab=vss}
 T {coupling, low in pd, shares the NOR's pd drain} 3310 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 640 0 0 {name=MP27 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 640 0 0 {name=MP27 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 670 0 0 {name=l208 lab=ib_cc}
 C {devices/lab_pin.sym} 3180 640 0 1 {name=l209 lab=pd}
 C {devices/lab_pin.sym} 3220 610 0 0 {name=l210 lab=vdd}
 C {devices/lab_pin.sym} 3220 640 0 0 {name=l211 lab=vdd}
-T {coupling pd pull-up} 3310 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 800 0 0 {name=MP28 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {coupling pd pull-up, 6.25 um as the driver rows} 3310 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 800 0 0 {name=MP28 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 830 0 0 {name=l212 lab=ib}
 C {devices/lab_pin.sym} 3180 800 0 1 {name=l213 lab=i}
 C {devices/lab_pin.sym} 3220 770 0 0 {name=l214 lab=ib_cc}
@@ -350,13 +350,13 @@ C {devices/lab_pin.sym} 3180 1120 0 1 {name=l221 lab=pd}
 C {devices/lab_pin.sym} 3220 1150 0 0 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 3220 1120 0 0 {name=l223 lab=vss}
 T {coupling, low in pd, shares the NOR's pd drain} 3310 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1280 0 0 {name=MP29 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1280 0 0 {name=MP29 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1310 0 0 {name=l224 lab=q_cc}
 C {devices/lab_pin.sym} 3180 1280 0 1 {name=l225 lab=pd}
 C {devices/lab_pin.sym} 3220 1250 0 0 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 3220 1280 0 0 {name=l227 lab=vdd}
-T {coupling pd pull-up} 3310 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1440 0 0 {name=MP30 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {coupling pd pull-up, 6.25 um as the driver rows} 3310 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1440 0 0 {name=MP30 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1470 0 0 {name=l228 lab=q}
 C {devices/lab_pin.sym} 3180 1440 0 1 {name=l229 lab=qb}
 C {devices/lab_pin.sym} 3220 1410 0 0 {name=l230 lab=q_cc}
@@ -374,13 +374,13 @@ C {devices/lab_pin.sym} 3180 1760 0 1 {name=l237 lab=pd}
 C {devices/lab_pin.sym} 3220 1790 0 0 {name=l238 lab=vss}
 C {devices/lab_pin.sym} 3220 1760 0 0 {name=l239 lab=vss}
 T {coupling, low in pd, shares the NOR's pd drain} 3310 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 0 0 0 {name=MP31 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 0 0 0 {name=MP31 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 30 0 0 {name=l240 lab=qb_cc}
 C {devices/lab_pin.sym} 3880 0 0 1 {name=l241 lab=pd}
 C {devices/lab_pin.sym} 3920 -30 0 0 {name=l242 lab=vdd}
 C {devices/lab_pin.sym} 3920 0 0 0 {name=l243 lab=vdd}
-T {coupling pd pull-up} 4010 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 160 0 0 {name=MP32 L=0.15 W=3.75 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {coupling pd pull-up, 6.25 um as the driver rows} 4010 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 160 0 0 {name=MP32 L=0.15 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3920 190 0 0 {name=l244 lab=qb}
 C {devices/lab_pin.sym} 3880 160 0 1 {name=l245 lab=q}
 C {devices/lab_pin.sym} 3920 130 0 0 {name=l246 lab=qb_cc}
