@@ -582,3 +582,13 @@ Duty cycle at ss_hot with the extracted qdiv
 
 With qdiv's extraction in the quad bench, the duty cycle at ss_hot reads 1.67 to 2.19% over 30 samples, and 4 of them are over 2% (CI run on 1f5b982, quad bench). On the schematic with estimated wire loads it was 1.89% worst. The mean is 1.86% and the spread only 0.13% rms, so the miss is the output path's own rise against fall difference at ss_hot, which the drawn output loads (about 10 fF on each of i, ib, q and qb) make larger, and not mismatch. tt and ff_cold hold at 1.05 and 0.36%. Nothing has been changed yet. Balancing the rise and fall of qdiv's output stage, whose nfets are 1.5 um against pfet stacks of 11.25 um, is the first thing to try.
 
+
+qdiv: wider coupling nmos and latch pmos pulled the duty cycle low
+------------------------------------------------------------------
+
+With the output and coupling NOR nmos all at 3 um, the duty error on the schematic went from 0.59, 1.53 and 0.01% at tt, ss_hot and ff_cold to 1.29, 0.72 and 1.50%, with the outputs now high for less than half the cycle (qdiv_alone, nominal, doc/records/qdiv_matching.txt, attempt A). The coupling NOR's nmos fights the output pmos stack while the output rises, and at twice its old width it slowed that rise more than the wider output nmos sped the fall. The coupling data nmos went back to 1.5 um, and the output NOR nmos to one 3.75 um finger, which left 0.26, 0.46 and 0.68%. Doubling the latch input pmos then took another 1.2 to 1.5% off at every corner, because the latch nodes now rise faster than they fall. The output NOR pmos at 6.25 um fingers (and the coupling pmos, drawn in the same rows, at 6.25 um) restored it, with 0.07, 0.44 and 0.46% on the extraction of commit 145c735.
+
+qdiv: I-to-Q spread at ss_hot above the aim after resizing
+----------------------------------------------------------
+
+After the resizing, the extraction meets the qdiv_iq_spacing row at tt with 1.20 deg worst over signoff's 30 samples, but at ss_hot 3 of 30 seeds read 1.52 to 1.67 deg against the 1.4 deg we aimed at for every corner (benches/qdiv_alone.py --seed 1..30 on the extraction of 145c735, doc/records/qdiv_matching.txt). The limit of the row is 2 deg and is held. The layout with 3.75 um latch pmos read the same at ss_hot (1.57 deg). On the schematic at ss_hot, with the same seeds in each attempt, the wider latch and output pmos cut the rms from 0.93 to 0.82 deg, but each seed keeps its sign and most of its size, and keepers twice as wide did not help (0.86 deg rms). Most of the remaining ss_hot spread is therefore not in qdiv's resized devices. It has not been traced yet. The bench's kit clock drivers and obuf are the candidates, and a run with each of them resized in turn on the same seeds would separate them.
