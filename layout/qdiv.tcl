@@ -68,7 +68,7 @@ if {[catch {
     box values 0 0 0 0
     load qdiv
 
-    # finger widths: latch input stages, latch keepers, output stages, coupling data nfets
+    # finger widths, nmos (w) and pmos (wp): latch input stages, keepers, output stages, coupling nfets
     set w_latch 3
     set w_keep 1.5
     set w_out 3.75
