@@ -25,91 +25,91 @@ C {devices/lab_pin.sym} 380 160 0 1 {name=l5 lab=pd}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l7 lab=vdd}
 T {power-down inverter} 510 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=FP L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=FP L=0.15 W=9 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l8 lab=footp}
 C {devices/lab_pin.sym} 380 320 0 1 {name=l9 lab=pdb}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 420 320 0 0 {name=l11 lab=vss}
-T {foot of the p side, off in power-down} 510 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=FN L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {foot of the p side, scaled with the input stage, off in power-down} 510 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 480 0 0 {name=FN L=0.15 W=9 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l12 lab=footn}
 C {devices/lab_pin.sym} 380 480 0 1 {name=l13 lab=pdb}
 C {devices/lab_pin.sym} 420 510 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l15 lab=vss}
 T {foot of the n side, separate so power-down leaves no path across} 510 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=HP L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=HP L=0.15 W=18 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 670 0 0 {name=l16 lab=headp}
 C {devices/lab_pin.sym} 380 640 0 1 {name=l17 lab=pd}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l19 lab=vdd}
 T {head of the p side, matches the foot so both edges see a series device} 510 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=HN L=0.15 W=6 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=HN L=0.15 W=18 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 830 0 0 {name=l20 lab=headn}
 C {devices/lab_pin.sym} 380 800 0 1 {name=l21 lab=pd}
 C {devices/lab_pin.sym} 420 770 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 420 800 0 0 {name=l23 lab=vdd}
 T {head of the n side} 510 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 960 0 0 {name=CP W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 960 0 0 {name=CP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l24 lab=p3}
 C {devices/lab_pin.sym} 400 990 0 0 {name=l25 lab=xp}
-T {50 fF coupling, eight times the input stage} 510 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1120 0 0 {name=CN W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {100 fF coupling, keeps the swing at xp against the wider input stage} 510 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1120 0 0 {name=CN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1090 0 0 {name=l26 lab=n3}
 C {devices/lab_pin.sym} 400 1150 0 0 {name=l27 lab=xn}
-T {50 fF coupling} 510 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1280 0 0 {name=RP L=40 mult=1 model=res_high_po_0p35 spiceprefix=X}
+T {100 fF coupling} 510 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1280 0 0 {name=RP L=14 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1310 0 0 {name=l28 lab=yp}
 C {devices/lab_pin.sym} 400 1250 0 0 {name=l29 lab=xp}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l30 lab=vss}
-T {38 kohm bias at the trip point, 70 MHz corner} 510 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1440 0 0 {name=RN L=40 mult=1 model=res_high_po_0p35 spiceprefix=X}
+T {15 kohm bias at the trip point, settles the coupling in about 1 ns after start-up} 510 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1440 0 0 {name=RN L=14 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l31 lab=yn}
 C {devices/lab_pin.sym} 400 1410 0 0 {name=l32 lab=xn}
 C {devices/lab_pin.sym} 380 1440 0 1 {name=l33 lab=vss}
-T {38 kohm bias} 510 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=N1P L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {15 kohm bias, equal on both sides} 510 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=N1P L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l34 lab=yp}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l35 lab=xp}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l36 lab=footp}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l37 lab=vss}
-T {input stage, small for its standing current} 510 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1760 0 0 {name=P1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {input stage, 3 um so vcobuf's mismatch stays under 0.6 deg of spacing} 510 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1760 0 0 {name=P1P L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1790 0 0 {name=l38 lab=yp}
 C {devices/lab_pin.sym} 380 1760 0 1 {name=l39 lab=xp}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l40 lab=headp}
 C {devices/lab_pin.sym} 420 1760 0 0 {name=l41 lab=vdd}
 T {input stage} 510 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=N1N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=N1N L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l42 lab=yn}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l43 lab=xn}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l44 lab=footn}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l45 lab=vss}
 T {input stage} 1210 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=P1N L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 160 0 0 {name=P1N L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 190 0 0 {name=l46 lab=yn}
 C {devices/lab_pin.sym} 1080 160 0 1 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l48 lab=headn}
 C {devices/lab_pin.sym} 1120 160 0 0 {name=l49 lab=vdd}
 T {input stage} 1210 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 320 0 0 {name=NLP L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 320 0 0 {name=NLP L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 290 0 0 {name=l50 lab=yn}
 C {devices/lab_pin.sym} 1080 320 0 1 {name=l51 lab=yp}
 C {devices/lab_pin.sym} 1120 350 0 0 {name=l52 lab=footn}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l53 lab=vss}
 T {latch at 0.8 of the input stage, both sides switch at the differential crossing} 1210 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 480 0 0 {name=PLP L=0.15 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 480 0 0 {name=PLP L=0.15 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 510 0 0 {name=l54 lab=yn}
 C {devices/lab_pin.sym} 1080 480 0 1 {name=l55 lab=yp}
 C {devices/lab_pin.sym} 1120 450 0 0 {name=l56 lab=headn}
 C {devices/lab_pin.sym} 1120 480 0 0 {name=l57 lab=vdd}
 T {input latch} 1210 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=NLN L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=NLN L=0.15 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 610 0 0 {name=l58 lab=yp}
 C {devices/lab_pin.sym} 1080 640 0 1 {name=l59 lab=yn}
 C {devices/lab_pin.sym} 1120 670 0 0 {name=l60 lab=footp}
 C {devices/lab_pin.sym} 1120 640 0 0 {name=l61 lab=vss}
 T {input latch} 1210 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=PLN L=0.15 W=1.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=PLN L=0.15 W=4.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 830 0 0 {name=l62 lab=yp}
 C {devices/lab_pin.sym} 1080 800 0 1 {name=l63 lab=yn}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l64 lab=headp}
@@ -127,25 +127,25 @@ C {devices/lab_pin.sym} 1080 1120 0 1 {name=l71 lab=pd}
 C {devices/lab_pin.sym} 1120 1150 0 0 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 1120 1120 0 0 {name=l73 lab=vss}
 T {power-down pull-down, opposite to yp so the latches rest without a fight} 1210 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1280 0 0 {name=N2P L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1280 0 0 {name=N2P L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1250 0 0 {name=l74 lab=zp}
 C {devices/lab_pin.sym} 1080 1280 0 1 {name=l75 lab=yp}
 C {devices/lab_pin.sym} 1120 1310 0 0 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1120 1280 0 0 {name=l77 lab=vss}
-T {second stage, fanout of four} 1210 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1440 0 0 {name=P2P L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {second stage, 3 um so its mismatch counts little after the input stage's gain} 1210 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1440 0 0 {name=P2P L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1470 0 0 {name=l78 lab=zp}
 C {devices/lab_pin.sym} 1080 1440 0 1 {name=l79 lab=yp}
 C {devices/lab_pin.sym} 1120 1410 0 0 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 1120 1440 0 0 {name=l81 lab=vdd}
 T {second stage} 1210 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=N2N L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1600 0 0 {name=N2N L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1570 0 0 {name=l82 lab=zn}
 C {devices/lab_pin.sym} 1080 1600 0 1 {name=l83 lab=yn}
 C {devices/lab_pin.sym} 1120 1630 0 0 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 1120 1600 0 0 {name=l85 lab=vss}
 T {second stage} 1210 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1760 0 0 {name=P2N L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1760 0 0 {name=P2N L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1790 0 0 {name=l86 lab=zn}
 C {devices/lab_pin.sym} 1080 1760 0 1 {name=l87 lab=yn}
 C {devices/lab_pin.sym} 1120 1730 0 0 {name=l88 lab=vdd}
@@ -287,25 +287,25 @@ C {devices/capa.sym} 3200 320 0 0 {name=CW14 value=4f m=1}
 C {devices/lab_pin.sym} 3200 290 0 0 {name=l170 lab=wn}
 C {devices/lab_pin.sym} 3200 350 0 0 {name=l171 lab=vss}
 T {wire} 3310 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 480 0 0 {name=NZP L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 480 0 0 {name=NZP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 450 0 0 {name=l172 lab=zn}
 C {devices/lab_pin.sym} 3180 480 0 1 {name=l173 lab=zp}
 C {devices/lab_pin.sym} 3220 510 0 0 {name=l174 lab=vss}
 C {devices/lab_pin.sym} 3220 480 0 0 {name=l175 lab=vss}
 T {second latch, a third of the stage} 3310 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 640 0 0 {name=PZP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 640 0 0 {name=PZP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 670 0 0 {name=l176 lab=zn}
 C {devices/lab_pin.sym} 3180 640 0 1 {name=l177 lab=zp}
 C {devices/lab_pin.sym} 3220 610 0 0 {name=l178 lab=vdd}
 C {devices/lab_pin.sym} 3220 640 0 0 {name=l179 lab=vdd}
 T {second latch} 3310 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=NZN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 800 0 0 {name=NZN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 770 0 0 {name=l180 lab=zp}
 C {devices/lab_pin.sym} 3180 800 0 1 {name=l181 lab=zn}
 C {devices/lab_pin.sym} 3220 830 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 3220 800 0 0 {name=l183 lab=vss}
 T {second latch} 3310 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 960 0 0 {name=PZN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 960 0 0 {name=PZN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 990 0 0 {name=l184 lab=zp}
 C {devices/lab_pin.sym} 3180 960 0 1 {name=l185 lab=zn}
 C {devices/lab_pin.sym} 3220 930 0 0 {name=l186 lab=vdd}
