@@ -585,6 +585,6 @@ With qdiv's extraction in the quad bench, the duty cycle at ss_hot reads 1.67 to
 vcobuf: the wider input stage moved the nominal I-to-Q spacing
 --------------------------------------------------------------
 
-With stage 1, its latch, foot and head three times wider, stage 2 and the second latch twice and the coupling MIM at 7 x 7 um (102 fF instead of 53), the quad bench read a nominal spacing error of 2.48 deg at ss_hot and 0.55 deg at tt, against 0.05 and 0.03 deg before (schematic, no mismatch). The chain itself was still symmetric. The bench starts from the operating point, and the ring's first swing kicks xp up and xn down by about 0.5 V through the coupling capacitors. The bias resistors pull them back with a time constant of about 2.7 ns in the wider chain, against 1.25 ns before, so at 8 ns, where the bench's window starts, xp still sat 22 mV above its settled level and xn 25 mV below it. That moved ck's duty cycle to 51.07% and ckb's to 49.71%. With the window started at 30 ns the same chain read 0.02 deg.
+With stage 1, its latch, foot and head three times wider, stage 2 and the second latch twice and the coupling MIM at 7 x 7 um (102 fF instead of 53), the quad bench (a scratch copy with probes on vcobuf's nets) read a nominal spacing error of 2.48 deg at ss_hot and 0.55 deg at tt, against 0.05 and 0.03 deg before (schematic, no mismatch). The chain itself was still symmetric. The bench starts from the operating point, and the ring's first swing kicks xp up and xn down by about 0.5 V through the coupling capacitors. The bias resistors pull them back with a time constant of about 2.7 ns in the wider chain, against 1.25 ns before, so at 8 ns, where the bench's window starts, xp still sat 22 mV above its settled level and xn 25 mV below it. That moved ck's duty cycle to 51.07% and ckb's to 49.71%. With the window started at 30 ns the same chain read 0.02 deg.
 
 The bias resistors RP and RN are now 14 um long (15 kohm instead of 41 kohm at tt), which brings the time constant to about 1.05 ns, and the nominal spacing error reads 0.02 deg at tt, ss_hot and ff_cold (doc/records/vcobuf_matching.txt).
