@@ -592,3 +592,10 @@ qdiv: I-to-Q spread at ss_hot above the aim after resizing
 ----------------------------------------------------------
 
 After the resizing, the extraction meets the qdiv_iq_spacing row at tt with 1.20 deg worst over signoff's 30 samples, but at ss_hot 3 of 30 seeds read 1.52 to 1.67 deg against the 1.4 deg we aimed at for every corner (benches/qdiv_alone.py --seed 1..30 on the extraction of 145c735, doc/records/qdiv_matching.txt). The limit of the row is 2 deg and is held. The layout with 3.75 um latch pmos read the same at ss_hot (1.57 deg). On the schematic at ss_hot, with the same seeds in each attempt, the wider latch and output pmos cut the rms from 0.93 to 0.82 deg, but each seed keeps its sign and most of its size, and keepers twice as wide did not help (0.86 deg rms). Most of the remaining ss_hot spread is therefore not in qdiv's resized devices. It has not been traced yet. The bench's kit clock drivers and obuf are the candidates, and a run with each of them resized in turn on the same seeds would separate them.
+
+vcobuf: the wider input stage moved the nominal I-to-Q spacing
+--------------------------------------------------------------
+
+With stage 1, its latch, foot and head three times wider, stage 2 and the second latch twice and the coupling MIM at 7 x 7 um (102 fF instead of 53), the quad bench (a scratch copy with probes on vcobuf's nets) read a nominal spacing error of 2.48 deg at ss_hot and 0.55 deg at tt, against 0.05 and 0.03 deg before (schematic, no mismatch). The chain itself was still symmetric. The bench starts from the operating point, and the ring's first swing kicks xp up and xn down by about 0.5 V through the coupling capacitors. The bias resistors pull them back with a time constant of about 2.7 ns in the wider chain, against 1.25 ns before, so at 8 ns, where the bench's window starts, xp still sat 22 mV above its settled level and xn 25 mV below it. That moved ck's duty cycle to 51.07% and ckb's to 49.71%. With the window started at 30 ns the same chain read 0.02 deg.
+
+The bias resistors RP and RN are now 14 um long (15 kohm instead of 41 kohm at tt), which brings the time constant to about 1.05 ns, and the nominal spacing error reads 0.02 deg at tt, ss_hot and ff_cold (doc/records/vcobuf_matching.txt).
