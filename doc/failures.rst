@@ -582,7 +582,6 @@ Duty cycle at ss_hot with the extracted qdiv
 
 With qdiv's extraction in the quad bench, the duty cycle at ss_hot reads 1.67 to 2.19% over 30 samples, and 4 of them are over 2% (CI run on 1f5b982, quad bench). On the schematic with estimated wire loads it was 1.89% worst. The mean is 1.86% and the spread only 0.13% rms, so the miss is the output path's own rise against fall difference at ss_hot, which the drawn output loads (about 10 fF on each of i, ib, q and qb) make larger, and not mismatch. tt and ff_cold hold at 1.05 and 0.36%. Nothing has been changed yet. Balancing the rise and fall of qdiv's output stage, whose nfets are 1.5 um against pfet stacks of 11.25 um, is the first thing to try.
 
-
 qdiv: wider coupling nmos and latch pmos pulled the duty cycle low
 ------------------------------------------------------------------
 
