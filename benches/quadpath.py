@@ -76,10 +76,13 @@ def run(text, folder, name):
 
 # deck parts
 
-# Last clock stage of the drive. qdiv's spread depends on its clock edges, so the drive is sized for
-# edges near vcobuf's at tt, where signoff runs qdiv_alone's samples. A weaker one (inv_4) gave 157 ps
-# rises and added its own mismatch to the row.
-CLOCK_DRIVER = "sky130_fd_sc_hd__inv_8"
+# Clock drive, two kit clock inverters. qdiv's spread depends on its clock edges, so the drive is sized for
+# edges near vcobuf's at tt, where signoff runs qdiv_alone's samples (about 94 ps rise, 65 ps fall and
+# 50.2% duty in the quad bench). The clock inverters' balanced edges keep ck near 50%, where inv_2 into
+# inv_8 read 114 and 57 ps and 51.1%, and inv_2 into inv_4 gave 157 ps rises and added its own
+# mismatch to the row.
+CLOCK_FIRST = "sky130_fd_sc_hd__clkinv_2"
+CLOCK_DRIVER = "sky130_fd_sc_hd__clkinv_8"
 
 
 def kit_clock(frequency, start, supply):
@@ -93,7 +96,7 @@ def kit_clock(frequency, start, supply):
     lines = [f"vsource a 0 pulse(0 {{vdd}} {start:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})",
              f"vsourceb ab 0 pulse({{vdd}} 0 {start:.6g} {edge:.6g} {edge:.6g} {high:.6g} {period:.6g})"]
     for source, net in (("a", "ck"), ("ab", "ckb")):
-        lines += [f"x{source}1 {source} 0 0 {supply} {supply} {source}1 sky130_fd_sc_hd__inv_2",
+        lines += [f"x{source}1 {source} 0 0 {supply} {supply} {source}1 {CLOCK_FIRST}",
                   f"x{source}2 {source}1 0 0 {supply} {supply} {net}_drive {CLOCK_DRIVER}",
                   f"cw{net}_drive {net}_drive 0 4f",
                   f"v{net} {net}_drive {net} 0"]

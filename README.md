@@ -85,12 +85,12 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | Command | What it does |
 |---|---|
 | `make test` | runs the tests (pytest), the test command of this repository |
-| `make netlists` | netlists every leaf schematic into `build/xschem` and draws qdiv into `build/layout/qdiv.gds` |
+| `make netlists` | netlists every leaf schematic into `build/xschem`, draws qdiv into `build/layout/qdiv.gds` and extracts it into `build/extracted/qdiv.spice` (`signoff extract`, capacitance only) |
 | `make layout` | draws qdiv with Magic from layout/qdiv.tcl and renders `doc/plots/qdiv_layout.png` |
 | `signoff run signoff/qdiv.toml` | the drawn qdiv: DRC in Magic and KLayout, LVS, extraction, its qdiv_alone row at every corner under mismatch, and its two planted faults |
 | `signoff run signoff/ditra.toml` | every bench at every corner and both planted faults, judged against the specification |
 | `signoff sim signoff/ditra.toml BENCH --corner tt` | one bench (osc, quad, loop, model or logic) at one corner |
-| `signoff sim signoff/qdiv.toml qdiv_alone --corner tt --schematic` | the drawn qdiv's own bench, on its schematic until the layout exists |
+| `signoff sim signoff/qdiv.toml qdiv_alone --corner tt` | the drawn qdiv's own bench on its extraction (`--schematic` for the schematic) |
 | `make rtl`, `make reset-test`, `make rtl-smoke`, `make rtl-gates` | lint and synthesis of the logic, its Icarus reset test, smoke cases on the RTL and on the gate netlist |
 | `make loop` | the whole loop on transistors at tt in one run, `doc/plots/lock_tt.png` |
 | `make bank-step` | a one-unit bank step in the locked tt loop, `doc/plots/bank_step_tt.png` |
@@ -98,7 +98,7 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | `make osc-plot` | the tuning curves at tt, `doc/plots/tuning_tt.png` |
 | `make behavioural` | the loop on ideal blocks at the plan's values, `doc/plots/behavioural_lock.png` |
 | `DITRA_CORNER=tt .venv/bin/python benches/blocks_*.py` | the block checks of the chain, divider and PFD, pump, phase window and quadrature path |
-| `DITRA_CORNER=tt .venv/bin/python benches/quad.py --seed 3` | one mismatch sample of the quad bench outside signoff, the same as signoff's sample 3 (qdiv_alone.py takes --seed too) |
+| `DITRA_CORNER=tt .venv/bin/python benches/quad.py --seed 3` | one mismatch sample of the quad bench outside signoff. Outside signoff every bench simulates qdiv's extraction from `build/extracted`, as signoff does, so this repeats signoff's sample 3 (qdiv_alone.py --seed 3 and signoff's sample 3 both read 0.3218 deg at tt on the layout before its last redraw, the one comparison made). `--schematic` takes qdiv's schematic instead, a different view and so a different figure. qdiv_alone.py and blocks_quad.py take both options too |
 
 CI runs `bash .ci/run`, which installs what it needs, builds the netlists, runs `make test` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
