@@ -76,13 +76,13 @@ def run(text, folder, name):
 
 # deck parts
 
-# Clock drive, two kit clock inverters. qdiv's spread depends on its clock edges, so the drive is sized for
-# edges near vcobuf's at tt, where signoff runs qdiv_alone's samples (about 94 ps rise, 65 ps fall and
-# 50.2% duty in the quad bench). The clock inverters' balanced edges keep ck near 50%, where inv_2 into
-# inv_8 read 114 and 57 ps and 51.1%, and inv_2 into inv_4 gave 157 ps rises and added its own
-# mismatch to the row.
-CLOCK_FIRST = "sky130_fd_sc_hd__clkinv_2"
-CLOCK_DRIVER = "sky130_fd_sc_hd__clkinv_8"
+# Clock drive, two kit inverters. qdiv's spread depends on its clock edges and on the drive's own mismatch,
+# so the drive is sized against vcobuf's edges at tt, where signoff runs qdiv_alone's samples (about 94 ps
+# rise, 65 ps fall and 49.7% duty in the quad bench). inv_2 into inv_8 gives 114 and 57 ps and 51.1%, with
+# a worst of 1.20 deg over the 30 samples. The kit's clock inverters (clkinv_2 into clkinv_8) came closer in
+# edge (81 and 76 ps), but their 0.42 um nfets read 1.88 deg, and inv_2 into inv_4 gave 157 ps rises.
+CLOCK_FIRST = "sky130_fd_sc_hd__inv_2"
+CLOCK_DRIVER = "sky130_fd_sc_hd__inv_8"
 
 
 def kit_clock(frequency, start, supply):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, and the review of the first closed loop on transistors added DR-20 to DR-29. The status column says whether that test exists in this repository now.
+The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, the review of the first closed loop on transistors added DR-20 to DR-29, and the review of the drawn qdiv and its quadrature path added DR-39 to DR-43. The status column says whether that test exists in this repository now.
 
 Findings
 --------
@@ -84,7 +84,7 @@ Findings
      - A quad bench driven by vcobuf alone misses the ring's own skew.
      - medium
      - The quad bench runs ring and vcobuf into qdiv and obuf under mismatch, with the ckd tap balanced.
-     - benches/quad.py runs bias, vco with its whole bank, the divider's first cell on ckd, qdiv and four obuf at 1 GHz, 30 samples a corner. Built, and since 1f5b982 run on the extracted qdiv. On the schematic the ring and vcobuf set two thirds of the spacing's spread (doc/records/quad_schematic.txt). With the extracted qdiv iq_spacing misses at ss_hot (3.44 deg in 1 of 30) and duty_cycle too (2.19% in 4 of 30), both on signoff/pending (CI run on 1f5b982).
+     - benches/quad.py runs bias, vco with its whole bank, the divider's first cell on ckd, qdiv and four obuf at 1 GHz, 30 samples a corner, on the extracted qdiv. With vcobuf and qdiv resized (DR-41 to DR-43) iq_spacing reads 1.24, 1.50 and 1.02 deg and duty_cycle 0.41, 0.74 and 0.69% at tt, ss_hot and ff_cold (signoff sim on cd577a7, doc/records/quad_resized.txt). Built, met.
    * - DR-15
      - A V-to-I pole at 37 MHz and 2 ns of loop delay eat phase margin.
      - medium
@@ -180,3 +180,28 @@ Findings
      - low
      - Three static CMOS divide-by-2/3 cells after the TSPC first cell, each of two pass-gate master-slave flops whose storage nodes are held by keepers in both clock phases.
      - benches/blocks_divpfd.py counts every N exactly at every corner, at 1.4 GHz at ss_hot, from four start states, and after the clock stops for 10 us at 125 C at either level (doc/records/divider_static.txt, schematic). Built, met. Two findings stay open on signoff/pending: the divider has 160 transistors against the block check's budget of 130 (divider_transistors), and the TSPC first cell leaks while the clock is stopped, one stray fb_clk edge when stopped low and 21 to 69 uA when stopped high (divider_first_cell_hold).
+   * - DR-39
+     - With either planted qdiv fault applied, qdiv_alone exited 1 because the outputs did not halve the clock or never came into quadrature order, and a run that gives no value catches nothing.
+     - high
+     - A circuit that does not divide is a measured failure. Outputs that do not halve ck read 180 deg of spacing error, start-up that never comes into order reads the whole run in ck cycles, and the bench exits non-zero only when the simulation fails.
+     - tests/test_quad_benches.py holds a known answer for each case (a dividing circuit, one dividing by 1 or 3, a stuck output, outputs never in order, and missing or garbled waves). Both [[fault]] entries of signoff/qdiv.toml, qdiv_same_phase and q_route_detour (6.2 fF on q from signoff extract), run in signoff's fault check. Built.
+   * - DR-40
+     - qdiv_alone drove ck from inv_2 into inv_4, 157 ps rise and 46% duty against vcobuf's 88 ps, and the drivers' mismatch was 27% of the row's variance.
+     - medium
+     - The drive is inv_2 into inv_8, chosen against vcobuf's edges at tt in the quad bench (about 94 ps rise, 65 ps fall and 49.7% duty) and against the drive's own mismatch. The kit's clock inverters came closer in edge but their 0.42 um nfets widened the row to 1.88 deg.
+     - qdiv_alone prints ck_rise_ps, ck_fall_ps and ck_duty_pct at qdiv's pins: 114, 57 ps and 51.1% at tt without mismatch on the extraction, and the quad bench prints the same for vcobuf. The candidates' 30-sample worst cases at tt are in benches/quadpath.py beside the drive. Built.
+   * - DR-41
+     - The latch input nmos (1.5 um fingers) and the output NOR nmos (one 1.5 um finger) set most of qdiv's spread, and qdiv_iq_spacing read 2.50 deg against 2.
+     - high
+     - Latch input nmos two fingers of 3 um and pmos two of 7.5 um, output NOR nmos one finger of 3.75 um, layout redrawn with its mirror symmetry and matched clock routes.
+     - qdiv_iq_spacing on the extraction reads 1.20 deg worst over signoff's 30 samples at tt (doc/records/qdiv_matching.txt). On the extraction at ss_hot 3 of 30 seeds outside signoff read 1.52 to 1.67 deg, over the 1.4 deg aimed at but under the row's 2. Built, met. qdiv draws 0.75 mA with 71 fF on ck, and its area is 680.3 um2.
+   * - DR-42
+     - vcobuf's first stage and latch set most of the quad spread at ss_hot, and scaling them moved the nominal spacing to +2.9 deg there.
+     - high
+     - Stage 1, its latch, foot and head three times wider, stage 2 and its weak latch twice, 102 fF coupling. The moved spacing was the coupling's start-up settling inside the bench's window, so the bias resistors went from 41 to 15 kohm, which settles the wider chain as fast as the first cut.
+     - Nominal spacing 0.02 deg at every corner on the schematic qdiv, vcobuf's share 0.45 deg rms at ss_hot against 1.04 before (doc/records/vcobuf_matching.txt), and iq_spacing met at every corner (DR-14). The osc rows keep at least 13% to spare. Built, met.
+   * - DR-43
+     - duty_cycle read 2.19% at ss_hot, 1.67% of it without mismatch, from the slow fall through the output NOR's nmos.
+     - medium
+     - The output NOR nmos at 3.75 um and its pmos at three fingers of 6.25 um, which centres the duty at every corner together with the wider latch pmos.
+     - Nominal duty error on the extraction 0.07, 0.44 and 0.46% at tt, ss_hot and ff_cold in qdiv_alone (doc/records/qdiv_matching.txt), and duty_cycle 0.41, 0.74 and 0.69% worst in the quad bench (DR-14). Built, met.
