@@ -303,7 +303,7 @@ def settling_run(bench, params, raw, band, vctrl):
     stop = edges[-1] + PERIOD / 2
     body, control = settling.settling_deck(bench, core, band, vctrl, edges, SETTLE_RELEASE, stop, SETTLE_MAX_STEP,
                                            model_bench.RING_DIODE, ICP_CODE)
-    bench.run("settling run", body, control, "settle", minutes=25)
+    bench.run("settling run", body, control, "settle", minutes=60)
     names = ["ref_clk", "fb_clk", "vctrl", "up", "dn", "ph_in", "ph_out"]
     data = sim.read_wrdata(bench.folder / "settle.txt", names)
     level = bench.vdd / 2
@@ -367,7 +367,7 @@ def transistor_run(bench, band, vctrl):
     # pump off: where the feedback edges fall, and the reference path's delay
     for probe in PROBES:
         body, control = pll_deck(bench, band, vctrl, reference_edges(PROBE_FIRST, probe), 2 * probe, probe)
-        bench.run("alignment", body, control, "align", minutes=25)
+        bench.run("alignment", body, control, "align", minutes=60)
         data = sim.read_wrdata(bench.folder / "pll.txt", PLL_NAMES)
         feedback = measure.crossings(data["time"], data["fb_clk"], level, "rise")
         reference = measure.crossings(data["time"], data["ref_clk"], level, "rise")
@@ -386,7 +386,7 @@ def transistor_run(bench, band, vctrl):
     stop = expected[-1] + SAMPLE_GUARD
 
     body, control = pll_deck(bench, band, vctrl, reference_edges(first, stop), enable, stop)
-    bench.run("ten cycles from lock", body, control, "pll", minutes=25)
+    bench.run("ten cycles from lock", body, control, "pll", minutes=60)
     data = sim.read_wrdata(bench.folder / "pll.txt", PLL_NAMES)
     time = data["time"]
     ref_edges = measure.crossings(time, data["ref_clk"], level, "rise")
