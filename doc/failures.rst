@@ -598,3 +598,13 @@ vcobuf: the wider input stage moved the nominal I-to-Q spacing
 With stage 1, its latch, foot and head three times wider, stage 2 and the second latch twice and the coupling MIM at 7 x 7 um (102 fF instead of 53), the quad bench (a scratch copy with probes on vcobuf's nets) read a nominal spacing error of 2.48 deg at ss_hot and 0.55 deg at tt, against 0.05 and 0.03 deg before (schematic, no mismatch). The chain itself was still symmetric. The bench starts from the operating point, and the ring's first swing kicks xp up and xn down by about 0.5 V through the coupling capacitors. The bias resistors pull them back with a time constant of about 2.7 ns in the wider chain, against 1.25 ns before, so at 8 ns, where the bench's window starts, xp still sat 22 mV above its settled level and xn 25 mV below it. That moved ck's duty cycle to 51.07% and ckb's to 49.71%. With the window started at 30 ns the same chain read 0.02 deg.
 
 The bias resistors RP and RN are now 14 um long (15 kohm instead of 41 kohm at tt), which brings the time constant to about 1.05 ns, and the nominal spacing error reads 0.02 deg at tt, ss_hot and ff_cold (doc/records/vcobuf_matching.txt).
+
+qdiv_alone: the kit's clock inverters widened the row
+-----------------------------------------------------
+
+With the resized qdiv, inv_2 into inv_8 gave ck 114 ps rises against vcobuf's 94 ps at tt, so the drive was changed to the kit's clock inverters, clkinv_2 into clkinv_8, whose edges (81 and 76 ps) and duty (50.7%) came closer. The row then read 1.88 deg over signoff's 30 samples at tt against 1.20 deg with inv_2 into inv_8 (signoff run signoff/qdiv.toml on 5c40107's parent, extracted). The clock inverters are built of 0.42 um nfets, whose threshold mismatch skews ck against ckb by more than the edge shape gains. The drive is inv_2 into inv_8 again, and every drive tried is in doc/records/qdiv_alone_drive.txt.
+
+The loop bench passed its 40 minutes at ff_cold
+-----------------------------------------------
+
+With the bench time-outs set at three times the CPU table's figures, a run of the loop bench at all three corners (signoff sim signoff/ditra.toml loop, with the quad and qdiv runs beside it) took 35 and 28 minutes of CPU at tt and ss_hot, and at ff_cold it had not finished its ten transistor cycles after 40 minutes, so lock_corners, model_agreement, ref_spur and power gave no value there. Every part of the bench ran 2.3 to 3.4 times longer than in the table, the block measurements and the settling run as much as the transistor run, so the machine and not the larger vcobuf and qdiv set the time. The loop bench now has 120 minutes and its own runs 60 each.
