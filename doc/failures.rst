@@ -602,7 +602,7 @@ The bias resistors RP and RN are now 14 um long (15 kohm instead of 41 kohm at t
 qdiv_alone: the kit's clock inverters widened the row
 -----------------------------------------------------
 
-With the resized qdiv, inv_2 into inv_8 gave ck 114 ps rises against vcobuf's 94 ps at tt, so the drive was changed to the kit's clock inverters, clkinv_2 into clkinv_8, whose edges (81 and 76 ps) and duty (50.7%) came closer. The row then read 1.88 deg over signoff's 30 samples at tt against 1.20 deg with inv_2 into inv_8 (signoff run signoff/qdiv.toml on 5c40107's parent, extracted). The clock inverters are built of 0.42 um nfets, whose threshold mismatch skews ck against ckb by more than the edge shape gains. The drive is inv_2 into inv_8 again, and every drive tried is in doc/records/qdiv_alone_drive.txt.
+With the resized qdiv, inv_2 into inv_8 gave ck 114 ps rises against vcobuf's 94 ps at tt, so the drive was changed to the kit's clock inverters, clkinv_2 into clkinv_8, whose edges (81 and 76 ps) and duty (50.7%) came closer. The row then read 1.88 deg over signoff's 30 samples at tt against 1.20 deg with inv_2 into inv_8 (signoff run signoff/qdiv.toml on b5658ff, extracted). The clock inverters are built of 0.42 um nfets, whose threshold mismatch skews ck against ckb by more than the edge shape gains. The drive is inv_2 into inv_8 again, and every drive tried is in doc/records/qdiv_alone_drive.txt.
 
 The loop bench passed its 40 minutes at ff_cold
 -----------------------------------------------
