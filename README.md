@@ -13,33 +13,33 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 1f5b982 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad and logic, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. signoff/qdiv.toml ended in SIGNOFF OPEN with DRC, LVS and extraction passed. signoff/ditra.toml ended in SIGNOFF FAIL only because duty_cycle, which the run found missed at ss_hot, was not yet on `signoff/pending`, and the next commit adds it. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit a9a5096 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad and logic, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. signoff/qdiv.toml ended in SIGNOFF PASS, with DRC, LVS, extraction, its row and both of its faults passed. signoff/ditra.toml ended in SIGNOFF OPEN, and the five flow rows, which wait for the logic's OpenROAD flow, were all that it failed. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Oscillator low end, bank at 24, vctrl 0.45 V (osc_low) | at most 650 MHz | 478.2 | 425.8 | 542.3 | schematic, osc bench |
-| Oscillator high end, vctrl 1.35 V (osc_high) | at least 1000 MHz | 1356 | 1135 | 1574 | schematic, osc bench |
-| Least band overlap (band_overlap) | at least 30% | 54.2 | 50.5 | 57.8 | schematic, osc bench |
-| Supply pushing at fixed codes, bands for N = 13 and 20 | under 10%/V | 6.7, 2.8 | 5.0, 1.9 | 9.0, 7.4 | schematic, osc bench |
-| Drift at fixed codes, -40 to 125 C, bands for N = 13 and 20 | under 12% | 4.7, -1.2 | 2.7, -4.8 | 3.3, -0.9 | schematic, osc bench |
-| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 1.82 | 1.61 | 1.76 | model fitted to schematic, model bench |
-| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.13 | 2.24 | 2.33 | model, model bench |
-| Least phase margin (phase_margin) | at least 55 deg | 65.6 | 64.2 | 63.9 | model, model bench |
-| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.14 | 4.14 | 4.15 | model with .noise and ISF estimates, model bench |
-| Reset release to lock, band search included, worst N (lock_time) | at most 20 us | 16.1 | 12.1 | 12.1 | model with the logic's RTL, model bench |
+| Oscillator low end, bank at 24, vctrl 0.45 V (osc_low) | at most 650 MHz | 466.0 | 418.3 | 523.0 | schematic, osc bench |
+| Oscillator high end, vctrl 1.35 V (osc_high) | at least 1000 MHz | 1352 | 1133 | 1570 | schematic, osc bench |
+| Least band overlap (band_overlap) | at least 30% | 54.4 | 50.7 | 58.1 | schematic, osc bench |
+| Supply pushing at fixed codes, bands for N = 13 and 20 | under 10%/V | 6.0, 2.6 | 4.7, 1.9 | 7.7, 7.1 | schematic, osc bench |
+| Drift at fixed codes, -40 to 125 C, bands for N = 13 and 20 | under 12% | 5.3, -1.0 | 3.1, -4.8 | 4.1, -0.6 | schematic, osc bench |
+| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 1.84 | 1.61 | 1.79 | model fitted to schematic, model bench |
+| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.20 | 2.28 | 2.41 | model, model bench |
+| Least phase margin (phase_margin) | at least 55 deg | 65.5 | 64.1 | 64.1 | model, model bench |
+| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.29 | 4.26 | 4.22 | model with .noise and ISF estimates, model bench |
+| Reset release to lock, band search included, worst N (lock_time) | at most 20 us | 16.1 | 16.1 | 12.1 | model with the logic's RTL, model bench |
 | lol flags in the -40 to 125 C ramps (drift_no_lol) | 0 | 0 | 0 | 0 | model with the logic's RTL, model bench |
-| vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.14 | 0.60 to 1.10 | 0.73 to 1.07 | model with the logic's RTL, model bench |
-| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.44 | 1.38 | 1.41 | model with the logic's RTL, model bench |
+| vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.12 | 0.60 to 1.10 | 0.67 to 1.10 | model with the logic's RTL, model bench |
+| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.42 | 1.35 | 1.40 | model with the logic's RTL, model bench |
 | Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | 1 | schematic with extracted qdiv, loop bench's two runs |
-| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 3.83 | 4.27 | 3.28 | schematic with extracted qdiv, and model, loop bench |
-| Reference spur at I (ref_spur) | at most -33 dBc | -50.6 | -54.5 | -49.4 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
-| Supply power in lock (power) | at most 14 mW at tt | 9.28 | | | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
+| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 3.83 | 4.55 | 3.52 | schematic with extracted qdiv, and model, loop bench |
+| Reference spur at I (ref_spur) | at most -33 dBc | -50.5 | -54.2 | -48.5 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
+| Supply power in lock (power) | at most 14 mW at tt | 10.14 |  |  | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 21 | | | RTL in Icarus around the model, logic bench |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
-| I-to-Q spacing at 500 MHz, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 2.58 | 3.44 | 2.20 | schematic with extracted qdiv, quad bench; 1 of 30 over at ss_hot, on `signoff/pending` (on the schematic 2.52, 3.12, 2.03, doc/records/quad_schematic.txt) |
-| Duty cycle error at 500 MHz, worst of 30 mismatch samples (duty_cycle) | at most 2% | 1.05 | 2.19 | 0.36 | schematic with extracted qdiv, quad bench; 4 of 30 over at ss_hot, on `signoff/pending` (on the schematic 0.91, 1.89, 0.47) |
-| qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 2.50 | | | extracted layout, qdiv_alone bench of signoff/qdiv.toml, whose samples signoff runs at tt only; 3 of 30 over, on `signoff/pending` |
-| qdiv area (qdiv.area_um2) | | 467.3 um2 | | | extracted layout, 21.30 by 21.94 um, signoff/qdiv.toml |
+| I-to-Q spacing at 500 MHz, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 1.24 | 1.50 | 1.02 | schematic with extracted qdiv, quad bench |
+| Duty cycle error at 500 MHz, worst of 30 mismatch samples (duty_cycle) | at most 2% | 0.41 | 0.74 | 0.69 | schematic with extracted qdiv, quad bench |
+| qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 1.20 |  |  | extracted layout, qdiv_alone bench of signoff/qdiv.toml, whose samples signoff runs at tt only |
+| qdiv area (qdiv.area_um2) |  | 680.3 um2 |  |  | extracted layout, 21.30 by 31.94 um, signoff/qdiv.toml |
 
 The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node held at vctrl, so an aligned comparison leaves at most 1.2 fC on vctrl at any corner over 0.65 to 1.15 V (doc/records/pump_offset.txt, schematic). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
 
@@ -47,10 +47,10 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Oscillator phase noise at 1 MHz from 1 GHz, whole chain (N = 20 band) | -97.2 dBc/Hz | -98.6 dBc/Hz | -97.0 dBc/Hz | schematic .noise and ISF, estimate, model bench |
-| The same, by source: ring, fixed share, V-to-I | -110.5, -107.9, -97.8 | -109.7, -109.0, -99.4 | -110.6, -107.2, -97.7 | schematic .noise and ISF, estimate, model bench (dBc/Hz at the band's own frequency) |
+| Oscillator phase noise at 1 MHz from 1 GHz, whole chain (N = 20 band) | -97.1 dBc/Hz | -98.5 dBc/Hz | -96.7 dBc/Hz | schematic .noise and ISF, estimate, model bench |
+| The same, by source: ring, fixed share, V-to-I | -109.6, -107.9, -97.7 | -109.5, -109.0, -99.3 | -110.4, -107.2, -97.4 | schematic .noise and ISF, estimate, model bench (dBc/Hz at the band's own frequency) |
 | Tail current noise at 1 MHz, bands for N = 13 and 20 | 33, 57 pA/rtHz | 35, 42 pA/rtHz | 31, 54 pA/rtHz | schematic, osc bench |
-| Jitter at N = 13 and N = 20 | 4.14, 3.85 ps | 4.14, 3.63 ps | 4.15, 3.79 ps | model with .noise and ISF estimates, model bench |
+| Jitter at N = 13 and N = 20 | 4.29, 3.88 ps | 4.26, 3.66 ps | 4.22, 3.83 ps | model with .noise and ISF estimates, model bench |
 | Pump leakage, cp_en high, up and dn low, 0.45 to 1.35 V | 0.004 nA | 0.026 nA | 0.004 nA | schematic, benches/blocks_pump.py (doc/records/pump_idle_leakage.txt); 0.030 nA at ff, 125 C, 1.71 V |
 | Phase window ph_in and ph_out thresholds | 1.45, 5.88 ns | 1.84, 7.38 ns | 1.15, 4.88 ns | schematic, benches/blocks_phwin.py (doc/records/phwin_thresholds.txt) |
 | PFD reset pulse | 306 to 337 ps | 436 to 479 ps | 222 to 249 ps | schematic, benches/blocks_divpfd.py pfd |
@@ -58,25 +58,25 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 | Static phase offset from the pump under mismatch, abs(mean) + 3 sigma of 30 seeds | 79 ps | 111 ps | not run | schematic, benches/blocks_pump.py --mismatch 30 (doc/records/pump_mismatch.txt); over the 50 ps design target, on `signoff/pending` |
 | Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt) |
 | Bias start-up after a 1 us supply ramp, reference and tail | 1.41, 2.30 us | 1.58, 2.60 us | 1.29, 2.19 us | schematic, benches/blocks_chain.py (doc/records/bias_startup.txt) |
-| qdiv alone, I-to-Q error, worst of 30 mismatch samples (qdiv_iq_spacing, at most 2 deg) | 1.68 deg | 2.31 deg, 3 of 30 over | 1.20 deg | schematic, `signoff sim signoff/qdiv.toml qdiv_alone --schematic` (doc/records/quad_schematic.txt), before the layout; with the extracted qdiv see the results table |
-| qdiv alone without mismatch: supply current, pd leakage with the clock still, ck to clk_i delay pushing | 0.48 mA, 3.5 nA, -305 ps/V | 0.47 mA, 94 nA, -357 ps/V | 0.50 mA, 0.55 nA, -233 ps/V | schematic, benches/qdiv_alone.py (doc/records/quad_schematic.txt) |
+| qdiv alone, I-to-Q error, worst of 30 mismatch seeds outside signoff (the row itself is judged at tt only) | see the results table | 1.67 deg, 3 of 30 over 1.4 | 0.85 deg | extracted layout, `qdiv_alone.py --seed 1` to `30` (doc/records/qdiv_matching.txt) |
+| qdiv alone without mismatch: supply current, pd leakage with the clock still, ck to clk_i delay pushing, clock load | 0.75 mA, 5.2 nA, -262 ps/V, 71 fF | 0.73 mA, 117 nA, -306 ps/V, 70 fF | 0.78 mA, 1.0 nA, -206 ps/V, 72 fF | extracted layout, benches/qdiv_alone.py on a9a5096 (doc/records/qdiv_alone_nominal.txt) |
 
-Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both were run again on the current design. The plots are doc/plots/tuning_tt.png (`make osc-plot`), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), each from the schematic at tt, and qdiv_layout.png (`make layout`), the drawn qdiv.
+Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both ran on the design before vcobuf and qdiv were resized, and were not run again. The plots are doc/plots/tuning_tt.png (`make osc-plot`), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), each from the schematic at tt before that resize, and qdiv_layout.png (`make layout`), the drawn qdiv as it is now.
 
-The two planted faults of the loop are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.71 to 5.49 MHz in the CI run), and tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails the logic bench in 10 cases (doc/records/fault_vtoi_bypass.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. Neither can be caught yet, because the clean qdiv_iq_spacing row already misses, and both stand on `signoff/pending`.
+The two planted faults of the loop are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.83 to 5.57 MHz in the CI run), and tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails the logic bench in 10 cases (doc/records/fault_vtoi_bypass.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. Both are caught by qdiv_iq_spacing: the same-phase latches read 180 deg in all 30 samples, because their outputs no longer halve the clock, and the detour, 6.2 fF on q by signoff extract, reads 2.08 deg in 1 of 30 against 1.20 deg clean (the CI run). The detour's catch is narrow, so a change that makes qdiv's outputs stronger can hide it.
 
 ## CPU time per corner
 
-Measured by the CI run on a clean clone of 4b34d34 (2026-12-21) on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 31 minutes, the spec check of signoff/ditra.toml 17.9, its faults check 7.3, and signoff/qdiv.toml about 3. The earlier run on 1f5b982, with three block-check simulations running beside it, took 40 minutes and gave every row the same figure, but its quad samples took up to 63 s at ff_cold.
+Measured by the CI run on a clean clone of a9a5096 (2026-12-21), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 69 minutes, the spec check of signoff/ditra.toml 44.9, its faults check 15.7, and signoff/qdiv.toml 5.5. The benches took 2.0 to 3.2 times longer than in the CI run on 4b34d34 (31 minutes in all, on another machine of the same kind). The loop's settling run, which holds neither vcobuf nor qdiv, took 2.9 to 3.1 times longer, so most of the difference is the machine and not the resized vcobuf and qdiv. Every bench's minutes in signoff/ are at least three times its worst figure below.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 3.1 | 2.7 | 3.3 | 32 bands at three control voltages, the bank codes, pushing and drift |
-| model | 6.7 | 6.6 | 7.2 | block measurements 2.7 to 3.3, noise 1.6 to 1.7, logic in the loop 2.1 to 2.3; the specification allows 10 |
-| loop | 10.9 | 10.4 | 13.2 | measurements 3.8 to 4.3, settling run 3.0 to 3.8, ten transistor cycles 3.6 to 5.1; the budget is 30 |
-| quad, per sample | 0.46, worst 0.56 | 0.41, worst 0.61 | 0.57, worst 0.81 | mean and worst of 30 samples; the budget is 1 minute a sample |
-| qdiv_alone, per sample | 0.20, worst 0.26 | | | 30 samples at tt, signoff/qdiv.toml |
-| logic | 0.3 | | | 21 cases, no corner |
+| osc | 6.3 | 5.8 | 7.2 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
+| model | 14.5 | 14.5 | 15.7 | block measurements 6.1 to 7.6, noise 3.6 to 3.8, logic in the loop 4.2 to 4.7; minutes 60 |
+| loop | 34.9 | 27.6 | 38.4 | measurements 9.7 to 12.2, settling run 9.3 to 11.1, ten transistor cycles 8.6 to 15.9; minutes 120 |
+| quad, per sample | 1.11, worst 1.40 | 1.07, worst 1.33 | 1.29, worst 1.57 | mean and worst of 30 samples; minutes 6 |
+| qdiv_alone, per sample | 0.40, worst 0.44 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
+| logic | 0.5 | | | 21 cases, no corner; minutes 10 |
 
 ## Using the repository
 
@@ -87,7 +87,7 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | `make test` | runs the tests (pytest), the test command of this repository |
 | `make netlists` | netlists every leaf schematic into `build/xschem`, draws qdiv into `build/layout/qdiv.gds` and extracts it into `build/extracted/qdiv.spice` (`signoff extract`, capacitance only) |
 | `make layout` | draws qdiv with Magic from layout/qdiv.tcl and renders `doc/plots/qdiv_layout.png` |
-| `signoff run signoff/qdiv.toml` | the drawn qdiv: DRC in Magic and KLayout, LVS, extraction, its qdiv_alone row at every corner under mismatch, and its two planted faults |
+| `signoff run signoff/qdiv.toml` | the drawn qdiv: DRC in Magic and KLayout, LVS, extraction, its qdiv_alone row under 30 mismatch samples at tt, and its two planted faults |
 | `signoff run signoff/ditra.toml` | every bench at every corner and both planted faults, judged against the specification |
 | `signoff sim signoff/ditra.toml BENCH --corner tt` | one bench (osc, quad, loop, model or logic) at one corner |
 | `signoff sim signoff/qdiv.toml qdiv_alone --corner tt` | the drawn qdiv's own bench on its extraction (`--schematic` for the schematic) |
