@@ -105,10 +105,9 @@ def measure(waves, times, vdd, notes=None):
     level = vdd / 2
 
     # settled, at the corner's supply
-    run, figures = quadpath.settled(waves, times["main"], times["low"], CYCLES, vdd)
+    run, figures, failure = quadpath.settled(waves, times["main"], times["low"], CYCLES, vdd)
     if run["time"][-1] > times["low"]:
         raise ValueError("the settled window runs into the supply step")
-    failure = quadpath.division_failure(run, vdd)
     if failure:
         notes.append(f"{failure}, so iq_error_deg reads {quadpath.NOT_HALVED_DEG:g}")
     first, last = run["time"][0], run["time"][-1]

@@ -167,8 +167,7 @@ def measure(waves, vdd, notes=None):
     run = {"time": waves["time"]}
     run.update({net: waves[f"v({net})"] for net in PROBES})
     run.update({name: waves[f"i({name})"] for name in SUPPLIES})
-    run, figures = quadpath.settled(run, SETTLE, run["time"][-1], CYCLES, vdd)
-    failure = quadpath.division_failure(run, vdd)
+    run, figures, failure = quadpath.settled(run, SETTLE, run["time"][-1], CYCLES, vdd)
     if failure:
         notes.append(f"{failure}, so iq_error_deg reads {quadpath.NOT_HALVED_DEG:g}")
     level = vdd / 2

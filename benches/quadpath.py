@@ -235,18 +235,19 @@ def whole_cycles(waves, start, cycles, vdd):
 
 
 def settled(waves, start, stop, cycles, vdd):
-    """whole_cycles from start and its output figures, or where the outputs do not halve ck, start to stop.
+    """The settled run, its output figures and why it does not divide by 2 (None where it does).
 
-    The fixed window keeps the clock's own figures on as many ck cycles as a dividing circuit gives them.
+    The run is whole_cycles from start, or where the outputs do not halve ck, start to stop, which keeps
+    the clock's own figures on as many ck cycles as a dividing circuit gives them.
     """
     try:
         run = whole_cycles(waves, start, cycles, vdd)
         if division_failure(run, vdd) is None:
-            return run, output_figures(run, vdd, cycles)
+            return run, output_figures(run, vdd, cycles), None
     except DivisionError:
         pass
     run = window(waves, start, stop)
-    return run, output_figures(run, vdd, cycles)
+    return run, output_figures(run, vdd, cycles), division_failure(run, vdd)
 
 
 def print_figures(figures, judged):

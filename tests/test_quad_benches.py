@@ -112,9 +112,10 @@ def test_settled_falls_back_to_the_time_window_for_a_stuck_output(time):
     run["clk_i"] = numpy.full_like(time, VDD)
     with pytest.raises(quadpath.DivisionError):
         quadpath.whole_cycles(run, 2e-9, 3, VDD)
-    window, figures = quadpath.settled(run, 2e-9, 12e-9, 3, VDD)
+    window, figures, failure = quadpath.settled(run, 2e-9, 12e-9, 3, VDD)
     assert window["time"][0] == pytest.approx(2e-9) and window["time"][-1] == pytest.approx(12e-9)
     assert figures["iq_error_deg"] == 180
+    assert "clk_i has" in failure
 
 
 def test_whole_cycles_holds_every_phase(time):
