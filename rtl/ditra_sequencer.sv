@@ -5,8 +5,9 @@
 // counts fb_clk over 64 reference cycles per band and keeps the band whose
 // count is nearest 64. When the two candidates tie, both are counted again
 // over 128 cycles and the nearer is kept, or the lower one on a second tie.
-// The filter bypass is then released and the pump started, and the loop runs
-// until the next restart. A refused end band or an N outside 13 to 20 stops
+// The last band is set while the filter bypass is still on, the bypass is
+// released two cycles after the band output moves, and the pump then
+// started; the loop runs until the next restart. A refused end band or an N outside 13 to 20 stops
 // here with cal_fail set. The first settle after reset or a rise of enable is
 // four times the usual length, since the oscillator's current chain has only
 // just been powered.
@@ -41,6 +42,10 @@ module ditra_sequencer #(
   localparam int COUNT_CYCLES     = 64;
   localparam int LONG_CYCLES      = 128;
   localparam int FILTER_CYCLES    = 16;
+  // band_search moves as LAST_BAND begins and the band output flop a cycle
+  // later, so three cycles here let filt_byp fall two cycles after the band
+  // output has stepped, and the band step settles with the bypass on
+  localparam int LAST_BAND_CYCLES = 3;
   localparam int TARGET           = 64;
   localparam int ACCEPT_ERROR     = 2;
   localparam logic [4:0] MID_BAND = 5'd16;
@@ -52,6 +57,7 @@ module ditra_sequencer #(
     BAND_COUNT,
     PICK,
     EXTEND,
+    LAST_BAND,
     FILTER,
     RUN,
     FAILED,
@@ -112,6 +118,7 @@ module ditra_sequencer #(
       BAND_WAIT:  timer_done = timer == 7'(BAND_WAIT_CYCLES - 1);
       BAND_COUNT: timer_done = timer == (tie_break ? 7'(LONG_CYCLES - 1) : 7'(COUNT_CYCLES - 1));
       EXTEND:     timer_done = timer == 7'(LONG_CYCLES - COUNT_CYCLES - 2);
+      LAST_BAND:  timer_done = timer == 7'(LAST_BAND_CYCLES - 1);
       FILTER:     timer_done = timer == 7'(FILTER_CYCLES - 1);
       default:    timer_done = 1'b0;
     endcase
@@ -153,13 +160,17 @@ module ditra_sequencer #(
         if (tie && !tie_break)
           state_next = EXTEND;
         else if (error_pick <= accept_error)
-          state_next = FILTER;
+          state_next = LAST_BAND;
         else
           state_next = FAILED;
 
       EXTEND:
         if (timer_done)
           state_next = BAND_WAIT;
+
+      LAST_BAND:
+        if (timer_done)
+          state_next = FILTER;
 
       FILTER:
         if (timer_done)
