@@ -4,8 +4,9 @@
 // by a frequency count of fb_clk and then starts the pump. The lock detector
 // watches the phase window and the fb_clk count, and the tracker steps the
 // varactor bank while locked. Only the fb_clk counter and the reference
-// watchdog run on fb_clk; a lost reference turns the pump off and raises lol
-// straight from that domain, since ref_clk is then stopped.
+// watchdog run on fb_clk. The watchdog is armed whenever enable is high, and a
+// lost reference turns the pump off and raises lol straight from that domain,
+// since ref_clk is then stopped.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -68,6 +69,7 @@ module ditra_ctrl (
       ref_gray <= {ref_gray[0], ~ref_gray[1]};
 
   // fb_clk domain
+  logic                  enable;
   logic                  running;
   logic                  lost_ack;
   logic [COUNT_BITS-1:0] fb_gray;
@@ -75,7 +77,7 @@ module ditra_ctrl (
 
   ditra_fb_domain #(.COUNT_BITS(COUNT_BITS)) u_fb_domain (
     .fb_clk(fb_clk), .rst_n(rst_fb_n),
-    .ref_gray(ref_gray), .arm(running), .lost_ack(lost_ack),
+    .ref_gray(ref_gray), .arm(enable), .lost_ack(lost_ack),
     .fb_gray(fb_gray), .ref_lost(ref_lost_fb));
 
   // fb_clk edge total, sampled each reference cycle
@@ -117,7 +119,6 @@ module ditra_ctrl (
   assign ref_lost_event = ref_lost_sync && !lost_ack;
 
   // registers
-  logic       enable;
   logic       auto_relock;
   logic       track_en;
   logic       band_override;

@@ -4,7 +4,7 @@
 // kept in Gray code so the reference domain can sample it through two flops.
 // The watchdog takes a 2-bit Gray count of ref_clk through two flops and
 // raises ref_lost when that count has stood still for 6 fb_clk cycles while
-// armed. ref_lost holds until the reference domain acknowledges it, because
+// armed (enable high). ref_lost holds until the reference domain acknowledges it, because
 // that domain can only see it once ref_clk runs again.
 `timescale 1ns / 1ps
 `default_nettype none

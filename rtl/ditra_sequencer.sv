@@ -5,12 +5,14 @@
 // counts fb_clk over 64 reference cycles per band and keeps the band whose
 // count is nearest 64. When the two candidates tie, both are counted again
 // over 128 cycles and the nearer is kept, or the lower one on a second tie.
-// The last band is set while the filter bypass is still on, the bypass is
-// released two cycles after the band output moves, and the pump then
-// started; the loop runs until the next restart. A refused end band or an N outside 13 to 20 stops
-// here with cal_fail set. The first settle after reset or a rise of enable is
-// four times the usual length, since the oscillator's current chain has only
-// just been powered.
+// A count window in which one reference cycle adds more than 3 fb_clk edges
+// is refused and counted again. The last band is set while the filter bypass
+// is still on, the bypass is released two cycles after the band output moves,
+// and the pump then started; the loop runs until the next restart. A refused
+// end band stops here with cal_fail set, after one more search under
+// auto_relock, and an N outside 13 to 20 sets cal_fail at once. The first
+// settle after reset or a rise of enable is four times the usual length,
+// since the oscillator's current chain has only just been powered.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -48,6 +50,10 @@ module ditra_sequencer #(
   localparam int LAST_BAND_CYCLES = 3;
   localparam int TARGET           = 64;
   localparam int ACCEPT_ERROR     = 2;
+  // The search never sees fb_clk above 133 MHz, 2.7 edges a cycle, so more
+  // than 3 in one cycle means the reference stopped inside the window.
+  localparam int STEP_LIMIT       = 3;
+  localparam int REFUSE_LIMIT     = 4;
   localparam logic [4:0] MID_BAND = 5'd16;
 
   typedef enum logic [3:0] {
@@ -77,6 +83,11 @@ module ditra_sequencer #(
   logic [COUNT_BITS-1:0] count_high;
   logic                  low_valid;
   logic                  high_valid;
+  logic                  tie_other;
+  logic                  retried;
+  logic [COUNT_BITS-1:0] total_last;
+  logic                  refused;
+  logic [1:0]            refusals;
 
   // band count and its distance from the target
   logic [COUNT_BITS-1:0] band_count;
@@ -111,6 +122,15 @@ module ditra_sequencer #(
   assign error_pick  = take_high ? error_high : error_low;
   assign on_low      = band_search == result;
 
+  // window refusal, from the fb_clk edges each reference cycle adds
+  logic step_large;
+  logic window_bad;
+  logic refusals_spent;
+
+  assign step_large     = fb_total - total_last > COUNT_BITS'(STEP_LIMIT);
+  assign window_bad     = refused || step_large;
+  assign refusals_spent = refusals == 2'(REFUSE_LIMIT - 1);
+
   logic timer_done;
   always_comb
     case (state)
@@ -127,8 +147,11 @@ module ditra_sequencer #(
   assign ndiv_valid = ndiv >= 5'd13 && ndiv <= 5'd20;
 
   // next state
+  logic retry;
+
   always_comb begin
     state_next = state;
+    retry      = 1'b0;
 
     case (state)
       IDLE:
@@ -150,7 +173,11 @@ module ditra_sequencer #(
 
       BAND_COUNT:
         if (timer_done) begin
-          if (tie_break || recount || (trial_bit == 3'd0 && (low_valid || band_slow)))
+          if (window_bad && refusals_spent)
+            state_next = FAILED;
+          else if (window_bad)
+            state_next = BAND_WAIT;
+          else if (tie_break ? tie_other : recount || (trial_bit == 3'd0 && (low_valid || band_slow)))
             state_next = PICK;
           else
             state_next = BAND_WAIT;
@@ -165,7 +192,9 @@ module ditra_sequencer #(
           state_next = FAILED;
 
       EXTEND:
-        if (timer_done)
+        if (timer_done && window_bad && refusals_spent)
+          state_next = FAILED;
+        else if (timer_done)
           state_next = BAND_WAIT;
 
       LAST_BAND:
@@ -179,8 +208,15 @@ module ditra_sequencer #(
       default: ;
     endcase
 
+    // A failed search runs once more under auto_relock before cal_fail
+    // stands. A bad N fails from SETTLE and is not retried.
+    retry = state_next == FAILED && state != FAILED && state != SETTLE
+            && auto_relock && !retried;
+    if (retry)
+      state_next = IDLE;
+
     // restarts and stops override the steps above
-    if (state == RUN && ref_lost && !auto_relock)
+    if (ref_lost && !auto_relock)
       state_next = STOPPED;
     if ((lost || ref_lost) && auto_relock)
       state_next = IDLE;
@@ -204,10 +240,21 @@ module ditra_sequencer #(
       count_high  <= '0;
       low_valid   <= 1'b0;
       high_valid  <= 1'b0;
+      tie_other   <= 1'b0;
+      retried     <= 1'b0;
+      total_last  <= '0;
+      refused     <= 1'b0;
+      refusals    <= '0;
       cal_fail    <= 1'b0;
     end else begin
-      state <= state_next;
-      timer <= state_next != state ? '0 : timer + 1'b1;
+      state      <= state_next;
+      timer      <= state_next != state ? '0 : timer + 1'b1;
+      total_last <= fb_total;
+
+      if (restart || !enable || lost || ref_lost)
+        retried <= 1'b0;
+      else if (retry)
+        retried <= 1'b1;
 
       // The tail current settles 1.5 to 1.7 us after pd falls, so the long
       // settle covers every start that may follow a power-down. It holds
@@ -217,8 +264,16 @@ module ditra_sequencer #(
       else if (state == SETTLE && timer_done)
         waking <= 1'b0;
 
-      if (state_next == BAND_COUNT && state != BAND_COUNT)
+      // A window runs from its mark through BAND_COUNT, and on through PICK
+      // and EXTEND in a tie-break, so a large step in any of them refuses it.
+      if (state_next == BAND_COUNT && state != BAND_COUNT) begin
         count_mark <= fb_total;
+        refused    <= 1'b0;
+      end else if ((state == BAND_COUNT || state == PICK || state == EXTEND) && step_large)
+        refused <= 1'b1;
+
+      if ((state == BAND_COUNT || state == EXTEND) && timer_done && window_bad && !refusals_spent)
+        refusals <= refusals + 1'b1;
 
       case (state_next)
         IDLE: begin
@@ -229,6 +284,8 @@ module ditra_sequencer #(
           band_search <= MID_BAND;
           low_valid   <= 1'b0;
           high_valid  <= 1'b0;
+          tie_other   <= 1'b0;
+          refusals    <= '0;
           cal_fail    <= 1'b0;
         end
         FAILED:
@@ -238,9 +295,9 @@ module ditra_sequencer #(
 
       // One trial per pass, from bit 4 down. A slow band keeps its bit and
       // becomes the lower candidate, a fast one is the upper candidate. Every
-      // refused trial is result + 1 by the end, so only band 0 can be left
+      // fast trial is result + 1 by the end, so only band 0 can be left
       // uncounted, and it is counted once more below.
-      if (state == BAND_COUNT && timer_done && state_next != IDLE && !tie_break) begin
+      if (state == BAND_COUNT && timer_done && !window_bad && state_next != IDLE && !tie_break) begin
         if (recount) begin
           count_low <= band_count;
           low_valid <= 1'b1;
@@ -267,18 +324,21 @@ module ditra_sequencer #(
       // Tie-break. The band in use at the end of the search is always one of
       // the two candidates, and its count goes on from the same mark, so
       // PICK's cycle belongs to the window and EXTEND is one cycle short of
-      // 64. The other candidate is then counted over 128 cycles as well.
+      // 64. The other candidate is then counted over 128 cycles as well. A
+      // refused window is counted again on the same band over 128 cycles.
       if (state == PICK && state_next == EXTEND)
         tie_break <= 1'b1;
 
       if (tie_break && timer_done && (state == EXTEND || state == BAND_COUNT)
-          && state_next != IDLE) begin
+          && !window_bad && state_next != IDLE) begin
         if (on_low)
           count_low <= band_count;
         else
           count_high <= band_count;
-        if (state == EXTEND)
+        if (!tie_other) begin
           band_search <= on_low ? result + 1'b1 : result;
+          tie_other   <= 1'b1;
+        end
       end
 
       if (state == PICK && state_next != IDLE && state_next != EXTEND)

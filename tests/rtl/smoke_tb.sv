@@ -148,7 +148,9 @@ module smoke_tb;
     check(div_p == 4'd0 && !div_ext, "divider code for N = 16");
     check(icp_trim == 2'd1 && !pd, "icp_trim 1 and powered up from reset");
 
-    wait_lock(1000, cycles);
+    // A refused search runs once more under auto_relock, so a case without
+    // lock waits for the end of the second search.
+    wait_lock(2000, cycles);
     if (lock)
       $display("lock %0d reference cycles after reset, band %0d", cycles + 40, band);
     else
@@ -243,7 +245,7 @@ module smoke_tb;
       write_reg(3'd0, 8'h27);
       wait_pump(1000, cycles);
       $display("pump on %0d reference cycles after enable 1", cycles);
-      check(cycles == 506, "pump on 506 cycles after enable 1 (settle 128)");
+      check(cycles == 509, "pump on 509 cycles after enable 1 (settle 128)");
       wait_lock(1000, cycles);
       check(lock && !lol, "locked again after enable 1, no lol");
       read_reg(3'd4, value);
@@ -251,7 +253,7 @@ module smoke_tb;
       write_reg(3'd1, 8'd16);
       wait_pump(1000, cycles);
       $display("pump on %0d reference cycles after an ndiv write in lock", cycles);
-      check(cycles == 410, "pump on 410 cycles after an ndiv write in lock (settle 32)");
+      check(cycles == 413, "pump on 413 cycles after an ndiv write in lock (settle 32)");
       wait_lock(1000, cycles);
       check(lock && !lol, "locked again after the ndiv write, no lol");
 
@@ -263,7 +265,7 @@ module smoke_tb;
       write_reg(3'd1, 8'd16);
       wait_pump(1000, cycles);
       $display("pump on %0d reference cycles after an ndiv write in the long settle", cycles);
-      check(cycles == 506, "pump on 506 cycles after an ndiv write in the long settle");
+      check(cycles == 509, "pump on 509 cycles after an ndiv write in the long settle");
       wait_lock(1000, cycles);
       check(lock && !lol, "locked again, no lol");
     end else if (test_case == "ndiv_forced") begin
