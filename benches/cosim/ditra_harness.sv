@@ -8,6 +8,47 @@
 `timescale 1ps / 1ps
 `default_nettype none
 
+// Icarus has no metastability, so this watches the D input of one
+// synchroniser's first flop. After each clock edge it gives the bits whose D
+// changed within WINDOW_PS of that edge, on either side, and toggles done once
+// that is known.
+module first_flop_race #(
+  parameter int WIDTH = 1,
+  parameter int WINDOW_PS = 100
+) (
+  input  wire              clk,
+  input  wire              rst_n,
+  input  wire  [WIDTH-1:0] d,
+  output logic [WIDTH-1:0] racing = '0,
+  output logic             done = 1'b0
+);
+
+  logic [WIDTH-1:0] seen = '0;
+  logic [WIDTH-1:0] prior = '0;
+  time              changed = 0;
+
+  always @(d) begin
+    prior   = seen;
+    seen    = d;
+    changed = $time;
+  end
+
+  // A change in the same time step as the edge counts as racing whichever
+  // order Icarus ran them in.
+  always @(posedge clk) begin : capture
+    time              edge_time;
+    logic [WIDTH-1:0] early;
+    logic [WIDTH-1:0] late;
+    edge_time = $time;
+    early = changed + WINDOW_PS > edge_time ? prior : seen;
+    #(WINDOW_PS + 1);
+    late = changed > edge_time + WINDOW_PS ? prior : seen;
+    racing = rst_n ? early ^ late : '0;
+    done = !done;
+  end
+
+endmodule
+
 module ditra_harness #(
   parameter int BATCH_MAX = 32
 ) ();
@@ -25,6 +66,8 @@ module ditra_harness #(
   logic [8:0]           forced_count = '0;
   logic                 force_ndiv = 1'b0;
   logic [4:0]           forced_ndiv = '0;
+  logic                 race_enable = 1'b1;
+  int                   race_seed = 1;
 
   // Python wakes on each change
   logic wake = 1'b0;
@@ -94,6 +137,30 @@ module ditra_harness #(
       force dut.ndiv = forced_ndiv;
     else
       release dut.ndiv;
+
+  // Metastability. A first synchroniser flop whose D changed within 100 ps of
+  // its clock edge keeps, for each such bit, the old or the new value from
+  // race_seed; every other bit keeps what the flop captured. The choice is
+  // written into the flop before the second stage samples it.
+  int races = 0;
+
+  `define DITRA_RACE(name, path, width) \
+    first_flop_race #(.WIDTH(width)) name ( \
+      .clk(path.clk), .rst_n(path.rst_n), .d(path.d), .racing(), .done()); \
+    always @(name.done) \
+      if (race_enable && name.racing != '0) begin \
+        path.meta = (path.meta & ~name.racing) | (width'($random(race_seed)) & name.racing); \
+        races += $countones(name.racing); \
+      end
+
+  `DITRA_RACE(race_flags, dut.u_flag_sync, 4)
+  `DITRA_RACE(race_fb_gray, dut.u_fb_gray_sync, 9)
+  `DITRA_RACE(race_ref_lost, dut.u_ref_lost_sync, 1)
+  `DITRA_RACE(race_ref_gray, dut.u_fb_domain.u_ref_gray_sync, 2)
+  `DITRA_RACE(race_arm, dut.u_fb_domain.u_arm_sync, 1)
+  `DITRA_RACE(race_lost_ack, dut.u_fb_domain.u_lost_ack_sync, 1)
+
+  `undef DITRA_RACE
 
   // Window schedule. A plan holds BATCH_MAX entries, then its length and a
   // sequence number in the top 16 bits. Entry bits: 0 ref_clk edge, 4:1
