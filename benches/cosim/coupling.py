@@ -137,6 +137,7 @@ class LoopCoupling:
         self.reference = True
         self.skew_s = 0.0
         self.shift_s = 0.0
+        self.gap_windows = 0
 
         # before(coupling) may change the stimulus of the next window, after(coupling) reads the
         # model once it has stepped, and on_wake(controls) sees the logic at every wake
@@ -183,6 +184,26 @@ class LoopCoupling:
             self.dut.forced_count.value = value
         self.dut.force_count.value = int(value is not None)
         self.forced["count"] = value is not None
+
+    @property
+    def races(self):
+        """Synchroniser bits that the harness has resolved at random so far."""
+        return int(self.dut.races.value)
+
+    def stop_reference(self, seconds):
+        """Stop ref_clk at the next window, so that its next rise comes seconds after the last one.
+
+        A gap of seconds is the time between the two rises around it. Whole periods of the delay
+        become windows without a ref_clk edge and the rest stretches the first of them, so the
+        reference keeps its new phase afterwards.
+        """
+        period_ps = round(self.period_s * 1e12)
+        delay_ps = round(seconds * 1e12) - period_ps
+        if delay_ps <= 0 or self.gap_windows or self.shift_s:
+            raise ValueError(f"a reference gap of {seconds} s cannot start here")
+        windows, rest_ps = divmod(delay_ps, period_ps)
+        self.gap_windows = windows
+        self.shift_s = rest_ps * 1e-12
 
     def force_ndiv(self, value):
         """Hold N as the sequencer and divider see it; None releases it."""
@@ -231,6 +252,9 @@ class LoopCoupling:
             loop.shift_reference(self.shift_s)
             self.shift_s = 0.0
         reference = self.reference
+        if self.gap_windows:
+            reference = False
+            self.gap_windows -= 1
         loop.step(reference=reference)
         edges = loop.fb_edges
         if len(edges) > 1:

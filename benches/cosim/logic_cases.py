@@ -23,6 +23,7 @@ COLD_C = -40.0
 HOT_C = 125.0
 ACCEPT = 2 / 64
 PHASES = 8
+FLAG_WAKES = 8
 
 
 class Bench:
@@ -232,6 +233,117 @@ async def end_band_6pct_short(bench):
     await end_band_short(bench, 0.06, False)
 
 
+# reference gaps in the search
+
+# the sequencer's state codes, in the order ditra_sequencer.sv declares them
+STATES = ("IDLE", "SETTLE", "BAND_WAIT", "BAND_COUNT", "PICK", "EXTEND", "LAST_BAND", "FILTER", "RUN",
+          "FAILED", "STOPPED")
+SHORT_GAPS_S = (40e-9, 100e-9, 140e-9)
+LONG_GAP_S = 1e-6
+# Band 8 at N = 13 and band 22 at N = 20 made to count 63, so the band below counts 61 and the
+# one above 65, and the search ends on the near-target band and the one above it.
+NEAR_TARGET = {13: 8, 20: 22}
+
+
+def sequencer(coupling):
+    """State name, timer, band under trial and tie-break flag of the logic's sequencer."""
+    logic = coupling.dut.dut.u_sequencer
+    values = [getattr(logic, name).value for name in ("state", "timer", "band_search", "tie_break")]
+    if not all(value.is_resolvable for value in values):
+        raise RuntimeError(f"sequencer state unknown: {values}")
+    state, timer, band, tie_break = (value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+                                     for value in values)
+    return STATES[state], timer, band, bool(tie_break)
+
+
+def near_target(params, n):
+    band = NEAR_TARGET[n]
+    return band_scaled(params, 63 / 64 * n * params.f_ref_hz / band_at(params, band))
+
+
+async def gap_run(bench, n, seconds, place, label):
+    """Start at N, stop the reference for seconds at the first wake where place(...) holds.
+
+    place gets the sequencer's state, timer, band under trial and tie-break flag. The run must
+    lock with a band within the accepted error and no cal_fail.
+    """
+    coupling = bench.coupling
+    placed = []
+
+    def hook(controls):
+        if not placed and place(*sequencer(coupling)):
+            placed.append(sequencer(coupling))
+            coupling.stop_reference(seconds)
+
+    coupling.on_wake.append(hook)
+    await coupling.start(n)
+    lock_us = await bench.lock(limit=LOCK_LIMIT + 1000)
+    coupling.on_wake.remove(hook)
+    status = await bench.status()
+    band = coupling.controls.band
+    error = bench.target_error(band, n)
+    print(f"  N {n}, {1e9 * seconds:.0f} ns gap {label} at {placed[0][:2] if placed else 'never'}: "
+          f"band {band} ({100 * error:+.2f}%), lock {lock_us and round(lock_us, 2)} us, "
+          f"lol {bool(status & LOL)}")
+    bench.check(placed, f"{1e9 * seconds:.0f} ns gap placed {label} at N {n}")
+    bench.check(lock_us is not None and not status & CAL_FAIL,
+                f"locks with no cal_fail after a {1e9 * seconds:.0f} ns gap {label} at N {n}")
+    bench.check(abs(error) <= ACCEPT, f"band within 3.1% after a {1e9 * seconds:.0f} ns gap {label} at N {n}")
+    if seconds >= LONG_GAP_S:
+        bench.check(status & LOL and status & REF_LOST,
+                    f"lol and ref_lost after a {1e9 * seconds:.0f} ns gap {label} at N {n}")
+    await coupling.write("status", LOL | REF_LOST)
+
+
+def in_count(band, tie_break=False):
+    """Mid-way through a count of band (in a tie-break, its 128-cycle count)."""
+    middle = 60 if tie_break else 30
+    return lambda state, timer, trial, tie: (state == "BAND_COUNT" and trial == band and tie == tie_break
+                                             and timer == middle)
+
+
+async def gaps_in_candidates(bench, n):
+    """Short gaps inside the counts of the two final candidates, the near-target band and the one
+    above it, and inside the near-target band's 128-cycle count when the two tie."""
+    band = NEAR_TARGET[n]
+    bench.use(near_target(bench.params, n))
+    for seconds in SHORT_GAPS_S:
+        for candidate in (band, band + 1):
+            await gap_run(bench, n, seconds, in_count(candidate), f"in band {candidate}'s count")
+        await gap_run(bench, n, seconds, in_count(band, tie_break=True),
+                      f"in band {band}'s tie-break count")
+
+
+async def gaps_in_candidates_n13(bench):
+    await gaps_in_candidates(bench, 13)
+
+
+async def gaps_in_candidates_n20(bench):
+    await gaps_in_candidates(bench, 20)
+
+
+async def long_gaps_in_search(bench, n):
+    """A 1 us gap in the long settle, the first trial, the tie-break, LAST_BAND and FILTER."""
+    bench.use(near_target(bench.params, n))
+    places = [
+        ("in the settle", lambda state, timer, trial, tie: state == "SETTLE" and timer == 60),
+        ("in the first trial", in_count(16)),
+        ("in the tie-break extension", lambda state, timer, trial, tie: state == "EXTEND" and timer == 30),
+        ("in LAST_BAND", lambda state, timer, trial, tie: state == "LAST_BAND" and timer == 1),
+        ("in FILTER", lambda state, timer, trial, tie: state == "FILTER" and timer == 8),
+    ]
+    for label, place in places:
+        await gap_run(bench, n, LONG_GAP_S, place, label)
+
+
+async def long_gaps_in_search_n13(bench):
+    await long_gaps_in_search(bench, 13)
+
+
+async def long_gaps_in_search_n20(bench):
+    await long_gaps_in_search(bench, 20)
+
+
 # divider ratio
 
 async def ndiv_out_of_range(bench):
@@ -322,12 +434,44 @@ async def heat_relock_cold_heat(bench):
     bench.check(losses["count"] == 0 and coupling.controls.lock, "no lol through both heats, still locked")
 
 
-async def tracker_direction(bench):
+def window_steps(bench):
+    """Each bank step with the window flag that the tracker saw before it.
+
+    The flag is read from the logic's synchronised win_hi and win_lo at the FLAG_WAKES wakes
+    before the step; a step after anything but one flag held at all of them is recorded as
+    unexplained, and one made out of lock (the recentring of a relock) as unlocked. A held flag
+    keeps the coupling answering one window a wake.
+    """
+    logic = bench.coupling.dut.dut
+    steps = []
+    recent = []
+    last = {"code": None, "lock": False}
+
+    def hook(controls):
+        if last["code"] is not None and controls.bank != last["code"]:
+            held = set(recent[-FLAG_WAKES:])
+            flag = held.pop() if len(held) == 1 and len(recent) >= FLAG_WAKES else "unexplained"
+            steps.append((controls.bank - last["code"], flag if last["lock"] else "unlocked"))
+        last["code"], last["lock"] = controls.bank, controls.lock
+        high, low = int(logic.win_hi_sync.value), int(logic.win_lo_sync.value)
+        recent.append("win_hi" if high and not low else "win_lo" if low and not high else "none")
+        del recent[:-FLAG_WAKES]
+
+    bench.coupling.on_wake.append(hook)
+    return steps
+
+
+TOWARD = {"win_hi": -1, "win_lo": 1}
+
+
+async def tracker_by_window(bench, drift):
+    """Heat and cool at N = 13; every step must go toward the window from the flag held."""
+    bench.use(nominal_parameters(drift=drift))
     coupling = bench.coupling
     await bench.locked_at(13, temperature_c=COLD_C)
     await coupling.run(HOLD)
     losses = bench.watch(lambda controls: controls.lol)
-    steps = bank_steps(bench)
+    steps = window_steps(bench)
     extremes = vctrl_extremes(bench)
     await heat(bench, COLD_C, HOT_C, HEAT_WINDOWS)
     heating = list(steps)
@@ -336,14 +480,24 @@ async def tracker_direction(bench):
     cooling = list(steps)
     low, high = extremes.result()
     params = coupling.params
-    print(f"  steps heating {heating}, cooling {cooling}, vctrl {low:.3f} to {high:.3f} V")
-    bench.check(len(heating) >= 2 and all(step == -1 for step in heating),
-                "heating steps the code down one unit at a time (win_hi)")
-    bench.check(len(cooling) >= 2 and all(step == 1 for step in cooling),
-                "cooling steps the code up one unit at a time (win_lo)")
+    print(f"  drift {100 * drift:+.1f}%: steps heating {heating}, cooling {cooling}, "
+          f"vctrl {low:.3f} to {high:.3f} V")
+    wrong = [(step, flag) for step, flag in heating + cooling if TOWARD.get(flag) != step]
+    bench.check(len(heating) >= 2 and len(cooling) >= 2, "the bank steps while heating and while cooling")
+    bench.check(not wrong, f"every step is one unit toward the window from the flag held (not {wrong})")
+    bench.check({step for step, _ in heating} != {step for step, _ in cooling},
+                "heating and cooling step opposite ways")
     bench.check(params.vwl_v - 0.1 < low and high < params.vwh_v + 0.1,
                 "vctrl kept within 0.1 V of the window")
     bench.check(losses["count"] == 0, "no lol")
+
+
+async def tracker_drift_up(bench):
+    await tracker_by_window(bench, 0.1)
+
+
+async def tracker_drift_down(bench):
+    await tracker_by_window(bench, -0.08)
 
 
 async def bank_at_end(bench):
@@ -488,8 +642,9 @@ async def bad_register_writes(bench):
 
 CASES = [cold_start_n13, cold_start_n20, below_band_0, above_band_31, between_bands_nearer_0,
          between_bands_nearer_1, end_band_2pct_short, end_band_6pct_short, ndiv_out_of_range,
+         gaps_in_candidates_n13, gaps_in_candidates_n20, long_gaps_in_search_n13, long_gaps_in_search_n20,
          ndiv_forced_12, ndiv_write_in_search, ndiv_write_in_lock, heat_relock_cold_heat,
-         tracker_direction, bank_at_end, reference_stop, moving_phase_offset, enable_toggle,
+         tracker_drift_up, tracker_drift_down, bank_at_end, reference_stop, moving_phase_offset, enable_toggle,
          forced_count_one, forced_count_two, bad_register_writes]
 
 

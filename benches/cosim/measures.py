@@ -85,3 +85,33 @@ class Extremes:
         if not self.count:
             raise ValueError("no values were seen")
         return self.low, self.high
+
+
+def gray_steps(samples, bits=2):
+    """Steps forward of a sampled Gray count between successive samples, modulo its length."""
+    if not isinstance(bits, int) or bits < 1:
+        raise ValueError(f"a Gray count needs a whole number of bits, got {bits!r}")
+    if len(samples) < 2:
+        raise ValueError("at least two samples are needed")
+    size = 1 << bits
+    counts = []
+    for index, sample in enumerate(samples):
+        if isinstance(sample, bool) or not isinstance(sample, int) or not 0 <= sample < size:
+            raise ValueError(f"sample {index} is not a {bits}-bit code: {sample!r}")
+        value, shift = sample, sample >> 1
+        while shift:
+            value ^= shift
+            shift >>= 1
+        counts.append(value)
+    return [(later - earlier) % size for earlier, later in zip(counts, counts[1:])]
+
+
+def longest_stand(samples):
+    """Most successive samples with one value."""
+    if not samples:
+        raise ValueError("no samples")
+    longest = run = 1
+    for earlier, later in zip(samples, samples[1:]):
+        run = run + 1 if later == earlier else 1
+        longest = max(longest, run)
+    return longest
