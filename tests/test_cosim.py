@@ -1,6 +1,7 @@
 """The coupling of the logic and the loop model: packing, measures, harness edges and the benches."""
 
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,9 +15,10 @@ for folder in (ROOT, ROOT / "benches", ROOT / "benches" / "cosim", ROOT / "tests
 import logic_bench  # noqa: E402
 import rtl_loop  # noqa: E402
 import simulate  # noqa: E402
-from coupling import (BATCH_MAX, ENTRY_BITS, Controls, TemperatureRamp, pack_entry,  # noqa: E402
-                      pack_plan, unpack_entry)
-from measures import Extremes, interval_us, rises, signed_peak, toward, worst  # noqa: E402
+from coupling import (BATCH_MAX, ENTRY_BITS, Controls, LoopCoupling, TemperatureRamp,  # noqa: E402
+                      pack_entry, pack_plan, unpack_entry)
+from measures import (Extremes, gray_steps, interval_us, longest_stand, rises, signed_peak,  # noqa: E402
+                      toward, worst)
 
 PYTHON = sys.executable
 
@@ -97,6 +99,32 @@ def test_extremes_in_both_orders():
         Extremes().result()
     with pytest.raises(ValueError):
         Extremes().add(math.nan)
+
+
+def test_gray_steps_known_answers():
+    assert gray_steps([0b00, 0b01, 0b11, 0b10, 0b00]) == [1, 1, 1, 1]
+    assert gray_steps([0b00, 0b00, 0b11, 0b10]) == [0, 2, 1]
+    assert gray_steps([0b01, 0b00]) == [3]
+    assert gray_steps([0, 1, 0], bits=1) == [1, 1]
+    assert gray_steps([0b000, 0b001, 0b011, 0b010, 0b110], bits=3) == [1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("samples, bits", [([0b00], 2), ([0b00, 0b100], 2), ([0, -1], 2), ([0, None], 2),
+                                           ([True, False], 1), ([0, 1], 0)])
+def test_gray_steps_refuse_short_or_garbled_samples(samples, bits):
+    with pytest.raises(ValueError):
+        gray_steps(samples, bits)
+
+
+def test_longest_stand_in_both_orders():
+    samples = [1, 1, 0, 0, 0, 1, 2, 2]
+    assert longest_stand(samples) == 3
+    assert longest_stand(samples[::-1]) == 3
+    assert longest_stand([3, 3, 1, 1, 1, 1]) == 4
+    assert longest_stand([1, 1, 1, 1, 3, 3]) == 4
+    assert longest_stand([2]) == 1
+    with pytest.raises(ValueError):
+        longest_stand([])
 
 
 # plan and control words
@@ -247,6 +275,23 @@ def test_jobs_cover_both_ratios_and_both_ramp_directions():
     assert all(run["rate_c_per_s"] == 1e4 for run in ramps)
 
 
+def test_stop_reference_splits_a_gap_into_windows_and_a_stretch():
+    from model.parameters import nominal_parameters
+
+    for seconds, windows, stretch_s in ((40e-9, 1, 0.0), (100e-9, 4, 0.0), (30e-9, 0, 10e-9),
+                                        (1e-6, 49, 0.0), (65e-9, 2, 5e-9)):
+        coupling = LoopCoupling(None, nominal_parameters())
+        coupling.stop_reference(seconds)
+        assert (coupling.gap_windows, coupling.shift_s) == (windows, pytest.approx(stretch_s))
+    coupling = LoopCoupling(None, nominal_parameters())
+    for seconds in (20e-9, 10e-9, -1e-6):
+        with pytest.raises(ValueError):
+            coupling.stop_reference(seconds)
+    coupling.stop_reference(100e-9)
+    with pytest.raises(ValueError):
+        coupling.stop_reference(100e-9)
+
+
 # reset test count
 
 def test_reset_count_reads_its_one_line():
@@ -291,6 +336,51 @@ def test_harness_places_edges_and_flags_where_the_plan_says(tmp_path):
     assert (controls["div_p"], controls["div_ext"], controls["icp_trim"]) == (0, False, 1)
     assert controls["pfd_rst"] and controls["preset"] and controls["filt_byp"]
     assert not (controls["cp_en"] or controls["pd"] or controls["lock"] or controls["lol"])
+
+
+def race_run(tmp_path, rtl_dir=None, windows=4096, seed=1, offset_s=0.0):
+    icarus = simulate.build(tmp_path / "sim", rtl_dir=rtl_dir)
+    return simulate.run(icarus, "race_checks", tmp_path / "sim", tmp_path / "run",
+                        {"windows": windows, "seed": seed, "offset_s": offset_s})
+
+
+def test_gray_sample_with_coincident_edges(tmp_path):
+    """Every edge races, so each sample is the count before or after its ref_clk edge.
+
+    The sample then steps by 0, 1 or 2 a cycle (2 when an old value is followed by a new one) and
+    never stands for more than two samples, so the 6-cycle watchdog stays quiet.
+    """
+    result = race_run(tmp_path)
+    samples = result["samples"]
+    steps = gray_steps(samples)
+    assert len(samples) > 3000
+    assert result["races"] >= len(samples)
+    assert set(steps) == {0, 1, 2}
+    assert longest_stand(samples) == 2
+    assert abs(sum(steps) - len(steps)) <= 2
+    assert result["lol_wakes"] == 0
+
+
+def test_no_race_outside_100_ps(tmp_path):
+    result = race_run(tmp_path, windows=1024, offset_s=150e-12)
+    assert result["races"] == 0
+    assert set(gray_steps(result["samples"])) == {1}
+
+
+def test_race_just_inside_100_ps(tmp_path):
+    result = race_run(tmp_path, windows=1024, offset_s=90e-12)
+    assert result["races"] >= len(result["samples"])
+    assert set(gray_steps(result["samples"])) == {0, 1, 2}
+
+
+def test_toggle_bit_watchdog_fires_with_coincident_edges(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "toggle_bit_watchdog.patch")],
+                   cwd=copy, check=True)
+    result = race_run(tmp_path, rtl_dir=copy / "rtl")
+    assert longest_stand(result["samples"]) >= 6
+    assert result["lol_wakes"] > 0
 
 
 def test_harness_stops_when_a_wake_goes_unanswered(tmp_path):
