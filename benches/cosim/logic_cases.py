@@ -150,18 +150,35 @@ async def cold_start_n20(bench):
     await cold_start(bench, 20)
 
 
+def searches(bench):
+    """Count the band searches begun from now on (the sequencer leaving SETTLE for BAND_WAIT)."""
+    coupling = bench.coupling
+    counter = {"count": 0, "state": None}
+
+    def hook(controls):
+        state = sequencer(coupling)[0]
+        counter["count"] += counter["state"] == "SETTLE" and state == "BAND_WAIT"
+        counter["state"] = state
+
+    coupling.on_wake.append(hook)
+    return counter
+
+
 async def refused_band(bench, params, n, band):
     bench.use(params)
     coupling = bench.coupling
     await coupling.start(n)
     locks = bench.watch(lambda controls: controls.lock or controls.cp_en)
+    begun = searches(bench)
     await coupling.run(1500)
     status = await bench.status()
     error = bench.target_error(band, n)
-    print(f"  band {band} is {100 * error:+.2f}% from N f_ref at vmid, band picked {coupling.controls.band}")
+    print(f"  band {band} is {100 * error:+.2f}% from N f_ref at vmid, band picked {coupling.controls.band}, "
+          f"{begun['count']} searches")
     bench.check(status & CAL_FAIL, "cal_fail set")
     bench.check(locks["count"] == 0, "no lock and the pump never started")
     bench.check(coupling.controls.band == band, f"search ended at band {band}")
+    bench.check(begun["count"] == 2, "the search ran once more before cal_fail (auto_relock)")
 
 
 async def below_band_0(bench):
@@ -212,17 +229,30 @@ async def end_band_short(bench, short, accepted):
     bench.use(band_scaled(params, (1 - short) * 20 * params.f_ref_hz / band_at(params, 31)))
     coupling = bench.coupling
     await coupling.start(20)
+    begun = searches(bench)
     lock_us = await bench.lock(limit=1500)
     status = await bench.status()
     print(f"  band 31 at {100 * bench.target_error(31, 20):+.2f}%, band {coupling.controls.band}, "
-          f"lock {lock_us and round(lock_us, 2)} us")
+          f"lock {lock_us and round(lock_us, 2)} us, {begun['count']} searches")
     bench.check(coupling.controls.band == 31, "search ended at band 31")
     if accepted:
         bench.check(lock_us is not None, "locked")
         bench.check(not status & CAL_FAIL, "no cal_fail")
-    else:
-        bench.check(lock_us is None, "no lock")
-        bench.check(status & CAL_FAIL, "cal_fail set")
+        bench.check(begun["count"] == 1, "one search")
+        return
+    bench.check(lock_us is None, "no lock")
+    bench.check(status & CAL_FAIL, "cal_fail set")
+    bench.check(begun["count"] == 2, "the search ran once more before cal_fail (auto_relock)")
+
+    # without auto_relock the first refusal stands
+    await coupling.write("ctrl", 0x25)
+    await coupling.write("ndiv", 20)
+    begun["count"] = 0
+    lock_us = await bench.lock(limit=800)
+    status = await bench.status()
+    print(f"  without auto_relock: lock {lock_us and round(lock_us, 2)} us, {begun['count']} searches")
+    bench.check(lock_us is None and status & CAL_FAIL, "no lock and cal_fail set without auto_relock")
+    bench.check(begun["count"] == 1, "one search without auto_relock")
 
 
 async def end_band_2pct_short(bench):
@@ -342,6 +372,34 @@ async def long_gaps_in_search_n13(bench):
 
 async def long_gaps_in_search_n20(bench):
     await long_gaps_in_search(bench, 20)
+
+
+async def long_gap_without_relock(bench):
+    """With auto_relock clear, a 1 us gap in the search stops the sequence until N is written."""
+    bench.use(near_target(bench.params, 20))
+    coupling = bench.coupling
+    placed = []
+
+    def hook(controls):
+        if not placed and in_count(16)(*sequencer(coupling)):
+            placed.append(True)
+            coupling.stop_reference(LONG_GAP_S)
+
+    await coupling.start(20)
+    await coupling.write("ctrl", 0x25)
+    coupling.on_wake.append(hook)
+    starts = bench.watch(lambda controls: controls.lock or controls.cp_en)
+    await coupling.run(1500)
+    coupling.on_wake.remove(hook)
+    status = await bench.status()
+    state = sequencer(coupling)[0]
+    print(f"  gap placed {bool(placed)}, state {state}, status {status:#04x}")
+    bench.check(placed, "1000 ns gap placed in the first trial")
+    bench.check(status & LOL and status & REF_LOST and not status & CAL_FAIL, "lol and ref_lost, no cal_fail")
+    bench.check(starts["count"] == 0 and state == "STOPPED", "the sequence stops and the pump never starts")
+    await coupling.write("ndiv", 20)
+    lock_us = await bench.lock()
+    bench.check(lock_us is not None, "an ndiv write restarts it and it locks")
 
 
 # divider ratio
@@ -643,6 +701,7 @@ async def bad_register_writes(bench):
 CASES = [cold_start_n13, cold_start_n20, below_band_0, above_band_31, between_bands_nearer_0,
          between_bands_nearer_1, end_band_2pct_short, end_band_6pct_short, ndiv_out_of_range,
          gaps_in_candidates_n13, gaps_in_candidates_n20, long_gaps_in_search_n13, long_gaps_in_search_n20,
+         long_gap_without_relock,
          ndiv_forced_12, ndiv_write_in_search, ndiv_write_in_lock, heat_relock_cold_heat,
          tracker_drift_up, tracker_drift_down, bank_at_end, reference_stop, moving_phase_offset, enable_toggle,
          forced_count_one, forced_count_two, bad_register_writes]
