@@ -54,6 +54,8 @@ def main():
     for case in result["cases"]:
         verdict = "pass" if case["passed"] else "FAIL"
         print(f"case {case['name']}: {verdict} ({case['windows']} windows, {case['cpu_s']} s)")
+        for note in case["notes"]:
+            print(f"    {note}")
         for text, ok in case["checks"]:
             if not ok:
                 print(f"    missed: {text}")

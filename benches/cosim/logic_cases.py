@@ -34,10 +34,16 @@ class Bench:
         self.coupling = LoopCoupling(dut, params)
         self.results = []
         self.checks = None
+        self.notes = None
 
     def check(self, ok, text):
         self.checks.append((text, bool(ok)))
         return bool(ok)
+
+    def note(self, text):
+        """A line of the case's figures, printed by the bench under the case."""
+        self.notes.append(text)
+        print(f"  {text}", flush=True)
 
     def use(self, params):
         self.coupling.params = params
@@ -129,7 +135,7 @@ async def cold_start(bench, n):
     coupling = bench.coupling
     controls = coupling.controls
     error = bench.target_error(controls.band, n)
-    print(f"  N {n}: band {controls.band} ({100 * error:+.2f}% at vmid), lock {lock_us and round(lock_us, 2)} us")
+    bench.note(f"N {n}: band {controls.band} ({100 * error:+.2f}% at vmid), lock {lock_us and round(lock_us, 2)} us")
     bench.check(abs(error) <= ACCEPT, "band within 3.1% of N f_ref at vmid")
     bench.check(lock_us is not None and lock_us <= 20.0, "lock within 20 us of reset release")
     await coupling.run(HOLD)
@@ -173,7 +179,7 @@ async def refused_band(bench, params, n, band):
     await coupling.run(1500)
     status = await bench.status()
     error = bench.target_error(band, n)
-    print(f"  band {band} is {100 * error:+.2f}% from N f_ref at vmid, band picked {coupling.controls.band}, "
+    bench.note(f"band {band} is {100 * error:+.2f}% from N f_ref at vmid, band picked {coupling.controls.band}, "
           f"{begun['count']} searches")
     bench.check(status & CAL_FAIL, "cal_fail set")
     bench.check(locks["count"] == 0, "no lock and the pump never started")
@@ -210,7 +216,7 @@ async def between_bands(bench, nearer):
         picks.append(coupling.controls.band)
         bench.check(lock_us is not None and not status & CAL_FAIL,
                     f"locked with no cal_fail from phase {index}")
-    print(f"  band 0 at {100 * bench.target_error(0, 13):+.2f}%, band 1 at "
+    bench.note(f"band 0 at {100 * bench.target_error(0, 13):+.2f}%, band 1 at "
           f"{100 * bench.target_error(1, 13):+.2f}%, bands picked {picks}")
     missed = [index for index, band in enumerate(picks) if band != nearer]
     bench.check(not missed, f"band {nearer} picked from every phase (not from phases {missed})")
@@ -232,7 +238,7 @@ async def end_band_short(bench, short, accepted):
     begun = searches(bench)
     lock_us = await bench.lock(limit=1500)
     status = await bench.status()
-    print(f"  band 31 at {100 * bench.target_error(31, 20):+.2f}%, band {coupling.controls.band}, "
+    bench.note(f"band 31 at {100 * bench.target_error(31, 20):+.2f}%, band {coupling.controls.band}, "
           f"lock {lock_us and round(lock_us, 2)} us, {begun['count']} searches")
     bench.check(coupling.controls.band == 31, "search ended at band 31")
     if accepted:
@@ -250,7 +256,7 @@ async def end_band_short(bench, short, accepted):
     begun["count"] = 0
     lock_us = await bench.lock(limit=800)
     status = await bench.status()
-    print(f"  without auto_relock: lock {lock_us and round(lock_us, 2)} us, {begun['count']} searches")
+    bench.note(f"without auto_relock: lock {lock_us and round(lock_us, 2)} us, {begun['count']} searches")
     bench.check(lock_us is None and status & CAL_FAIL, "no lock and cal_fail set without auto_relock")
     bench.check(begun["count"] == 1, "one search without auto_relock")
 
@@ -312,7 +318,7 @@ async def gap_run(bench, n, seconds, place, label):
     status = await bench.status()
     band = coupling.controls.band
     error = bench.target_error(band, n)
-    print(f"  N {n}, {1e9 * seconds:.0f} ns gap {label} at {placed[0][:2] if placed else 'never'}: "
+    bench.note(f"N {n}, {1e9 * seconds:.0f} ns gap {label} at {placed[0][:2] if placed else 'never'}: "
           f"band {band} ({100 * error:+.2f}%), lock {lock_us and round(lock_us, 2)} us, "
           f"lol {bool(status & LOL)}")
     bench.check(placed, f"{1e9 * seconds:.0f} ns gap placed {label} at N {n}")
@@ -393,7 +399,7 @@ async def long_gap_without_relock(bench):
     coupling.on_wake.remove(hook)
     status = await bench.status()
     state = sequencer(coupling)[0]
-    print(f"  gap placed {bool(placed)}, state {state}, status {status:#04x}")
+    bench.note(f"gap placed {bool(placed)}, state {state}, status {status:#04x}")
     bench.check(placed, "1000 ns gap placed in the first trial")
     bench.check(status & LOL and status & REF_LOST and not status & CAL_FAIL, "lol and ref_lost, no cal_fail")
     bench.check(starts["count"] == 0 and state == "STOPPED", "the sequence stops and the pump never starts")
@@ -484,7 +490,7 @@ async def heat_relock_cold_heat(bench):
     await heat(bench, COLD_C, HOT_C, HEAT_WINDOWS)
     second = coupling.controls.bank
     status = await bench.status()
-    print(f"  bank after the first heat {first}, at the relock {recentred}, after the second {second}")
+    bench.note(f"bank after the first heat {first}, at the relock {recentred}, after the second {second}")
     bench.check(first < coupling.params.bank_mid, "the first heat steps the bank")
     bench.check(recentred == coupling.params.bank_mid, "bank back at mid-code for the cold relock")
     bench.check(relocked, "relocks cold")
@@ -538,7 +544,7 @@ async def tracker_by_window(bench, drift):
     cooling = list(steps)
     low, high = extremes.result()
     params = coupling.params
-    print(f"  drift {100 * drift:+.1f}%: steps heating {heating}, cooling {cooling}, "
+    bench.note(f"drift {100 * drift:+.1f}%: steps heating {heating}, cooling {cooling}, "
           f"vctrl {low:.3f} to {high:.3f} V")
     wrong = [(step, flag) for step, flag in heating + cooling if TOWARD.get(flag) != step]
     bench.check(len(heating) >= 2 and len(cooling) >= 2, "the bank steps while heating and while cooling")
@@ -572,7 +578,7 @@ async def bank_at_end(bench):
         await coupling.run(200)
         status = await bench.status()
     held = coupling.controls.bank
-    print(f"  code 0 reached {reached}, then {held}, status {status:#04x}, steps {len(steps)}")
+    bench.note(f"code 0 reached {reached}, then {held}, status {status:#04x}, steps {len(steps)}")
     bench.check(reached, "code runs down to 0")
     bench.check(status & WIN_HI, "win_hi still asserted at code 0")
     bench.check(status & TRACK_LIMIT, "track_limit set")
@@ -593,7 +599,7 @@ async def reference_stop(bench):
     lol_at = coupling.time_ps("lol_time")
     seen = lol_at > last_ref
     delay_us = interval_us(last_ref, lol_at) if seen else None
-    print(f"  lol {None if delay_us is None else round(1e3 * delay_us, 1)} ns after the last ref_clk rise")
+    bench.note(f"lol {None if delay_us is None else round(1e3 * delay_us, 1)} ns after the last ref_clk rise")
     bench.check(seen and delay_us <= 0.2, "lol within 0.2 us of the last ref_clk rise")
     bench.check(not coupling.controls.cp_en and not coupling.controls.lock, "pump stopped, lock clear")
     relocked = await coupling.wait_for(lambda controls: controls.lock, LOCK_LIMIT)
@@ -614,10 +620,14 @@ async def moving_phase_offset(bench):
         coupling.skew_s = min(coupling.skew_s + coupling.period_s / windows, coupling.period_s)
 
     coupling.before.append(slide)
+    races = coupling.races
     await coupling.run(windows)
+    races = coupling.races - races
     coupling.before.remove(slide)
     status = await bench.status()
     coupling.skew_s = 0.0
+    bench.note(f"{races} synchroniser bits resolved at random over {windows} windows")
+    bench.check(races > 0, "edges met at a first synchroniser flop within 100 ps")
     bench.check(unlocked["count"] == 0, "lock held at every wake")
     bench.check(not status & (LOL | REF_LOST), "no lol, no ref_lost")
 
@@ -723,6 +733,7 @@ async def logic_bench(dut):
         print(f"case {name}", flush=True)
         bench.use(params)
         bench.checks = []
+        bench.notes = []
         coupling = bench.coupling
         coupling.reference, coupling.skew_s = True, 0.0
         coupling.bad_bank_wakes = 0
@@ -734,7 +745,7 @@ async def logic_bench(dut):
         coupling.force_ndiv(None)
         if coupling.bad_bank_wakes:
             bench.check(False, "bank word is a thermometer code")
-        bench.results.append({"name": name, "checks": bench.checks,
+        bench.results.append({"name": name, "checks": bench.checks, "notes": bench.notes,
                               "passed": bool(bench.checks) and all(ok for _, ok in bench.checks),
                               "windows": coupling.cycle - windows,
                               "cpu_s": round(time.process_time() - began, 2)})
