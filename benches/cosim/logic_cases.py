@@ -305,11 +305,20 @@ async def gap_run(bench, n, seconds, place, label):
     """
     coupling = bench.coupling
     placed = []
+    # refused windows, where the logic counts them (the logic before refusal has no such count)
+    logic = coupling.dut.dut.u_sequencer
+    counter = getattr(logic, "refusals", None) if hasattr(logic, "refusals") else None
+    refused = {"count": 0, "last": None}
 
     def hook(controls):
         if not placed and place(*sequencer(coupling)):
             placed.append(sequencer(coupling))
             coupling.stop_reference(seconds)
+        if counter is not None and counter.value.is_resolvable:
+            value = counter.value.to_unsigned()
+            if refused["last"] is not None:
+                refused["count"] += max(value - refused["last"], 0)
+            refused["last"] = value
 
     coupling.on_wake.append(hook)
     await coupling.start(n)
@@ -319,8 +328,8 @@ async def gap_run(bench, n, seconds, place, label):
     band = coupling.controls.band
     error = bench.target_error(band, n)
     bench.note(f"N {n}, {1e9 * seconds:.0f} ns gap {label} at {placed[0][:2] if placed else 'never'}: "
-          f"band {band} ({100 * error:+.2f}%), lock {lock_us and round(lock_us, 2)} us, "
-          f"lol {bool(status & LOL)}")
+               f"band {band} ({100 * error:+.2f}%), lock {lock_us and round(lock_us, 2)} us, "
+               f"lol {bool(status & LOL)}, windows refused {refused['count'] if counter is not None else 'not counted'}")
     bench.check(placed, f"{1e9 * seconds:.0f} ns gap placed {label} at N {n}")
     bench.check(lock_us is not None and not status & CAL_FAIL,
                 f"locks with no cal_fail after a {1e9 * seconds:.0f} ns gap {label} at N {n}")
