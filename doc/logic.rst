@@ -297,6 +297,6 @@ A reference gap is the time between the two ref_clk rises around it, so a 100 ns
    * - moving_phase_offset
      - fb_clk slides through one reference period over 10,000 windows in lock with no lol, and some synchroniser bits resolve at random on the way.
 
-In the final run (the gaps-and-races logic bench record in doc/records) every one of the 27 cases passed. The 40 ns gaps locked at 11.56 to 15.56 us from reset release with no refused window and no lol. Each 100 ns gap had its window refused once and counted again, without lol, and locked at 17.06 to 18.34 us. The 140 ns gaps were caught by the watchdog and relocked at 18.6 to 26.3 us. The 1 us gaps relocked at 17.8 to 29.1 us from reset release, each counted from before the gap, so the lock time's limit, which is for a start without gaps, does not apply to them. On the logic as it was before these changes, all four gap cases fail. The 140 ns gap in the near-target count ends in cal_fail at both N, no 1 us gap raises lol, and the 1 us gap in the first trial at N = 20 ends in cal_fail (the old-logic gap record in doc/records).
+In the final run (the gaps-and-races logic bench record in doc/records) every one of the 27 cases passed. The 40 ns gaps locked at 11.56 to 15.56 us from reset release with no refused window and no lol. Each 100 ns gap had its window refused once and counted again, without lol, and locked at 17.06 to 18.34 us. The 140 ns gaps were caught by the watchdog and relocked at 18.6 to 26.3 us. The 1 us gaps relocked 17.8 to 29.1 us after reset release, a time that holds the gap and a second sequence after it, while the lock-time row is measured without gaps (the model bench). On the logic as it was before these changes, every gap case fails. The 140 ns gap in the near-target count ends in cal_fail at both N, no 1 us gap raises lol, and the 1 us gap in the first trial at N = 20 ends in cal_fail (the old-logic gap record in doc/records).
 
 Two planted faults must fail this bench, tests/faults/tracker_wrong_way.patch (a tracker that steps away from the window) and tests/faults/toggle_bit_watchdog.patch (a toggle bit in place of the 2-bit Gray count). The records of each fault's run on a patched copy are in doc/records.
