@@ -180,7 +180,7 @@ async def refused_band(bench, params, n, band):
     status = await bench.status()
     error = bench.target_error(band, n)
     bench.note(f"band {band} is {100 * error:+.2f}% from N f_ref at vmid, band picked {coupling.controls.band}, "
-          f"{begun['count']} searches")
+               f"{begun['count']} searches")
     bench.check(status & CAL_FAIL, "cal_fail set")
     bench.check(locks["count"] == 0, "no lock and the pump never started")
     bench.check(coupling.controls.band == band, f"search ended at band {band}")
@@ -217,7 +217,7 @@ async def between_bands(bench, nearer):
         bench.check(lock_us is not None and not status & CAL_FAIL,
                     f"locked with no cal_fail from phase {index}")
     bench.note(f"band 0 at {100 * bench.target_error(0, 13):+.2f}%, band 1 at "
-          f"{100 * bench.target_error(1, 13):+.2f}%, bands picked {picks}")
+               f"{100 * bench.target_error(1, 13):+.2f}%, bands picked {picks}")
     missed = [index for index, band in enumerate(picks) if band != nearer]
     bench.check(not missed, f"band {nearer} picked from every phase (not from phases {missed})")
 
@@ -239,7 +239,7 @@ async def end_band_short(bench, short, accepted):
     lock_us = await bench.lock(limit=1500)
     status = await bench.status()
     bench.note(f"band 31 at {100 * bench.target_error(31, 20):+.2f}%, band {coupling.controls.band}, "
-          f"lock {lock_us and round(lock_us, 2)} us, {begun['count']} searches")
+               f"lock {lock_us and round(lock_us, 2)} us, {begun['count']} searches")
     bench.check(coupling.controls.band == 31, "search ended at band 31")
     if accepted:
         bench.check(lock_us is not None, "locked")
@@ -307,7 +307,7 @@ async def gap_run(bench, n, seconds, place, label):
     placed = []
     # refused windows, where the logic counts them (the logic before refusal has no such count)
     logic = coupling.dut.dut.u_sequencer
-    counter = getattr(logic, "refusals", None) if hasattr(logic, "refusals") else None
+    counter = getattr(logic, "refusals", None)
     refused = {"count": 0, "last": None}
 
     def hook(controls):
@@ -554,7 +554,7 @@ async def tracker_by_window(bench, drift):
     low, high = extremes.result()
     params = coupling.params
     bench.note(f"drift {100 * drift:+.1f}%: steps heating {heating}, cooling {cooling}, "
-          f"vctrl {low:.3f} to {high:.3f} V")
+               f"vctrl {low:.3f} to {high:.3f} V")
     wrong = [(step, flag) for step, flag in heating + cooling if TOWARD.get(flag) != step]
     bench.check(len(heating) >= 2 and len(cooling) >= 2, "the bank steps while heating and while cooling")
     bench.check(not wrong, f"every step is one unit toward the window from the flag held (not {wrong})")
