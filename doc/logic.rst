@@ -40,7 +40,7 @@ Reset, an accepted ndiv write and a rise of enable all send the sequencer back t
      - until the next restart
      - preset falls and cp_en rises, and pfd_rst falls half a cycle later on the falling edge of ref_clk, so that the PFD's first comparison pairs the right edges for any error under 10 ns. The lock detector and the tracker work here.
 
-With band_override set the search is skipped and the sequence goes from settle straight to filter with the band register. A bad N leaves the sequencer in a failed state with cal_fail set and the pump off until the next restart, so lock is never declared. A refused end band does the same, except that with auto_relock set the whole sequence first runs once more from a short settle, and cal_fail stands only if the second search fails too. A search that cannot succeed therefore still ends in cal_fail, one search later (about 8 us). The retry is armed again by every restart and by every loss of lock or of the reference.
+With band_override set the search is skipped and the sequence goes from settle straight to filter with the band register. A bad N leaves the sequencer in a failed state with cal_fail set and the pump off until the next restart, so lock is never declared. A refused end band does the same, except that with auto_relock set the whole sequence first runs once more from a short settle, and cal_fail stands only if the second search fails too. A search that cannot succeed therefore still ends in cal_fail, one search later (394 to 466 cycles, 7.9 to 9.3 us, without a tie-break). The retry is armed again by every restart and by every loss of lock or of the reference.
 
 Settle after power-up
 ~~~~~~~~~~~~~~~~~~~~~
@@ -63,7 +63,7 @@ An end band is accepted when its count is within 2 of 64. For example, a band 2%
 Refused count windows
 ~~~~~~~~~~~~~~~~~~~~~
 
-A reference gap inside a count window stretches the window in time while fb_clk keeps running, so the band reads fast. A gap long enough to stall the reference Gray count for 6 fb_clk cycles is caught by the watchdog (see Lost reference), but a shorter one is not. For example, at N = 20 a band with a true count of 63 reads 67 after a 100 ns gap (ref_clk rises 100 ns apart), is judged fast, and the search can end on two bands 3 counts off.
+A reference gap inside a count window stretches the window in time while fb_clk keeps running, so the band reads fast. A gap long enough to stall the reference Gray count for 6 fb_clk cycles is caught by the watchdog (see Lost reference), but a shorter one is not. For example, at N = 20 a band with a true count of 63 reads 4 edges high (67) after a 100 ns gap (ref_clk rises 100 ns apart), is judged fast, and the search can end on two bands 3 counts off.
 
 The sequencer therefore keeps the last cycle's fb_clk total and refuses a count window in which one reference cycle adds more than 3 edges. The search never sees fb_clk above 133 MHz, which is 2.7 edges a cycle, and a first-flop capture on either side of an edge moves a sample by one edge at most, so a correct count never trips the rule. The window runs from its mark through the count, and through pick and the extension in a tie-break. A refused window is not used, and the same band is counted again after the 8-cycle wait (over 128 cycles in a tie-break). The fourth refused window in one search fails it, as a refused end band does, so a reference full of short gaps ends in cal_fail rather than searching for ever.
 
@@ -297,6 +297,6 @@ A reference gap is the time between the two ref_clk rises around it, so a 100 ns
    * - moving_phase_offset
      - fb_clk slides through one reference period over 10,000 windows in lock with no lol, and some synchroniser bits resolve at random on the way.
 
-In the final run (the gaps-and-races logic bench record in doc/records) every one of the 27 cases passed. The 40 ns gaps locked at 11.56 to 15.56 us from reset release with no refused window and no lol. Each 100 ns gap had its window refused once and counted again, without lol, and locked at 17.06 to 18.34 us. The 140 ns gaps were caught by the watchdog and relocked at 18.6 to 26.3 us. The 1 us gaps relocked 17.8 to 29.1 us after reset release, a time that holds the gap and a second sequence after it, while the lock-time row is measured without gaps (the model bench). On the logic as it was before these changes, every gap case fails. The 140 ns gap in the near-target count ends in cal_fail at both N, no 1 us gap raises lol, and the 1 us gap in the first trial at N = 20 ends in cal_fail (the old-logic gap record in doc/records).
+In the final run (the gaps-and-races logic bench record in doc/records) every one of the 27 cases passed. The 40 ns gaps locked at 11.56 to 15.56 us from reset release with no refused window and no lol. Each 100 ns gap had its window refused once and counted again, without lol, and locked at 17.06 to 18.34 us. The 140 ns gaps were caught by the watchdog and relocked at 18.6 to 26.3 us. The 1 us gaps relocked 17.8 to 29.1 us after reset release, a time that holds the gap and a second sequence after it, while the lock-time row is measured without gaps (the model bench). On the logic as it was before these changes, every gap case fails. There the 140 ns gap in the near-target count ends without lock on the band below it (4.7% off) at both N, no 1 us gap raises lol, and the 1 us gap in the first trial at N = 20 ends without lock on band 15 (the old-logic gap record in doc/records).
 
 Two planted faults must fail this bench, tests/faults/tracker_wrong_way.patch (a tracker that steps away from the window) and tests/faults/toggle_bit_watchdog.patch (a toggle bit in place of the 2-bit Gray count). The records of each fault's run on a patched copy are in doc/records.
