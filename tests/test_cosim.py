@@ -376,7 +376,7 @@ def test_race_just_inside_100_ps(tmp_path):
 def test_toggle_bit_watchdog_fires_with_coincident_edges(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "toggle_bit_watchdog.patch")],
+    subprocess.run(["git", "apply", "-p1", str(ROOT / "tests" / "faults" / "toggle_bit_watchdog.patch")],
                    cwd=copy, check=True)
     result = race_run(tmp_path, rtl_dir=copy / "rtl")
     assert longest_stand(result["samples"]) >= 6
