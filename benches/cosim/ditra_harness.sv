@@ -66,7 +66,6 @@ module ditra_harness #(
   logic [8:0]           forced_count = '0;
   logic                 force_ndiv = 1'b0;
   logic [4:0]           forced_ndiv = '0;
-  logic                 race_enable = 1'b1;
   int                   race_seed = 1;
 
   // Python wakes on each change
@@ -148,7 +147,7 @@ module ditra_harness #(
     first_flop_race #(.WIDTH(width)) name ( \
       .clk(path.clk), .rst_n(path.rst_n), .d(path.d), .racing(), .done()); \
     always @(name.done) \
-      if (race_enable && name.racing != '0) begin \
+      if (name.racing != '0) begin \
         path.meta = (path.meta & ~name.racing) | (width'($random(race_seed)) & name.racing); \
         races += $countones(name.racing); \
       end
