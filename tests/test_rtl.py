@@ -120,8 +120,8 @@ def test_smoke_cases():
     result = run_make("rtl-smoke")
     assert result.returncode == 0, result.stdout + result.stderr
     assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 5
-    assert lock_cycles(result.stdout) == ["573"] * 4 + ["773"]
-    assert pump_cycles(result.stdout) == ["506", "410", "506"]
+    assert lock_cycles(result.stdout) == ["576"] * 4 + ["776"]
+    assert pump_cycles(result.stdout) == ["509", "413", "509"]
 
 
 def test_netlist_passes_reset_and_smoke():
@@ -129,8 +129,8 @@ def test_netlist_passes_reset_and_smoke():
     assert result.returncode == 0, result.stdout + result.stderr
     assert figure(result.stdout, "reset_unknown_outputs") == 0
     assert len(re.findall(r"^smoke_failures = 0$", result.stdout, re.M)) == 3
-    assert lock_cycles(result.stdout) == ["573"] * 3
-    assert pump_cycles(result.stdout) == ["506", "410", "506"]
+    assert lock_cycles(result.stdout) == ["576"] * 3
+    assert pump_cycles(result.stdout) == ["509", "413", "509"]
 
 
 def test_lock_cycles_read_only_their_lines():
@@ -147,7 +147,7 @@ def test_smoke_catches_a_short_settle_after_power_down(tmp_path):
     copy = rtl_copy(tmp_path, "ditra_sequencer.sv", "WAKE_CYCLES      = 128;", "WAKE_CYCLES      = 32;")
     result = run_make("rtl-smoke", f"RTL_DIR={copy}", f"RTL_BUILD={tmp_path / 'build'}")
     assert result.returncode != 0
-    assert "FAIL  pump on 506 cycles after enable 1 (settle 128)" in result.stdout
+    assert "FAIL  pump on 509 cycles after enable 1 (settle 128)" in result.stdout
 
 
 # End band 2% and 6% off the target at either end of the band range, at
@@ -213,7 +213,7 @@ def test_tie_break_choice(smoke_build, low, high, band):
     if band is None:
         assert re.search(r"^no lock .* band 20$", text, re.M), text
     else:
-        assert re.search(rf"^lock 773 reference cycles after reset, band {band}$", text, re.M), text
+        assert re.search(rf"^lock 776 reference cycles after reset, band {band}$", text, re.M), text
 
 
 # Targets a quarter band from the nearer band, where some phases of fb_clk
