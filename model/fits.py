@@ -117,13 +117,36 @@ def fit_vctrl_node(frequency_hz, impedance_ohm, tolerance=0.05):
     return {"r_ohm": r, "c1_f": c1, "c2_f": c2}
 
 
+def _tuning_points(vctrl, frequency, middle, vmid_v, where):
+    """f / f_mid at each measured vctrl of one band, vmid included, checked to rise."""
+    order = numpy.argsort(vctrl)
+    vctrl, ratio = vctrl[order], frequency[order] / middle
+    if numpy.any(numpy.diff(vctrl) < 1e-6):
+        raise FitError(f"oscillator: {where} has repeated vctrl points")
+    below, above = int(numpy.sum(vctrl < vmid_v)), int(numpy.sum(vctrl > vmid_v))
+    if below < 2 or above < 2:
+        raise FitError(f"oscillator: {where} needs two or more vctrl points on each side of vmid, "
+                       f"has {below} below and {above} above")
+    knots = numpy.insert(vctrl, below, vmid_v)
+    ratio = numpy.insert(ratio, below, 1.0)
+    falls = numpy.flatnonzero(numpy.diff(ratio) <= 0)
+    if falls.size:
+        k = falls[0]
+        raise FitError(f"oscillator: {where} does not rise from {knots[k]:.4g} to {knots[k + 1]:.4g} V "
+                       f"({ratio[k]:.6g} to {ratio[k + 1]:.6g} of f at vmid)")
+    return knots, ratio
+
+
 def fit_oscillator(temperature_c, band, vctrl_v, bank, f_hz, vmid_v, bank_mid=24, bands=BANDS):
-    """Band table, Kvco/f, curvature and unit steps at each temperature from oscillator points.
+    """Band table, tuning curves and unit steps at each temperature from oscillator points.
 
     Each row is one measured point. At every temperature the band anchors (bank at mid-code,
     vctrl at vmid) must include bands 0 and bands - 1; the others are interpolated in log
-    frequency. A tuning band is one with two or more other vctrl values at mid-code, and each
-    needs at least one code on each side of mid-code at vmid for the unit steps.
+    frequency. A tuning band is one with vctrl points other than vmid at mid-code, two or more
+    on each side, at the same vctrl in every tuning band and at every temperature. Its curve is
+    kept as measured, f / f_mid at each point, and the model runs the monotone cubic through it,
+    so the frequency must rise at every step. Each tuning band also needs at least one code on
+    each side of mid-code at vmid for the unit steps.
     """
     temperature = _vector("temperature_c", temperature_c)
     columns = [_vector(name, values) for name, values in
@@ -138,8 +161,9 @@ def fit_oscillator(temperature_c, band, vctrl_v, bank, f_hz, vmid_v, bank_mid=24
     at_vmid = numpy.abs(vctrl - vmid_v) < 1e-6
     at_mid = bank == bank_mid
 
-    result = {name: [] for name in ("temperatures_c", "band_f_hz", "tuning_band", "kvco_over_f_per_v",
-                                    "tuning_curvature_per_v2", "unit_step_below", "unit_step_above")}
+    result = {name: [] for name in ("temperatures_c", "band_f_hz", "tuning_band", "tuning_vctrl_v", "tuning_ratio",
+                                    "unit_step_below", "unit_step_above")}
+    knots = None
     for value in numpy.unique(temperature):
         here = temperature == value
 
@@ -159,14 +183,15 @@ def fit_oscillator(temperature_c, band, vctrl_v, bank, f_hz, vmid_v, bank_mid=24
         tuned = []
         for code in numpy.unique(band[here & at_mid & ~at_vmid]).astype(int):
             points = here & at_mid & ~at_vmid & (band == code)
-            if points.sum() < 2:
-                continue
             if code not in middle:
                 raise FitError(f"oscillator: band {code} has no point at vmid at {value:g} C")
-            offset = vctrl[points] - vmid_v
-            ratio = frequency[points] / middle[code] - 1
-            design = numpy.column_stack((offset, offset**2))
-            (gain, curvature), *_ = numpy.linalg.lstsq(design, ratio, rcond=None)
+            where = f"band {code} at {value:g} C"
+            found, ratio = _tuning_points(vctrl[points], frequency[points], middle[code], vmid_v, where)
+            if knots is None:
+                knots = found
+            elif found.size != knots.size or numpy.max(numpy.abs(found - knots)) > 1e-6:
+                raise FitError(f"oscillator: {where} is measured at {found.round(4).tolist()} V, "
+                               f"not at {knots.round(4).tolist()} V as the first tuning band")
 
             steps = []
             for side in (bank < bank_mid, bank > bank_mid):
@@ -176,19 +201,19 @@ def fit_oscillator(temperature_c, band, vctrl_v, bank, f_hz, vmid_v, bank_mid=24
                 units = bank[chosen] - bank_mid
                 logs = numpy.log(frequency[chosen] / middle[code])
                 steps.append(float(1 - math.exp(numpy.dot(units, logs) / numpy.dot(units, units))))
-            tuned.append((int(code), float(gain), float(curvature), *steps))
+            tuned.append((int(code), [float(x) for x in ratio], *steps))
         if not tuned:
             raise FitError(f"oscillator: no tuning band at {value:g} C")
 
         result["temperatures_c"].append(float(value))
         result["tuning_band"].append([row[0] for row in tuned])
-        result["kvco_over_f_per_v"].append([row[1] for row in tuned])
-        result["tuning_curvature_per_v2"].append([row[2] for row in tuned])
-        result["unit_step_below"].append([row[3] for row in tuned])
-        result["unit_step_above"].append([row[4] for row in tuned])
+        result["tuning_ratio"].append([row[1] for row in tuned])
+        result["unit_step_below"].append([row[2] for row in tuned])
+        result["unit_step_above"].append([row[3] for row in tuned])
 
     if len({len(row) for row in result["tuning_band"]}) != 1:
         raise FitError("oscillator: every temperature needs the same number of tuning bands")
+    result["tuning_vctrl_v"] = [float(vmid_v) if abs(v - vmid_v) < 1e-6 else float(v) for v in knots]
     return result
 
 

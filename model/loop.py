@@ -70,7 +70,6 @@ class SampledLoop:
         self._matrices = {}
         self._window_key = None
         self._tuning_key = None
-        self._polynomial_key = None
         self._fixed_decay = math.exp(-self.period_s / params.fixed_filter_tau_s)
         self._pending_shift = 0.0
         self._fixed_offset = 0.0
@@ -204,27 +203,15 @@ class SampledLoop:
 
     def _frequency(self, vf):
         """Oscillator frequency and its slope against vf."""
-        temperature = self.temperature_c
-        key = (self._band, self.bank, temperature)
+        key = (self._band, self.bank, self.temperature_c)
         if key != self._tuning_key:
-            codes = key[:2]
-            if codes != self._polynomial_key:
-                self._polynomials = self.oscillator.polynomials(self._band, self.bank)
-                self._polynomial_key = codes
-            (b2, b1, b0), (g2, g1, g0), (c2, c1, c0) = self._polynomials
-            t = min(max(temperature, self.oscillator.low_c), self.oscillator.high_c)
-            p = self.params
-            self._tuning = (math.exp((b2 * t + b1) * t + b0), (g2 * t + g1) * t + g0,
-                            (c2 * t + c1) * t + c0, p.tuning_low_v, p.tuning_high_v, p.vmid_v)
+            self._tuning = self.oscillator.law(*key)
             self._tuning_key = key
-        base, gain, curvature, low, high, vmid = self._tuning
+        frequency, slope = self._tuning.at(vf)
         if self._fixed_offset:
-            base *= math.exp(self._fixed_offset)
-        if vf <= low or vf >= high:
-            offset = min(max(vf, low), high) - vmid
-            return base * (1 + offset * (gain + curvature * offset)), 0.0
-        offset = vf - vmid
-        return base * (1 + offset * (gain + curvature * offset)), base * (gain + 2 * curvature * offset)
+            scale = math.exp(self._fixed_offset)
+            return frequency * scale, slope * scale
+        return frequency, slope
 
     def matrices(self, length_s, preset):
         key = (length_s, preset, self._band)

@@ -43,8 +43,9 @@ class LoopParameters:
     temperatures_c: list
     band_f_hz: list
     tuning_band: list
-    kvco_over_f_per_v: list
-    tuning_curvature_per_v2: list
+    # f / f(vmid) at mid-code in each tuning band, one row per temperature, at the vctrl knots
+    tuning_vctrl_v: list
+    tuning_ratio: list
     unit_step_below: list
     unit_step_above: list
     bank_units: int
@@ -208,6 +209,26 @@ def _vtoi(params):
             raise ValueError("vtoi_doublet_tau_s must fall in every band, slowest doublet first")
 
 
+def _tuning_curves(params, count, points):
+    knots = params.tuning_vctrl_v
+    size = _axis("tuning_vctrl_v", knots)
+    if size < 3 or knots[0] >= params.vmid_v or knots[-1] <= params.vmid_v:
+        raise ValueError("tuning_vctrl_v needs three or more knots, with vmid_v inside them")
+    middle = min(range(size), key=lambda index: abs(knots[index] - params.vmid_v))
+    if abs(knots[middle] - params.vmid_v) > 1e-6:
+        raise ValueError("tuning_vctrl_v must hold vmid_v as a knot")
+    ratios = params.tuning_ratio
+    if not isinstance(ratios, (list, tuple)) or len(ratios) != count:
+        raise ValueError(f"tuning_ratio needs {count} rows, one per temperature")
+    for row in ratios:
+        _table("tuning_ratio", row, points, size)
+        for curve in row:
+            if abs(curve[middle] - 1) > 1e-9:
+                raise ValueError("tuning_ratio must be 1 at vmid_v")
+            if min(curve) <= 0 or any(b <= a for a, b in zip(curve, curve[1:])):
+                raise ValueError("tuning_ratio must be positive and rise with vctrl in every band")
+
+
 def validate(params):
     """Raise ValueError on any missing, non-finite or inconsistent field."""
     for item in dataclasses.fields(params):
@@ -255,9 +276,9 @@ def validate(params):
     points = len(params.tuning_band[0]) if params.tuning_band else 0
     if points < 1:
         raise ValueError("tuning_band needs at least one band per temperature")
-    for name in ("tuning_band", "kvco_over_f_per_v", "tuning_curvature_per_v2", "unit_step_below",
-                 "unit_step_above"):
+    for name in ("tuning_band", "unit_step_below", "unit_step_above"):
         _table(name, getattr(params, name), count, points)
+    _tuning_curves(params, count, points)
     for row in params.tuning_band:
         if any(not 0 <= band < BANDS or band != int(band) for band in row):
             raise ValueError("tuning_band holds band numbers 0 to 31")
@@ -331,8 +352,8 @@ def nominal_parameters(drift=-0.084, unit_step=0.012):
         temperatures_c=temperatures,
         band_f_hz=[[f * scale(t) for f in base] for t in temperatures],
         tuning_band=[[4, 16] for _ in temperatures],
-        kvco_over_f_per_v=[[0.15, 0.15] for _ in temperatures],
-        tuning_curvature_per_v2=[[0.0, 0.0] for _ in temperatures],
+        tuning_vctrl_v=[0.45, 0.9, 1.35],
+        tuning_ratio=[[[1 - 0.15 * 0.45, 1.0, 1 + 0.15 * 0.45] for _ in range(2)] for _ in temperatures],
         unit_step_below=[[unit_step, unit_step] for _ in temperatures],
         unit_step_above=[[unit_step, unit_step] for _ in temperatures],
         bank_units=48,

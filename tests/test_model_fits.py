@@ -133,26 +133,39 @@ def test_node_rejects_other_networks_and_garbled_input():
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TUNING = (4, 16)
+TUNING_VCTRL = (0.45, 0.65, 1.15, 1.35)
+
+
+def ring(vctrl, temperature=27.0):
+    """A known tuning curve, f = a + b v + c v^3 over its value at 0.9 V, steeper when cold."""
+    b = 0.1 - 0.0001 * (temperature - 27)
+
+    def f(v):
+        return 0.87 + b * v + 0.05 * v**3
+
+    return f(vctrl) / f(0.9)
+
+
+def ring_slope(vctrl, temperature=27.0):
+    b = 0.1 - 0.0001 * (temperature - 27)
+    return (b + 0.15 * vctrl**2) / (0.87 + b * vctrl + 0.05 * vctrl**3)
 
 
 def truth(temperature, band, vctrl, bank):
-    """Known oscillator: 3.2% per band, Kvco/f and curvature by temperature, unequal unit steps."""
-    gain = 0.15 + 0.0002 * temperature
-    curvature = -0.03
-    offset = vctrl - 0.9
+    """Known oscillator: 3.2% per band, the ring's tuning by temperature, unequal unit steps."""
     base = 490e6 * 1.033**band * (1 - 0.0005 * (temperature - 27))
     units = bank - 24
     step = 0.011 if units < 0 else 0.0095
-    return base * (1 - step) ** units * (1 + gain * offset + curvature * offset**2)
+    return base * (1 - step) ** units * ring(vctrl, temperature)
 
 
-def oscillator_points(anchors=(0, 8, 16, 24, 31), codes=(0, 48), drop=None):
+def oscillator_points(anchors=(0, 8, 16, 24, 31), codes=(0, 48), drop=None, tuning_vctrl=TUNING_VCTRL):
     rows = []
     for temperature in TEMPERATURES:
         for band in sorted(set(anchors) | set(TUNING)):
             rows.append((temperature, band, 0.9, 24))
         for band in TUNING:
-            for vctrl in (0.45, 1.35):
+            for vctrl in tuning_vctrl:
                 rows.append((temperature, band, vctrl, 24))
             for bank in codes:
                 rows.append((temperature, band, 0.9, bank))
@@ -161,13 +174,22 @@ def oscillator_points(anchors=(0, 8, 16, 24, 31), codes=(0, 48), drop=None):
     return (*columns, numpy.array([truth(*row) for row in rows]))
 
 
+def fitted_oscillator(low=0.45, high=1.35, **changes):
+    from model.oscillator import Oscillator
+
+    params = nominal_parameters().replace(**fits.fit_oscillator(*oscillator_points(**changes), vmid_v=0.9),
+                                          tuning_low_v=low, tuning_high_v=high)
+    return params, Oscillator(params)
+
+
 def test_oscillator_recovers_known_tuning():
     result = fits.fit_oscillator(*oscillator_points(), vmid_v=0.9)
     assert result["temperatures_c"] == list(TEMPERATURES)
+    assert result["tuning_vctrl_v"] == [0.45, 0.65, 0.9, 1.15, 1.35]
     for index, temperature in enumerate(TEMPERATURES):
         assert result["tuning_band"][index] == list(TUNING)
-        assert result["kvco_over_f_per_v"][index] == [close(0.15 + 0.0002 * temperature, 1e-9)] * 2
-        assert result["tuning_curvature_per_v2"][index] == [close(-0.03, 1e-9)] * 2
+        expected = [close(ring(v, temperature), 1e-12) for v in result["tuning_vctrl_v"]]
+        assert result["tuning_ratio"][index] == [expected] * 2
         assert result["unit_step_below"][index] == [close(0.011, 1e-9)] * 2
         assert result["unit_step_above"][index] == [close(0.0095, 1e-9)] * 2
         table = result["band_f_hz"][index]
@@ -182,18 +204,127 @@ def test_oscillator_fit_loads_into_the_model():
     assert params.band_f_hz[1][16] == close(truth(27.0, 16, 0.9, 24), 1e-9)
 
 
+@pytest.mark.parametrize("temperature", TEMPERATURES)
+def test_local_slope_of_the_fit_on_a_known_curve(temperature):
+    # the measured points themselves, and Kvco/f at vmid, vwl and vwh within 1.5% and 2.5%
+    params, oscillator = fitted_oscillator()
+    for band in TUNING:
+        base = oscillator.base_hz(band, 24, temperature)
+        for vctrl in params.tuning_vctrl_v:
+            assert oscillator.frequency_hz(band, 24, temperature, vctrl) == close(
+                truth(temperature, band, vctrl, 24), 1e-9)
+        for vctrl, tolerance in ((0.9, 0.015), (0.65, 0.025), (1.15, 0.025)):
+            exact = ring_slope(vctrl, temperature)
+            assert oscillator.kvco_over_f(band, temperature, vctrl) == close(exact, tolerance)
+            # a bank code scales f and leaves Kvco/f
+            law = oscillator.law(band, 30, temperature)
+            value, slope = law.at(vctrl)
+            assert slope / value == close(oscillator.kvco_over_f(band, temperature, vctrl), 1e-12)
+        assert oscillator.law(band, 30, temperature).at(0.9)[0] == close(base * 0.9905**6, 1e-9)
+
+
+def test_the_slope_tolerance_catches_a_factor_of_two():
+    # the pinned quadratic through the same points misses vmid by more than the fit, and a curve
+    # twice as steep misses by far more than the tolerance
+    params, oscillator = fitted_oscillator()
+    offset = numpy.array(TUNING_VCTRL) - 0.9
+    design = numpy.column_stack((offset, offset**2))
+    (gain, _), *_ = numpy.linalg.lstsq(design, ring(numpy.array(TUNING_VCTRL)) - 1, rcond=None)
+    exact = ring_slope(0.9)
+    fitted = oscillator.kvco_over_f(16, 27.0, 0.9)
+    assert abs(fitted / exact - 1) < 0.015 < abs(gain / exact - 1)
+    steep = params.replace(tuning_ratio=[[[1 + 2 * (r - 1) for r in curve] for curve in row]
+                                         for row in params.tuning_ratio])
+    from model.oscillator import Oscillator
+
+    assert Oscillator(steep).kvco_over_f(16, 27.0, 0.9) == close(2 * fitted, 0.03)
+
+
+def test_the_fitted_curve_rises_and_is_straight_beyond_the_points():
+    params, oscillator = fitted_oscillator(low=0.3, high=1.5)
+    grid = numpy.linspace(0.3, 1.5, 1201)
+    for temperature in (-40.0, 0.0, 27.0, 80.0, 125.0):
+        for band in (0, 4, 10, 16, 31):
+            values = [oscillator.frequency_hz(band, 24, temperature, v) for v in grid]
+            assert numpy.all(numpy.diff(values) > 0)
+    law = oscillator.law(16, 24, 27.0)
+    end = law.at(1.35)[1]
+    assert law.at(1.4)[0] - law.at(1.35)[0] == close(0.05 * end, 1e-9)
+
+    # held outside the tuning range with no slope
+    _, narrow = fitted_oscillator(low=0.5, high=1.3)
+    held = narrow.law(16, 24, 27.0)
+    assert held.at(1.4) == (held.at(1.3)[0], 0.0)
+    assert held.at(0.4) == (held.at(0.5)[0], 0.0)
+    assert narrow.kvco_over_f(16, 27.0, 1.3) == 0.0 < narrow.kvco_over_f(16, 27.0, 1.29)
+
+
+def test_monotone_slopes_match_scipy_pchip():
+    from scipy.interpolate import PchipInterpolator
+
+    from model.oscillator import TuningCurve, monotone_slopes
+
+    # unequal steps, one flat stretch and one turn, so every branch of the slope rule runs
+    x = [0.45, 0.65, 0.849, 1.15, 1.35, 1.5]
+    for y in ([0.91, 0.95, 1.0, 1.06, 1.09, 1.1], [0.9, 0.95, 0.95, 1.1, 1.3, 1.2], [1.0, 0.5, 0.45, 0.44, 0.2, 0.1]):
+        reference = PchipInterpolator(x, y)
+        assert monotone_slopes(x, y) == pytest.approx(reference.derivative()(x).tolist(), abs=1e-12)
+        curve = TuningCurve(x, y, 0.0, 2.0)
+        for v in numpy.linspace(0.45, 1.5, 97):
+            value, slope = curve.at(v)
+            assert value == pytest.approx(float(reference(v)), abs=1e-12)
+            assert slope == pytest.approx(float(reference.derivative()(v)), abs=1e-9)
+    assert monotone_slopes([0.0, 1.0], [1.0, 3.0]) == [2.0, 2.0]
+    with pytest.raises(ValueError):
+        monotone_slopes([0.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+
+
+def test_a_straight_law_keeps_its_slope():
+    # three points on a line, as the plan's set holds, give exactly its gain
+    from model.oscillator import Oscillator
+
+    p = nominal_parameters()
+    oscillator = Oscillator(p)
+    assert oscillator.kvco_over_f(16, 27.0, 0.9) == close(0.15, 1e-12)
+    assert oscillator.kvco_over_f(16, 27.0, 0.65) == close(0.15 / (1 - 0.15 * 0.25), 1e-12)
+
+
 def test_oscillator_rejects_missing_points():
     with pytest.raises(FitError, match="bands 0 and 31"):
         fits.fit_oscillator(*oscillator_points(anchors=(0, 8, 16, 24)), vmid_v=0.9)
     with pytest.raises(FitError, match="both sides"):
         fits.fit_oscillator(*oscillator_points(codes=(48,)), vmid_v=0.9)
-    with pytest.raises(FitError, match="same number"):
-        fits.fit_oscillator(*oscillator_points(drop=(125.0, 16, 1.35, 24)), vmid_v=0.9)
+    wide = (0.45, 0.65, 0.8, 1.0, 1.15, 1.35)
+    fits.fit_oscillator(*oscillator_points(tuning_vctrl=wide), vmid_v=0.9)
+    with pytest.raises(FitError, match="not at"):
+        fits.fit_oscillator(*oscillator_points(drop=(125.0, 16, 1.35, 24), tuning_vctrl=wide), vmid_v=0.9)
+    with pytest.raises(FitError, match="two or more"):
+        fits.fit_oscillator(*oscillator_points(drop=(27.0, 4, 0.65, 24)), vmid_v=0.9)
+    with pytest.raises(FitError, match="two or more"):
+        fits.fit_oscillator(*oscillator_points(tuning_vctrl=(0.45, 0.65, 1.35)), vmid_v=0.9)
     columns = oscillator_points()
     with pytest.raises(FitError):
         fits.fit_oscillator(*columns[:4], columns[4][:-1], vmid_v=0.9)
     with pytest.raises(FitError):
         fits.fit_oscillator(*columns[:4], -columns[4], vmid_v=0.9)
+
+
+def test_a_curve_that_does_not_rise_fails():
+    *columns, frequency = oscillator_points()
+    temperature, band, vctrl, bank = columns
+    swapped = frequency.copy()
+    low = numpy.flatnonzero((temperature == 27) & (band == 16) & (vctrl == 0.65) & (bank == 24))[0]
+    high = numpy.flatnonzero((temperature == 27) & (band == 16) & (vctrl == 1.15) & (bank == 24))[0]
+    swapped[[low, high]] = swapped[[high, low]]
+    with pytest.raises(FitError, match="does not rise"):
+        fits.fit_oscillator(*columns, swapped, vmid_v=0.9)
+
+    # a dip below vmid's own frequency just above it
+    dipped = frequency.copy()
+    dipped[high] = frequency[numpy.flatnonzero((temperature == 27) & (band == 16) & (vctrl == 0.9)
+                                               & (bank == 24))[0]] * 0.999
+    with pytest.raises(FitError, match="does not rise"):
+        fits.fit_oscillator(*columns, dipped, vmid_v=0.9)
 
 
 # preset, pole and leakage

@@ -269,7 +269,7 @@ def test_loop_figures_pick_the_worst_in_both_orders():
     rows = {}
     for name, order in (("low20", high), ("low13", low)):
         q = p.replace(tuning_band=[list(bands) for _ in p.temperatures_c],
-                      kvco_over_f_per_v=[list(order) for _ in p.temperatures_c])
+                      tuning_ratio=[[[1 - 0.45 * k, 1.0, 1 + 0.45 * k] for k in order] for _ in p.temperatures_c])
         rows[name] = loop_figures(q, n_values=(13, 20))
     for name, figures in rows.items():
         bandwidths = [row["bandwidth_hz"] for row in figures["rows"]]

@@ -20,7 +20,8 @@ def test_round_trip(tmp_path):
 def test_plan_values():
     p = nominal_parameters()
     assert (p.icp_a, p.r_ohm, p.c1_f, p.c2_f) == (72e-6, 16e3, 36e-12, 1.5e-12)
-    assert p.kvco_over_f_per_v[1] == [0.15, 0.15]
+    assert p.tuning_vctrl_v == [0.45, 0.9, 1.35]
+    assert p.tuning_ratio[1] == [[pytest.approx(r) for r in (0.9325, 1.0, 1.0675)]] * 2
     assert (p.bank_units, p.bank_mid) == (48, 24)
     assert p.icp_ratio(3) == 1.5 and p.icp_ratio(0) == 0.75
 
@@ -63,6 +64,13 @@ def write(tmp_path, data):
     lambda d: d.pop("phwin_in_lag_s"),
     lambda d: d.update(vwh_v=0.8),
     lambda d: d.update(divider_delay_s=25e-9),
+    lambda d: d.pop("tuning_ratio"),
+    lambda d: d.update(tuning_vctrl_v=[0.45, 0.95, 1.35]),
+    lambda d: d.update(tuning_vctrl_v=[0.9, 1.35, 1.5]),
+    lambda d: d.update(tuning_ratio=[[[0.93, 1.0, 1.07]]] * 3),
+    lambda d: d.update(tuning_ratio=[[[0.93, 1.0, 0.99]] * 2] * 3),
+    lambda d: d.update(tuning_ratio=[[[0.93, 1.01, 1.07]] * 2] * 3),
+    lambda d: d.update(tuning_ratio=[[[0.93, 1.0]] * 2] * 3),
 ])
 def test_garbled_sets_fail(tmp_path, change):
     data = parameters.to_dict(nominal_parameters())
