@@ -75,6 +75,8 @@ PRESET_TOLERANCE = 0.01
 TEMPERATURES = (-40, 27, 125)
 ANCHOR_BANDS = (0, 8, 16, 24, 31)
 TUNING_VCTRL = (0.45, 0.65, 1.15, 1.35)
+# two more tuning points, this far either side of the bias block's vmid
+TUNING_NEAR = 0.1
 TARGETS = {13: 650e6, 20: 1000e6}
 MID_CODE = 24
 BANK_UNITS = 48
@@ -82,6 +84,10 @@ BANK_CODES = (0, MID_CODE, BANK_UNITS)
 ANCHOR_MARGIN = 0.35
 DRIFT_MARGIN = 0.2
 TUNING_MARGIN = 0.08
+
+# Held-out slope points at the corner's temperature, SLOPE_STEP either side of each tuning point
+# and of vwl and vwh. The fit never sees them, so they check its Kvco/f.
+SLOPE_STEP = 0.04
 
 # Six periods after the first, where the osc bench counts ten. Over the tt tables the two counts
 # differ by 270 ppm at most, a hundredth of a bank unit, and the oscillator step costs a third less.
@@ -777,13 +783,25 @@ def oscillator_points(bench, points, temperature, tag):
                             lambda point: f"{temperature:g} C, band {point.band} at {point.vctrl} V, code {point.code}")
 
 
-def measure_oscillator(bench, vmid):
+def tuning_vctrl(vmid):
+    """vctrl of the tuning points other than vmid."""
+    return sorted((*TUNING_VCTRL, round(vmid - TUNING_NEAR, 6), round(vmid + TUNING_NEAR, 6)))
+
+
+def slope_places(vmid, window):
+    """Where the held-out slope is taken: the tuning points, vmid, and vwl and vwh where measured."""
+    return sorted({round(v, 6) for v in (*tuning_vctrl(vmid), vmid, *window)})
+
+
+def measure_oscillator(bench, vmid, window=()):
     """Anchor bands at vmid, then vctrl and bank codes in the bands for N = 13 and N = 20.
 
     vmid is the bias block's, so the anchors sit where the band search counts. 27 C runs first
-    from the typical guess, and its anchors then guess the other temperatures more closely.
+    from the typical guess, and its anchors then guess the other temperatures more closely. At
+    the corner's temperature the tuning bands also get the held-out slope points.
     """
     rows = []
+    slope_rows = []
     tuning = {}
     guess = {band: osc.typical_guess(band, VMID) for band in ANCHOR_BANDS}
     margin = ANCHOR_MARGIN
@@ -802,16 +820,56 @@ def measure_oscillator(bench, vmid):
             if band not in ANCHOR_BANDS:
                 points.append(osc.Point(band, vmid, MID_CODE, estimate[band], TUNING_MARGIN))
             points += [osc.Point(band, vctrl, MID_CODE, estimate[band] * (1 + 0.15 * (vctrl - vmid)), 0.12)
-                       for vctrl in TUNING_VCTRL]
+                       for vctrl in tuning_vctrl(vmid)]
             points += [osc.Point(band, vmid, code, estimate[band] * (1.012 ** (MID_CODE - code)), 0.15)
                        for code in BANK_CODES if code != MID_CODE]
         found.update(oscillator_points(bench, points, temperature, tag + "t"))
         rows += [(temperature, band, vctrl, code, frequency)
                  for (band, vctrl, code), frequency in sorted(found.items())]
+
+        if temperature == bench.temperature:
+            places = {(band, round(place + side * SLOPE_STEP, 6)) for band in bands
+                      for place in slope_places(vmid, window) for side in (-1, 1)}
+            held = [osc.Point(band, vctrl, MID_CODE, estimate[band] * (1 + 0.15 * (vctrl - vmid)), 0.12)
+                    for band, vctrl in sorted(places)]
+            measured = oscillator_points(bench, held, temperature, tag + "s")
+            slope_rows += [(band, vctrl, frequency) for (band, vctrl, _), frequency in sorted(measured.items())]
     columns = list(zip(*rows))
     return {"temperature_c": list(columns[0]), "band": list(columns[1]), "vctrl_v": list(columns[2]),
             "bank": list(columns[3]), "f_hz": list(columns[4]), "vmid_v": vmid,
-            "tuning_band": {str(temperature): bands for temperature, bands in sorted(tuning.items())}}
+            "tuning_band": {str(temperature): bands for temperature, bands in sorted(tuning.items())},
+            "slope_points": [list(row) for row in slope_rows], "slope_window_v": list(window)}
+
+
+def slope_check(params, oscillator):
+    """Fitted Kvco/f against the held-out slope points at each place, per tuning band.
+
+    The points give Kvco/f at v as (f(v + d) - f(v - d)) / (d (f(v + d) + f(v - d))), which is
+    within a few 0.01% of the local slope for a curve as smooth as the ring's.
+    """
+    from model.oscillator import Oscillator
+
+    measured = {(int(band), round(vctrl, 6)): frequency for band, vctrl, frequency in oscillator["slope_points"]}
+    if not measured:
+        raise ValueError("the oscillator record has no held-out slope points")
+    model = Oscillator(params)
+    places = slope_places(oscillator["vmid_v"], oscillator["slope_window_v"])
+    figures = {}
+    misses = []
+    for band in sorted({band for band, _ in measured}):
+        for index, place in enumerate(places):
+            low, high = (measured.get((band, round(place + side * SLOPE_STEP, 6))) for side in (-1, 1))
+            if low is None or high is None:
+                raise KeyError(f"band {band}: no held-out slope points around {place:g} V")
+            points = (high - low) / (SLOPE_STEP * (high + low))
+            fitted = model.kvco_over_f(band, params.temperature_c, place)
+            misses.append((fitted / points - 1) * 100)
+            figures[f"kvco_b{band}_p{index}_v"] = place
+            figures[f"kvco_b{band}_p{index}_points_per_v"] = points
+            figures[f"kvco_b{band}_p{index}_fit_per_v"] = fitted
+            figures[f"kvco_b{band}_p{index}_miss_pct"] = misses[-1]
+    figures["kvco_miss_worst_pct"] = max(misses, key=abs)
+    return figures
 
 
 # summary figures and the model's fits
@@ -1067,6 +1125,9 @@ def model_rows(bench, raw, steps):
         if misses:
             found = {name: value for name, value in found.items() if not name.startswith("pm_min")}
         print_figures(found)
+    found = steps.run("slope check", lambda: slope_check(params, raw["oscillator"]))
+    if found:
+        print_figures(found)
 
     # the noise is measured where the fitted model locks, so no search of its own is needed
     points = steps.run("lock points", lambda: lock_points(params))
@@ -1156,7 +1217,8 @@ def measure_all(bench, raw, steps):
         if found:
             raw[name] = found
     if "vmid_v" in raw:
-        found = step("oscillator", lambda: measure_oscillator(bench, raw["vmid_v"]))
+        window = [raw[key] for key in ("vwl_v", "vwh_v") if key in raw]
+        found = step("oscillator", lambda: measure_oscillator(bench, raw["vmid_v"], window))
         if found:
             raw["oscillator"] = found
     if "oscillator" in raw:

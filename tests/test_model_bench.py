@@ -509,3 +509,83 @@ def test_vtoi_bands_follow_the_corner_temperature(temperature, bands):
 def test_vtoi_bands_of_no_record_fail():
     with pytest.raises(ValueError):
         model_bench.vtoi_bands({}, 27.0)
+
+
+# oscillator record and the held-out slope check, on a known ring law
+
+def known_ring(temperature, band, vctrl, code):
+    """f = a + b v + c v^3 per band, with a drift and a bank step."""
+    scale = 420e6 * 1.035**band * (1 - 0.0005 * (temperature - 27)) * 0.99 ** (code - 24)
+    return scale * (0.87 + 0.1 * vctrl + 0.05 * vctrl**3)
+
+
+class StandIn:
+    temperature = 125.0
+
+
+def known_points(monkeypatch, law=known_ring):
+    def points(bench, listed, temperature, tag):
+        return {(point.band, point.vctrl, point.code): law(temperature, point.band, point.vctrl, point.code)
+                for point in listed}
+
+    monkeypatch.setattr(model_bench, "oscillator_points", points)
+    return model_bench.measure_oscillator(StandIn(), 0.85, (0.604, 1.102))
+
+
+def fitted_params(record):
+    from model import fits
+    from model.parameters import nominal_parameters
+
+    columns = (record[key] for key in ("temperature_c", "band", "vctrl_v", "bank", "f_hz"))
+    fields = fits.fit_oscillator(*columns, record["vmid_v"], bank_mid=model_bench.MID_CODE)
+    return nominal_parameters().replace(**fields, vmid_v=0.85, temperature_c=125.0, tuning_low_v=0.3,
+                                        tuning_high_v=1.5, vwl_v=0.604, vwh_v=1.102)
+
+
+def test_oscillator_record_holds_the_tuning_and_the_held_out_points(monkeypatch):
+    record = known_points(monkeypatch)
+    tuned = [(band, vctrl) for temperature, band, vctrl, bank in
+             zip(record["temperature_c"], record["band"], record["vctrl_v"], record["bank"])
+             if temperature == 125 and bank == 24 and vctrl != 0.85]
+    bands = record["tuning_band"]["125"]
+    assert sorted({vctrl for band, vctrl in tuned if band == bands[0]}) == [0.45, 0.65, 0.75, 0.95, 1.15, 1.35]
+
+    # the held-out points are at the corner's temperature only and never among the fitted ones
+    held = {(band, vctrl) for band, vctrl, _ in record["slope_points"]}
+    assert {band for band, _ in held} == set(bands)
+    assert len(held) == 2 * 9 * len(bands)
+    assert not held & set(tuned)
+
+
+def test_slope_check_of_the_fit_on_a_known_ring(monkeypatch):
+    record = known_points(monkeypatch)
+    figures = model_bench.slope_check(fitted_params(record), record)
+    band = record["tuning_band"]["125"][0]
+    places = [figures[f"kvco_b{band}_p{index}_v"] for index in range(9)]
+    assert places == [0.45, 0.604, 0.65, 0.75, 0.85, 0.95, 1.102, 1.15, 1.35]
+
+    # the points' central difference follows the ring's own slope
+    for index, place in enumerate(places):
+        exact = (0.1 + 0.15 * place**2) / (0.87 + 0.1 * place + 0.05 * place**3)
+        assert figures[f"kvco_b{band}_p{index}_points_per_v"] == pytest.approx(exact, rel=2e-3)
+    assert abs(figures["kvco_miss_worst_pct"]) < 2.5
+    assert figures["kvco_miss_worst_pct"] == max((figures[name] for name in figures if name.endswith("_miss_pct")),
+                                                 key=abs)
+
+
+def test_slope_check_catches_a_fit_twice_too_steep(monkeypatch):
+    record = known_points(monkeypatch)
+    params = fitted_params(record)
+    steep = params.replace(tuning_ratio=[[[1 + 2 * (r - 1) for r in curve] for curve in row]
+                                         for row in params.tuning_ratio])
+    figures = model_bench.slope_check(steep, record)
+    assert figures["kvco_miss_worst_pct"] > 80
+
+
+def test_slope_check_fails_without_its_points(monkeypatch):
+    record = known_points(monkeypatch)
+    params = fitted_params(record)
+    with pytest.raises(KeyError):
+        model_bench.slope_check(params, record | {"slope_points": record["slope_points"][1:]})
+    with pytest.raises(ValueError):
+        model_bench.slope_check(params, record | {"slope_points": []})
