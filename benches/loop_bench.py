@@ -288,8 +288,12 @@ def measured_lock_point(raw):
 # settling run
 
 def settling_run(bench, params, raw, band, vctrl):
-    """Transistor blocks around the fitted oscillator and divider, reference stepped STEP late."""
-    law = settling.law_at(params, band, MID_CODE)
+    """Transistor blocks around the behavioural oscillator and divider, reference stepped STEP late.
+
+    The oscillator's law runs through the measured points themselves, so a tuning fit that
+    misses them shows as a gap between the model and this run.
+    """
+    law = settling.measured_law(raw["oscillator"], band, MID_CODE, params.tuning_low_v, params.tuning_high_v)
     feedback_path = raw["feedback_path_s"]
     pole_hz, delay_s, ratios, taus = params.vtoi_at(band)
     core = settling.core("osc_divider", law, N, F_REF, pole_hz, delay_s,
@@ -451,10 +455,13 @@ def main():
     if fitted:
         print("fit: schematic block benches at this corner; the oscillator in the loop's loads at band "
               f"{band}, bank {MID_CODE}; {', '.join(kept)} stay at the plan's values (a phase step does not use them)")
-        law = settling.law_at(params, band, MID_CODE)
+        law = settling.measured_law(raw["oscillator"], band, MID_CODE, params.tuning_low_v, params.tuning_high_v)
+        model = Oscillator(params)
         pole_hz, delay_s, ratios, taus = params.vtoi_at(band)
-        for name, value in (("band", band), ("model_vctrl_lock_v", vctrl), ("f_mid_mhz", law.f_mid_hz / 1e6),
-                            ("kvco_over_f_per_v", law.gain_per_v), ("curvature_per_v2", law.curvature_per_v2),
+        for name, value in (("band", band), ("model_vctrl_lock_v", vctrl),
+                            ("f_mid_mhz", model.base_hz(band, MID_CODE, params.temperature_c) / 1e6),
+                            ("kvco_over_f_per_v", model.kvco_over_f(band, params.temperature_c, vctrl)),
+                            ("points_kvco_over_f_per_v", law.kvco_over_f(vctrl)),
                             ("pump_gain_ua", params.pump_gain_at(vctrl) * 1e6), ("c1_pf", params.c1_f * 1e12),
                             ("c2_pf", params.c2_f * 1e12), ("r_kohm", params.r_ohm / 1e3),
                             ("pole_mhz", pole_hz / 1e6), ("vtoi_delay_ps", delay_s * 1e12),

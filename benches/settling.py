@@ -1,9 +1,9 @@
-"""Behavioural oscillator and divider for the settling run, fitted at the corner."""
+"""Behavioural oscillator and divider for the settling run, from the corner's oscillator points."""
 
 import math
-from dataclasses import dataclass
 
 import numpy
+from scipy.interpolate import PchipInterpolator
 
 # Full-swing ramp of the behavioural feedback edge, about as fast as the kit source that the
 # feedback path delay was measured with. The bench's 50 ps step cap puts a time point inside
@@ -17,46 +17,70 @@ STATE_FARAD = 1e-12
 TAU_SCALE = 1e-9
 
 
-@dataclass(frozen=True)
 class Law:
-    """f = f_mid (1 + k dv + c dv^2), dv = v - vmid, with v held inside the V-to-I range."""
+    """Frequency through the measured points of one band and bank at the corner.
 
-    f_mid_hz: float
-    gain_per_v: float
-    curvature_per_v2: float
-    vmid_v: float
-    low_v: float
-    high_v: float
+    Between the points it is the monotone cubic through them (scipy's PCHIP, not the model's own
+    code), beyond them a straight line with the end slopes, and vctrl is held inside low_v..high_v.
+    """
 
-    def __post_init__(self):
-        values = (self.f_mid_hz, self.gain_per_v, self.curvature_per_v2, self.vmid_v, self.low_v, self.high_v)
-        if not all(math.isfinite(value) for value in values):
+    def __init__(self, vctrl_v, f_hz, low_v, high_v):
+        vctrl = numpy.asarray(vctrl_v, dtype=float)
+        frequency = numpy.asarray(f_hz, dtype=float)
+        if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 3:
+            raise ValueError("the frequency law needs three or more points, one frequency each")
+        if not (numpy.all(numpy.isfinite(vctrl)) and numpy.all(numpy.isfinite(frequency))
+                and math.isfinite(low_v) and math.isfinite(high_v)):
             raise ValueError("the frequency law holds a non-finite value")
-        if self.f_mid_hz <= 0 or self.gain_per_v <= 0:
-            raise ValueError("the frequency law must be positive and rise with vctrl")
-        if not self.low_v < self.vmid_v < self.high_v:
-            raise ValueError("vmid must lie inside the tuning range")
+        if numpy.any(numpy.diff(vctrl) <= 0):
+            raise ValueError("the law's points must increase in vctrl")
+        if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+            raise ValueError("the law's frequencies must be positive and rise with vctrl")
+        if not low_v < high_v:
+            raise ValueError("the tuning range is empty")
+        self.vctrl_v, self.f_hz = vctrl, frequency
+        self.low_v, self.high_v = float(low_v), float(high_v)
+        self._curve = PchipInterpolator(vctrl, frequency, extrapolate=False)
+        self._ends = self._curve.derivative()(vctrl[[0, -1]])
 
     def frequency(self, vctrl_v):
-        offset = numpy.clip(vctrl_v, self.low_v, self.high_v) - self.vmid_v
-        return self.f_mid_hz * (1 + offset * (self.gain_per_v + self.curvature_per_v2 * offset))
+        v = numpy.clip(numpy.asarray(vctrl_v, dtype=float), self.low_v, self.high_v)
+        below = self.f_hz[0] + self._ends[0] * (v - self.vctrl_v[0])
+        above = self.f_hz[-1] + self._ends[1] * (v - self.vctrl_v[-1])
+        inside = self._curve(numpy.clip(v, self.vctrl_v[0], self.vctrl_v[-1]))
+        return numpy.where(v < self.vctrl_v[0], below, numpy.where(v > self.vctrl_v[-1], above, inside))
+
+    def kvco_over_f(self, vctrl_v):
+        """Local slope over frequency; zero where vctrl is held."""
+        if not self.low_v < vctrl_v < self.high_v:
+            return 0.0
+        v = min(max(vctrl_v, self.vctrl_v[0]), self.vctrl_v[-1])
+        slope = float(self._curve.derivative()(v))
+        return slope / float(self.frequency(vctrl_v))
 
     def expression(self, node):
-        """The same law as an ngspice expression of a node voltage."""
-        offset = f"(min(max(v({node}),{self.low_v:.12g}),{self.high_v:.12g})-{self.vmid_v:.12g})"
-        return (f"({self.f_mid_hz:.12g}*(1+{offset}*({self.gain_per_v:.12g}"
-                f"+{self.curvature_per_v2:.12g}*{offset})))")
+        """The same law as an ngspice expression of a node voltage, one ternary per piece."""
+        held = f"min(max(v({node}),{self.low_v:.12g}),{self.high_v:.12g})"
+        x, f = self.vctrl_v, self.f_hz
+        text = f"({f[-1]:.12g}+{self._ends[1]:.12g}*({held}-{x[-1]:.12g}))"
+        coefficients = self._curve.c
+        for k in range(x.size - 2, -1, -1):
+            offset = f"({held}-{x[k]:.12g})"
+            c3, c2, c1, c0 = (coefficients[index, k] for index in range(4))
+            piece = f"({c0:.12g}+{offset}*({c1:.12g}+{offset}*({c2:.12g}+{offset}*{c3:.12g})))"
+            text = f"(({held}<{x[k + 1]:.12g})?{piece}:{text})"
+        return f"(({held}<{x[0]:.12g})?({f[0]:.12g}+{self._ends[0]:.12g}*({held}-{x[0]:.12g})):{text})"
 
 
-def law_at(params, band, bank):
-    """The model's own law for a band and bank at the corner's temperature."""
-    from model.oscillator import Oscillator
-
-    oscillator = Oscillator(params)
-    temperature = params.temperature_c
-    _, gain, curvature, _, _ = oscillator.coefficients(band, temperature)
-    return Law(oscillator.base_hz(band, bank, temperature), gain, curvature, params.vmid_v,
-               params.tuning_low_v, params.tuning_high_v)
+def measured_law(rows, band, bank, low_v, high_v):
+    """The law through the oscillator points (temperature, band, vctrl, bank, f) of one band and bank."""
+    points = sorted((row[2], row[4]) for row in rows if row[1] == band and row[3] == bank)
+    if len(points) < 3:
+        raise ValueError(f"band {band} at code {bank} has {len(points)} oscillator points, the law needs three")
+    if len({row[0] for row in rows if row[1] == band and row[3] == bank}) != 1:
+        raise ValueError(f"band {band} at code {bank} has points at more than one temperature")
+    vctrl, frequency = zip(*points)
+    return Law(vctrl, frequency, low_v, high_v)
 
 
 def core(name, law, n, f_ref, pole_hz, delay_s, divider_s, origin_s, vdd, doublets=()):
