@@ -17,13 +17,6 @@ def _polynomial(temperatures, values):
     return tuple(float(x) for x in numpy.concatenate((numpy.zeros(3 - fitted.size), fitted)))
 
 
-def _evaluate(coefficients, temperature):
-    result = 0.0
-    for coefficient in coefficients:
-        result = result * temperature + coefficient
-    return result
-
-
 def _end_slope(h0, h1, m0, m1):
     d = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
     if d * m0 <= 0:
@@ -33,50 +26,73 @@ def _end_slope(h0, h1, m0, m1):
     return d
 
 
-def monotone_slopes(x, y):
-    """Knot slopes of the monotone piecewise cubic (Fritsch and Carlson, as scipy's PCHIP takes them).
+def _knot_slope(widths, secants, k):
+    """Slope at knot k: the weighted harmonic mean of its two secants, zero where they differ in sign,
+    and at each end the three-point shape-preserving estimate."""
+    last = len(secants)
+    if last == 1:
+        return secants[0]
+    if k == 0:
+        return _end_slope(widths[0], widths[1], secants[0], secants[1])
+    if k == last:
+        return _end_slope(widths[-1], widths[-2], secants[-1], secants[-2])
+    left, right = secants[k - 1], secants[k]
+    if left * right <= 0:
+        return 0.0
+    w1, w2 = 2 * widths[k] + widths[k - 1], widths[k] + 2 * widths[k - 1]
+    return (w1 + w2) / (w1 / left + w2 / right)
 
-    An interior knot takes the weighted harmonic mean of its two secants, or zero where they
-    differ in sign, and each end the three-point shape-preserving estimate.
-    """
+
+def _steps(x, y):
     if len(x) != len(y) or len(x) < 2:
         raise ValueError("a monotone cubic needs two or more knots, one value each")
     widths = [b - a for a, b in zip(x, x[1:])]
     if min(widths) <= 0:
         raise ValueError("the knots must increase")
-    secants = [(y[k + 1] - y[k]) / widths[k] for k in range(len(widths))]
-    if len(secants) == 1:
-        return [secants[0], secants[0]]
-    slopes = [0.0] * len(x)
-    for k in range(1, len(x) - 1):
-        left, right = secants[k - 1], secants[k]
-        if left * right > 0:
-            w1, w2 = 2 * widths[k] + widths[k - 1], widths[k] + 2 * widths[k - 1]
-            slopes[k] = (w1 + w2) / (w1 / left + w2 / right)
-    slopes[0] = _end_slope(widths[0], widths[1], secants[0], secants[1])
-    slopes[-1] = _end_slope(widths[-1], widths[-2], secants[-1], secants[-2])
-    return slopes
+    return widths, [(b - a) / width for a, b, width in zip(y, y[1:], widths)]
+
+
+def monotone_slopes(x, y):
+    """Knot slopes of the monotone piecewise cubic (Fritsch and Carlson, as scipy's PCHIP takes them)."""
+    widths, secants = _steps(x, y)
+    return [_knot_slope(widths, secants, k) for k in range(len(x))]
 
 
 class TuningCurve:
     """scale times the monotone cubic through the knots, straight with the end slopes beyond them.
 
-    vctrl is held inside low..high, where the slope is zero, as the V-to-I stops there.
+    vctrl is held inside low..high, where the slope is zero, as the V-to-I stops there. A curve
+    is built afresh each cycle while the temperature moves, so each piece's cubic is worked out
+    only when a vctrl first falls in it.
     """
 
-    __slots__ = ("knots", "values", "slopes", "low", "high", "_cubic")
+    __slots__ = ("knots", "values", "low", "high", "scale", "_widths", "_secants", "_pieces")
 
     def __init__(self, knots, values, low, high, scale=1.0):
-        self.knots = list(knots)
-        self.values = [scale * value for value in values]
-        self.slopes = monotone_slopes(self.knots, self.values)
+        self.knots, self.values, self.scale = knots, values, scale
+        self._widths, self._secants = _steps(knots, values)
         self.low, self.high = low, high
-        self._cubic = []
-        for k in range(len(self.knots) - 1):
-            width = self.knots[k + 1] - self.knots[k]
-            secant = (self.values[k + 1] - self.values[k]) / width
-            d0, d1 = self.slopes[k], self.slopes[k + 1]
-            self._cubic.append(((3 * secant - 2 * d0 - d1) / width, (d0 + d1 - 2 * secant) / width**2))
+        self._pieces = {}
+
+    @property
+    def slopes(self):
+        return [self.scale * _knot_slope(self._widths, self._secants, k) for k in range(len(self.knots))]
+
+    def _piece(self, k):
+        """(value, slope, quadratic and cubic coefficient) of piece k, from knot k; -1 and the last
+        knot index stand for the straight lines beyond the ends."""
+        found = self._pieces.get(k)
+        if found is None:
+            widths, secants = self._widths, self._secants
+            if k < 0 or k == len(widths):
+                index = max(k, 0)
+                found = (self.values[index], _knot_slope(widths, secants, index), 0.0, 0.0)
+            else:
+                width, secant = widths[k], secants[k]
+                d0, d1 = _knot_slope(widths, secants, k), _knot_slope(widths, secants, k + 1)
+                found = (self.values[k], d0, (3 * secant - 2 * d0 - d1) / width, (d0 + d1 - 2 * secant) / width**2)
+            self._pieces[k] = found
+        return found
 
     def at(self, vctrl_v):
         """(value, slope) at vctrl."""
@@ -84,17 +100,15 @@ class TuningCurve:
         v = min(max(vctrl_v, self.low), self.high)
         knots = self.knots
         if v <= knots[0]:
-            value, slope = self.values[0] + self.slopes[0] * (v - knots[0]), self.slopes[0]
+            k, t = -1, v - knots[0]
         elif v >= knots[-1]:
-            value, slope = self.values[-1] + self.slopes[-1] * (v - knots[-1]), self.slopes[-1]
+            k, t = len(knots) - 1, v - knots[-1]
         else:
             k = bisect.bisect_right(knots, v) - 1
             t = v - knots[k]
-            c2, c3 = self._cubic[k]
-            d0 = self.slopes[k]
-            value = self.values[k] + t * (d0 + t * (c2 + t * c3))
-            slope = d0 + t * (2 * c2 + 3 * c3 * t)
-        return value, 0.0 if held else slope
+        value, d0, c2, c3 = self._piece(k)
+        value += t * (d0 + t * (c2 + t * c3))
+        return self.scale * value, 0.0 if held else self.scale * (d0 + t * (2 * c2 + 3 * c3 * t))
 
 
 class Oscillator:
@@ -109,7 +123,7 @@ class Oscillator:
         self.params = params
         temperatures = numpy.asarray(params.temperatures_c, dtype=float)
         self.low_c, self.high_c = float(temperatures[0]), float(temperatures[-1])
-        self.knots = [float(v) for v in params.tuning_vctrl_v]
+        self.knots = tuple(float(v) for v in params.tuning_vctrl_v)
         self.bands = []
         for band in range(BANDS):
             per_temperature = []
@@ -135,7 +149,7 @@ class Oscillator:
         if not 0 <= band < BANDS:
             raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
         temperature = min(max(temperature_c, self.low_c), self.high_c)
-        return tuple(_evaluate(c, temperature) for c in self.bands[band])
+        return tuple((a * temperature + b) * temperature + c for a, b, c in self.bands[band])
 
     def _base(self, values, bank):
         log_mid, log_below, log_above = values[:3]
