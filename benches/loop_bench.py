@@ -520,7 +520,8 @@ def report(results, bench, failures, folder):
     settled = results.get("settling")
     if settled:
         print("settling run: refbuf, pfd with pfd_rst, phwin, cp, lf, winc, bias and vco_dac on transistors "
-              "(schematic), oscillator and dividers behavioural, fitted at this corner; reference 2 ns late "
+              "(schematic), oscillator and dividers behavioural, the oscillator through this corner's measured points; "
+              "reference 2 ns late "
               f"from cycle {SETTLE_BEFORE}")
         for index, error in enumerate(settled["errors"]):
             model = results.get("model_errors")
