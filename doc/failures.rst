@@ -608,3 +608,7 @@ The loop bench passed its 40 minutes at ff_cold
 -----------------------------------------------
 
 With the bench time-outs set at three times the CPU table's figures, a run of the loop bench at all three corners (signoff sim signoff/ditra.toml loop, with the quad and qdiv runs beside it) took 35 and 28 minutes of CPU at tt and ss_hot, and at ff_cold it had not finished its ten transistor cycles after 40 minutes, so lock_corners, model_agreement, ref_spur and power gave no value there. Every part of the bench ran 2.3 to 3.4 times longer than in the table, the block measurements and the settling run as much as the transistor run, so the machine and not the larger vcobuf and qdiv set the time. The loop bench now has 120 minutes and its own runs 60 each.
+
+Pinned quadratic misplaced Kvco/f across the window
+---------------------------------------------------
+The tuning fit was a quadratic pinned at vmid through 0.45, 0.65, 1.15 and 1.35 V. The ring's Kvco/f has its minimum near vmid and rises on both sides, so at ss_hot the quadratic gave Kvco/f 9.6 and 10.7% above held-out points at vmid and 5.2 and 5.8% below them at vwl, in the two tuning bands. Its rows read bw_max 2.28 MHz and bw_min 1.61 MHz. The settling run's behavioural oscillator took the model's own law, so model_agreement could not see the misfit. The fit now keeps every measured point and the model runs the monotone cubic through them, with Kvco/f as its local slope, and the model bench adds points at vmid +- 0.1 V and checks the slope against held-out points. The cubic misses them by 1.5% at vmid and 0.9% at vwl, and the rows read 2.40 and 1.65 MHz. The settling run's oscillator now follows the measured points themselves. At tt, model_agreement reads 4.0%, and it would reach its 20% only with a slope about 40% off (model bench at ss_hot and loop bench at tt, schematic, records/kvco_fit.txt).

@@ -12,11 +12,13 @@ a feedback edge placed at time t inside the window reaches the PFD t after ref_c
 charge that the PFD releases at ref_clk lands `divider_delay_s` into the window.
 
 1. Oscillator. The frequency at the window start is
-   f = f_mid(band, T) (1 - s)^(bank - 24) (1 + k dv + c dv^2), with dv = veff - vmid held inside
-   the V-to-I range, veff being vf through the V-to-I's slow doublets (below). f_mid comes from the band table at vmid, k (Kvco/f) and c from the tuning
-   bands, s is the unit step on the side of mid-code that the code is on. Between the tuning
-   bands k, c and s are interpolated in band, and every quantity is interpolated in temperature by
-   the polynomial through the measured temperatures (quadratic for -40, 27 and 125 C).
+   f = f_mid(band, T) (1 - s)^(bank - 24) r(veff), with veff held inside the V-to-I range, veff
+   being vf through the V-to-I's slow doublets (below). f_mid comes from the band table at vmid,
+   s is the unit step on the side of mid-code that the code is on, and r is the tuning curve,
+   the monotone cubic through the measured f / f_mid of the tuning bands (see Fits). Between the
+   tuning bands r and s are interpolated in band, and every quantity is interpolated in
+   temperature by the polynomial through the measured temperatures (quadratic for -40, 27 and
+   125 C). Kvco/f wherever the model uses it is the local slope r' / r.
 2. Network. The states are v1 (C1), v2 (vctrl, the whole node C2), vf, the frequency-setting
    voltage behind the V-to-I and tail pole, and one slow state per doublet. With the pump charge
    q landing at D, the end of the window is exactly
@@ -121,7 +123,7 @@ Every fit in `model.fits` takes the raw measurement and returns parameter fields
 |---|---|---|
 | `fit_pump` | charge per cycle against up - dn width, at one or more vctrl | the tables, and the gain and offset near zero at each vctrl |
 | `fit_vctrl_node` | .ac impedance of vctrl with its loads | R, C1, C2 |
-| `fit_oscillator` | frequency points over band, bank, vctrl and temperature | the band table, Kvco/f, curvature, unit steps |
+| `fit_oscillator` | frequency points over band, bank, vctrl and temperature | the band table, the tuning curves, unit steps |
 | `fit_preset` | vctrl settling through the preset | preset_tau_s |
 | `fit_pole` | .ac of tail current against vctrl | the -3 dB pole and the excess delay beyond it |
 | `fit_vtoi` | .ac of tail current against vctrl from 100 Hz or below | the slow doublets, then `fit_pole` on the transfer with them divided out |
@@ -130,6 +132,25 @@ Every fit in `model.fits` takes the raw measurement and returns parameter fields
 | `fit_fixed_share` | tail current at vmid, and with the V-to-I copy at its floor | fixed_share |
 | `fit_fixed_filter` | tail current after a band change with filt_byp low | fixed_filter_tau_s |
 | `fit_leakage` | net current into vctrl at several vctrl | the signed worst |
+
+The tuning curves are kept as measured. At every temperature each tuning band holds f / f_mid at
+its vctrl points, which must be the same in every tuning band and at every temperature, with two
+or more on each side of vmid, and the frequency must rise from each point to the next, or the fit
+raises. The model runs the monotone piecewise cubic (Fritsch and Carlson, with the end slopes that
+scipy's PCHIP takes) through these points and a straight line with the end slopes beyond them, so
+Kvco/f at vwl, vmid and vwh is the local slope of a curve through every measured point. On a
+known curve, f = a + b v + c v^3 at 0.45, 0.65, 0.9, 1.15 and 1.35 V, the cubic's slope is
+within 1.5% at vmid and 2.5% at 0.65 and 1.15 V (tests/test_model_fits.py). The model bench adds
+points at vmid +- 0.1 V, and at the corner's temperature it measures held-out points 40 mV either
+side of every tuning point and of vwl and vwh, which the fit never sees, and prints the fitted
+Kvco/f against theirs (`kvco_b<band>_p<index>_*`, the worst in `kvco_miss_worst_pct`).
+
+The ring's Kvco/f is not a smooth quadratic in vctrl. At ss_hot it has its minimum near vmid
+and rises again on both sides, so the quadratic pinned at vmid that the cubic replaced missed
+the held-out slope by +9.6 and +10.7% at vmid and by -5.2 and -5.8% at vwl in the two tuning
+bands, and the cubic misses by +1.5% and -0.9% there. Its largest miss, about 3%, is at the end
+points 0.45 and 1.35 V, where the end slope rests on one side only (model bench, ss_hot,
+schematic, doc/records/kvco_fit.txt).
 
 The excess delay is fitted on the phase up to 5 MHz, about four times the crossover, because
 that is where it costs the margin. `fit_vtoi`, which the benches use, first fits the doublets
@@ -150,7 +171,7 @@ frequency flat beyond it. The model treats the whole fixed share as lagging a ba
 From `.venv/bin/python -m model` on the nominal set (model only, no corner; record in
 doc/records/model_nominal.txt). The cycle times were taken with the 8 cores shared and moved by
 about 1 us from run to run. The nominal set has the plan's loop (Icp 72 uA, R 16 kohm,
-C1 36 pF, C2 1.5 pF, Kvco/f 0.15 per V at vmid), one pump table at vmid, an 80 MHz pole with no
+C1 36 pF, C2 1.5 pF, a straight tuning curve with Kvco/f 0.15 per V at vmid), one pump table at vmid, an 80 MHz pole with no
 excess delay, a 1 ns divider delay and the plan's tuning range (0.45 to 1.35 V), fixed share
 (0.89) and filter (16 us).
 
