@@ -64,7 +64,7 @@ SAMPLE_GUARD = 3e-9
 TRANSISTOR_STEP = 20e-12
 
 # fields that a phase step does not use, left at the plan's values
-NOMINAL_FIELDS = ("preset_tau_s", "fixed_share", "fixed_filter_tau_s", "vwl_v", "vwh_v", "window_hysteresis_v")
+NOMINAL_FIELDS = ("preset_tau_s", "band_step_slow_share", "fixed_filter_tau_s", "vwl_v", "vwh_v", "window_hysteresis_v")
 
 
 class LoopBench(model_bench.Bench):

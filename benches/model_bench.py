@@ -842,6 +842,13 @@ def summary(raw):
         figures["tail_a_at_vmid"] = float(numpy.interp(VMID, raw["pole"]["vctrl_v"], tail))
         figures["vtoi_span_a"] = float(numpy.interp(1.35, raw["pole"]["vctrl_v"], tail)
                                        - numpy.interp(0.45, raw["pole"]["vctrl_v"], tail))
+
+        # the fixed DAC's share of the tail current, for the noise split; the model does not use it
+        if "vmid_v" in raw:
+            from model import fits
+
+            middle = float(numpy.interp(raw["vmid_v"], raw["pole"]["vctrl_v"], tail))
+            figures.update(fits.fit_fixed_share(middle, float(tail[0])))
     return figures
 
 
@@ -877,8 +884,6 @@ def fit_model(raw):
 
     pole = raw["pole"]
     fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
-    tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
-    fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
     change = raw["fixed_filter"]
     fields.update(fits.fit_fixed_filter(change["time_s"], change["tail_a"], change["change_s"], skip_s=FILTER_SKIP))
 

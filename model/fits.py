@@ -470,12 +470,14 @@ def fit_fixed_share(tail_vmid_a, tail_floor_a):
 
 
 def fit_fixed_filter(time_s, tail_a, change_s, skip_s=100e-9, tolerance=0.01):
-    """Time constant of the fixed share's gate filter from the tail current after a band change.
+    """Time constant and share of the slow part of the tail current's step at a band change.
 
-    The band changes at change_s with filt_byp low. The fast step of the unfiltered share is left
-    out for skip_s, and the rest is fitted by a final value plus one exponential. The record
-    must run for three time constants after the change, and the fit must follow it within
-    tolerance of the slow step.
+    The band changes at change_s with filt_byp low. The fast step is left out for skip_s, and
+    the rest is fitted by a final value plus one exponential. The record must run for three
+    time constants after the change, and the fit must follow it within tolerance of the slow
+    step. The exponential at the change, as a share of the whole step from the last point
+    before it to the final value, is band_step_slow_share: positive when the current lags
+    behind its step and negative when it overshoots.
     """
     time, tail = _pair("time_s", time_s, "tail_a", tail_a)
     if numpy.any(numpy.diff(time) <= 0):
@@ -508,7 +510,12 @@ def fit_fixed_filter(time_s, tail_a, change_s, skip_s=100e-9, tolerance=0.01):
     if span < 3 * tau:
         raise FitError(f"fixed filter: the record ends {span:.3g} s after the change, under three "
                        f"time constants of {tau:.3g} s")
-    return {"fixed_filter_tau_s": float(tau)}
+    whole = final - tail[time <= change_s][-1]
+    if whole == 0 or not -1 < -step / whole < 1:
+        raise FitError(f"fixed filter: a slow part of {-step:.3g} A is no share within -1 and 1 of the "
+                       f"whole step of {whole:.3g} A")
+    share = float(-step / whole)
+    return {"fixed_filter_tau_s": float(tau), "band_step_slow_share": share}
 
 
 def fit_leakage(vctrl_v, current_a):

@@ -71,9 +71,9 @@ class SampledLoop:
         self._window_key = None
         self._tuning_key = None
         self._polynomial_key = None
-        self._fixed_decay = math.exp(-self.period_s / params.fixed_filter_tau_s)
+        self._slow_decay = math.exp(-self.period_s / params.fixed_filter_tau_s)
         self._pending_shift = 0.0
-        self._fixed_offset = 0.0
+        self._slow_offset = 0.0
 
         # PFD: state -1, 0, +1, running pulse width, charge already given for it
         self._pfd = 0
@@ -100,7 +100,7 @@ class SampledLoop:
         self.frequency_hz = 0.0
         self.cycle = 0
 
-    # a band change leaves the filtered fixed share behind
+    # a band change with filt_byp low leaves part of its step to the fixed share's filter
 
     @property
     def band(self):
@@ -114,7 +114,7 @@ class SampledLoop:
         if not self.filt_byp and not self.pd:
             old = self.oscillator.base_hz(self._band, self.bank, self.temperature_c)
             new = self.oscillator.base_hz(value, self.bank, self.temperature_c)
-            self._fixed_offset += self.params.fixed_share * math.log(old / new)
+            self._slow_offset += self.params.band_step_slow_share * math.log(old / new)
         self._band = value
 
         # The doublets' states keep their voltages. The phase carried from the last window covers
@@ -218,8 +218,8 @@ class SampledLoop:
                             (c2 * t + c1) * t + c0, p.tuning_low_v, p.tuning_high_v, p.vmid_v)
             self._tuning_key = key
         base, gain, curvature, low, high, vmid = self._tuning
-        if self._fixed_offset:
-            base *= math.exp(self._fixed_offset)
+        if self._slow_offset:
+            base *= math.exp(self._slow_offset)
         if vf <= low or vf >= high:
             offset = min(max(vf, low), high) - vmid
             return base * (1 + offset * (gain + curvature * offset)), 0.0
@@ -344,14 +344,14 @@ class SampledLoop:
         self.fb_count = len(edges)
         self.fb_edges = edges
 
-        # fixed share catching up with a band change
-        if self._fixed_offset:
+        # slow share of a band step settling through the filter
+        if self._slow_offset:
             if self.filt_byp or self.pd:
-                self._fixed_offset = 0.0
+                self._slow_offset = 0.0
             elif length == self.period_s:
-                self._fixed_offset *= self._fixed_decay
+                self._slow_offset *= self._slow_decay
             else:
-                self._fixed_offset *= math.exp(-length / p.fixed_filter_tau_s)
+                self._slow_offset *= math.exp(-length / p.fixed_filter_tau_s)
 
         # window comparators with hysteresis
         if self.pd:

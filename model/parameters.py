@@ -62,7 +62,11 @@ class LoopParameters:
     # its tau. A ratio of 1 stands for a doublet that the band does not show.
     vtoi_doublet_ratio: list
     vtoi_doublet_tau_s: list
-    fixed_share: float
+    # Share of a band change's log frequency step that follows the fixed share's gate filter
+    # when the band changes with filt_byp low, positive when it lags and negative when it
+    # overshoots. It is not the fixed share of the tail current, most of which steps at once
+    # with the band switches.
+    band_step_slow_share: float
     fixed_filter_tau_s: float
 
     # delays and detectors
@@ -219,8 +223,8 @@ def validate(params):
     _positive(params, "f_ref_hz", "vdd_v", "icp_a", "pfd_reset_s", "r_ohm", "c1_f", "c2_f", "vmid_v",
               "preset_tau_s", "fixed_filter_tau_s", "phwin_in_lag_s", "phwin_in_lead_s",
               "bank_units")
-    if not 0 <= params.fixed_share <= 1:
-        raise ValueError("fixed_share must be within 0 and 1")
+    if not -1 < params.band_step_slow_share < 1:
+        raise ValueError("band_step_slow_share must lie within -1 and 1")
     if params.divider_delay_s < 0 or params.divider_delay_s >= params.period_s:
         raise ValueError("divider_delay_s must be within 0 and one reference period")
     _vtoi(params)
@@ -272,7 +276,17 @@ def to_dict(params):
     return dataclasses.asdict(params)
 
 
+# fields of older parameter sets that no longer mean what they did, with what replaced them
+RETIRED = {"fixed_share": "band_step_slow_share, the share of a band step that lags through the fixed "
+                          "share's filter, from fit_fixed_filter (the fixed share of the tail current is "
+                          "not that share)"}
+
+
 def from_dict(data):
+    retired = sorted(set(data) & set(RETIRED))
+    if retired:
+        raise ValueError("parameter set: " + "; ".join(f"{name} is retired, fit again for {RETIRED[name]}"
+                                                       for name in retired))
     names = {item.name for item in dataclasses.fields(LoopParameters)}
     required = {item.name for item in dataclasses.fields(LoopParameters)
                 if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING}
@@ -344,7 +358,7 @@ def nominal_parameters(drift=-0.084, unit_step=0.012):
         vtoi_delay_s=[0.0],
         vtoi_doublet_ratio=[[]],
         vtoi_doublet_tau_s=[[]],
-        fixed_share=0.89,
+        band_step_slow_share=0.022,
         fixed_filter_tau_s=16e-6,
         refbuf_delay_s=0.3e-9,
         divider_delay_s=1.0e-9,

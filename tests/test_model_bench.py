@@ -396,6 +396,9 @@ def test_summary_reads_the_pole_and_the_tail_span():
                     "tail_a": (1e-3 + 4e-4 * vctrl).tolist()},
            "preset": {"settle_s": 8e-7}, "icp_a": 72e-6}
     figures = model_bench.summary(raw)
+    assert "fixed_share" not in figures
+    figures = model_bench.summary(dict(raw, vmid_v=0.9))
+    assert figures["fixed_share"] == pytest.approx(1e-3 / (1e-3 + 4e-4 * 0.9))
     assert figures["tail_pole_hz"] == pytest.approx(2e8, rel=0.01)
     assert figures["tail_a_at_vmid"] == pytest.approx(1e-3 + 4e-4 * model_bench.VMID)
     assert figures["vtoi_span_a"] == pytest.approx(4e-4 * 0.9)

@@ -516,6 +516,26 @@ def test_fixed_filter_time_constant(tau, ratio):
     assert fits.fit_fixed_filter(time, tail, 1e-6)["fixed_filter_tau_s"] == close(tau, 1e-3)
 
 
+@pytest.mark.parametrize("ratio", [1.032, 1 / 1.032])
+@pytest.mark.parametrize("share", [0.022, -0.042, 0.5])
+def test_fixed_filter_gives_the_slow_share_with_its_sign(share, ratio):
+    time, tail = band_change(30e-6, share=share, ratio=ratio)
+    found = fits.fit_fixed_filter(time, tail, 1e-6, skip_s=5e-6)
+    assert found["band_step_slow_share"] == close(share, 0.01)
+    assert found["fixed_filter_tau_s"] == close(30e-6, 1e-3)
+
+
+def test_fixed_filter_refuses_a_change_without_a_step():
+    time = numpy.linspace(0, 130e-6, 4000)
+    since = numpy.clip(time - 1e-6, 0, None)
+    bump = 2.0e-3 + 1e-5 * numpy.exp(-since / 30e-6) * (time > 1e-6)
+    with pytest.raises(FitError, match="no share"):
+        fits.fit_fixed_filter(time, bump, 1e-6)
+    time, tail = band_change(30e-6, share=-1.5)
+    with pytest.raises(FitError, match="no share"):
+        fits.fit_fixed_filter(time, tail, 1e-6)
+
+
 def test_fixed_filter_fails_on_short_or_garbled_records():
     time, tail = band_change(16e-6, stop=1e-6 + 20e-6)
     with pytest.raises(FitError, match="three"):

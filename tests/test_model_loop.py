@@ -260,20 +260,41 @@ def test_window_comparators_with_hysteresis():
                       (False, True), (False, True), (False, False)]
 
 
+@pytest.mark.parametrize("share", [0.022, -0.042, 0.5])
 @pytest.mark.parametrize("bypass", [True, False])
-def test_fixed_share_follows_a_band_change(bypass):
-    loop = open_loop(band=10)
+@pytest.mark.parametrize("bands", [(10, 11), (11, 10)])
+def test_slow_share_follows_a_band_change_with_filt_byp_low(bands, bypass, share):
+    params = P.replace(band_step_slow_share=share)
+    loop = open_loop(params, band=bands[0])
     loop.filt_byp = bypass
     loop.step()
     before = loop.frequency_hz
+    loop.band = bands[1]
+    loop.step()
+    ratio = Oscillator(P).base_hz(bands[1], 24, 27.0) / Oscillator(P).base_hz(bands[0], 24, 27.0)
+    held = 0.0 if bypass else share
+    assert math.log(loop.frequency_hz / before) == close((1 - held) * math.log(ratio), 1e-3)
+
+    # after one time constant a share of 1/e of the slow part is still missing
+    for _ in range(round(P.fixed_filter_tau_s / PERIOD) - 1):
+        loop.step()
+    assert math.log(loop.frequency_hz / before) == close((1 - held / math.e) * math.log(ratio), 2e-3)
+    for _ in range(round(4 * P.fixed_filter_tau_s / PERIOD)):
+        loop.step()
+    assert loop.frequency_hz / before == close(ratio, 0.01 * abs(ratio - 1))
+
+
+def test_filt_byp_rising_ends_the_slow_share_at_once():
+    params = P.replace(band_step_slow_share=0.5)
+    loop = open_loop(params, band=10)
+    loop.filt_byp = False
+    loop.step()
     loop.band = 11
     loop.step()
-    ratio = Oscillator(P).base_hz(11, 24, 27.0) / Oscillator(P).base_hz(10, 24, 27.0)
-    share = 0.0 if bypass else P.fixed_share
-    assert math.log(loop.frequency_hz / before) == close((1 - share) * math.log(ratio), 1e-3)
-    for _ in range(round(5 * P.fixed_filter_tau_s / PERIOD)):
-        loop.step()
-    assert loop.frequency_hz / before == close(ratio, 0.01 * (ratio - 1))
+    loop.filt_byp = True
+    loop.step()
+    loop.step()
+    assert loop.frequency_hz == close(Oscillator(P).frequency_hz(11, 24, 27.0, loop.vctrl_v), 1e-6)
 
 
 @pytest.mark.parametrize("ratio, tau", [(1.15, 30e-6), (0.87, 30e-6), (1.15, 2e-6)])

@@ -114,3 +114,22 @@ def test_non_finite_values_fail(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         load(tmp_path / "none.json")
+
+
+def test_an_older_set_with_fixed_share_fails_with_what_replaced_it(tmp_path):
+    data = parameters.to_dict(nominal_parameters())
+    data["fixed_share"] = data.pop("band_step_slow_share")
+    with pytest.raises(ValueError, match="fixed_share is retired.*band_step_slow_share"):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("share, loads", [(-0.042, True), (0.022, True), (-1.0, False), (1.0, False),
+                                          (0.89, True), ("0.02", False)])
+def test_slow_share_lies_within_minus_one_and_one(tmp_path, share, loads):
+    data = parameters.to_dict(nominal_parameters())
+    data["band_step_slow_share"] = share
+    if loads:
+        assert load(write(tmp_path, data)).band_step_slow_share == share
+    else:
+        with pytest.raises(ValueError):
+            load(write(tmp_path, data))

@@ -68,8 +68,16 @@ delayed part of the last window's phase, which covered the old delay, is stretch
 at the present veff.
 
 The preset is a conductance from vmid to C1, sized so that the network's slow root matches the
-measured preset time constant. A band change with filt_byp low leaves `fixed_share` of the log
-frequency step behind, and that part follows with `fixed_filter_tau_s`.
+measured preset time constant.
+
+A band change with filt_byp high (every step of the search, the last one included) moves the
+frequency at once. With filt_byp low, as after a band override in lock, `band_step_slow_share` of
+the log frequency step follows with `fixed_filter_tau_s` and the rest moves at once. The share
+is signed, positive when the frequency lags its step and negative when it overshoots. It is not
+the fixed DAC's share of the tail current (`fixed_share`, which the model bench prints), because
+the band bits switch the fixed share's unit sources at once and only the disturbance of their
+shared filtered gate settles slowly. The nominal set takes a lag of 0.022 as a round figure for
+tests.
 
 The linear model (`model.linear`) uses the same matrices with the pump's gain near zero at its
 vctrl (Kq, interpolated between the tables' fitted gains), so
@@ -127,8 +135,8 @@ Every fit in `model.fits` takes the raw measurement and returns parameter fields
 | `fit_vtoi` | .ac of tail current against vctrl from 100 Hz or below | the slow doublets, then `fit_pole` on the transfer with them divided out |
 | `vtoi_by_band` | one `fit_vtoi` result per band | the per-band fields, each band filled out to the same doublets |
 | `fit_tuning_range` | DC tail current (or frequency) against vctrl, swept past both knees | tuning_low_v, tuning_high_v |
-| `fit_fixed_share` | tail current at vmid, and with the V-to-I copy at its floor | fixed_share |
-| `fit_fixed_filter` | tail current after a band change with filt_byp low | fixed_filter_tau_s |
+| `fit_fixed_share` | tail current at vmid, and with the V-to-I copy at its floor | fixed_share, a bench figure that the model does not use |
+| `fit_fixed_filter` | tail current after a band change with filt_byp low | fixed_filter_tau_s, band_step_slow_share |
 | `fit_leakage` | net current into vctrl at several vctrl | the signed worst |
 
 The excess delay is fitted on the phase up to 5 MHz, about four times the crossover, because
@@ -142,8 +150,11 @@ place with the nearest time constant, and a place left over keeps that band's ti
 ratio of 1. For example, a transfer that falls 3 dB at 87 MHz but shows
 -1.2 deg at 1.27 MHz, where the pole alone gives -0.8 deg, fits about 0.8 ns. Each knee of the
 tuning range is where the slope has fallen to half its value at vmid, and the model holds the
-frequency flat beyond it. The model treats the whole fixed share as lagging a band change, so
-`fit_fixed_share` counts any floor current of the V-to-I copy as fixed.
+frequency flat beyond it. `fit_fixed_filter` takes the slow share as the exponential at the band
+change over the whole step, from the last point before the change to the fitted final value. For
+example, a tail current that steps from 2.000 to 2.064 mA and shows a slow part of -1.4 uA at the
+change gives 0.022, a lag. A parameter set that still holds `fixed_share` fails to load with the
+name of the field that replaced it, so it has to be fitted again.
 
 ## Figures at the plan's values
 
@@ -151,8 +162,8 @@ From `.venv/bin/python -m model` on the nominal set (model only, no corner; reco
 doc/records/model_nominal.txt). The cycle times were taken with the 8 cores shared and moved by
 about 1 us from run to run. The nominal set has the plan's loop (Icp 72 uA, R 16 kohm,
 C1 36 pF, C2 1.5 pF, Kvco/f 0.15 per V at vmid), one pump table at vmid, an 80 MHz pole with no
-excess delay, a 1 ns divider delay and the plan's tuning range (0.45 to 1.35 V), fixed share
-(0.89) and filter (16 us).
+excess delay, a 1 ns divider delay and the plan's tuning range (0.45 to 1.35 V) and fixed-share
+filter (16 us).
 
 | Figure | Value |
 |---|---|
