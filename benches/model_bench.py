@@ -1047,7 +1047,26 @@ def rtl_rows(params, folder):
             print(f"note: {name} not given, because some run never locked", flush=True)
         else:
             figures[name] = float(value)
+    print(f"lock_time worst at N {found['lock_time_n']}, phase {found['lock_time_phase']}/"
+          f"{found['lock_time_phases']}", flush=True)
+    for line in ramp_start_lines(found["runs"]):
+        print(line, flush=True)
+    if found["ramp_start_gap_mv"] is not None:
+        figures["ramp_start_gap_mv"] = float(found["ramp_start_gap_mv"])
     return figures
+
+
+def ramp_start_lines(runs):
+    """Where each ramp starts: vctrl at lock against the settled vctrl of its band and bank."""
+    lines = []
+    for run in runs:
+        if run["kind"] != "ramp" or not run["locked"]:
+            continue
+        settled = run["start_settled_v"]
+        against = "no settled value inside the tuning range" if settled is None else f"{settled:.4f} V settled"
+        lines.append(f"ramp N {run['n']} from {run['start_c']:g} C: vctrl at lock {run['start_vctrl_v']:.4f} V "
+                     f"against {against}, band {run['start_band']}, bank {run['start_bank']}")
+    return lines
 
 
 def model_rows(bench, raw, steps):

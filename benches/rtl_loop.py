@@ -12,7 +12,7 @@ for folder in (ROOT, ROOT / "benches" / "cosim"):
         sys.path.insert(0, str(folder))
 
 import simulate  # noqa: E402
-from measures import worst  # noqa: E402
+from measures import signed_peak, worst  # noqa: E402
 
 COLD_C = -40.0
 HOT_C = 125.0
@@ -21,12 +21,20 @@ LOCK_PHASES = 16
 BANK_STEP_UNITS = (1, -1)
 NS = (13, 20)
 
+# The worst lock time falls where the target lies near the middle between two bands, and that
+# can be at any N, so every N is run. Each group of four N is one simulation.
+LOCK_NS = tuple(range(13, 21))
+LOCK_GROUP = 4
+
 
 def jobs(lock_phases=LOCK_PHASES):
     """The runs, grouped into simulations that can go side by side; each ramp is one simulation."""
-    short = [{"kind": "lock", "n": n, "phases": lock_phases} for n in NS]
-    short += [{"kind": "bank_step", "n": n, "units": units} for n in NS for units in BANK_STEP_UNITS]
-    grouped = {"lock_and_step": short}
+    grouped = {}
+    for first in range(0, len(LOCK_NS), LOCK_GROUP):
+        group = LOCK_NS[first:first + LOCK_GROUP]
+        grouped[f"lock_{group[0]}_to_{group[-1]}"] = [{"kind": "lock", "n": n, "phases": lock_phases}
+                                                      for n in group]
+    grouped["bank_step"] = [{"kind": "bank_step", "n": n, "units": units} for n in NS for units in BANK_STEP_UNITS]
     for n in NS:
         for name, start, stop in (("rising", COLD_C, HOT_C), ("falling", HOT_C, COLD_C)):
             grouped[f"ramp_{n}_{name}"] = [{"kind": "ramp", "n": n, "start_c": start, "stop_c": stop,
@@ -38,7 +46,7 @@ def run_jobs(params, folder, grouped, workers=1):
     """Run each group in its own simulation, at most workers at once; returns every run's result."""
     from model.parameters import save
 
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameters = folder / "parameters.json"
     save(params, parameters)
@@ -65,9 +73,10 @@ def run_jobs(params, folder, grouped, workers=1):
 def figures(runs):
     """The model bench's rows from the runs, and the misses of runs that never locked.
 
-    lock_time_us is inf if some phase never locked. A ramp that finds no lock before it starts counts
-    as one lol flag. The vctrl extremes and the bank step peak are worsts over every run, so they are
-    None when some ramp or step never locked.
+    lock_time_us is inf if some phase never locked, and lock_time_n and lock_time_phase name the
+    run where the worst lies (the first of equal ones). A ramp that finds no lock before it starts
+    counts as one lol flag. The vctrl extremes and the bank step peak are worsts over every run,
+    so they are None when some ramp or step never locked.
     """
     kinds = {kind: [run for run in runs if run["kind"] == kind] for kind in ("lock", "ramp", "bank_step")}
     for kind, found in kinds.items():
@@ -75,16 +84,41 @@ def figures(runs):
             raise ValueError(f"no {kind} run in the results")
     misses = [miss for run in kinds["lock"] for miss in run["misses"]]
     misses += [run["miss"] for kind in ("ramp", "bank_step") for run in kinds[kind] if not locked(run)]
-    lock, _ = worst([value for run in kinds["lock"] for value in run["times_us"]])
+    starts = []
+    for run in kinds["lock"]:
+        if len(run["times_us"]) != run["phases"]:
+            raise ValueError(f"N {run['n']}: {len(run['times_us'])} lock times for {run['phases']} phases")
+        starts += [(run["n"], index, run["phases"], value) for index, value in enumerate(run["times_us"])]
+    lock, position = worst([start[3] for start in starts])
+    n, phase, phases, _ = starts[position]
     ramps = [run for run in kinds["ramp"] if locked(run)]
     steps = [abs(run["peak_ns"]) for run in kinds["bank_step"] if locked(run)]
     every_ramp = len(ramps) == len(kinds["ramp"])
-    return {"lock_time_us": math.inf if lock is None else lock,
+    return {"lock_time_us": math.inf if lock is None else lock, "lock_time_n": n, "lock_time_phase": phase,
+            "lock_time_phases": phases,
             "ramp_lol_flags": sum(run["lol_flags"] for run in ramps) + len(kinds["ramp"]) - len(ramps),
             "ramp_vctrl_min_v": min(run["vctrl_min_v"] for run in ramps) if every_ramp else None,
             "ramp_vctrl_max_v": max(run["vctrl_max_v"] for run in ramps) if every_ramp else None,
             "bank_step_peak_ns": max(steps) if len(steps) == len(kinds["bank_step"]) else None,
+            "ramp_start_gap_mv": start_gap_mv(ramps) if every_ramp else None,
             "misses": misses}
+
+
+def start_gap_mv(ramps):
+    """The signed vctrl at lock less its settled value of largest magnitude over every ramp's starts.
+
+    None when some start's band and bank cannot reach the target inside the tuning range.
+    """
+    gaps = []
+    for run in ramps:
+        if len(run["residuals_v"]) != len(run["settled_v"]):
+            raise ValueError(f"N {run['n']}: {len(run['residuals_v'])} residuals for {len(run['settled_v'])} "
+                             "settled values")
+        for vctrl, settled in zip(run["residuals_v"], run["settled_v"]):
+            if settled is None:
+                return None
+            gaps.append(vctrl - settled)
+    return 1e3 * signed_peak(gaps)
 
 
 def locked(run):

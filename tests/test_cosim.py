@@ -187,12 +187,18 @@ def test_temperature_ramp_at_ten_degrees_per_millisecond():
 
 # figures for the model bench
 
-def runs(lock_times, ramps, peaks):
-    """Run results as loop_runs writes them; a ramp or a peak given as None never locked."""
+def runs(lock_times, ramps, peaks, starts=((0.90, 0.90),)):
+    """Run results as loop_runs writes them; a ramp or a peak given as None never locked.
+
+    Lock runs take N 13, 14 and so on in turn, and every ramp starts from the (vctrl, settled) pairs.
+    """
     unlocked = {"locked": False, "miss": "no lock"}
-    return ([{"kind": "lock", "times_us": times, "misses": ["no lock"] * times.count(None)} for times in lock_times]
+    return ([{"kind": "lock", "n": 13 + index, "phases": len(times), "times_us": times,
+              "misses": ["no lock"] * times.count(None)} for index, times in enumerate(lock_times)]
             + [{"kind": "ramp", **unlocked} if ramp is None else
-               {"kind": "ramp", "locked": True, "lol_flags": ramp[0], "vctrl_min_v": ramp[1], "vctrl_max_v": ramp[2]}
+               {"kind": "ramp", "n": 13, "locked": True, "lol_flags": ramp[0], "vctrl_min_v": ramp[1],
+                "vctrl_max_v": ramp[2], "residuals_v": [start[0] for start in starts],
+                "settled_v": [start[1] for start in starts]}
                for ramp in ramps]
             + [{"kind": "bank_step", **unlocked} if peak is None else
                {"kind": "bank_step", "locked": True, "peak_ns": peak} for peak in peaks])
@@ -202,8 +208,42 @@ def test_figures_take_the_worst_of_every_run_in_both_orders():
     ramps = [(0, 0.61, 1.15), (2, 0.66, 1.21)]
     for order in (1, -1):
         result = rtl_loop.figures(runs([[10.2, 11.7][::order], [9.9, 10.4]], ramps[::order], [1.2, -1.3][::order]))
-        assert result == {"lock_time_us": 11.7, "ramp_lol_flags": 2, "ramp_vctrl_min_v": 0.61,
-                          "ramp_vctrl_max_v": 1.21, "bank_step_peak_ns": 1.3, "misses": []}
+        assert result == {"lock_time_us": 11.7, "lock_time_n": 13, "lock_time_phase": 1 if order == 1 else 0,
+                          "lock_time_phases": 2, "ramp_lol_flags": 2, "ramp_vctrl_min_v": 0.61,
+                          "ramp_vctrl_max_v": 1.21, "bank_step_peak_ns": 1.3, "ramp_start_gap_mv": 0.0,
+                          "misses": []}
+
+
+def test_figures_name_the_n_and_phase_of_the_worst_lock_in_both_orders():
+    times = [[10.2, 11.0, 9.8], [12.9, 16.1, 11.0], [9.0, 9.5, 15.0]]
+    result = rtl_loop.figures(runs(times, [(0, 0.6, 1.2)], [1.0]))
+    assert (result["lock_time_us"], result["lock_time_n"], result["lock_time_phase"]) == (16.1, 14, 1)
+    result = rtl_loop.figures(runs(times[::-1], [(0, 0.6, 1.2)], [1.0]))
+    assert (result["lock_time_us"], result["lock_time_n"], result["lock_time_phase"]) == (16.1, 14, 1)
+    result = rtl_loop.figures(runs([[10.2, 11.0], [12.9, None]], [(0, 0.6, 1.2)], [1.0]))
+    assert (result["lock_time_us"], result["lock_time_n"], result["lock_time_phase"]) == (math.inf, 14, 1)
+
+
+def test_figures_refuse_a_lock_run_short_of_its_phases():
+    broken = runs([[10.2, 11.0]], [(0, 0.6, 1.2)], [1.0])
+    broken[0]["phases"] = 16
+    with pytest.raises(ValueError, match="16 phases"):
+        rtl_loop.figures(broken)
+
+
+def test_figures_give_the_start_gap_with_its_sign_in_both_orders():
+    starts = [(1.15, 0.87), (0.88, 0.87), (0.86, 0.87)]
+    for order in (1, -1):
+        result = rtl_loop.figures(runs([[10.0]], [(0, 0.6, 1.2)], [1.0], starts=starts[::order]))
+        assert result["ramp_start_gap_mv"] == pytest.approx(280.0)
+    result = rtl_loop.figures(runs([[10.0]], [(0, 0.6, 1.2)], [1.0], starts=[(0.87, 0.88), (0.875, 0.87)]))
+    assert result["ramp_start_gap_mv"] == pytest.approx(-10.0)
+    result = rtl_loop.figures(runs([[10.0]], [(0, 0.6, 1.2)], [1.0], starts=[(0.87, None)]))
+    assert result["ramp_start_gap_mv"] is None
+    broken = runs([[10.0]], [(0, 0.6, 1.2)], [1.0])
+    broken[1]["settled_v"] = []
+    with pytest.raises(ValueError):
+        rtl_loop.figures(broken)
 
 
 def test_figures_give_infinite_lock_time_when_a_phase_never_locked():
@@ -237,6 +277,14 @@ def test_figures_refuse_a_garbled_lock_word():
 def test_figures_refuse_missing_runs_or_fields(broken):
     with pytest.raises((ValueError, KeyError)):
         rtl_loop.figures(broken)
+
+
+def test_jobs_lock_at_every_n_with_sixteen_phases():
+    grouped = rtl_loop.jobs()
+    locks = [run for runs in grouped.values() for run in runs if run["kind"] == "lock"]
+    assert sorted(run["n"] for run in locks) == list(range(13, 21))
+    assert all(run["phases"] == 16 for run in locks)
+    assert all(len(runs) <= 4 for name, runs in grouped.items() if name.startswith("lock"))
 
 
 def test_jobs_cover_both_ratios_and_both_ramp_directions():

@@ -410,9 +410,14 @@ def test_summary_reads_the_pole_and_the_tail_span():
 
 # rows from the runs with the logic in the loop
 
+RAMP_RUN = {"kind": "ramp", "locked": True, "n": 13, "start_c": 125.0, "start_vctrl_v": 0.8741,
+            "start_settled_v": 0.8722, "start_band": 10, "start_bank": 24}
+
+
 def rtl_found(**changes):
-    found = {"lock_time_us": 12.5, "ramp_lol_flags": 0, "ramp_vctrl_min_v": 0.66, "ramp_vctrl_max_v": 1.1,
-             "bank_step_peak_ns": 0.9, "misses": [], "runs": []}
+    found = {"lock_time_us": 12.5, "lock_time_n": 14, "lock_time_phase": 5, "lock_time_phases": 16,
+             "ramp_lol_flags": 0, "ramp_vctrl_min_v": 0.66, "ramp_vctrl_max_v": 1.1, "bank_step_peak_ns": 0.9,
+             "ramp_start_gap_mv": -2.5, "misses": [], "runs": [RAMP_RUN, {"kind": "bank_step", "locked": True}]}
     found.update(changes)
     return found
 
@@ -423,8 +428,19 @@ def test_rtl_rows_give_every_row_when_every_run_locked(monkeypatch, capsys):
     monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: rtl_found())
     assert model_bench.rtl_rows(None, "folder") == {"lock_time_us": 12.5, "ramp_lol_flags": 0.0,
                                                     "ramp_vctrl_min_v": 0.66, "ramp_vctrl_max_v": 1.1,
-                                                    "bank_step_peak_ns": 0.9}
-    assert capsys.readouterr().out == ""
+                                                    "bank_step_peak_ns": 0.9, "ramp_start_gap_mv": -2.5}
+    assert capsys.readouterr().out.splitlines() == [
+        "lock_time worst at N 14, phase 5/16",
+        "ramp N 13 from 125 C: vctrl at lock 0.8741 V against 0.8722 V settled, band 10, bank 24"]
+
+
+def test_ramp_start_lines_say_when_no_settled_value_exists():
+    runs = [dict(RAMP_RUN, start_settled_v=None), {"kind": "ramp", "locked": False, "miss": "no lock"}]
+    assert model_bench.ramp_start_lines(runs) == [
+        "ramp N 13 from 125 C: vctrl at lock 0.8741 V against no settled value inside the tuning range, "
+        "band 10, bank 24"]
+    with pytest.raises(KeyError):
+        model_bench.ramp_start_lines([{"kind": "ramp", "locked": True, "n": 13}])
 
 
 def test_rtl_rows_leave_out_rows_of_runs_that_never_locked(monkeypatch, capsys):
@@ -433,13 +449,14 @@ def test_rtl_rows_leave_out_rows_of_runs_that_never_locked(monkeypatch, capsys):
     import rtl_loop
 
     found = rtl_found(lock_time_us=math.inf, ramp_lol_flags=2, ramp_vctrl_min_v=None, ramp_vctrl_max_v=None,
-                      misses=["N 13: no filter state, cal_fail set"])
+                      ramp_start_gap_mv=None, misses=["N 13: no filter state, cal_fail set"], runs=[])
     monkeypatch.setattr(rtl_loop, "rtl_loop_figures", lambda params, folder, workers: found)
     assert model_bench.rtl_rows(None, "folder") == {"ramp_lol_flags": 2.0, "bank_step_peak_ns": 0.9}
     printed = capsys.readouterr().out
     assert "note: rtl loop miss: N 13: no filter state, cal_fail set" in printed
     for name in ("lock_time_us", "ramp_vctrl_min_v", "ramp_vctrl_max_v"):
         assert f"note: {name} not given" in printed
+    assert "lock_time worst at N 14, phase 5/16" in printed
     assert " = " not in printed
 
 

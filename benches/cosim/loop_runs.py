@@ -19,33 +19,25 @@ RESIDUAL_PHASES = 8
 
 
 async def lock_time(coupling, n, phases):
-    """Reset release to lock, with the reference moved by phase / phases of a period at the filter state.
+    """Reset release to lock from each of phases starting phases, placed on the model at reset.
 
-    The shift is made while the pump is still off, so it sets the phase of the reference against
-    the free-running feedback when the pump starts.
+    The phase is that of the first feedback edge against the reference, index / phases of a
+    reference period, so the search's first count starts from a different phase in each run.
     """
     times = []
+    bands = []
     misses = []
     for index in range(phases):
-        await coupling.start(n)
-        filtering = await coupling.wait_for(lambda controls: not controls.filt_byp, LOCK_LIMIT)
-        if filtering and coupling.controls.cp_en:
-            raise RuntimeError(f"pump running before the filter state at N {n}")
-        if not filtering:
-            # The phase is set after the search, so the other phases would end the same way and are not run.
-            misses.append(f"N {n}: {await search_miss(coupling)}")
-            times.append(None)
-            break
-        coupling.shift_s = coupling.period_s * index / phases
-        locked = await coupling.wait_for(lambda controls: controls.lock, LOCK_LIMIT)
-        if locked:
+        await coupling.start(n, phase_s=coupling.period_s * index / phases)
+        if await coupling.wait_for(lambda controls: controls.lock, LOCK_LIMIT):
             times.append(interval_us(coupling.time_ps("release_time"), coupling.time_ps("lock_time")))
         else:
-            misses.append(f"N {n}, phase {index}/{phases}: no lock within {LOCK_LIMIT} windows of the filter state")
+            misses.append(f"N {n}, phase {index}/{phases}: {await start_miss(coupling)}")
             times.append(None)
+        bands.append(coupling.controls.band)
     value, index = worst(times)
-    return {"n": n, "lock_time_us": value, "worst_phase": index / phases, "times_us": times,
-            "band": coupling.controls.band, "misses": misses}
+    return {"n": n, "phases": phases, "lock_time_us": value, "worst_phase": index, "times_us": times,
+            "bands": bands, "misses": misses}
 
 
 async def search_miss(coupling):
@@ -70,8 +62,19 @@ async def start_miss(coupling):
     return f"no lock within {LOCK_LIMIT} windows of the reset release"
 
 
+def settled_vctrl(oscillator, n, controls, temperature_c):
+    """vctrl where the band and bank in force reach N f_ref, or None outside the tuning range."""
+    return oscillator.lock_vctrl(controls.band, controls.bank, temperature_c, n * oscillator.params.f_ref_hz)
+
+
 async def ramp(coupling, n, start_c, stop_c, rate_c_per_s):
-    """Lock at start_c from the search residual furthest toward the drift, then ramp to stop_c."""
+    """Lock at start_c from the search residual furthest toward the drift, then ramp to stop_c.
+
+    The residual is the vctrl that the loop holds SETTLE windows after lock, in the band that the
+    search picked from that starting phase, with nothing placed by hand. Beside it each start
+    keeps the settled vctrl of its band and bank, which it should match once the band step has
+    passed.
+    """
     params = coupling.params
     oscillator = Oscillator(params)
     vmid = params.vmid_v
@@ -79,14 +82,18 @@ async def ramp(coupling, n, start_c, stop_c, rate_c_per_s):
     # residual: the band each starting phase gives, and the vctrl it leaves
     phases = [coupling.period_s * (index + 0.5) / RESIDUAL_PHASES for index in range(RESIDUAL_PHASES)]
     residuals = []
+    settled = []
     bands = []
+    banks = []
     for phase in phases:
         vctrl = await locked_start(coupling, n, start_c, phase)
         if vctrl is None:
             return {"n": n, "start_c": start_c, "stop_c": stop_c, "locked": False,
                     "miss": f"N {n} at {start_c:g} C: no lock before the ramp, {await start_miss(coupling)}"}
         residuals.append(vctrl)
+        settled.append(settled_vctrl(oscillator, n, coupling.controls, start_c))
         bands.append(coupling.controls.band)
+        banks.append(coupling.controls.bank)
     drift = (oscillator.base_hz(bands[0], params.bank_mid, stop_c)
              - oscillator.base_hz(bands[0], params.bank_mid, start_c))
     direction = -1 if drift > 0 else 1
@@ -116,8 +123,9 @@ async def ramp(coupling, n, start_c, stop_c, rate_c_per_s):
     low, high = vctrl.result()
     return {"n": n, "start_c": start_c, "stop_c": stop_c, "locked": True, "windows": ran,
             "lol_flags": flags, "vctrl_min_v": low, "vctrl_max_v": high,
-            "start_band": bands[chosen], "start_vctrl_v": residuals[chosen],
-            "residuals_v": residuals, "bands": bands, "bank_min": codes.low, "bank_max": codes.high,
+            "start_band": bands[chosen], "start_bank": banks[chosen], "start_vctrl_v": residuals[chosen],
+            "start_settled_v": settled[chosen], "residuals_v": residuals, "settled_v": settled, "bands": bands,
+            "banks": banks, "bank_min": codes.low, "bank_max": codes.high,
             "track_limit": bool(status & TRACK_LIMIT)}
 
 
