@@ -385,3 +385,17 @@ def test_bank_step_with_the_logic_matches_the_model_alone(tmp_path):
     assert steps[1]["peak_ns"] > 0 > steps[-1]["peak_ns"]
     lock = next(run for run in results if run["kind"] == "lock")
     assert 9.4 < lock["lock_time_us"] < 20.0
+
+
+def test_lock_time_moves_with_the_phase_set_at_reset(tmp_path):
+    # On the nominal set some phases at N = 14 meet a count tie, whose 200-cycle recount costs 4 us.
+    from model.parameters import nominal_parameters
+
+    results = rtl_loop.run_jobs(nominal_parameters(), tmp_path, {"lock": [{"kind": "lock", "n": 14, "phases": 16}]})
+    lock = results[0]
+    times = lock["times_us"]
+    assert len(times) == 16 and not lock["misses"]
+    assert any(abs(max(times) - time - 4.0) < 0.05 for time in times)
+    assert lock["lock_time_us"] == max(times)
+    assert times[lock["worst_phase"]] == max(times)
+    assert len(set(lock["bands"])) == 1
