@@ -19,7 +19,7 @@ RESIDUAL_PHASES = 8
 
 
 async def lock_time(coupling, n, phases):
-    """Reset release to lock from each of phases starting phases, placed on the model at reset.
+    """Reset release to lock from a number of starting phases, each placed on the model at reset.
 
     The phase is that of the first feedback edge against the reference, index / phases of a
     reference period, so the search's first count starts from a different phase in each run.
