@@ -900,6 +900,13 @@ def summary(raw):
         figures["tail_a_at_vmid"] = float(numpy.interp(VMID, raw["pole"]["vctrl_v"], tail))
         figures["vtoi_span_a"] = float(numpy.interp(1.35, raw["pole"]["vctrl_v"], tail)
                                        - numpy.interp(0.45, raw["pole"]["vctrl_v"], tail))
+
+        # the fixed DAC's share of the tail current, for the noise split; the model does not use it
+        if "vmid_v" in raw:
+            from model import fits
+
+            middle = float(numpy.interp(raw["vmid_v"], raw["pole"]["vctrl_v"], tail))
+            figures.update(fits.fit_fixed_share(middle, float(tail[0])))
     return figures
 
 
@@ -935,8 +942,6 @@ def fit_model(raw):
 
     pole = raw["pole"]
     fields.update(fits.fit_tuning_range(pole["vctrl_v"], pole["tail_a"], raw["vmid_v"], rails_v=(0.0, raw["vdd_v"])))
-    tail_vmid = float(numpy.interp(raw["vmid_v"], pole["vctrl_v"], pole["tail_a"]))
-    fields.update(fits.fit_fixed_share(tail_vmid, pole["tail_a"][0]))
     change = raw["fixed_filter"]
     fields.update(fits.fit_fixed_filter(change["time_s"], change["tail_a"], change["change_s"], skip_s=FILTER_SKIP))
 
@@ -1100,7 +1105,26 @@ def rtl_rows(params, folder):
             print(f"note: {name} not given, because some run never locked", flush=True)
         else:
             figures[name] = float(value)
+    print(f"lock_time worst at N {found['lock_time_n']}, phase {found['lock_time_phase']}/"
+          f"{found['lock_time_phases']}", flush=True)
+    for line in ramp_start_lines(found["runs"]):
+        print(line, flush=True)
+    if found["ramp_start_gap_mv"] is not None:
+        figures["ramp_start_gap_mv"] = float(found["ramp_start_gap_mv"])
     return figures
+
+
+def ramp_start_lines(runs):
+    """Where each ramp starts: vctrl at lock against the settled vctrl of its band and bank."""
+    lines = []
+    for run in runs:
+        if run["kind"] != "ramp" or not run["locked"]:
+            continue
+        settled = run["start_settled_v"]
+        against = "no settled value inside the tuning range" if settled is None else f"{settled:.4f} V settled"
+        lines.append(f"ramp N {run['n']} from {run['start_c']:g} C: vctrl at lock {run['start_vctrl_v']:.4f} V "
+                     f"against {against}, band {run['start_band']}, bank {run['start_bank']}")
+    return lines
 
 
 def model_rows(bench, raw, steps):
