@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, the review of the first closed loop on transistors added DR-20 to DR-29, and the review of the drawn qdiv and its quadrature path added DR-39 to DR-43. The status column says whether that test exists in this repository now.
+The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, the review of the first closed loop on transistors added DR-20 to DR-29, the review of the drawn qdiv and its quadrature path added DR-39 to DR-43, the review of the logic and the model added DR-30 to DR-34, and a third reading of the changed plan added R3-1 to R3-5. The status column says whether that test exists in this repository now.
 
 Findings
 --------
@@ -39,7 +39,7 @@ Findings
      - A search judging at vmid refuses frequencies that the oscillator rows count as covered.
      - medium
      - An end band is accepted when its count is within 3% of the target, and the bands are placed with margin.
-     - Model bench lock_time at N = 13 and 20 with the logic; logic cases end_band_2pct_short and end_band_6pct_short. Built, passing.
+     - Model bench lock_time at every N from 13 to 20 with the logic, from 16 phases set at reset; logic cases end_band_2pct_short and end_band_6pct_short. Built, passing.
    * - DR-6
      - Sixteen bank units cannot cover a 12% drift in the direction that adds capacitance.
      - high
@@ -149,7 +149,7 @@ Findings
      - The divider's power-up edges left dn set, so with the reference leading by 2 ns the loop slipped a cycle and was still 0.42 ns off after 1.3 us.
      - medium
      - pfd_rst holds both PFD flops clear while the pump is off. The logic releases it on the falling edge of ref_clk, half a reference cycle after cp_en rises.
-     - doc/records/loop_reference_leads_tt.txt: the transistor loop at tt with the reference 2 ns ahead locks (locked = 1, no slip). The PFD block check tests a stray edge held clear by pfd_rst (doc/records/pfd_reset.txt), and the model bench's lock_time is taken from the worst starting phase. Built, met.
+     - doc/records/loop_reference_leads_tt.txt: the transistor loop at tt with the reference 2 ns ahead locks (locked = 1, no slip). The PFD block check tests a stray edge held clear by pfd_rst (doc/records/pfd_reset.txt), and the model bench's lock_time is taken from the worst of 16 phases set at reset. Built, met.
    * - DR-24
      - The new reference had no temperature target, and a Vgs/R or constant-gm reference would drift past what the bank covers.
      - high
@@ -180,6 +180,46 @@ Findings
      - low
      - Three static CMOS divide-by-2/3 cells after the TSPC first cell, each of two pass-gate master-slave flops whose storage nodes are held by keepers in both clock phases.
      - benches/blocks_divpfd.py counts every N exactly at every corner, at 1.4 GHz at ss_hot, from four start states, and after the clock stops for 10 us at 125 C at either level (doc/records/divider_static.txt, schematic). Built, met. Two findings stay open on signoff/pending: the divider has 160 transistors against the block check's budget of 130 (divider_transistors), and the TSPC first cell leaks while the clock is stopped, one stray fb_clk edge when stopped low and 21 to 69 uA when stopped high (divider_first_cell_hold).
+   * - DR-30
+     - The watchdog was armed only while the pump ran, so a reference that stopped during the band search corrupted a count unseen, and 4 of 10 gaps placed in the search ended in cal_fail with no lock and lol low, auto_relock set.
+     - high
+     - The watchdog is armed whenever enable is high, and a lost reference stops the sequence from any state, raises lol and restarts it under auto_relock. Without auto_relock the sequence stops and holds until an ndiv write or a rise of enable.
+     - Logic cases long_gaps_in_search_n13 and long_gaps_in_search_n20 (1 us gaps in the settle, the first trial, the tie-break extension, LAST_BAND and FILTER) and long_gap_without_relock, each locking or holding as it must. On the logic before the fix every one of these cases fails (doc/records/logic_gaps_old_logic.txt). Built, passing.
+   * - R3-1
+     - A reference gap shorter than the watchdog's wait still corrupts a count, and a band read fast ends the search on the wrong pair.
+     - high
+     - A count window in which one reference cycle adds more than 3 fb_clk edges is refused and counted again, a fourth refusal in one search fails it, and with auto_relock a failed search runs once more before cal_fail stands.
+     - Logic cases gaps_in_candidates_n13 and gaps_in_candidates_n20: gaps of 40, 100 and 140 ns inside the near-target band's count, the band above and the tie-break count, all locking within 3.1% of the target (doc/records/logic_bench_gaps_and_races.txt). On the old logic the 140 ns gap in the near-target count ended on the band below, 4.7% off, with no lock. below_band_0, above_band_31 and end_band_6pct_short still set cal_fail, after two searches. Built, passing.
+   * - DR-31
+     - The 16 starting phases were applied after the search, so the phase of the first count never varied and the row was not the worst case.
+     - medium
+     - The phase is set at reset release.
+     - lock_time in the model bench is the worst over 16 phases set at reset (see R3-4).
+   * - R3-4
+     - The RTL loop ran N = 13 and 20 only, while the tie-break falls at whichever N puts the target between two bands.
+     - medium
+     - 16 phases at reset at every N from 13 to 20, about 30 to 40 CPU seconds a corner here.
+     - The model bench prints lock_time with the N and phase of its worst case: 16.18 us at N 15 (phase 4/16) at tt, N 17 (0/16) at ss_hot and N 18 (0/16) at ff_cold, against the 20 us limit (model bench on the schematic, doc/records/model_bench_*.txt). Built, met.
+   * - DR-32
+     - The band output changed one cycle after filt_byp fell, so the last band step went through the fixed share's filter, and the model held back 79% of it for 33 us where the bench's filter deck shows a few percent lagging.
+     - medium
+     - The last band is set while filt_byp is high (state LAST_BAND), and filt_byp falls two cycles after the band output steps. A band step with filt_byp low leaves band_step_slow_share of it, fitted from the filter deck's slow step (-3.8% at every corner, band 16 to 17), in place of the fixed share.
+     - The model bench prints vctrl at lock against its settled value for each ramp start: 0.9304 V against 0.9304 V at tt, N = 13 from 125 C, where the review saw 1.15 V against 0.87 V, and the worst gap is 4.5 mV at ss_hot (ramp_start_gap_mv). The ramps start from the search's own band and the vctrl the loop settles to. Built.
+   * - DR-33
+     - tracker_direction expected the nominal set's drift sign and would fail a correct tracker with the tt fit, and a toggle-bit watchdog passed moving_phase_offset because Icarus has no metastability.
+     - medium
+     - The tracker is judged by the window: each bank step must go toward the flag the logic held before it. Drift cases run with +10% and -8%. The harness lets the first flop of every synchroniser take either value, from a fixed seed, when its D input changes within 100 ps of its clock edge.
+     - Logic cases tracker_drift_up and tracker_drift_down, and the faults tracker_wrong_way and toggle_bit_watchdog in signoff's fault check. The toggle-bit watchdog fails 14 of the 27 cases (doc/records/logic_bench_toggle_bit.txt), tracker_wrong_way 4. Built.
+   * - R3-5
+     - A random capture on every near edge would fail a correct watchdog, since in lock the two clocks' edges fall within 100 ps on every cycle.
+     - medium
+     - Only a bit whose D input changes inside the 100 ps window resolves at random.
+     - Harness checks in tests/test_cosim.py with every fb_clk edge on a ref_clk edge for 4096 windows: the Gray sample steps by 0, 1 or 2 a cycle and never stands for more than two samples, while with the toggle-bit patch it stands for six or more and lol fires. A step of 2 is the old value followed by the new, so the plan's "0 or 1" cannot hold under this capture. Built.
+   * - DR-34
+     - The quadratic pinned at vmid missed the measured Kvco/f by about +10% at vmid and -5% at vwl at ss_hot, and the settling run used the model's own law, so model_agreement could not see it.
+     - medium
+     - A monotone piecewise cubic through every measured point (0.45, 0.65, vmid - 0.1, vmid, vmid + 0.1, 1.15 and 1.35 V), with Kvco/f as its local slope, and the settling run's oscillator follows the measured points of its band.
+     - Unit tests on f = a + b v + c v^3 in tests/test_model_fits.py. The model bench checks the fitted slope against held-out points 40 mV either side of each point: at ss_hot the cubic misses by +1.5% at vmid and -0.9% at vwl, and bw_max reads 2.40 MHz (doc/records/kvco_fit.txt). Built, met.
    * - DR-39
      - With either planted qdiv fault applied, qdiv_alone exited 1 because the outputs did not halve the clock or never came into quadrature order, and a run that gives no value catches nothing.
      - high

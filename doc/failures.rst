@@ -375,7 +375,7 @@ The worst lock time at tt went from 16.14 to 12.14 us with these cuts. It is not
 with seven magnitudes again, ph_in_lag_s is back at 1.431 ns and the lock time stays at 12.14 us.
 Running the logic's lock runs on the earlier tt parameters with only the oscillator fields taken
 from the new run, the band search at N = 20 picks band 17 instead of 18 and locks in 11.50 us
-instead of 16.14 us (benches/rtl_loop.py --only lock_and_step). Bands 17 and 18 sit either side of
+instead of 16.14 us (benches/rtl_loop.py --only lock_and_step, a group of lock and bank-step runs it had then). Bands 17 and 18 sit either side of
 1000 MHz and the choice turns on a few hundred ppm of the band table, so the lock time row moves
 by 4.6 us with it. Both values meet the 20 us limit, but the row carries that spread, and the
 search's choice near a band edge is worth a case of its own in the logic's bench.
@@ -612,3 +612,23 @@ With the bench time-outs set at three times the CPU table's figures, a run of th
 Pinned quadratic misplaced Kvco/f across the window
 ---------------------------------------------------
 The tuning fit was a quadratic pinned at vmid through 0.45, 0.65, 1.15 and 1.35 V. The ring's Kvco/f has its minimum near vmid and rises on both sides, so at ss_hot the quadratic gave Kvco/f 9.6 and 10.7% above held-out points at vmid and 5.2 and 5.8% below them at vwl, in the two tuning bands. Its rows read bw_max 2.28 MHz and bw_min 1.61 MHz. The settling run's behavioural oscillator took the model's own law, so model_agreement could not see the misfit. The fit now keeps every measured point and the model runs the monotone cubic through them, with Kvco/f as its local slope, and the model bench adds points at vmid +- 0.1 V and checks the slope against held-out points. The cubic misses them by 1.5% at vmid and 0.9% at vwl, and the rows read 2.40 and 1.65 MHz. The settling run's oscillator now follows the measured points themselves. At tt, model_agreement reads 4.0%, and it would reach its 20% only with a slope about 40% off (model bench at ss_hot and loop bench at tt, schematic, records/kvco_fit.txt).
+
+A reference gap in the band search left the PLL in cal_fail
+-----------------------------------------------------------
+
+The watchdog was armed by the pump's running state, so during the band search a stopped reference was never seen. A gap of 140 ns inside the count of the band just slow of the target let the fb_clk count run on while the reference count stood, the band read fast, and the search ended on the band below, 4.7% off, with no lock. A 1 us gap in the first trial at N = 20 ended on band 15, and no 1 us gap anywhere in the search raised lol (logic bench on the logic of f9546af, doc/records/logic_gaps_old_logic.txt). The watchdog is now armed whenever enable is high and stops the sequence from any state. A window in which one reference cycle adds more than 3 fb_clk edges is refused and counted again, and under auto_relock a failed search runs once more before cal_fail stands. Every gap case locks within 3.1% of the target now (doc/records/logic_bench_gaps_and_races.txt).
+
+The lock-time row was not the worst case
+----------------------------------------
+
+The RTL loop moved the reference phase only once the search had ended, so every search counted from the same phase, and it ran N = 13 and 20 only. The 200-cycle tie-break, which adds 4 us, was therefore reached only where that one phase happened to give a tie, and the row read 16.1, 16.1 and 12.1 us at tt, ss_hot and ff_cold (CI run on a9a5096). The 16 phases are now set at reset release at every N from 13 to 20, and the row reads 16.18 us at every corner, the tie-break falling at N = 15, 17 and 18 (model bench, schematic, doc/records/model_bench_tt.txt and the other two).
+
+The last band step went through the filtered gate
+-------------------------------------------------
+
+The band output flop moved one cycle after filt_byp fell, so the last band step of the search reached the oscillator through the fixed share's gate filter. The model took 79% of that step as lagging for 33 us, and at tt, N = 13 from 125 C, the loop locked with vctrl at 1.15 V against 0.87 V settled. The model was also wrong about the share, because the bench's own filter deck shows the tail current stepping at once with only a few percent lagging. The sequencer now sets the last band with filt_byp high and lowers it two cycles after the band output steps, and the model takes the lagging share from the fitted filter step (band_step_slow_share, -3.8% at every corner). vctrl at lock now matches its settled value within 4.5 mV at every corner (model bench, schematic).
+
+The logic bench could not fail on two of its slips
+--------------------------------------------------
+
+tracker_direction expected the drift sign of the nominal parameter set, so a correct tracker would fail it with a corner's fit, whose drift can have the other sign. Icarus also has no metastability, so a watchdog built on a single toggle bit passed moving_phase_offset. The tracker cases now judge each bank step by the window flag the logic held before it, with drift of both signs, and the harness lets a first synchroniser flop whose D input changes within 100 ps of its clock edge take either value, from a fixed seed. The toggle-bit watchdog now fails 14 of the 27 cases (doc/records/logic_bench_toggle_bit.txt).
