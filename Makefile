@@ -7,7 +7,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv netlists layout test loop osc-plot bank-step behavioural noise-plot clean rtl reset-test rtl-smoke rtl-gates
+.PHONY: all venv netlists layout test loop osc-plot bank-step behavioural noise-plot clean rtl reset-test rtl-smoke rtl-gates flow flow-gates
 
 all: netlists layout
 
@@ -133,6 +133,29 @@ rtl-gates: rtl
 	  $(GATE_SOURCES) tests/rtl/smoke_tb.sv
 	@for name in $(filter-out ndiv_forced tie,$(SMOKE_CASES)); do \
 	  echo "== $$name"; $(VVP) -n $(RTL_BUILD)/smoke_gates.vvp +case=$$name || exit 1; \
+	done
+
+# The logic through the stock ORFS flow, then the reset test on the flow's
+# synthesised and routed netlists
+FLOW_WORK ?= build/flow
+FLOW_RESULTS = $(FLOW_WORK)/results/sky130hd/ditra_ctrl/base
+FLOW_NETLISTS = $(FLOW_RESULTS)/1_2_yosys.v $(FLOW_RESULTS)/6_final.v
+
+flow: venv
+	$(PYTHON) benches/flow_bench.py --work $(FLOW_WORK)
+	$(MAKE) --no-print-directory flow-gates
+
+flow-gates:
+	@for netlist in $(FLOW_NETLISTS); do \
+	  test -s $$netlist || { echo "no $$netlist: run make flow first"; exit 1; }; \
+	  name=$$(basename $$netlist .v); \
+	  echo "== reset test on $$netlist"; \
+	  $(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s reset_tb -o $(FLOW_WORK)/reset_$$name.vvp \
+	    $(GATE_MODELS)/primitives.v $(GATE_MODELS)/sky130_fd_sc_hd.v $$netlist tests/rtl/reset_tb.sv || exit 1; \
+	  $(VVP) -n $(FLOW_WORK)/reset_$$name.vvp > $(FLOW_WORK)/reset_$$name.log; \
+	  status=$$?; cat $(FLOW_WORK)/reset_$$name.log; test $$status -eq 0 || exit 1; \
+	  grep -qx 'reset_unknown_outputs = 0' $(FLOW_WORK)/reset_$$name.log || \
+	    { echo "outputs of $$netlist unknown after reset, or no count printed"; exit 1; }; \
 	done
 
 noise-plot: venv netlists
