@@ -18,10 +18,10 @@ export SLOW_LIB_FILES = $(DITRA_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(DITRA_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 65
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.75
 
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
