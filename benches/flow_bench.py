@@ -130,7 +130,8 @@ def time_corner(corner, work, results):
 def run(work, cores):
     design = ("sky130hd", "ditra_ctrl", "base")
     for stage in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(work.joinpath(stage, *design), ignore_errors=True)
+        if work.joinpath(stage, *design).exists():
+            shutil.rmtree(work.joinpath(stage, *design))
     work.mkdir(parents=True, exist_ok=True)
 
     make(["finish"], work, cores, work / "make.log")

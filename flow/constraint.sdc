@@ -24,9 +24,10 @@ set_input_delay -clock ref_clk -min 1.0 $register_inputs
 set_output_delay -clock ref_clk -max 4.0 [all_outputs]
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]
 
-# Asynchronous inputs reach only the first flops of ditra_sync and
-# ditra_reset_sync. They keep their setup bound of one reference period, and
-# their hold and removal checks are cut because no clock launches them.
+# The analog flags reach only ditra_sync first stages and rst_n only the
+# clear pins of the two ditra_reset_sync cells. They keep a setup bound (one
+# reference period, or the crossing's 7.5 ns into the fb_clk cell), and their
+# hold and removal checks are cut because no clock launches them.
 set async_inputs [get_ports {win_hi win_lo ph_in ph_out rst_n}]
 set_input_delay -clock ref_clk 0.0 $async_inputs
 set_false_path -hold -from $async_inputs
