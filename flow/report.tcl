@@ -1,6 +1,6 @@
 # Final timing, power and size of the routed logic at one corner
-# Read by benches/flow_bench.py. Every figure is printed on a line that
-# begins with "figure", so that the bench can tell it from the tools' own log.
+# benches/flow_bench.py parses the report lines of OpenSTA and OpenROAD as
+# they are, and the two lines printed here that begin with "figure".
 
 foreach name {FLOW_LIB FLOW_ODB FLOW_SDC FLOW_SPEF FLOW_CORNER} {
   if { ![info exists ::env($name)] || $::env($name) eq "" } {
