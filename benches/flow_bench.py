@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 REPORT_TCL = ROOT / "flow" / "report.tcl"
+RESET_TB = ROOT / "tests" / "rtl" / "reset_tb.sv"
+NETLISTS = ("1_2_yosys.v", "6_final.v")
 CORNERS = ("slow", "fast")
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -127,6 +129,32 @@ def time_corner(corner, work, results):
     return figures
 
 
+def reset_count(text, netlist):
+    """The one reset_unknown_outputs count that the reset test prints."""
+    values = re.findall(r"^reset_unknown_outputs = (\d+)$", text, re.M)
+    if len(values) != 1:
+        raise FlowError(f"the reset test of {netlist} printed {len(values)} counts")
+    return int(values[0])
+
+
+def netlist_reset(results, work):
+    """Outputs unknown after reset in the synthesised and the routed netlist, the larger count."""
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    counts = []
+    for name in NETLISTS:
+        netlist = results / name
+        build = work / f"reset_{netlist.stem}.vvp"
+        compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-s", "reset_tb",
+                                   "-o", str(build), str(models / "primitives.v"),
+                                   str(models / "sky130_fd_sc_hd.v"), str(netlist), str(RESET_TB)],
+                                  capture_output=True, text=True, timeout=600)
+        if compiled.returncode != 0:
+            raise FlowError(f"Icarus could not build the reset test on {netlist}:\n{compiled.stderr[-2000:]}")
+        ran = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=600)
+        counts.append(reset_count(ran.stdout, netlist))
+    return max(counts)
+
+
 def run(work, cores):
     design = ("sky130hd", "ditra_ctrl", "base")
     for stage in ("logs", "objects", "reports", "results"):
@@ -139,14 +167,14 @@ def run(work, cores):
     results = Path(flow_variable("RESULTS_DIR", work))
     reports = Path(flow_variable("REPORTS_DIR", work))
     logs = Path(flow_variable("LOG_DIR", work))
-    for needed in (results / "6_final.odb", results / "6_final.spef", results / "1_2_yosys.v",
+    for needed in (results / "6_final.odb", results / "6_final.spef", results / "1_2_yosys.v", results / "6_final.v",
                    reports / "5_route_drc.rpt", logs / "5_2_route.log"):
         if not needed.is_file():
             raise FlowError(f"the flow left no {needed}")
 
     drc = parse_drc((reports / "5_route_drc.rpt").read_text(), (logs / "5_2_route.log").read_text())
     corners = {corner: time_corner(corner, work, results) for corner in CORNERS}
-    return drc, corners
+    return drc, corners, netlist_reset(results, work)
 
 
 def main():
@@ -163,12 +191,13 @@ def main():
         work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "orfs"
     else:
         work = ROOT / "build" / "flow"
-    cores = os.environ.get("NUM_CORES")
+    # two threads by default, because signoff runs the flow beside the corners of the other benches
+    cores = os.environ.get("NUM_CORES") or "2"
 
     began = time.monotonic()
     try:
-        drc, corners = run(work, cores)
-    except (FlowError, OSError, ValueError) as error:
+        drc, corners, unknown = run(work, cores)
+    except (FlowError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
     wall = time.monotonic() - began
@@ -187,6 +216,7 @@ def main():
         print(f"setup_slack_{corner}_ns = {corners[corner]['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {corners[corner]['hold_slack_ns']:.4f}")
     print(f"route_violations = {drc + slow['antenna_violations']}")
+    print(f"netlist_reset_unknown_outputs = {unknown}")
     print(f"cells = {slow['cells']}")
     print(f"area_um2 = {slow['area_um2']:.0f}")
     for corner in CORNERS:

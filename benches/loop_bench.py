@@ -3,12 +3,17 @@
 
 import json
 import math
+import os
 import resource
 import sys
 import time as clock
 from pathlib import Path
 
-import numpy
+# one thread per process, as in the model bench
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+
+import numpy  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))

@@ -1,11 +1,16 @@
 """Print the model's loop figures for a parameter set (the plan's nominal set by default)."""
 
 import argparse
+import os
 import sys
 
-from model import runs
-from model.linear import loop_figures
-from model.parameters import load, nominal_parameters
+# one thread, because the small solves gain nothing from OpenBLAS's thread pool
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+from model import runs  # noqa: E402
+from model.linear import loop_figures  # noqa: E402
+from model.parameters import load, nominal_parameters  # noqa: E402
 
 
 def main():

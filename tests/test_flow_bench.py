@@ -97,3 +97,22 @@ def test_missing_flow_home_fails(tmp_path):
                             capture_output=True, text=True, env=environment, timeout=60)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# reset test on the flow's netlists
+
+def test_reset_count_read():
+    assert flow_bench.reset_count("reset tb\nreset_unknown_outputs = 3\n", "x.v") == 3
+    assert flow_bench.reset_count("reset_unknown_outputs = 0\n", "x.v") == 0
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknown_outputs = \n", "reset_unknown_outputs = 0\nreset_unknown_outputs = 0\n",
+                                  "reset_unknown_outputs = -1\n"])
+def test_reset_count_missing_or_garbled_fails(text):
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.reset_count(text, "x.v")
+
+
+def test_netlist_reset_fails_without_a_netlist(tmp_path):
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.netlist_reset(tmp_path, tmp_path)
