@@ -300,3 +300,36 @@ A reference gap is the time between the two ref_clk rises around it, so a 100 ns
 In the final run (the gaps-and-races logic bench record in doc/records) every one of the 27 cases passed. The 40 ns gaps locked at 11.56 to 15.56 us from reset release with no refused window and no lol. Each 100 ns gap had its window refused once and counted again, without lol, and locked at 17.06 to 18.34 us. The 140 ns gaps were caught by the watchdog and relocked at 18.6 to 26.3 us. The 1 us gaps relocked 17.8 to 29.1 us after reset release, a time that holds the gap and a second sequence after it, while the lock-time row is measured without gaps (the model bench). On the logic as it was before these changes, every gap case fails. There the 140 ns gap in the near-target count ends without lock on the band below it (4.7% off) at both N, no 1 us gap raises lol, and the 1 us gap in the first trial at N = 20 ends without lock on band 15 (the old-logic gap record in doc/records).
 
 Two planted faults must fail this bench, tests/faults/tracker_wrong_way.patch (a tracker that steps away from the window) and tests/faults/toggle_bit_watchdog.patch (a toggle bit in place of the 2-bit Gray count). The records of each fault's run on a patched copy are in doc/records.
+
+Synthesis and place and route
+-----------------------------
+
+The logic goes through the kit's stock OpenROAD flow on the sky130hd platform (flow/config.mk and flow/constraint.sdc, run by benches/flow_bench.py, or ``make flow``). ref_clk is constrained at 50 MHz and fb_clk at 7.5 ns, the fastest the band search can see (band 31 at ff_cold over N = 13). The crossings between the two clocks are held to one fb_clk period with ``set_max_delay -ignore_clock_latency`` in both directions and their hold checks cut. We do not use asynchronous clock groups, because they would leave the skew of the 9-bit Gray count unbounded. The flow repairs both Liberty corners (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V), and the bench times the routed design one corner at a time with a 5% derate on cells and nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - Setup slack, slow and fast
+     - 1.362, 2.850 ns
+     - ref_lost into the lol port is the worst path at both corners
+   * - Hold slack, slow and fast
+     - 0.423, 0.098 ns
+     -
+   * - Route DRC and antenna violations
+     - 0
+     -
+   * - Cells, area
+     - 1606, 17328 um2
+     - every routed instance except fill and tap cells, on a 150 um square die
+   * - Power, slow and fast
+     - 1.51, 2.21 mW
+     - report_power with its default activity and fb_clk at 133 MHz, an upper estimate
+   * - Outputs unknown after reset, synthesised and routed netlists
+     - 0
+     - tests/rtl/reset_tb.sv on the kit's functional cell models
+
+The figures come from signoff sim of the flow bench on commit f81187c (the routed layout with OpenRCX parasitics, doc/records/flow.txt).
