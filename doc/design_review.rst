@@ -198,13 +198,13 @@ Findings
    * - R3-4
      - The RTL loop ran N = 13 and 20 only, while the tie-break falls at whichever N puts the target between two bands.
      - medium
-     - 16 phases at reset at every N from 13 to 20, about 30 to 40 CPU seconds a corner here.
-     - The model bench prints lock_time with the N and phase of its worst case: 16.18 us at N 15 (phase 4/16) at tt, N 17 (0/16) at ss_hot and N 18 (0/16) at ff_cold, against the 20 us limit (model bench on the schematic, doc/records/model_bench_*.txt). Built, met.
+     - 16 phases at reset at every N from 13 to 20, about 30 to 40 CPU seconds a corner on this machine.
+     - The model bench prints lock_time with the N and phase of its worst case: 16.18 us at N 13 (phase 13/16) at tt, N 17 (0/16) at ss_hot and N 15 (3/16) at ff_cold, against the 20 us limit (model bench on the schematic, CI run on c8a4c91). Built, met.
    * - DR-32
      - The band output changed one cycle after filt_byp fell, so the last band step went through the fixed share's filter, and the model held back 79% of it for 33 us where the bench's filter deck shows a few percent lagging.
      - medium
      - The last band is set while filt_byp is high (state LAST_BAND), and filt_byp falls two cycles after the band output steps. A band step with filt_byp low leaves band_step_slow_share of it, fitted from the filter deck's slow step (-3.8% at every corner, band 16 to 17), in place of the fixed share.
-     - The model bench prints vctrl at lock against its settled value for each ramp start: 0.9304 V against 0.9304 V at tt, N = 13 from 125 C, where the review saw 1.15 V against 0.87 V, and the worst gap is 4.5 mV at ss_hot (ramp_start_gap_mv). The ramps start from the search's own band and the vctrl the loop settles to. Built.
+     - The model bench prints vctrl at lock against its settled value for each ramp start: 0.9330 V against 0.9330 V at tt, N = 13 from 125 C, where the review saw 1.15 V against 0.87 V, and the worst gap is 4.6 mV at ss_hot (ramp_start_gap_mv, model bench on the schematic, CI run on c8a4c91). The ramps start from the search's own band and the vctrl the loop settles to. Built.
    * - DR-33
      - tracker_direction expected the nominal set's drift sign and would fail a correct tracker with the tt fit, and a toggle-bit watchdog passed moving_phase_offset because Icarus has no metastability.
      - medium

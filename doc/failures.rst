@@ -621,12 +621,12 @@ The watchdog was armed by the pump's running state, so during the band search a 
 The lock-time row was not the worst case
 ----------------------------------------
 
-The RTL loop moved the reference phase only once the search had ended, so every search counted from the same phase, and it ran N = 13 and 20 only. The 200-cycle tie-break, which adds 4 us, was therefore reached only where that one phase happened to give a tie, and the row read 16.1, 16.1 and 12.1 us at tt, ss_hot and ff_cold (CI run on a9a5096). The 16 phases are now set at reset release at every N from 13 to 20, and the row reads 16.18 us at every corner, the tie-break falling at N = 15, 17 and 18 (model bench, schematic, doc/records/model_bench_tt.txt and the other two).
+The RTL loop moved the reference phase only once the search had ended, so every search counted from the same phase, and it ran N = 13 and 20 only. The 200-cycle tie-break, which adds 4 us, was therefore reached only where that one phase happened to give a tie, and the row read 16.1, 16.1 and 12.1 us at tt, ss_hot and ff_cold (CI run on a9a5096). The 16 phases are now set at reset release at every N from 13 to 20, and the row reads 16.18 us at every corner, with the tie-break at N = 13, 17 and 15 at tt, ss_hot and ff_cold (model bench, schematic, CI run on c8a4c91).
 
 The last band step went through the filtered gate
 -------------------------------------------------
 
-The band output flop moved one cycle after filt_byp fell, so the last band step of the search reached the oscillator through the fixed share's gate filter. The model took 79% of that step as lagging for 33 us, and at tt, N = 13 from 125 C, the loop locked with vctrl at 1.15 V against 0.87 V settled. The model was also wrong about the share, because the bench's own filter deck shows the tail current stepping at once with only a few percent lagging. The sequencer now sets the last band with filt_byp high and lowers it two cycles after the band output steps, and the model takes the lagging share from the fitted filter step (band_step_slow_share, -3.8% at every corner). vctrl at lock now matches its settled value within 4.5 mV at every corner (model bench, schematic).
+The band output flop moved one cycle after filt_byp fell, so the last band step of the search reached the oscillator through the fixed share's gate filter. The model took 79% of that step as lagging for 33 us, and at tt, N = 13 from 125 C, the loop locked with vctrl at 1.15 V against 0.87 V settled. The model was also wrong about the share, because the bench's own filter deck shows the tail current stepping at once with only a few percent lagging. The sequencer now sets the last band with filt_byp high and lowers it two cycles after the band output steps, and the model takes the lagging share from the fitted filter step (band_step_slow_share, -3.8% at every corner). vctrl at lock now matches its settled value within 4.6 mV at every corner (model bench, schematic, CI run on c8a4c91).
 
 The logic bench could not fail on two of its slips
 --------------------------------------------------

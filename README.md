@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit a9a5096 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad and logic, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. signoff/qdiv.toml ended in SIGNOFF PASS, with DRC, LVS, extraction, its row and both of its faults passed. signoff/ditra.toml ended in SIGNOFF OPEN, and the five flow rows, which wait for the logic's OpenROAD flow, were all that it failed. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit c8a4c91 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -22,26 +22,30 @@ Every figure below is from ngspice with the kit's corner models. qdiv is drawn (
 | Least band overlap (band_overlap) | at least 30% | 54.4 | 50.7 | 58.1 | schematic, osc bench |
 | Supply pushing at fixed codes, bands for N = 13 and 20 | under 10%/V | 6.0, 2.6 | 4.7, 1.9 | 7.7, 7.1 | schematic, osc bench |
 | Drift at fixed codes, -40 to 125 C, bands for N = 13 and 20 | under 12% | 5.3, -1.0 | 3.1, -4.8 | 4.1, -0.6 | schematic, osc bench |
-| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 1.84 | 1.61 | 1.79 | model fitted to schematic, model bench |
-| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.20 | 2.28 | 2.41 | model, model bench |
-| Least phase margin (phase_margin) | at least 55 deg | 65.5 | 64.1 | 64.1 | model, model bench |
-| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.29 | 4.26 | 4.22 | model with .noise and ISF estimates, model bench |
-| Reset release to lock, band search included, worst N (lock_time) | at most 20 us | 16.1 | 16.1 | 12.1 | model with the logic's RTL, model bench |
+| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 1.81 | 1.65 | 1.65 | model fitted to schematic, model bench |
+| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.21 | 2.40 | 2.34 | model, model bench |
+| Least phase margin (phase_margin) | at least 55 deg | 65.5 | 63.6 | 63.5 | model, model bench |
+| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.30 | 4.35 | 4.41 | model with .noise and ISF estimates, model bench |
+| Reset release to lock, band search included, worst of 16 phases set at reset at each N from 13 to 20 (lock_time) | at most 20 us | 16.18 | 16.18 | 16.18 | model with the logic's RTL, model bench |
 | lol flags in the -40 to 125 C ramps (drift_no_lol) | 0 | 0 | 0 | 0 | model with the logic's RTL, model bench |
-| vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.12 | 0.60 to 1.10 | 0.67 to 1.10 | model with the logic's RTL, model bench |
-| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.42 | 1.35 | 1.40 | model with the logic's RTL, model bench |
+| vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.16 | 0.60 to 1.10 | 0.67 to 1.17 | model with the logic's RTL, model bench |
+| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.46 | 1.48 | 1.60 | model with the logic's RTL, model bench |
 | Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | 1 | schematic with extracted qdiv, loop bench's two runs |
-| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 3.83 | 4.55 | 3.52 | schematic with extracted qdiv, and model, loop bench |
+| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 4.02 | 4.64 | 3.65 | schematic with extracted qdiv, and model, loop bench |
 | Reference spur at I (ref_spur) | at most -33 dBc | -50.5 | -54.2 | -48.5 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
 | Supply power in lock (power) | at most 14 mW at tt | 10.14 |  |  | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
-| Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 21 | | | RTL in Icarus around the model, logic bench |
+| Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 27 | | | RTL in Icarus around the model, logic bench |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
+| Setup and hold slack at the flow's slow corner, 5% derate (flow_setup_slow, flow_hold_slow) | at least 0 | 1.362, 0.423 ns | | | routed logic with OpenRCX parasitics, flow bench (no corner of this table) |
+| Setup and hold slack at the flow's fast corner, 5% derate (flow_setup_fast, flow_hold_fast) | at least 0 | 2.850, 0.098 ns | | | routed logic with OpenRCX parasitics, flow bench |
+| Detailed-route DRC and antenna violations (flow_route) | 0 | 0 | | | the flow's router checks, flow bench |
+| Outputs unknown after reset in the flow's netlists (flow_netlist_reset, a row of the project's own) | 0 | 0 | | | synthesised and routed netlists on the kit's functional cell models, flow bench |
 | I-to-Q spacing at 500 MHz, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 1.24 | 1.50 | 1.02 | schematic with extracted qdiv, quad bench |
 | Duty cycle error at 500 MHz, worst of 30 mismatch samples (duty_cycle) | at most 2% | 0.41 | 0.74 | 0.69 | schematic with extracted qdiv, quad bench |
 | qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 1.20 |  |  | extracted layout, qdiv_alone bench of signoff/qdiv.toml, whose samples signoff runs at tt only |
 | qdiv area (qdiv.area_um2) |  | 680.3 um2 |  |  | extracted layout, 21.30 by 31.94 um, signoff/qdiv.toml |
 
-The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core fitted at the corner. The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node held at vctrl, so an aligned comparison leaves at most 1.2 fC on vctrl at any corner over 0.65 to 1.15 V (doc/records/pump_offset.txt, schematic). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
+The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core whose frequency follows the tuning points measured at the corner, through a monotone cubic (doc/records/kvco_fit.txt). The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node held at vctrl, so an aligned comparison leaves at most 1.2 fC on vctrl at any corner over 0.65 to 1.15 V (doc/records/pump_offset.txt, schematic). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
 
 Figures of the blocks beside the rows, from the same CI run and from the block checks:
 
@@ -63,24 +67,25 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 
 Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both ran on the design before vcobuf and qdiv were resized, and were not run again. The plots are doc/plots/tuning_tt.png (`make osc-plot`), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), each from the schematic at tt before that resize, and qdiv_layout.png (`make layout`), the drawn qdiv as it is now.
 
-The two planted faults of the loop are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.83 to 5.57 MHz in the CI run), and tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails the logic bench in 10 cases (doc/records/fault_vtoi_bypass.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. Both are caught by qdiv_iq_spacing: the same-phase latches read 180 deg in all 30 samples, because their outputs no longer halve the clock, and the detour, 6.2 fF on q by signoff extract, reads 2.08 deg in 1 of 30 against 1.20 deg clean (the CI run). The detour's catch is narrow, so a change that makes qdiv's outputs stronger can hide it.
+The planted faults of the loop and the logic are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.94 to 5.77 MHz in the CI run, doc/records/fault_vtoi_bypass.txt). The logic has two: tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails 4 cases of the logic bench, and tests/faults/toggle_bit_watchdog.patch, a watchdog on a single toggle bit in place of the 2-bit Gray count, fails 14, because the harness lets a synchroniser's first flop resolve either way when its input moves within 100 ps of the clock (doc/records/logic_bench_toggle_bit.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. Both are caught by qdiv_iq_spacing: the same-phase latches read 180 deg in all 30 samples, because their outputs no longer halve the clock, and the detour, 6.2 fF on q by signoff extract, reads 2.08 deg in 1 of 30 against 1.20 deg clean (the CI run). The detour's catch is narrow, so a change that makes qdiv's outputs stronger can hide it.
 
 ## CPU time per corner
 
-Measured by the CI run on a clean clone of a9a5096 (2026-12-21), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 69 minutes, the spec check of signoff/ditra.toml 44.9, its faults check 15.7, and signoff/qdiv.toml 5.5. The benches took 2.0 to 3.2 times longer than in the CI run on 4b34d34 (31 minutes in all, on another machine of the same kind). The loop's settling run, which holds neither vcobuf nor qdiv, took 2.9 to 3.1 times longer, so most of the difference is the machine and not the resized vcobuf and qdiv. Every bench's minutes in signoff/ are at least three times its worst figure below.
+Measured by the CI run on a clean clone of c8a4c91 (2026-12-21), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 85 minutes, the spec check of signoff/ditra.toml 44.3, its faults check 30.0, and signoff/qdiv.toml 5.4. The faults check is set by vtoi_bypass, which runs the whole model bench at every corner, and the model bench by its logic-in-the-loop runs, which run one after another in Icarus. Every bench's minutes in signoff/ are at least three times its worst figure below, the model bench's raised from 60 to 75 after this run.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 6.3 | 5.8 | 7.2 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
-| model | 14.5 | 14.5 | 15.7 | block measurements 6.1 to 7.6, noise 3.6 to 3.8, logic in the loop 4.2 to 4.7; minutes 60 |
-| loop | 34.9 | 27.6 | 38.4 | measurements 9.7 to 12.2, settling run 9.3 to 11.1, ten transistor cycles 8.6 to 15.9; minutes 120 |
-| quad, per sample | 1.11, worst 1.40 | 1.07, worst 1.33 | 1.29, worst 1.57 | mean and worst of 30 samples; minutes 6 |
-| qdiv_alone, per sample | 0.40, worst 0.44 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
-| logic | 0.5 | | | 21 cases, no corner; minutes 10 |
+| osc | 5.9 | 5.3 | 6.6 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
+| model | 23.2 | 22.8 | 23.6 | block measurements 7.3 to 8.3, noise 3.9 to 4.0, logic in the loop 10.9 to 11.3 (lock runs at 16 phases and 8 N, bank steps and four ramps); minutes 75 |
+| loop | 33.6 | 27.0 | 35.2 | measurements 9.7 to 12.9, settling run 8.6 to 9.9, ten transistor cycles 7.4 to 13.6; minutes 120 |
+| quad, per sample | 1.12, worst 1.48 | 0.95, worst 1.24 | 1.09, worst 1.45 | mean and worst of 30 samples; minutes 6 |
+| qdiv_alone, per sample | 0.42, worst 0.44 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
+| logic | 1.35 | | | 27 cases, no corner; minutes 10 |
+| flow | 16.6 | | | the stock flow on two threads (10.3 min wall) and the timing, reset test and reports; no corner; minutes 60 |
 
 ## Using the repository
 
-The sign-off tool `signoff` is needed, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, all of which stand on `signoff/pending`. The other tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys and Python 3 with the packages in `requirements.txt` (cocotb among them), and the SKY130 PDK under `$PDK_ROOT`.
+The sign-off tool `signoff` is needed, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, all of which stand on `signoff/pending`. The other tools are ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and Python 3 with the packages in `requirements.txt` (cocotb among them), and the SKY130 PDK under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -89,7 +94,8 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | `make layout` | draws qdiv with Magic from layout/qdiv.tcl and renders `doc/plots/qdiv_layout.png` |
 | `signoff run signoff/qdiv.toml` | the drawn qdiv: DRC in Magic and KLayout, LVS, extraction, its qdiv_alone row under 30 mismatch samples at tt, and its two planted faults |
 | `signoff run signoff/ditra.toml` | every bench at every corner and both planted faults, judged against the specification |
-| `signoff sim signoff/ditra.toml BENCH --corner tt` | one bench (osc, quad, loop, model or logic) at one corner |
+| `signoff sim signoff/ditra.toml BENCH --corner tt` | one bench (osc, quad, loop, model or logic) at one corner, or the flow bench, which has no corner |
+| `make flow` | the logic through the stock OpenROAD flow (flow/), its slack at the slow and fast corners, route violations, cells, area and power, and the reset test on its netlists |
 | `signoff sim signoff/qdiv.toml qdiv_alone --corner tt` | the drawn qdiv's own bench on its extraction (`--schematic` for the schematic) |
 | `make rtl`, `make reset-test`, `make rtl-smoke`, `make rtl-gates` | lint and synthesis of the logic, its Icarus reset test, smoke cases on the RTL and on the gate netlist |
 | `make loop` | the whole loop on transistors at tt in one run, `doc/plots/lock_tt.png` |
@@ -110,8 +116,9 @@ CI runs `bash .ci/run`, which installs what it needs, builds the netlists, runs 
 | layout | the Magic script that draws qdiv, and the script that renders its plot |
 | spice | the hand-written levels vco, divider and pll |
 | rtl | the control logic in SystemVerilog (doc/logic.rst) |
+| flow | the configuration and constraints of the stock OpenROAD flow on the logic |
 | model | the sampled loop model, its fits and its noise and jitter code (model/README.md) |
-| benches | the signoff benches (osc, loop, model, logic), the cocotb harness in benches/cosim, the block checks and the measurement code |
+| benches | the signoff benches (osc, loop, model, logic, flow), the cocotb harness in benches/cosim, the block checks and the measurement code |
 | tests | pytest tests, with cases, RTL test benches and planted faults |
 | signoff | the sign-off configuration, its copy of the locked limits, and the pending list |
 | doc | design review, failure notes, the logic's description, one-off run records (doc/records) and plots |
