@@ -1095,7 +1095,8 @@ def rtl_rows(params, folder):
     """
     import rtl_loop
 
-    found = rtl_loop.rtl_loop_figures(params, folder, workers=1)
+    # two Icarus runs side by side, since the four temperature ramps hold most of the time
+    found = rtl_loop.rtl_loop_figures(params, folder, workers=2)
     for miss in found["misses"]:
         print(f"note: rtl loop miss: {miss}", flush=True)
     figures = {}
