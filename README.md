@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit c8a4c91 on 2026-12-21, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 8aed97d on 2026-12-21 (the run on c8a4c91 gave the same figures), which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -71,17 +71,17 @@ The planted faults of the loop and the logic are [[fault]] entries of signoff/di
 
 ## CPU time per corner
 
-Measured by the CI run on a clean clone of c8a4c91 (2026-12-21), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 85 minutes, the spec check of signoff/ditra.toml 44.3, its faults check 30.0, and signoff/qdiv.toml 5.4. The faults check is set by vtoi_bypass, which runs the whole model bench at every corner, and the model bench by its logic-in-the-loop runs, which run one after another in Icarus. Every bench's minutes in signoff/ are at least three times its worst figure below, the model bench's raised from 60 to 75 after this run.
+Measured by the CI run on a clean clone of 8aed97d (2026-12-21), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 77 minutes, the spec check of signoff/ditra.toml 42.5, its faults check 24.3, and signoff/qdiv.toml 5.2. The faults check is set by vtoi_bypass, which runs the whole model bench at every corner. The model bench's logic-in-the-loop runs go two at a time since 8aed97d, which took 8 minutes off the run on c8a4c91 and left the CPU as it was. Every bench's minutes in signoff/ are at least three times its worst figure below.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 5.9 | 5.3 | 6.6 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
-| model | 23.2 | 22.8 | 23.6 | block measurements 7.3 to 8.3, noise 3.9 to 4.0, logic in the loop 10.9 to 11.3 (lock runs at 16 phases and 8 N, bank steps and four ramps); minutes 75 |
-| loop | 33.6 | 27.0 | 35.2 | measurements 9.7 to 12.9, settling run 8.6 to 9.9, ten transistor cycles 7.4 to 13.6; minutes 120 |
-| quad, per sample | 1.12, worst 1.48 | 0.95, worst 1.24 | 1.09, worst 1.45 | mean and worst of 30 samples; minutes 6 |
-| qdiv_alone, per sample | 0.42, worst 0.44 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
-| logic | 1.35 | | | 27 cases, no corner; minutes 10 |
-| flow | 16.6 | | | the stock flow on two threads (10.3 min wall) and the timing, reset test and reports; no corner; minutes 60 |
+| osc | 6.1 | 5.6 | 6.6 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
+| model | 22.2 | 22.1 | 22.8 | block measurements 7.7 to 8.6, noise 2.9 to 3.0, logic in the loop 11.3 to 11.4 (lock runs at 16 phases and 8 N, bank steps and four ramps); minutes 75 |
+| loop | 31.9 | 25.8 | 33.2 | measurements 9.0 to 11.5, settling run 9.0 to 9.3, ten transistor cycles 7.9 to 12.5; minutes 120 |
+| quad, per sample | 1.05, worst 1.26 | 0.92, worst 1.13 | 1.08, worst 1.37 | mean and worst of 30 samples; minutes 6 |
+| qdiv_alone, per sample | 0.32, worst 0.40 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
+| logic | 1.27 | | | 27 cases, no corner; minutes 10 |
+| flow | 16.1 | | | the stock flow on two threads (9.9 min wall) and the timing, reset test and reports; no corner; minutes 60 |
 
 ## Using the repository
 
