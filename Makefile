@@ -18,7 +18,11 @@ venv: .venv/bin/python
 
 # The drawn qdiv is built with the netlists, as sign-off reads both. Its extraction is the view
 # that the benches simulate outside signoff, as signoff does.
-netlists: $(NETLISTS) build/layout/qdiv.gds build/extracted/qdiv.spice
+# The kit cells that the leaves and the benches' drivers use are simulated from capacitance-only
+# extractions of the kit's own layouts, as signoff/ditra.toml's [[cell]] keys give signoff.
+KIT_CELLS := $(shell sed -n 's/^name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' signoff/ditra.toml)
+KIT_EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(KIT_CELLS)))
+netlists: $(NETLISTS) build/layout/qdiv.gds build/extracted/qdiv.spice $(KIT_EXTRACTED)
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
@@ -38,6 +42,12 @@ build/extracted/qdiv.spice: build/layout/qdiv.gds build/xschem/qdiv.spice signof
 	signoff extract signoff/qdiv.toml qdiv
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
+# a kit cell's extraction, capacitance only, from the kit's layout
+build/extracted/sky130_fd_sc_hd__%.spice: signoff/ditra.toml
+	@test -n "$(KIT_CELLS)" || { echo "signoff/ditra.toml lists no kit cell"; exit 1; }
+	rm -f $@
+	signoff extract signoff/ditra.toml sky130_fd_sc_hd__$*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 layout: build/layout/qdiv.gds
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "no Python with the klayout module (set PYTHON_EXE)"; exit 1; }
 	@mkdir -p doc/plots

@@ -33,7 +33,7 @@ def deck(clock_mhz, header, netlist, cells):
     stop = pd_at + 8 * clock
     step = min(2e-12, clock / 400)
     lines = [f"* qdiv and obuf, ck at {clock_mhz:g} MHz", f".include {header}", f".include {netlist}",
-             sim.gate_include(netlist), ".options method=trap",
+             sim.kit_gates_defined(netlist, quadpath.CLOCK_CELLS), ".options method=trap",
              "vclock vdd_clock 0 {vdd}", "vqdiv vdd_qdiv 0 {vdd}", "vobuf vdd_obuf 0 {vdd}",
              f"vpd pd 0 pwl(0 0 {pd_at:.6g} 0 {pd_at + 100e-12:.6g} {{vdd}})",
              *quadpath.kit_clock(clock_mhz * 1e6, 0, "vdd_clock"),
@@ -116,7 +116,7 @@ def main():
     vdd = sim.corner_value("vdd")
     folder = sim.work_folder("blocks_quad/schematic" if args.schematic else "blocks_quad")
     header = sim.header_path(folder)
-    netlist = sim.netlist_path(folder, schematic=args.schematic)
+    netlist = sim.netlist_path(folder, schematic=args.schematic, cells=quadpath.CLOCK_CELLS)
     cells = quadpath.ports([netlist])
 
     jobs = [("", 1000, folder / "ck1000", header)]

@@ -47,7 +47,7 @@ def ties(names, bits):
 
 
 def includes(header, netlist):
-    return "\n".join([f".include {header}", f".include {netlist}", sim.gate_include(netlist),
+    return "\n".join([f".include {header}", f".include {netlist}", sim.kit_gates_defined(netlist),
                       f".include {LEVELS / 'vco.spice'}",
                       f".include {LEVELS / 'divider.spice'}", f".include {LEVELS / 'pll.spice'}"])
 

@@ -127,7 +127,7 @@ class Bench:
         self.ports = blockmeasure.subckt_ports(text)
         self.decks = 0
 
-        self.gates = sim.gate_include(self.netlist)
+        self.gates = sim.kit_gates_defined(self.netlist)
 
     def x(self, name, cell, parameters="", **nets):
         return blockmeasure.instance(name, cell, nets, self.ports, parameters)

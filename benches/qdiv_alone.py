@@ -61,7 +61,7 @@ def deck(header, netlist, extra, cells, vdd):
     release = times["release"]
     supply = supply_pwl(times, vdd)
     lines = [f"* qdiv alone, ck at {CLOCK_HZ / 1e6:g} MHz", f".include {header}", f".include {netlist}", *extra,
-             sim.gate_include(netlist), ".options method=trap",
+             sim.kit_gates_defined(netlist, quadpath.CLOCK_CELLS), ".options method=trap",
              "vclock vdd_clock 0 {vdd}", f"vqdiv vdd_qdiv 0 {supply}", f"vobuf vdd_obuf 0 {supply}",
              f"vpd pd 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + PD_EDGE:.6g} 0)",
              *quadpath.kit_clock(CLOCK_HZ, release, "vdd_clock"),
@@ -169,7 +169,7 @@ def main():
     folder = sim.work_folder(name + ("/schematic" if args.schematic else ""))
     vdd = sim.corner_value("vdd")
     header = quadpath.seeded_header(folder, args.seed)
-    netlist = sim.netlist_path(folder, schematic=args.schematic)
+    netlist = sim.netlist_path(folder, schematic=args.schematic, cells=quadpath.CLOCK_CELLS)
     extra = quadpath.leaf_includes(netlist, ["obuf"], folder)
     cells = quadpath.ports([netlist] + [line.split()[1] for line in extra])
 

@@ -103,7 +103,7 @@ class Bench:
 
     def run(self, name, band, vctrl, full_bank, stop, step, probes):
         lines = [f"* quad bench, {name}, band {band}, vctrl {vctrl:.4f} V", f".include {self.header}",
-                 f".include {self.netlist}", *self.extra, sim.gate_include(self.netlist), f".include {VCO}",
+                 f".include {self.netlist}", *self.extra, sim.kit_gates_defined(self.netlist), f".include {VCO}",
                  *body(self.cells, band, vctrl, full_bank),
                  ".control", quadpath.OPERATING_POINT_FALLBACK, f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                  f"wrdata {name}.txt " + " ".join(probes), "quit", ".endc", ".end"]

@@ -83,6 +83,7 @@ def run(text, folder, name):
 # edge (81 and 76 ps), but their 0.42 um nfets read 1.88 deg, and inv_2 into inv_4 gave 157 ps rises.
 CLOCK_FIRST = "sky130_fd_sc_hd__inv_2"
 CLOCK_DRIVER = "sky130_fd_sc_hd__inv_8"
+CLOCK_CELLS = (CLOCK_FIRST, CLOCK_DRIVER)
 
 
 def kit_clock(frequency, start, supply):

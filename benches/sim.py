@@ -8,8 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
-STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
 LIMITS = ROOT / "signoff/ditra.limits.toml"
+CROSSINGS = ROOT / "benches/crossings.toml"
 
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
@@ -18,9 +19,21 @@ class SimulationError(RuntimeError):
     pass
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+def corners(crossings=True):
+    """The locked corners, and the crossings of benches/crossings.toml for runs outside signoff."""
+    found = {}
+    for path in (LIMITS, CROSSINGS) if crossings else (LIMITS,):
+        with open(path, "rb") as handle:
+            for corner in tomllib.load(handle)["corner"]:
+                if corner["name"] in found:
+                    raise SimulationError(f"corner {corner['name']} is defined twice")
+                found[corner["name"]] = corner
+    return found
+
+
+def crossing_names():
+    with open(CROSSINGS, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
 def corner_header(name, seed=None):
@@ -56,41 +69,107 @@ def header_path(folder):
 # Drawn cells, simulated from their capacitance-only extraction as signoff does
 DRAWN = ("qdiv",)
 EXTRACTED = ROOT / "build/extracted"
+CONFIGURATION = ROOT / "signoff/ditra.toml"
+KIT_PREFIX = "sky130_fd_sc_hd__"
 
 
-def netlist_path(folder, schematic=False):
-    """$SIGNOFF_NETLIST under signoff, else every built leaf netlist with the kit's gates.
+def kit_cells(configuration=None):
+    """The kit cells that the leaves and the benches' drivers use, as signoff/ditra.toml lists them.
 
-    Outside signoff a drawn cell comes from build/extracted, as signoff/ditra.toml has it, or from its
-    schematic with schematic=True.
+    Each has signoff's [[cell]] key with parasitics = "c", so signoff simulates a capacitance-only extraction
+    of the kit's own layout; `make netlists` writes the same extractions into build/extracted.
     """
+    with open(configuration or CONFIGURATION, "rb") as handle:
+        entries = tomllib.load(handle).get("cell", [])
+    cells = tuple(entry["name"] for entry in entries if entry["name"].startswith(KIT_PREFIX))
+    for entry in entries:
+        if entry["name"].startswith(KIT_PREFIX) and entry.get("parasitics") != "c":
+            raise SimulationError(f"{entry['name']} in {configuration or CONFIGURATION} is not extracted (parasitics)")
+    if not cells:
+        raise SimulationError(f"{configuration or CONFIGURATION} lists no kit cell")
+    return cells
+
+
+def first_definitions(text):
+    """The netlist with every .subckt after the first of its name dropped, as ngspice itself keeps the first
+    and ignores the rest; returns the text and the comment line before each kept definition."""
+    kept, before, names, skipping, previous = [], {}, set(), False, ""
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(f"a .subckt line with no name: {line!r}")
+            name = words[1]
+            if name in names:
+                skipping = True
+                continue
+            names.add(name)
+            before[name] = previous
+        if skipping:
+            if head == ".ends":
+                skipping = False
+            continue
+        kept.append(line)
+        if line.strip():
+            previous = line
+    if skipping:
+        raise SimulationError("a .subckt with no .ends")
+    return "\n".join(kept) + "\n", before
+
+
+def check_kit_extracted(before, cells):
+    """Each kit cell is defined, and from its extraction (the comment that Magic's netlist starts with)."""
+    missing = [cell for cell in cells if cell not in before]
+    if missing:
+        raise SimulationError(f"the netlist defines no {', '.join(missing)}: list it in the bench's cells")
+    plain = [cell for cell in cells if "extracted by Magic" not in before[cell]]
+    if plain:
+        raise SimulationError(f"the netlist's first {', '.join(plain)} is not the kit layout's extraction")
+
+
+def netlist_path(folder, schematic=False, cells=None):
+    """The run's cells, each subcircuit defined once and every kit cell from its extraction.
+
+    Under signoff this is $SIGNOFF_NETLIST, whose kit cells the bench's cell list puts first as extractions,
+    while each leaf's part still carries the kit's plain SPICE after them; those later copies, which ngspice
+    would ignore with a warning, are dropped. Outside signoff the same netlist is built from build/extracted
+    and every built leaf netlist; a drawn cell comes from its extraction, or from its schematic with
+    schematic=True. cells: the kit cells that must be present (default: every one the configuration lists).
+    """
+    cells = kit_cells() if cells is None else cells
+    path = Path(folder) / "cells_once.spice"
     if "SIGNOFF_NETLIST" in os.environ:
         if schematic:
             raise SimulationError("--schematic is for runs outside signoff; there signoff sim --schematic chooses")
-        return Path(os.environ["SIGNOFF_NETLIST"])
+        text, before = first_definitions(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        check_kit_extracted(before, cells)
+        path.write_text(text)
+        return path
     leaves = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not leaves:
         raise SimulationError("no leaf netlists in build/xschem: run make netlists")
-    if not schematic:
-        for cell in DRAWN:
-            extracted = EXTRACTED / f"{cell}.spice"
-            if not extracted.is_file() or extracted.stat().st_size == 0:
-                raise SimulationError(f"{extracted} is missing: run make netlists, or pass --schematic")
-            leaves = [leaf for leaf in leaves if leaf.stem != cell] + [extracted]
-    path = Path(folder) / "cells.spice"
-    text = [f".include {STDCELLS}"] + [leaf.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
-                                         .replace("\n.end\n", "\n") for leaf in leaves]
-    path.write_text("\n".join(text))
+    kit = [EXTRACTED / f"{cell}.spice" for cell in cells]
+    drawn = [] if schematic else [EXTRACTED / f"{cell}.spice" for cell in DRAWN]
+    for extracted in kit + drawn:
+        if not extracted.is_file() or extracted.stat().st_size == 0:
+            raise SimulationError(f"{extracted} is missing: run make netlists" + (", or pass --schematic" if extracted in drawn else ""))
+    leaves = [leaf for leaf in leaves if schematic or leaf.stem not in DRAWN] + drawn
+    parts = [part.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends").replace("\n.end\n", "\n")
+             for part in kit + leaves]
+    text, before = first_definitions("\n".join(parts))
+    check_kit_extracted(before, cells)
+    path.write_text(text)
     return path
 
 
-def gate_include(netlist):
-    """The kit's gate library for a deck, unless the netlist already includes it.
-
-    signoff's netlist holds only the kit gates that the leaves use, while the loop decks drive
-    controls through gates of their own.
-    """
-    return "" if str(STDCELLS) in Path(netlist).read_text() else f".include {STDCELLS}"
+def kit_gates_defined(netlist, cells=None):
+    """No deck includes the kit's plain gate SPICE: the netlist must define each kit gate that the
+    benches use (every cell of kit_cells(), or those given) from its extraction. Returns an empty line for
+    the deck, or raises."""
+    _, before = first_definitions(Path(netlist).read_text())
+    check_kit_extracted(before, kit_cells() if cells is None else cells)
+    return ""
 
 
 def corner_name():

@@ -101,16 +101,19 @@ def test_divider_ties_give_n_20():
     assert ties == {"p0": 0, "p1": 0, "p2": 1, "p3": 0, "ext": 0}
 
 
-def test_gates_are_included_only_where_the_netlist_lacks_them(tmp_path):
+def test_the_decks_take_the_kit_gates_from_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "kit_cells", lambda configuration=None: ("sky130_fd_sc_hd__nor2_1",))
     bare = tmp_path / "signoff.spice"
     bare.write_text(".subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
-    assert loop.includes(tmp_path / "header.spice", bare).count(str(sim.STDCELLS)) == 1
+    with pytest.raises(sim.SimulationError, match="extraction"):
+        loop.includes(tmp_path / "header.spice", bare)
     built = tmp_path / "cells.spice"
-    built.write_text(f".include {sim.STDCELLS}\n")
-    assert str(sim.STDCELLS) not in loop.includes(tmp_path / "header.spice", built)
-    assert sim.gate_include(built) == ""
+    built.write_text("* sky130_fd_sc_hd__nor2_1, extracted by Magic\n"
+                     ".subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y\n.ends\n")
+    assert "sky130_fd_sc_hd.spice" not in loop.includes(tmp_path / "header.spice", built)
+    assert sim.kit_gates_defined(built) == ""
 
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
-        sim.gate_include(tmp_path / "nothing.spice")
+        sim.kit_gates_defined(tmp_path / "nothing.spice")
