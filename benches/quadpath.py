@@ -76,12 +76,11 @@ def run(text, folder, name):
 
 # deck parts
 
-# Clock drive, two kit inverters. qdiv's spread depends on its clock edges and on the drive's own mismatch,
-# so the drive is sized against vcobuf's edges at tt, where signoff runs qdiv_alone's samples (about 94 ps
-# rise, 65 ps fall and 49.7% duty in the quad bench). inv_2 into inv_8 gives 114 and 57 ps and 51.1%, with
-# a worst of 1.20 deg over the 30 samples. The kit's clock inverters (clkinv_2 into clkinv_8) came closer in
-# edge (81 and 76 ps), but their 0.42 um nfets read 1.88 deg, and inv_2 into inv_4 gave 157 ps rises.
-CLOCK_FIRST = "sky130_fd_sc_hd__inv_2"
+# Clock drive, two kit inverters, sized against vcobuf's edges at tt, where signoff runs qdiv_alone's samples
+# (92 to 96 ps rise, 64 to 65 ps fall and 48.8 to 49.7% duty in the quad bench). With the kit cells' junctions,
+# inv_4 into inv_8 gives 113 to 117 ps, 54 to 56 ps and 48.5 to 49.3%, the nearest mean edge and duty of the
+# pairs tried (doc/records/qdiv_alone_drive.txt).
+CLOCK_FIRST = "sky130_fd_sc_hd__inv_4"
 CLOCK_DRIVER = "sky130_fd_sc_hd__inv_8"
 CLOCK_CELLS = (CLOCK_FIRST, CLOCK_DRIVER)
 
