@@ -754,10 +754,8 @@ PFD_LAG = 1e-9
 EDGE_PATHS = {
     "refbuf": ("xref.s", "ref_clk"),
     "divider": ("xdiv.xcell1.ym", "xdiv.xcell1.m", "xdiv.xcell1.mb", "fb_clk"),
-    "pfd_up": ("xpfd.x1.a_27_47#", "xpfd.x1.a_193_47#", "xpfd.x1.a_1108_47#", "xpfd.x1.a_1283_21#", "xpfd.qu",
-               "xpfd.x4.a_27_47#", "up"),
-    "pfd_dn": ("xpfd.x2.a_27_47#", "xpfd.x2.a_193_47#", "xpfd.x2.a_1108_47#", "xpfd.x2.a_1283_21#", "xpfd.qd",
-               "xpfd.x6.a_27_47#", "dn"),
+    "pfd_up": ("xpfd.set_up", "xpfd.qu", "xpfd.up_m", "up"),
+    "pfd_dn": ("xpfd.set_dn", "xpfd.qd", "xpfd.dn_m", "dn"),
     "qdiv": ("xqdiv.xb", "i"),
     "obuf": ("xoi.mid", "clk_i"),
 }
