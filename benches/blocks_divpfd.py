@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blockmeasure  # noqa: E402
 import blocks_pump  # noqa: E402
 import measure  # noqa: E402
 import sim  # noqa: E402
@@ -370,7 +371,8 @@ def pfd_run(folder, error, vdd):
         PFD_LOAD])
     text = deck(folder, body, stop, 20e-12)
     return waves(text, folder, f"pfd_{error * 1e12:+.0f}ps",
-                 ["v(ref_clk)", "v(fb_clk)", "v(up)", "v(dn)", "i(vsense_ref)", "i(vsense_fb)", "i(vctrl)"])
+                 ["v(ref_clk)", "v(fb_clk)", "v(up)", "v(dn)", "i(vsense_ref)", "i(vsense_fb)", "i(vctrl)",
+                  "v(xdut.rstb)"])
 
 
 def pulse_widths(data, node, vdd):
@@ -385,7 +387,7 @@ def pulse_widths(data, node, vdd):
 
 
 def check_pfd(folder, vdd):
-    resets, charges = [], {}
+    resets, held, charges = [], [], {}
     for error in PFD_ERRORS:
         tag = f"{'lead' if error > 0 else 'lag'}_{abs(error) * 1e12:.0f}ps" if error else "aligned"
         try:
@@ -399,6 +401,12 @@ def check_pfd(folder, vdd):
             # charge the loaded pump takes from its held vctrl, whole cycles after the first
             charges[error] = blocks_pump.charge_per_cycle(data["time"], data["i(vctrl)"], REF_PERIOD,
                                                           REF_CYCLES - 1, REF_PERIOD)
+
+            # both flops held clear while rstb is low, the model's blind time
+            clear = blockmeasure.high_intervals(data["time"], -data["v(xdut.rstb)"], -vdd / 2)
+            if clear.shape[0] < up.size:
+                raise ValueError(f"{clear.shape[0]} stretches of rstb low for {up.size} pulses")
+            held.extend(clear[:, 1] - clear[:, 0])
         except (sim.SimulationError, ValueError) as error_text:
             failures.append(f"pfd {tag}: {error_text}")
             continue
@@ -413,6 +421,10 @@ def check_pfd(folder, vdd):
     if resets:
         check("pfd_reset_min_ps", min(resets) * 1e12, low=RESET_WINDOW[0] * 1e12)
         check("pfd_reset_max_ps", max(resets) * 1e12, high=RESET_WINDOW[1] * 1e12)
+    if held:
+        report("pfd_held_clear_min_ps", min(held) * 1e12)
+        report("pfd_held_clear_median_ps", float(numpy.median(held)) * 1e12)
+        report("pfd_held_clear_max_ps", max(held) * 1e12)
 
     # pump charge per comparison as the pfd drives it, and the gain through zero
     for error, charge in charges.items():
