@@ -232,7 +232,7 @@ def pump_front(bench, vctrl):
         tie("pfd_rst", False),
         bench.x("pfd", "pfd", ref_clk="ref_clk", fb_clk="fb_clk", pfd_rst="pfd_rst", up="up", upb="upb", dn="dn",
                 dnb="dnb", vdd="vdd", vss="0"),
-        *[f"cw_{net} {net} 0 5.5f" for net in ("up", "upb", "dn", "dnb")],
+        "cw_up up 0 7f", "cw_upb upb 0 5.5f", "cw_dn dn 0 7f", "cw_dnb dnb 0 5.5f",
         bench.x("phwin", "phwin", up="up", dn="dn", ph_in="ph_in", ph_out="ph_out", vdd="vdd", vss="0"),
         pin_load("sync_in", "ph_in"), pin_load("sync_out", "ph_out"),
         bias_block(bench, ""), pfet_diode("load_vco", "ibias_vco"), pfet_diode("load_winc", "ibias_winc"),
