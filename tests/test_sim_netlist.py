@@ -117,7 +117,7 @@ def test_garbled_subcircuits_fail():
 
 def test_the_configuration_lists_extracted_kit_cells(tmp_path):
     cells = sim.kit_cells()
-    assert "sky130_fd_sc_hd__dfrbp_1" in cells and "sky130_fd_sc_hd__inv_2" in cells
+    assert "sky130_fd_sc_hd__dfxbp_1" in cells and "sky130_fd_sc_hd__inv_2" in cells
     plain = tmp_path / "plain.toml"
     plain.write_text('[[cell]]\nname = "sky130_fd_sc_hd__inv_1"\nschematic = ""\n')
     with pytest.raises(sim.SimulationError, match="not extracted"):
