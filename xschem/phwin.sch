@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1080 0 0 1 {name=l16 lab=idle}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l17 lab=ps}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l18 lab=vdd}
 T {a few kohm, small beside R1} 1210 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 160 0 0 {name=R1 L=66 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 160 0 0 {name=R1 L=61 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 130 0 0 {name=l19 lab=ps}
 C {devices/lab_pin.sym} 1100 190 0 0 {name=l20 lab=xs}
 C {devices/lab_pin.sym} 1080 160 0 1 {name=l21 lab=vss}
@@ -73,11 +73,11 @@ C {devices/lab_pin.sym} 1780 0 0 1 {name=l29 lab=idle}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l30 lab=pl}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l31 lab=vdd}
 T {as MP1} 1910 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 160 0 0 {name=R2 L=105 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 160 0 0 {name=R2 L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 130 0 0 {name=l32 lab=pl}
 C {devices/lab_pin.sym} 1800 190 0 0 {name=l33 lab=xl}
 C {devices/lab_pin.sym} 1780 160 0 1 {name=l34 lab=vss}
-T {long ramp, folded 105 um} 1910 140 0 0 0.2 0.2 {}
+T {long ramp, folded 100 um} 1910 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 320 0 0 {name=MC2 L=3 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1780 320 0 1 {name=l36 lab=xl}
