@@ -632,3 +632,15 @@ The logic bench could not fail on two of its slips
 --------------------------------------------------
 
 tracker_direction expected the drift sign of the nominal parameter set, so a correct tracker would fail it with a corner's fit, whose drift can have the other sign. Icarus also has no metastability, so a watchdog built on a single toggle bit passed moving_phase_offset. The tracker cases now judge each bank step by the window flag the logic held before it, with drift of both signs, and the harness lets a first synchroniser flop whose D input changes within 100 ps of its clock edge take either value, from a fixed seed. The toggle-bit watchdog now fails 14 of the 27 cases (doc/records/logic_bench_toggle_bit.txt).
+
+PFD reset pulse past 500 ps with the kit cells' junctions
+---------------------------------------------------------
+
+Once the kit cells were simulated from capacitance-only extractions of their own layouts, the reset pulse of the PFD built from two dfrbp_1 flops, an a21oi_4 and buf_8 outputs grew from 303 to 336 ps to 427 to 459 ps at tt (blocks_divpfd pfd, run build/run/divpfd/tt before the change), 612 to 654 ps at ss_hot and 308 to 337 ps at ff_cold (the same bench on the kit-flop PFD). In the kit flop RESET_B lifts the slave node through a 0.42 um pmos and Q follows through its inverter, and every node on that path now carries its drain and source junctions. The a21oi was already the only stage we had added, so there was nothing left to shorten. The same flops also set most of the pump's static offset under mismatch, because every device in them is 0.42 um or less, and the kit's _2 and _4 flops widen only the output inverters.
+
+The PFD is now drawn at transistor level. Each side has a small arm latch, a set NAND with 2 um nmos and an output latch whose 2 um reset nmos clears q in one stage, and the reset gate is followed by three inverters. The first two are 0.22 um long, which sets the pulse. The reset pulse is now 295 to 315 ps at tt, 393 to 419 ps at ss_hot and 228 to 242 ps at ff_cold, and 228 to 419 ps over the four crossings as well (blocks_divpfd pfd, schematic with extracted kit cells, doc/records/pfd_reset.txt).
+
+Phase window's inner threshold past 30% at ss_hot with the kit cells' junctions
+-------------------------------------------------------------------------------
+
+With the kit flops and gates of phwin read from their extractions, ph_in's threshold at ss_hot moved from 1.84 ns to 1.95 ns on the kit-flop PFD, exactly at the 30% limit, and to 2.05 ns (+36.7%) on the transistor PFD, one sweep step later. tt moved from 1.45 to 1.55 ns and ff_cold from 1.15 to 1.25 ns, and ph_out at ss_hot from 7.38 to 7.63 ns (blocks_phwin, schematic with extracted kit cells). The flops' D and clock nodes carry their junctions now, and at ss_hot the short ramp needs longer to pass the D threshold before the clock edge. R1 went from 66 to 61 um and R2 from 105 to 100 um, which puts ph_in at 1.15, 1.45 and 1.85 ns (-23.3 to +23.3%) and ph_out at 4.88, 5.88 and 7.37 ns at ff_cold, tt and ss_hot (doc/records/phwin_thresholds.txt). R1 at 58 um was too far, with ph_in at 1.05 ns at ff_cold.
