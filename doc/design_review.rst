@@ -190,6 +190,11 @@ Findings
      - high
      - A count window in which one reference cycle adds more than 3 fb_clk edges is refused and counted again, a fourth refusal in one search fails it, and with auto_relock a failed search runs once more before cal_fail stands.
      - Logic cases gaps_in_candidates_n13 and gaps_in_candidates_n20: gaps of 40, 100 and 140 ns inside the near-target band's count, the band above and the tie-break count, all locking within 3.1% of the target (doc/records/logic_bench_gaps_and_races.txt). On the old logic the 140 ns gap in the near-target count ended on the band below, 4.7% off, with no lock. below_band_0, above_band_31 and end_band_6pct_short still set cal_fail, after two searches. Built, passing.
+   * - R3-2
+     - Under signoff the kit gates came from the kit's SPICE before any extraction, so the reset path would be tuned on one view and signed off on another.
+     - high
+     - The kit cells get signoff's [[cell]] key with parasitics = "c", the benches outside signoff build the same netlist, and the model bench's pump run loads up and dn with the loop's 7 fF routes, as the block check does.
+     - PFD side: the model bench's pfd_reset_s (the held-clear time) against the block check's median is -0.6%, -0.2% and -1.2% at tt, ss_hot and ff_cold, and the shortest and longest overlaps agree within 1.2% (model bench's delay and pump runs alone, doc/records/pfd_reset.txt, schematic with extracted kit cells). Built, met within 2% for the PFD.
    * - DR-31
      - The 16 starting phases were applied after the search, so the phase of the first count never varied and the row was not the worst case.
      - medium
@@ -220,6 +225,16 @@ Findings
      - medium
      - A monotone piecewise cubic through every measured point (0.45, 0.65, vmid - 0.1, vmid, vmid + 0.1, 1.15 and 1.35 V), with Kvco/f as its local slope, and the settling run's oscillator follows the measured points of its band.
      - Unit tests on f = a + b v + c v^3 in tests/test_model_fits.py. The model bench checks the fitted slope against held-out points 40 mV either side of each point: at ss_hot the cubic misses by +1.5% at vmid and -0.9% at vwl, and bw_max reads 2.40 MHz (doc/records/kvco_fit.txt). Built, met.
+   * - DR-36
+     - The kit's cell netlist gives W and L only, so the kit cells in the leaves had no junction capacitance, and with it the kit-flop PFD's reset pulse passes 500 ps at ss_hot.
+     - high
+     - The kit cells in the leaves are simulated from capacitance-only extractions of the kit's layouts, and the PFD is drawn at transistor level with its reset delay set by two 0.22 um long inverters.
+     - PFD side: benches/blocks_divpfd.py pfd gives a reset pulse of 295 to 315 ps at tt, 393 to 419 ps at ss_hot and 228 to 242 ps at ff_cold, and 228 to 419 ps over the four crossings, against 612 to 654 ps at ss_hot on the kit-flop PFD (doc/records/pfd_reset.txt, schematic with extracted kit cells). The phase window's resistors were re-centred for its kit flops' junctions (doc/records/phwin_thresholds.txt). Built, met for the PFD and the phase window.
+   * - DR-37
+     - The PFD's kit flops, all 0.42 um devices or less, put 18 ps of sigma on the pump's static offset at tt (32 at ss_hot), and the offset read 77 to 79 ps at |mean| + 3 sigma at tt.
+     - low
+     - A transistor-level PFD whose set path runs through a 2 um nmos stack and a 3 um pmos stack and whose reset clears q through a 2 um nmos in one stage. The pump's references and steering pairs are widened separately.
+     - PFD side: benches/blocks_pump.py --mismatch 12 at tt with this PFD and the pump not yet widened gives |mean| + 3 sigma of 58, 33 and 28 ps at vctrl 0.65, 0.9 and 1.15 V, with a sigma of 11.6, 8.3 and 8.4 ps (schematic with extracted kit cells). The 30-seed runs at tt and ss_hot that the test asks for have not been run. Built, not yet met.
    * - DR-39
      - With either planted qdiv fault applied, qdiv_alone exited 1 because the outputs did not halve the clock or never came into quadrature order, and a run that gives no value catches nothing.
      - high
