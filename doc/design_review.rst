@@ -234,7 +234,7 @@ Findings
      - The PFD's kit flops, all 0.42 um devices or less, put 18 ps of sigma on the pump's static offset at tt (32 at ss_hot), and the offset read 77 to 79 ps at |mean| + 3 sigma at tt.
      - low
      - A transistor-level PFD whose set path runs through a 2 um nmos stack and a 3 um pmos stack and whose reset clears q through a 2 um nmos in one stage. The pump's references and steering pairs are widened separately.
-     - PFD side: benches/blocks_pump.py --mismatch 12 at tt with this PFD and the pump not yet widened gives |mean| + 3 sigma of 58, 33 and 28 ps at vctrl 0.65, 0.9 and 1.15 V, with a sigma of 11.6, 8.3 and 8.4 ps (schematic with extracted kit cells). The 30-seed runs at tt and ss_hot that the test asks for have not been run. Built, not yet met.
+     - PFD side: benches/blocks_pump.py --mismatch 12 at tt with this PFD and the pump not yet widened gives |mean| + 3 sigma of 58, 33 and 28 ps at vctrl 0.65, 0.9 and 1.15 V, with a sigma of 11.6, 8.3 and 8.4 ps, and at ss_hot 77, 38 and 36 ps with a sigma of 17.0, 9.1 and 9.6 ps (schematic with extracted kit cells). At 0.65 V much of it is the offset without mismatch, +21 ps at tt and +28 ps at ss_hot, while the PFD's up and dn widths differ by under 1 ps in its block check. The 30-seed runs at tt and ss_hot that the test asks for have not been run. Built, not yet met.
    * - DR-39
      - With either planted qdiv fault applied, qdiv_alone exited 1 because the outputs did not halve the clock or never came into quadrature order, and a run that gives no value catches nothing.
      - high
