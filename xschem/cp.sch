@@ -54,30 +54,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1120 0 0 {name=CB1 W=29.85 L=29.85 MF=2 mo
 C {devices/lab_pin.sym} 400 1090 0 0 {name=l20 lab=ibias}
 C {devices/lab_pin.sym} 400 1150 0 0 {name=l21 lab=vdd}
 T {3.6 pF MIM bypass, holds ibias against supply and gate noise} 510 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1280 0 0 {name=MR3 L=1.0 W=1.8 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1280 0 0 {name=MR3 L=1.0 W=1.8 nf=1 mult=20 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1310 0 0 {name=l22 lab=nbias}
 C {devices/lab_pin.sym} 380 1280 0 1 {name=l23 lab=ibias}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l24 lab=rs2}
 C {devices/lab_pin.sym} 420 1280 0 0 {name=l25 lab=vdd}
-T {10 uA copy into the nmos diode} 510 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1440 0 0 {name=MR4 L=0.15 W=4.0 nf=1 mult=5 model=pfet_01v8_hvt spiceprefix=X}
+T {twenty fingers, 40 uA into the nmos diode, so the down side's reference matches like its sources} 510 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1440 0 0 {name=MR4 L=0.15 W=4.0 nf=1 mult=20 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l26 lab=rs2}
 C {devices/lab_pin.sym} 380 1440 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 420 1410 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 420 1440 0 0 {name=l29 lab=vdd}
-T {replica enable} 510 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MR5 L=2.25 W=0.56 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+T {replica enable, twenty fingers like MR3} 510 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MR5 L=2.25 W=0.56 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l30 lab=nbias}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l31 lab=nbias}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l32 lab=rs3}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l33 lab=vss}
-T {five 2 uA fingers, same finger as the sources} 510 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 0 {name=MR6 L=0.15 W=0.42 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+T {twenty 2 uA fingers, same finger as the sources, for matching} 510 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1760 0 0 {name=MR6 L=0.15 W=0.42 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l34 lab=rs3}
 C {devices/lab_pin.sym} 380 1760 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 420 1790 0 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 420 1760 0 0 {name=l37 lab=vss}
-T {replica of the enable switch} 510 1740 0 0 0.2 0.2 {}
+T {replica of the enable switch, twenty fingers like MR5} 510 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1920 0 0 {name=CB2 W=29.85 L=29.85 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1890 0 0 {name=l38 lab=nbias}
 C {devices/lab_pin.sym} 400 1950 0 0 {name=l39 lab=vss}
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 1080 800 0 1 {name=l61 lab=enb_1}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l63 lab=vdd}
 T {static enable} 1210 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=MU7 L=0.15 W=2.0 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=MU7 L=0.15 W=2.0 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 990 0 0 {name=l64 lab=vctrl}
 C {devices/lab_pin.sym} 1080 960 0 1 {name=l65 lab=upb}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l66 lab=cu}
 C {devices/lab_pin.sym} 1120 960 0 0 {name=l67 lab=vdd}
-T {steers the up current into vctrl, wide so cu stays low at 108 uA} 1210 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1120 0 0 {name=MU8 L=0.15 W=2.0 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {steers the up current into vctrl, sixteen fingers so its threshold mismatch moves the steering edge little} 1210 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1120 0 0 {name=MU8 L=0.15 W=2.0 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1150 0 0 {name=l68 lab=vdump}
 C {devices/lab_pin.sym} 1080 1120 0 1 {name=l69 lab=up}
 C {devices/lab_pin.sym} 1120 1090 0 0 {name=l70 lab=cu}
@@ -166,57 +166,57 @@ C {devices/lab_pin.sym} 1780 800 0 1 {name=l93 lab=en_1}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l95 lab=vss}
 T {static enable} 1910 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=MD7 L=0.15 W=1.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=MD7 L=0.15 W=1.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l96 lab=vctrl}
 C {devices/lab_pin.sym} 1780 960 0 1 {name=l97 lab=dn_late}
 C {devices/lab_pin.sym} 1820 990 0 0 {name=l98 lab=cd}
 C {devices/lab_pin.sym} 1820 960 0 0 {name=l99 lab=vss}
-T {steers the down current from vctrl} 1910 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MD8 L=0.15 W=1.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {steers the down current from vctrl, sixteen fingers for matching like MU7} 1910 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MD8 L=0.15 W=1.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1090 0 0 {name=l100 lab=vdump}
 C {devices/lab_pin.sym} 1780 1120 0 1 {name=l101 lab=dnb_late}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l102 lab=cd}
 C {devices/lab_pin.sym} 1820 1120 0 0 {name=l103 lab=vss}
 T {dump side, same as the output side} 1910 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=MA1 L=1.0 W=4.0 nf=1 mult=16 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=MA1 L=1.0 W=4.0 nf=1 mult=24 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l104 lab=da}
 C {devices/lab_pin.sym} 2480 0 0 1 {name=l105 lab=vctrl}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l106 lab=tail}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l107 lab=vss}
-T {follower input, lvt and wide so the tail keeps its current down to 0.5 V} 2610 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 160 0 0 {name=MA2 L=1.0 W=4.0 nf=1 mult=16 model=nfet_01v8_lvt spiceprefix=X}
+T {nmos half of the follower, which holds the dump node from about 0.9 V up to 1.35 V} 2610 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 160 0 0 {name=MA2 L=1.0 W=4.0 nf=1 mult=24 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 130 0 0 {name=l108 lab=vdump}
 C {devices/lab_pin.sym} 2480 160 0 1 {name=l109 lab=vdump}
 C {devices/lab_pin.sym} 2520 190 0 0 {name=l110 lab=tail}
 C {devices/lab_pin.sym} 2520 160 0 0 {name=l111 lab=vss}
-T {feedback input, wide for gm against the mismatch current the dump carries} 2610 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 320 0 0 {name=MA3 L=1.0 W=2.0 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+T {feedback input, same as MA1} 2610 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 320 0 0 {name=MA3 L=1.0 W=2.0 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 350 0 0 {name=l112 lab=da}
 C {devices/lab_pin.sym} 2480 320 0 1 {name=l113 lab=da}
 C {devices/lab_pin.sym} 2520 290 0 0 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 2520 320 0 0 {name=l115 lab=vdd}
-T {mirror load, lvt so the input stays saturated at 1.35 V and 1.71 V} 2610 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 480 0 0 {name=MA4 L=1.0 W=2.0 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, lvt, fingers scaled with the tail so each carries 5 uA as before} 2610 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 480 0 0 {name=MA4 L=1.0 W=2.0 nf=1 mult=12 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2520 510 0 0 {name=l116 lab=vdump}
 C {devices/lab_pin.sym} 2480 480 0 1 {name=l117 lab=da}
 C {devices/lab_pin.sym} 2520 450 0 0 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 2520 480 0 0 {name=l119 lab=vdd}
 T {mirror load} 2610 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 640 0 0 {name=MA5 L=2.25 W=0.56 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 640 0 0 {name=MA5 L=2.25 W=0.56 nf=1 mult=60 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 610 0 0 {name=l120 lab=tail}
 C {devices/lab_pin.sym} 2480 640 0 1 {name=l121 lab=nbias}
 C {devices/lab_pin.sym} 2520 670 0 0 {name=l122 lab=vss}
 C {devices/lab_pin.sym} 2520 640 0 0 {name=l123 lab=vss}
-T {80 uA tail, so the dump node follows a 0.9 V step of vctrl within 6 ns} 2610 620 0 0 0.2 0.2 {}
+T {120 uA tail, above the 108 uA of code 3, so one half alone can carry the whole pump current} 2610 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 800 0 0 {name=CD W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 770 0 0 {name=l124 lab=vdump}
 C {devices/lab_pin.sym} 2500 830 0 0 {name=l125 lab=vss}
 T {0.2 pF, damps the follower against the switch kicks and still lets it slew} 2610 780 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 2500 960 0 0 {name=X6 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
+C {sky130_stdcells/inv_8.sym} 2500 960 0 0 {name=X6 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
 C {devices/lab_pin.sym} 2460 960 0 1 {name=l166 lab=dnb}
 C {devices/lab_pin.sym} 2540 960 0 0 {name=l167 lab=dn_late}
-T {the pfd's complements lead on the set edge, so the nmos pair takes both gates one inverter late to make before break like the pmos pair} 2610 940 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 2500 1120 0 0 {name=X7 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
+T {the pfd's complements lead on the set edge, so the nmos pair takes both gates one inverter late to make before break like the pmos pair, and inv_8 drives the wider pair} 2610 940 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_8.sym} 2500 1120 0 0 {name=X7 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
 C {devices/lab_pin.sym} 2460 1120 0 1 {name=l168 lab=dn}
 C {devices/lab_pin.sym} 2540 1120 0 0 {name=l169 lab=dnb_late}
 T {matched to X6, input load like a pmos switch gate} 2610 1100 0 0 0.2 0.2 {}
@@ -300,3 +300,41 @@ C {devices/capa.sym} 3900 1600 0 0 {name=CW20 value=2f m=1}
 C {devices/lab_pin.sym} 3900 1570 0 0 {name=l164 lab=da}
 C {devices/lab_pin.sym} 3900 1630 0 0 {name=l165 lab=vss}
 T {mirror gate route} 4010 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 0 0 0 {name=MB1 L=1.0 W=4.0 nf=1 mult=24 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 30 0 0 {name=l170 lab=db}
+C {devices/lab_pin.sym} 4580 0 0 1 {name=l171 lab=vctrl}
+C {devices/lab_pin.sym} 4620 -30 0 0 {name=l172 lab=tailp}
+C {devices/lab_pin.sym} 4620 0 0 0 {name=l173 lab=tailp}
+T {pmos half of the follower, which holds the dump node from 0.45 V up to about 0.9 V, in its own well at tailp} 4710 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 160 0 0 {name=MB2 L=1.0 W=4.0 nf=1 mult=24 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 190 0 0 {name=l174 lab=vdump}
+C {devices/lab_pin.sym} 4580 160 0 1 {name=l175 lab=vdump}
+C {devices/lab_pin.sym} 4620 130 0 0 {name=l176 lab=tailp}
+C {devices/lab_pin.sym} 4620 160 0 0 {name=l177 lab=tailp}
+T {feedback input, same as MB1} 4710 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 320 0 0 {name=MB3 L=1.0 W=2.0 nf=1 mult=12 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 290 0 0 {name=l178 lab=db}
+C {devices/lab_pin.sym} 4580 320 0 1 {name=l179 lab=db}
+C {devices/lab_pin.sym} 4620 350 0 0 {name=l180 lab=vss}
+C {devices/lab_pin.sym} 4620 320 0 0 {name=l181 lab=vss}
+T {mirror load, lvt so MB4 stays saturated with the dump node at 0.45 V} 4710 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 480 0 0 {name=MB4 L=1.0 W=2.0 nf=1 mult=12 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 450 0 0 {name=l182 lab=vdump}
+C {devices/lab_pin.sym} 4580 480 0 1 {name=l183 lab=db}
+C {devices/lab_pin.sym} 4620 510 0 0 {name=l184 lab=vss}
+C {devices/lab_pin.sym} 4620 480 0 0 {name=l185 lab=vss}
+T {mirror output} 4710 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 640 0 0 {name=MB5 L=1.0 W=1.8 nf=1 mult=60 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4620 670 0 0 {name=l186 lab=tailp}
+C {devices/lab_pin.sym} 4580 640 0 1 {name=l187 lab=ibias}
+C {devices/lab_pin.sym} 4620 610 0 0 {name=l188 lab=vdd}
+C {devices/lab_pin.sym} 4620 640 0 0 {name=l189 lab=vdd}
+T {120 uA tail from ibias, sixty source fingers} 4710 620 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4600 800 0 0 {name=CW21 value=1f m=1}
+C {devices/lab_pin.sym} 4600 770 0 0 {name=l190 lab=tailp}
+C {devices/lab_pin.sym} 4600 830 0 0 {name=l191 lab=vss}
+T {shared diffusion, no route} 4710 780 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4600 960 0 0 {name=CW22 value=2f m=1}
+C {devices/lab_pin.sym} 4600 930 0 0 {name=l192 lab=db}
+C {devices/lab_pin.sym} 4600 990 0 0 {name=l193 lab=vss}
+T {mirror gate route} 4710 940 0 0 0.2 0.2 {}
