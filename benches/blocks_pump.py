@@ -2,6 +2,7 @@
 """Pump, loop filter and window comparator at one corner (DITRA_CORNER), run by hand."""
 
 import argparse
+import functools
 import math
 import resource
 import sys
@@ -16,6 +17,7 @@ import sim  # noqa: E402
 
 VCTRL_POINTS = (0.45, 0.9, 1.35)
 PULSE_POINTS = (0.65, 0.9, 1.15)
+GRID_POINTS = (0.45, 0.65, 0.9, 1.15, 1.35)
 CODES = (0, 1, 2, 3)
 VMID = 0.9
 VWL = 0.65
@@ -35,20 +37,30 @@ LIMITS = {
     "node_error_pct": 15.0,
     "pulse_gain_error_pct": 15.0,
     "net_overlap_fc": 5.0,
-    "net_overlap_trim_fc": 8.0,
+    "aligned_fc": 1.5,
+    "dump_error_mv": 10.0,
 }
 
 # pulse widths as the PFD gives them, 50 MHz reference
 PULSE_WIDTH = 1e-9
-LONG_PULSE_WIDTH = 2e-9
-OVERLAP_CODES = (0, 3)
+DUMP_PULSE_WIDTH = 5e-9
+DUMP_READ_AFTER = 19.5e-9
 PULSE_PERIOD = 20e-9
-SETTLE_CYCLES = 2
-COUNTED_CYCLES = 3
-ICP_NOMINAL = 72e-6
+SETTLE_CYCLES = 1
+COUNTED_CYCLES = 1
 
-# the crossing of the specification's ranges where the idle pump leaks most
-CROSSING = {"base": "ff_cold", "temp": 125, "vdd": 1.71, "label": "ff_125c_1v71"}
+# the crossing where the idle pump leaks most, from benches/crossings.toml
+LEAKAGE_CROSSING = "ff_hot_low"
+
+# follower devices and their kit models, for the saturation margins
+FOLLOWER = {"ma1": "nfet_01v8_lvt", "ma2": "nfet_01v8_lvt", "ma3": "pfet_01v8_lvt", "ma4": "pfet_01v8_lvt",
+            "ma5": "nfet_01v8", "mb1": "pfet_01v8_lvt", "mb2": "pfet_01v8_lvt", "mb3": "nfet_01v8_lvt",
+            "mb4": "nfet_01v8_lvt", "mb5": "pfet_01v8"}
+MARGIN_STATES = ("idle", "up", "down")
+
+
+def nominal_current(code):
+    return 54e-6 + 18e-6 * code
 
 
 class MeasureError(ValueError):
@@ -166,18 +178,6 @@ def signed_worst(values):
     return float(values[numpy.argmax(numpy.abs(values))])
 
 
-def crossing_header(text, temp, vdd):
-    """A corner header with its temperature and supply replaced."""
-    lines = text.splitlines()
-    temps = [index for index, line in enumerate(lines) if line.split()[:1] == [".temp"]]
-    supplies = [index for index, line in enumerate(lines) if line.replace(" ", "").startswith(".paramvdd=")]
-    if len(temps) != 1 or len(supplies) != 1:
-        raise MeasureError("the header needs exactly one .temp and one vdd line")
-    lines[temps[0]] = f".temp {temp:g}"
-    lines[supplies[0]] = f".param vdd={vdd:g}"
-    return "\n".join(lines) + "\n"
-
-
 def includes(folder, header=None):
     return f".include {header or sim.header_path(folder)}\n.include {sim.netlist_path(folder)}\n"
 
@@ -277,10 +277,10 @@ def idle_leakage(sweep, current, suffix):
 
 
 def measure_idle_crossing(folder):
-    """Enabled idle leakage at the crossing, with the corner's models at another temperature and supply."""
+    """Enabled idle leakage at the leakage crossing, whatever corner the run is at."""
     header = (Path(folder) / "crossing_header.spice").resolve()
-    header.write_text(crossing_header(sim.corner_header(CROSSING["base"]), CROSSING["temp"], CROSSING["vdd"]))
-    lines = [f"* idle pump leakage at {CROSSING['label']}", includes(folder, header), DRIVER, "vdd vdd 0 {vdd}",
+    header.write_text(sim.corner_header(LEAKAGE_CROSSING))
+    lines = [f"* idle pump leakage at {LEAKAGE_CROSSING}", includes(folder, header), DRIVER, "vdd vdd 0 {vdd}",
              "vcp vddcp 0 {vdd}", f"vctrl vctrl 0 {VMID}", pump_instance("idle", False, False, True, 1, supply="vddcp"),
              """
 .control
@@ -291,7 +291,7 @@ wrdata idle_crossing.txt i(vidlem)
 """]
     sim.run("\n".join(lines), folder, "idle_crossing")
     data = sim.read_wrdata(folder / "idle_crossing.txt", ["idle"])
-    suffix = f"_{CROSSING['label']}"
+    suffix = f"_{LEAKAGE_CROSSING}"
     figures = idle_leakage(data["time"], data["idle"], suffix)
     failures = [] if abs(figures[f"cp_idle_leak_na{suffix}"]) < LIMITS["idle_leakage_na"] else ["idle leakage at the crossing"]
     return figures, failures
@@ -354,71 +354,168 @@ i{name}b {name}_ib 0 10u
 x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd {icp0} {icp1} {name}_ib {name}_v vdd 0 cp"""
 
 
-def measure_pulses(folder):
-    """Pump gain from 1 and 2 ns pulses, and the net charge of an aligned comparison through the pfd."""
-    lines = ["* charge pump pulse charge", includes(folder), PULSE_DRIVER, "vdd vdd 0 {vdd}"]
-    kinds = (("up", 1, 0, PULSE_WIDTH), ("up_long", 1, 0, LONG_PULSE_WIDTH), ("down", 0, 1, PULSE_WIDTH),
-             ("down_long", 0, 1, LONG_PULSE_WIDTH))
-    names = []
-    for index, point in enumerate(PULSE_POINTS):
+def dump_error(time, vdump, level, when):
+    """vdump - level at when, the follower's error seen by the next comparison."""
+    time = numpy.asarray(time, dtype=float)
+    vdump = numpy.asarray(vdump, dtype=float)
+    if time.size < 2 or time.size != vdump.size or not numpy.all(numpy.isfinite(vdump)):
+        raise MeasureError("need finite samples of equal length")
+    return value_at(time, vdump, when) - level
+
+
+def relative_error_worst(values, nominals):
+    """Signed percent of the value furthest from its nominal."""
+    values = numpy.asarray(values, dtype=float)
+    nominals = numpy.asarray(nominals, dtype=float)
+    if values.ndim != 1 or values.shape != nominals.shape or not numpy.all(nominals > 0):
+        raise MeasureError("need one positive nominal for each value")
+    return signed_worst(100 * (values - nominals) / nominals)
+
+
+def saturation_margin(vds, vdsat):
+    """(index, Vds - Vdsat) of the sample with the least margin; the kit models give both positive in
+    saturation for either polarity."""
+    vds = numpy.asarray(vds, dtype=float)
+    vdsat = numpy.asarray(vdsat, dtype=float)
+    if vds.ndim != 1 or vds.size == 0 or vds.shape != vdsat.shape:
+        raise MeasureError("need Vds and Vdsat at the same points")
+    if not (numpy.all(numpy.isfinite(vds)) and numpy.all(numpy.isfinite(vdsat))) or numpy.any(vdsat <= 0):
+        raise MeasureError("Vds and Vdsat must be finite, Vdsat positive")
+    margins = vds - vdsat
+    index = int(numpy.argmin(margins))
+    return index, float(margins[index])
+
+
+def grid_deck(folder, code):
+    """At each grid point and the code: the aligned comparison through the pfd, and 1 and 5 ns pulses of
+    each sign for the gain and the dump node."""
+    lines = [f"* pump pulses at code {code}", includes(folder), PULSE_DRIVER, "vdd vdd 0 {vdd}"]
+    kinds = (("up", 1, 0, PULSE_WIDTH), ("upl", 1, 0, DUMP_PULSE_WIDTH), ("dn", 0, 1, PULSE_WIDTH),
+             ("dnl", 0, 1, DUMP_PULSE_WIDTH))
+    currents, dumps = [], []
+    for index, point in enumerate(GRID_POINTS):
         for kind, up, dn, width in kinds:
-            names.append(f"{kind}{index}")
-            lines.append(pulse_instance(names[-1], up, dn, width, point))
-        names.append(f"both{index}")
-        lines.append(aligned_instance(names[-1], point))
-    for code in OVERLAP_CODES:
-        names.append(f"code{code}")
-        lines.append(aligned_instance(names[-1], VMID, code))
+            name = f"{kind}{index}"
+            currents.append(name)
+            lines.append(pulse_instance(name, up, dn, width, point, code))
+            if width == DUMP_PULSE_WIDTH:
+                dumps.append(name)
+        currents.append(f"al{index}")
+        lines.append(aligned_instance(f"al{index}", point, code))
     stop = (SETTLE_CYCLES + COUNTED_CYCLES) * PULSE_PERIOD + 2e-9
-    vectors = " ".join(f"i(v{name}m)" for name in names)
+    vectors = " ".join([f"i(v{name}m)" for name in currents] + [f"v(x{name}.vdump)" for name in dumps])
     lines.append(f"""
 .control
 tran 5p {stop * 1e9:g}n 0 10p
-wrdata pulse.txt {vectors}
+wrdata grid.txt {vectors}
 .endc
 .end
 """)
-    sim.run("\n".join(lines), folder, "pulse")
-    data = sim.read_wrdata(folder / "pulse.txt", names)
+    return "\n".join(lines), currents + [f"{name}_vdump" for name in dumps]
+
+
+def grid_figures(data, code):
+    """Aligned charge, gain and dump-node error at each grid point of one code."""
     start = SETTLE_CYCLES * PULSE_PERIOD + 2e-9 - 0.5e-9
+    last_pulse = 2e-9 + (SETTLE_CYCLES + COUNTED_CYCLES - 1) * PULSE_PERIOD
 
     def charge(name):
         return charge_per_cycle(data["time"], data[name], start, COUNTED_CYCLES, PULSE_PERIOD)
 
     # ammeter current is positive into vctrl, so down charges are negated
-    figures, failures = {}, []
-    worst_gain = {"up": ICP_NOMINAL, "down": ICP_NOMINAL}
-    worst_net = 0.0
-    for index, point in enumerate(PULSE_POINTS):
-        label = f"{point:.2f}".replace(".", "p")
-        for side, sign in (("up", 1), ("down", -1)):
+    figures = {}
+    for index, point in enumerate(GRID_POINTS):
+        label = f"code{code}_{point_label(point)}"
+        figures[f"cp_aligned_fc_{label}"] = charge(f"al{index}") * 1e15
+        for side, sign in (("up", 1), ("dn", -1)):
             short = sign * charge(f"{side}{index}")
-            long = sign * charge(f"{side}_long{index}")
-            gain = incremental_current(short, long, PULSE_WIDTH, LONG_PULSE_WIDTH)
-            figures[f"pulse_{side}_fc_{label}"] = short * 1e15
-            figures[f"pulse_{side}_long_fc_{label}"] = long * 1e15
-            figures[f"gain_{side}_fc_per_ns_{label}"] = gain * 1e6
-            if abs(gain - ICP_NOMINAL) > abs(worst_gain[side] - ICP_NOMINAL):
-                worst_gain[side] = gain
-        net = charge(f"both{index}") * 1e15
-        figures[f"net_overlap_fc_{label}"] = net
-        if abs(net) > abs(worst_net):
-            worst_net = net
-    for side, gain in worst_gain.items():
-        figures[f"gain_{side}_fc_per_ns_worst"] = gain * 1e6
-        if not abs(gain - ICP_NOMINAL) <= ICP_NOMINAL * LIMITS["pulse_gain_error_pct"] / 100:
-            failures.append(f"{side} gain {gain * 1e6:.1f} fC/ns")
-    figures["net_overlap_fc_worst"] = worst_net
-    if not abs(worst_net) <= LIMITS["net_overlap_fc"]:
-        failures.append(f"net overlap charge {worst_net:.1f} fC")
+            long = sign * charge(f"{side}l{index}")
+            figures[f"cp_gain_{side}_ua_{label}"] = incremental_current(short, long, PULSE_WIDTH, DUMP_PULSE_WIDTH) * 1e6
+            error = dump_error(data["time"], data[f"{side}l{index}_vdump"], point, last_pulse + DUMP_READ_AFTER)
+            figures[f"cp_dump_error_mv_{side}_{label}"] = error * 1e3
+    return figures
 
-    # other trim codes at mid-rail
-    for code in OVERLAP_CODES:
-        net = charge(f"code{code}") * 1e15
-        figures[f"net_overlap_fc_code{code}"] = net
-        if not abs(net) <= LIMITS["net_overlap_trim_fc"]:
-            failures.append(f"code {code} net overlap charge {net:.1f} fC")
+
+def grid_run(folder, code):
+    place = Path(folder) / f"grid_code{code}"
+    place.mkdir(parents=True, exist_ok=True)
+    deck, names = grid_deck(place, code)
+    sim.run(deck, place, "grid")
+    return grid_figures(sim.read_wrdata(place / "grid.txt", names), code)
+
+
+def measure_grid(folder, jobs=1):
+    """The pulse figures over GRID_POINTS and every code, one deck a code, with their worsts."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(lambda code: grid_run(folder, code), CODES))
+    figures = {name: value for part in found for name, value in part.items()}
+    failures = []
+    labels = [(code, f"code{code}_{point_label(point)}") for code in CODES for point in GRID_POINTS]
+
+    aligned = [figures[f"cp_aligned_fc_{label}"] for _, label in labels]
+    figures["cp_aligned_fc_worst"] = signed_worst(aligned)
+    for (_, label), value in zip(labels, aligned):
+        if abs(value) > LIMITS["aligned_fc"]:
+            failures.append(f"aligned charge {value:+.2f} fC at {label}")
+
+    for side in ("up", "dn"):
+        gains = [figures[f"cp_gain_{side}_ua_{label}"] for _, label in labels]
+        nominals = [nominal_current(code) * 1e6 for code, _ in labels]
+        worst = relative_error_worst(gains, nominals)
+        figures[f"cp_gain_{side}_error_pct_worst"] = worst
+        if abs(worst) > LIMITS["pulse_gain_error_pct"]:
+            failures.append(f"{side} gain {worst:+.1f} % off its code's current")
+        errors = [figures[f"cp_dump_error_mv_{side}_{label}"] for _, label in labels]
+        figures[f"cp_dump_error_mv_{side}_worst"] = signed_worst(errors)
+        for (_, label), value in zip(labels, errors):
+            if abs(value) > LIMITS["dump_error_mv"]:
+                failures.append(f"dump node {value:+.1f} mV off after a 5 ns {side} pulse at {label}")
     return figures, failures
+
+
+def margin_deck(folder):
+    """The enabled pump at every code, idle, with up held and with down held, swept over vctrl."""
+    lines = ["* follower saturation margins", includes(folder), DRIVER, "vdd vdd 0 {vdd}", f"vctrl vctrl 0 {VMID}"]
+    vectors, names = [], []
+    for code in CODES:
+        for state in MARGIN_STATES:
+            instance = f"m{state[0]}{code}"
+            lines.append(pump_instance(instance, state == "up", state == "down", True, code))
+            for device, model in FOLLOWER.items():
+                handle = f"@m.x{instance}.x{device}.msky130_fd_pr__{model}"
+                vectors += [f"{handle}[vds]", f"{handle}[vdsat]"]
+                names += [f"{instance}_{device}_vds", f"{instance}_{device}_vdsat"]
+    saved = " ".join(vectors)
+    lines.append(f"""
+.control
+save {saved}
+dc vctrl {GRID_POINTS[0]} {GRID_POINTS[-1]} 0.05
+wrdata margins.txt {saved}
+.endc
+.end
+""")
+    return "\n".join(lines), names
+
+
+def measure_margins(folder):
+    """Each follower device's Vds - Vdsat, worst over codes and states, at each grid point and overall."""
+    deck, names = margin_deck(folder)
+    sim.run(deck, folder, "margins")
+    data = sim.read_wrdata(folder / "margins.txt", names)
+    sweep = data["time"]
+    figures = {}
+    for device in FOLLOWER:
+        for point in GRID_POINTS:
+            vds, vdsat = [], []
+            for code in CODES:
+                for state in MARGIN_STATES:
+                    instance = f"m{state[0]}{code}"
+                    vds.append(numpy.interp(point, sweep, data[f"{instance}_{device}_vds"]))
+                    vdsat.append(numpy.interp(point, sweep, data[f"{instance}_{device}_vdsat"]))
+            figures[f"cp_vds_margin_mv_{device}_{point_label(point)}"] = saturation_margin(vds, vdsat)[1] * 1e3
+        figures[f"cp_vds_margin_mv_{device}_worst"] = min(
+            figures[f"cp_vds_margin_mv_{device}_{point_label(point)}"] for point in GRID_POINTS)
+    return figures, []
 
 
 # mismatch runs: one pump sample per deck, every transient on that one sample
@@ -813,18 +910,20 @@ def main():
     parser.add_argument("--mismatch", type=int, default=0, metavar="N",
                         help="run the aligned comparison and the DC currents at seeds 1 to N with the kit's "
                              "mismatch, in place of the block rows")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once for --mismatch")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice processes at once for --mismatch and the pulse decks")
     args = parser.parse_args()
     if args.mismatch:
         return mismatch_main(args.mismatch, args.jobs)
 
     folder = sim.work_folder("pump")
     figures, failures = {}, []
-    for step in (measure_pump, measure_idle_crossing, measure_pulses, measure_node, measure_preset, measure_comparators):
+    steps = (measure_pump, measure_idle_crossing, functools.partial(measure_grid, jobs=args.jobs), measure_margins,
+             measure_node, measure_preset, measure_comparators)
+    for step in steps:
         try:
             found, failed = step(folder)
         except (sim.SimulationError, MeasureError) as error:
-            failures.append(f"{step.__name__}: {error}")
+            failures.append(f"{getattr(step, 'func', step).__name__}: {error}")
             continue
         figures.update(found)
         failures += failed

@@ -141,21 +141,65 @@ def test_signed_worst_refuses_missing_values():
         pump.signed_worst([1e-9, math.nan])
 
 
-HEADER = "* ff_cold\n.include models.spice\n.temp -40\n.param vdd=1.89\n"
+def test_dump_error_reads_the_node_against_vctrl():
+    time = numpy.linspace(0, 40e-9, 401)
+    vdump = 0.45 + 0.02 * numpy.exp(-time / 5e-9)
+    expected = 0.02 * math.exp(-19.5 / 5)
+    assert pump.dump_error(time, vdump, 0.45, 19.5e-9) == pytest.approx(expected, rel=1e-3)
+    assert pump.dump_error(time, 0.9 - (vdump - 0.45), 0.9, 19.5e-9) == pytest.approx(-expected, rel=1e-3)
 
 
-def test_crossing_header_replaces_temperature_and_supply():
-    text = pump.crossing_header(HEADER, 125, 1.71)
-    assert ".temp 125\n" in text and ".param vdd=1.71\n" in text
-    assert "-40" not in text and "1.89" not in text
-    assert ".include models.spice" in text
-
-
-def test_crossing_header_refuses_a_garbled_header():
+def test_dump_error_refuses_a_missing_or_garbled_node():
+    time = numpy.linspace(0, 40e-9, 401)
     with pytest.raises(pump.MeasureError):
-        pump.crossing_header(HEADER.replace(".temp -40\n", ""), 125, 1.71)
+        pump.dump_error(time, numpy.full(401, 0.9), 0.9, 41e-9)
     with pytest.raises(pump.MeasureError):
-        pump.crossing_header(HEADER + ".param vdd=1.8\n", 125, 1.71)
+        pump.dump_error(time, numpy.full(400, 0.9), 0.9, 19.5e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.dump_error(time, numpy.where(time > 1e-8, math.nan, 0.9), 0.9, 19.5e-9)
+    with pytest.raises(pump.MeasureError):
+        pump.dump_error([], [], 0.9, 0.0)
+
+
+@pytest.mark.parametrize("values, worst", [([60.0, 80.0, 108.0], -16.6667), ([66.0, 90.0, 117.0], 25.0)])
+def test_relative_error_worst_in_both_orders(values, worst):
+    nominals = [72.0, 72.0, 108.0]
+    assert pump.relative_error_worst(values, nominals) == pytest.approx(worst, rel=1e-4)
+    assert pump.relative_error_worst(values[::-1], nominals[::-1]) == pytest.approx(worst, rel=1e-4)
+
+
+def test_relative_error_is_against_each_own_nominal():
+    # 108 uA is exact at code 3 and 50% high at code 0
+    assert pump.relative_error_worst([108.0], [108.0]) == pytest.approx(0.0)
+    assert pump.relative_error_worst([81.0], [54.0]) == pytest.approx(50.0)
+
+
+def test_relative_error_refuses_bad_input():
+    with pytest.raises(pump.MeasureError):
+        pump.relative_error_worst([72.0, 70.0], [72.0])
+    with pytest.raises(pump.MeasureError):
+        pump.relative_error_worst([72.0], [0.0])
+    with pytest.raises(pump.MeasureError):
+        pump.relative_error_worst([math.nan], [72.0])
+
+
+@pytest.mark.parametrize("vds, vdsat, index, margin", [([0.5, 0.2, 0.4], [0.2, 0.25, 0.1], 1, -0.05),
+                                                       ([0.4, 0.2, 0.5], [0.1, 0.25, 0.2], 1, -0.05),
+                                                       ([0.6, 0.9], [0.3, 0.2], 0, 0.3),
+                                                       ([0.9, 0.6], [0.2, 0.3], 1, 0.3)])
+def test_saturation_margin_picks_the_least_in_both_orders(vds, vdsat, index, margin):
+    assert pump.saturation_margin(vds, vdsat) == (index, pytest.approx(margin))
+
+
+def test_saturation_margin_refuses_missing_or_garbled_values():
+    with pytest.raises(pump.MeasureError):
+        pump.saturation_margin([], [])
+    with pytest.raises(pump.MeasureError):
+        pump.saturation_margin([0.5, 0.4], [0.2])
+    with pytest.raises(pump.MeasureError):
+        pump.saturation_margin([0.5, math.nan], [0.2, 0.2])
+    with pytest.raises(pump.MeasureError):
+        pump.saturation_margin([0.5], [-0.2])
 
 
 def seeds_with(values):
