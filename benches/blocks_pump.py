@@ -308,15 +308,23 @@ X4 p vss vss vdd vdd out sky130_fd_sc_hd__buf_8
 
 
 def pulse_instance(name, up, dn, width, vctrl, code=1):
-    """cp with up and/or dn pulsed through buf_8 like the pfd, each complement one inverter early."""
+    """cp with up and/or dn pulsed through buf_8 like the pfd, each complement one inverter early.
+
+    A side that is not pulsed is held by sources, because its drivers would only cost time."""
     pulse = f"pulse(0 {{vdd}} 2n 50p 50p {width * 1e9:g}n {PULSE_PERIOD * 1e9:g}n)"
     icp0 = "vdd" if code & 1 else "0"
     icp1 = "vdd" if code >> 1 else "0"
+    sides = []
+    for side, pulsed in (("u", up), ("d", dn)):
+        true, complement = (f"{name}_up", f"{name}_upb") if side == "u" else (f"{name}_dn", f"{name}_dnb")
+        if pulsed:
+            sides.append(f"v{name}{side} {name}_{side}i 0 {pulse}\n"
+                         f"x{name}{side} {name}_{side}i {true} {complement} vdd 0 pulse_driver")
+        else:
+            sides.append(f"v{name}{side} {true} 0 0\nv{name}{side}b {complement} 0 {{vdd}}")
     return f"""
-v{name}u {name}_ui 0 {pulse if up else 0}
-v{name}d {name}_di 0 {pulse if dn else 0}
-x{name}u {name}_ui {name}_up {name}_upb vdd 0 pulse_driver
-x{name}d {name}_di {name}_dn {name}_dnb vdd 0 pulse_driver
+{sides[0]}
+{sides[1]}
 i{name}b {name}_ib 0 10u
 x{name} {name}_up {name}_upb {name}_dn {name}_dnb vdd {icp0} {icp1} {name}_ib {name}_v vdd 0 cp
 v{name}m {name}_v 0 {vctrl}
