@@ -632,3 +632,27 @@ The logic bench could not fail on two of its slips
 --------------------------------------------------
 
 tracker_direction expected the drift sign of the nominal parameter set, so a correct tracker would fail it with a corner's fit, whose drift can have the other sign. Icarus also has no metastability, so a watchdog built on a single toggle bit passed moving_phase_offset. The tracker cases now judge each bank step by the window flag the logic held before it, with drift of both signs, and the harness lets a first synchroniser flop whose D input changes within 100 ps of its clock edge take either value, from a fixed seed. The toggle-bit watchdog now fails 14 of the 27 cases (doc/records/logic_bench_toggle_bit.txt).
+
+Pump follower out of headroom below 0.9 V
+-----------------------------------------
+
+The dump-node follower was an lvt nmos pair with an lvt pmos mirror on an 80 uA tail of 40 source fingers (L = 2.25 um, W = 0.56 um). Those fingers need more Vds than vctrl minus the pair's Vgs leaves at the low end. With the pump enabled and idle at code 3, the tail was out of saturation by 283 mV at 0.45 V and 171 mV at 0.65 V at ss_hot and carried 21 uA of its 80, so the dump node sat 32 mV above vctrl. At ss, -40 C, 1.71 V it was 132 mV out at 0.65 V, carried 4 uA at 0.45 V, and the dump node sat 44 mV high (scratch DC sweep of the idle pump with the follower's operating points, schematic, runs build/scratch/diag_a_ss_hot_3 and diag_a_ss_cold_3). At codes 2 and 3 the pump current was above the tail even where it was saturated. An aligned comparison at code 3 and 0.45 V then left +5.31 fC at ss_hot, against +2.52 fC with the follower replaced by an ideal copy of vctrl (the pump check's aligned instance with one settling and one counted cycle, runs build/scratch/al_old_ss_hot and al_oldideal_ss_hot).
+
+The follower now has a pmos half beside the nmos one, as winc does. An lvt pmos pair (MB1, MB2) in its own well on a 120 uA tail of 60 source fingers from ibias, with an lvt nmos mirror (MB3, MB4), drives the same dump node, and the nmos half's tail went to 120 uA as well, so either half alone carries the 108 uA of code 3. The nmos half's pair and mirror were scaled with its tail (24 and 12 fingers), which keeps each mirror finger at 5 uA. At 0.45 V at ss_hot the pmos tail now keeps 522 mV of margin and the dump node sits 13.0 mV above vctrl (9.9 mV at ss, -40 C, 1.71 V), and the aligned charge at code 3 is -0.21 fC (runs build/scratch/diag_n1_ss_hot_3, diag_n1_ss_cold_3 and al_n1_ss_hot). The two tails add 160 uA at 1.8 V, about 0.29 mW.
+
+Pump charge at 1.35 V from the follower's offset
+------------------------------------------------
+
+At 1.35 V only the nmos half of the follower works, and its mirror output MA4 has 0.375 V across it at ss_hot, 27 mV above its saturation voltage. The pair then runs 45 uA against 38 uA, and the dump node holds 15.1 mV below vctrl (14.6 mV at ss, -40 C, 1.71 V, code 3, idle, runs build/scratch/diag_a_ss_hot_3 and diag_a_ss_cold_3). Every steering edge moves cu and cd by that difference, and the charge goes to vctrl. The aligned comparison at code 3 and ss_hot read -1.54 fC at 1.35 V, and +0.07 fC on the same deck with an ideal follower (runs build/scratch/al_old_ss_hot and al_oldideal_ss_hot), so the follower's offset is the cause. That deck gives 0.09 to 0.11 fC per mV of dump-node offset at the two ends of the range.
+
+Scaling the mirrors with the 120 uA tails kept MA4's margin where it was, but did not remove the offset. With the pmos half off, the nmos half still has to carry the pump's own net idle current (about 2 uA at 1.35 V) and the pmos half's mirror error (MB4 11 uA against MB3 9 uA), so the dump node stays 15.1 mV low. Mirrors of 24 and 48 fingers gave -11.4 and -9.2 mV, and 24 or 48 fingers at L = 2 um gave -14.0 and -10.4 mV (runs build/scratch/diag_v24_ss_hot_3, diag_m48_ss_hot_3, diag_l2_ss_hot_3 and diag_l2w_ss_hot_3). The wider mirror moved the charge at 1.35 V the wrong way in the aligned deck (+1.89 fC against +1.16 fC, run al_v24_ss_hot), because the wider steering pairs (below) now leave a positive charge there. The cell keeps the 12-finger mirrors. The offset at 1.35 V is still open. A follower with more gain at the high end, such as one folded output stage for both halves, might reduce it, but it has not been tried.
+
+Wider steering pairs moved the aligned charge
+---------------------------------------------
+
+With the steering pairs four times wider (16 fingers) for matching, the aligned charge at code 3, ss_hot, read -1.38 fC at 0.9 V with the nmos pair driven by inv_8, and -0.08 fC with the old inv_4. At 1.35 V the same two drives gave +1.16 and +2.48 fC, and at 0.45 V -0.21 and +0.41 fC (runs build/scratch/al_n1_ss_hot and al_vA_ss_hot). The inv_8 keeps every point of that corner and code inside 1.5 fC, so the cell uses it. The later gate edges of the nmos pair set that balance, and a drive between the two would centre it better.
+
+The aligned deck needs 10 ps steps
+----------------------------------
+
+On the same aligned deck at code 3 and ss_hot, a 20 ps step limit moved the charge by up to 0.57 fC (at 0.45 V) from the 10 ps run, and a 50 ps limit by 2.8 fC (runs build/scratch/al_s20_ss_hot and al_s50_ss_hot). The pump check keeps its 10 ps limit, which makes one code of its pulse grid cost about ten minutes of CPU. A run at 5 ps was not made, so the 10 ps figures can still carry an error of a few tenths of a femtocoulomb.
