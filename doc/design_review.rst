@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, the review of the first closed loop on transistors added DR-20 to DR-29, the review of the drawn qdiv and its quadrature path added DR-39 to DR-43, the review of the logic and the model added DR-30 to DR-34, and a third reading of the changed plan added R3-1 to R3-5. The status column says whether that test exists in this repository now.
+The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, the review of the first closed loop on transistors added DR-20 to DR-29, the review of the drawn qdiv and its quadrature path added DR-39 to DR-43, the review of the logic and the model added DR-30 to DR-34 and, on the pump, DR-35 and DR-37, and a third reading of the changed plan added R3-1 to R3-5. The status column says whether that test exists in this repository now.
 
 Findings
 --------
@@ -220,6 +220,21 @@ Findings
      - medium
      - A monotone piecewise cubic through every measured point (0.45, 0.65, vmid - 0.1, vmid, vmid + 0.1, 1.15 and 1.35 V), with Kvco/f as its local slope, and the settling run's oscillator follows the measured points of its band.
      - Unit tests on f = a + b v + c v^3 in tests/test_model_fits.py. The model bench checks the fitted slope against held-out points 40 mV either side of each point: at ss_hot the cubic misses by +1.5% at vmid and -0.9% at vwl, and bw_max reads 2.40 MHz (doc/records/kvco_fit.txt). Built, met.
+   * - DR-35
+     - The follower's tail was out of saturation by 172 mV at 0.65 V at ss_hot and carried 4 to 21 uA of its 80 uA at 0.45 V, where the dump node sat 26 to 37 mV above vctrl, and at codes 2 and 3 the pump current was above the tail.
+     - medium
+     - A complementary follower. An lvt pmos half (MB1 to MB5) beside the nmos one, each on a 120 uA tail, with the nmos half's pair and mirror scaled with its tail.
+     - benches/blocks_pump.py prints the aligned charge, the gain between 1 and 5 ns pulses, the dump-node error 19.5 ns after 5 ns pulses of both signs and each follower device's Vds margin at 0.45, 0.65, 0.9, 1.15 and 1.35 V and codes 0 to 3 (tests in tests/test_pump_measure.py). PENDING_DR35
+   * - R3-3
+     - The pump left -2.02 fC at tt and -3.56 fC at ss_hot at 1.35 V, where only the nmos half of a complementary follower works, and tails above 108 uA through mirrors sized for 40 uA a side would lose their headroom.
+     - medium
+     - The follower's mirrors scale with its tails. The cause at 1.35 V is the follower's static offset, which moves cu and cd on every steering edge.
+     - The aligned comparison at code 3 and ss_hot read -1.54 fC at 1.35 V with the old follower and +0.07 fC with an ideal one, with the dump node 15.1 mV below vctrl. PENDING_R33
+   * - DR-37
+     - Under mismatch the pump's static offset was 77 ps (abs(mean) + 3 sigma, 8 seeds at tt) and 107 ps at ss_hot, mostly from the PFD's kit flops, with 11 ps of sigma on the pump's sources and steering switches.
+     - low
+     - On the pump side, the down reference (MR3 to MR6) at 20 fingers, which makes MR3 copy 40 uA, and the steering pairs at 16 fingers, four times wider. MR1 stays at five fingers because ibias is 10 uA, and its error scales up and down alike. The PFD is widened in its own block.
+     - benches/blocks_pump.py --mismatch. PENDING_DR37
    * - DR-39
      - With either planted qdiv fault applied, qdiv_alone exited 1 because the outputs did not halve the clock or never came into quadrature order, and a run that gives no value catches nothing.
      - high

@@ -650,7 +650,7 @@ Scaling the mirrors with the 120 uA tails kept MA4's margin where it was, but di
 Wider steering pairs moved the aligned charge
 ---------------------------------------------
 
-With the steering pairs four times wider (16 fingers) for matching, the aligned charge at code 3, ss_hot, read -1.38 fC at 0.9 V with the nmos pair driven by inv_8, and -0.08 fC with the old inv_4. At 1.35 V the same two drives gave +1.16 and +2.48 fC, and at 0.45 V -0.21 and +0.41 fC (runs build/scratch/al_n1_ss_hot and al_vA_ss_hot). The inv_8 keeps every point of that corner and code inside 1.5 fC, so the cell uses it. At tt and at the lower codes, though, the pump check reads -3.5 to -3.9 fC at 0.65 and 0.9 V at codes 0 and 1 (build/run/pump/tt), and inv_4 only brings code 1 to -3.12 and -2.55 fC. With the steering pairs back at 4 fingers and inv_4, the same deck gives -0.25 and -0.37 fC at code 1 (runs build/scratch/al_vA_tt and al_vS_tt), so the wider pairs themselves set the charge. Their channel and overlap charge is four times larger, and the pmos and nmos pairs no longer cancel it. The wider pairs also doubled the charge's spread under mismatch (doc/records/pump_mismatch.txt). This is open. Balancing the two pairs' gate charge, or going back to 4 fingers and taking the matching from elsewhere, are the next things to try.
+With the steering pairs four times wider (16 fingers) for matching, the aligned charge at code 3, ss_hot, read -1.38 fC at 0.9 V with the nmos pair driven by inv_8, and -0.08 fC with the old inv_4. At 1.35 V the same two drives gave +1.16 and +2.48 fC, and at 0.45 V -0.21 and +0.41 fC (runs build/scratch/al_n1_ss_hot and al_vA_ss_hot). The inv_8 keeps every point of that corner and code inside 1.5 fC, so the cell uses it. At tt and at the lower codes, though, the pump check reads -3.5 to -3.9 fC at 0.65 and 0.9 V at codes 0 and 1 (build/run/pump/tt), and inv_4 only brings code 1 to -3.12 and -2.55 fC. With the steering pairs back at 4 fingers and inv_4, the same deck gives -0.25 and -0.37 fC at code 1 (runs build/scratch/al_vA_tt and al_vS_tt), so the wider pairs themselves set the charge. The likely cause is their channel and overlap charge, four times larger, which the pmos and nmos pairs no longer cancel, but that was not separated. The wider pairs also doubled the charge's spread under mismatch (doc/records/pump_mismatch.txt). This is open. Balancing the two pairs' gate charge, or going back to 4 fingers and taking the matching from elsewhere, are the next things to try.
 
 The aligned deck needs 10 ps steps
 ----------------------------------
