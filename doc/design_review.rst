@@ -224,17 +224,17 @@ Findings
      - The follower's tail was out of saturation by 172 mV at 0.65 V at ss_hot and carried 4 to 21 uA of its 80 uA at 0.45 V, where the dump node sat 26 to 37 mV above vctrl, and at codes 2 and 3 the pump current was above the tail.
      - medium
      - A complementary follower. An lvt pmos half (MB1 to MB5) beside the nmos one, each on a 120 uA tail, with the nmos half's pair and mirror scaled with its tail.
-     - benches/blocks_pump.py prints the aligned charge, the gain between 1 and 5 ns pulses, the dump-node error 19.5 ns after 5 ns pulses of both signs and each follower device's Vds margin at 0.45, 0.65, 0.9, 1.15 and 1.35 V and codes 0 to 3 (tests in tests/test_pump_measure.py). PENDING_DR35
+     - benches/blocks_pump.py prints the aligned charge, the gain between 1 and 5 ns pulses, the dump-node error 19.5 ns after 5 ns pulses of both signs and each follower device's Vds margin at 0.45, 0.65, 0.9, 1.15 and 1.35 V and codes 0 to 3 (tests in tests/test_pump_measure.py). At ss_hot the gain stays within 3.4% of each code's current over the whole range (it fell by 18 to 31% at 0.45 V before), the aligned charge at 0.45 V is -0.43 to -0.98 fC, and the dump node is back at its static offset 19.5 ns after a 5 ns pulse of either sign (benches/blocks_pump.py at ss_hot and tt, schematic, doc/records/pump_offset.txt). That offset is still +11 to +12.5 mV at 0.45 V and -14 to -14.9 mV at 1.35 V at ss_hot, over the check's 10 mV, and the aligned charge misses 1.5 fC at 0.65 and 0.9 V (down to -3.9 fC at tt) because of the wider steering pairs (DR-37). Built, unmet. ss_cold, ff_cold and the other crossings were not run with the check.
    * - R3-3
      - The pump left -2.02 fC at tt and -3.56 fC at ss_hot at 1.35 V, where only the nmos half of a complementary follower works, and tails above 108 uA through mirrors sized for 40 uA a side would lose their headroom.
      - medium
      - The follower's mirrors scale with its tails. The cause at 1.35 V is the follower's static offset, which moves cu and cd on every steering edge.
-     - The aligned comparison at code 3 and ss_hot read -1.54 fC at 1.35 V with the old follower and +0.07 fC with an ideal one, with the dump node 15.1 mV below vctrl. PENDING_R33
+     - The aligned comparison at code 3 and ss_hot read -1.54 fC at 1.35 V with the old follower and +0.07 fC with an ideal one, with the dump node 15.1 mV below vctrl. The mirrors are scaled (12 fingers at 5 uA each) but the offset is not removed, because at 1.35 V the nmos half alone carries the pump's net idle current and the off pmos half's mirror error, and wider or longer mirrors brought it only to -9.2 mV (doc/records/pump_follower.txt). At ss_hot the check now reads +0.80 to +0.95 fC at 1.35 V at codes 0 to 2 and the dump node -14 to -14.9 mV there. Built, open.
    * - DR-37
      - Under mismatch the pump's static offset was 77 ps (abs(mean) + 3 sigma, 8 seeds at tt) and 107 ps at ss_hot, mostly from the PFD's kit flops, with 11 ps of sigma on the pump's sources and steering switches.
      - low
      - On the pump side, the down reference (MR3 to MR6) at 20 fingers, which makes MR3 copy 40 uA, and the steering pairs at 16 fingers, four times wider. MR1 stays at five fingers because ibias is 10 uA, and its error scales up and down alike. The PFD is widened in its own block.
-     - benches/blocks_pump.py --mismatch. PENDING_DR37
+     - benches/blocks_pump.py --mismatch. 12 seeds at tt give abs(mean) + 3 sigma of 178 ps at 0.65 V, against 79 ps before, with the up/down mismatch at 3.5% rms against 3.9% (doc/records/pump_mismatch.txt). The wider steering pairs moved the nominal aligned charge to -3.7 fC and doubled its spread, and with 4-finger pairs the same deck gives -0.25 to -0.37 fC (doc/records/pump_follower.txt). ss_hot and the 30-seed runs were not made. Built, unmet, first attempt.
    * - DR-39
      - With either planted qdiv fault applied, qdiv_alone exited 1 because the outputs did not halve the clock or never came into quadrature order, and a run that gives no value catches nothing.
      - high
