@@ -229,7 +229,7 @@ Findings
      - The pump left -2.02 fC at tt and -3.56 fC at ss_hot at 1.35 V, where only the nmos half of a complementary follower works, and tails above 108 uA through mirrors sized for 40 uA a side would lose their headroom.
      - medium
      - The follower's mirrors scale with its tails. The cause at 1.35 V is the follower's static offset, which moves cu and cd on every steering edge.
-     - The aligned comparison at code 3 and ss_hot read -1.54 fC at 1.35 V with the old follower and +0.07 fC with an ideal one, with the dump node 15.1 mV below vctrl. The mirrors are scaled (12 fingers at 5 uA each) but the offset is not removed, because at 1.35 V the nmos half alone carries the pump's net idle current and the off pmos half's mirror error, and wider or longer mirrors brought it only to -9.2 mV (doc/records/pump_follower.txt). At ss_hot the check now reads +0.80 to +0.95 fC at 1.35 V at codes 0 to 2 and the dump node -14 to -14.9 mV there. Built, open.
+     - The aligned comparison at code 3 and ss_hot read -1.54 fC at 1.35 V with the old follower and +0.07 fC with an ideal one, with the dump node 15.1 mV below vctrl. The mirrors are scaled (12 fingers at 5 uA each) but the offset is not removed, because at 1.35 V the nmos half alone carries the pump's net idle current and the off pmos half's mirror error, and wider or longer mirrors brought it only to -9.2 mV (doc/records/pump_follower.txt). At ss_hot the check now reads +0.80 to +0.95 fC at 1.35 V at codes 0 to 2 and the dump node -14 to -14.9 mV there. At ss, -40 C, 1.71 V and code 3 the aligned deck of the check gives -2.71 fC at 1.35 V and +6.27 fC at 0.45 V, where the dump node is only 9.9 mV high, so a second cause sits at the low end there (doc/records/pump_follower.txt). Built, open.
    * - DR-37
      - Under mismatch the pump's static offset was 77 ps (abs(mean) + 3 sigma, 8 seeds at tt) and 107 ps at ss_hot, mostly from the PFD's kit flops, with 11 ps of sigma on the pump's sources and steering switches.
      - low
