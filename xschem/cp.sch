@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 1080 800 0 1 {name=l61 lab=enb_1}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l63 lab=vdd}
 T {static enable} 1210 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=MU7 L=0.15 W=2.0 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=MU7 L=0.15 W=2.0 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 990 0 0 {name=l64 lab=vctrl}
 C {devices/lab_pin.sym} 1080 960 0 1 {name=l65 lab=upb}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l66 lab=cu}
 C {devices/lab_pin.sym} 1120 960 0 0 {name=l67 lab=vdd}
-T {steers the up current into vctrl, sixteen fingers so its threshold mismatch moves the steering edge little} 1210 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1120 0 0 {name=MU8 L=0.15 W=2.0 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+T {steers the up current into vctrl, four fingers; sixteen doubled the aligned charge and its spread} 1210 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1120 0 0 {name=MU8 L=0.15 W=2.0 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1150 0 0 {name=l68 lab=vdump}
 C {devices/lab_pin.sym} 1080 1120 0 1 {name=l69 lab=up}
 C {devices/lab_pin.sym} 1120 1090 0 0 {name=l70 lab=cu}
@@ -166,13 +166,13 @@ C {devices/lab_pin.sym} 1780 800 0 1 {name=l93 lab=en_1}
 C {devices/lab_pin.sym} 1820 830 0 0 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 1820 800 0 0 {name=l95 lab=vss}
 T {static enable} 1910 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=MD7 L=0.15 W=1.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 960 0 0 {name=MD7 L=0.15 W=1.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l96 lab=vctrl}
 C {devices/lab_pin.sym} 1780 960 0 1 {name=l97 lab=dn_late}
 C {devices/lab_pin.sym} 1820 990 0 0 {name=l98 lab=cd}
 C {devices/lab_pin.sym} 1820 960 0 0 {name=l99 lab=vss}
-T {steers the down current from vctrl, sixteen fingers for matching like MU7} 1910 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MD8 L=0.15 W=1.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {steers the down current from vctrl, four fingers like MU7} 1910 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1120 0 0 {name=MD8 L=0.15 W=1.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1090 0 0 {name=l100 lab=vdump}
 C {devices/lab_pin.sym} 1780 1120 0 1 {name=l101 lab=dnb_late}
 C {devices/lab_pin.sym} 1820 1150 0 0 {name=l102 lab=cd}
@@ -212,11 +212,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 800 0 0 {name=CD W=10 L=10 MF=1 model=cap
 C {devices/lab_pin.sym} 2500 770 0 0 {name=l124 lab=vdump}
 C {devices/lab_pin.sym} 2500 830 0 0 {name=l125 lab=vss}
 T {0.2 pF, damps the follower against the switch kicks and still lets it slew} 2610 780 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_8.sym} 2500 960 0 0 {name=X6 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
+C {sky130_stdcells/inv_4.sym} 2500 960 0 0 {name=X6 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
 C {devices/lab_pin.sym} 2460 960 0 1 {name=l166 lab=dnb}
 C {devices/lab_pin.sym} 2540 960 0 0 {name=l167 lab=dn_late}
-T {the pfd's complements lead on the set edge, so the nmos pair takes both gates one inverter late to make before break like the pmos pair, and inv_8 drives the wider pair} 2610 940 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_8.sym} 2500 1120 0 0 {name=X7 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
+T {the pfd's complements lead on the set edge, so the nmos pair takes both gates one inverter late to make before break like the pmos pair} 2610 940 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 2500 1120 0 0 {name=X7 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
 C {devices/lab_pin.sym} 2460 1120 0 1 {name=l168 lab=dn}
 C {devices/lab_pin.sym} 2540 1120 0 0 {name=l169 lab=dnb_late}
 T {matched to X6, input load like a pmos switch gate} 2610 1100 0 0 0.2 0.2 {}
