@@ -65,3 +65,57 @@ def test_drawn_current_refuses_an_empty_window():
         blocks_divpfd.drawn_current(data, "i(vdiv)", 2e-6, 3e-6)
     with pytest.raises(KeyError):
         blocks_divpfd.drawn_current(data, "i(vdd)", 0, 1e-6)
+
+
+def pd_waves(counts, parked=0.0, entry=100e-9, exit_at=300e-9, before=60):
+    """ckd at 1 GHz that stops low (or at parked) from entry to exit_at, and fb_clk rising after each count."""
+    period, step = 1e-9, 10e-12
+    time = numpy.arange(0, exit_at + (sum(counts) + 5) * period, step)
+    edges = list(numpy.arange(before) * period + 0.2e-9)
+    start = exit_at + 0.5e-9
+    edges += list(start + numpy.arange(sum(counts) + 3) * period)
+    ckd = numpy.zeros_like(time)
+    for edge in edges:
+        ckd[(time >= edge) & (time < edge + period / 2)] = 1.8
+    ckd[(time > entry) & (time < exit_at)] = parked
+    fb_edges = [start + 0.3e-9 + period * total for total in numpy.cumsum([0, *counts])]
+    fb = numpy.zeros_like(time)
+    for edge in fb_edges:
+        fb[(time >= edge) & (time < edge + 5e-9)] = 1.8
+    return time, ckd, fb, entry, exit_at
+
+
+def test_pd_stop_counts_every_period_after_the_release():
+    time, ckd, fb, entry, exit_at = pd_waves([20, 20, 20])
+    figures = blocks_divpfd.pd_stop_figures(time, ckd, fb, 1.8, entry, exit_at, 20)
+    assert figures["periods_after_exit"] == 3
+    assert figures["wrong_counts_after_exit"] == 0
+    assert figures["ckd_parked_max_v"] == 0
+    assert figures["ckd_edges_while_stopped"] == 0
+    assert figures["first_ckd_after_exit_ns"] == pytest.approx(0.5, abs=0.02)
+    assert figures["ckd_at_end_mhz"] == pytest.approx(1000, rel=1e-3)
+
+
+@pytest.mark.parametrize("counts, wrong", [([19, 20, 20], 1), ([20, 21, 20], 1), ([10, 20, 40], 2)])
+def test_pd_stop_finds_a_short_or_long_period(counts, wrong):
+    time, ckd, fb, entry, exit_at = pd_waves(counts)
+    assert blocks_divpfd.pd_stop_figures(time, ckd, fb, 1.8, entry, exit_at, 20)["wrong_counts_after_exit"] == wrong
+
+
+def test_pd_stop_reads_ckd_parked_high():
+    time, ckd, fb, entry, exit_at = pd_waves([20, 20], parked=1.8)
+    figures = blocks_divpfd.pd_stop_figures(time, ckd, fb, 1.8, entry, exit_at, 20)
+    assert figures["ckd_parked_max_v"] == pytest.approx(1.8)
+
+
+def test_pd_stop_refuses_a_ring_that_never_started():
+    time, ckd, fb, entry, exit_at = pd_waves([20, 20], before=10)
+    with pytest.raises(ValueError, match="did not start"):
+        blocks_divpfd.pd_stop_figures(time, ckd, fb, 1.8, entry, exit_at, 20)
+
+
+def test_pd_stop_refuses_no_fb_clk_after_the_release():
+    time, ckd, fb, entry, exit_at = pd_waves([20, 20])
+    fb[time > exit_at] = 0
+    with pytest.raises(ValueError, match="after pd falls"):
+        blocks_divpfd.pd_stop_figures(time, ckd, fb, 1.8, entry, exit_at, 20)
