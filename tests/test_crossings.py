@@ -1,0 +1,77 @@
+"""What the crossings target runs, and how it reads and judges a bench's output."""
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import crossings  # noqa: E402
+
+
+def test_every_crossing_gets_every_block_and_the_loop_only_at_the_supply_crossings():
+    pairs = crossings.plan(["ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high"])
+    loop = sorted(crossing for crossing, job in pairs if job.name == "loop")
+    assert loop == ["ff_hot_low", "ss_cold"]
+    for crossing in ("ss_rc_low", "ff_rc_high"):
+        assert {job.name for name, job in pairs if name == crossing} == {
+            "chain", "divpfd", "phwin", "pump", "osc", "qdiv"}
+
+
+def test_a_crossing_or_bench_that_does_not_exist_is_refused():
+    with pytest.raises(crossings.CrossingError, match="nokit"):
+        crossings.plan(["nokit"])
+    with pytest.raises(crossings.CrossingError, match="nobench"):
+        crossings.plan(["ss_cold"], ["nobench"])
+
+
+def test_status_is_read_and_a_missing_or_garbled_one_fails(tmp_path):
+    (tmp_path / "osc.rc").write_text("1\n")
+    assert crossings.read_status(tmp_path, "osc") == 1
+    with pytest.raises(crossings.CrossingError, match="missing"):
+        crossings.read_status(tmp_path, "pump")
+    (tmp_path / "qdiv.rc").write_text("")
+    with pytest.raises(crossings.CrossingError, match="not an exit status"):
+        crossings.read_status(tmp_path, "qdiv")
+
+
+@pytest.mark.parametrize("status, stderr, expected", [
+    (0, "", None),
+    (0, "note: fine\n", None),
+    (1, "FAIL pfd_reset_max_ps = 512 outside [200.0, 500.0]\n", "exit status 1: FAIL pfd_reset_max_ps"),
+    (1, "", "exit status 1"),
+    (0, "loop bench failed: settling run: no lock\n", "exit status 0 with failures: loop bench failed"),
+    (1, "Traceback (most recent call last):\n", "exit status 1: Traceback"),
+])
+def test_judge(status, stderr, expected):
+    reason = crossings.judge(status, stderr)
+    if expected is None:
+        assert reason is None
+    else:
+        assert reason.startswith(expected)
+
+
+def write_job(folder, name, status, stdout, stderr):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.rc").write_text(f"{status}\n")
+    (folder / f"{name}.out").write_text(stdout)
+    (folder / f"{name}.err").write_text(stderr)
+    (folder / f"{name}.json").write_text(json.dumps(
+        {"command": f"python benches/{name}.py", "started": "then", "wall_min": 1.0, "cpu_min": 2.5}))
+
+
+def test_record_keeps_a_failing_bench_and_names_every_miss(tmp_path):
+    folder = tmp_path / "ss_rc_low"
+    write_job(folder, "osc", 0, "osc_low = 420\n", "")
+    write_job(folder, "pump", 1, "pump_leak_na = 200\n", "FAIL pump_leak_na = 200 outside [None, 10]\n")
+    text, failures = crossings.record("ss_rc_low", tmp_path, {"osc"})
+    assert "DITRA_CORNER=ss_rc_low: ss, 125 C, 1.71 V, resistors low, capacitors low" in text
+    assert "pump_leak_na = 200" in text
+    assert "| osc | bias and vco over the bands | pass | 2.5 | then, this run |" in text
+    assert "| pump | cp, lf and winc | FAIL | 2.5 | then, kept from an earlier run |" in text
+    assert any(failure.startswith("ss_rc_low pump: exit status 1: FAIL pump_leak_na") for failure in failures)
+    missing = {"chain", "divpfd", "phwin", "qdiv"}
+    assert {failure.split()[1].rstrip(":") for failure in failures} == missing | {"pump"}
+    assert "loop" not in text
