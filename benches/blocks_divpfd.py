@@ -39,9 +39,10 @@ PLL = sim.ROOT / "spice/pll.spice"
 PD_LOCK_POINTS = {"tt": (18, 0.8239), "ss_hot": (25, 0.8886)}
 PD_RATIO = 20
 PD_ENTRY = 80e-9
-PD_STOP = 10e-6
-# The run ends 0.4 us after pd falls, short of the sequencer's 2.56 us settle before its first count,
-# because the ring costs about 1.3 s of CPU per ns here.
+# The stop is 2 us, not the held-clock runs' 10 us, and the run ends 0.4 us after pd falls, short of
+# the sequencer's 2.56 us settle before its first count: the ring costs about 1.3 s of CPU per ns
+# here, and a 10 us stop ran past 17 CPU minutes.
+PD_STOP = 2e-6
 PD_AFTER = 0.4e-6
 PD_COUNTED = 10
 PD_PARKED_MAX = 0.1
@@ -384,9 +385,9 @@ def pd_stop_run(folder, vdd, band, vctrl, stop):
         "CWibias ibias_vco 0 31f", "CWvctrl vctrl 0 31f",
         # the ring starts from one stage held apart, as in the loop bench
         ".ic v(xvco.p1)=0 v(xvco.n1)=0.8",
+        ".save v(pd) v(ckd) v(fb_clk) i(vdiv)",
         ".option rshunt=1e12"])
-    # The time step is left to the truncation error, up to 1 ns, so the 10 us stop costs little;
-    # the pd corners are breakpoints.
+    # The time step is left to the truncation error, up to 1 ns; the pd corners are breakpoints.
     text = deck(folder, body, stop, 1e-9)
     return waves(text, folder, "pd_stop", ["v(pd)", "v(ckd)", "v(fb_clk)", "i(vdiv)"])
 
