@@ -167,6 +167,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="benches at once, at most 2")
     parser.add_argument("--reuse", action="store_true",
                         help="keep a bench's finished output from an earlier run instead of running it again")
+    parser.add_argument("--records-only", action="store_true",
+                        help="run nothing and write the records from the outputs already there")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--records", type=Path, default=RECORDS)
     arguments = parser.parse_args(argv)
@@ -180,7 +182,7 @@ def main(argv=None):
         return 2
 
     todo = []
-    for crossing, job in pairs:
+    for crossing, job in [] if arguments.records_only else pairs:
         try:
             if arguments.reuse and read_status(arguments.output / crossing, job.name) is not None:
                 continue

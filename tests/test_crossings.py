@@ -75,3 +75,12 @@ def test_record_keeps_a_failing_bench_and_names_every_miss(tmp_path):
     missing = {"chain", "divpfd", "phwin", "qdiv"}
     assert {failure.split()[1].rstrip(":") for failure in failures} == missing | {"pump"}
     assert "loop" not in text
+
+
+def test_records_only_runs_nothing_and_records_what_is_missing(tmp_path):
+    status = crossings.main(["--records-only", "--crossing", "ff_rc_high", "--output", str(tmp_path / "out"),
+                             "--records", str(tmp_path / "records")])
+    assert status == 1
+    text = (tmp_path / "records/crossings_ff_rc_high.txt").read_text()
+    assert "| osc | bias and vco over the bands | not run | | |" in text
+    assert not (tmp_path / "out/ff_rc_high").exists()
