@@ -245,3 +245,13 @@ Findings
      - medium
      - The output NOR nmos at 3.75 um and its pmos at three fingers of 6.25 um, which centres the duty at every corner together with the wider latch pmos.
      - Nominal duty error on the extraction 0.07, 0.44 and 0.46% at tt, ss_hot and ff_cold in qdiv_alone (doc/records/qdiv_matching.txt), and duty_cycle 0.41, 0.74 and 0.69% worst in the quad bench (DR-14). Built, met.
+   * - DR-38
+     - The TSPC first cell leaks while its clock is stopped, one stray fb_clk edge in a 10 us low stop at 125 C, and the divider's 130-transistor budget came from the single-run transistor loop that the loop bench no longer uses.
+     - low
+     - No redesign. ckd stops only while pd is high, vcobuf then parks it low, and the sequencer waits 2.56 us after a rise of enable before it counts. The block check reports the divider's share of the loop's devices in place of the budget, and the loop's CPU is held by the loop bench's minutes.
+     - benches/blocks_divpfd.py pdstop: bias, vco_loop and qdiv driving the divider at N = 20 through a 2 us pd stop. ckd stays below 0.06 mV while pd is high, and all 13 (tt) and 15 (ss_hot) fb_clk periods from the first after the release count exactly 20, with the ring restarting within 0.6 ns. The run ends 0.4 us after the release, before the settle ends, and no stray edge fell in its 2 us stop (doc/records/divider_static.txt, schematic with extracted qdiv and kit cells). The divider is 160 of the pll_loop's 786 transistors (20.4%), and the ten-cycle run took 3.9 to 5.5 CPU minutes. Built.
+   * - Crossings
+     - The corners hold process, supply, temperature and passives together, so a block that fails only where they cross (slow and cold, fast and hot at low supply, passives against transistors) would go unseen.
+     - medium
+     - Each block's shortest bench runs once outside CI at the four crossings of benches/crossings.toml, and the loop bench's settling run and ten-cycle run at ss_cold and ff_hot_low.
+     - make crossings (benches/crossings.py, two benches at a time) writes doc/records/crossings_<crossing>.txt, failures included, and exits non-zero naming each failed bench. The loop locks at both supply crossings, with step_error_pct 2.9% at ff_hot_low and none at ss_cold, where the V-to-I fit found no pole and delay. The PFD reset pulse reads 592 to 631 ps at ss_cold against the block check's 200 to 500 ps. Built, misses listed in doc/failures.rst.

@@ -632,3 +632,13 @@ The logic bench could not fail on two of its slips
 --------------------------------------------------
 
 tracker_direction expected the drift sign of the nominal parameter set, so a correct tracker would fail it with a corner's fit, whose drift can have the other sign. Icarus also has no metastability, so a watchdog built on a single toggle bit passed moving_phase_offset. The tracker cases now judge each bank step by the window flag the logic held before it, with drift of both signs, and the harness lets a first synchroniser flop whose D input changes within 100 ps of its clock edge take either value, from a fixed seed. The toggle-bit watchdog now fails 14 of the 27 cases (doc/records/logic_bench_toggle_bit.txt).
+
+PFD reset pulse too long at ss, -40 C, 1.71 V (open)
+----------------------------------------------------
+
+At the ss_cold crossing the PFD's reset pulse read 592 to 631 ps against the block check's 200 to 500 ps, and the gain over a 50 ps lead read 1.36 against 1.3 (benches/blocks_divpfd.py refbuf pfd tspc ends, schematic, doc/records/crossings_ss_cold.txt). The same check reads 303 to 336 ps at tt and 438 to 481 ps at ss_hot, so the cold slow corner adds about 150 ps to the reset path. The loop still locked there, and the loop bench's own measurement read 636 ps. The cause inside the reset path was not analysed and nothing was changed, because the PFD is being reworked in other work. The crossing is to be run again on the reworked PFD with `make crossings`.
+
+The loop bench gave no model comparison at ss, -40 C, 1.71 V (open)
+--------------------------------------------------------------------
+
+At the ss_cold crossing the loop bench's settling run locked (settle 1.18 us, peak -2.00 ns, no slips) and the ten-cycle run counted 20 on every cycle with vctrl moving against the offset, so locked read 1. The V-to-I fit found no description with up to two doublets. Its note reads that the tail current's phase leads a pole at 256 MHz by 422 ps of delay (421 and 457 ps with one and two doublets), so step_error_pct was not given and model_agreement has no value at that crossing (doc/records/crossings_ss_cold.txt). At ff_hot_low the same bench read step_error_pct 2.9%. The cause was not looked into.
