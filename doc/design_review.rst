@@ -254,4 +254,4 @@ Findings
      - The corners hold process, supply, temperature and passives together, so a block that fails only where they cross (slow and cold, fast and hot at low supply, passives against transistors) would go unseen.
      - medium
      - Each block's shortest bench runs once outside CI at the four crossings of benches/crossings.toml, and the loop bench's settling run and ten-cycle run at ss_cold and ff_hot_low.
-     - make crossings (benches/crossings.py, two benches at a time) writes doc/records/crossings_<crossing>.txt, failures included, and exits non-zero naming each failed bench. The loop locks at both supply crossings, with step_error_pct 2.9% at ff_hot_low and none at ss_cold, where the V-to-I fit found no pole and delay. The PFD reset pulse reads 592 to 631 ps at ss_cold against the block check's 200 to 500 ps. Built, misses listed in doc/failures.rst.
+     - make crossings (benches/crossings.py, two benches at a time) writes doc/records/crossings_<crossing>.txt, failures included, and exits non-zero naming each failed bench. The loop locks at both supply crossings, with step_error_pct 2.9% at ff_hot_low and none at ss_cold, where the V-to-I fit found no pole and delay. The PFD reset pulse reads 592 to 631 ps at ss_cold and 612 to 654 ps at ss_rc_low against the block check's 200 to 500 ps. Not every bench has run at every crossing yet, and each record lists the ones that have not. Built, misses listed in doc/failures.rst.

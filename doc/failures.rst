@@ -633,10 +633,10 @@ The logic bench could not fail on two of its slips
 
 tracker_direction expected the drift sign of the nominal parameter set, so a correct tracker would fail it with a corner's fit, whose drift can have the other sign. Icarus also has no metastability, so a watchdog built on a single toggle bit passed moving_phase_offset. The tracker cases now judge each bank step by the window flag the logic held before it, with drift of both signs, and the harness lets a first synchroniser flop whose D input changes within 100 ps of its clock edge take either value, from a fixed seed. The toggle-bit watchdog now fails 14 of the 27 cases (doc/records/logic_bench_toggle_bit.txt).
 
-PFD reset pulse too long at ss, -40 C, 1.71 V (open)
-----------------------------------------------------
+PFD reset pulse too long at the slow crossings (open)
+-----------------------------------------------------
 
-At the ss_cold crossing the PFD's reset pulse read 592 to 631 ps against the block check's 200 to 500 ps, and the gain over a 50 ps lead read 1.36 against 1.3 (benches/blocks_divpfd.py refbuf pfd tspc ends, schematic, doc/records/crossings_ss_cold.txt). The same check reads 303 to 336 ps at tt and 438 to 481 ps at ss_hot, so the cold slow corner adds about 150 ps to the reset path. The loop still locked there, and the loop bench's own measurement read 636 ps. The cause inside the reset path was not analysed and nothing was changed, because the PFD is being reworked in other work. The crossing is to be run again on the reworked PFD with `make crossings`.
+At the ss_cold crossing the PFD's reset pulse read 592 to 631 ps against the block check's 200 to 500 ps, and the gain over a 50 ps lead read 1.36 against 1.3. At ss_rc_low (ss, 125 C, 1.71 V, low R and C) it read 612 to 654 ps (benches/blocks_divpfd.py refbuf pfd tspc ends, schematic with the kit cells from their extractions, doc/records/crossings_ss_cold.txt and crossings_ss_rc_low.txt). The same check read 438 to 481 ps at ss_hot in doc/records/pfd_reset.txt, but that run simulated the kit cells from their plain SPICE, without junctions. The PFD holds no kit resistor or capacitor, so the passive corner should not move it, and the extra 130 to 170 ps more likely comes from the extracted cells' junctions than from the crossing. The PFD was not run again at ss_hot with the extracted cells, so this is not shown. The loop still locked at ss_cold, where the loop bench's own measurement read 636 ps. Nothing was changed, because the PFD is being reworked in other work, and the crossings are to be run again on it with `make crossings`.
 
 The loop bench gave no model comparison at ss, -40 C, 1.71 V (open)
 --------------------------------------------------------------------
