@@ -128,7 +128,7 @@ def corner_line(crossing):
             f"capacitors {corner.get('cap', 'nom')}")
 
 
-def record(crossing, output, ran=()):
+def record(crossing, output, ran=(), made_on=None):
     """The record of one crossing, and the failures in it; a bench not in ran was kept from an earlier run."""
     folder = Path(output) / crossing
     failures, rows, sections = [], [], []
@@ -150,7 +150,7 @@ def record(crossing, output, ran=()):
                     f"{meta['started']}, {source} |")
         sections += [f"## {name}: {meta['command']}", "", "### standard output", "", stdout.rstrip(), "",
                      "### standard error", "", stderr.rstrip() or "(empty)", "", f"exit status {status}", ""]
-    head = [f"# Written by benches/crossings.py (make crossings) on commit {commit()}",
+    head = [f"# Written by benches/crossings.py (make crossings) on commit {made_on or commit()}",
             f"# DITRA_CORNER={crossing}: {corner_line(crossing)}",
             "# schematic leaves, qdiv from its capacitance-only extraction and the kit cells from capacitance-only "
             "extractions of the kit's layouts (build/extracted)", "",
@@ -194,10 +194,12 @@ def main(argv=None):
         for future in [pool.submit(run_job, crossing, job, arguments.output, lock) for crossing, job in todo]:
             future.result()
 
+    # read before any record is written, since the records themselves are tracked
+    made_on = commit()
     failed = []
     arguments.records.mkdir(parents=True, exist_ok=True)
     for crossing in crossings:
-        text, failures = record(crossing, arguments.output, {job.name for name, job in todo if name == crossing})
+        text, failures = record(crossing, arguments.output, {job.name for name, job in todo if name == crossing}, made_on)
         (arguments.records / f"crossings_{crossing}.txt").write_text(text)
         failed += failures
     for failure in failed:
