@@ -667,3 +667,12 @@ The aligned deck needs 10 ps steps
 ----------------------------------
 
 On the same aligned deck at code 3 and ss_hot, a 20 ps step limit moved the charge by up to 0.57 fC (at 0.45 V) from the 10 ps run, and a 50 ps limit by 2.8 fC (runs build/scratch/al_s20_ss_hot and al_s50_ss_hot). The pump check keeps its 10 ps limit, which makes one code of its pulse grid cost about ten minutes of CPU. A run at 5 ps was not made, so the 10 ps figures can still carry an error of a few tenths of a femtocoulomb.
+PFD reset pulse too long at the slow crossings (open)
+-----------------------------------------------------
+
+At the ss_cold crossing the PFD's reset pulse read 592 to 631 ps against the block check's 200 to 500 ps, and the gain over a 50 ps lead read 1.36 against 1.3. At ss_rc_low (ss, 125 C, 1.71 V, low R and C) it read 612 to 654 ps (benches/blocks_divpfd.py refbuf pfd tspc ends, schematic with the kit cells from their extractions, doc/records/crossings_ss_cold.txt and crossings_ss_rc_low.txt). The same check read 438 to 481 ps at ss_hot in doc/records/pfd_reset.txt, but that run simulated the kit cells from their plain SPICE, without junctions. The PFD holds no kit resistor or capacitor, so the passive corner should not move it, and the extra 130 to 170 ps more likely comes from the extracted cells' junctions than from the crossing. The PFD was not run again at ss_hot with the extracted cells, so this is not shown. The loop still locked at ss_cold, where the loop bench's own measurement read 636 ps. Nothing was changed, because the PFD is being reworked in other work, and the crossings are to be run again on it with `make crossings`.
+
+The loop bench gave no model comparison at ss, -40 C, 1.71 V (open)
+--------------------------------------------------------------------
+
+At the ss_cold crossing the loop bench's settling run locked (settle 1.18 us, peak -2.00 ns, no slips) and the ten-cycle run counted 20 on every cycle with vctrl moving against the offset, so locked read 1. The V-to-I fit found no description with up to two doublets. Its note reads that the tail current's phase leads a pole at 256 MHz by 422 ps of delay (421 and 457 ps with one and two doublets), so step_error_pct was not given and model_agreement has no value at that crossing (doc/records/crossings_ss_cold.txt). At ff_hot_low the same bench read step_error_pct 2.9%. The cause was not looked into.
