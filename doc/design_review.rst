@@ -194,7 +194,7 @@ Findings
      - Under signoff the kit gates came from the kit's SPICE before any extraction, so the reset path would be tuned on one view and signed off on another.
      - high
      - The kit cells get signoff's [[cell]] key with parasitics = "c", the benches outside signoff build the same netlist, and the model bench's pump run loads up and dn with the loop's 7 fF routes, as the block check does.
-     - PFD side: the model bench's pfd_reset_s (the held-clear time) against the block check's median is -0.6%, -0.2% and -1.2% at tt, ss_hot and ff_cold, and the shortest and longest overlaps agree within 1.2% (model bench's delay and pump runs alone, doc/records/pfd_reset.txt, schematic with extracted kit cells). Built, met within 2% for the PFD.
+     - Every transistor bench in signoff/ditra.toml lists the kit cells, and qdiv_alone in signoff/qdiv.toml its two drive inverters, so signoff puts their extractions first in the run's netlist. benches/sim.py keeps the first definition of each subcircuit of that netlist, drops the kit's plain copies that each leaf's part still carries, and fails a run whose kit cell is missing or whose first copy is not the extraction. Outside signoff it builds the same netlist from build/extracted, which `make netlists` fills through signoff extract (tests/test_sim_netlist.py). The PFD: the model bench's pfd_reset_s (the held-clear time) against the block check's median is -0.6%, -0.2% and -1.2% at tt, ss_hot and ff_cold, and the shortest and longest overlaps agree within 1.2% (model bench's delay and pump runs alone, doc/records/pfd_reset.txt, schematic with extracted kit cells). Built, met within 2% for the PFD.
    * - DR-31
      - The 16 starting phases were applied after the search, so the phase of the first count never varied and the row was not the worst case.
      - medium
@@ -239,7 +239,7 @@ Findings
      - The follower's tail was out of saturation by 172 mV at 0.65 V at ss_hot and carried 4 to 21 uA of its 80 uA at 0.45 V, where the dump node sat 26 to 37 mV above vctrl, and at codes 2 and 3 the pump current was above the tail.
      - medium
      - A complementary follower. An lvt pmos half (MB1 to MB5) beside the nmos one, each on a 120 uA tail, with the nmos half's pair and mirror scaled with its tail.
-     - benches/blocks_pump.py prints the aligned charge, the gain between 1 and 5 ns pulses, the dump-node error 19.5 ns after 5 ns pulses of both signs and each follower device's Vds margin at 0.45, 0.65, 0.9, 1.15 and 1.35 V and codes 0 to 3 (tests in tests/test_pump_measure.py). At ss_hot the gain stays within 3.4% of each code's current over the whole range (it fell by 18 to 31% at 0.45 V before), the aligned charge at 0.45 V is -0.43 to -0.98 fC, and the dump node is back at its static offset 19.5 ns after a 5 ns pulse of either sign (benches/blocks_pump.py at ss_hot and tt, schematic, doc/records/pump_offset.txt). That offset is still +11 to +12.5 mV at 0.45 V and -14 to -14.9 mV at 1.35 V at ss_hot, over the check's 10 mV, and the aligned charge misses 1.5 fC at 0.65 and 0.9 V (down to -3.9 fC at tt) because of the wider steering pairs (DR-37). Built, unmet. At ss_hot the vctrl node now reads 1.753 pF, over 1.5 pF + 15%. Only the margins ran at ss_cold, where MA1 is 18 mV out of saturation at 1.35 V, and ff_cold and the other crossings were not run with the check.
+     - benches/blocks_pump.py prints the aligned charge, the gain between 1 and 5 ns pulses, the dump-node error 19.5 ns after 5 ns pulses of both signs and each follower device's Vds margin at 0.45, 0.65, 0.9, 1.15 and 1.35 V and codes 0 to 3 (tests in tests/test_pump_measure.py). At ss_hot the gain stays within 3.4% of each code's current over the whole range (it fell by 18 to 31% at 0.45 V before), the aligned charge at 0.45 V is -0.43 to -0.98 fC, and the dump node is back at its static offset 19.5 ns after a 5 ns pulse of either sign (benches/blocks_pump.py at ss_hot and tt, schematic, doc/records/pump_offset.txt). That offset is still +11 to +12.5 mV at 0.45 V and -14 to -14.9 mV at 1.35 V at ss_hot, over the check's 10 mV. With the steering pairs back at four fingers (DR-37) the aligned charge at tt follows that offset, +2.2 to +3.4 fC at 0.45 V and -1.3 to -1.5 fC at 1.35 V, over the 1.5 fC target at 0.45 and 0.65 V at codes 2 and 3 (doc/records/pump_offset.txt, tt only). Built, unmet, on signoff/pending (pump_follower_headroom). At ss_hot the vctrl node now reads 1.753 pF, over 1.5 pF + 15%. Only the margins ran at ss_cold, where MA1 is 18 mV out of saturation at 1.35 V, and ff_cold and the other crossings were not run with the check.
    * - R3-3
      - The pump left -2.02 fC at tt and -3.56 fC at ss_hot at 1.35 V, where only the nmos half of a complementary follower works, and tails above 108 uA through mirrors sized for 40 uA a side would lose their headroom.
      - medium

@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 8aed97d on 2026-12-21 (the run on c8a4c91 gave the same figures), which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. The kit's standard cells in the leaves (the phase window's flops, the pump's and the window comparator's gates) and the benches' own drivers are simulated from capacitance-only extractions of the kit's layouts, through signoff's [[cell]] key in both configurations and the same netlist outside signoff, so they carry their junctions as our own devices do. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 8aed97d on 2026-12-21 (the run on c8a4c91 gave the same figures), which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -56,11 +56,12 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 | Tail current noise at 1 MHz, bands for N = 13 and 20 | 33, 57 pA/rtHz | 35, 42 pA/rtHz | 31, 54 pA/rtHz | schematic, osc bench |
 | Jitter at N = 13 and N = 20 | 4.29, 3.88 ps | 4.26, 3.66 ps | 4.22, 3.83 ps | model with .noise and ISF estimates, model bench |
 | Pump leakage, cp_en high, up and dn low, 0.45 to 1.35 V | 0.004 nA | 0.026 nA | 0.004 nA | schematic, benches/blocks_pump.py (doc/records/pump_idle_leakage.txt); 0.030 nA at ff, 125 C, 1.71 V |
-| Phase window ph_in and ph_out thresholds | 1.45, 5.88 ns | 1.84, 7.38 ns | 1.15, 4.88 ns | schematic, benches/blocks_phwin.py (doc/records/phwin_thresholds.txt) |
-| PFD reset pulse | 306 to 337 ps | 436 to 479 ps | 222 to 249 ps | schematic, benches/blocks_divpfd.py pfd |
+| Phase window ph_in and ph_out thresholds | 1.45, 5.88 ns | 1.85, 7.37 ns | 1.15, 4.88 ns | schematic with extracted kit cells, benches/blocks_phwin.py (doc/records/phwin_thresholds.txt) |
+| PFD reset pulse (200 to 500 ps); at the crossings 228 to 419 ps | 295 to 315 ps | 393 to 419 ps | 228 to 242 ps | schematic with extracted kit cells, benches/blocks_divpfd.py pfd (doc/records/pfd_reset.txt) |
 | Net charge of an aligned comparison, code 1, 0.65 to 1.15 V | -0.47 fC | +0.74 fC | +1.13 fC | schematic, benches/blocks_pump.py (doc/records/pump_offset.txt), worst point, no mismatch |
 | Static phase offset from the pump under mismatch, abs(mean) + 3 sigma of 30 seeds | 79 ps | 111 ps | not run | schematic, benches/blocks_pump.py --mismatch 30 (doc/records/pump_mismatch.txt); over the 50 ps design target, on `signoff/pending` |
-| Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt) |
+| Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt), before the kit cells' junctions |
+| Divider through a 2 us pd stop driven by the oscillator, ckd while stopped and the counts after release | 0.055 mV, 13 periods of exactly 20 | 0.019 mV, 15 periods of exactly 20 | not run | schematic with extracted qdiv and kit cells, benches/blocks_divpfd.py pdstop (doc/records/divider_static.txt) |
 | Bias start-up after a 1 us supply ramp, reference and tail | 1.41, 2.30 us | 1.58, 2.60 us | 1.29, 2.19 us | schematic, benches/blocks_chain.py (doc/records/bias_startup.txt) |
 | qdiv alone, I-to-Q error, worst of 30 mismatch seeds outside signoff (the row itself is judged at tt only) | see the results table | 1.67 deg, 3 of 30 over 1.4 | 0.85 deg | extracted layout, `qdiv_alone.py --seed 1` to `30` (doc/records/qdiv_matching.txt) |
 | qdiv alone without mismatch: supply current, pd leakage with the clock still, ck to clk_i delay pushing, clock load | 0.75 mA, 5.2 nA, -262 ps/V, 71 fF | 0.73 mA, 117 nA, -306 ps/V, 70 fF | 0.78 mA, 1.0 nA, -206 ps/V, 72 fF | extracted layout, benches/qdiv_alone.py on a9a5096 (doc/records/qdiv_alone_nominal.txt) |
@@ -90,7 +91,7 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | Command | What it does |
 |---|---|
 | `make test` | runs the tests (pytest), the test command of this repository |
-| `make netlists` | netlists every leaf schematic into `build/xschem`, draws qdiv into `build/layout/qdiv.gds` and extracts it into `build/extracted/qdiv.spice` (`signoff extract`, capacitance only) |
+| `make netlists` | netlists every leaf schematic into `build/xschem`, draws qdiv into `build/layout/qdiv.gds`, and extracts it and every kit cell that signoff/ditra.toml lists into `build/extracted` (`signoff extract`, capacitance only) |
 | `make layout` | draws qdiv with Magic from layout/qdiv.tcl and renders `doc/plots/qdiv_layout.png` |
 | `signoff run signoff/qdiv.toml` | the drawn qdiv: DRC in Magic and KLayout, LVS, extraction, its qdiv_alone row under 30 mismatch samples at tt, and its two planted faults |
 | `signoff run signoff/ditra.toml` | every bench at every corner and both planted faults, judged against the specification |
@@ -102,6 +103,7 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | `make bank-step` | a one-unit bank step in the locked tt loop, `doc/plots/bank_step_tt.png` |
 | `make noise-plot` | the oscillator's phase noise by source at tt, `doc/plots/phase_noise_tt.png` |
 | `make osc-plot` | the tuning curves at tt, `doc/plots/tuning_tt.png` |
+| `make crossings` | each block's shortest bench at the four crossings of benches/crossings.toml, and the loop bench at the two supply crossings, written to doc/records/crossings_*.txt, failures included |
 | `make behavioural` | the loop on ideal blocks at the plan's values, `doc/plots/behavioural_lock.png` |
 | `DITRA_CORNER=tt .venv/bin/python benches/blocks_*.py` | the block checks of the chain, divider and PFD, pump, phase window and quadrature path |
 | `DITRA_CORNER=tt .venv/bin/python benches/quad.py --seed 3` | one mismatch sample of the quad bench outside signoff. Outside signoff every bench simulates qdiv's extraction from `build/extracted`, as signoff does, so this repeats signoff's sample 3 (qdiv_alone.py --seed 3 and signoff's sample 3 both read 0.3218 deg at tt on the layout before its last redraw, the one comparison made). `--schematic` takes qdiv's schematic instead, a different view and so a different figure. qdiv_alone.py and blocks_quad.py take both options too |
