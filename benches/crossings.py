@@ -35,7 +35,7 @@ JOBS = (
     Job("divpfd", "refbuf, pfd, the TSPC cell, the divider at N = 13 and 20",
         ["benches/blocks_divpfd.py", "refbuf", "pfd", "tspc", "ends"]),
     Job("phwin", "phase window from the pfd into the pump", ["benches/blocks_phwin.py"]),
-    Job("pump", "cp, lf and winc", ["benches/blocks_pump.py"]),
+    Job("pump", "cp, lf and winc", ["benches/blocks_pump.py", "--jobs", "2"]),
     Job("osc", "bias and vco over the bands", ["benches/osc.py"]),
     Job("qdiv", "extracted qdiv and four obuf", ["benches/qdiv_alone.py"]),
     Job("loop", "settling run and ten cycles on transistors", ["benches/loop_bench.py"], SUPPLY_CROSSINGS),
@@ -164,7 +164,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--crossing", action="append", help="only this crossing (repeatable)")
     parser.add_argument("--only", action="append", help="only this bench (repeatable)")
-    parser.add_argument("--jobs", type=int, default=2, help="benches at once, at most 2")
+    parser.add_argument("--jobs", type=int, default=2, help="benches at once, at most 2 (the pump check runs two decks of its own)")
     parser.add_argument("--reuse", action="store_true",
                         help="keep a bench's finished output from an earlier run instead of running it again")
     parser.add_argument("--records-only", action="store_true",

@@ -179,7 +179,7 @@ Findings
      - The later divider cells were dynamic to shorten the loop run.
      - low
      - Three static CMOS divide-by-2/3 cells after the TSPC first cell, each of two pass-gate master-slave flops whose storage nodes are held by keepers in both clock phases.
-     - benches/blocks_divpfd.py counts every N exactly at every corner, at 1.4 GHz at ss_hot, from four start states, and after the clock stops for 10 us at 125 C at either level (doc/records/divider_static.txt, schematic). Built, met. Two findings stay open on signoff/pending: the divider has 160 transistors against the block check's budget of 130 (divider_transistors), and the TSPC first cell leaks while the clock is stopped, one stray fb_clk edge when stopped low and 21 to 69 uA when stopped high (divider_first_cell_hold).
+     - benches/blocks_divpfd.py counts every N exactly at every corner, at 1.4 GHz at ss_hot, from four start states, and after the clock stops for 10 us at 125 C at either level (doc/records/divider_static.txt, schematic). Built, met. The two findings that stood open, the 160 transistors against a budget of 130 and the TSPC first cell's leak while the clock is stopped, are closed under DR-38.
    * - DR-30
      - The watchdog was armed only while the pump ran, so a reference that stopped during the band search corrupted a count unseen, and 4 of 10 gaps placed in the search ended in cal_fail with no lock and lol low, auto_relock set.
      - high
@@ -231,10 +231,10 @@ Findings
      - The kit cells in the leaves are simulated from capacitance-only extractions of the kit's layouts, and the PFD is drawn at transistor level with its reset delay set by two 0.22 um long inverters.
      - PFD side: benches/blocks_divpfd.py pfd gives a reset pulse of 295 to 315 ps at tt, 393 to 419 ps at ss_hot and 228 to 242 ps at ff_cold, and 228 to 419 ps over the four crossings, against 612 to 654 ps at ss_hot on the kit-flop PFD (doc/records/pfd_reset.txt, schematic with extracted kit cells). The phase window's resistors were re-centred for its kit flops' junctions (doc/records/phwin_thresholds.txt). Built, met for the PFD and the phase window.
    * - DR-37
-     - The PFD's kit flops, all 0.42 um devices or less, put 18 ps of sigma on the pump's static offset at tt (32 at ss_hot), and the offset read 77 to 79 ps at |mean| + 3 sigma at tt.
+     - Under mismatch the pump's static offset was 77 ps (abs(mean) + 3 sigma, 8 seeds at tt) and 107 ps at ss_hot, mostly from the PFD's kit flops (0.42/0.15 um devices), with 11 ps of sigma on the pump's sources and steering switches.
      - low
-     - A transistor-level PFD whose set path runs through a 2 um nmos stack and a 3 um pmos stack and whose reset clears q through a 2 um nmos in one stage. The pump's references and steering pairs are widened separately.
-     - PFD side: benches/blocks_pump.py --mismatch 12 at tt with this PFD and the pump not yet widened gives |mean| + 3 sigma of 58, 33 and 28 ps at vctrl 0.65, 0.9 and 1.15 V, with a sigma of 11.6, 8.3 and 8.4 ps, and at ss_hot 77, 38 and 36 ps with a sigma of 17.0, 9.1 and 9.6 ps (schematic with extracted kit cells). At 0.65 V much of it is the offset without mismatch, +21 ps at tt and +28 ps at ss_hot, while the PFD's up and dn widths differ by under 1 ps in its block check. The 30-seed runs at tt and ss_hot that the test asks for have not been run. Built, not yet met.
+     - A transistor-level PFD whose set path runs through a 2 um nmos stack and a 3 um pmos stack and whose reset clears q through a 2 um nmos in one stage, and the pump's down reference (MR3 to MR6) at 20 fingers. The steering pairs were tried at 16 fingers, four times wider, and went back to 4: the wider pairs moved the aligned charge to -3.7 fC and took the offset to 178 ps over 12 seeds (first attempt, doc/records/pump_mismatch.txt).
+     - benches/blocks_pump.py --mismatch 30 at tt and ss_hot, second attempt: abs(mean) + 3 sigma of 48.9, 33.2 and 37.4 ps at vctrl 0.65, 0.9 and 1.15 V at tt, and 56.9, 42.1 and 50.6 ps at ss_hot, against 79 and 111 ps before (doc/records/pump_mismatch.txt, schematic with extracted kit cells). The sigma is 9 to 13 ps, and at 0.65 V the mean (+20 and +23 ps) is the offset without mismatch, which follows the follower's static offset (DR-35). Built, met at tt, 6.9 ps over the 50 ps target at ss_hot, on signoff/pending (pump_mismatch).
    * - DR-35
      - The follower's tail was out of saturation by 172 mV at 0.65 V at ss_hot and carried 4 to 21 uA of its 80 uA at 0.45 V, where the dump node sat 26 to 37 mV above vctrl, and at codes 2 and 3 the pump current was above the tail.
      - medium
@@ -245,11 +245,6 @@ Findings
      - medium
      - The follower's mirrors scale with its tails. The cause at 1.35 V is the follower's static offset, which moves cu and cd on every steering edge.
      - The aligned comparison at code 3 and ss_hot read -1.54 fC at 1.35 V with the old follower and +0.07 fC with an ideal one, with the dump node 15.1 mV below vctrl. The mirrors are scaled (12 fingers at 5 uA each) but the offset is not removed, because at 1.35 V the nmos half alone carries the pump's net idle current and the off pmos half's mirror error, and wider or longer mirrors brought it only to -9.2 mV (doc/records/pump_follower.txt). At ss_hot the check now reads +0.80 to +0.95 fC at 1.35 V at codes 0 to 2 and the dump node -14 to -14.9 mV there. At ss, -40 C, 1.71 V and code 3 the aligned deck of the check gives -2.71 fC at 1.35 V and +6.27 fC at 0.45 V, where the dump node is only 9.9 mV high, so a second cause sits at the low end there (doc/records/pump_follower.txt). Built, open.
-   * - DR-37
-     - Under mismatch the pump's static offset was 77 ps (abs(mean) + 3 sigma, 8 seeds at tt) and 107 ps at ss_hot, mostly from the PFD's kit flops, with 11 ps of sigma on the pump's sources and steering switches.
-     - low
-     - On the pump side, the down reference (MR3 to MR6) at 20 fingers, which makes MR3 copy 40 uA, and the steering pairs at 16 fingers, four times wider. MR1 stays at five fingers because ibias is 10 uA, and its error scales up and down alike. The PFD is widened in its own block.
-     - benches/blocks_pump.py --mismatch. 12 seeds at tt give abs(mean) + 3 sigma of 178 ps at 0.65 V, against 79 ps before, with the up/down mismatch at 3.5% rms against 3.9% (doc/records/pump_mismatch.txt). The wider steering pairs moved the nominal aligned charge to -3.7 fC and doubled its spread, and with 4-finger pairs the same deck gives -0.25 to -0.37 fC (doc/records/pump_follower.txt). ss_hot and the 30-seed runs were not made. Built, unmet, first attempt.
    * - DR-39
      - With either planted qdiv fault applied, qdiv_alone exited 1 because the outputs did not halve the clock or never came into quadrature order, and a run that gives no value catches nothing.
      - high

@@ -58,8 +58,9 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 | Pump leakage, cp_en high, up and dn low, 0.45 to 1.35 V | 0.004 nA | 0.026 nA | 0.004 nA | schematic, benches/blocks_pump.py (doc/records/pump_idle_leakage.txt); 0.030 nA at ff, 125 C, 1.71 V |
 | Phase window ph_in and ph_out thresholds | 1.45, 5.88 ns | 1.85, 7.37 ns | 1.15, 4.88 ns | schematic with extracted kit cells, benches/blocks_phwin.py (doc/records/phwin_thresholds.txt) |
 | PFD reset pulse (200 to 500 ps); at the crossings 228 to 419 ps | 295 to 315 ps | 393 to 419 ps | 228 to 242 ps | schematic with extracted kit cells, benches/blocks_divpfd.py pfd (doc/records/pfd_reset.txt) |
-| Net charge of an aligned comparison, code 1, 0.65 to 1.15 V | -0.47 fC | +0.74 fC | +1.13 fC | schematic, benches/blocks_pump.py (doc/records/pump_offset.txt), worst point, no mismatch |
-| Static phase offset from the pump under mismatch, abs(mean) + 3 sigma of 30 seeds | 79 ps | 111 ps | not run | schematic, benches/blocks_pump.py --mismatch 30 (doc/records/pump_mismatch.txt); over the 50 ps design target, on `signoff/pending` |
+| Net charge of an aligned comparison, codes 0 to 3, 0.45 / 0.9 / 1.35 V (target 1.5 fC) | +2.2 to +3.4 / +0.3 to +0.7 / -1.3 to -1.5 fC | not run on this cell | not run | schematic with extracted kit cells, benches/blocks_pump.py (doc/records/pump_offset.txt), no mismatch; over the target at 0.45 and 0.65 V, on `signoff/pending` |
+| Dump-node offset from vctrl after 5 ns pulses, 0.45 / 1.35 V (check limit 10 mV) | +9.7 to +11.4 / -9.8 to -10.8 mV | not run on this cell | not run | the same run |
+| Static phase offset from the PFD and pump under mismatch, abs(mean) + 3 sigma of 30 seeds, worst of 0.65, 0.9 and 1.15 V (target 50 ps) | 48.9 ps | 56.9 ps | not run | schematic with extracted kit cells, benches/blocks_pump.py --mismatch 30 (doc/records/pump_mismatch.txt); over the target at ss_hot, on `signoff/pending` |
 | Divider, N = 13 to 20, and after a 10 us stop at 125 C | exact | exact, also at 1.4 GHz | exact | schematic, benches/blocks_divpfd.py (doc/records/divider_static.txt), before the kit cells' junctions |
 | Divider through a 2 us pd stop driven by the oscillator, ckd while stopped and the counts after release | 0.055 mV, 13 periods of exactly 20 | 0.019 mV, 15 periods of exactly 20 | not run | schematic with extracted qdiv and kit cells, benches/blocks_divpfd.py pdstop (doc/records/divider_static.txt) |
 | Bias start-up after a 1 us supply ramp, reference and tail | 1.41, 2.30 us | 1.58, 2.60 us | 1.29, 2.19 us | schematic, benches/blocks_chain.py (doc/records/bias_startup.txt) |
