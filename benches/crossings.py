@@ -23,8 +23,9 @@ SUPPLY_CROSSINGS = ("ss_cold", "ff_hot_low")
 
 
 class Job:
-    def __init__(self, name, blocks, arguments, crossings=None):
+    def __init__(self, name, blocks, arguments, crossings=None, needs=()):
         self.name, self.blocks, self.arguments, self.crossings = name, blocks, arguments, crossings
+        self.needs = needs
 
     def command(self):
         return [PYTHON, *self.arguments]
@@ -38,7 +39,8 @@ JOBS = (
     Job("pump", "cp, lf and winc", ["benches/blocks_pump.py", "--jobs", "2"]),
     Job("osc", "bias and vco over the bands", ["benches/osc.py"]),
     Job("qdiv", "extracted qdiv and four obuf", ["benches/qdiv_alone.py"]),
-    Job("loop", "settling run and ten cycles on transistors", ["benches/loop_bench.py"], SUPPLY_CROSSINGS),
+    Job("loop", "settling run and ten cycles on transistors", ["benches/loop_bench.py"], SUPPLY_CROSSINGS,
+        needs=("locked", "step_error_pct", "spur_dbc", "power_mw")),
 )
 
 
@@ -78,11 +80,16 @@ def failure_lines(stderr):
             if line.startswith("FAIL ") or " failed" in line or line.startswith("Traceback")]
 
 
-def judge(status, stderr):
-    """None for a pass, else the reason."""
+def judge(status, stderr, stdout="", needs=()):
+    """None for a pass, else the reason. A figure in needs that stdout does not print is a miss, since the
+    loop bench leaves out a figure it could not measure and says so only in a note."""
     lines = failure_lines(stderr)
-    if status == 0 and not lines:
+    printed = {line.split(" = ")[0].strip() for line in stdout.splitlines() if " = " in line}
+    missing = [name for name in needs if name not in printed]
+    if status == 0 and not lines and not missing:
         return None
+    if status == 0 and not lines:
+        return f"exit status 0 with no {', '.join(missing)} printed"
     if status == 0:
         return f"exit status 0 with failures: {lines[0]}"
     return f"exit status {status}" + (f": {lines[0]}" if lines else "")
@@ -142,7 +149,7 @@ def record(crossing, output, ran=(), made_on=None):
             failures.append(f"{crossing} {name}: {error}")
             rows.append(f"| {name} | {job.blocks} | not run | | |")
             continue
-        reason = judge(status, stderr)
+        reason = judge(status, stderr, stdout, job.needs)
         if reason:
             failures.append(f"{crossing} {name}: {reason}")
         source = "this run" if name in ran else "kept from an earlier run"

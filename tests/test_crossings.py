@@ -53,6 +53,16 @@ def test_judge(status, stderr, expected):
         assert reason.startswith(expected)
 
 
+def test_a_needed_figure_that_is_not_printed_is_a_miss():
+    needs = ("locked", "step_error_pct")
+    assert crossings.judge(0, "", "locked = 1\nstep_error_pct = 2.9\n", needs) is None
+    reason = crossings.judge(0, "", "locked = 1\nnote: V-to-I fit: no fit\n", needs)
+    assert reason == "exit status 0 with no step_error_pct printed"
+    assert crossings.judge(0, "", "step_error_pct = 2.9\n", needs) == "exit status 0 with no locked printed"
+    assert crossings.judge(0, "", "", needs) == "exit status 0 with no locked, step_error_pct printed"
+    assert crossings.judge(1, "", "", needs) == "exit status 1"
+
+
 def write_job(folder, name, status, stdout, stderr):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.rc").write_text(f"{status}\n")
