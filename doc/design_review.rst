@@ -239,7 +239,7 @@ Findings
      - The follower's tail was out of saturation by 172 mV at 0.65 V at ss_hot and carried 4 to 21 uA of its 80 uA at 0.45 V, where the dump node sat 26 to 37 mV above vctrl, and at codes 2 and 3 the pump current was above the tail.
      - medium
      - A complementary follower. An lvt pmos half (MB1 to MB5) beside the nmos one, each on a 120 uA tail, with the nmos half's pair and mirror scaled with its tail.
-     - benches/blocks_pump.py prints the aligned charge, the gain between 1 and 5 ns pulses, the dump-node error 19.5 ns after 5 ns pulses of both signs and each follower device's Vds margin at 0.45, 0.65, 0.9, 1.15 and 1.35 V and codes 0 to 3 (tests in tests/test_pump_measure.py). At ss_hot the gain stays within 3.4% of each code's current over the whole range (it fell by 18 to 31% at 0.45 V before), the aligned charge at 0.45 V is -0.43 to -0.98 fC, and the dump node is back at its static offset 19.5 ns after a 5 ns pulse of either sign (benches/blocks_pump.py at ss_hot and tt, schematic, doc/records/pump_offset.txt). That offset is still +11 to +12.5 mV at 0.45 V and -14 to -14.9 mV at 1.35 V at ss_hot, over the check's 10 mV. With the steering pairs back at four fingers (DR-37) the aligned charge at tt follows that offset, +2.2 to +3.4 fC at 0.45 V and -1.3 to -1.5 fC at 1.35 V, over the 1.5 fC target at 0.45 and 0.65 V at codes 2 and 3 (doc/records/pump_offset.txt, tt only). Built, unmet, on signoff/pending (pump_follower_headroom). At ss_hot the vctrl node now reads 1.753 pF, over 1.5 pF + 15%. Only the margins ran at ss_cold, where MA1 is 18 mV out of saturation at 1.35 V, and ff_cold and the other crossings were not run with the check.
+     - benches/blocks_pump.py prints the aligned charge, the gain between 1 and 5 ns pulses, the dump-node error 19.5 ns after 5 ns pulses of both signs and each follower device's Vds margin at 0.45, 0.65, 0.9, 1.15 and 1.35 V and codes 0 to 3 (tests in tests/test_pump_measure.py). At ss_hot the gain stays within 3.4% of each code's current over the whole range (it fell by 18 to 31% at 0.45 V before), the aligned charge at 0.45 V is -0.43 to -0.98 fC, and the dump node is back at its static offset 19.5 ns after a 5 ns pulse of either sign (benches/blocks_pump.py at ss_hot and tt, schematic, doc/records/pump_offset.txt). That offset is still +11 to +12.5 mV at 0.45 V and -14 to -14.9 mV at 1.35 V at ss_hot, over the check's 10 mV. With the steering pairs back at four fingers (DR-37) the aligned charge at tt follows that offset, +2.2 to +3.4 fC at 0.45 V and -1.3 to -1.5 fC at 1.35 V, over the 1.5 fC target at 0.45 and 0.65 V at codes 2 and 3 (doc/records/pump_offset.txt, tt only). Built, unmet, on signoff/pending (pump_follower_headroom). At ss_hot the vctrl node now reads 1.753 pF, over 1.5 pF + 15%. At the four crossings the check reads up to 4.8 fC of aligned charge (ss_rc_low) and up to 15.8 mV at the dump node, and MA1 is 18 mV out of saturation at 1.35 V at ss_cold (doc/records/crossings_*.txt). ff_cold was not run with the check.
    * - R3-3
      - The pump left -2.02 fC at tt and -3.56 fC at ss_hot at 1.35 V, where only the nmos half of a complementary follower works, and tails above 108 uA through mirrors sized for 40 uA a side would lose their headroom.
      - medium
@@ -279,4 +279,4 @@ Findings
      - The corners hold process, supply, temperature and passives together, so a block that fails only where they cross (slow and cold, fast and hot at low supply, passives against transistors) would go unseen.
      - medium
      - Each block's shortest bench runs once outside CI at the four crossings of benches/crossings.toml, and the loop bench's settling run and ten-cycle run at ss_cold and ff_hot_low.
-     - make crossings (benches/crossings.py, two benches at a time) writes doc/records/crossings_<crossing>.txt, failures included, and exits non-zero naming each failed bench. The loop locks at both supply crossings, with step_error_pct 2.9% at ff_hot_low and none at ss_cold, where the V-to-I fit found no pole and delay. The PFD reset pulse reads 592 to 631 ps at ss_cold and 612 to 654 ps at ss_rc_low against the block check's 200 to 500 ps. Not every bench has run at every crossing yet, and each record lists the ones that have not. Built, misses listed in doc/failures.rst.
+     - make crossings (benches/crossings.py, two benches at a time) writes doc/records/crossings_<crossing>.txt, failures included, and exits non-zero naming each failed bench or a figure the loop bench left out. On the transistor PFD and the complementary follower every block's bench ran at every crossing: the PFD's reset pulse reads 228 to 419 ps, the bias starts, the oscillator, divider, phase window and qdiv pass their checks, and the loop locks at ss_cold and ff_hot_low, with step_error_pct 1.3% at ff_hot_low. Two misses are listed in doc/failures.rst and on signoff/pending (corner_crossings): the V-to-I fit at ss_cold, which leaves the loop bench without a model comparison there, and winc's high hysteresis of 2.5 mV at ff_hot_low. The pump misses its aligned-charge target and the dump node's 10 mV at every crossing, as at tt (DR-35). Built, two misses open.

@@ -675,4 +675,9 @@ At the ss_cold crossing the PFD's reset pulse read 592 to 631 ps against the blo
 The loop bench gave no model comparison at ss, -40 C, 1.71 V (open)
 --------------------------------------------------------------------
 
-At the ss_cold crossing the loop bench's settling run locked (settle 1.18 us, peak -2.00 ns, no slips) and the ten-cycle run counted 20 on every cycle with vctrl moving against the offset, so locked read 1. The V-to-I fit found no description with up to two doublets. Its note reads that the tail current's phase leads a pole at 256 MHz by 422 ps of delay (421 and 457 ps with one and two doublets), so step_error_pct was not given and model_agreement has no value at that crossing (doc/records/crossings_ss_cold.txt). At ff_hot_low the same bench read step_error_pct 2.9%. The cause was not looked into.
+At the ss_cold crossing the loop bench's settling run locked (settle 1.18 us, peak -2.00 ns, no slips) and the ten-cycle run counted 20 on every cycle with vctrl moving against the offset, so locked read 1. The V-to-I fit found no description with up to two doublets. Its note reads that the tail current's phase leads a pole at 256 MHz by 422 ps of delay (421 and 457 ps with one and two doublets), so step_error_pct was not given and model_agreement has no value at that crossing (doc/records/crossings_ss_cold.txt). At ff_hot_low the same bench read step_error_pct 2.9%. On the transistor PFD and the complementary follower the crossing run gives the same note at ss_cold (422 ps) and 1.3% at ff_hot_low. The fit takes the pole from the -3 dB point, so a response whose phase lags less than that pole implies reads as a negative delay, but the cause at ss_cold was not looked into.
+
+Window comparator's high hysteresis at ff, 125 C, 1.71 V (open)
+---------------------------------------------------------------
+
+At the ff_hot_low crossing the pump check reads the high comparator of winc tripping at 1.1512 V rising and 1.1487 V falling, 2.5 mV of hysteresis against the check's 10 to 40 mV, while the low comparator keeps 23.9 mV (benches/blocks_pump.py, doc/records/crossings_ff_hot_low.txt, schematic with extracted kit cells). At tt both read 20 to 21 mV. The trip points themselves stay within 1.2 mV of 1.15 V, so the window still works, but with 2.5 mV of hysteresis a slow vctrl near the edge can toggle win_hi, and the logic's window flag would see the chatter. The cause was not looked into.
