@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. The kit's standard cells in the leaves (the phase window's flops, the pump's and the window comparator's gates) and the benches' own drivers are simulated from capacitance-only extractions of the kit's layouts, through signoff's [[cell]] key in both configurations and the same netlist outside signoff, so they carry their junctions as our own devices do. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 8aed97d on 2026-12-21 (the run on c8a4c91 gave the same figures), which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. The kit's standard cells in the leaves (the phase window's flops, the pump's and the window comparator's gates) and the benches' own drivers are simulated from capacitance-only extractions of the kit's layouts, through signoff's [[cell]] key in both configurations and the same netlist outside signoff, so they carry their junctions as our own devices do. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit cc236da on 2026-12-22, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -22,18 +22,18 @@ Every figure below is from ngspice with the kit's corner models. qdiv is drawn (
 | Least band overlap (band_overlap) | at least 30% | 54.4 | 50.7 | 58.1 | schematic, osc bench |
 | Supply pushing at fixed codes, bands for N = 13 and 20 | under 10%/V | 6.0, 2.6 | 4.7, 1.9 | 7.7, 7.1 | schematic, osc bench |
 | Drift at fixed codes, -40 to 125 C, bands for N = 13 and 20 | under 12% | 5.3, -1.0 | 3.1, -4.8 | 4.1, -0.6 | schematic, osc bench |
-| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 1.81 | 1.65 | 1.65 | model fitted to schematic, model bench |
-| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.21 | 2.40 | 2.34 | model, model bench |
-| Least phase margin (phase_margin) | at least 55 deg | 65.5 | 63.6 | 63.5 | model, model bench |
-| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.30 | 4.35 | 4.41 | model with .noise and ISF estimates, model bench |
+| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 1.81 | 1.61 | 1.76 | model fitted to schematic, model bench |
+| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.26 | 2.46 | 2.36 | model, model bench |
+| Least phase margin (phase_margin) | at least 55 deg | 65.0 | 62.8 | 63.7 | model, model bench |
+| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.36 | 4.39 | 4.36 | model with .noise and ISF estimates, model bench |
 | Reset release to lock, band search included, worst of 16 phases set at reset at each N from 13 to 20 (lock_time) | at most 20 us | 16.18 | 16.18 | 16.18 | model with the logic's RTL, model bench |
 | lol flags in the -40 to 125 C ramps (drift_no_lol) | 0 | 0 | 0 | 0 | model with the logic's RTL, model bench |
 | vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.16 | 0.60 to 1.10 | 0.67 to 1.17 | model with the logic's RTL, model bench |
-| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.46 | 1.48 | 1.60 | model with the logic's RTL, model bench |
+| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.46 | 1.47 | 1.59 | model with the logic's RTL, model bench |
 | Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | 1 | schematic with extracted qdiv, loop bench's two runs |
-| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 4.02 | 4.64 | 3.65 | schematic with extracted qdiv, and model, loop bench |
-| Reference spur at I (ref_spur) | at most -33 dBc | -50.5 | -54.2 | -48.5 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
-| Supply power in lock (power) | at most 14 mW at tt | 10.14 |  |  | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
+| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 2.31 | 1.86 | 2.05 | schematic with extracted qdiv, and model, loop bench |
+| Reference spur at I (ref_spur) | at most -33 dBc | -50.1 | -54.4 | -49.0 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
+| Supply power in lock (power) | at most 14 mW at tt | 10.49 |  |  | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 27 | | | RTL in Icarus around the model, logic bench |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
 | Setup and hold slack at the flow's slow corner, 5% derate (flow_setup_slow, flow_hold_slow) | at least 0 | 1.362, 0.423 ns | | | routed logic with OpenRCX parasitics, flow bench (no corner of this table) |
@@ -45,7 +45,7 @@ Every figure below is from ngspice with the kit's corner models. qdiv is drawn (
 | qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 1.20 |  |  | extracted layout, qdiv_alone bench of signoff/qdiv.toml, whose samples signoff runs at tt only |
 | qdiv area (qdiv.area_um2) |  | 680.3 um2 |  |  | extracted layout, 21.30 by 31.94 um, signoff/qdiv.toml |
 
-The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core whose frequency follows the tuning points measured at the corner, through a monotone cubic (doc/records/kvco_fit.txt). The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node held at vctrl, so an aligned comparison leaves at most 1.2 fC on vctrl at any corner over 0.65 to 1.15 V (doc/records/pump_offset.txt, schematic). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
+The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core whose frequency follows the tuning points measured at the corner, through a monotone cubic (doc/records/kvco_fit.txt). The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node that a complementary follower holds at vctrl. An aligned comparison leaves +0.3 to +0.7 fC on vctrl at 0.9 V at tt, but up to +3.4 fC at 0.45 V and -1.5 fC at 1.35 V, where the follower's static offset is about 10 mV (doc/records/pump_offset.txt, schematic, on `signoff/pending`). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The PFD is drawn at transistor level, and the kit cells elsewhere carry their extracted junctions. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
 
 Figures of the blocks beside the rows, from the same CI run and from the block checks:
 
