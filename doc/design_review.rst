@@ -254,7 +254,7 @@ Findings
      - qdiv_alone drove ck from inv_2 into inv_4, 157 ps rise and 46% duty against vcobuf's 88 ps, and the drivers' mismatch was 27% of the row's variance.
      - medium
      - The drive is inv_2 into inv_8, chosen against vcobuf's edges at tt in the quad bench (about 94 ps rise, 65 ps fall and 49.7% duty) and against the drive's own mismatch. The kit's clock inverters came closer in edge but their 0.42 um nfets widened the row to 1.88 deg.
-     - qdiv_alone prints ck_rise_ps, ck_fall_ps and ck_duty_pct at qdiv's pins: 114, 57 ps and 51.1% at tt without mismatch on the extraction, and the quad bench prints the same for vcobuf. Every drive tried, with its edges and its 30-sample worst case at tt, is in doc/records/qdiv_alone_drive.txt. With the kit cells' junctions inv_2 into inv_8 slowed to 119 to 123 ps rise and 51 to 52% duty, with a 30-sample worst of 1.83 deg, so the drive is now inv_4 into inv_8: 113 to 117 ps, 54 to 56 ps and 48.5 to 49.3%, worst 1.03 deg (signoff sim signoff/qdiv.toml qdiv_alone on a scratch worktree, extracted layout). Built.
+     - qdiv_alone prints ck_rise_ps, ck_fall_ps and ck_duty_pct at qdiv's pins: 114, 57 ps and 51.1% at tt without mismatch on the extraction, and the quad bench prints the same for vcobuf. Every drive tried, with its edges and its 30-sample worst case at tt, is in doc/records/qdiv_alone_drive.txt. With the kit cells' junctions inv_2 into inv_8 slowed to 119 to 123 ps rise and 51 to 52% duty, with a 30-sample worst of 1.83 deg, so the drive is now inv_4 into inv_8: 113 to 117 ps, 54 to 56 ps and 48.5 to 49.3%, worst 1.03 deg (signoff sim signoff/qdiv.toml qdiv_alone on a scratch worktree, extracted layout). With that drive the fault q_route_detour reads 1.59 deg and is no longer caught, which stands on signoff/pending. Built.
    * - DR-41
      - The latch input nmos (1.5 um fingers) and the output NOR nmos (one 1.5 um finger) set most of qdiv's spread, and qdiv_iq_spacing read 2.50 deg against 2.
      - high

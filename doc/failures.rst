@@ -681,3 +681,8 @@ Window comparator's high hysteresis at ff, 125 C, 1.71 V (open)
 ---------------------------------------------------------------
 
 At the ff_hot_low crossing the pump check reads the high comparator of winc tripping at 1.1512 V rising and 1.1487 V falling, 2.5 mV of hysteresis against the check's 10 to 40 mV, while the low comparator keeps 23.9 mV (benches/blocks_pump.py, doc/records/crossings_ff_hot_low.txt, schematic with extracted kit cells). At tt both read 20 to 21 mV. The trip points themselves stay within 1.2 mV of 1.15 V, so the window still works, but with 2.5 mV of hysteresis a slow vctrl near the edge can toggle win_hi, and the logic's window flag would see the chatter. The cause was not looked into.
+
+The Q route detour is no longer caught (open)
+---------------------------------------------
+
+Once qdiv_alone's clock drive went to inv_4 into inv_8, matched again to vcobuf's edges with the kit cells' junctions, the planted fault q_route_detour (6.2 fF more on q) read 1.59 deg worst over the 30 samples at tt, against the row's 2 deg, where the clean layout reads 1.03 deg (signoff's fault check in the CI run on cc236da, extracted layout). The old drive, inv_2 into inv_8, reads 1.83 deg on the clean layout with the junctions, and it was not kept for the sake of the fault. The fault stands on signoff/pending (qdiv:faults:q_route_detour). A detour that the row must catch, or a row with the margin to catch this one, is still to be chosen.

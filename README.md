@@ -13,7 +13,7 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. The kit's standard cells in the leaves (the phase window's flops, the pump's and the window comparator's gates) and the benches' own drivers are simulated from capacitance-only extractions of the kit's layouts, through signoff's [[cell]] key in both configurations and the same netlist outside signoff, so they carry their junctions as our own devices do. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit cc236da on 2026-12-22, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. Both ended in SIGNOFF PASS: every row of signoff/ditra.toml was met and its three planted faults caught, and signoff/qdiv.toml passed DRC, LVS, extraction, its row and both of its faults. Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. The kit's standard cells in the leaves (the phase window's flops, the pump's and the window comparator's gates) and the benches' own drivers are simulated from capacitance-only extractions of the kit's layouts, through signoff's [[cell]] key in both configurations and the same netlist outside signoff, so they carry their junctions as our own devices do. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit cc236da on 2026-12-22, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. signoff/ditra.toml ended in SIGNOFF PASS, with every row met and its three planted faults caught. signoff/qdiv.toml passed DRC, LVS, extraction and its row, but its planted fault q_route_detour was no longer caught once qdiv_alone's clock drive was re-matched to vcobuf (1.59 deg against the row's 2 deg), so that run ended in SIGNOFF FAIL, and the fault now stands on `signoff/pending`, which makes the configuration's verdict SIGNOFF OPEN (`signoff run signoff/qdiv.toml --only faults` after the CI run). Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below is from ngspice with the kit's corner models. qdiv is drawn (
 | Outputs unknown after reset in the flow's netlists (flow_netlist_reset, a row of the project's own) | 0 | 0 | | | synthesised and routed netlists on the kit's functional cell models, flow bench |
 | I-to-Q spacing at 500 MHz, worst of 30 mismatch samples (iq_spacing) | at most 3 deg | 1.24 | 1.50 | 1.02 | schematic with extracted qdiv, quad bench |
 | Duty cycle error at 500 MHz, worst of 30 mismatch samples (duty_cycle) | at most 2% | 0.41 | 0.74 | 0.69 | schematic with extracted qdiv, quad bench |
-| qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 1.20 |  |  | extracted layout, qdiv_alone bench of signoff/qdiv.toml, whose samples signoff runs at tt only |
+| qdiv alone, I-to-Q spacing, worst of 30 mismatch samples (qdiv_iq_spacing) | at most 2 deg | 1.03 |  |  | extracted layout, qdiv_alone bench of signoff/qdiv.toml, whose samples signoff runs at tt only |
 | qdiv area (qdiv.area_um2) |  | 680.3 um2 |  |  | extracted layout, 21.30 by 31.94 um, signoff/qdiv.toml |
 
 The loop bench uses the specification's two runs. The settling run keeps refbuf, pfd, phwin, cp, lf, winc, bias and vco_dac on transistors and replaces the oscillator and dividers by a behavioural core whose frequency follows the tuning points measured at the corner, through a monotone cubic (doc/records/kvco_fit.txt). The second run puts the whole pll_loop on transistors for ten reference cycles from lock, which gives the spur and the power. The pump steers always-on sources between vctrl and a dump node that a complementary follower holds at vctrl. An aligned comparison leaves +0.3 to +0.7 fC on vctrl at 0.9 V at tt, but up to +3.4 fC at 0.45 V and -1.5 fC at 1.35 V, where the follower's static offset is about 10 mV (doc/records/pump_offset.txt, schematic, on `signoff/pending`). The earlier source-switched pump left -6.6 fC at ss_hot, which held the loop 0.1 ns off and outside the bench's 100 ps window. The PFD is drawn at transistor level, and the kit cells elsewhere carry their extracted junctions. The model carries the V-to-I's pole, delay and slow doublets per band, fitted from the .ac of the tail current, and the vco_dac's filtered gate no longer carries the unit gates, so the doublet that was 15% at ss_hot is now 1.6% (doc/records/vtoi_doublet.txt, third attempt, and vtoi_doublet_model.txt). `make loop` runs the whole loop on transistors in one run at tt, and it now enters the 100 ps window 1.33 us after the pump starts and stays there (doc/records/loop_full_tt.txt, plot doc/plots/lock_tt.png).
@@ -73,17 +73,17 @@ The planted faults of the loop and the logic are [[fault]] entries of signoff/di
 
 ## CPU time per corner
 
-Measured by the CI run on a clean clone of 8aed97d (2026-12-21), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. The whole of `.ci/run` took 77 minutes, the spec check of signoff/ditra.toml 42.5, its faults check 24.3, and signoff/qdiv.toml 5.2. The faults check is set by vtoi_bypass, which runs the whole model bench at every corner. The model bench's logic-in-the-loop runs go two at a time since 8aed97d, which took 8 minutes off the run on c8a4c91 and left the CPU as it was. Every bench's minutes in signoff/ are at least three times its worst figure below.
+Measured by the CI run on a clean clone of cc236da (2026-12-22), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. That run shared the machine with the crossing runs and the pump's mismatch runs, at a load of 12 to 14, so its wall times are long: the whole of `.ci/run` took about 108 minutes, the spec check of signoff/ditra.toml 76.5, its faults check 21.0, and signoff/qdiv.toml 5.2. The run before it, on 8aed97d with the machine to itself, took 77 minutes, with 42.5 for the spec check. The faults check is set by vtoi_bypass, which runs the whole model bench at every corner. The model bench's logic-in-the-loop runs go two at a time since 8aed97d, which took 8 minutes off the run on c8a4c91 and left the CPU as it was. Every bench's minutes in signoff/ are at least three times its worst figure below.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 6.1 | 5.6 | 6.6 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
-| model | 22.2 | 22.1 | 22.8 | block measurements 7.7 to 8.6, noise 2.9 to 3.0, logic in the loop 11.3 to 11.4 (lock runs at 16 phases and 8 N, bank steps and four ramps); minutes 75 |
-| loop | 31.9 | 25.8 | 33.2 | measurements 9.0 to 11.5, settling run 9.0 to 9.3, ten transistor cycles 7.9 to 12.5; minutes 120 |
-| quad, per sample | 1.05, worst 1.26 | 0.92, worst 1.13 | 1.08, worst 1.37 | mean and worst of 30 samples; minutes 6 |
-| qdiv_alone, per sample | 0.32, worst 0.40 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
-| logic | 1.27 | | | 27 cases, no corner; minutes 10 |
-| flow | 16.1 | | | the stock flow on two threads (9.9 min wall) and the timing, reset test and reports; no corner; minutes 60 |
+| osc | 6.5 | 6.0 | 7.2 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
+| model | 21.6 | 21.5 | 22.2 | logic in the loop 10.2 to 10.8 (lock runs at 16 phases and 8 N, bank steps and four ramps); minutes 75 |
+| loop | 31.6 | 24.0 | 34.0 | settling run 8.0 to 8.2, ten transistor cycles 6.7 to 13.6; minutes 120 |
+| quad, per sample | 1.09, worst 1.47 | 0.95, worst 1.22 | 1.23, worst 1.55 | mean and worst of 30 samples; minutes 6 |
+| qdiv_alone, per sample | 0.40, worst 0.45 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
+| logic | 1.2 | | | 27 cases, no corner; minutes 10 |
+| flow | 18.5 | | | the stock flow on two threads (11.5 min wall) and the timing, reset test and reports; no corner; minutes 60 |
 
 ## Using the repository
 
