@@ -71,8 +71,9 @@ bank-step: venv netlists
 	  DITRA_CORNER=tt $(PYTHON) benches/loop.py --bank-step; } | tee doc/bank_step_tt.txt
 	$(PYTHON) benches/loop_plot.py bank_step/tt doc/plots/bank_step_tt.png --title "One-unit bank step in lock, tt"
 
-# Each block's shortest bench at every crossing of benches/crossings.toml, and the loop bench at
-# ss_cold and ff_hot_low, two benches at a time. One record per crossing goes to doc/records; a
+# Each block's shortest bench and the model bench at every crossing of benches/crossings.toml, and the
+# loop bench at ss_cold and ff_hot_low, two benches at a time. The model bench's bandwidth and margin are
+# held to the rows in benches/crossings.toml. One record per crossing goes to doc/records; a
 # failing bench is recorded and the run goes on, then exits non-zero naming it.
 crossings: venv netlists
 	PYTHON=$(PYTHON) $(PYTHON) benches/crossings.py --jobs 2

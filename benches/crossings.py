@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at every crossing of benches/crossings.toml, and the loop bench at the supply
-crossings, with one record per crossing in doc/records."""
+"""Each block's shortest bench and the model bench's loop rows at every crossing of benches/crossings.toml, and
+the loop bench at the supply crossings, with one record per crossing in doc/records."""
 
 import argparse
 import datetime
@@ -10,6 +10,7 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,6 +39,8 @@ JOBS = (
     Job("phwin", "phase window from the pfd into the pump", ["benches/blocks_phwin.py"]),
     Job("pump", "cp, lf and winc", ["benches/blocks_pump.py", "--jobs", "2"]),
     Job("osc", "bias and vco over the bands", ["benches/osc.py"]),
+    Job("model", "block measurements and the loop model's bandwidth and margin", ["benches/model_bench.py"],
+        needs=("bw_min_mhz", "bw_max_mhz", "pm_min_deg")),
     Job("qdiv", "extracted qdiv and four obuf", ["benches/qdiv_alone.py"]),
     Job("loop", "settling run and ten cycles on transistors", ["benches/loop_bench.py"], SUPPLY_CROSSINGS,
         needs=("locked", "step_error_pct", "spur_dbc", "power_mw")),
@@ -62,6 +65,40 @@ def plan(crossings, only=None):
             if (not only or job.name in only) and (job.crossings is None or crossing in job.crossings)]
 
 
+def rows(bench, path=None):
+    """The [[row]] limits of benches/crossings.toml on one bench's figures."""
+    with open(path or sim.CROSSINGS, "rb") as handle:
+        found = [row for row in tomllib.load(handle).get("row", []) if row.get("bench") == bench]
+    for row in found:
+        if "figure" not in row or not ("min" in row or "max" in row):
+            raise CrossingError(f"a row of {bench} in {Path(path or sim.CROSSINGS).name} has no figure or limit")
+    return found
+
+
+def misses(stdout, limits):
+    """Each row whose figure stdout prints outside its limit, or prints as something not a number."""
+    printed = {}
+    for line in stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ", 1)
+            printed[name.strip()] = value.strip()
+    found = []
+    for row in limits:
+        name = row["figure"]
+        if name not in printed:
+            continue
+        try:
+            value = float(printed[name])
+        except ValueError:
+            found.append(f"{name} = {printed[name]} is not a number")
+            continue
+        if "min" in row and not value >= row["min"]:
+            found.append(f"{name} = {value:g} under {row['min']:g}")
+        elif "max" in row and not value <= row["max"]:
+            found.append(f"{name} = {value:g} over {row['max']:g}")
+    return found
+
+
 def read_status(folder, name):
     """A finished job's exit status; a missing or garbled file is an error, never a pass."""
     path = Path(folder) / f"{name}.rc"
@@ -80,16 +117,20 @@ def failure_lines(stderr):
             if line.startswith("FAIL ") or " failed" in line or line.startswith("Traceback")]
 
 
-def judge(status, stderr, stdout="", needs=()):
+def judge(status, stderr, stdout="", needs=(), limits=()):
     """None for a pass, else the reason. A figure in needs that stdout does not print is a miss, since the
-    loop bench leaves out a figure it could not measure and says so only in a note."""
+    loop bench leaves out a figure it could not measure and says so only in a note; so is a figure outside
+    its row in limits."""
     lines = failure_lines(stderr)
     printed = {line.split(" = ")[0].strip() for line in stdout.splitlines() if " = " in line}
     missing = [name for name in needs if name not in printed]
-    if status == 0 and not lines and not missing:
+    outside = misses(stdout, limits)
+    if status == 0 and not lines and not missing and not outside:
         return None
-    if status == 0 and not lines:
+    if status == 0 and not lines and missing:
         return f"exit status 0 with no {', '.join(missing)} printed"
+    if status == 0 and not lines:
+        return f"exit status 0 with {'; '.join(outside)}"
     if status == 0:
         return f"exit status 0 with failures: {lines[0]}"
     return f"exit status {status}" + (f": {lines[0]}" if lines else "")
@@ -138,7 +179,7 @@ def corner_line(crossing):
 def record(crossing, output, ran=(), made_on=None):
     """The record of one crossing, and the failures in it; a bench not in ran was kept from an earlier run."""
     folder = Path(output) / crossing
-    failures, rows, sections = [], [], []
+    failures, table, sections = [], [], []
     for name, job in [(job.name, job) for _, job in plan([crossing])]:
         try:
             status = read_status(folder, name)
@@ -147,13 +188,13 @@ def record(crossing, output, ran=(), made_on=None):
             meta = json.loads((folder / f"{name}.json").read_text())
         except (CrossingError, OSError, ValueError) as error:
             failures.append(f"{crossing} {name}: {error}")
-            rows.append(f"| {name} | {job.blocks} | not run | | |")
+            table.append(f"| {name} | {job.blocks} | not run | | |")
             continue
-        reason = judge(status, stderr, stdout, job.needs)
+        reason = judge(status, stderr, stdout, job.needs, rows(name))
         if reason:
             failures.append(f"{crossing} {name}: {reason}")
         source = "this run" if name in ran else "kept from an earlier run"
-        rows.append(f"| {name} | {job.blocks} | {'pass' if reason is None else 'FAIL'} | {meta['cpu_min']:.1f} | "
+        table.append(f"| {name} | {job.blocks} | {'pass' if reason is None else 'FAIL'} | {meta['cpu_min']:.1f} | "
                     f"{meta['started']}, {source} |")
         sections += [f"## {name}: {meta['command']}", "", "### standard output", "", stdout.rstrip(), "",
                      "### standard error", "", stderr.rstrip() or "(empty)", "", f"exit status {status}", ""]
@@ -161,10 +202,47 @@ def record(crossing, output, ran=(), made_on=None):
             f"# DITRA_CORNER={crossing}: {corner_line(crossing)}",
             "# schematic leaves, qdiv from its capacitance-only extraction and the kit cells from capacitance-only "
             "extractions of the kit's layouts (build/extracted)", "",
-            "| bench | blocks | result | CPU min | run |", "|---|---|---|---|---|", *rows, ""]
+            "| bench | blocks | result | CPU min | run |", "|---|---|---|---|---|", *table, ""]
     if failures:
         head += ["Failed:", "", *[f"- {failure}" for failure in failures], ""]
     return "\n".join(head + sections) + "\n", failures
+
+
+def import_record(crossing, records, output):
+    """Rebuild the outputs of the benches that a committed record holds, so that --reuse keeps them. Returns
+    the benches rebuilt. A section that does not read back whole is an error, never a kept pass."""
+    path = Path(records) / f"crossings_{crossing}.txt"
+    lines = path.read_text().splitlines()
+    table = {}
+    for line in lines:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if line.startswith("| ") and len(cells) == 5 and cells[0] not in ("bench", "---"):
+            table[cells[0]] = cells
+    starts = [index for index, line in enumerate(lines) if line.startswith("## ")]
+    rebuilt = []
+    for first, last in zip(starts, starts[1:] + [len(lines)]):
+        name, command = lines[first][3:].split(": ", 1)
+        section = lines[first:last]
+        try:
+            out_at = section.index("### standard output")
+            err_at = section.index("### standard error")
+            status_line = [line for line in section if line.startswith("exit status ")][-1]
+            status = int(status_line.split()[-1])
+            cpu_min = float(table[name][3])
+            started = table[name][4].split(", ")[0]
+        except (ValueError, IndexError, KeyError) as error:
+            raise CrossingError(f"{path.name}: the {name} section does not read back ({error})") from None
+        stdout = "\n".join(section[out_at + 2:err_at]).strip()
+        stderr = "\n".join(section[err_at + 2:section.index(status_line)]).strip()
+        folder = Path(output) / crossing
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.out").write_text(stdout + "\n" if stdout else "")
+        (folder / f"{name}.err").write_text("" if stderr == "(empty)" else stderr + "\n")
+        (folder / f"{name}.json").write_text(json.dumps({"command": command, "started": started, "wall_min": None,
+                                                         "cpu_min": cpu_min}))
+        (folder / f"{name}.rc").write_text(f"{status}\n")
+        rebuilt.append(name)
+    return rebuilt
 
 
 def main(argv=None):
@@ -174,6 +252,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="benches at once, at most 2 (the pump check runs two decks of its own)")
     parser.add_argument("--reuse", action="store_true",
                         help="keep a bench's finished output from an earlier run instead of running it again")
+    parser.add_argument("--import-records", action="store_true",
+                        help="first rebuild each bench's output from the committed record, for --reuse to keep")
     parser.add_argument("--records-only", action="store_true",
                         help="run nothing and write the records from the outputs already there")
     parser.add_argument("--output", type=Path, default=OUTPUT)
@@ -187,6 +267,14 @@ def main(argv=None):
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
+
+    if arguments.import_records:
+        for crossing in crossings:
+            try:
+                import_record(crossing, arguments.records, arguments.output)
+            except (CrossingError, OSError) as error:
+                print(f"crossings: {error}", file=sys.stderr)
+                return 2
 
     todo = []
     for crossing, job in [] if arguments.records_only else pairs:

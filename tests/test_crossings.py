@@ -11,13 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import crossings  # noqa: E402
 
 
-def test_every_crossing_gets_every_block_and_the_loop_only_at_the_supply_crossings():
+def test_every_crossing_gets_every_block_and_the_model_and_the_loop_only_at_the_supply_crossings():
     pairs = crossings.plan(["ss_cold", "ff_hot_low", "ss_rc_low", "ff_rc_high"])
     loop = sorted(crossing for crossing, job in pairs if job.name == "loop")
     assert loop == ["ff_hot_low", "ss_cold"]
     for crossing in ("ss_rc_low", "ff_rc_high"):
         assert {job.name for name, job in pairs if name == crossing} == {
-            "chain", "divpfd", "phwin", "pump", "osc", "qdiv"}
+            "chain", "divpfd", "phwin", "pump", "osc", "model", "qdiv"}
 
 
 def test_a_crossing_or_bench_that_does_not_exist_is_refused():
@@ -63,6 +63,44 @@ def test_a_needed_figure_that_is_not_printed_is_a_miss():
     assert crossings.judge(1, "", "", needs) == "exit status 1"
 
 
+def test_the_model_rows_are_the_bandwidth_and_margin_limits():
+    limits = {row["figure"]: row for row in crossings.rows("model")}
+    assert limits["bw_min_mhz"]["min"] == 1.5
+    assert limits["bw_max_mhz"]["max"] == 3.0
+    assert limits["pm_min_deg"]["min"] == 55
+    assert crossings.rows("osc") == []
+
+
+def test_a_row_without_a_figure_or_limit_is_refused(tmp_path):
+    path = tmp_path / "rows.toml"
+    path.write_text('[[row]]\nbench = "model"\nfigure = "bw_min_mhz"\n')
+    with pytest.raises(crossings.CrossingError, match="no figure or limit"):
+        crossings.rows("model", path)
+
+
+LOOP_ROWS = crossings.rows("model")
+
+
+@pytest.mark.parametrize("stdout, expected", [
+    ("bw_min_mhz = 1.61\nbw_max_mhz = 2.46\npm_min_deg = 62.8\n", []),
+    ("bw_min_mhz = 1.28016\nbw_max_mhz = 2.55\npm_min_deg = 60.6\n", ["bw_min_mhz = 1.28016 under 1.5"]),
+    ("bw_min_mhz = 1.7\nbw_max_mhz = 3.2\npm_min_deg = 54\n", ["bw_max_mhz = 3.2 over 3", "pm_min_deg = 54 under 55"]),
+    ("bw_min_mhz = nan\n", ["bw_min_mhz = nan under 1.5"]),
+    ("bw_min_mhz = fast\n", ["bw_min_mhz = fast is not a number"]),
+])
+def test_a_figure_outside_its_row_is_a_miss(stdout, expected):
+    assert crossings.misses(stdout, LOOP_ROWS) == expected
+
+
+def test_judge_names_the_row_missed_and_a_row_not_printed():
+    needs = ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")
+    stdout = "bw_min_mhz = 1.28\nbw_max_mhz = 2.55\npm_min_deg = 60.6\n"
+    assert crossings.judge(0, "", stdout, needs, LOOP_ROWS) == "exit status 0 with bw_min_mhz = 1.28 under 1.5"
+    assert crossings.judge(0, "", "bw_max_mhz = 2.55\n", needs, LOOP_ROWS) == \
+        "exit status 0 with no bw_min_mhz, pm_min_deg printed"
+    assert crossings.judge(0, "", stdout.replace("1.28", "1.52"), needs, LOOP_ROWS) is None
+
+
 def write_job(folder, name, status, stdout, stderr):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.rc").write_text(f"{status}\n")
@@ -82,9 +120,9 @@ def test_record_keeps_a_failing_bench_and_names_every_miss(tmp_path):
     assert "| osc | bias and vco over the bands | pass | 2.5 | then, this run |" in text
     assert "| pump | cp, lf and winc | FAIL | 2.5 | then, kept from an earlier run |" in text
     assert any(failure.startswith("ss_rc_low pump: exit status 1: FAIL pump_leak_na") for failure in failures)
-    missing = {"chain", "divpfd", "phwin", "qdiv"}
+    missing = {"chain", "divpfd", "phwin", "model", "qdiv"}
     assert {failure.split()[1].rstrip(":") for failure in failures} == missing | {"pump"}
-    assert "loop" not in text
+    assert "| loop |" not in text
 
 
 def test_records_only_runs_nothing_and_records_what_is_missing(tmp_path):
@@ -94,3 +132,29 @@ def test_records_only_runs_nothing_and_records_what_is_missing(tmp_path):
     text = (tmp_path / "records/crossings_ff_rc_high.txt").read_text()
     assert "| osc | bias and vco over the bands | not run | | |" in text
     assert not (tmp_path / "out/ff_rc_high").exists()
+
+
+def test_a_record_reads_back_into_the_outputs_it_was_written_from(tmp_path):
+    folder = tmp_path / "out" / "ss_rc_low"
+    write_job(folder, "osc", 0, "f_low_mhz = 554.8\nband_n20 = 13\n", "osc bench CPU 324 s\n")
+    write_job(folder, "pump", 1, "pump_leak_na = 200\n", "FAIL pump_leak_na = 200 outside [None, 10]\n")
+    text, _ = crossings.record("ss_rc_low", tmp_path / "out", {"osc"})
+    (tmp_path / "records").mkdir()
+    (tmp_path / "records/crossings_ss_rc_low.txt").write_text(text)
+    rebuilt = tmp_path / "rebuilt"
+    assert sorted(crossings.import_record("ss_rc_low", tmp_path / "records", rebuilt)) == ["osc", "pump"]
+    for name in ("osc", "pump"):
+        for suffix in ("out", "err", "rc"):
+            assert (rebuilt / "ss_rc_low" / f"{name}.{suffix}").read_text() == (folder / f"{name}.{suffix}").read_text()
+    again, _ = crossings.record("ss_rc_low", rebuilt, set())
+    same = lambda record, where: record.replace("kept from an earlier run", "this run").replace(str(where), "OUT")
+    assert same(again, rebuilt) == same(text, tmp_path / "out")
+
+
+def test_a_record_section_that_does_not_read_back_fails(tmp_path):
+    folder = tmp_path / "out" / "ss_cold"
+    write_job(folder, "osc", 0, "f_low_mhz = 372\n", "")
+    text, _ = crossings.record("ss_cold", tmp_path / "out", {"osc"})
+    (tmp_path / "crossings_ss_cold.txt").write_text(text.replace("exit status 0", "exit status zero"))
+    with pytest.raises(crossings.CrossingError, match="osc section does not read back"):
+        crossings.import_record("ss_cold", tmp_path, tmp_path / "rebuilt")

@@ -104,7 +104,7 @@ The sign-off tool `signoff` is needed, and only a run whose last line reads SIGN
 | `make bank-step` | a one-unit bank step in the locked tt loop, `doc/plots/bank_step_tt.png` |
 | `make noise-plot` | the oscillator's phase noise by source at tt, `doc/plots/phase_noise_tt.png` |
 | `make osc-plot` | the tuning curves at tt, `doc/plots/tuning_tt.png` |
-| `make crossings` | each block's shortest bench at the four crossings of benches/crossings.toml, and the loop bench at the two supply crossings, written to doc/records/crossings_*.txt, failures included |
+| `make crossings` | each block's shortest bench and the model bench's bandwidth and margin at the four crossings of benches/crossings.toml, and the loop bench at the two supply crossings, written to doc/records/crossings_*.txt, failures included |
 | `make behavioural` | the loop on ideal blocks at the plan's values, `doc/plots/behavioural_lock.png` |
 | `DITRA_CORNER=tt .venv/bin/python benches/blocks_*.py` | the block checks of the chain, divider and PFD, pump, phase window and quadrature path |
 | `DITRA_CORNER=tt .venv/bin/python benches/quad.py --seed 3` | one mismatch sample of the quad bench outside signoff. Outside signoff every bench simulates qdiv's extraction from `build/extracted`, as signoff does, so this repeats signoff's sample 3 (qdiv_alone.py --seed 3 and signoff's sample 3 both read 0.3218 deg at tt on the layout before its last redraw, the one comparison made). `--schematic` takes qdiv's schematic instead, a different view and so a different figure. qdiv_alone.py and blocks_quad.py take both options too |
