@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 380 1280 0 1 {name=l32 lab=gf}
 C {devices/lab_pin.sym} 420 1250 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 420 1280 0 0 {name=l34 lab=vdd}
 T {offset weight w0 = 10, fixed share; a small gate keeps the drain's charge off gf, 6% over MB's W/L for its lower Vsd} 510 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1440 0 0 {name=V0 L=0.5 W=4.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1440 0 0 {name=V0 L=0.45 W=6.1 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l35 lab=d0}
 C {devices/lab_pin.sym} 380 1440 0 1 {name=l36 lab=gv}
 C {devices/lab_pin.sym} 420 1410 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 420 1440 0 0 {name=l38 lab=vdd}
-T {offset weight, V-to-I share; L = 0.5 um keeps the V-to-I pole above 70 MHz} 510 1420 0 0 0.2 0.2 {}
+T {offset weight, V-to-I share; W = 6.1 um holds its slope with 0.4 V across it (ss, 1.71 V, low resistors), L = 0.45 um keeps the V-to-I pole above 70 MHz} 510 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=S0 L=0.15 W=7 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l39 lab=itail}
 C {devices/lab_pin.sym} 380 1600 0 1 {name=l40 lab=pd}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 380 1760 0 1 {name=l44 lab=gf}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 420 1760 0 0 {name=l46 lab=vdd}
 T {band weight 1, fixed share, 55 uA at tt} 510 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=V1 L=0.5 W=4.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=V1 L=0.45 W=6.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l47 lab=d1}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l48 lab=gv}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l49 lab=vdd}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1080 320 0 1 {name=l56 lab=gf}
 C {devices/lab_pin.sym} 1120 290 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l58 lab=vdd}
 T {band weight 2, fixed share} 1210 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 480 0 0 {name=V2 L=0.5 W=4.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 480 0 0 {name=V2 L=0.45 W=6.1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 510 0 0 {name=l59 lab=d2}
 C {devices/lab_pin.sym} 1080 480 0 1 {name=l60 lab=gv}
 C {devices/lab_pin.sym} 1120 450 0 0 {name=l61 lab=vdd}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1080 800 0 1 {name=l68 lab=gf}
 C {devices/lab_pin.sym} 1120 770 0 0 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l70 lab=vdd}
 T {band weight 4, fixed share} 1210 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=V3 L=0.5 W=4.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 960 0 0 {name=V3 L=0.45 W=6.1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 990 0 0 {name=l71 lab=d3}
 C {devices/lab_pin.sym} 1080 960 0 1 {name=l72 lab=gv}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l73 lab=vdd}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1080 1280 0 1 {name=l80 lab=gf}
 C {devices/lab_pin.sym} 1120 1250 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1120 1280 0 0 {name=l82 lab=vdd}
 T {band weight 8, fixed share} 1210 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1440 0 0 {name=V4 L=0.5 W=4.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1440 0 0 {name=V4 L=0.45 W=6.1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 1470 0 0 {name=l83 lab=d4}
 C {devices/lab_pin.sym} 1080 1440 0 1 {name=l84 lab=gv}
 C {devices/lab_pin.sym} 1120 1410 0 0 {name=l85 lab=vdd}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1080 1760 0 1 {name=l92 lab=gf}
 C {devices/lab_pin.sym} 1120 1730 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1120 1760 0 0 {name=l94 lab=vdd}
 T {band weight 16, fixed share} 1210 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=V5 L=0.5 W=4.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=V5 L=0.45 W=6.1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l95 lab=d5}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l96 lab=gv}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l97 lab=vdd}
@@ -232,11 +232,11 @@ C {devices/lab_pin.sym} 2480 160 0 1 {name=l148 lab=vrh}
 C {devices/lab_pin.sym} 2520 190 0 0 {name=l149 lab=sb}
 C {devices/lab_pin.sym} 2520 160 0 0 {name=l150 lab=vss}
 T {upper half, reference side} 2610 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 320 0 0 {name=RN L=5.2 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 320 0 0 {name=RN L=4.5 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 350 0 0 {name=l151 lab=sb}
 C {devices/lab_pin.sym} 2500 290 0 0 {name=l152 lab=sa}
 C {devices/lab_pin.sym} 2480 320 0 1 {name=l153 lab=vss}
-T {5.5 kohm degeneration, same as RP so both halves share one slope} 2610 300 0 0 0.2 0.2 {}
+T {4.8 kohm degeneration, below RP: the tail current is larger where the upper half works, so its slope must be too} 2610 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 480 0 0 {name=MT1 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 450 0 0 {name=l154 lab=sa}
 C {devices/lab_pin.sym} 2480 480 0 1 {name=l155 lab=nb}
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 3200 990 0 0 {name=l211 lab=vss}
 C {devices/lab_pin.sym} 3200 930 0 0 {name=l212 lab=sdm}
 C {devices/lab_pin.sym} 3180 960 0 1 {name=l213 lab=vss}
 T {matches RDD} 3310 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1120 0 0 {name=MDO L=0.5 W=18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1120 0 0 {name=MDO L=0.45 W=24.4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1150 0 0 {name=l214 lab=gv}
 C {devices/lab_pin.sym} 3180 1120 0 1 {name=l215 lab=gv}
 C {devices/lab_pin.sym} 3220 1090 0 0 {name=l216 lab=vdd}
@@ -336,11 +336,11 @@ C {devices/lab_pin.sym} 3180 1280 0 1 {name=l219 lab=gf}
 C {devices/lab_pin.sym} 3220 1250 0 0 {name=l220 lab=vdd}
 C {devices/lab_pin.sym} 3220 1280 0 0 {name=l221 lab=vdd}
 T {40 uA into the reference string from the filtered gate; low R settles it in 1 us} 3310 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3200 1440 0 0 {name=RA L=13.75 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 1440 0 0 {name=RA L=12 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 1470 0 0 {name=l222 lab=vrl}
 C {devices/lab_pin.sym} 3200 1410 0 0 {name=l223 lab=vrh}
 C {devices/lab_pin.sym} 3180 1440 0 1 {name=l224 lab=vss}
-T {vrh - vrl, places the upper half where the lower one ends} 3310 1420 0 0 0.2 0.2 {}
+T {vrh - vrl, starts the upper half as the lower one levels off; both scale with the reference, as the halves' spans do} 3310 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3200 1600 0 0 {name=RB L=15 mult=1 model=res_high_po_0p35 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 1630 0 0 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 3200 1570 0 0 {name=l226 lab=vrl}
