@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, the review of the first closed loop on transistors added DR-20 to DR-29, the review of the drawn qdiv and its quadrature path added DR-39 to DR-43, the review of the logic and the model added DR-30 to DR-34 and, on the pump, DR-35 and DR-37, and a third reading of the changed plan added R3-1 to R3-5. The status column says whether that test exists in this repository now.
+The plan was reviewed against the specification before design work began, by working concrete cases through it. Each finding below holds a failing case that was shown, the fix taken into the plan, and the test or run that covers it. A second reading of the plan (cases R2-1 to R2-4) added cases on start-up, register writes, relock and the phase detector, the review of the first closed loop on transistors added DR-20 to DR-29, the review of the drawn qdiv and its quadrature path added DR-39 to DR-43, the review of the logic and the model added DR-30 to DR-34 and, on the pump, DR-35 and DR-37, a third reading of the changed plan added R3-1 to R3-5, and the model bench at the crossings added DR-44. The status column says whether that test exists in this repository now.
 
 Findings
 --------
@@ -275,6 +275,11 @@ Findings
      - low
      - No redesign. ckd stops only while pd is high, vcobuf then parks it low, and the sequencer waits 2.56 us after a rise of enable before it counts. The block check reports the divider's share of the loop's devices in place of the budget, and the loop's CPU is held by the loop bench's minutes.
      - benches/blocks_divpfd.py pdstop: bias, vco_loop and qdiv driving the divider at N = 20 through a 2 us pd stop. ckd stays below 0.06 mV while pd is high, and all 13 (tt) and 15 (ss_hot) fb_clk periods from the first after the release count exactly 20, with the ring restarting within 0.6 ns. The run ends 0.4 us after the release, before the settle ends, and no stray edge fell in its 2 us stop (doc/records/divider_static.txt, schematic with extracted qdiv and kit cells). The divider is 160 of the pll_loop's 786 transistors (20.4%), and the ten-cycle run took 3.9 to 5.5 CPU minutes. Built.
+   * - DR-44
+     - At ss_rc_low bw_min read 1.28 MHz (N = 20, vwh): the V-to-I's upper half began above the window.
+     - high
+     - Upper half starts earlier (RA, RN), wider V-to-I share units.
+     - make crossings holds bandwidth and margin. Built, met.
    * - Crossings
      - The corners hold process, supply, temperature and passives together, so a block that fails only where they cross (slow and cold, fast and hot at low supply, passives against transistors) would go unseen.
      - medium

@@ -686,3 +686,20 @@ The Q route detour is no longer caught (open)
 ---------------------------------------------
 
 Once qdiv_alone's clock drive went to inv_4 into inv_8, matched again to vcobuf's edges with the kit cells' junctions, the planted fault q_route_detour (6.2 fF more on q) read 1.59 deg worst over the 30 samples at tt, against the row's 2 deg, where the clean layout reads 1.03 deg (signoff's fault check in the CI run on cc236da, extracted layout). The old drive, inv_2 into inv_8, reads 1.83 deg on the clean layout with the junctions, and it was not kept for the sake of the fault. The fault stands on signoff/pending (qdiv:faults:q_route_detour). A detour that the row must catch, or a row with the margin to catch this one, is still to be chosen.
+
+Loop bandwidth under 1.5 MHz at ss, 125 C, 1.71 V with low passives
+--------------------------------------------------------------------
+
+At the ss_rc_low crossing the model bench read bw_min_mhz 1.28 at N = 20 with vctrl at vwh (1.10 V), against the specification's 1.5 MHz, while bw_max_mhz read 2.55 at N = 13 and vwl (make crossings on 4095b4d, doc/records/crossings_ss_rc_low.txt of e415b41, schematic with extracted qdiv and kit cells). Kvco/f at the N = 20 lock point was 0.084 per V, against 0.119 at ss_hot. The crossings had not run the model bench before, so bandwidth was never computed where the passives cross the transistors.
+
+The cause is in the V-to-I. Its two halves are placed by vrl and vrh, which the reference current sets across a resistor string, so both scale with the reference's voltage: vrl read 0.50 V at ss_cold, 0.60 V at tt and 0.73 V at ss_rc_low, and vrh 1.39 V there. The control window is a fixed share of the supply, so at ss_rc_low the upper half only began above vwh. A DC sweep of bias and vco_dac into a 1.3 V ring top (scratch deck, band 0) gave a relative gain dI/dV / I of 0.21 per V at vwl and 0.15 at vwh at that corner, against 0.24 at both at tt. The V-to-I share's units (4.5 by 0.5 um) also lost slope at the corner's 100 uA a unit: the same sweep gave 0.126 per V at 1.35 V with a 1.3 V ring top and 0.151 with 1.0 V.
+
+Placing vrl and vrh at fixed shares of the supply was tried first in the scratch sweep and made it worse, because the halves' spans still scale with the reference: the cold corners opened a gap between the halves, where the relative gain fell to 0.13 per V at ss_cold and ff_cold and 0.09 at ff_rc_high, and the upper half at ss_rc_low then met the share's lost slope (0.12 per V at vwh). A string centred on half the supply with its span on the reference was no better at ss_rc_low (0.13 to 0.15 per V over the window).
+
+The string stays on the reference. RA went from 13.75 to 12 um, which starts the upper half as the lower one levels off, and RN from 5.2 to 4.5 um, because the tail current is larger where the upper half works. The share's units went wider, with the copy diode scaled to keep four units. Three sizes were run with the model bench outside signoff on the changed schematic (scratch checkout, build/run/model/<corner>, schematic with extracted qdiv and kit cells):
+
+- 9 by 0.5 um met the bandwidth at ss_rc_low (1.75 to 2.54 MHz) and tt, but the osc bench put the V-to-I pole at 68.0 MHz at ss_rc_low, under the 70 MHz of DR-15.
+- 6.75 by 0.5 um met the bandwidth at all seven corners and crossings (1.68 MHz lowest at ss_rc_low, 2.80 MHz highest at ff_rc_high), but the pole fell to 64.4 MHz at ss_hot.
+- 5.4 by 0.4 um put the pole at 84.8 MHz at ss_hot and the bandwidth at 1.62 to 2.75 MHz, but at ff_rc_high the V-to-I fit then found no pole and delay (the phase leads a 281 MHz pole by 389 ps), so the model gave no phase margin there.
+
+The cell keeps 6.1 by 0.45 um: the pole is 73.8 MHz at ss_hot, and the model bench reads 1.63 to 2.58 MHz at ss_rc_low, 1.86 to 2.53 at ss_hot and 1.97 to 2.78 at ff_rc_high, with at least 62.5 degrees. The figures at every crossing on the committed cell are in doc/records/crossings_*.txt. What is left of the spread is mostly the ring itself. At ss_rc_low its frequency follows the tail current with a slope of about 0.7 at 650 MHz and 0.55 at 1 GHz (Kvco/f over the relative gain of the DC sweep), so Kvco/f at N = 13 stays about a quarter above N = 20 at the same vctrl.

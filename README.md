@@ -67,7 +67,7 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 | qdiv alone, I-to-Q error, worst of 30 mismatch seeds outside signoff (the row itself is judged at tt only) | see the results table | 1.67 deg, 3 of 30 over 1.4 | 0.85 deg | extracted layout, `qdiv_alone.py --seed 1` to `30` (doc/records/qdiv_matching.txt) |
 | qdiv alone without mismatch: supply current, pd leakage with the clock still, ck to clk_i delay pushing, clock load | 0.75 mA, 5.2 nA, -262 ps/V, 71 fF | 0.73 mA, 117 nA, -306 ps/V, 70 fF | 0.78 mA, 1.0 nA, -206 ps/V, 72 fF | extracted layout, benches/qdiv_alone.py on a9a5096 (doc/records/qdiv_alone_nominal.txt) |
 
-Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both ran on the design before vcobuf and qdiv were resized, and were not run again. The plots are doc/plots/tuning_tt.png (`make osc-plot`), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), each from the schematic at tt before that resize, and qdiv_layout.png (`make layout`), the drawn qdiv as it is now.
+Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both ran on the design before vcobuf and qdiv were resized, and were not run again. The plots are doc/plots/tuning_tt.png (`make osc-plot`, the schematic at tt as it is now), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), these three from the schematic at tt before that resize and before the V-to-I's last change, and qdiv_layout.png (`make layout`), the drawn qdiv as it is now.
 
 The planted faults of the loop and the logic are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.94 to 5.77 MHz in the CI run, doc/records/fault_vtoi_bypass.txt). The logic has two: tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails 4 cases of the logic bench, and tests/faults/toggle_bit_watchdog.patch, a watchdog on a single toggle bit in place of the 2-bit Gray count, fails 14, because the harness lets a synchroniser's first flop resolve either way when its input moves within 100 ps of the clock (doc/records/logic_bench_toggle_bit.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. Both are caught by qdiv_iq_spacing: the same-phase latches read 180 deg in all 30 samples, because their outputs no longer halve the clock, and the detour, 6.2 fF on q by signoff extract, reads 2.08 deg in 1 of 30 against 1.20 deg clean (the CI run). The detour's catch is narrow, so a change that makes qdiv's outputs stronger can hide it.
 
