@@ -283,5 +283,5 @@ Findings
    * - Crossings
      - The corners hold process, supply, temperature and passives together, so a block that fails only where they cross (slow and cold, fast and hot at low supply, passives against transistors) would go unseen.
      - medium
-     - Each block's shortest bench runs once outside CI at the four crossings of benches/crossings.toml, and the loop bench's settling run and ten-cycle run at ss_cold and ff_hot_low.
-     - make crossings (benches/crossings.py, two benches at a time) writes doc/records/crossings_<crossing>.txt, failures included, and exits non-zero naming each failed bench or a figure the loop bench left out. On the transistor PFD and the complementary follower every block's bench ran at every crossing: the PFD's reset pulse reads 228 to 419 ps, the bias starts, the oscillator, divider, phase window and qdiv pass their checks, and the loop locks at ss_cold and ff_hot_low, with step_error_pct 1.3% at ff_hot_low. Two misses are listed in doc/failures.rst and on signoff/pending (corner_crossings): the V-to-I fit at ss_cold, which leaves the loop bench without a model comparison there, and winc's high hysteresis of 2.5 mV at ff_hot_low. The pump misses its aligned-charge target and the dump node's 10 mV at every crossing, as at tt (DR-35). Built, two misses open.
+     - Each block's shortest bench and the model bench run once outside CI at the four crossings of benches/crossings.toml, and the loop bench's settling run and ten-cycle run at ss_cold and ff_hot_low. The model's bandwidth and margin are held to the specification's rows there.
+     - make crossings (benches/crossings.py, two benches at a time) writes doc/records/crossings_<crossing>.txt, failures included, and exits non-zero naming each failed bench, a figure the loop bench left out or a model row missed. On the changed V-to-I (DR-44) the model's bandwidth reads 1.63 to 2.78 MHz over the crossings with at least 62.8 degrees, the PFD's reset pulse reads 228 to 419 ps, the bias starts, the oscillator, divider, phase window and qdiv pass their checks, and the loop locks at ss_cold and ff_hot_low, with step_error_pct 1.4% at ff_hot_low. Two misses are listed in doc/failures.rst and on signoff/pending (corner_crossings): the V-to-I fit at ss_cold, which leaves the model without a phase margin and the loop bench without a model comparison there, and winc's high hysteresis of 2.5 mV at ff_hot_low. The pump misses its aligned-charge target and the dump node's 10 mV at every crossing, as at tt (DR-35). Built, two misses open.

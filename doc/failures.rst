@@ -675,7 +675,7 @@ At the ss_cold crossing the PFD's reset pulse read 592 to 631 ps against the blo
 The loop bench gave no model comparison at ss, -40 C, 1.71 V (open)
 --------------------------------------------------------------------
 
-At the ss_cold crossing the loop bench's settling run locked (settle 1.18 us, peak -2.00 ns, no slips) and the ten-cycle run counted 20 on every cycle with vctrl moving against the offset, so locked read 1. The V-to-I fit found no description with up to two doublets. Its note reads that the tail current's phase leads a pole at 256 MHz by 422 ps of delay (421 and 457 ps with one and two doublets), so step_error_pct was not given and model_agreement has no value at that crossing (doc/records/crossings_ss_cold.txt). At ff_hot_low the same bench read step_error_pct 2.9%. On the transistor PFD and the complementary follower the crossing run gives the same note at ss_cold (422 ps) and 1.3% at ff_hot_low. The fit takes the pole from the -3 dB point, so a response whose phase lags less than that pole implies reads as a negative delay, but the cause at ss_cold was not looked into.
+At the ss_cold crossing the loop bench's settling run locked (settle 1.18 us, peak -2.00 ns, no slips) and the ten-cycle run counted 20 on every cycle with vctrl moving against the offset, so locked read 1. The V-to-I fit found no description with up to two doublets. Its note reads that the tail current's phase leads a pole at 256 MHz by 422 ps of delay (421 and 457 ps with one and two doublets), so step_error_pct was not given and model_agreement has no value at that crossing (doc/records/crossings_ss_cold.txt). At ff_hot_low the same bench read step_error_pct 2.9%. On the transistor PFD and the complementary follower the crossing run gives the same note at ss_cold (422 ps) and 1.3% at ff_hot_low. On the changed V-to-I of the bandwidth note below it gives 521 ps at ss_cold and 1.4% at ff_hot_low, and the model bench at ss_cold gives no phase margin for the same reason. The fit takes the pole from the -3 dB point, so a response whose phase lags less than that pole implies reads as a negative delay, but the cause at ss_cold was not looked into.
 
 Window comparator's high hysteresis at ff, 125 C, 1.71 V (open)
 ---------------------------------------------------------------
