@@ -76,7 +76,7 @@ def rows(bench, path=None):
 
 
 def misses(stdout, limits):
-    """Each row whose figure stdout prints outside its limit, or prints as something not a number."""
+    """Each row whose figure stdout leaves out, prints outside its limit, or prints as something not a number."""
     printed = {}
     for line in stdout.splitlines():
         if " = " in line:
@@ -86,6 +86,7 @@ def misses(stdout, limits):
     for row in limits:
         name = row["figure"]
         if name not in printed:
+            found.append(f"{name} not printed")
             continue
         try:
             value = float(printed[name])

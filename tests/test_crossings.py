@@ -85,8 +85,9 @@ LOOP_ROWS = crossings.rows("model")
     ("bw_min_mhz = 1.61\nbw_max_mhz = 2.46\npm_min_deg = 62.8\n", []),
     ("bw_min_mhz = 1.28016\nbw_max_mhz = 2.55\npm_min_deg = 60.6\n", ["bw_min_mhz = 1.28016 under 1.5"]),
     ("bw_min_mhz = 1.7\nbw_max_mhz = 3.2\npm_min_deg = 54\n", ["bw_max_mhz = 3.2 over 3", "pm_min_deg = 54 under 55"]),
-    ("bw_min_mhz = nan\n", ["bw_min_mhz = nan under 1.5"]),
-    ("bw_min_mhz = fast\n", ["bw_min_mhz = fast is not a number"]),
+    ("bw_min_mhz = nan\nbw_max_mhz = 2.2\npm_min_deg = 60\n", ["bw_min_mhz = nan under 1.5"]),
+    ("bw_min_mhz = fast\nbw_max_mhz = 2.2\npm_min_deg = 60\n", ["bw_min_mhz = fast is not a number"]),
+    ("bw_min_mhz = 1.61\n", ["bw_max_mhz not printed", "pm_min_deg not printed"]),
 ])
 def test_a_figure_outside_its_row_is_a_miss(stdout, expected):
     assert crossings.misses(stdout, LOOP_ROWS) == expected
@@ -99,6 +100,8 @@ def test_judge_names_the_row_missed_and_a_row_not_printed():
     assert crossings.judge(0, "", "bw_max_mhz = 2.55\n", needs, LOOP_ROWS) == \
         "exit status 0 with no bw_min_mhz, pm_min_deg printed"
     assert crossings.judge(0, "", stdout.replace("1.28", "1.52"), needs, LOOP_ROWS) is None
+    assert crossings.judge(0, "", "bw_min_mhz = 1.61\nbw_max_mhz = 2.2\n", (), LOOP_ROWS) == \
+        "exit status 0 with pm_min_deg not printed"
 
 
 def write_job(folder, name, status, stdout, stderr):
