@@ -380,13 +380,20 @@ def transistor_run(bench, band, vctrl):
         data = sim.read_wrdata(bench.folder / "pll.txt", PLL_NAMES)
         feedback = measure.crossings(data["time"], data["fb_clk"], level, "rise")
         reference = measure.crossings(data["time"], data["ref_clk"], level, "rise")
-        if feedback.size < 3 or reference.size < 1:
+        if reference.size < 1:
             raise ValueError(f"alignment: {feedback.size} feedback and {reference.size} reference edges")
+
+        # The divider's first edge comes 20 ckd periods after the ring starts, so at a slow corner
+        # the third can fall just past the short probe; the longer one must then hold three.
+        if feedback.size < 3:
+            reason = f"{feedback.size} feedback and {reference.size} reference edges in {probe * 1e9:.0f} ns"
+            continue
         periods = numpy.diff(feedback[-3:])
         if numpy.all(numpy.abs(periods * F_REF - 1) <= 0.01):
             break
+        reason = f"feedback periods {periods * 1e9} ns at the lock point, not 20 ns"
     else:
-        raise ValueError(f"alignment: feedback periods {periods * 1e9} ns at the lock point, not 20 ns")
+        raise ValueError(f"alignment: {reason}")
     delay = reference[0] - PROBE_FIRST
     last = feedback[-1]
     first = (last - OFFSET - delay) % PERIOD

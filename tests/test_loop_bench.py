@@ -117,3 +117,38 @@ def test_the_decks_take_the_kit_gates_from_the_netlist(tmp_path, monkeypatch):
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         sim.kit_gates_defined(tmp_path / "nothing.spice")
+
+
+class AlignmentBench:
+    """Stands in for the bench: each alignment probe gets feedback edges from first_fb on, 20 ns apart."""
+
+    def __init__(self, folder, first_fb):
+        self.folder, self.first_fb, self.vdd, self.ref_rise = folder, first_fb, 1.71, 1e-9
+        self.probes = []
+
+    def run(self, name, body, control, tag, minutes=30):
+        if name != "alignment":
+            raise StopIteration(name)
+
+    def waves(self, stop):
+        time = numpy.arange(0, stop, 0.1e-9)
+        square = lambda first: ((time >= first) & (((time - first) % 20e-9) < 10e-9)).astype(float) * self.vdd
+        return {"time": time, "ref_clk": square(3.1e-9), "fb_clk": square(self.first_fb)}
+
+
+def run_alignment(monkeypatch, tmp_path, first_fb):
+    bench = AlignmentBench(tmp_path, first_fb)
+    stops = iter(loop_bench.PROBES)
+    monkeypatch.setattr(loop_bench, "pll_deck", lambda bench, band, vctrl, edges, enable, stop: ("", ""))
+    monkeypatch.setattr(sim, "read_wrdata", lambda path, names: bench.waves(next(stops)))
+    loop_bench.transistor_run(bench, 25, 0.85)
+
+
+def test_alignment_takes_the_longer_probe_when_the_third_feedback_edge_falls_past_the_short_one(monkeypatch, tmp_path):
+    with pytest.raises(StopIteration, match="ten cycles from lock"):
+        run_alignment(monkeypatch, tmp_path, 21.1e-9)
+
+
+def test_alignment_fails_when_the_longer_probe_holds_fewer_than_three_feedback_edges(monkeypatch, tmp_path):
+    with pytest.raises(ValueError, match="alignment: 2 feedback and 5 reference edges in 100 ns"):
+        run_alignment(monkeypatch, tmp_path, 61.1e-9)
