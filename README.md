@@ -13,27 +13,27 @@ Ditra is clock IP for the base die of a wide stacked-memory interface, in SKY130
 
 ## Results
 
-Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. The kit's standard cells in the leaves (the phase window's flops, the pump's and the window comparator's gates) and the benches' own drivers are simulated from capacitance-only extractions of the kit's layouts, through signoff's [[cell]] key in both configurations and the same netlist outside signoff, so they carry their junctions as our own devices do. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit cc236da on 2026-12-22, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`. signoff/ditra.toml ended in SIGNOFF PASS, with every row met and its three planted faults caught. signoff/qdiv.toml passed DRC, LVS, extraction and its row, but its planted fault q_route_detour was no longer caught once qdiv_alone's clock drive was re-matched to vcobuf (1.59 deg against the row's 2 deg), so that run ended in SIGNOFF FAIL, and the fault now stands on `signoff/pending`, which makes the configuration's verdict SIGNOFF OPEN (`signoff run signoff/qdiv.toml --only faults` after the CI run). Every row that is not met stands on `signoff/pending` with its reason.
+Every figure below is from ngspice with the kit's corner models. qdiv is drawn (layout/qdiv.tcl), and every bench that simulates it (osc, model, loop and quad) takes its capacitance-only extraction, while the other leaves are simulated from their schematics. The kit's standard cells in the leaves (the phase window's flops, the pump's and the window comparator's gates) and the benches' own drivers are simulated from capacitance-only extractions of the kit's layouts, through signoff's [[cell]] key in both configurations and the same netlist outside signoff, so they carry their junctions as our own devices do. Rows whose source says model come from the sampled loop model fitted to those simulations. Unless a row names another run, the figures come from `bash .ci/run` on a clean clone of commit 43994ea on 2026-12-22, which ran `signoff run signoff/ditra.toml` (benches osc, model, loop, quad, logic and flow, results under build/signoff/ditra/spec) and `signoff run signoff/qdiv.toml`, and exited 0. signoff/ditra.toml ended in SIGNOFF PASS, with every row met and its three planted faults caught. signoff/qdiv.toml passed DRC, LVS, extraction and its row, and ended in SIGNOFF OPEN, because its planted fault q_route_detour is not caught (1.59 deg against the row's 2 deg) and stands on `signoff/pending`. Every row that is not met stands on `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Oscillator low end, bank at 24, vctrl 0.45 V (osc_low) | at most 650 MHz | 466.0 | 418.3 | 523.0 | schematic, osc bench |
-| Oscillator high end, vctrl 1.35 V (osc_high) | at least 1000 MHz | 1352 | 1133 | 1570 | schematic, osc bench |
-| Least band overlap (band_overlap) | at least 30% | 54.4 | 50.7 | 58.1 | schematic, osc bench |
-| Supply pushing at fixed codes, bands for N = 13 and 20 | under 10%/V | 6.0, 2.6 | 4.7, 1.9 | 7.7, 7.1 | schematic, osc bench |
-| Drift at fixed codes, -40 to 125 C, bands for N = 13 and 20 | under 12% | 5.3, -1.0 | 3.1, -4.8 | 4.1, -0.6 | schematic, osc bench |
-| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 1.81 | 1.61 | 1.76 | model fitted to schematic, model bench |
-| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.26 | 2.46 | 2.36 | model, model bench |
-| Least phase margin (phase_margin) | at least 55 deg | 65.0 | 62.8 | 63.7 | model, model bench |
-| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.36 | 4.39 | 4.36 | model with .noise and ISF estimates, model bench |
+| Oscillator low end, bank at 24, vctrl 0.45 V (osc_low) | at most 650 MHz | 465.4 | 417.9 | 521.9 | schematic, osc bench |
+| Oscillator high end, vctrl 1.35 V (osc_high) | at least 1000 MHz | 1367 | 1146 | 1587 | schematic, osc bench |
+| Least band overlap (band_overlap) | at least 30% | 58.3 | 55.0 | 61.6 | schematic, osc bench |
+| Supply pushing at fixed codes, bands for N = 13 and 20 | under 10%/V | 6.3, 2.9 | 4.8, 1.8 | 8.4, 7.6 | schematic, osc bench |
+| Drift at fixed codes, -40 to 125 C, bands for N = 13 and 20 | under 12% | 4.6, -1.6 | 2.6, -5.2 | 3.3, -1.3 | schematic, osc bench |
+| Lowest -3 dB bandwidth, N = 13 to 20 (bandwidth_low) | at least 1.5 MHz | 2.01 | 1.86 | 2.05 | model fitted to schematic, model bench |
+| Highest -3 dB bandwidth, N = 13 to 20 (bandwidth_high) | at most 3 MHz | 2.55 | 2.53 | 2.68 | model, model bench |
+| Least phase margin (phase_margin) | at least 55 deg | 64.4 | 62.5 | 64.5 | model, model bench |
+| Integrated jitter at I, 10 kHz to 25 MHz, worst N (jitter, jitter_stretch) | 12 ps, stretch 9 ps | 4.10 | 4.03 | 4.09 | model with .noise and ISF estimates, model bench |
 | Reset release to lock, band search included, worst of 16 phases set at reset at each N from 13 to 20 (lock_time) | at most 20 us | 16.18 | 16.18 | 16.18 | model with the logic's RTL, model bench |
 | lol flags in the -40 to 125 C ramps (drift_no_lol) | 0 | 0 | 0 | 0 | model with the logic's RTL, model bench |
-| vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.16 | 0.60 to 1.10 | 0.67 to 1.17 | model with the logic's RTL, model bench |
-| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.46 | 1.47 | 1.59 | model with the logic's RTL, model bench |
+| vctrl range in the ramps (drift_vctrl_low, drift_vctrl_high) | 0.45 to 1.35 V | 0.64 to 1.12 | 0.60 to 1.10 | 0.67 to 1.14 | model with the logic's RTL, model bench |
+| Peak error after a one-unit bank step (bank_step, stretch) | at most 2 ns | 1.26 | 1.26 | 1.32 | model with the logic's RTL, model bench |
 | Lock on transistors, N = 20 (lock_typical, lock_corners) | locked | 1 | 1 | 1 | schematic with extracted qdiv, loop bench's two runs |
-| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 2.31 | 1.86 | 2.05 | schematic with extracted qdiv, and model, loop bench |
-| Reference spur at I (ref_spur) | at most -33 dBc | -50.1 | -54.4 | -49.0 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
-| Supply power in lock (power) | at most 14 mW at tt | 10.49 |  |  | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
+| Model against the settling run after the 2 ns step (model_agreement) | at most 20% | 2.21 | 2.22 | 1.43 | schematic with extracted qdiv, and model, loop bench |
+| Reference spur at I (ref_spur) | at most -33 dBc | -49.9 | -54.2 | -48.9 | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
+| Supply power in lock (power) | at most 14 mW at tt | 10.50 |  |  | schematic with extracted qdiv, loop bench, ten transistor cycles from lock |
 | Logic bench failures and cases (logic_bench, logic_cases) | 0 failures, at least 6 cases | 0 of 27 | | | RTL in Icarus around the model, logic bench |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | RTL in Icarus |
 | Setup and hold slack at the flow's slow corner, 5% derate (flow_setup_slow, flow_hold_slow) | at least 0 | 1.362, 0.423 ns | | | routed logic with OpenRCX parasitics, flow bench (no corner of this table) |
@@ -51,10 +51,12 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Oscillator phase noise at 1 MHz from 1 GHz, whole chain (N = 20 band) | -97.1 dBc/Hz | -98.5 dBc/Hz | -96.7 dBc/Hz | schematic .noise and ISF, estimate, model bench |
-| The same, by source: ring, fixed share, V-to-I | -109.6, -107.9, -97.7 | -109.5, -109.0, -99.3 | -110.4, -107.2, -97.4 | schematic .noise and ISF, estimate, model bench (dBc/Hz at the band's own frequency) |
-| Tail current noise at 1 MHz, bands for N = 13 and 20 | 33, 57 pA/rtHz | 35, 42 pA/rtHz | 31, 54 pA/rtHz | schematic, osc bench |
-| Jitter at N = 13 and N = 20 | 4.29, 3.88 ps | 4.26, 3.66 ps | 4.22, 3.83 ps | model with .noise and ISF estimates, model bench |
+| Oscillator phase noise at 1 MHz from 1 GHz, whole chain (N = 20 band) | -96.9 dBc/Hz | -98.0 dBc/Hz | -96.5 dBc/Hz | schematic .noise and ISF, estimate, model bench |
+| The same, by source: ring, fixed share, V-to-I | -110.2, -108.0, -97.5 | -109.6, -109.0, -98.7 | -110.3, -107.2, -97.1 | schematic .noise and ISF, estimate, model bench (dBc/Hz at the band's own frequency) |
+| Tail current noise at 1 MHz, bands for N = 13 and 20 | 34, 60 pA/rtHz | 38, 48 pA/rtHz | 33, 57 pA/rtHz | schematic, osc bench |
+| Jitter at N = 13 and N = 20 | 4.10, 3.69 ps | 4.03, 3.57 ps | 4.09, 3.59 ps | model with .noise and ISF estimates, model bench |
+| V-to-I pole, lowest over the bands for N = 13 and 20 and five control voltages (design review: above 70 MHz) | 89.6 MHz | 73.8 MHz | 108.6 MHz | schematic, osc bench |
+| Bandwidth and phase margin over N = 13 to 20 at the four crossings of benches/crossings.toml | 1.63 to 2.78 MHz, at least 62.8 deg | | | model fitted to schematic, make crossings on 9fd9e51 (doc/records/crossings_*.txt); no margin at ss_cold, where the V-to-I fit finds no pole and delay |
 | Pump leakage, cp_en high, up and dn low, 0.45 to 1.35 V | 0.004 nA | 0.026 nA | 0.004 nA | schematic, benches/blocks_pump.py (doc/records/pump_idle_leakage.txt); 0.030 nA at ff, 125 C, 1.71 V |
 | Phase window ph_in and ph_out thresholds | 1.45, 5.88 ns | 1.85, 7.37 ns | 1.15, 4.88 ns | schematic with extracted kit cells, benches/blocks_phwin.py (doc/records/phwin_thresholds.txt) |
 | PFD reset pulse (200 to 500 ps); at the crossings 228 to 419 ps | 295 to 315 ps | 393 to 419 ps | 228 to 242 ps | schematic with extracted kit cells, benches/blocks_divpfd.py pfd (doc/records/pfd_reset.txt) |
@@ -69,21 +71,21 @@ Figures of the blocks beside the rows, from the same CI run and from the block c
 
 Runs made once and kept in doc/records: the loop with the reference 2 ns ahead at tt locks with pfd_rst holding the PFD clear (loop_reference_leads_tt.txt), and a 50 mV supply drop in the locked tt loop moved vctrl by 6.8 mV with 0.17 ns of peak error (loop_supply_step_tt.txt). Both ran on the design before vcobuf and qdiv were resized, and were not run again. The plots are doc/plots/tuning_tt.png (`make osc-plot`, the schematic at tt as it is now), phase_noise_tt.png (`make noise-plot`), lock_tt.png (`make loop`) and bank_step_tt.png (`make bank-step`), these three from the schematic at tt before that resize and before the V-to-I's last change, and qdiv_layout.png (`make layout`), the drawn qdiv as it is now.
 
-The planted faults of the loop and the logic are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (4.94 to 5.77 MHz in the CI run, doc/records/fault_vtoi_bypass.txt). The logic has two: tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails 4 cases of the logic bench, and tests/faults/toggle_bit_watchdog.patch, a watchdog on a single toggle bit in place of the 2-bit Gray count, fails 14, because the harness lets a synchroniser's first flop resolve either way when its input moves within 100 ps of the clock (doc/records/logic_bench_toggle_bit.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. Both are caught by qdiv_iq_spacing: the same-phase latches read 180 deg in all 30 samples, because their outputs no longer halve the clock, and the detour, 6.2 fF on q by signoff extract, reads 2.08 deg in 1 of 30 against 1.20 deg clean (the CI run). The detour's catch is narrow, so a change that makes qdiv's outputs stronger can hide it.
+The planted faults of the loop and the logic are [[fault]] entries of signoff/ditra.toml. tests/faults/vtoi_bypass.patch, a V-to-I that reaches the tail without the band scaling, fails bandwidth_high at every corner (5.72 to 5.89 MHz in the CI run on 43994ea; doc/records/fault_vtoi_bypass.txt holds an earlier run). The logic has two: tests/faults/tracker_wrong_way.patch, a drift tracker that steps away from the window, fails 4 cases of the logic bench, and tests/faults/toggle_bit_watchdog.patch, a watchdog on a single toggle bit in place of the 2-bit Gray count, fails 14, because the harness lets a synchroniser's first flop resolve either way when its input moves within 100 ps of the clock (doc/records/logic_bench_toggle_bit.txt). The drawn qdiv has two more in signoff/qdiv.toml: tests/faults/qdiv_same_phase.patch clocks both latches on one phase in the schematic and the layout script, and tests/faults/q_route_detour.patch adds a 120 um metal3 detour to the Q route. qdiv_iq_spacing catches the same-phase latches, which read 180 deg in all 30 samples, because their outputs no longer halve the clock. The detour, 6.2 fF on q by signoff extract, reads 1.59 deg worst against 1.03 deg clean in the CI run, under the row's 2 deg, so it is not caught and stands on `signoff/pending`.
 
 ## CPU time per corner
 
-Measured by the CI run on a clean clone of cc236da (2026-12-22), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores. That run shared the machine with the crossing runs and the pump's mismatch runs, at a load of 12 to 14, so its wall times are long: the whole of `.ci/run` took about 108 minutes, the spec check of signoff/ditra.toml 76.5, its faults check 21.0, and signoff/qdiv.toml 5.2. The run before it, on 8aed97d with the machine to itself, took 77 minutes, with 42.5 for the spec check. The faults check is set by vtoi_bypass, which runs the whole model bench at every corner. The model bench's logic-in-the-loop runs go two at a time since 8aed97d, which took 8 minutes off the run on c8a4c91 and left the CPU as it was. Every bench's minutes in signoff/ are at least three times its worst figure below.
+Measured by the CI run on a clean clone of 43994ea (2026-12-22), in minutes of CPU on one core each, with the corners, samples and benches sharing the machine's eight cores and nothing else running. The whole of `.ci/run` took 32 minutes, the spec check of signoff/ditra.toml 17.0, its faults check 10.7, and signoff/qdiv.toml about 2.2. This machine ran the benches two to three times faster than the one of the earlier table on cc236da, so the minutes below leave more room than the factors in signoff/ditra.toml's comments, which were set from that run. The faults check is set by vtoi_bypass, which runs the whole model bench at every corner. Every bench's minutes in signoff/ are at least three times its worst figure below.
 
 | Bench | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|
-| osc | 6.5 | 6.0 | 7.2 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
-| model | 21.6 | 21.5 | 22.2 | logic in the loop 10.2 to 10.8 (lock runs at 16 phases and 8 N, bank steps and four ramps); minutes 75 |
-| loop | 31.6 | 24.0 | 34.0 | settling run 8.0 to 8.2, ten transistor cycles 6.7 to 13.6; minutes 120 |
-| quad, per sample | 1.09, worst 1.47 | 0.95, worst 1.22 | 1.23, worst 1.55 | mean and worst of 30 samples; minutes 6 |
-| qdiv_alone, per sample | 0.40, worst 0.45 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
-| logic | 1.2 | | | 27 cases, no corner; minutes 10 |
-| flow | 18.5 | | | the stock flow on two threads (11.5 min wall) and the timing, reset test and reports; no corner; minutes 60 |
+| osc | 2.4 | 2.2 | 2.8 | 32 bands at three control voltages, the bank codes, pushing and drift; minutes 30 |
+| model | 9.1 | 8.9 | 9.1 | logic in the loop 4.6 to 4.8 (lock runs at 16 phases and 8 N, bank steps and four ramps); minutes 75 |
+| loop | 9.5 | 9.4 | 10.7 | settling run 2.6 to 2.7, ten transistor cycles 3.9 to 4.0; minutes 120 |
+| quad, per sample | 0.45, worst 0.55 | 0.39, worst 0.52 | 0.40, worst 0.49 | mean and worst of 30 samples; minutes 6 |
+| qdiv_alone, per sample | 0.16, worst 0.17 | | | 30 samples at tt, signoff/qdiv.toml; minutes 5 |
+| logic | 0.4 | | | 27 cases, the bench's own count; no corner; minutes 10 |
+| flow | 6.9 | | | the stock flow's run on two threads (4.4 min wall), as the flow bench prints it; the timing, reset test and reports are not in it; no corner; minutes 60 |
 
 ## Using the repository
 
