@@ -703,3 +703,8 @@ The string stays on the reference. RA went from 13.75 to 12 um, which starts the
 - 5.4 by 0.4 um put the pole at 84.8 MHz at ss_hot and the bandwidth at 1.62 to 2.75 MHz, but at ff_rc_high the V-to-I fit then found no pole and delay (the phase leads a 281 MHz pole by 389 ps), so the model gave no phase margin there.
 
 The cell keeps 6.1 by 0.45 um: the pole is 73.8 MHz at ss_hot, and the model bench reads 1.63 to 2.58 MHz at ss_rc_low, 1.86 to 2.53 at ss_hot and 1.97 to 2.78 at ff_rc_high, with at least 62.5 degrees. The figures at every crossing on the committed cell are in doc/records/crossings_*.txt. What is left of the spread is mostly the ring itself. At ss_rc_low its frequency follows the tail current with a slope of about 0.7 at 650 MHz and 0.55 at 1 GHz (Kvco/f over the relative gain of the DC sweep), so Kvco/f at N = 13 stays about a quarter above N = 20 at the same vctrl.
+
+Loop bench alignment gave up on its short probe
+-----------------------------------------------
+
+On the changed V-to-I the CI run on 439629e failed the loop bench at ss_hot before its ten transistor cycles. The alignment run, 60 ns with the pump off, put the divider's feedback edges at 21.1, 41.1 and 61.1 ns, since the first edge comes 20 ckd periods after the ring starts, and the bench stopped on two edges instead of trying its 100 ns probe, which it held only for unsettled periods. The bench now takes the longer probe in both cases, and still fails if that one holds fewer than three edges 20 ns apart (tests/test_loop_bench.py). The loop bench at ss_hot then read lock, 2.2% against the model, -54.2 dBc and 10.2 mW (signoff sim on 43994ea's loop bench, schematic with extracted qdiv and kit cells), and the CI run on 43994ea passed.
