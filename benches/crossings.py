@@ -227,14 +227,14 @@ def import_record(crossing, records, output):
         try:
             out_at = section.index("### standard output")
             err_at = section.index("### standard error")
-            status_line = [line for line in section if line.startswith("exit status ")][-1]
-            status = int(status_line.split()[-1])
+            status_at = max(index for index, line in enumerate(section) if line.startswith("exit status "))
+            status = int(section[status_at].split()[-1])
             cpu_min = float(table[name][3])
             started = table[name][4].split(", ")[0]
         except (ValueError, IndexError, KeyError) as error:
             raise CrossingError(f"{path.name}: the {name} section does not read back ({error})") from None
         stdout = "\n".join(section[out_at + 2:err_at]).strip()
-        stderr = "\n".join(section[err_at + 2:section.index(status_line)]).strip()
+        stderr = "\n".join(section[err_at + 2:status_at]).strip()
         folder = Path(output) / crossing
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"{name}.out").write_text(stdout + "\n" if stdout else "")
